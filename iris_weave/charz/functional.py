@@ -1,0 +1,367 @@
+"""Functional check: the (extracted) transistor netlist against the Verilog model.
+
+For one cell at one corner:
+
+1. ngspice bench.  Every input is an ideal PWL source that moves linearly
+   between rails in ``slew`` (0-100 %) starting at the step boundary; each
+   output carries ``load`` to ground; VPWR/VPB = corner vdd, VGND/VNB = 0,
+   ``.temp`` = corner temperature, models from ``tech.SPICE_LIB`` at the
+   corner's process section.  Every output is sampled ``sample_before``
+   ahead of the next step boundary and read as 0 if below 10 % of vdd, 1 if
+   above 90 % of vdd, else X (a fail: not a clean logic level).
+2. The Verilog model runs under iverilog on the same steps (same period;
+   sampled at the same instants).
+3. Every checked (step, output) pair must agree and the model's value must
+   be 0 or 1.  Any difference, any X from the circuit and any x/z from the
+   model is a mismatch.
+
+All files go to ``workdir`` (under build/).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from iris_weave import tech
+from iris_weave.charz import netlist as nlmod
+from iris_weave.charz import vectors as vecmod
+from iris_weave.charz.netlist import NetlistError
+from iris_weave.charz.vectors import VectorError
+
+POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+RAIL_FRACTION = 0.10     # output must be within 10 % of a rail
+
+
+class FunctionalError(Exception):
+    """A bench that cannot be built or run; the message names the file."""
+
+
+@dataclass(frozen=True)
+class Bench:
+    period: float = 2e-9          # s per step
+    slew: float = 50e-12          # s, 0-100 % linear input ramp
+    load: float = 5e-15           # F on every output
+    sample_before: float = 10e-12  # sample this long before the next step
+    tmax: float = 10e-12          # ngspice max time step
+
+
+@dataclass
+class Sample:
+    step: int
+    signal: str
+    volts: float
+    spice: str    # '0', '1' or 'X'
+    model: str    # '0', '1', 'x', 'z'
+    checked: bool
+
+
+@dataclass
+class Mismatch:
+    step: int
+    signal: str
+    spice: str
+    model: str
+    volts: float
+    note: str
+    where: str
+
+    def __str__(self) -> str:
+        return (f"step {self.step} ({self.where}{': ' + self.note if self.note else ''}): "
+                f"{self.signal} circuit={self.spice} ({self.volts:.3f} V) model={self.model}")
+
+
+@dataclass
+class Result:
+    cell: str
+    corner: str
+    bench: Bench
+    inputs: list[str]
+    outputs: list[str]
+    samples: list[Sample]
+    mismatches: list[Mismatch]
+    workdir: Path
+    n_checked: int = 0
+    notes: list[str] = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return self.n_checked > 0 and not self.mismatches
+
+    def summary(self) -> str:
+        s = (f"{self.cell} @ {self.corner}: {'PASS' if self.passed else 'FAIL'} "
+             f"({self.n_checked} checked samples, {len(self.mismatches)} mismatches)")
+        for m in self.mismatches:
+            s += "\n  " + str(m)
+        return s
+
+
+# --------------------------------------------------------------------------
+# Verilog model
+# --------------------------------------------------------------------------
+def _strip_comments(text: str) -> str:
+    text = re.sub(r"/\*.*?\*/", lambda m: re.sub(r"[^\n]", " ", m.group(0)), text, flags=re.S)
+    return re.sub(r"//[^\n]*", "", text)
+
+
+def verilog_ports(path: Path, module: str) -> tuple[list[str], list[str], list[str]]:
+    """(inputs, outputs, power pins) of ``module`` in ``path``, in port order."""
+    try:
+        text = _strip_comments(Path(path).read_text())
+    except OSError as e:
+        raise FunctionalError(f"{path}: cannot read Verilog model: {e}") from None
+    m = re.search(r"\bmodule\s+" + re.escape(module) + r"\s*(#\s*\(.*?\)\s*)?\((.*?)\)\s*;",
+                  text, re.S)
+    if not m:
+        found = re.findall(r"\bmodule\s+(\w+)", text)
+        raise FunctionalError(f"{path}: no module named '{module}' (found: {found or 'none'})")
+    line = text.count("\n", 0, m.start()) + 1
+    header = m.group(2)
+    body = text[m.end():]
+    endm = re.search(r"\bendmodule\b", body)
+    body = body[:endm.start()] if endm else body
+    dirs: dict[str, str] = {}
+    order: list[str] = []
+    # ANSI style in the header
+    cur_dir = None
+    for item in header.split(","):
+        toks = re.sub(r"\[[^\]]*\]", " ", item).split()
+        if not toks:
+            continue
+        if toks[0] in ("input", "output", "inout"):
+            cur_dir = toks[0]
+        name = toks[-1]
+        order.append(name)
+        if cur_dir:
+            dirs[name] = cur_dir
+    # non-ANSI declarations in the body
+    for d, names in re.findall(r"\b(input|output|inout)\b([^;]*);", body):
+        for n in re.sub(r"\[[^\]]*\]|\b(wire|reg|logic|signed)\b", " ", names).split(","):
+            n = n.strip()
+            if n:
+                dirs[n] = d
+    for n in order:
+        if n not in dirs:
+            raise FunctionalError(f"{path}:{line}: port '{n}' of {module} has no direction")
+        if "[" in header and re.search(r"\[[^\]]*\]\s*" + re.escape(n) + r"\b", header):
+            raise FunctionalError(f"{path}:{line}: bus port '{n}' not supported")
+    power = [n for n in order if n in POWER_PINS]
+    ins = [n for n in order if dirs[n] == "input" and n not in POWER_PINS]
+    outs = [n for n in order if dirs[n] == "output"]
+    inouts = [n for n in order if dirs[n] == "inout" and n not in POWER_PINS]
+    if inouts:
+        raise FunctionalError(f"{path}:{line}: inout signal ports {inouts} not supported")
+    if not outs:
+        raise FunctionalError(f"{path}:{line}: module {module} has no output")
+    return ins, outs, power
+
+
+def run_model(verilog: Path, cell: str, vs: vecmod.VectorSet, inputs: list[str],
+              outputs: list[str], power: list[str], bench: Bench, workdir: Path,
+              extra_verilog: list[Path] = ()) -> list[dict[str, str]]:
+    """Simulate the model with iverilog; value of every output at each sample."""
+    ps = lambda t: int(round(t * 1e12))
+    period, before = ps(bench.period), ps(bench.sample_before)
+    if before < 1 or before >= period:
+        raise FunctionalError("sample_before must be >= 1 ps and below the period")
+    conns = [f".{p}({p})" for p in inputs + outputs]
+    conns += [f".{p}(1'b{1 if POWER_PINS[p] == 'vdd' else 0})" for p in power]
+    tb = ["`timescale 1ps/1ps", "module tb_functional;"]
+    tb += [f"  reg {p};" for p in inputs] + [f"  wire {p};" for p in outputs]
+    tb.append(f"  {cell} dut ({', '.join(conns)});")
+    tb.append("  initial begin")
+    for k, st in enumerate(vs.steps):
+        tb.append("    " + " ".join(f"{p} = 1'b{st.values[p]};" for p in inputs))
+        tb.append(f"    #{period - before};")
+        tb.append(f'    $display("S {k} ' + " ".join("%b" for _ in outputs) + '", '
+                  + ", ".join(outputs) + ");")
+        tb.append(f"    #{before};")
+    tb += ["    $finish;", "  end", "endmodule", ""]
+    tbf = workdir / "tb_functional.v"
+    tbf.write_text("\n".join(tb))
+    vvp = workdir / "model.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(vvp), "-s", "tb_functional", str(tbf),
+           str(verilog), *map(str, extra_verilog)]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode:
+        raise FunctionalError(f"{verilog}: iverilog failed:\n{r.stdout}{r.stderr}")
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=workdir)
+    (workdir / "model.log").write_text(r.stdout + r.stderr)
+    got: dict[int, dict[str, str]] = {}
+    for line in r.stdout.splitlines():
+        t = line.split()
+        if t and t[0] == "S":
+            got[int(t[1])] = dict(zip(outputs, t[2:]))
+    if r.returncode or len(got) != len(vs.steps):
+        raise FunctionalError(f"{verilog}: vvp run incomplete (rc {r.returncode}, "
+                              f"{len(got)}/{len(vs.steps)} samples); see {workdir/'model.log'}")
+    return [got[k] for k in range(len(vs.steps))]
+
+
+# --------------------------------------------------------------------------
+# ngspice bench
+# --------------------------------------------------------------------------
+def _pwl(values: list[int], vdd: float, bench: Bench) -> str:
+    pts = [(0.0, values[0] * vdd)]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t0 = k * bench.period
+            pts.append((t0, values[k - 1] * vdd))
+            pts.append((t0 + bench.slew, values[k] * vdd))
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+
+
+def run_spice(netlist: Path, cell: str, subckt: str | None, vs: vecmod.VectorSet,
+              inputs: list[str], outputs: list[str], corner: tech.Corner, bench: Bench,
+              workdir: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Simulate; returns (times, volts[n_outputs, n_steps]) at the sample instants."""
+    nl = nlmod.read(netlist)
+    name = subckt or cell
+    text, sub = nlmod.subckt_text(nl, name, ports_if_flat=inputs + outputs + list(POWER_PINS))
+    where = f"{netlist}:{sub.lineno}"
+    known = set(inputs) | set(outputs) | set(POWER_PINS)
+    for p in inputs + outputs:
+        if p not in sub.ports:
+            raise NetlistError(f"{where}: subckt {name} has no port '{p}' "
+                               f"(ports: {' '.join(sub.ports)})")
+    for p in sub.ports:
+        if p not in known:
+            raise NetlistError(f"{where}: port '{p}' of subckt {name} is neither a model pin "
+                               f"nor a power pin (pins: {' '.join(sorted(known))})")
+    (workdir / "dut.spice").write_text(text)
+    vdd = corner.vdd
+    n = len(vs.steps)
+    tstop = n * bench.period
+    node = lambda p: {"vdd": "vdd", "0": "0"}[POWER_PINS[p]] if p in POWER_PINS else f"n_{p}"
+    deck = [f"* functional bench {cell} @ {corner.name}",
+            f'.lib "{tech.SPICE_LIB}" {corner.process}',
+            f'.include "{workdir / "dut.spice"}"',
+            f".temp {corner.temp:g}",
+            f"Vvdd vdd 0 {vdd:g}",
+            f"Xdut {' '.join(node(p) for p in sub.ports)} {name}"]
+    for p in inputs:
+        deck.append(f"V_{p} n_{p} 0 PWL({_pwl([s.values[p] for s in vs.steps], vdd, bench)})")
+    for p in outputs:
+        deck.append(f"C_{p} n_{p} 0 {bench.load:g}")
+    out = workdir / "spice_out.txt"
+    deck += [f".tran {bench.tmax:g} {tstop:g} 0 {bench.tmax:g}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=7", "run",
+             f"wrdata {out} " + " ".join(f"v(n_{p})" for p in outputs),
+             "quit", ".endc", ".end", ""]
+    cir = workdir / "bench.cir"
+    cir.write_text("\n".join(deck))
+    if out.exists():
+        out.unlink()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True,
+                       cwd=workdir, env=env, timeout=900)
+    log = workdir / "ngspice.log"
+    log.write_text(r.stdout + r.stderr)
+    errs = [l for l in (r.stdout + r.stderr).splitlines()
+            if re.search(r"\berror\b|no such|unknown subckt|could not find", l, re.I)
+            and "warning" not in l.lower()]
+    if r.returncode or not out.exists() or errs:
+        raise FunctionalError(f"{cir}: ngspice failed (rc {r.returncode}); see {log}\n"
+                              + "\n".join(errs[:10]))
+    data = np.loadtxt(out, skiprows=1)
+    t = data[:, 0]
+    if t[-1] < tstop * 0.999:
+        raise FunctionalError(f"{cir}: transient stopped at {t[-1]:.3g} s of {tstop:.3g} s; "
+                              f"see {log}")
+    ts = (np.arange(n) + 1) * bench.period - bench.sample_before
+    volts = np.array([np.interp(ts, t, data[:, 1 + j]) for j in range(len(outputs))])
+    return ts, volts
+
+
+def logic(v: float, vdd: float) -> str:
+    """0/1 if within RAIL_FRACTION of a rail (which implies the vdd/2 side), else X."""
+    if v <= RAIL_FRACTION * vdd:
+        return "0"
+    if v >= (1 - RAIL_FRACTION) * vdd:
+        return "1"
+    return "X"
+
+
+def run(netlist: str | Path, cell: str, verilog: str | Path, vectors: dict | list | str | Path,
+        corner: str | tech.Corner, workdir: str | Path, *, bench: Bench = Bench(),
+        subckt: str | None = None) -> Result:
+    """Compare the netlist of ``cell`` with its Verilog model on ``vectors``.
+
+    netlist  SPICE file holding ``.subckt <subckt or cell> ports...`` (or a flat
+             Magic extraction); may hold other subckts (e.g. the kit library).
+    verilog  file with ``module <cell>``; power ports, if present, are tied.
+    vectors  a vector-set dict / list of steps, or a path to its JSON.
+    subckt   subckt name in the netlist if it differs from the module name.
+    """
+    netlist, verilog = Path(netlist).resolve(), Path(verilog).resolve()
+    workdir = Path(workdir).resolve()
+    if isinstance(corner, str):
+        if corner not in tech.CORNERS:
+            raise FunctionalError(f"unknown corner '{corner}' (known: {list(tech.CORNERS)})")
+        corner = tech.CORNERS[corner]
+    if not netlist.is_file():
+        raise NetlistError(f"{netlist}: netlist not found")
+    workdir.mkdir(parents=True, exist_ok=True)
+    if isinstance(vectors, (str, Path)):
+        vectors = vecmod.load(vectors)
+    inputs, outputs, power = verilog_ports(verilog, cell)
+    vs = vecmod.normalise(vectors, inputs)
+    model = run_model(verilog, cell, vs, inputs, outputs, power, bench, workdir)
+    _, volts = run_spice(netlist, cell, subckt, vs, inputs, outputs, corner, bench, workdir)
+    samples, mism = [], []
+    for k, st in enumerate(vs.steps):
+        for j, o in enumerate(outputs):
+            v = float(volts[j, k])
+            sp, md = logic(v, corner.vdd), model[k][o]
+            samples.append(Sample(k, o, v, sp, md, st.check))
+            if st.check and (sp == "X" or md not in ("0", "1") or sp != md):
+                mism.append(Mismatch(k, o, sp, md, v, st.note, st.where))
+    res = Result(cell, corner.name, bench, inputs, outputs, samples, mism, workdir,
+                 n_checked=sum(s.checked for s in samples))
+    (workdir / "result.txt").write_text(res.summary() + "\n")
+    return res
+
+
+# --------------------------------------------------------------------------
+# Many cells x corners
+# --------------------------------------------------------------------------
+@dataclass
+class Job:
+    netlist: Path
+    cell: str
+    verilog: Path
+    vectors: object
+    corner: str
+    subckt: str | None = None
+
+
+def run_many(jobs: list[Job], workroot: str | Path, *, bench: Bench = Bench(),
+             workers: int | None = None) -> list[Result | Exception]:
+    """Run jobs in parallel (os.cpu_count() workers by default; each ngspice
+    runs single-threaded).  Results in job order; a job that raised gives
+    its exception in its place."""
+    workroot = Path(workroot)
+    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
+
+    def one(job: Job):
+        wd = workroot / job.cell / job.corner
+        try:
+            return run(job.netlist, job.cell, job.verilog, job.vectors, job.corner, wd,
+                       bench=bench, subckt=job.subckt)
+        except (FunctionalError, NetlistError, VectorError) as e:
+            return e
+
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        return list(ex.map(one, jobs))
+
+
+def tools_available() -> list[str]:
+    """Names of missing executables (empty if the bench can run)."""
+    return [t for t in ("ngspice", "iverilog", "vvp") if shutil.which(t) is None]

@@ -1,0 +1,211 @@
+"""Vector sets for the functional check, as plain data.
+
+A vector set is a dict (stored as JSON)::
+
+    {
+      "name": "latch_d_gate",
+      "description": "...",
+      "clocks": ["GATE"],                 # optional; see below
+      "steps": [
+        {"set": {"D": 0, "GATE": 1}},                 # first step sets every input
+        {"set": {"D": 1}, "note": "write-through"},   # later steps: only changes
+        {"set": {"D": 0}, "check": false},            # not compared (e.g. init)
+        ...
+      ]
+    }
+
+Each step holds for one bench period; outputs are sampled at its end.
+Inputs not named in a step keep their value.  ``check`` (default true) says
+whether the outputs are compared at the end of the step.  A pin listed in
+``clocks`` may not change in the same step as any other input (that would be
+a setup race whose outcome neither the model nor the circuit defines).
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class VectorError(Exception):
+    """A vector set that cannot be used; the message names file and line."""
+
+
+@dataclass
+class Step:
+    values: dict[str, int]   # full input assignment during the step
+    check: bool
+    note: str
+    where: str               # "file:line" or "step N" for messages
+
+
+@dataclass
+class VectorSet:
+    name: str
+    steps: list[Step]
+    clocks: list[str]
+    source: str
+
+
+def _step_lines(text: str) -> list[int]:
+    """1-based line of each element of the top-level "steps" array."""
+    dec = json.JSONDecoder()
+    obj_start = text.find("{")
+    # find the "steps" key at top level by decoding the object piecewise
+    i = text.find('"steps"', obj_start)
+    if i < 0:
+        return []
+    i = text.find("[", i)
+    if i < 0:
+        return []
+    i += 1
+    lines = []
+    while True:
+        while i < len(text) and text[i] in " \t\r\n,":
+            i += 1
+        if i >= len(text) or text[i] == "]":
+            break
+        lines.append(text.count("\n", 0, i) + 1)
+        try:
+            _, i = dec.raw_decode(text, i)
+        except json.JSONDecodeError:
+            break
+    return lines
+
+
+def load(path: str | Path) -> dict:
+    """Read a vector-set JSON file; keeps step line numbers for messages."""
+    path = Path(path)
+    text = path.read_text()
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise VectorError(f"{path}:{e.lineno}: invalid JSON: {e.msg}") from None
+    data["_source"] = str(path)
+    data["_lines"] = _step_lines(text)
+    return data
+
+
+def normalise(vs: dict | list, inputs: list[str]) -> VectorSet:
+    """Check a vector set against the cell's input pins and expand it."""
+    if isinstance(vs, list):
+        vs = {"name": "inline", "steps": vs}
+    src = vs.get("_source", "<vectors>")
+    lines = vs.get("_lines", [])
+
+    def where(k: int) -> str:
+        if k < len(lines):
+            return f"{src}:{lines[k]} (step {k})"
+        return f"{src} (step {k})"
+
+    steps_in = vs.get("steps")
+    if not isinstance(steps_in, list) or not steps_in:
+        raise VectorError(f"{src}: vector set has no 'steps' list")
+    clocks = list(vs.get("clocks", []))
+    for c in clocks:
+        if c not in inputs:
+            raise VectorError(f"{src}: clock '{c}' is not an input pin of the cell "
+                              f"(inputs: {', '.join(inputs)})")
+    cur: dict[str, int] = {}
+    out: list[Step] = []
+    for k, st in enumerate(steps_in):
+        if not isinstance(st, dict):
+            raise VectorError(f"{where(k)}: a step must be an object")
+        assign = st.get("set", None)
+        if assign is None:   # allow the bare form {"D": 0, "GATE": 1}
+            assign = {p: v for p, v in st.items() if p not in ("check", "note")}
+        bad_keys = set(st) - {"set", "check", "note"} if "set" in st else set()
+        if bad_keys:
+            raise VectorError(f"{where(k)}: unknown key(s) {sorted(bad_keys)}")
+        for pin, v in assign.items():
+            if pin not in inputs:
+                raise VectorError(f"{where(k)}: unknown pin '{pin}' (cell inputs: "
+                                  f"{', '.join(inputs)})")
+            if v not in (0, 1) or isinstance(v, bool):
+                raise VectorError(f"{where(k)}: value of {pin} must be 0 or 1, got {v!r}")
+        changed = {p for p, v in assign.items() if cur.get(p) != v} if k else set()
+        if k and changed & set(clocks) and len(changed) > 1:
+            raise VectorError(f"{where(k)}: clock {sorted(changed & set(clocks))} changes "
+                              f"together with {sorted(changed - set(clocks))}")
+        cur = {**cur, **assign}
+        if k == 0:
+            missing = [p for p in inputs if p not in cur]
+            if missing:
+                raise VectorError(f"{where(0)}: first step must set every input; "
+                                  f"missing {missing}")
+        out.append(Step(dict(cur), bool(st.get("check", True)), str(st.get("note", "")),
+                        where(k)))
+    return VectorSet(str(vs.get("name", "vectors")), out, clocks, src)
+
+
+# --------------------------------------------------------------------------
+# Generators
+# --------------------------------------------------------------------------
+def _s(note: str, check: bool = True, **pins) -> dict:
+    d: dict = {"set": dict(pins)}
+    if not check:
+        d["check"] = False
+    if note:
+        d["note"] = note
+    return d
+
+
+def latch_vectors(d: str = "D", gate: str = "GATE") -> dict:
+    """Active-high transparent latch: write-through of both values, then hold
+    of both values with D toggling while GATE is low."""
+    S = lambda note, **kw: _s(note, **{({"D": d, "G": gate})[k]: v for k, v in kw.items()})
+    steps = [
+        S("open, D=0 passes", D=0, G=1),
+        S("write-through 0->1", D=1),
+        S("write-through 1->0", D=0),
+        S("write-through 0->1", D=1),
+        S("close with Q=1", G=0),
+        S("hold 1, D falls", D=0),
+        S("hold 1, D rises", D=1),
+        S("hold 1, D falls", D=0),
+        S("open, D=0 passes", G=1),
+        S("close with Q=0", G=0),
+        S("hold 0, D rises", D=1),
+        S("hold 0, D falls", D=0),
+        S("hold 0, D rises", D=1),
+        S("open, D=1 passes", G=1),
+    ]
+    return {"name": "latch_d_gate",
+            "description": f"transparent-high latch {d},{gate}->Q: write-through and hold, "
+                           "both values",
+            "clocks": [gate], "steps": steps}
+
+
+def flop_vectors(clk: str = "CLK", d: str = "D") -> dict:
+    """Positive-edge D flop: capture of both values, hold with D toggling while
+    CLK is low, and D changes inside the clock-high phase that must not pass."""
+    S = lambda note, check=True, **kw: _s(note, check, **{({"C": clk, "D": d})[k]: v
+                                                          for k, v in kw.items()})
+    steps = [
+        S("initial, state unknown", check=False, C=0, D=0),
+        S("rising edge captures 0", C=1),
+        S("clock low, Q=0", C=0),
+        S("hold 0: D rises with CLK low", D=1),
+        S("rising edge captures 1", C=1),
+        S("D falls while CLK high: must not pass", D=0),
+        S("clock low, Q stays 1", C=0),
+        S("rising edge captures 0", C=1),
+        S("D rises while CLK high: must not pass", D=1),
+        S("clock low, Q stays 0", C=0),
+        S("hold 0: D falls with CLK low", D=0),
+        S("hold 0: D rises with CLK low", D=1),
+        S("rising edge captures 1", C=1),
+        S("clock low, Q stays 1", C=0),
+    ]
+    return {"name": "dff_pos_edge",
+            "description": f"positive-edge flop {clk},{d}->Q: capture both values, hold, "
+                           "D change in clock-high phase",
+            "clocks": [clk], "steps": steps}
+
+
+def dump(vs: dict, path: str | Path) -> None:
+    """Write a vector set as JSON, one step per line."""
+    head = {k: v for k, v in vs.items() if k != "steps" and not k.startswith("_")}
+    body = ",\n".join("    " + json.dumps(s) for s in vs["steps"])
+    text = json.dumps(head, indent=2)[:-2] + ',\n  "steps": [\n' + body + "\n  ]\n}\n"
+    Path(path).write_text(text)

@@ -1,0 +1,7 @@
+// Functional model of the kit latch: transparent while GATE is high.
+module sky130_fd_sc_hd__dlxtp_1 (Q, D, GATE);
+  output Q;
+  input D, GATE;
+  reg Q;
+  always @* if (GATE) Q = D;
+endmodule
