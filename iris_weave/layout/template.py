@@ -1,0 +1,133 @@
+"""The hd row template: rails, wells, implants, boundary, labels.
+
+A ``CellLayout`` collects rectangles per kit layer (um coordinates) and writes
+one GDS whose top cell is named exactly as the cell.  Both layout paths
+(procedural and lclayout) finish on this template so their cells abut the
+kit's hd cells.
+"""
+from __future__ import annotations
+
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from .. import tech
+from ..tech import HD_ROW as T, LAYERS, RULES, snap
+
+
+@dataclass
+class CellLayout:
+    name: str
+    width: float
+    height: float = T.height
+    rects: dict[str, list[tuple[float, float, float, float]]] = field(
+        default_factory=lambda: defaultdict(list))
+    texts: list[tuple[str, str, float, float]] = field(default_factory=list)
+    generator: str = "procedural"
+
+    def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> None:
+        if layer not in LAYERS:
+            raise KeyError(f"unknown layer {layer!r}")
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            raise ValueError(f"{self.name}: empty {layer} rectangle {(x0, y0, x1, y1)}")
+        self.rects[layer].append((x0, y0, x1, y1))
+
+    def label(self, layer: str, text: str, x: float, y: float) -> None:
+        self.texts.append((layer, text, snap(x), snap(y)))
+
+    def pin(self, text: str, layer: str, box: tuple[float, float, float, float]) -> None:
+        """A port: shape on <layer>.pin plus its text on <layer>.label."""
+        self.rect(f"{layer}.pin", *box)
+        cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        self.label(f"{layer}.label", text, cx, cy)
+
+    # ------------------------------------------------------------------
+    def to_gds(self, path: Path) -> Path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        cell = lib.new_cell(self.name)
+        for layer, rects in self.rects.items():
+            ly, dt = LAYERS[layer]
+            polys = [gdstk.rectangle((r[0], r[1]), (r[2], r[3])) for r in rects]
+            # merge touching shapes of one layer so the GDS is clean
+            for p in gdstk.boolean(polys, [], "or", layer=ly, datatype=dt):
+                cell.add(p)
+        for layer, text, x, y in self.texts:
+            ly, dt = LAYERS[layer]
+            cell.add(gdstk.Label(text, (x, y), layer=ly, texttype=dt))
+        tmp = path.with_suffix(".tmp.gds")
+        lib.write_gds(tmp)
+        tmp.replace(path)      # nothing half-written
+        return path
+
+
+def draw_row_frame(c: CellLayout, y0: float = 0.0, flip: bool = False) -> None:
+    """Rails, wells, implants, boundary markers of one hd row at y0.
+
+    flip=True mirrors the row in y (VPWR at the bottom), which is how the
+    second row of a double-height cell continues the hd rows.
+    """
+    w, h = c.width, T.height
+
+    def Y(y: float) -> float:
+        return y0 + (h - y if flip else y)
+
+    def R(layer, x0, ya, x1, yb):
+        c.rect(layer, x0, Y(ya), x1, Y(yb))
+
+    ov = T.nwell_overhang
+    R("nwell", -ov, T.nwell_bottom, w + ov, h + ov)
+    R("nsdm", 0, -T.implant_overhang, w, T.nsdm_top)
+    R("psdm", 0, T.psdm_bottom, w, h + T.implant_overhang)
+    R("hvtp", 0, T.hvtp_bottom, w, h)
+    rw = T.rail_m1_width / 2
+    R("met1", 0, -rw, w, rw)
+    R("met1", 0, h - rw, w, h + rw)
+    lw = T.rail_li_width / 2
+    R("li1", 0, -lw, w, lw)
+    R("li1", 0, h - lw, w, h + lw)
+    # mcon on the rails at every site centre, as the kit places them
+    ct = RULES["ct.1"] / 2
+    nsite = int(round(w / T.site))
+    for k in range(nsite):
+        x = (k + 0.5) * T.site
+        R("mcon", x - ct, -ct, x + ct, ct)
+        R("mcon", x - ct, h - ct, x + ct, h + ct)
+
+
+def draw_cell_frame(c: CellLayout) -> None:
+    """Frame of a single (2.72 um) or double (5.44 um) height cell.
+
+    Double height: VGND on both outer rails, VPWR shared in the middle; the
+    upper row is the lower one mirrored, so nwell/pwell continue the hd rows.
+    """
+    rows = int(round(c.height / T.height))
+    for r in range(rows):
+        draw_row_frame(c, y0=r * T.height, flip=bool(r % 2))
+    c.rect("areaid.standardc", 0, 0, c.width, c.height)
+    c.rect("prBoundary.boundary", 0, 0, c.width, c.height)
+    # power and well ports, on the rails as the kit's cells have them
+    rw = T.rail_m1_width / 2
+    c.pin("VGND", "met1", (0, -rw, c.width, rw))
+    c.label("pwell.label", "VNB", c.width / 2, 0.0)
+    c.rect("pwell.pin", c.width / 2 - 0.085, -0.085, c.width / 2 + 0.085, 0.085)
+    vy = T.height
+    c.pin("VPWR", "met1", (0, vy - rw, c.width, vy + rw))
+    c.label("nwell.label", "VPB", c.width / 2, vy)
+    c.rect("nwell.pin", c.width / 2 - 0.085, vy - 0.085, c.width / 2 + 0.085, vy + 0.085)
+    if rows == 2:
+        top = 2 * T.height
+        c.rect("met1.pin", 0, top - rw, c.width, top + rw)
+        c.label("met1.label", "VGND", c.width / 2, top)
+
+
+def site_width(raw: float) -> float:
+    """Round a width up to whole unithd sites."""
+    import math
+    n = math.ceil(round(raw / T.site, 6))
+    return round(n * T.site, 6)
