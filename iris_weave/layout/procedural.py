@@ -59,6 +59,7 @@ ND_Y0 = T.ndiff_bottom
 PD_Y1 = T.pdiff_top
 PAD_A = ND_Y0 + WN_MAX + R["licon.14"] + LICON / 2                # n-gate pad licon centre (0.93)
 PAD_B = PAD_A + LICON + 2 * R["li.5"] + R["li.3"]                 # p-gate pad licon centre (1.43)
+PAD_M = (PAD_A + PAD_B) / 2                                       # full-gate pad licon centre
 P_LICON_TO_PDIFF = 0.235                                          # licon.9 + psdm.5a (Magic rule)
 NPC_ENC = R["licon.15"]
 
@@ -178,7 +179,7 @@ def terminals(pl: Placement) -> list[Term]:
                 terms.append(Term(i, net, lo, hi, side))
         else:
             if c.n is not None and c.n == c.p:
-                terms.append(Term(i, c.n, PAD_A - LI_PAD / 2, PAD_A + LI_PAD / 2, "g"))
+                terms.append(Term(i, c.n, PAD_M - LI_PAD / 2, PAD_M + LI_PAD / 2, "g"))
             else:
                 if c.n is not None:
                     terms.append(Term(i, c.n, PAD_A - LI_PAD / 2, PAD_A + LI_PAD / 2, "gn"))
@@ -188,132 +189,182 @@ def terminals(pl: Placement) -> list[Term]:
 
 
 # ---------------------------------------------------------------------------
-# Routing: each multi-column net gets one met1 track, or a low and a high
-# track joined in a column where its li1 spans both (a full gate, or a
-# contact column with the net on both diffusions).
+# Routing: a grid router on li1 (vertical, in the columns) and met1
+# (horizontal, on the tracks), joined by mcon.  Fixed li1 (contacts and gate
+# pads) decides which grid nodes a net may use; nets are routed one after
+# the other by Dijkstra from the growing tree, and a net that fails is moved
+# to the front and all are routed again.
 # ---------------------------------------------------------------------------
-LOW_SIDES = ("n", "gn")
-HIGH_SIDES = ("p", "gp")
+LI_W = R["li.1"]
+LI_S = R["li.3"]
 
 
-def _targets(t: Term, lohi: tuple[float, float] | None) -> list[float]:
-    if lohi is None:
-        return []
-    lo, hi = lohi
-    if lo == hi or t.side == "g":
-        return sorted({lo, hi})
-    return [lo] if t.side in LOW_SIDES else [hi]
+def _gap(a0, a1, b0, b1) -> float:
+    return max(b0 - a1, a0 - b1)
 
 
-def _pad_centre(lohi) -> float:
-    return PAD_A if lohi is None else min(max(lohi[0], PAD_A), PAD_B)
+class Router:
+    def __init__(self, pl: Placement, terms: list[Term]):
+        self.pl, self.terms = pl, terms
+        self.ncol, self.ntr = len(pl.columns), len(TRACKS)
+        self.fixed: dict[int, list[tuple[str, float, float]]] = {}
+        for t in terms:
+            self.fixed.setdefault(t.col, []).append((t.net, t.lo, t.hi))
 
+    def node_iv(self, k):
+        return TRACKS[k] - MCON / 2, TRACKS[k] + MCON / 2
 
-def _li_segments(terms: list[Term], assign: dict) -> dict[int, list[tuple[str, float, float]]]:
-    """li1 extent per column and net for a given track assignment."""
-    seg: dict[int, dict[str, list[float]]] = {}
-    for t in terms:
-        lohi = assign.get(t.net)
-        lo, hi = t.lo, t.hi
-        if t.side == "g":       # full gate: its pad slides between PAD_A and PAD_B
-            c = _pad_centre(lohi)
-            lo, hi = c - LI_PAD / 2, c + LI_PAD / 2
-        for y in _targets(t, lohi):
-            lo, hi = min(lo, y - MCON / 2), max(hi, y + MCON / 2)
-        d = seg.setdefault(t.col, {})
-        if t.net in d:
-            d[t.net] = [min(d[t.net][0], lo), max(d[t.net][1], hi)]
+    def li_allowed(self, net, c, y0, y1) -> bool:
+        """May `net` draw li1 from y0 to y1 in column c, given the fixed li1?"""
+        for n, lo, hi in self.fixed.get(c, []):
+            if n != net and _gap(y0, y1, lo, hi) < LI_S - 1e-9:
+                return False
+        return True
+
+    def term_nodes(self, t: Term) -> list[int]:
+        return [k for k in range(self.ntr)
+                if _gap(*self.node_iv(k), t.lo, t.hi) < LI_S - 1e-9
+                and self.li_allowed(t.net, t.col, *self.node_iv(k))]
+
+    def route_all(self, order: list[str]):
+        self.li_own: dict[tuple[int, int], str] = {}
+        self.li_edge: dict[tuple[int, int], str] = {}
+        self.m1_own: dict[tuple[int, int], str] = {}
+        self.m1_edge: dict[tuple[int, int], str] = {}
+        self.vias: dict[tuple[int, int], str] = {}
+        for net in order:
+            if not self.route_net(net):
+                return net
+        return None
+
+    # availability ------------------------------------------------------
+    def li_ok(self, net, c, k) -> bool:
+        o = self.li_own.get((c, k))
+        return (o is None or o == net) and self.li_allowed(net, c, *self.node_iv(k))
+
+    def m1_ok(self, net, c, k) -> bool:
+        for cc in (c - 1, c, c + 1):
+            o = self.m1_own.get((cc, k))
+            if o is not None and o != net:
+                return False
+        return 0 <= c < self.ncol
+
+    def route_net(self, net: str) -> bool:
+        import heapq
+        terms = [t for t in self.terms if t.net == net]
+        groups = []
+        for t in terms:
+            nodes = self.term_nodes(t)
+            nodes = [k for k in nodes if self.li_ok(net, t.col, k)]
+            if not nodes:
+                return False
+            groups.append({("L", t.col, k) for k in nodes})
+        tree = set(groups[0])
+        # terminals sharing a column and a reachable node are joined already
+        pending = [g for g in groups[1:] if not (g & tree)]
+        for g in groups[1:]:
+            if g & tree:
+                tree |= g
+        while pending:
+            targets = set().union(*pending)
+            dist = {n: 0.0 for n in tree}
+            prev: dict = {}
+            heap = [(0.0, n) for n in tree]
+            heapq.heapify(heap)
+            hit = None
+            while heap:
+                d, n = heapq.heappop(heap)
+                if d > dist.get(n, 1e9):
+                    continue
+                if n in targets:
+                    hit = n
+                    break
+                for m, w in self.neighbours(net, n):
+                    nd = d + w
+                    if nd < dist.get(m, 1e9):
+                        dist[m] = nd
+                        prev[m] = n
+                        heapq.heappush(heap, (nd, m))
+            if hit is None:
+                return False
+            path = [hit]
+            while path[-1] not in tree:
+                path.append(prev[path[-1]])
+            self.commit(net, path)
+            tree |= set(path)
+            for g in list(pending):
+                if g & tree:
+                    tree |= g
+                    pending.remove(g)
+        for n in tree:        # terminal nodes are li1 of this net too
+            if n[0] == "L":
+                self.li_own[(n[1], n[2])] = net
+        return True
+
+    def neighbours(self, net, n):
+        layer, c, k = n
+        if layer == "L":
+            for kk in (k - 1, k + 1):
+                if 0 <= kk < self.ntr and self.li_ok(net, c, kk) and \
+                        self.li_allowed(net, c, min(TRACKS[k], TRACKS[kk]) - MCON / 2,
+                                        max(TRACKS[k], TRACKS[kk]) + MCON / 2):
+                    yield ("L", c, kk), 1.0
+            if self.m1_ok(net, c, k):
+                yield ("M", c, k), 2.5
         else:
-            d[t.net] = [lo, hi]
-    return {c: [(n, v[0], v[1]) for n, v in d.items()] for c, d in seg.items()}
+            for cc in (c - 1, c + 1):
+                if self.m1_ok(net, cc, k):
+                    yield ("M", cc, k), 1.0
+            if self.li_ok(net, c, k):
+                yield ("L", c, k), 2.5
+
+    def commit(self, net, path):
+        for a, b in zip(path, path[1:]):
+            for n in (a, b):
+                (self.li_own if n[0] == "L" else self.m1_own)[(n[1], n[2])] = net
+            if a[0] != b[0]:
+                self.vias[(a[1], a[2])] = net
+            elif a[0] == "L":
+                self.li_edge[(a[1], min(a[2], b[2]))] = net
+            else:
+                self.m1_edge[(min(a[1], b[1]), a[2])] = net
+        n = path[0]
+        (self.li_own if n[0] == "L" else self.m1_own)[(n[1], n[2])] = net
 
 
-def _column_ok(segs: list[tuple[str, float, float]]) -> bool:
-    segs = sorted(segs, key=lambda s: s[1])
-    for a, b in zip(segs, segs[1:]):
-        if b[1] - a[2] < R["li.3"] - 1e-9:
-            return False
-    return True
-
-
-def track_columns(terms: list[Term], net: str, lohi: tuple[float, float]) -> dict[float, list[int]]:
-    """Columns that each track of a net reaches with an mcon."""
-    out: dict[float, set[int]] = {}
-    for t in terms:
-        if t.net == net:
-            for y in _targets(t, lohi):
-                out.setdefault(y, set()).add(t.col)
-    # a column whose li1 spans both tracks joins them: give it an mcon on both
-    if lohi[0] != lohi[1]:
-        both = _both_columns(terms, net)
-        for y in lohi:
-            out.setdefault(y, set()).update(both)
-    return {y: sorted(cs) for y, cs in out.items()}
-
-
-def _both_columns(terms: list[Term], net: str) -> set[int]:
-    sides: dict[int, set[str]] = {}
-    for t in terms:
-        if t.net == net:
-            sides.setdefault(t.col, set()).add(t.side)
-    return {c for c, s in sides.items()
-            if "g" in s or (s & set(LOW_SIDES) and s & set(HIGH_SIDES))}
-
-
-def route(pl: Placement) -> tuple[list[Term], dict[str, tuple[float, float]]]:
+def route(pl: Placement) -> Router:
     terms = terminals(pl)
     cols_of: dict[str, set[int]] = {}
     for t in terms:
         cols_of.setdefault(t.net, set()).add(t.col)
-    need = sorted((n for n, cs in cols_of.items() if len(cs) > 1 and n not in POWER),
-                  key=lambda n: -(max(cols_of[n]) - min(cols_of[n])))
-    xs = [c.x for c in pl.columns]
-    options: dict[str, list[tuple[float, float]]] = {}
-    for n in need:
-        opts = [(y, y) for y in TRACKS]
-        sides = {t.side for t in terms if t.net == n}
-        if _both_columns(terms, n) and sides & set(LOW_SIDES) and sides & set(HIGH_SIDES):
-            opts += [(a, b) for a, b in itertools.combinations(TRACKS, 2)]
-        options[n] = opts
+    nets = [n for n in cols_of if n not in POWER]
+    order = sorted(nets, key=lambda n: (-(max(cols_of[n]) - min(cols_of[n])), n))
+    r = Router(pl, terms)
+    for _ in range(4 * len(order) + 1):
+        failed = r.route_all(order)
+        if failed is None:
+            return r
+        order.remove(failed)
+        order.insert(0, failed)
+    raise LayoutSourceError(f"{pl.cell}: the router could not connect net {failed}")
 
-    assign: dict[str, tuple[float, float]] = {}
 
-    def ok_partial() -> bool:
-        by_track: dict[float, list[tuple[float, float]]] = {}
-        for n, lohi in assign.items():
-            for y, cs in track_columns(terms, n, lohi).items():
-                by_track.setdefault(y, []).append(
-                    (xs[cs[0]] - MCON / 2 - M1_ENC_X, xs[cs[-1]] + MCON / 2 + M1_ENC_X))
-        for spans in by_track.values():
-            spans.sort()
-            for a, b in zip(spans, spans[1:]):
-                if b[0] - a[1] < R["m1.2"] - 1e-9:
-                    return False
-        segs = _li_segments([t for t in terms if t.net in assign or t.net not in need], assign)
-        return all(_column_ok(s) for s in segs.values())
-
-    def search(k: int) -> bool:
-        if k == len(need):
-            return True
-        for opt in options[need[k]]:
-            assign[need[k]] = opt
-            if ok_partial() and search(k + 1):
-                return True
-            del assign[need[k]]
-        return False
-
-    if not ok_partial():
-        raise LayoutSourceError(f"{pl.cell}: terminals collide in a column before routing")
-    if not search(0):
-        raise LayoutSourceError(f"{pl.cell}: no track assignment routes nets {need}")
-    return terms, assign
+def _merge(ivs: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    out: list[list[float]] = []
+    for lo, hi in sorted(ivs):
+        if out and lo - out[-1][1] < LI_S - 1e-9:
+            out[-1][1] = max(out[-1][1], hi)
+        else:
+            out.append([lo, hi])
+    return [(a, b) for a, b in out]
 
 
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
 def draw(pl: Placement) -> CellLayout:
-    terms, assign = route(pl)
+    r = route(pl)
+    terms = r.terms
     c = CellLayout(pl.cell, pl.width)
     draw_cell_frame(c)
     cols = pl.columns
@@ -342,7 +393,7 @@ def draw(pl: Placement) -> CellLayout:
         x = col.x
         bot, top = nd[0] - R["poly.8"], pd[1] + R["poly.8"]
         if col.n is not None and col.n == col.p:
-            yc = _pad_centre(assign.get(col.n))
+            yc = PAD_M
             c.rect("poly", x - POLY_W / 2, bot, x + POLY_W / 2, top)
             _poly_pad(c, x, yc)
             pad_ys.append((x, yc))
@@ -370,23 +421,34 @@ def draw(pl: Placement) -> CellLayout:
             for y in _licons(y0, y1):
                 c.rect("licon1", col.x - LICON / 2, y - LICON / 2, col.x + LICON / 2, y + LICON / 2)
 
-    # li1 in the columns
+    # li1 in the columns: fixed shapes plus routed nodes and edges, per net
+    per: dict[tuple[int, str], list[tuple[float, float]]] = {}
+    for t in terms:
+        per.setdefault((t.col, t.net), []).append((t.lo, t.hi))
+    for (ci, k), net in r.li_own.items():
+        per.setdefault((ci, net), []).append((TRACKS[k] - MCON / 2, TRACKS[k] + MCON / 2))
+    for (ci, k), net in r.li_edge.items():
+        per.setdefault((ci, net), []).append((TRACKS[k] - MCON / 2, TRACKS[k + 1] + MCON / 2))
     net_shapes: dict[str, list[tuple[float, float, float, float]]] = {}
-    for ci, segs in _li_segments(terms, assign).items():
+    for (ci, net), ivs in sorted(per.items()):
         x = cols[ci].x
-        for net, lo, hi in segs:
-            box = (x - R["li.1"] / 2, lo, x + R["li.1"] / 2, hi)
+        for lo, hi in _merge(ivs):
+            box = (x - LI_W / 2, lo, x + LI_W / 2, hi)
             c.rect("li1", *box)
             net_shapes.setdefault(net, []).append(box)
 
-    # met1 tracks and mcons
+    # met1 on the tracks and mcons
     xs = [col.x for col in cols]
-    for net, lohi in assign.items():
-        for y, cs in track_columns(terms, net, lohi).items():
-            for ci in cs:
-                c.rect("mcon", xs[ci] - MCON / 2, y - MCON / 2, xs[ci] + MCON / 2, y + MCON / 2)
-            c.rect("met1", xs[cs[0]] - MCON / 2 - M1_ENC_X, y - TRACK_H / 2,
-                   xs[cs[-1]] + MCON / 2 + M1_ENC_X, y + TRACK_H / 2)
+    for (ci, k), net in r.vias.items():
+        y = TRACKS[k]
+        c.rect("mcon", xs[ci] - MCON / 2, y - MCON / 2, xs[ci] + MCON / 2, y + MCON / 2)
+    for (ci, k), net in r.m1_own.items():
+        y = TRACKS[k]
+        x0 = xs[ci] - MCON / 2 - M1_ENC_X
+        x1 = xs[ci] + MCON / 2 + M1_ENC_X
+        if (ci, k) in r.m1_edge:
+            x1 = xs[ci + 1] + MCON / 2 + M1_ENC_X
+        c.rect("met1", x0, y - TRACK_H / 2, x1, y + TRACK_H / 2)
 
     # labels: signal pins on li1 (pin + label), storage nodes as labels
     for net in pl.pins:
