@@ -89,7 +89,7 @@ def cell_box(cell) -> tuple[float, float, float, float]:
     """
     for name in ("prBoundary.boundary", "prBoundary", "areaid.standardc"):
         layer, dt = tech.LAYERS[name]
-        polys = [p for p in cell.get_polygons(depth=0, layer=layer, datatype=dt)]
+        polys = cell.get_polygons(layer=layer, datatype=dt)
         if polys:
             xs = [pt[0] for p in polys for pt in p.points]
             ys = [pt[1] for p in polys for pt in p.points]

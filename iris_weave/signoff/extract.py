@@ -133,7 +133,8 @@ def subckt_ports(text: str, cell: str) -> list[str] | None:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
-def extract_kit(cell: str, ports: Sequence[str] | None = None) -> Extraction:
+def extract_kit(cell: str, ports: Sequence[str] | None = None,
+                workname: str | None = None) -> Extraction:
     """Same flow on a kit cell read from tech.HD_GDS (copy written under build/)."""
-    g = kit_cell_gds(cell)
-    return extract(g, cell, ports=ports)
+    g = kit_cell_gds(cell, workdir(workname or cell) / f"{cell}.kit.gds")
+    return extract(g, cell, ports=ports, workname=workname)
