@@ -91,6 +91,8 @@ RULES: dict[str, float] = {
     "licon.11": 0.055,     # licon on diff to gate spacing
     "licon.14": 0.19,      # poly licon to diff spacing
     "licon.15": 0.1,       # npc enclosure of poly licon
+    "npc.1": 0.27,         # npc width
+    "npc.2": 0.27,         # npc spacing
     # local interconnect
     "li.1": 0.17,          # width
     "li.3": 0.17,          # spacing

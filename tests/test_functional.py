@@ -15,7 +15,7 @@ import pytest
 
 from iris_weave import paths, tech
 from iris_weave.charz import functional as F
-from iris_weave.charz import netlist as N
+from iris_weave import netlist as N
 from iris_weave.charz import vectors as V
 
 CASES = Path(__file__).parent / "cases" / "functional"

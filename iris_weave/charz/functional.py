@@ -30,9 +30,9 @@ from pathlib import Path
 import numpy as np
 
 from iris_weave import tech
-from iris_weave.charz import netlist as nlmod
+from iris_weave import netlist as nlmod
 from iris_weave.charz import vectors as vecmod
-from iris_weave.charz.netlist import NetlistError
+from iris_weave.netlist import NetlistError
 from iris_weave.charz.vectors import VectorError
 
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}

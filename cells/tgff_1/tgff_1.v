@@ -1,0 +1,12 @@
+// tgff_1 -- transmission-gate master-slave D flip-flop, rising edge.
+`timescale 1ns / 1ps
+`celldefine
+module tgff_1 (Q, CLK, D);
+    output Q;
+    input  CLK;
+    input  D;
+    reg    Q;
+    always @(posedge CLK)
+        Q <= D;
+endmodule
+`endcelldefine

@@ -1,0 +1,144 @@
+"""Cell sources: each cell's folder ``cells/<cell>/`` holds
+
+* ``definition.json`` -- name, description, pins (name, direction), storage
+  nodes, which layout path draws it, its function kind for the checks;
+* ``<cell>.cdl``     -- the hand-written schematic, the LVS reference;
+* ``layout.json``    -- the layout source (procedural path) or ``<cell>.sp``
+  half-row netlists (lclayout path);
+* ``<cell>.v``       -- the Verilog model.
+
+``load(cell)`` reads and cross-checks them; every problem is reported with
+the file (and line) it comes from.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import paths, tech
+from .netlist import NetlistError, read as read_netlist
+
+POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
+GENERATORS = ("procedural", "lclayout")
+FUNCTIONS = ("latch", "flop")
+
+
+class CellSourceError(ValueError):
+    """A cell source that cannot be used; the message names the file and line."""
+
+
+@dataclass
+class Cell:
+    name: str
+    folder: Path
+    description: str
+    pins: dict[str, str]                    # name -> input/output (signal pins only)
+    storage: list[str]
+    generator: str
+    function: str
+    height: float = tech.HD_ROW.height
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def cdl(self) -> Path:
+        return self.folder / f"{self.name}.cdl"
+
+    @property
+    def verilog(self) -> Path:
+        return self.folder / f"{self.name}.v"
+
+    @property
+    def layout_source(self) -> Path:
+        return self.folder / "layout.json"
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p for p, d in self.pins.items() if d == "input"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p for p, d in self.pins.items() if d == "output"]
+
+
+def load(name: str, root: Path | None = None) -> Cell:
+    folder = (root or paths.CELLS) / name
+    if not folder.is_dir():
+        raise CellSourceError(f"{folder}: no such cell folder")
+    dpath = folder / "definition.json"
+    if not dpath.exists():
+        raise CellSourceError(f"{dpath}: cell folder has no definition.json")
+    try:
+        d = json.loads(dpath.read_text())
+    except json.JSONDecodeError as e:
+        raise CellSourceError(f"{dpath}:{e.lineno}: malformed definition: {e.msg}") from None
+    for key in ("name", "pins", "generator", "function"):
+        if key not in d:
+            raise CellSourceError(f"{dpath}: missing key '{key}'")
+    if d["name"] != name:
+        raise CellSourceError(f"{dpath}: name '{d['name']}' differs from its folder '{name}'")
+    if d["generator"] not in GENERATORS:
+        raise CellSourceError(f"{dpath}: generator '{d['generator']}' is not one of {GENERATORS}")
+    if d["function"] not in FUNCTIONS:
+        raise CellSourceError(f"{dpath}: function '{d['function']}' is not one of {FUNCTIONS}")
+    pins = {}
+    for p in d["pins"]:
+        if p.get("direction") not in ("input", "output"):
+            raise CellSourceError(f"{dpath}: pin {p.get('name')!r} needs direction input or output")
+        pins[p["name"]] = p["direction"]
+    cell = Cell(name, folder, d.get("description", ""), pins, list(d.get("storage_nodes", [])),
+                d["generator"], d["function"], float(d.get("height", tech.HD_ROW.height)), d)
+    check_cdl(cell)
+    return cell
+
+
+def check_cdl(cell: Cell) -> None:
+    """The schematic exists, defines the cell with exactly its pins, and uses kit devices."""
+    path = cell.cdl
+    if not path.exists():
+        raise CellSourceError(f"{path}: cell {cell.name} has no schematic (<cell>.cdl)")
+    try:
+        nl = read_netlist(path)
+    except NetlistError as e:
+        raise CellSourceError(str(e)) from None
+    sub = nl.subckts.get(cell.name)
+    if sub is None:
+        raise CellSourceError(f"{path}: no .SUBCKT {cell.name}")
+    want = set(cell.pins) | set(POWER_PINS)
+    have = set(sub.ports)
+    if want - have:
+        raise CellSourceError(f"{path}:{sub.lineno}: .SUBCKT {cell.name} lacks pin(s) "
+                              f"{', '.join(sorted(want - have))}")
+    if have - want:
+        raise CellSourceError(f"{path}:{sub.lineno}: .SUBCKT {cell.name} has pin(s) "
+                              f"{', '.join(sorted(have - want))} not in definition.json")
+    nets = set()
+    for ln in sub.body:
+        toks = ln.text.split()
+        if toks[0][0].upper() != "X":
+            raise CellSourceError(f"{path}:{ln.lineno}: expected an X-card device, got '{toks[0]}'")
+        pos = [t for t in toks[1:] if "=" not in t]
+        if len(pos) != 5:
+            raise CellSourceError(f"{path}:{ln.lineno}: a transistor needs 4 terminals and a model")
+        model = pos[-1]
+        if model not in tech.DEVICES:
+            raise CellSourceError(f"{path}:{ln.lineno}: unknown device '{model}' "
+                                  f"(allowed: {', '.join(tech.DEVICES)})")
+        params = dict(t.lower().split("=", 1) for t in toks[1:] if "=" in t)
+        try:
+            w, l = float(params["w"]), float(params["l"])
+        except (KeyError, ValueError):
+            raise CellSourceError(f"{path}:{ln.lineno}: device needs numeric W= and L=") from None
+        wmin = tech.NFET_MIN_W if model == tech.NFET else tech.PFET_MIN_W
+        if w < wmin - 1e-9 or l < tech.L_MIN - 1e-9:
+            raise CellSourceError(f"{path}:{ln.lineno}: W={w} L={l} below the minimum "
+                                  f"({wmin}, {tech.L_MIN}) for {model}")
+        nets.update(pos[:4])
+    for s in cell.storage:
+        if s not in nets:
+            raise CellSourceError(f"{path}: storage node {s} named in definition.json "
+                                  f"is not a net of the schematic")
+
+
+def all_cells() -> list[Cell]:
+    return [load(n) for n in paths.all_cells()]

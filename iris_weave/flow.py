@@ -1,0 +1,151 @@
+"""The library flow, stage by stage, for one cell or all of them.
+
+    layout    cells/<cell>/layout.json (or lclayout half-rows) -> build/gds/<cell>.gds
+    signoff   Magic DRC and KLayout DRC (between taps, abutment array),
+              netgen LVS against the hand-written CDL, Magic extraction with
+              parasitic capacitance, XOR against every same-size kit cell
+    function  the extracted netlist simulated in ngspice at tt and ss against
+              the cell's Verilog model
+
+``python -m iris_weave library`` runs every stage for every cell in parallel
+(jobs sized by ``nproc``) and writes ``reports/signoff.md``.
+"""
+from __future__ import annotations
+
+import json
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import cells as cellsrc
+from . import paths, tech
+from .charz import functional, vectors
+from .layout import procedural
+from .signoff import arrays, extract, klayout_drc, lvs, magic_drc, xor
+
+
+def build_layout(cell: cellsrc.Cell, out: Path | None = None) -> Path:
+    out = Path(out or paths.gds(cell.name))
+    if cell.generator == "procedural":
+        return procedural.generate(cell.layout_source, out, list(cell.pins), cell.storage)
+    from .layout import lclayout_flow
+    return lclayout_flow.generate_cell(cell, out)
+
+
+def vector_set(cell: cellsrc.Cell) -> dict:
+    if cell.function == "latch":
+        return vectors.latch_vectors(d="D", gate="GATE")
+    if cell.function == "flop":
+        return vectors.flop_vectors(clk="CLK", d="D")
+    raise cellsrc.CellSourceError(f"{cell.folder}: no vector set for function {cell.function}")
+
+
+@dataclass
+class CellResult:
+    cell: str
+    generator: str
+    width: float = 0.0
+    height: float = 0.0
+    sites: int = 0
+    magic_drc: dict = field(default_factory=dict)      # layout -> error count
+    klayout_drc: dict = field(default_factory=dict)
+    magic_rules: dict = field(default_factory=dict)
+    klayout_rules: dict = field(default_factory=dict)
+    lvs: str = ""
+    lvs_match: bool = False
+    xor_equal: list = field(default_factory=list)
+    function: dict = field(default_factory=dict)        # corner -> mismatches (-1: not run)
+    pex: str = ""
+    seconds: float = 0.0
+
+    @property
+    def clean(self) -> bool:
+        return (all(v == 0 for v in self.magic_drc.values())
+                and all(v == 0 for v in self.klayout_drc.values())
+                and self.lvs_match and not self.xor_equal
+                and bool(self.function) and all(v == 0 for v in self.function.values()))
+
+
+def gds_checks(gds: Path, name: str, work: str) -> tuple[dict, dict, dict, dict]:
+    """Magic and KLayout DRC of the cell between taps and in the abutment array."""
+    mag, kl, mrules, krules = {}, {}, {}, {}
+    bdir = paths.work("signoff", work)
+    for kind, make in (("taps", arrays.taps_layout), ("abut", arrays.abut_layout)):
+        tl = make(gds, name, bdir / f"{name}__{kind}.gds")
+        n, errs = magic_drc.drc(tl.gds, tl.top, workname=work)
+        mag[kind] = n
+        mrules.update({f"{kind}:{k}": v for k, v in magic_drc.summary(errs).items()})
+        n, rules = klayout_drc.drc(tl.gds, tl.top, workname=work)
+        kl[kind] = n
+        krules.update({f"{kind}:{k}": v for k, v in rules.items()})
+    return mag, kl, mrules, krules
+
+
+def run_cell(name: str, corners=tuple(tech.CORNERS)) -> CellResult:
+    t0 = time.time()
+    cell = cellsrc.load(name)
+    res = CellResult(name, cell.generator)
+    gds = build_layout(cell)
+    res.width, res.height = arrays.cell_size(gds, name)
+    res.sites = int(round(res.width / tech.HD_ROW.site))
+    res.magic_drc, res.klayout_drc, res.magic_rules, res.klayout_rules = gds_checks(gds, name, name)
+    ports = list(cell.pins) + list(cellsrc.POWER_PINS)
+    ext = extract.extract(gds, name, ports=ports)
+    res.pex = str(ext.pex)
+    lv = lvs.lvs(ext.lvs, cell.cdl, name)
+    res.lvs, res.lvs_match = lv.reason, lv.match
+    res.xor_equal = xor.xor_kit(gds, name)
+    vs = vector_set(cell)
+    for corner in corners:
+        r = functional.run(ext.pex, name, cell.verilog, vs, corner,
+                           paths.work("functional", name) / corner)
+        res.function[corner] = len(r.mismatches) if r.n_checked else -1
+    res.seconds = round(time.time() - t0, 1)
+    out = paths.BUILD / "results" / f"{name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(asdict(res), indent=1))
+    return res
+
+
+def run_library(names: list[str] | None = None, jobs: int | None = None) -> list[CellResult]:
+    names = names or paths.all_cells()
+    jobs = jobs or max(1, min(len(names), os.cpu_count() or 1))
+    t0 = time.time()
+    results: list[CellResult] = []
+    print(f"[library] {len(names)} cells, {jobs} parallel jobs", flush=True)
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        futs = {ex.submit(run_cell, n): n for n in names}
+        for i, f in enumerate(as_completed(futs), 1):
+            r = f.result()
+            results.append(r)
+            state = "clean" if r.clean else "FAILS"
+            print(f"[library] {i}/{len(names)} {r.cell}: {state} "
+                  f"(magic {r.magic_drc}, klayout {r.klayout_drc}, lvs {r.lvs_match}, "
+                  f"xor {r.xor_equal or 'none'}, function {r.function}) {r.seconds}s", flush=True)
+    results.sort(key=lambda r: r.cell)
+    write_report(results, time.time() - t0)
+    return results
+
+
+def write_report(results: list[CellResult], seconds: float) -> Path:
+    lines = ["# Sign-off summary", "",
+             "Written by `make library` (`python -m iris_weave library`). Every figure is",
+             "measured by this run; DRC counts are for the cell between two kit taps and",
+             "in the abutment array (itself, its mirror, a kit cell, two rows, taps).", "",
+             "| cell | generator | sites | um x um | Magic DRC taps/abut | KLayout DRC taps/abut "
+             "| LVS | XOR equal kit cells | function tt / ss mismatches |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        f = " / ".join(str(r.function.get(c, "-")) for c in tech.CORNERS)
+        lines.append(f"| {r.cell} | {r.generator} | {r.sites} | {r.width:.2f} x {r.height:.2f} "
+                     f"| {r.magic_drc.get('taps')}/{r.magic_drc.get('abut')} "
+                     f"| {r.klayout_drc.get('taps')}/{r.klayout_drc.get('abut')} "
+                     f"| {'unique match' if r.lvs_match else r.lvs} "
+                     f"| {', '.join(r.xor_equal) or 'none'} | {f} |")
+    lines += ["", f"Whole rebuild: {seconds:.0f} s with {os.cpu_count()} cores.", ""]
+    out = paths.ROOT / "reports" / "signoff.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out
