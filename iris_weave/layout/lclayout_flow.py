@@ -203,7 +203,7 @@ def _enclose_one_axis(vias: db.Region, metal: db.Region, ext: int, space: int,
     metal = metal.merged()
     for v in vias.each():
         vr = db.Region(v)
-        cx, cy = vr.sized(0, ext), vr.sized(ext, 0)
+        cx, cy = vr.sized(ext, 0, 2), vr.sized(0, ext, 2)
         if (cx - metal).is_empty() or (cy - metal).is_empty():
             continue
         own = metal.interacting(vr)
@@ -288,6 +288,21 @@ def legalise(raw_gds: Path, cell: str, out_gds: Path, ports: list[str],
     W = li.bbox().right  # lclayout's li1 rails span the cell
     H = _nm(ROW.height)
     assert W % _nm(ROW.site) == 0, W
+    # Diffusion must keep half of difftap.3 to the left/right cell edges (the
+    # tap cell's tap sits 0.145 from its edge).  lclayout puts the outer
+    # contact column 0.23 from the edge, diffusion 0.085 from it: when that
+    # happens, add half a site on both sides (the cell grows by one site).
+    half_dd = (_nm(R["difftap.3"]) + 1) // 2
+    bb = diff.bbox()
+    margin = 0
+    if bb.left < half_dd or W - bb.right < half_dd:
+        margin = _nm(ROW.site) // 2
+        t = db.Trans(margin, 0)
+        diff, poly, licon = diff.transformed(t), poly.transformed(t), licon.transformed(t)
+        li, mcon, met1 = li.transformed(t), mcon.transformed(t), met1.transformed(t)
+        W += 2 * margin
+        # lclayout's li1 rails are redrawn below at the new width
+    label_shift = margin
     cellbox = _box(0, 0, W, H)
     # li1/met1 stay inside the cell in x (neighbours keep their half spacing)
     keep_li = _box(0, -_nm(ROW.rail_li_width) // 2, W, H + _nm(ROW.rail_li_width) // 2)
@@ -301,7 +316,6 @@ def legalise(raw_gds: Path, cell: str, out_gds: Path, ports: list[str],
     rail_mcon = db.Region()
     ct = _nm(R["ct.1"])
     for k in range(W // _nm(ROW.site)):
-        x0 = k * _nm(ROW.site) + (_nm(ROW.site) - ct) // 2 - 0 + 0
         x0 = k * _nm(ROW.site) + 145  # hd rail contact column (0.145 + k*0.46)
         for yc in (0, H):
             rail_mcon += _box(x0, yc - ct // 2, x0 + ct, yc + ct // 2)
@@ -353,6 +367,7 @@ def legalise(raw_gds: Path, cell: str, out_gds: Path, ports: list[str],
     pins = {}
     signal_ports = [p for p in ports if p not in POWER and p not in BULK]
     for name, x, y in texts("li1.label"):
+        x += label_shift
         if name not in signal_ports or name in pins:
             continue
         pt = _box(x - 1, y - 1, x + 1, y + 1)
