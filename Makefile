@@ -1,0 +1,32 @@
+# iris-weave: SKY130 standard cells for an embedded FPGA fabric.
+#   make library   set up the virtualenv, rebuild every cell and sign it off
+#   make test      everything CI checks
+SHELL   := /bin/bash
+PYTHON  ?= python3
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+JOBS    ?= $(shell nproc)
+STAMP   := $(VENV)/.installed
+
+.PHONY: all venv library layout test clean
+
+all: library
+
+venv: $(STAMP)
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+layout: venv
+	$(PY) -m iris_weave layout
+
+library: venv
+	$(PY) -m iris_weave library -j $(JOBS)
+
+test: venv
+	$(PY) -m pytest -n $(JOBS) --dist loadgroup -rA tests
+
+clean:
+	rm -rf build/gds build/signoff build/functional build/results build/faults

@@ -1,0 +1,24 @@
+"""Shared fixtures: each library cell is rebuilt and signed off once per test worker."""
+from __future__ import annotations
+
+import pytest
+
+from iris_weave import flow, paths
+
+_RESULTS: dict[str, flow.CellResult] = {}
+CELLS = paths.all_cells()
+
+
+def cell_result(name: str) -> flow.CellResult:
+    """Layout, DRC, LVS, extraction, XOR and function check of one cell (cached per worker)."""
+    if name not in _RESULTS:
+        _RESULTS[name] = flow.run_cell(name)
+    return _RESULTS[name]
+
+
+def pytest_collection_modifyitems(items):
+    # keep every test of one cell on one xdist worker, so the cell is built once
+    for item in items:
+        cs = getattr(item, "callspec", None)
+        if cs and "cell" in cs.params and item.module.__name__.endswith("test_library"):
+            item.add_marker(pytest.mark.xdist_group(cs.params["cell"]))

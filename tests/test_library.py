@@ -1,0 +1,68 @@
+"""Every cell of the library: DRC (Magic, KLayout) between taps and in the
+abutment array, LVS against its hand-written CDL, no equal kit cell, and the
+extracted netlist matching the Verilog model at tt and ss."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from iris_weave import cells, tech
+from conftest import CELLS, cell_result
+
+
+@pytest.mark.parametrize("layout", ["taps", "abut"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_magic_drc(cell, layout):
+    r = cell_result(cell)
+    assert r.magic_drc[layout] == 0, r.magic_rules
+
+
+@pytest.mark.parametrize("layout", ["taps", "abut"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_klayout_drc(cell, layout):
+    r = cell_result(cell)
+    assert r.klayout_drc[layout] == 0, r.klayout_rules
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_unique_match(cell):
+    r = cell_result(cell)
+    assert r.lvs_match, r.lvs
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_no_equal_kit_cell(cell):
+    assert cell_result(cell).xor_equal == []
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+@pytest.mark.parametrize("cell", CELLS)
+def test_extracted_function(cell, corner):
+    r = cell_result(cell)
+    assert r.function[corner] == 0, f"{r.function[corner]} mismatches (-1: nothing checked)"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_on_template(cell):
+    """Whole sites wide, hd height, top cell named as the cell."""
+    r = cell_result(cell)
+    assert r.height == pytest.approx(tech.HD_ROW.height)
+    assert r.width == pytest.approx(r.sites * tech.HD_ROW.site)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_storage_nodes_named_after_extraction(cell):
+    """Labelled storage nodes keep their names in the parasitic netlist."""
+    c = cells.load(cell)
+    text = open(cell_result(cell).pex).read()
+    nets = set(re.findall(r"[\w\[\]#/.]+", text))
+    missing = [n for n in c.storage if n not in nets]
+    assert c.storage and not missing, f"storage nodes lost in extraction: {missing}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_parasitic_caps_present(cell):
+    text = open(cell_result(cell).pex).read()
+    caps = [l for l in text.splitlines() if l.startswith("C")]
+    assert len(caps) > 10

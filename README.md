@@ -1,0 +1,50 @@
+# iris-weave
+
+SKY130 standard cells for an embedded FPGA fabric, rebuilt from source and
+signed off cell by cell beside the kit's `sky130_fd_sc_hd`.
+
+```sh
+make library   # sets up build/venv, regenerates every cell, signs it off, writes reports/signoff.md
+make test      # everything CI checks (.ci/run calls this)
+```
+
+Both commands work on a fresh machine of the `chip` kind: magic, netgen,
+klayout, ngspice and iverilog on PATH and the kit in `$PDK_ROOT` (sky130A).
+Python packages (gdstk, numpy, scipy, lclayout, klayout < 0.30 for
+lclayout, pytest) install into `build/venv` from `pyproject.toml`. Jobs run in
+parallel, sized by `nproc` (`make library JOBS=2`).
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `cells/<cell>/` | one cell's sources: `definition.json` (pins, storage nodes, generator, function), hand-written `<cell>.cdl` (the LVS reference), layout source `layout.json`, Verilog model `<cell>.v` |
+| `iris_weave/tech.py` | every process number, named as the kit's rules name them; the hd row template |
+| `iris_weave/cells.py` | reads and checks a cell's sources (errors name file and line) |
+| `iris_weave/layout/` | `template.py` (rails, wells, implants, boundary), `procedural.py` (linear-matrix placement and li1/met1 grid router, gdstk), `lclayout_*.py` (lclayout path and its SKY130 technology file) |
+| `iris_weave/signoff/` | Magic and KLayout DRC (between taps, abutment arrays), Magic extraction, netgen LVS, XOR against the kit |
+| `iris_weave/charz/` | ngspice benches: extracted netlist against the Verilog model |
+| `iris_weave/flow.py` | the stages in order for one cell or the library |
+| `reports/` | short measured reports (`signoff.md`) |
+| `tests/` | pytest; `tests/cases/` inputs written by the project |
+| `build/` | everything generated (GDS, extraction, simulation); git-ignored |
+
+## Cells
+
+| cell | function | generator | sites |
+|---|---|---|---|
+| `cfglat_1` | configuration latch, transparent while GATE=1 | procedural | 13 |
+| `tgff_1` | transmission-gate master-slave flop (Fig. 1 of the soft-error study) | procedural | 24 |
+
+## The procedural generator in one paragraph
+
+A cell's `layout.json` lists columns left to right, alternating diffusion
+contact columns and gate columns, each `[n, p]` net pair (`null` = no
+contact / broken diffusion). Columns are 0.36 um apart (the larger of the
+li1 and mcon pitches), so every column carries its own vertical li1; met1
+runs horizontally on five tracks between the rails. Gate contacts sit in the
+poly-contact band (split gates: the nfet pad low, the pfet pad high). A grid
+router (Dijkstra per net, rip-up by reordering) connects the nets; the
+result is drawn with gdstk on the hd template (2.72 um row, 0.46 um sites,
+0.48 um met1 rails, nwell from 1.305 um, hvtp over the pfets,
+areaid.standardc, prBoundary).
