@@ -252,6 +252,37 @@ def _min_area(metal: db.Region, area: int, width: int, space: int, keep_in: db.R
     return metal
 
 
+def _spread_poly_contacts(poly, licon, li, poly_licon):
+    enc = _nm(R["licon.8"])
+    space = _nm(R["poly.2"])
+    half_gate = _nm(T.L_MIN) // 2
+    pcs = sorted(poly_licon.each(), key=lambda p: p.bbox().left)
+    moves = {i: 0 for i in range(len(pcs))}
+    for i in range(len(pcs) - 1):
+        a, b = pcs[i].bbox(), pcs[i + 1].bbox()
+        if abs(a.center().y - b.center().y) >= a.height() + 2 * enc + space:
+            continue
+        gap = (b.left - enc) - (a.right + enc)
+        if 0 <= gap < space:
+            need = space - gap
+            moves[i] -= (need + 1) // 2
+            moves[i + 1] += need - (need + 1) // 2
+    # the poly licon must stay >= 0 on the gate column (pad still covers it)
+    for i, dx in moves.items():
+        if dx == 0:
+            continue
+        old = pcs[i].bbox()
+        new = old.moved(dx, 0)
+        oldpad = _box(old.left - enc, old.bottom - enc, old.right + enc, old.top + enc)
+        strip = _box(old.center().x - half_gate, old.bottom - enc, old.center().x + half_gate, old.top + enc)
+        newpad = _box(new.left - enc, new.bottom - enc, new.right + enc, new.top + enc)
+        poly = ((poly - (oldpad - strip)) + newpad).merged()
+        licon = ((licon - _box(old.left, old.bottom, old.right, old.top)) + _box(new.left, new.bottom, new.right, new.top)).merged()
+        li = (li + _box(new.left, new.bottom, new.right, new.top)).merged()
+    poly_licon = licon.interacting(poly).not_interacting(_box(0, 0, 0, 0))
+    return poly, licon, li, poly_licon
+
+
 @dataclass
 class Legalised:
     gds: Path
@@ -295,7 +326,7 @@ def legalise(raw_gds: Path, cell: str, out_gds: Path, ports: list[str],
     half_dd = (_nm(R["difftap.3"]) + 1) // 2
     bb = diff.bbox()
     margin = 0
-    if bb.left < half_dd or W - bb.right < half_dd:
+    if fixes and (bb.left < half_dd or W - bb.right < half_dd):
         margin = _nm(ROW.site) // 2
         t = db.Trans(margin, 0)
         diff, poly, licon = diff.transformed(t), poly.transformed(t), licon.transformed(t)
@@ -326,6 +357,11 @@ def legalise(raw_gds: Path, cell: str, out_gds: Path, ports: list[str],
     npc = db.Region()
 
     if fixes:
+        # poly.2 between poly-contact pads of different gates in neighbouring
+        # columns (lclayout checks no via-to-via spacing): move both contacts
+        # apart along x until the pads keep poly.2.
+        poly, licon, li, poly_licon = _spread_poly_contacts(poly, licon, li, poly_licon)
+        poly_licon = licon.interacting(poly).not_interacting(diff)
         # licon.8a: poly enclosure 0.08 of poly contacts on one axis
         poly = _enclose_one_axis(poly_licon, poly, _nm(R["licon.8a"]), _nm(R["poly.2"]), cellbox)
         # npc over poly contacts (licon.15), merged across gaps below npc spacing
