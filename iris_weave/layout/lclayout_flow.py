@@ -32,28 +32,48 @@ and poly-to-diffusion 5 nm in its conflict model (otherwise contacts beside a
 gate conflict and nothing routes), and no hd tracks within a contact of the
 diffusion edges.
 
-What the legaliser fixes (measured, inverter, Magic drc(full), between two
-tapvpwrvgnd_1):
-  raw lclayout output (rails/wells/implants only added so Magic sees devices):
-  see RESULTS below; legalised: 0.
+What the legaliser fixes
+------------------------
+Measured with Magic drc(full), cell between two tapvpwrvgnd_1, "drc list
+count total" (per-rule numbers are boxes from "drc listall why"):
 
+  inv   (0.92 um from lclayout, 1.38 um legalised):
+        lclayout output + template only (legalise(fixes=False)): 37
+          li.5 diff contact 30, li.5 poly contact 8, met1.5 16,
+          licon.8a 8, diff/tap.3 25, li.6 6
+        legalised: 0.  LVS (Magic ext2spice lvs + netgen): "Circuits match
+        uniquely."  A lone cell shows only nwell.4, LU.2, LU.3 (no taps).
+  nand2 (1.38 um from lclayout, 1.84 um legalised):
+        template only: 53 (the above plus poly.2 3, li.5/licon.8a x2);
+        legalised: 0; LVS unique match.
+  einvp (tristate inverter, 4 transistors in two stacks): lclayout does not
+        route it (1000 PathFinder iterations, ~22 s): the TE (nfet) and TE_B
+        (pfet) gates share one gate column and there is room for only one
+        poly-contact row between the diffusions at 2.72 um.  Not closed.
+
+Fixes, in order:
+  - edge margin (difftap.3): lclayout puts diffusion 0.085 from the cell
+    edge, the tap cell's tap is 0.145 from its own; if diffusion is closer
+    than 0.135 to an edge the cell gets half a site on both sides (+1 site);
+  - poly.2: poly-contact pads of neighbouring gates (0.46 pitch, pads 0.27)
+    are 0.19 apart; lclayout has no via-to-via conflict, so the legaliser
+    moves both contacts apart along the poly (10 nm each);
   - licon.8a: poly pad over each poly contact widened to 0.08 on one axis;
-  - npc (licon.15): npc over poly contacts, gaps below npc spacing filled;
+  - npc (licon.15): npc = poly contacts + 0.1, gaps below npc.2 filled;
   - li.5: li1 enclosure 0.08 of each licon on one axis, the axis chosen to
-    keep li.3 to other nets;
+    keep li.3 (Euclidean) to other nets and stay inside the cell;
   - li.6 / m1.6: small li1 / met1 islands grown to the minimum area, away
-    from other nets;
-  - m1.5: met1 enclosure 0.06 of each mcon on one axis;
-  - template: met1 rails 0.48, li1 rails 0.17, mcons on the rails every site,
+    from other nets; m1.5 / m1.4: met1 around internal mcons;
+  - template: met1 rails 0.48, li1 rails 0.17, rail mcons at 0.145 + k*0.46,
     nwell from 1.305 (0.19 overhang), nsdm up to 1.015, psdm from 1.355,
-    hvtp from 1.25 (the pfet becomes pfet_01v8_hvt), areaid.standardc 81/4,
-    prBoundary 236/0;
-  - labels: signal pins as li1 label 67/5 + pin 67/16, VPWR/VGND on met1
-    68/5 + 68/16, VPB on nwell 64/5 + 64/16, VNB on pwell 64/59 + 122/16;
-    lclayout's stray net texts on drawing layers are dropped.
+    hvtp 1.25..2.72 (the pfet extracts as pfet_01v8_hvt), areaid.standardc
+    81/4, prBoundary 236/0;
+  - labels: signal pins li1 67/5 + 67/16, VPWR/VGND met1 68/5 + 68/16, VPB
+    nwell 64/5 + 64/16, VNB 64/59 + 122/16; lclayout's net texts on drawing
+    layers are dropped.
 
-RESULTS (filled in from measurements, see report at the end of this file's
-history): see ``MEASURED`` below.
+Run time: lclayout 0.5-0.8 s per cell (inv, nand2), legaliser < 10 ms, Magic
+DRC ~1 s, extraction + netgen ~1 s.  tests/test_lclayout_flow.py: ~8 s.
 """
 from __future__ import annotations
 
@@ -78,8 +98,6 @@ L = T.LAYERS
 
 POWER = {"VPWR", "VGND"}
 BULK = {"VPB": "VPWR", "VNB": "VGND"}
-
-MEASURED = {}  # filled in below the code (module constant, documentation only)
 
 
 def _nm(v: float) -> int:
@@ -510,8 +528,9 @@ class DrcResult:
     log: str
 
 
-def magic_drc(gds: Path, cell: str, with_taps: bool = True) -> DrcResult:
-    work = paths.work("lclayout_drc", cell)
+def magic_drc(gds: Path, cell: str, with_taps: bool = True, work: Path | None = None) -> DrcResult:
+    work = Path(work) if work else paths.work("lclayout_drc", cell)
+    work.mkdir(parents=True, exist_ok=True)
     top = cell
     g = Path(gds).resolve()
     if with_taps:
@@ -543,8 +562,9 @@ class LvsResult:
     layout_spice: str
 
 
-def lvs(gds: Path, cell: str, schematic: Path) -> LvsResult:
-    work = paths.work("lclayout_lvs", cell)
+def lvs(gds: Path, cell: str, schematic: Path, work: Path | None = None) -> LvsResult:
+    work = Path(work) if work else paths.work("lclayout_lvs", cell)
+    work.mkdir(parents=True, exist_ok=True)
     for f in work.glob("*.ext"):
         f.unlink()
     script = f"""
