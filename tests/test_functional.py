@@ -7,6 +7,7 @@ lies, with small hand-written models in tests/cases/functional/.
 from __future__ import annotations
 
 import json
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -19,7 +20,8 @@ from iris_weave import netlist as N
 from iris_weave.charz import vectors as V
 
 CASES = Path(__file__).parent / "cases" / "functional"
-WORK = paths.BUILD / "functional" / "tests"
+# one folder per test process: xdist workers must not share benches
+WORK = paths.BUILD / "functional" / "tests" / f"pid{os.getpid()}"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 LATCH_VEC = CASES / "latch_d_gate.json"
