@@ -160,8 +160,9 @@ def prepare_netlist(src: Path, cell: str, dst: Path) -> Subckt:
         kind = T.DEVICES.get(model)
         if kind is None:
             raise ValueError(f"unknown device model {model}")
-        w = _si(p["w"]) * 1e-6 if "u" not in p["w"].lower() else _si(p["w"])
-        l = _si(p["l"]) * 1e-6 if "u" not in p["l"].lower() else _si(p["l"])
+        # plain numbers are micrometres (the kit's convention); suffixed are SI
+        w = _si(p["w"]) if re.search(r"[a-z]", p["w"].lower()) else _si(p["w"]) * 1e-6
+        l = _si(p["l"]) if re.search(r"[a-z]", p["l"].lower()) else _si(p["l"]) * 1e-6
         bulk = BULK.get(b, b)
         mname = "M" + name[1:] if name[0].upper() == "X" else name
         out.append(f"{mname} {d} {g} {s} {bulk} {'nmos' if kind == 'n' else 'pmos'} "
@@ -509,7 +510,6 @@ def tap_test_layout(gds: Path, cell: str, out: Path) -> str:
     tap = lay.create_cell(T.HD_TAP)
     tap.copy_tree(tap_src)
     c = lay.cell(cell)
-    w = c.bbox().width() if False else None
     bnd = db.Region(c.begin_shapes_rec(lay.layer(*L["prBoundary.boundary"]))).bbox()
     site = _nm(ROW.site)
     top_name = f"{cell}_tapped"
