@@ -11,6 +11,17 @@ import pytest
 
 from iris_weave import paths, tech as T
 from iris_weave.layout import lclayout_flow as F
+from iris_weave.signoff import arrays, extract, lvs, magic_drc
+
+
+def drc_between_taps(gds, cell, work):
+    tl = arrays.taps_layout(gds, cell, paths.work("signoff", work) / f"{cell}__taps.gds")
+    return magic_drc.drc(tl.gds, tl.top, workname=work)
+
+
+def lvs_against(gds, cell, schematic, work):
+    ext = extract.extract(gds, cell, workname=work)
+    return lvs.lvs(ext.lvs, schematic, cell, workname=work), ext.lvs.read_text()
 
 CASES = Path(__file__).parent / "cases" / "lclayout"
 
@@ -71,16 +82,16 @@ def test_cell_is_hd_half_row(cell):
 
 @pytest.mark.parametrize("cell", ["inv", "nand2"])
 def test_drc_clean_between_taps(cell):
-    d = F.magic_drc(generated(cell).gds, cell, with_taps=True)
-    assert d.count == 0, d.errors
+    n, errs = drc_between_taps(generated(cell).gds, cell, f"lcl_{cell}")
+    assert n == 0, [str(e) for e in errs]
 
 
 @pytest.mark.parametrize("cell", ["inv", "nand2"])
 def test_lvs_unique_match(cell):
-    res = F.lvs(generated(cell).gds, cell, CASES / f"{cell}.sp")
-    assert res.match, res.report[-2000:]
-    assert "sky130_fd_pr__nfet_01v8 " in res.layout_spice
-    assert "sky130_fd_pr__pfet_01v8_hvt " in res.layout_spice
+    res, layout_spice = lvs_against(generated(cell).gds, cell, CASES / f"{cell}.sp", f"lcl_{cell}")
+    assert res.match, res.reason
+    assert "sky130_fd_pr__nfet_01v8 " in layout_spice
+    assert "sky130_fd_pr__pfet_01v8_hvt " in layout_spice
 
 
 def test_raw_lclayout_output_is_not_clean():
@@ -89,9 +100,9 @@ def test_raw_lclayout_output_is_not_clean():
     sc = F.read_subckt(CASES / "inv.sp", "inv")
     out = paths.work("lclayout", "inv") / "inv_nofix.gds"
     F.legalise(r.raw_gds, "inv", out, sc.ports, fixes=False)
-    d = F.magic_drc(out, "inv", with_taps=True, work=paths.work("lclayout_drc", "inv_nofix"))
-    assert d.count > 0
-    why = " ".join(d.errors)
+    n, errs = drc_between_taps(out, "inv", "lcl_inv_nofix")
+    assert n > 0
+    why = " ".join(e.rule for e in errs)
     assert "li.5" in why and "licon.8a" in why
 
 
@@ -99,5 +110,5 @@ def test_lvs_detects_wrong_schematic(tmp_path):
     """A schematic whose nfet source goes to VPWR must not match."""
     bad = tmp_path / "inv_bad.sp"
     bad.write_text((CASES / "inv.sp").read_text().replace("XMN Y A VGND VNB", "XMN Y A VPWR VNB"))
-    res = F.lvs(generated("inv").gds, "inv", bad, work=paths.work("lclayout_lvs", "inv_bad"))
+    res, _ = lvs_against(generated("inv").gds, "inv", bad, "lcl_inv_bad")
     assert not res.match

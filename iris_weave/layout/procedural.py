@@ -27,7 +27,6 @@ Geometry (all from :mod:`iris_weave.tech`):
 """
 from __future__ import annotations
 
-import itertools
 import json
 from dataclasses import dataclass, field
 from pathlib import Path
