@@ -86,6 +86,14 @@ class Column:
     x: float
     n: str | None
     p: str | None
+    wn: float = 0.0         # nfet / n-diffusion width at this column
+    wp: float = 0.0         # pfet / p-diffusion width at this column
+
+    def ndiff(self) -> tuple[float, float]:
+        return ND_Y0, ND_Y0 + self.wn
+
+    def pdiff(self) -> tuple[float, float]:
+        return PD_Y1 - self.wp, PD_Y1
 
 
 @dataclass
@@ -98,13 +106,15 @@ class Placement:
     labels: list[str] = field(default_factory=list)   # internal nodes to label
     pins: list[str] = field(default_factory=list)
 
-    @property
-    def pd_y0(self) -> float:
-        return PD_Y1 - self.wp
 
-    @property
-    def nd_y1(self) -> float:
-        return ND_Y0 + self.wn
+def _check_widths(path, where, wn, wp) -> None:
+    for w in (wn, wp):
+        if abs(w / tech.SIZING_GRID - round(w / tech.SIZING_GRID)) > 1e-6:
+            raise LayoutSourceError(f"{path}: {where}: width {w} off the {tech.SIZING_GRID} um grid")
+    if not (tech.NFET_MIN_W <= wn <= WN_MAX):
+        raise LayoutSourceError(f"{path}: {where}: wn={wn} outside [{tech.NFET_MIN_W}, {WN_MAX}]")
+    if not (tech.PFET_MIN_W <= wp <= WP_MAX):
+        raise LayoutSourceError(f"{path}: {where}: wp={wp} outside [{tech.PFET_MIN_W}, {WP_MAX}]")
 
 
 def load_source(path: Path, pins: list[str], storage: list[str]) -> Placement:
@@ -115,10 +125,7 @@ def load_source(path: Path, pins: list[str], storage: list[str]) -> Placement:
         raise LayoutSourceError(f"{path}:{e.lineno}: malformed layout source: {e.msg}") from None
     cell = src.get("cell") or path.parent.name
     wn, wp = float(src.get("wn", WN_MAX)), float(src.get("wp", 0.64))
-    if not (tech.NFET_MIN_W <= wn <= WN_MAX):
-        raise LayoutSourceError(f"{path}: wn={wn} outside [{tech.NFET_MIN_W}, {WN_MAX}]")
-    if not (tech.PFET_MIN_W <= wp <= WP_MAX):
-        raise LayoutSourceError(f"{path}: wp={wp} outside [{tech.PFET_MIN_W}, {WP_MAX}]")
+    _check_widths(path, "cell", wn, wp)
     cols = src.get("columns")
     if not isinstance(cols, list) or len(cols) % 2 == 0 or len(cols) < 3:
         raise LayoutSourceError(f"{path}: 'columns' must alternate C G C ... C (odd length >= 3)")
@@ -126,10 +133,28 @@ def load_source(path: Path, pins: list[str], storage: list[str]) -> Placement:
     width = site_width(span + 2 * EDGE)
     x0 = tech.snap((width - span) / 2)
     columns = []
-    for i, pair in enumerate(cols):
-        if not (isinstance(pair, list) and len(pair) == 2):
-            raise LayoutSourceError(f"{path}: column {i} must be [n, p], got {pair!r}")
-        columns.append(Column("C" if i % 2 == 0 else "G", tech.snap(x0 + i * COL), pair[0], pair[1]))
+    for i, entry in enumerate(cols):
+        kind = "C" if i % 2 == 0 else "G"
+        ok = isinstance(entry, list) and (len(entry) == 2 or (
+            kind == "G" and len(entry) == 3 and isinstance(entry[2], dict)))
+        if not ok:
+            raise LayoutSourceError(f"{path}: column {i} must be [n, p]"
+                                    f"{' or [n, p, {wn, wp}]' if kind == 'G' else ''}, got {entry!r}")
+        col = Column(kind, tech.snap(x0 + i * COL), entry[0], entry[1], wn, wp)
+        if len(entry) == 3:
+            col.wn = float(entry[2].get("wn", wn))
+            col.wp = float(entry[2].get("wp", wp))
+            _check_widths(path, f"column {i}", col.wn, col.wp)
+        columns.append(col)
+    # a contact column is as wide as the widest transistor beside it
+    for i, col in enumerate(columns):
+        if col.kind != "C":
+            continue
+        nbr = [columns[j] for j in (i - 1, i + 1) if 0 <= j < len(columns)]
+        wns = [g.wn for g in nbr if g.n is not None]
+        wps = [g.wp for g in nbr if g.p is not None]
+        col.wn = max(wns) if wns else wn
+        col.wp = max(wps) if wps else wp
     return Placement(cell, wn, wp, columns, width, labels=list(storage), pins=list(pins))
 
 
@@ -166,7 +191,7 @@ def terminals(pl: Placement) -> list[Term]:
     terms = []
     for i, c in enumerate(pl.columns):
         if c.kind == "C":
-            for side, net, (y0, y1) in (("n", c.n, (ND_Y0, pl.nd_y1)), ("p", c.p, (pl.pd_y0, PD_Y1))):
+            for side, net, (y0, y1) in (("n", c.n, c.ndiff()), ("p", c.p, c.pdiff())):
                 if net is None:
                     continue
                 ys = _licons(y0, y1)
@@ -367,11 +392,8 @@ def draw(pl: Placement) -> CellLayout:
     c = CellLayout(pl.cell, pl.width)
     draw_cell_frame(c)
     cols = pl.columns
-    nd = (ND_Y0, pl.nd_y1)
-    pd = (pl.pd_y0, PD_Y1)
-
     # diffusion runs, one row at a time
-    for row, yy in (("n", nd), ("p", pd)):
+    for row in ("n", "p"):
         run_start = None
         for i, col in enumerate(cols):
             net = col.n if row == "n" else col.p
@@ -380,9 +402,9 @@ def draw(pl: Placement) -> CellLayout:
                     run_start = i
                 continue
             if net is None:                          # diffusion broken here
-                _close_run(c, cols, run_start, i - 1, row, yy)
+                _close_run(c, cols, run_start, i - 1, row)
                 run_start = None
-        _close_run(c, cols, run_start, len(cols) - 1, row, yy)
+        _close_run(c, cols, run_start, len(cols) - 1, row)
 
     # gates and poly pads
     pad_ys = []
@@ -390,7 +412,7 @@ def draw(pl: Placement) -> CellLayout:
         if col.kind != "G":
             continue
         x = col.x
-        bot, top = nd[0] - R["poly.8"], pd[1] + R["poly.8"]
+        bot, top = ND_Y0 - R["poly.8"], PD_Y1 + R["poly.8"]
         if col.n is not None and col.n == col.p:
             yc = PAD_M
             c.rect("poly", x - POLY_W / 2, bot, x + POLY_W / 2, top)
@@ -414,7 +436,7 @@ def draw(pl: Placement) -> CellLayout:
     for col in cols:
         if col.kind != "C":
             continue
-        for net, (y0, y1) in ((col.n, nd), (col.p, pd)):
+        for net, (y0, y1) in ((col.n, col.ndiff()), (col.p, col.pdiff())):
             if net is None:
                 continue
             for y in _licons(y0, y1):
@@ -465,7 +487,7 @@ def draw(pl: Placement) -> CellLayout:
     return c
 
 
-def _close_run(c: CellLayout, cols, start, end, row, yy) -> None:
+def _close_run(c: CellLayout, cols, start, end, row) -> None:
     if start is None:
         return
     while end > start and cols[end].kind != "C":
@@ -476,7 +498,13 @@ def _close_run(c: CellLayout, cols, start, end, row, yy) -> None:
         net = cols[k].n if row == "n" else cols[k].p
         if net is None:
             raise LayoutSourceError(f"{c.name}: diffusion run ends without a contact at column {k}")
-    c.rect("diff", cols[start].x - DIFF_END, yy[0], cols[end].x + DIFF_END, yy[1])
+    for k in range(start, end + 1):
+        col = cols[k]
+        y0, y1 = col.ndiff() if row == "n" else col.pdiff()
+        if col.kind == "C":
+            c.rect("diff", col.x - DIFF_END, y0, col.x + DIFF_END, y1)
+        else:
+            c.rect("diff", cols[k - 1].x, y0, cols[k + 1].x, y1)
 
 
 def _poly_pad(c: CellLayout, x: float, y: float) -> None:
