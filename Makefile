@@ -25,6 +25,10 @@ layout: venv
 library: venv
 	$(PY) -m iris_weave library -j $(JOBS)
 
+.PHONY: views
+views: venv  # LEF, datasheets (cells/<cell>/), lef/iris_weave.lef, build/datasheet/*.png
+	$(PY) -m iris_weave.views
+
 test: venv
 	$(PY) -m pytest -n $(JOBS) --dist loadgroup -rA tests
 
