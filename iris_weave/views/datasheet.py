@@ -46,6 +46,7 @@ NOT_CHAR = "not characterised"
 KIT_EQUIVALENT = {
     "cfglat_1": "sky130_fd_sc_hd__dlxtp_1",
     "tgff_1": "sky130_fd_sc_hd__dfxtp_1",
+    "c2mff_1": "sky130_fd_sc_hd__dfxtp_1",
 }
 
 
@@ -256,6 +257,10 @@ def table_value(lib: Liberty, tbl: Group, point: dict[str, float]) -> float:
             raise LibertyError(f"{lib.path.name}: no reference value for variable {v}")
         scale = lib.units.cap_pf if "capacitance" in v else lib.units.time_ns
         conv.append(point[v] / scale)
+    if not idx:
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise LibertyError(f"{lib.path.name}: table {tbl.kind}({tbl.name}) has no index")
+        return rows[0][0]
     if len(idx) == 1:
         return _interp1(idx[0], rows[0] if len(rows) == 1 else [r[0] for r in rows], conv[0])
     if len(idx) == 2:

@@ -76,4 +76,21 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 ## Compared with the kit
 
-No kit equivalent named (definition.json has no "kit_equivalent").
+Nearest kit cell: `sky130_fd_sc_hd__dfxtp_1` (from the mapping in `iris_weave/views/datasheet.py` (definition.json has no "kit_equivalent" yet)). Kit area from its LEF, kit numbers from its Liberty files at the same reference point.
+
+| quantity | corner | unit | c2mff_1 | sky130_fd_sc_hd__dfxtp_1 | ratio |
+|---|---|---|---|---|---|
+| area | - | um2 | 30.029 | 20.019 | 1.50 |
+| width | - | sites | 24 | 16 | 1.50 |
+| CLK capacitance | tt_025C_1v80 | fF | not characterised | 1.794 | - |
+| D capacitance | tt_025C_1v80 | fF | not characterised | 1.678 | - |
+| CLK to Q delay, Q rise | tt_025C_1v80 | ps | not characterised | 369.7 | - |
+| CLK to Q delay, Q fall | tt_025C_1v80 | ps | not characterised | 345.5 | - |
+| internal energy at CLK, mean of rise and fall | tt_025C_1v80 | fJ | not characterised | 19.94 | - |
+| leakage | tt_025C_1v80 | pW | not characterised | 8.4 | - |
+| CLK capacitance | ss_100C_1v60 | fF | not characterised | 1.657 | - |
+| D capacitance | ss_100C_1v60 | fF | not characterised | 1.578 | - |
+| CLK to Q delay, Q rise | ss_100C_1v60 | ps | not characterised | 715.2 | - |
+| CLK to Q delay, Q fall | ss_100C_1v60 | ps | not characterised | 643.6 | - |
+| internal energy at CLK, mean of rise and fall | ss_100C_1v60 | fJ | not characterised | 15.37 | - |
+| leakage | ss_100C_1v60 | pW | not characterised | 14652.0 | - |
