@@ -125,7 +125,8 @@ def run_library(names: list[str] | None = None, jobs: int | None = None) -> list
                   f"(magic {r.magic_drc}, klayout {r.klayout_drc}, lvs {r.lvs_match}, "
                   f"xor {r.xor_equal or 'none'}, function {r.function}) {r.seconds}s", flush=True)
     results.sort(key=lambda r: r.cell)
-    write_report(results, time.time() - t0)
+    if set(names) == set(paths.all_cells()):      # the report covers the whole library
+        write_report(results, time.time() - t0)
     return results
 
 

@@ -161,8 +161,8 @@ def test_access_check_fails_on_covered_pin(macros):
     cell = CELLS[0]
     m = macros[cell]
     pin = m.pin(cellsrc.load(cell).inputs[0])
-    x0, y0, x1, y1 = pin.layers["li1"][0]
-    cover = dataclasses.replace(m, obs={**m.obs, "met1": m.obs.get("met1", []) + [(x0 - 20, y0 - 20, x1 + 20, y1 + 20)]})
+    lids = [(x0 - 20, y0 - 20, x1 + 20, y1 + 20) for x0, y0, x1, y1 in pin.layers["li1"]]
+    cover = dataclasses.replace(m, obs={**m.obs, "met1": m.obs.get("met1", []) + lids})
     assert pin.name in lef.covered_pins(cover)
     assert lef.access_spots(cover)[pin.name] == []
     # met1 0.135 um beside the narrowest via pair (0.26 um wide) removes a spot, 0.14 keeps it
@@ -266,8 +266,8 @@ def test_openroad_catches_a_covered_pin(macros, tmp_path):
     cell = CELLS[0]
     m = macros[cell]
     pin = m.pin(cellsrc.load(cell).inputs[0])
-    x0, y0, x1, y1 = pin.layers["li1"][0]
-    cover = dataclasses.replace(m, obs={**m.obs, "met1": m.obs.get("met1", []) + [(x0 - 20, y0 - 20, x1 + 20, y1 + 20)]})
+    lids = [(x0 - 20, y0 - 20, x1 + 20, y1 + 20) for x0, y0, x1, y1 in pin.layers["li1"]]
+    cover = dataclasses.replace(m, obs={**m.obs, "met1": m.obs.get("met1", []) + lids})
     damaged = tmp_path / "damaged.lef"
     damaged.write_text(lef.library_lef([cover]))
     log = _pin_access(damaged, cell, [pin.name], tmp_path / "run")

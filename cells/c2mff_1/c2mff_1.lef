@@ -15,7 +15,12 @@ MACRO c2mff_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 0.755 0.410 0.925 2.060 ;
+        RECT 0.755 0.410 0.925 1.445 ;
+        RECT 2.915 0.410 3.085 1.095 ;
+        RECT 6.515 0.410 6.685 1.095 ;
+        RECT 7.595 0.410 7.765 1.445 ;
+        RECT 2.195 1.265 2.365 1.875 ;
+        RECT 7.235 1.265 7.405 1.875 ;
     END
   END CLK
   PIN D
@@ -23,7 +28,7 @@ MACRO c2mff_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.475 0.780 1.645 1.345 ;
+        RECT 1.475 0.845 1.645 1.875 ;
     END
   END D
   PIN Q
@@ -81,22 +86,17 @@ MACRO c2mff_1
       RECT 4.715 0.300 4.885 2.310 ;
       RECT 6.875 0.300 7.045 2.310 ;
       RECT 9.755 0.300 9.925 2.310 ;
-      RECT 2.915 0.410 3.085 1.095 ;
-      RECT 6.515 0.410 6.685 1.095 ;
-      RECT 7.595 0.410 7.765 1.690 ;
       RECT 2.195 0.765 2.365 1.095 ;
       RECT 7.235 0.765 7.405 1.095 ;
-      RECT 3.635 0.780 3.805 1.345 ;
-      RECT 4.355 0.780 4.525 1.345 ;
-      RECT 5.795 0.780 5.965 1.345 ;
-      RECT 6.155 0.780 6.325 1.690 ;
-      RECT 7.955 0.780 8.125 1.345 ;
-      RECT 8.675 0.780 8.845 1.345 ;
-      RECT 10.115 0.780 10.285 1.345 ;
-      RECT 2.195 1.265 2.365 2.060 ;
-      RECT 2.915 1.265 3.085 1.690 ;
-      RECT 6.515 1.265 6.685 1.690 ;
-      RECT 7.235 1.265 7.405 1.690 ;
+      RECT 3.635 0.845 3.805 1.445 ;
+      RECT 4.355 0.845 4.525 1.875 ;
+      RECT 5.795 0.845 5.965 1.875 ;
+      RECT 6.155 0.845 6.325 2.310 ;
+      RECT 7.955 0.845 8.125 1.445 ;
+      RECT 8.675 0.845 8.845 1.445 ;
+      RECT 10.115 0.845 10.285 1.875 ;
+      RECT 2.915 1.265 3.085 2.310 ;
+      RECT 6.515 1.265 6.685 2.310 ;
       RECT 1.115 1.980 1.285 2.635 ;
       RECT 3.995 1.980 4.165 2.635 ;
       RECT 5.435 1.980 5.605 2.635 ;
@@ -105,15 +105,15 @@ MACRO c2mff_1
       RECT 0.000 2.635 11.040 2.805 ;
     LAYER met1 ;
       RECT 0.695 0.380 7.825 0.610 ;
-      RECT 0.335 0.750 2.425 0.980 ;
-      RECT 3.575 0.750 4.945 0.980 ;
-      RECT 6.095 0.750 7.465 0.980 ;
-      RECT 7.895 0.750 9.985 0.980 ;
-      RECT 2.495 1.120 6.025 1.350 ;
-      RECT 6.815 1.120 10.345 1.350 ;
-      RECT 0.335 1.490 6.745 1.720 ;
-      RECT 7.175 1.490 7.825 1.720 ;
-      RECT 0.695 1.860 2.425 2.090 ;
+      RECT 0.335 0.815 2.425 1.045 ;
+      RECT 3.575 0.815 4.945 1.045 ;
+      RECT 6.095 0.815 7.465 1.045 ;
+      RECT 7.895 0.815 9.985 1.045 ;
+      RECT 0.695 1.245 2.425 1.475 ;
+      RECT 7.175 1.245 7.825 1.475 ;
+      RECT 2.495 1.675 6.025 1.905 ;
+      RECT 6.815 1.675 10.345 1.905 ;
+      RECT 0.335 2.110 6.745 2.340 ;
   END
 END c2mff_1
 

@@ -23,7 +23,9 @@ MACRO cfglat_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 0.745 0.410 0.915 2.060 ;
+        RECT 2.905 0.765 3.075 1.095 ;
+        RECT 0.745 0.845 0.915 1.445 ;
+        RECT 1.465 1.265 1.635 2.310 ;
     END
   END GATE
   PIN Q
@@ -76,23 +78,21 @@ MACRO cfglat_1
       RECT 0.385 0.300 0.555 2.310 ;
       RECT 2.545 0.300 2.715 2.310 ;
       RECT 3.985 0.300 4.155 2.310 ;
-      RECT 2.905 0.410 3.075 1.095 ;
-      RECT 1.465 0.765 1.635 1.095 ;
-      RECT 2.185 0.780 2.355 1.345 ;
-      RECT 4.345 0.780 4.515 1.345 ;
-      RECT 5.065 0.780 5.235 1.345 ;
-      RECT 1.465 1.265 1.635 2.060 ;
-      RECT 2.905 1.265 3.075 1.690 ;
+      RECT 1.465 0.410 1.635 1.095 ;
+      RECT 2.185 0.410 2.355 1.445 ;
+      RECT 5.065 0.410 5.235 1.445 ;
+      RECT 4.345 0.845 4.515 1.445 ;
+      RECT 2.905 1.265 3.075 1.875 ;
       RECT 1.105 1.980 1.275 2.635 ;
       RECT 4.705 1.980 4.875 2.635 ;
       RECT 0.000 2.635 5.980 2.805 ;
     LAYER met1 ;
-      RECT 0.685 0.380 3.135 0.610 ;
-      RECT 0.325 0.750 1.695 0.980 ;
-      RECT 2.125 0.750 5.295 0.980 ;
-      RECT 2.485 1.120 4.575 1.350 ;
-      RECT 0.325 1.490 3.135 1.720 ;
-      RECT 0.685 1.860 1.695 2.090 ;
+      RECT 0.325 0.380 1.695 0.610 ;
+      RECT 2.125 0.380 5.295 0.610 ;
+      RECT 0.685 0.815 3.135 1.045 ;
+      RECT 0.685 1.245 1.695 1.475 ;
+      RECT 2.485 1.245 4.575 1.475 ;
+      RECT 0.325 1.675 3.135 1.905 ;
   END
 END cfglat_1
 

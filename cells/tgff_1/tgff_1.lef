@@ -7,7 +7,7 @@ MACRO tgff_1
   CLASS CORE ;
   FOREIGN tgff_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 11.040 BY 2.720 ;
+  SIZE 11.500 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN CLK
@@ -15,7 +15,7 @@ MACRO tgff_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 0.755 0.780 0.925 1.345 ;
+        RECT 4.945 0.845 5.115 1.445 ;
     END
   END CLK
   PIN D
@@ -23,7 +23,7 @@ MACRO tgff_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.715 0.300 4.885 2.310 ;
+        RECT 0.265 0.300 0.435 2.310 ;
     END
   END D
   PIN Q
@@ -31,7 +31,7 @@ MACRO tgff_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.875 0.300 7.045 2.310 ;
+        RECT 11.065 0.300 11.235 2.310 ;
     END
   END Q
   PIN VGND
@@ -40,7 +40,7 @@ MACRO tgff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 11.040 0.240 ;
+        RECT 0.000 -0.240 11.500 0.240 ;
     END
   END VGND
   PIN VNB
@@ -48,7 +48,7 @@ MACRO tgff_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 5.435 -0.085 5.605 0.085 ;
+        RECT 5.665 -0.085 5.835 0.085 ;
     END
   END VNB
   PIN VPB
@@ -56,7 +56,7 @@ MACRO tgff_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 11.230 2.910 ;
+        RECT -0.190 1.305 11.690 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -65,57 +65,57 @@ MACRO tgff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 11.040 2.960 ;
+        RECT 0.000 2.480 11.500 2.960 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 11.040 0.085 ;
-      RECT 1.115 0.085 1.285 0.630 ;
-      RECT 2.555 0.085 2.725 0.630 ;
-      RECT 6.155 0.085 6.325 0.630 ;
-      RECT 9.755 0.085 9.925 0.630 ;
-      RECT 0.395 0.300 0.565 2.310 ;
-      RECT 1.835 0.300 2.005 2.310 ;
-      RECT 3.995 0.300 4.165 2.310 ;
-      RECT 5.435 0.300 5.605 2.310 ;
-      RECT 7.595 0.300 7.765 2.310 ;
-      RECT 8.315 0.300 8.485 2.310 ;
-      RECT 10.475 0.300 10.645 2.310 ;
-      RECT 1.475 0.410 1.645 1.690 ;
-      RECT 4.355 0.410 4.525 1.095 ;
-      RECT 6.515 0.410 6.685 1.345 ;
-      RECT 10.115 0.410 10.285 1.345 ;
-      RECT 2.915 0.765 3.085 1.095 ;
-      RECT 7.955 0.765 8.125 1.095 ;
-      RECT 9.395 0.765 9.565 1.095 ;
-      RECT 3.275 0.780 3.445 2.060 ;
-      RECT 3.635 0.780 3.805 1.345 ;
-      RECT 5.795 0.780 5.965 1.345 ;
-      RECT 7.235 0.780 7.405 2.060 ;
-      RECT 8.675 0.780 8.845 1.345 ;
-      RECT 9.035 0.780 9.205 1.690 ;
-      RECT 2.915 1.265 3.085 1.690 ;
-      RECT 4.355 1.265 4.525 2.060 ;
-      RECT 7.955 1.265 8.125 1.690 ;
-      RECT 9.395 1.265 9.565 2.060 ;
-      RECT 1.115 1.980 1.285 2.635 ;
-      RECT 2.555 1.980 2.725 2.635 ;
-      RECT 6.155 1.980 6.325 2.635 ;
-      RECT 9.755 1.980 9.925 2.635 ;
-      RECT 0.000 2.635 11.040 2.805 ;
+      RECT 0.000 -0.085 11.500 0.085 ;
+      RECT 3.145 0.085 3.315 0.630 ;
+      RECT 5.305 0.085 5.475 0.630 ;
+      RECT 8.905 0.085 9.075 0.630 ;
+      RECT 10.345 0.085 10.515 0.630 ;
+      RECT 0.985 0.300 1.155 2.310 ;
+      RECT 1.705 0.300 1.875 2.310 ;
+      RECT 3.865 0.300 4.035 2.310 ;
+      RECT 4.585 0.300 4.755 2.310 ;
+      RECT 6.025 0.300 6.195 2.310 ;
+      RECT 6.745 0.300 6.915 2.310 ;
+      RECT 7.465 0.300 7.635 2.310 ;
+      RECT 9.625 0.300 9.795 2.310 ;
+      RECT 2.065 0.410 2.235 1.445 ;
+      RECT 7.825 0.410 7.995 1.445 ;
+      RECT 0.625 0.765 0.795 1.095 ;
+      RECT 2.785 0.765 2.955 1.095 ;
+      RECT 7.105 0.765 7.275 1.095 ;
+      RECT 8.545 0.765 8.715 1.095 ;
+      RECT 1.345 0.845 1.515 1.445 ;
+      RECT 3.505 0.845 3.675 1.445 ;
+      RECT 5.665 0.845 5.835 2.310 ;
+      RECT 6.385 0.845 6.555 1.875 ;
+      RECT 8.905 0.845 9.075 1.445 ;
+      RECT 9.265 0.845 9.435 2.310 ;
+      RECT 10.705 0.845 10.875 2.310 ;
+      RECT 0.625 1.265 0.795 1.875 ;
+      RECT 2.785 1.265 2.955 1.875 ;
+      RECT 7.105 1.265 7.275 1.875 ;
+      RECT 8.545 1.265 8.715 1.875 ;
+      RECT 3.145 1.980 3.315 2.635 ;
+      RECT 5.305 1.980 5.475 2.635 ;
+      RECT 8.905 1.980 9.075 2.635 ;
+      RECT 10.345 1.980 10.515 2.635 ;
+      RECT 0.000 2.635 11.500 2.805 ;
     LAYER met1 ;
-      RECT 1.415 0.380 4.585 0.610 ;
-      RECT 6.455 0.380 10.345 0.610 ;
-      RECT 0.335 0.750 1.705 0.980 ;
-      RECT 2.855 0.750 3.505 0.980 ;
-      RECT 3.935 0.750 6.025 0.980 ;
-      RECT 7.175 0.750 8.185 0.980 ;
-      RECT 8.975 0.750 9.625 0.980 ;
-      RECT 3.575 1.120 7.825 1.350 ;
-      RECT 8.615 1.120 10.705 1.350 ;
-      RECT 1.415 1.490 9.265 1.720 ;
-      RECT 1.775 1.860 9.625 2.090 ;
+      RECT 2.005 0.380 6.975 0.610 ;
+      RECT 7.765 0.380 9.855 0.610 ;
+      RECT 0.565 0.815 1.575 1.045 ;
+      RECT 2.725 0.815 4.095 1.045 ;
+      RECT 6.325 0.815 7.335 1.045 ;
+      RECT 8.485 0.815 9.135 1.045 ;
+      RECT 1.285 1.245 9.135 1.475 ;
+      RECT 0.565 1.675 8.775 1.905 ;
+      RECT 0.925 2.110 5.895 2.340 ;
+      RECT 7.405 2.110 10.935 2.340 ;
   END
 END tgff_1
 

@@ -28,6 +28,7 @@ Geometry (all from :mod:`iris_weave.tech`):
 from __future__ import annotations
 
 import json
+import random
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -64,13 +65,17 @@ NPC_ENC = R["licon.15"]
 
 
 def _tracks() -> list[float]:
+    """Horizontal met1 tracks, spread evenly between the rails.
+
+    As many as the minimum pitch allows, then spread: the extra room keeps a
+    router's via pad on a pin (met1 0.26 um tall) m1.2 clear of the tracks
+    above and below it.
+    """
     lo = T.rail_m1_width / 2 + R["m1.2"] + TRACK_H / 2
     hi = T.height - T.rail_m1_width / 2 - R["m1.2"] - TRACK_H / 2
-    ys, y = [], lo
-    while y <= hi + 1e-9:
-        ys.append(round(y, 4))
-        y += TRACK_PITCH
-    return ys
+    n = int((hi - lo) / TRACK_PITCH + 1e-9) + 1
+    pitch = (hi - lo) / (n - 1)
+    return [tech.snap(lo + i * pitch) for i in range(n)]
 
 
 TRACKS = _tracks()
@@ -123,6 +128,10 @@ def load_source(path: Path, pins: list[str], storage: list[str]) -> Placement:
         src = json.loads(path.read_text())
     except json.JSONDecodeError as e:
         raise LayoutSourceError(f"{path}:{e.lineno}: malformed layout source: {e.msg}") from None
+    return placement_from_dict(src, path, pins, storage)
+
+
+def placement_from_dict(src: dict, path, pins: list[str], storage: list[str]) -> Placement:
     cell = src.get("cell") or path.parent.name
     wn, wp = float(src.get("wn", WN_MAX)), float(src.get("wp", 0.64))
     _check_widths(path, "cell", wn, wp)
@@ -202,6 +211,10 @@ def terminals(pl: Placement) -> list[Term]:
                     hi = T.height
                 terms.append(Term(i, net, lo, hi, side))
         else:
+            for net, other in ((c.n, c.p), (c.p, c.n)):
+                if net in POWER and other is not None and other != net:
+                    raise LayoutSourceError(f"{pl.cell}: column {i}: a gate tied to {net} "
+                                            f"must be the only transistor of its column")
             if c.n is not None and c.n == c.p:
                 terms.append(Term(i, c.n, PAD_M - LI_PAD / 2, PAD_M + LI_PAD / 2, "g"))
             else:
@@ -209,6 +222,11 @@ def terminals(pl: Placement) -> list[Term]:
                     terms.append(Term(i, c.n, PAD_A - LI_PAD / 2, PAD_A + LI_PAD / 2, "gn"))
                 if c.p is not None:
                     terms.append(Term(i, c.p, PAD_B - LI_PAD / 2, PAD_B + LI_PAD / 2, "gp"))
+    for t in terms:     # a gate tied to a supply reaches its rail in li1
+        if t.side.startswith("g") and t.net == "VPWR":
+            t.hi = T.height
+        elif t.side.startswith("g") and t.net == "VGND":
+            t.lo = 0.0
     return terms
 
 
@@ -228,8 +246,18 @@ def _gap(a0, a1, b0, b1) -> float:
 
 
 class Router:
+    """Negotiated-congestion (PathFinder-style) router on the column/track grid.
+
+    Resources: li1 nodes ("L", col, track), met1 nodes ("M", col, track) and
+    the met1 gaps between neighbouring columns ("G", 2*col+-1, track), which
+    two different nets may not share (met1 ends of adjacent columns are
+    closer than m1.2).  Every net is routed each pass; resources used by more
+    than one net get dearer (present and history costs) until none is.
+    """
+
     def __init__(self, pl: Placement, terms: list[Term]):
         self.pl, self.terms = pl, terms
+        self.routed: dict[str, tuple] = {}
         self.ncol, self.ntr = len(pl.columns), len(TRACKS)
         self.fixed: dict[int, list[tuple[str, float, float]]] = {}
         for t in terms:
@@ -250,45 +278,66 @@ class Router:
                 if _gap(*self.node_iv(k), t.lo, t.hi) < LI_S - 1e-9
                 and self.li_allowed(t.net, t.col, *self.node_iv(k))]
 
-    def route_all(self, order: list[str]):
-        self.li_own: dict[tuple[int, int], str] = {}
-        self.li_edge: dict[tuple[int, int], str] = {}
-        self.m1_own: dict[tuple[int, int], str] = {}
-        self.m1_edge: dict[tuple[int, int], str] = {}
-        self.vias: dict[tuple[int, int], str] = {}
-        for net in order:
-            if not self.route_net(net):
-                return net
-        return None
+    @staticmethod
+    def resources(n):
+        layer, c, k = n
+        if layer == "L":
+            return (n,)
+        return (n, ("G", 2 * c - 1, k), ("G", 2 * c + 1, k))
 
-    # availability ------------------------------------------------------
-    def li_ok(self, net, c, k) -> bool:
-        o = self.li_own.get((c, k))
-        return (o is None or o == net) and self.li_allowed(net, c, *self.node_iv(k))
+    def neighbours(self, net, n):
+        layer, c, k = n
+        if layer == "L":
+            for kk in (k - 1, k + 1):
+                if 0 <= kk < self.ntr and self.li_allowed(net, c, *self.node_iv(kk)) and \
+                        self.li_allowed(net, c, min(TRACKS[k], TRACKS[kk]) - MCON / 2,
+                                        max(TRACKS[k], TRACKS[kk]) + MCON / 2):
+                    yield ("L", c, kk), 1.0
+            yield ("M", c, k), 2.5
+        else:
+            for cc in (c - 1, c + 1):
+                if 0 <= cc < self.ncol:
+                    yield ("M", cc, k), 1.0
+            if self.li_allowed(net, c, *self.node_iv(k)):
+                yield ("L", c, k), 2.5
 
-    def m1_ok(self, net, c, k) -> bool:
-        for cc in (c - 1, c, c + 1):
-            o = self.m1_own.get((cc, k))
-            if o is not None and o != net:
-                return False
-        return 0 <= c < self.ncol
+    @staticmethod
+    def owner(r, user):
+        """li1 reserved for a pin's access belongs to the pin's net."""
+        return user[7:] if r[0] == "L" and user.startswith("ACCESS:") else user
 
-    def route_net(self, net: str) -> bool:
+    def others(self, r, user) -> int:
+        users = self.occ.get(r)
+        if not users:
+            return 0
+        me = self.owner(r, user)
+        return len({self.owner(r, u) for u in users} - {me})
+
+    def cost(self, net, n, base):
+        c = 0.0
+        for r in self.resources(n):
+            others = self.others(r, net)
+            c += self.hist.get(r, 0.0) + self.pres * others
+        return base * (1.0 + c)
+
+    def route_net(self, net: str):
         import heapq
-        terms = [t for t in self.terms if t.net == net]
         groups = []
-        for t in terms:
-            nodes = self.term_nodes(t)
-            nodes = [k for k in nodes if self.li_ok(net, t.col, k)]
-            if not nodes:
-                return False
-            groups.append({("L", t.col, k) for k in nodes})
+        for t in self.terms:
+            if t.net == net:
+                nodes = self.term_nodes(t)
+                if not nodes:
+                    raise LayoutSourceError(f"{self.pl.cell}: a terminal of {net} in column "
+                                            f"{t.col} reaches no routing track")
+                groups.append({("L", t.col, k) for k in nodes})
         tree = set(groups[0])
-        # terminals sharing a column and a reachable node are joined already
-        pending = [g for g in groups[1:] if not (g & tree)]
+        edges = []
+        pending = []
         for g in groups[1:]:
             if g & tree:
                 tree |= g
+            else:
+                pending.append(g)
         while pending:
             targets = set().union(*pending)
             dist = {n: 0.0 for n in tree}
@@ -298,62 +347,134 @@ class Router:
             hit = None
             while heap:
                 d, n = heapq.heappop(heap)
-                if d > dist.get(n, 1e9):
+                if d > dist.get(n, float("inf")):
                     continue
                 if n in targets:
                     hit = n
                     break
                 for m, w in self.neighbours(net, n):
-                    nd = d + w
-                    if nd < dist.get(m, 1e9):
+                    nd = d + self.cost(net, m, w)
+                    if nd < dist.get(m, float("inf")):
                         dist[m] = nd
                         prev[m] = n
                         heapq.heappush(heap, (nd, m))
             if hit is None:
-                return False
+                raise LayoutSourceError(f"{self.pl.cell}: net {net} cannot reach all its terminals")
             path = [hit]
             while path[-1] not in tree:
                 path.append(prev[path[-1]])
-            self.commit(net, path)
+            edges += list(zip(path, path[1:]))
             tree |= set(path)
             for g in list(pending):
                 if g & tree:
                     tree |= g
                     pending.remove(g)
-        for n in tree:        # terminal nodes are li1 of this net too
-            if n[0] == "L":
-                self.li_own[(n[1], n[2])] = net
-        return True
+        return tree, edges
 
-    def neighbours(self, net, n):
-        layer, c, k = n
-        if layer == "L":
-            for kk in (k - 1, k + 1):
-                if 0 <= kk < self.ntr and self.li_ok(net, c, kk) and \
-                        self.li_allowed(net, c, min(TRACKS[k], TRACKS[kk]) - MCON / 2,
-                                        max(TRACKS[k], TRACKS[kk]) + MCON / 2):
-                    yield ("L", c, kk), 1.0
-            if self.m1_ok(net, c, k):
-                yield ("M", c, k), 2.5
-        else:
-            for cc in (c - 1, c + 1):
-                if self.m1_ok(net, cc, k):
-                    yield ("M", cc, k), 1.0
-            if self.li_ok(net, c, k):
-                yield ("L", c, k), 2.5
+    # Pin access: a block-level router leaves a li1 pin upwards with an mcon
+    # and a via1 stacked on one point; their met1 pads reach into the
+    # neighbouring tracks and columns.  Each signal pin therefore reserves one
+    # spot on its li1: the met1 node there and the gaps to its neighbours
+    # stay free of every net, the pin's own included (its met1 is an
+    # obstruction in the LEF).  The track spacing keeps the pad clear of the
+    # tracks above and below.
+    def access_candidates(self, net):
+        """(col, track, li1 chain) spots: on the pin's li1 or joined to it in li1."""
+        cands = {}
+        for t in self.terms:
+            if t.net != net:
+                continue
+            start = self.term_nodes(t)
+            for k0 in start:
+                cands.setdefault((t.col, k0), [])
+                for step in (-1, 1):
+                    chain, k = [], k0
+                    while 0 <= k + step < self.ntr:
+                        a, b = sorted((TRACKS[k], TRACKS[k + step]))
+                        if not self.li_allowed(net, t.col, a - MCON / 2, b + MCON / 2):
+                            break
+                        k += step
+                        chain = chain + [k]
+                        if (t.col, k) not in cands or len(cands[(t.col, k)]) > len(chain):
+                            cands[(t.col, k)] = [k0] + chain
+        return sorted(cands.items())
 
-    def commit(self, net, path):
-        for a, b in zip(path, path[1:]):
-            for n in (a, b):
-                (self.li_own if n[0] == "L" else self.m1_own)[(n[1], n[2])] = net
-            if a[0] != b[0]:
-                self.vias[(a[1], a[2])] = net
-            elif a[0] == "L":
-                self.li_edge[(a[1], min(a[2], b[2]))] = net
-            else:
-                self.m1_edge[(min(a[1], b[1]), a[2])] = net
-        n = path[0]
-        (self.li_own if n[0] == "L" else self.m1_own)[(n[1], n[2])] = net
+    def access_resources(self, c, k, chain):
+        return list(self.resources(("M", c, k))) + [("L", c, kk) for kk in chain]
+
+    def choose_access(self, net):
+        user = "ACCESS:" + net
+        best = None
+        for (c, k), chain in self.access_candidates(net):
+            cost = 0.1 * len(chain)
+            for r in self.access_resources(c, k, chain):
+                cost += self.hist.get(r, 0.0) + self.pres * self.others(r, user)
+            key = (cost, c, k)
+            if best is None or key < best[0]:
+                best = (key, (c, k, tuple(chain)))
+        if best is None:
+            raise LayoutSourceError(f"{self.pl.cell}: pin {net} has no li1 on a routing track")
+        return best[1]
+
+    def run(self, nets: list[str], pins: list[str] = (), passes: int = 40):
+        self.occ: dict = {}
+        self.hist: dict = {}
+        self.pres = 0.5
+        routes: dict[str, tuple] = {}
+        self.access: dict[str, tuple[int, int]] = {}
+        for _ in range(passes):
+            for net in list(nets) + ["ACCESS:" + p for p in pins]:
+                if net in routes:
+                    for r in routes[net]:
+                        self.occ[r].discard(net)
+                if net.startswith("ACCESS:"):
+                    spot = self.choose_access(net[7:])
+                    self.access[net[7:]] = spot
+                    used = set(self.access_resources(*spot))
+                    routes[net] = used
+                else:
+                    tree, edges = self.route_net(net)
+                    self.routed[net] = (tree, edges)
+                    used = {r for n in tree for r in self.resources(n)}
+                    routes[net] = used
+                for r in used:
+                    self.occ.setdefault(r, set()).add(net)
+            over = [r for r, users in self.occ.items()
+                    if len({self.owner(r, u) for u in users}) > 1]
+            if not over:
+                self._commit(self.routed)
+                return
+            for r in over:
+                self.hist[r] = self.hist.get(r, 0.0) + 1.0
+            self.pres = min(self.pres * 1.3, 1e4)
+        worst = sorted({u.replace("ACCESS:", "access to ") for r in over for u in self.occ[r]})
+        raise LayoutSourceError(f"{self.pl.cell}: the router could not separate nets "
+                                f"{', '.join(worst)} (5 met1 tracks)")
+
+    def _commit(self, routes):
+        self.li_own, self.li_edge, self.m1_own, self.m1_edge, self.vias = {}, {}, {}, {}, {}
+        for net, (c, k, chain) in self.access.items():   # the spot lies on the pin's li1
+            for a, b in zip(chain, chain[1:]):
+                self.li_edge[(c, min(a, b))] = net
+            for kk in chain:
+                self.li_own[(c, kk)] = net
+        for net, (tree, edges) in routes.items():
+            for n in tree:
+                if n[0] == "L":
+                    self.li_own[(n[1], n[2])] = net
+            for a, b in edges:
+                for n in (a, b):
+                    if n[0] == "M":
+                        self.m1_own[(n[1], n[2])] = net
+                if a[0] != b[0]:
+                    self.vias[(a[1], a[2])] = net
+                elif a[0] == "L":
+                    self.li_edge[(a[1], min(a[2], b[2]))] = net
+                else:
+                    self.m1_edge[(min(a[1], b[1]), a[2])] = net
+
+
+RESTARTS = 8
 
 
 def route(pl: Placement) -> Router:
@@ -361,16 +482,21 @@ def route(pl: Placement) -> Router:
     cols_of: dict[str, set[int]] = {}
     for t in terms:
         cols_of.setdefault(t.net, set()).add(t.col)
-    nets = [n for n in cols_of if n not in POWER]
-    order = sorted(nets, key=lambda n: (-(max(cols_of[n]) - min(cols_of[n])), n))
-    r = Router(pl, terms)
-    for _ in range(4 * len(order) + 1):
-        failed = r.route_all(order)
-        if failed is None:
+    nets = sorted((n for n in cols_of if n not in POWER),
+                  key=lambda n: (-(max(cols_of[n]) - min(cols_of[n])), n))
+    pins = [p for p in pl.pins if p in cols_of and p not in POWER]
+    err = None
+    for seed in range(RESTARTS):          # deterministic restarts in other net orders
+        order = list(nets)
+        if seed:
+            random.Random(seed).shuffle(order)
+        r = Router(pl, terms)
+        try:
+            r.run(order, pins)
             return r
-        order.remove(failed)
-        order.insert(0, failed)
-    raise LayoutSourceError(f"{pl.cell}: the router could not connect net {failed}")
+        except LayoutSourceError as e:
+            err = e
+    raise err
 
 
 def _merge(ivs: list[tuple[float, float]]) -> list[tuple[float, float]]:
@@ -477,8 +603,8 @@ def draw(pl: Placement) -> CellLayout:
             continue
         if net not in net_shapes:
             raise LayoutSourceError(f"{pl.cell}: pin {net} has no li1 shape in the layout source")
-        box = max(net_shapes[net], key=lambda b: b[3] - b[1])
-        c.pin(net, "li1", box)
+        for box in net_shapes[net]:      # all li1 of a pin net is the pin, as in the kit
+            c.pin(net, "li1", box)
     for net in pl.labels:
         if net not in net_shapes:
             raise LayoutSourceError(f"{pl.cell}: storage node {net} has no li1 shape")

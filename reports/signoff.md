@@ -6,7 +6,8 @@ in the abutment array (itself, its mirror, a kit cell, two rows, taps).
 
 | cell | generator | sites | um x um | Magic DRC taps/abut | KLayout DRC taps/abut | LVS | XOR equal kit cells | function tt / ss mismatches |
 |---|---|---|---|---|---|---|---|---|
+| c2mff_1 | procedural | 24 | 11.04 x 2.72 | 0/0 | 0/0 | unique match | none | 0 / 0 |
 | cfglat_1 | procedural | 13 | 5.98 x 2.72 | 0/0 | 0/0 | unique match | none | 0 / 0 |
-| tgff_1 | procedural | 24 | 11.04 x 2.72 | 0/0 | 0/0 | unique match | none | 0 / 0 |
+| tgff_1 | procedural | 25 | 11.50 x 2.72 | 0/0 | 0/0 | unique match | none | 0 / 0 |
 
-Whole rebuild: 13 s with 8 cores.
+Whole rebuild: 18 s with 8 cores.

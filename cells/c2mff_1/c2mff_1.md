@@ -46,9 +46,9 @@ Pin access (from the LEF, `iris_weave.views.lef.access_spots`): positions on the
 
 | pin | access positions | on a met1 track |
 |---|---|---|
-| CLK | 0 | 0 |
-| D | 0 | 0 |
-| Q | 119 | 2 |
+| CLK | 27 | 0 |
+| D | 10 | 0 |
+| Q | 35 | 2 |
 
 ## Layout
 

@@ -46,9 +46,9 @@ Pin access (from the LEF, `iris_weave.views.lef.access_spots`): positions on the
 
 | pin | access positions | on a met1 track |
 |---|---|---|
-| D | 45 | 1 |
-| GATE | 0 | 0 |
-| Q | 193 | 3 |
+| D | 8 | 1 |
+| GATE | 8 | 1 |
+| Q | 267 | 4 |
 
 ## Layout
 

@@ -36,9 +36,9 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | quantity | value |
 |---|---|
-| width | 11.040 um = 24 sites of 0.46 um |
+| width | 11.500 um = 25 sites of 0.46 um |
 | height | 2.720 um = 1 unithd row |
-| area | 30.029 um2 |
+| area | 31.280 um2 |
 | LEF site | unithd |
 | generator | procedural (`iris_weave/layout/procedural.py`) |
 
@@ -46,9 +46,9 @@ Pin access (from the LEF, `iris_weave.views.lef.access_spots`): positions on the
 
 | pin | access positions | on a met1 track |
 |---|---|---|
-| CLK | 3 | 0 |
-| D | 0 | 0 |
-| Q | 0 | 0 |
+| CLK | 10 | 0 |
+| D | 35 | 2 |
+| Q | 267 | 4 |
 
 ## Layout
 
@@ -80,8 +80,8 @@ Nearest kit cell: `sky130_fd_sc_hd__dfxtp_1` (from the mapping in `iris_weave/vi
 
 | quantity | corner | unit | tgff_1 | sky130_fd_sc_hd__dfxtp_1 | ratio |
 |---|---|---|---|---|---|
-| area | - | um2 | 30.029 | 20.019 | 1.50 |
-| width | - | sites | 24 | 16 | 1.50 |
+| area | - | um2 | 31.280 | 20.019 | 1.56 |
+| width | - | sites | 25 | 16 | 1.56 |
 | CLK capacitance | tt_025C_1v80 | fF | not characterised | 1.794 | - |
 | D capacitance | tt_025C_1v80 | fF | not characterised | 1.678 | - |
 | CLK to Q delay, Q rise | tt_025C_1v80 | ps | not characterised | 369.7 | - |
