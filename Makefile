@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 STAMP   := $(VENV)/.installed
 
-.PHONY: all venv library layout test clean
+.PHONY: all venv library layout test clean characterise
 
 all: library
 
@@ -28,6 +28,9 @@ library: venv
 .PHONY: views
 views: venv  # LEF, datasheets (cells/<cell>/), lef/iris_weave.lef, build/datasheet/*.png
 	$(PY) -m iris_weave.views
+
+characterise: venv
+	IRIS_WEAVE_JOBS=$(JOBS) $(PY) -m iris_weave.charz
 
 test: venv
 	$(PY) -m pytest -n $(JOBS) --dist loadgroup -rA tests

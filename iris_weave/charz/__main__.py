@@ -1,0 +1,64 @@
+"""python -m iris_weave.charz [cells...] [--corner C] [--check]
+
+Extracts every cell afresh, characterises it at every corner (ngspice
+processes: $IRIS_WEAVE_JOBS or os.cpu_count()), writes
+lib/iris_weave__<corner>.lib and the specify blocks of cells/<cell>/<cell>.v
+(from the tt data).  With --out DIR the files go to DIR instead (the
+committed ones are left alone; used by the tests to compare).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from iris_weave import paths, tech
+from iris_weave.views import liberty, verilog
+
+from . import characterise as ch
+
+TT = "tt_025C_1v80"
+
+
+def run(cells: list[str] | None = None, corners: list[str] | None = None,
+        out: Path | None = None) -> dict:
+    t0 = time.time()
+    cells = cells or paths.all_cells()
+    corners = corners or list(tech.CORNERS)
+    datas = ch.characterise_library(cells, corners)
+    files = {}
+    for c in corners:
+        dest = (Path(out) / liberty.lib_path(c).name) if out else None
+        files[c] = liberty.write(datas, c, dest)
+    for d in datas:
+        if d["corner"] != TT:
+            continue
+        src = paths.CELLS / d["cell"] / f"{d['cell']}.v"
+        if out:
+            dst = Path(out) / f"{d['cell']}.v"
+            dst.write_text(verilog.render(src.read_text(), d))
+        else:
+            verilog.write(src, d)
+    times = {f"{d['cell']}@{d['corner']}": d["seconds"] for d in datas}
+    summary = {"seconds": round(time.time() - t0, 1), "per_cell_corner": times,
+               "libs": {c: str(f) for c, f in files.items()}}
+    (paths.BUILD / "charz").mkdir(parents=True, exist_ok=True)
+    (paths.BUILD / "charz" / "summary.json").write_text(json.dumps(summary, indent=1))
+    return summary
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m iris_weave.charz")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--corner", action="append")
+    ap.add_argument("--out", type=Path)
+    a = ap.parse_args(argv)
+    s = run(a.cells or None, a.corner, a.out)
+    print(json.dumps(s, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

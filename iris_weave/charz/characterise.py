@@ -1,0 +1,299 @@
+"""Characterise a cell at a corner: NLDM delay/transition tables, input
+capacitance, internal power, leakage, setup/hold and minimum pulse width.
+
+    data = characterise("tgff_1", "tt_025C_1v80")      # dict, Liberty units
+    datas = characterise_library()                     # every cell x corner
+
+Units of the returned data (the kit's Liberty units): time ns, capacitance
+pF, energy pJ (internal power), power nW (leakage).  Intermediate files go
+to build/charz/<corner>/<cell>/; the data to build/charz/<corner>/<cell>.json.
+
+Indices (the kit's sky130_fd_sc_hd 7x7 style):
+  input slew  SLEWS (20-80 %, ns): the kit's own seven values;
+  load        7 points geometric from 0.0005 pF to the cell's max_capacitance;
+  constraints CONSTRAINT_SLEWS (ns) for related (clock) x constrained (data),
+              the kit's 3x3 values.
+Measurement thresholds: delay 50 %, slew 20-80 % (the kit's header).
+"""
+from __future__ import annotations
+
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from iris_weave import cells as cellsrc
+from iris_weave import paths, tech
+
+from . import bench, constraints, stimuli
+from .spec import Spec, from_cell
+
+SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]   # ns
+CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]                                           # ns
+MIN_LOAD = 0.0005                                                             # pF
+CAP_SLEW = SLEWS[2]          # ns: input slew of the capacitance measurement
+CAP_SETTLE = 1e-9            # s: charge is integrated over the ramp and this long after
+MIN_POINTS_PER_JOB = 12   # a job loads the models once (~3.5 s): keep it busy
+
+
+def loads_for(spec: Spec) -> list[float]:
+    r = np.geomspace(MIN_LOAD, spec.max_capacitance, 7)
+    return [float(f"{x:.4g}") for x in r]
+
+
+def extracted(cell: str) -> Path:
+    """Layout and Magic extraction (with parasitic C) of the cell, done afresh
+    in build/signoff/charz_<cell>/ (the same stages as flow.run_cell)."""
+    from iris_weave import flow
+    from iris_weave.signoff import extract
+    c = cellsrc.load(cell)
+    gds = flow.build_layout(c, paths.BUILD / "charz" / "gds" / f"{cell}.gds")
+    ports = list(c.pins) + list(cellsrc.POWER_PINS)
+    return Path(extract.extract(gds, cell, ports=ports, workname=f"charz_{cell}").pex)
+
+
+def area(cell: str) -> float:
+    """Cell area in um^2 from its layout's boundary (layout built if missing)."""
+    from iris_weave import flow
+    from iris_weave.signoff import arrays
+    gds = paths.BUILD / "charz" / "gds" / f"{cell}.gds"
+    if not gds.exists():
+        flow.build_layout(cellsrc.load(cell), gds)
+    w, h = arrays.cell_size(gds, cell)
+    return round(w * h, 6)
+
+
+def workroot(corner: str, cell: str) -> Path:
+    p = paths.BUILD / "charz" / corner / cell
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+class _Runner:
+    """Runs lists of points for one cell/corner, split into parallel jobs."""
+
+    def __init__(self, netlist: Path, cell: str, corner: tech.Corner, root: Path, tag: str):
+        self.netlist, self.cell, self.corner, self.root, self.tag = netlist, cell, corner, root, tag
+        self.n = 0
+
+    def __call__(self, pts: list[bench.Point], label: str = "", dut: bool = True) -> list[bench.Run]:
+        if not pts:
+            return []
+        nj = max(1, min(bench.slots(), -(-len(pts) // MIN_POINTS_PER_JOB)))
+        per = -(-len(pts) // nj)
+        jobs = []
+        for j in range(nj):
+            self.n += 1
+            jobs.append(bench.Job(self.netlist, self.cell, self.corner, pts[j * per:(j + 1) * per],
+                                  self.root / f"job{self.n:03d}", f"{label} {j + 1}/{nj}", dut))
+        out = []
+        for r in bench.run_jobs(jobs, progress=f"{self.tag} {label}"):
+            out.extend(r)
+        return out
+
+
+def characterise(cell: str, corner: str, netlist: Path | None = None) -> dict:
+    t0 = time.time()
+    c = cellsrc.load(cell)
+    spec = from_cell(c)
+    cor = tech.CORNERS[corner]
+    if netlist is None:
+        netlist = extracted(cell)
+    root = workroot(corner, cell)
+    run = _Runner(Path(netlist).resolve(), cell, cor, root, f"{cell}@{corner}")
+    vdd = cor.vdd
+    loads = loads_for(spec)
+    data: dict = {"cell": cell, "corner": corner, "vdd": vdd, "temp": cor.temp,
+                  "process": cor.process,
+                  "spec": {"kind": spec.kind, "clock": spec.clock, "data": spec.data,
+                           "clock_active": spec.clock_active, "functions": spec.functions,
+                           "inputs": spec.inputs, "outputs": spec.outputs,
+                           "max_capacitance": spec.max_capacitance},
+                  "index": {"slew": SLEWS, "load": loads, "constraint": CONSTRAINT_SLEWS}}
+
+    # the batches do not depend on each other: run them side by side
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        f_pins = ex.submit(_input_pins, spec, run)
+        f_leak = ex.submit(_leakage, spec, run)
+        f_arcs = ex.submit(_arcs, spec, run, loads, vdd)
+        f_cons = ex.submit(_constraints, spec, run) if spec.sequential else None
+        pins = f_pins.result()
+        data["leakage"], data["cell_leakage"] = f_leak.result()
+        arcs = f_arcs.result()
+        if f_cons:
+            data["constraints"], mpw = f_cons.result()
+            for lvl, v in mpw.items():
+                pins[spec.clock][f"min_pulse_width_{lvl}"] = v
+        else:
+            data["constraints"] = []
+    # arc internal energy: less the related pin's own (quiet) energy at the same slew
+    for a in arcs:
+        pw = pins[a["related"]].get("power")
+        for d in ("rise", "fall"):
+            e = np.array(a.pop(f"_{d}_energy"))
+            if pw is not None:
+                e = e - np.array(pw[a.pop(f"_{d}_in")])[:, None]
+            else:
+                a.pop(f"_{d}_in")
+            a[f"{d}_power"] = e.tolist()
+    data["area"] = area(cell)
+    data["pins"] = pins
+    data["arcs"] = arcs
+    data["seconds"] = round(time.time() - t0, 1)
+    out = paths.BUILD / "charz" / corner / f"{cell}.json"
+    out.write_text(json.dumps(data, indent=1))
+    print(f"[charz] {cell}@{corner}: done in {data['seconds']} s", file=sys.stderr, flush=True)
+    return data
+
+
+def _arcs(spec: Spec, run: _Runner, loads: list[float], vdd: float) -> list[dict]:
+    pts, keys = [], []
+    for ai, arc in enumerate(spec.arcs):
+        for i, s in enumerate(SLEWS):
+            for j, l in enumerate(loads):
+                p, ev = stimuli.arc_point(spec, arc, s * 1e-9, l * 1e-12)
+                pts.append(p)
+                keys.append((ai, i, j, ev))
+    runs = run(pts, "delay")
+    res = []
+    n = len(SLEWS)
+    for ai, arc in enumerate(spec.arcs):
+        t = {k: np.zeros((n, len(loads))) for k in
+             ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+              "_rise_energy", "_fall_energy")}
+        ins = {}
+        for (aj, i, j, evs), r in zip(keys, runs):
+            if aj != ai:
+                continue
+            cl = loads[j] * 1e-12
+            for ev in evs:
+                d = "rise" if ev.out_rising else "fall"
+                tin = r.cross(arc.related, 0.5, ev.rising_in, ev.t - 1e-12)
+                tout = r.cross(arc.output, 0.5, ev.out_rising, ev.t)
+                lo, hi = (0.2, 0.8) if ev.out_rising else (0.8, 0.2)
+                t1 = r.cross(arc.output, lo, ev.out_rising, ev.t)
+                t2 = r.cross(arc.output, hi, ev.out_rising, ev.t)
+                if None in (tin, tout, t1, t2):
+                    raise RuntimeError(f"{spec.cell}: arc {arc.related}->{arc.output} "
+                                       f"slew {SLEWS[i]} load {loads[j]}: no output {d}")
+                t[f"cell_{d}"][i, j] = (tout - tin) * 1e9
+                t[f"{d}_transition"][i, j] = (t2 - t1) * 1e9
+                e = r.energy(ev.t, ev.t + ev.window) - 0.5 * cl * vdd ** 2
+                t[f"_{d}_energy"][i, j] = e * 1e12
+                ins[d] = "rise" if ev.rising_in else "fall"
+        a = {"related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
+             "sense": arc.sense, "side": arc.side}
+        a.update({k: v.tolist() for k, v in t.items()})
+        a["_rise_in"], a["_fall_in"] = ins["rise"], ins["fall"]
+        res.append(a)
+    return res
+
+
+def _input_pins(spec: Spec, run: _Runner) -> dict:
+    pts, keys = [], []
+    for p in spec.inputs:
+        for i, s in enumerate(SLEWS):
+            for pt, evs, state in stimuli.quiet_toggle(spec, p, s * 1e-9):
+                pts.append(pt)
+                keys.append((p, i, evs))
+    runs = run(pts, "pins")
+    # the same stimuli with no cell: the fixture's own charge (subtracted)
+    cap_pts = [(pt, k) for pt, k in zip(pts, keys) if k[1] == SLEWS.index(CAP_SLEW)]
+    fixture = run([pt for pt, _ in cap_pts], "fixture", dut=False)
+    fix_q = {}
+    for (pt, (p, i, evs)), r in zip(cap_pts, fixture):
+        for ev in evs:
+            q = r.charge(p, ev.t, ev.t + ev.ramp + CAP_SETTLE)
+            fix_q.setdefault((p, ev.rising_in), []).append(q)
+    pins = {}
+    for p in spec.inputs:
+        e = {"rise": [[] for _ in SLEWS], "fall": [[] for _ in SLEWS]}
+        q = {"rise": [], "fall": []}
+        for (pp, i, evs), r in zip(keys, runs):
+            if pp != p:
+                continue
+            for ev in evs:
+                d = "rise" if ev.rising_in else "fall"
+                e[d][i].append(r.energy(ev.t, ev.t + ev.window) * 1e12)
+                if SLEWS[i] == CAP_SLEW:
+                    qq = r.charge(p, ev.t, ev.t + ev.ramp + CAP_SETTLE)
+                    q[d].append(abs(qq))
+        info: dict = {"direction": "input", "clock": p == spec.clock}
+        if not q["rise"]:
+            raise RuntimeError(f"{spec.cell}: pin {p} has no state in which it toggles quietly")
+        for d in ("rise", "fall"):
+            fq = np.mean(np.abs(fix_q[(p, d == "rise")]))
+            info[f"{d}_capacitance"] = (float(np.mean(q[d])) - fq) / spec_vdd(run) * 1e12
+        info["capacitance"] = 0.5 * (info["rise_capacitance"] + info["fall_capacitance"])
+        info["power"] = {d: [float(np.mean(v)) for v in e[d]] for d in e}
+        pins[p] = info
+    for o in spec.outputs:
+        pins[o] = {"direction": "output", "function": spec.functions[o],
+                   "max_capacitance": spec.max_capacitance}
+    return pins
+
+
+def spec_vdd(run: _Runner) -> float:
+    return run.corner.vdd
+
+
+def _leakage(spec: Spec, run: _Runner) -> tuple[list[dict], float]:
+    states = stimuli.leakage_states(spec)
+    pts, starts = [], []
+    for st in states:
+        p, t = stimuli.leakage_point(spec, st)
+        pts.append(p)
+        starts.append(t)
+    runs = run(pts, "leakage")
+    out = []
+    for st, t, r in zip(states, starts, runs):
+        pw = r.energy(t, r.point.tstop) / (r.point.tstop - t)
+        out.append({"when": stimuli.when(spec, st), "value": pw * 1e9})
+    return out, float(np.mean([o["value"] for o in out]))
+
+
+def _constraints(spec: Spec, run: _Runner) -> tuple[list[dict], dict]:
+    ns = [s * 1e-9 for s in CONSTRAINT_SLEWS]
+    sh = constraints.setup_hold_searches(spec, ns, ns)
+    pw = constraints.pulse_searches(spec)
+    rounds = [0]
+
+    def rp(pts):
+        rounds[0] += 1
+        return run(pts, f"constraints round {rounds[0]}")
+    constraints.solve(sh + pw, rp)
+    samp = (1 - spec.clock_active) if spec.kind == "latch" else spec.clock_active
+    edge = "rising" if samp == 1 else "falling"
+    out = []
+    n = len(CONSTRAINT_SLEWS)
+    for kind in ("setup", "hold"):
+        g = {"pin": spec.data, "related": spec.clock, "timing_type": f"{kind}_{edge}"}
+        for d in ("rise", "fall"):
+            m = np.zeros((n, n))
+            for s in sh:
+                k, dd, sr, sc = s.key
+                if k == kind and dd == d:
+                    m[ns.index(sr), ns.index(sc)] = s.result * 1e9
+            g[d] = m.tolist()
+        out.append(g)
+    mpw = {s.key[1]: s.result * 1e9 for s in pw}
+    return out, mpw
+
+
+def characterise_library(cells: list[str] | None = None, corners: list[str] | None = None,
+                         netlists: dict[str, Path] | None = None) -> list[dict]:
+    """Every cell x corner; cells/corners run side by side, ngspice processes
+    limited to os.cpu_count() by the bench."""
+    cells = cells or paths.all_cells()
+    corners = corners or list(tech.CORNERS)
+    if netlists is None:
+        with ThreadPoolExecutor(max_workers=len(cells)) as ex:
+            netlists = dict(zip(cells, ex.map(extracted, cells)))
+    todo = [(c, k) for k in corners for c in cells]
+    with ThreadPoolExecutor(max_workers=len(todo)) as ex:
+        futs = [ex.submit(characterise, c, k, netlists[c]) for c, k in todo]
+        return [f.result() for f in futs]

@@ -1,0 +1,269 @@
+"""What a cell does, as data, for characterisation and the timing views.
+
+Read from ``cells/<cell>/definition.json``.  The optional key ``"liberty"``
+describes the cell in Liberty's own terms::
+
+    "liberty": {
+      "outputs": {"Q": "IQ"},                         # Liberty function per output
+      "ff":    {"clocked_on": "CLK", "next_state": "D"},   # edge-triggered storage
+      "latch": {"enable": "GATE", "data_in": "D"},         # level-sensitive storage
+      "max_capacitance": 0.1                          # pF, top of the load index
+    }
+
+Exactly one of ``ff``/``latch`` for a sequential cell, none for a
+combinational one (then every output has a Boolean ``function`` over the
+input pins, e.g. ``"!(A&B)"``; ``&``/``*``, ``|``/``+``, ``^``, ``!``/postfix
+``'`` and parentheses as in Liberty).  ``clocked_on`` / ``enable`` may be
+prefixed ``!`` for a falling edge / active-low enable.
+
+When ``"liberty"`` is absent, the cell's ``"function"`` kind supplies the
+default the flow already uses for its vector sets (``flop``: ``ff`` on
+CLK/D, ``latch``: ``latch`` on GATE/D; every output ``IQ``).  Nothing here
+or in the measurement code names a particular cell.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass, field
+
+from iris_weave import cells as cellsrc
+
+
+class SpecError(ValueError):
+    pass
+
+
+DEFAULTS = {
+    "flop": {"ff": {"clocked_on": "CLK", "next_state": "D"}},
+    "latch": {"latch": {"enable": "GATE", "data_in": "D"}},
+}
+DEFAULT_MAX_CAP = 0.1   # pF
+
+
+# --------------------------------------------------------------------------
+# Boolean functions in Liberty syntax
+# --------------------------------------------------------------------------
+_TOK = re.compile(r"\s*(?:(\w+)|(.))")
+
+
+def _parse(expr: str):
+    toks = [(a or b) for a, b in _TOK.findall(expr) if (a or b).strip()]
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def primary():
+        t = take()
+        if t in ("!",):
+            return ("not", primary())
+        if t == "(":
+            e = orx()
+            if take() != ")":
+                raise SpecError(f"unbalanced parentheses in {expr!r}")
+            node = e
+        elif t in ("0", "1"):
+            node = ("const", int(t))
+        elif re.fullmatch(r"\w+", t or ""):
+            node = ("var", t)
+        else:
+            raise SpecError(f"unexpected {t!r} in {expr!r}")
+        while peek() == "'":
+            take()
+            node = ("not", node)
+        return node
+
+    def andx():
+        n = primary()
+        while peek() in ("&", "*") or (peek() is not None and (peek() in ("!", "(")
+                                                              or re.fullmatch(r"\w+", peek()))):
+            if peek() in ("&", "*"):
+                take()
+            n = ("and", n, primary())
+        return n
+
+    def xorx():
+        n = andx()
+        while peek() == "^":
+            take()
+            n = ("xor", n, andx())
+        return n
+
+    def orx():
+        n = xorx()
+        while peek() in ("|", "+"):
+            take()
+            n = ("or", n, xorx())
+        return n
+
+    tree = orx()
+    if pos != len(toks):
+        raise SpecError(f"trailing text in {expr!r}")
+    return tree
+
+
+def evaluate(expr: str, values: dict[str, int]) -> int:
+    def ev(n):
+        k = n[0]
+        if k == "const":
+            return n[1]
+        if k == "var":
+            if n[1] not in values:
+                raise SpecError(f"{expr!r}: unknown name {n[1]}")
+            return int(values[n[1]])
+        if k == "not":
+            return 1 - ev(n[1])
+        a, b = ev(n[1]), ev(n[2])
+        return {"and": a & b, "or": a | b, "xor": a ^ b}[k]
+    return ev(_parse(expr))
+
+
+def names(expr: str) -> set[str]:
+    out = set()
+
+    def walk(n):
+        if n[0] == "var":
+            out.add(n[1])
+        for c in n[1:]:
+            if isinstance(c, tuple):
+                walk(c)
+    walk(_parse(expr))
+    return out
+
+
+# --------------------------------------------------------------------------
+# The cell's description
+# --------------------------------------------------------------------------
+@dataclass
+class Arc:
+    """A delay arc ``related`` -> ``output``.
+
+    timing_type: combinational | rising_edge | falling_edge
+    sense:       positive_unate | negative_unate | non_unate
+    side:        fixed values of the other inputs while ``related`` toggles
+                 (combinational arcs; for a latch's data arc the enable)
+    """
+    related: str
+    output: str
+    timing_type: str
+    sense: str
+    side: dict[str, int] = field(default_factory=dict)
+
+
+@dataclass
+class Spec:
+    cell: str
+    inputs: list[str]
+    outputs: list[str]
+    functions: dict[str, str]          # output -> Liberty function
+    kind: str                          # comb | ff | latch
+    clock: str | None = None           # ff clocked_on / latch enable pin
+    clock_active: int = 1              # 1: rising edge / active-high enable
+    data: str | None = None            # ff next_state / latch data_in pin
+    max_capacitance: float = DEFAULT_MAX_CAP
+    arcs: list[Arc] = field(default_factory=list)
+
+    @property
+    def sequential(self) -> bool:
+        return self.kind in ("ff", "latch")
+
+    def output_value(self, out: str, iq: int) -> int:
+        """Value of ``out`` for storage state IQ (sequential cells)."""
+        return evaluate(self.functions[out], {"IQ": iq, "IQN": 1 - iq, "IQ_N": 1 - iq})
+
+
+def _pin_ref(s: str, where: str, inputs: list[str]) -> tuple[str, int]:
+    s = s.strip()
+    active = 1
+    if s.startswith("!"):
+        active, s = 0, s[1:].strip()
+    if s not in inputs:
+        raise SpecError(f"{where}: '{s}' is not an input pin ({inputs})")
+    return s, active
+
+
+def from_cell(cell: cellsrc.Cell) -> Spec:
+    d = cell.extra
+    where = str(cell.folder / "definition.json")
+    lib = d.get("liberty") or DEFAULTS.get(cell.function)
+    if lib is None:
+        raise SpecError(f"{where}: no 'liberty' key and no default for function "
+                        f"'{cell.function}'")
+    inputs, outputs = cell.inputs, cell.outputs
+    if not outputs:
+        raise SpecError(f"{where}: the cell has no output")
+    if "ff" in lib and "latch" in lib:
+        raise SpecError(f"{where}: liberty has both 'ff' and 'latch'")
+    kind = "ff" if "ff" in lib else "latch" if "latch" in lib else "comb"
+    funcs = dict(lib.get("outputs") or {})
+    for o in outputs:
+        if o not in funcs:
+            if kind == "comb":
+                raise SpecError(f"{where}: liberty.outputs lacks a function for {o}")
+            funcs[o] = "IQ"
+    for o, f in funcs.items():
+        if o not in outputs:
+            raise SpecError(f"{where}: liberty.outputs names {o}, not an output pin")
+        allowed = set(inputs) if kind == "comb" else {"IQ", "IQN", "IQ_N"}
+        bad = names(f) - allowed
+        if bad:
+            raise SpecError(f"{where}: function of {o} uses {sorted(bad)} (allowed {sorted(allowed)})")
+    sp = Spec(cell.name, inputs, outputs, funcs, kind,
+              max_capacitance=float(lib.get("max_capacitance", DEFAULT_MAX_CAP)))
+    if kind == "ff":
+        g = lib["ff"]
+        sp.clock, sp.clock_active = _pin_ref(g["clocked_on"], where + ": ff.clocked_on", inputs)
+        sp.data, _ = _pin_ref(g["next_state"], where + ": ff.next_state", inputs)
+        extra = set(inputs) - {sp.clock, sp.data}
+        if extra:
+            raise SpecError(f"{where}: inputs {sorted(extra)} have no role in the ff "
+                            f"(set/reset/enable not supported yet)")
+        tt = "rising_edge" if sp.clock_active else "falling_edge"
+        sp.arcs = [Arc(sp.clock, o, tt, "non_unate") for o in outputs]
+    elif kind == "latch":
+        g = lib["latch"]
+        sp.clock, sp.clock_active = _pin_ref(g["enable"], where + ": latch.enable", inputs)
+        sp.data, _ = _pin_ref(g["data_in"], where + ": latch.data_in", inputs)
+        extra = set(inputs) - {sp.clock, sp.data}
+        if extra:
+            raise SpecError(f"{where}: inputs {sorted(extra)} have no role in the latch")
+        tt = "rising_edge" if sp.clock_active else "falling_edge"
+        for o in outputs:
+            inv = sp.output_value(o, 1) == 0
+            sp.arcs.append(Arc(sp.clock, o, tt, "non_unate"))
+            sp.arcs.append(Arc(sp.data, o, "combinational",
+                               "negative_unate" if inv else "positive_unate",
+                               {sp.clock: sp.clock_active}))
+    else:
+        for o in outputs:
+            for a in inputs:
+                sp.arcs.extend(_comb_arcs(funcs[o], a, o, inputs))
+    return sp
+
+
+def _comb_arcs(f: str, a: str, o: str, inputs: list[str]) -> list[Arc]:
+    """One arc per input: the first side-input assignment (in binary order)
+    that makes ``o`` depend on ``a``; sense from all assignments."""
+    others = [p for p in inputs if p != a]
+    sens, first = set(), None
+    for vals in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, vals))
+        y0 = evaluate(f, {**side, a: 0})
+        y1 = evaluate(f, {**side, a: 1})
+        if y0 != y1:
+            sens.add("positive_unate" if y1 else "negative_unate")
+            first = first or side
+    if not sens:
+        return []
+    sense = sens.pop() if len(sens) == 1 else "non_unate"
+    return [Arc(a, o, "combinational", sense, first)]
+
+
+def load(name: str) -> Spec:
+    return from_cell(cellsrc.load(name))

@@ -1,0 +1,194 @@
+"""Input sequences built from a cell's Spec (no cell named here).
+
+Every builder returns a bench.Point plus the times of the events the
+measurement reads.  Times are in seconds; ``ramp`` is the full 0-100 % ramp
+(20-80 % slew x RAMP_PER_SLEW).
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+from .bench import RAMP_PER_SLEW, Point, Wave
+from .spec import Arc, Spec
+
+R_EST = 25e3          # ohm: pessimistic output resistance, sizes the waiting times
+SETTLE = 0.6e-9       # s: minimum wait after an event
+DEFAULT_RAMP = 0.05e-9 * RAMP_PER_SLEW   # ramp of pins that only set up a state
+
+
+def gap(ramp: float, load: float) -> float:
+    return SETTLE + 2 * ramp + 3 * R_EST * load
+
+
+def tmax(ramp: float) -> float:
+    return min(10e-12, max(2e-12, ramp / 10))
+
+
+@dataclass
+class Event:
+    t: float            # start of the related pin's ramp
+    ramp: float
+    rising_in: bool
+    out_rising: bool    # direction the output takes
+    window: float       # time until the next event
+
+
+class Seq:
+    """Builder of a sequence of input changes, each followed by a wait."""
+
+    def __init__(self, inputs: list[str], init: dict[str, int], t0: float = 0.2e-9):
+        self.w = {p: Wave(init.get(p, 0)) for p in inputs}
+        self.t = t0
+
+    def val(self, p: str) -> int:
+        return self.w[p].last
+
+    def set(self, p: str, v: int, ramp: float = DEFAULT_RAMP, wait: float = SETTLE) -> float:
+        """Ramp p to v now (no-op if already v); returns the ramp start."""
+        t = self.t
+        if self.val(p) != v:
+            self.w[p].at(t, ramp, v)
+            self.t = t + ramp + wait
+        return t
+
+    def wait(self, dt: float):
+        self.t += dt
+
+
+def capture(spec: Spec, s: Seq, iq: int):
+    """Store iq in a sequential cell, leaving the clock/enable inactive."""
+    c, d, a = spec.clock, spec.data, spec.clock_active
+    s.set(c, 1 - a)
+    s.set(d, iq)
+    s.set(c, a)
+    s.set(c, 1 - a)
+
+
+def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, list[Event]]:
+    """Two measured events on ``arc``: the output rises once and falls once."""
+    ramp = slew * RAMP_PER_SLEW
+    g = gap(ramp, load)
+    loads = {o: (load if o == arc.output else 0.0) for o in spec.outputs}
+    events: list[Event] = []
+    if arc.timing_type == "combinational":
+        init = dict(arc.side)
+        init[arc.related] = 0
+        s = Seq(spec.inputs, init, t0=0.5e-9)
+        if spec.sequential:      # a transparent latch: settle its state first
+            s.wait(SETTLE)
+        for v in (1, 0):
+            before = _out(spec, arc, {**arc.side, arc.related: 1 - v})
+            after = _out(spec, arc, {**arc.side, arc.related: v})
+            t = s.set(arc.related, v, ramp, g)
+            events.append(Event(t, ramp, v == 1, after > before, g))
+    else:
+        s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
+        capture(spec, s, 0)
+        for iq in (1, 0):
+            s.set(spec.data, iq)
+            a = spec.clock_active
+            t = s.set(spec.clock, a, ramp, g)
+            out_rises = spec.output_value(arc.output, iq) == 1
+            events.append(Event(t, ramp, a == 1, out_rises, g))
+            s.set(spec.clock, 1 - a, ramp, SETTLE)
+    return Point(s.w, loads, s.t + 0.1e-9, tmax(ramp)), events
+
+
+def _out(spec: Spec, arc: Arc, vals: dict[str, int]) -> int:
+    from .spec import evaluate
+    if spec.kind == "comb":
+        return evaluate(spec.functions[arc.output], vals)
+    # transparent latch: IQ = data
+    return spec.output_value(arc.output, vals[spec.data])
+
+
+def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Event], dict]]:
+    """Points where ``pin`` rises then falls and no output moves (for input
+    capacitance and input internal power); one per usable state of the
+    other pins.  Returns (point, [rise event, fall event], state)."""
+    ramp = slew * RAMP_PER_SLEW
+    g = gap(ramp, 0.0) + 1e-9
+    loads = {o: 0.0 for o in spec.outputs}
+    out = []
+    cases = []   # (initial values, iq or None, state label)
+    if spec.kind == "comb":
+        others = [p for p in spec.inputs if p != pin]
+        for vals in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, vals))
+            if all(_out(spec, _A(o), {**side, pin: 0}) == _out(spec, _A(o), {**side, pin: 1})
+                   for o in spec.outputs):
+                cases.append((side, None, dict(side)))
+    elif pin == spec.clock:
+        # the clock toggles with data equal to the stored value: nothing changes
+        for iq in (0, 1):
+            cases.append(({spec.data: iq}, iq, {spec.data: iq, "IQ": iq}))
+    else:
+        # data moves while the storage is opaque (ff: at both clock levels)
+        levels = [1 - spec.clock_active] + ([spec.clock_active] if spec.kind == "ff" else [])
+        for c in levels:
+            for iq in (0, 1):
+                cases.append(({spec.clock: c}, iq, {spec.clock: c, "IQ": iq}))
+    for side, iq, state in cases:
+        if iq is None:
+            s = Seq(spec.inputs, {**side, pin: 0}, t0=0.5e-9)
+        else:
+            s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
+            capture(spec, s, iq)
+            for p, v in side.items():
+                s.set(p, v)
+            s.set(pin, 0)
+        s.wait(0.5e-9)
+        ev = []
+        for v in (1, 0):
+            t = s.set(pin, v, ramp, g)
+            ev.append(Event(t, ramp, v == 1, False, g))
+        out.append((Point(s.w, loads, s.t + 0.1e-9, tmax(ramp)), ev, state))
+    return out
+
+
+def _A(o):
+    return Arc("", o, "combinational", "")
+
+
+def leakage_states(spec: Spec) -> list[dict[str, int]]:
+    """Every state (inputs, plus IQ for a sequential cell) the cell can sit in."""
+    import itertools
+    states = []
+    for vals in itertools.product((0, 1), repeat=len(spec.inputs)):
+        st = dict(zip(spec.inputs, vals))
+        if not spec.sequential:
+            states.append(st)
+            continue
+        for iq in (0, 1):
+            if spec.kind == "latch" and st[spec.clock] == spec.clock_active and st[spec.data] != iq:
+                continue
+            states.append({**st, "IQ": iq})
+    return states
+
+
+def leakage_point(spec: Spec, state: dict[str, int], settle: float = 1e-6) -> tuple[Point, float]:
+    """Set the state, wait ``settle`` (1 us: internal nodes between off
+    transistors settle through leakage only); returns the point and the
+    start of the averaging window (the last tenth of the wait)."""
+    loads = {o: 0.0 for o in spec.outputs}
+    if spec.sequential:
+        s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
+        capture(spec, s, state["IQ"])
+        s.set(spec.data, state[spec.data])
+        s.set(spec.clock, state[spec.clock])
+    else:
+        s = Seq(spec.inputs, {p: state[p] for p in spec.inputs})
+    s.wait(settle)
+    return Point(s.w, loads, s.t, settle / 100), s.t - settle / 10
+
+
+def when(spec: Spec, state: dict[str, int]) -> str:
+    """Liberty 'when' string of a state, over input and output pins."""
+    vals = {p: state[p] for p in spec.inputs}
+    if spec.sequential:
+        vals.update({o: spec.output_value(o, state["IQ"]) for o in spec.outputs})
+    else:
+        from .spec import evaluate
+        vals.update({o: evaluate(spec.functions[o], state) for o in spec.outputs})
+    return "&".join(("" if v else "!") + p for p, v in vals.items())
