@@ -28,6 +28,11 @@ HD_SPICE = HD / "spice/sky130_fd_sc_hd.spice"
 HD_LEF = HD / "lef/sky130_fd_sc_hd.lef"
 HD_TECHLEF = HD / "techlef/sky130_fd_sc_hd__nom.tlef"
 HD_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+# OpenROAD-flow-scripts' sky130hd platform places taps every 14 um
+# ($FLOW_HOME/platforms/sky130hd/tapcell.tcl: tapcell -distance 14); a cell
+# must fit between two taps, and every diffusion must stay within the
+# latch-up distance (LU.2, LU.3: 15 um) of one.
+TAP_DISTANCE = 14.0
 
 # --------------------------------------------------------------------------
 # Grid and layers (GDS layer, datatype) as the kit names them

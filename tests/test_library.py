@@ -52,6 +52,13 @@ def test_on_template(cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+def test_fits_between_taps(cell):
+    """A placed block has a tap every TAP_DISTANCE um: the cell must fit between two."""
+    r = cell_result(cell)
+    assert r.width <= tech.TAP_DISTANCE - tech.HD_ROW.site
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_storage_nodes_named_after_extraction(cell):
     """Labelled storage nodes keep their names in the parasitic netlist."""
     c = cells.load(cell)
