@@ -81,6 +81,17 @@ def _tracks() -> list[float]:
 TRACKS = _tracks()
 
 
+def tracks_for(nrows: int) -> list[float]:
+    """Tracks of a cell of 1 or 2 rows, bottom to top: each row's tracks
+    (the upper row's mirrored), so 5 per row."""
+    out = list(TRACKS)
+    if nrows == 2:
+        out += [tech.snap(2 * T.height - y) for y in reversed(TRACKS)]
+    elif nrows != 1:
+        raise LayoutSourceError(f"{nrows} rows: only single and double height cells exist")
+    return out
+
+
 class LayoutSourceError(ValueError):
     pass
 
@@ -106,10 +117,28 @@ class Placement:
     cell: str
     wn: float
     wp: float
-    columns: list[Column]
+    columns: list[Column]   # the bottom row (the only one of a single-height cell)
     width: float
     labels: list[str] = field(default_factory=list)   # internal nodes to label
     pins: list[str] = field(default_factory=list)
+    rows: list[list[Column]] = field(default_factory=list)   # bottom row first
+
+    def __post_init__(self):
+        if not self.rows:
+            self.rows = [self.columns]
+
+    @property
+    def nrows(self) -> int:
+        return len(self.rows)
+
+    @property
+    def height(self) -> float:
+        return tech.snap(self.nrows * T.height)
+
+    @property
+    def xs(self) -> list[float]:
+        """x of every routing column (the rows share one column grid)."""
+        return [c.x for c in max(self.rows, key=len)]
 
 
 def _check_widths(path, where, wn, wp) -> None:
@@ -132,28 +161,46 @@ def load_source(path: Path, pins: list[str], storage: list[str]) -> Placement:
 
 
 def placement_from_dict(src: dict, path, pins: list[str], storage: list[str]) -> Placement:
+    """Single height: ``columns``.  Double height: ``rows`` = [bottom, top], each
+    a C G C ... C list on one shared column grid; the top row is drawn mirrored
+    in y (its nfets by the top VGND rail, its pfets by the shared VPWR rail)."""
     cell = src.get("cell") or path.parent.name
     wn, wp = float(src.get("wn", WN_MAX)), float(src.get("wp", 0.64))
     _check_widths(path, "cell", wn, wp)
-    cols = src.get("columns")
-    if not isinstance(cols, list) or len(cols) % 2 == 0 or len(cols) < 3:
-        raise LayoutSourceError(f"{path}: 'columns' must alternate C G C ... C (odd length >= 3)")
-    span = (len(cols) - 1) * COL
+    if "rows" in src:
+        rows_src = src["rows"]
+        if not isinstance(rows_src, list) or len(rows_src) != 2:
+            raise LayoutSourceError(f"{path}: 'rows' must be [bottom_columns, top_columns]")
+        where = ["rows[0]", "rows[1]"]
+    else:
+        rows_src = [src.get("columns")]
+        where = ["columns"]
+    for w, cols in zip(where, rows_src):
+        if not isinstance(cols, list) or len(cols) % 2 == 0 or len(cols) < 3:
+            raise LayoutSourceError(f"{path}: '{w}' must alternate C G C ... C (odd length >= 3)")
+    span = (max(len(c) for c in rows_src) - 1) * COL
     width = site_width(span + 2 * EDGE)
     x0 = tech.snap((width - span) / 2)
+    rows = [_parse_row(cols, path, w, x0, wn, wp) for w, cols in zip(where, rows_src)]
+    return Placement(cell, wn, wp, rows[0], width, labels=list(storage), pins=list(pins),
+                     rows=rows)
+
+
+def _parse_row(cols: list, path, where: str, x0: float, wn: float, wp: float) -> list[Column]:
+    pre = "" if where == "columns" else f"{where}: "
     columns = []
     for i, entry in enumerate(cols):
         kind = "C" if i % 2 == 0 else "G"
         ok = isinstance(entry, list) and (len(entry) == 2 or (
             kind == "G" and len(entry) == 3 and isinstance(entry[2], dict)))
         if not ok:
-            raise LayoutSourceError(f"{path}: column {i} must be [n, p]"
+            raise LayoutSourceError(f"{path}: {pre}column {i} must be [n, p]"
                                     f"{' or [n, p, {wn, wp}]' if kind == 'G' else ''}, got {entry!r}")
         col = Column(kind, tech.snap(x0 + i * COL), entry[0], entry[1], wn, wp)
         if len(entry) == 3:
             col.wn = float(entry[2].get("wn", wn))
             col.wp = float(entry[2].get("wp", wp))
-            _check_widths(path, f"column {i}", col.wn, col.wp)
+            _check_widths(path, f"{pre}column {i}", col.wn, col.wp)
         columns.append(col)
     # a contact column is as wide as the widest transistor beside it
     for i, col in enumerate(columns):
@@ -164,7 +211,7 @@ def placement_from_dict(src: dict, path, pins: list[str], storage: list[str]) ->
         wps = [g.wp for g in nbr if g.p is not None]
         col.wn = max(wns) if wns else wn
         col.wp = max(wps) if wps else wp
-    return Placement(cell, wn, wp, columns, width, labels=list(storage), pins=list(pins))
+    return columns
 
 
 # ---------------------------------------------------------------------------
@@ -197,8 +244,20 @@ def _licons(y0: float, y1: float) -> list[float]:
 
 
 def terminals(pl: Placement) -> list[Term]:
+    """Terminals of every row in cell coordinates (the top row mirrored in y)."""
     terms = []
-    for i, c in enumerate(pl.columns):
+    for r, cols in enumerate(pl.rows):
+        for t in _row_terminals(pl.cell, cols):
+            if r % 2:
+                t.lo, t.hi = tech.snap(pl.height - t.hi), tech.snap(pl.height - t.lo)
+            terms.append(t)
+    return terms
+
+
+def _row_terminals(cell: str, columns: list[Column]) -> list[Term]:
+    """Terminals of one row, in the row's own coordinates (VGND rail at y=0)."""
+    terms = []
+    for i, c in enumerate(columns):
         if c.kind == "C":
             for side, net, (y0, y1) in (("n", c.n, c.ndiff()), ("p", c.p, c.pdiff())):
                 if net is None:
@@ -213,7 +272,7 @@ def terminals(pl: Placement) -> list[Term]:
         else:
             for net, other in ((c.n, c.p), (c.p, c.n)):
                 if net in POWER and other is not None and other != net:
-                    raise LayoutSourceError(f"{pl.cell}: column {i}: a gate tied to {net} "
+                    raise LayoutSourceError(f"{cell}: column {i}: a gate tied to {net} "
                                             f"must be the only transistor of its column")
             if c.n is not None and c.n == c.p:
                 terms.append(Term(i, c.n, PAD_M - LI_PAD / 2, PAD_M + LI_PAD / 2, "g"))
@@ -258,13 +317,27 @@ class Router:
     def __init__(self, pl: Placement, terms: list[Term]):
         self.pl, self.terms = pl, terms
         self.routed: dict[str, tuple] = {}
-        self.ncol, self.ntr = len(pl.columns), len(TRACKS)
+        self.tracks = tracks_for(pl.nrows)
+        self.ncol, self.ntr = len(pl.xs), len(self.tracks)
+        # the track pair (below, above) of a shared rail that li1 may cross
+        self.cross_k = len(TRACKS) - 1 if pl.nrows == 2 else None
         self.fixed: dict[int, list[tuple[str, float, float]]] = {}
         for t in terms:
             self.fixed.setdefault(t.col, []).append((t.net, t.lo, t.hi))
 
     def node_iv(self, k):
-        return TRACKS[k] - MCON / 2, TRACKS[k] + MCON / 2
+        return self.tracks[k] - MCON / 2, self.tracks[k] + MCON / 2
+
+    def crosses(self, k, kk) -> bool:
+        """Does li1 from track k to track kk cross the shared middle rail?"""
+        return self.cross_k is not None and min(k, kk) == self.cross_k and max(k, kk) == self.cross_k + 1
+
+    @staticmethod
+    def cross_resources(c):
+        """A crossing of the middle rail at column c cuts the rail's li1 around
+        it.  Two crossings two columns apart would leave a rail piece shorter
+        than li.6 between them: each crossing claims the columns beside it."""
+        return (("X", c - 1), ("X", c + 1))
 
     def li_allowed(self, net, c, y0, y1) -> bool:
         """May `net` draw li1 from y0 to y1 in column c, given the fixed li1?"""
@@ -290,8 +363,8 @@ class Router:
         if layer == "L":
             for kk in (k - 1, k + 1):
                 if 0 <= kk < self.ntr and self.li_allowed(net, c, *self.node_iv(kk)) and \
-                        self.li_allowed(net, c, min(TRACKS[k], TRACKS[kk]) - MCON / 2,
-                                        max(TRACKS[k], TRACKS[kk]) + MCON / 2):
+                        self.li_allowed(net, c, min(self.tracks[k], self.tracks[kk]) - MCON / 2,
+                                        max(self.tracks[k], self.tracks[kk]) + MCON / 2):
                     yield ("L", c, kk), 1.0
             yield ("M", c, k), 2.5
         else:
@@ -354,6 +427,9 @@ class Router:
                     break
                 for m, w in self.neighbours(net, n):
                     nd = d + self.cost(net, m, w)
+                    if m[0] == n[0] == "L" and self.crosses(n[2], m[2]):
+                        nd += w * sum(self.hist.get(r, 0.0) + self.pres * self.others(r, net)
+                                      for r in self.cross_resources(n[1]))
                     if nd < dist.get(m, float("inf")):
                         dist[m] = nd
                         prev[m] = n
@@ -389,8 +465,8 @@ class Router:
                 cands.setdefault((t.col, k0), [])
                 for step in (-1, 1):
                     chain, k = [], k0
-                    while 0 <= k + step < self.ntr:
-                        a, b = sorted((TRACKS[k], TRACKS[k + step]))
+                    while 0 <= k + step < self.ntr and not self.crosses(k, k + step):
+                        a, b = sorted((self.tracks[k], self.tracks[k + step]))
                         if not self.li_allowed(net, t.col, a - MCON / 2, b + MCON / 2):
                             break
                         k += step
@@ -436,6 +512,8 @@ class Router:
                     tree, edges = self.route_net(net)
                     self.routed[net] = (tree, edges)
                     used = {r for n in tree for r in self.resources(n)}
+                    used |= {r for a, b in edges if a[0] == b[0] == "L" and self.crosses(a[2], b[2])
+                             for r in self.cross_resources(a[1])}
                     routes[net] = used
                 for r in used:
                     self.occ.setdefault(r, set()).add(net)
@@ -515,9 +593,88 @@ def _merge(ivs: list[tuple[float, float]]) -> list[tuple[float, float]]:
 def draw(pl: Placement) -> CellLayout:
     r = route(pl)
     terms = r.terms
-    c = CellLayout(pl.cell, pl.width)
-    draw_cell_frame(c)
-    cols = pl.columns
+    tracks = r.tracks
+    xs = pl.xs
+
+    # li1 in the columns: fixed shapes plus routed nodes and edges, per net
+    per: dict[tuple[int, str], list[tuple[float, float]]] = {}
+    for t in terms:
+        per.setdefault((t.col, t.net), []).append((t.lo, t.hi))
+    for (ci, k), net in r.li_own.items():
+        per.setdefault((ci, net), []).append((tracks[k] - MCON / 2, tracks[k] + MCON / 2))
+    for (ci, k), net in r.li_edge.items():
+        per.setdefault((ci, net), []).append((tracks[k] - MCON / 2, tracks[k + 1] + MCON / 2))
+    li_boxes: list[tuple[str, tuple[float, float, float, float]]] = []
+    for (ci, net), ivs in sorted(per.items()):
+        x = xs[ci]
+        for lo, hi in _merge(ivs):
+            li_boxes.append((net, (x - LI_W / 2, lo, x + LI_W / 2, hi)))
+
+    c = CellLayout(pl.cell, pl.width, height=pl.height)
+    if pl.nrows == 1:
+        draw_cell_frame(c)
+    else:
+        _draw_double_frame(c, li_boxes)
+    for ri, cols in enumerate(pl.rows):
+        if ri == 0:
+            _draw_devices(c, cols)
+        else:                      # the upper row: drawn as a row, mirrored in y
+            tmp = CellLayout(pl.cell, pl.width)
+            _draw_devices(tmp, cols)
+            for layer, rects in tmp.rects.items():
+                for x0, y0, x1, y1 in rects:
+                    c.rect(layer, x0, pl.height - y1, x1, pl.height - y0)
+
+    net_shapes: dict[str, list[tuple[float, float, float, float]]] = {}
+    for net, box in li_boxes:
+        c.rect("li1", *box)
+        net_shapes.setdefault(net, []).append(box)
+
+    # met1 on the tracks and mcons
+    for (ci, k), net in r.vias.items():
+        y = tracks[k]
+        c.rect("mcon", xs[ci] - MCON / 2, y - MCON / 2, xs[ci] + MCON / 2, y + MCON / 2)
+    for (ci, k), net in r.m1_own.items():
+        y = tracks[k]
+        x0 = xs[ci] - MCON / 2 - M1_ENC_X
+        x1 = xs[ci] + MCON / 2 + M1_ENC_X
+        if (ci, k) in r.m1_edge:
+            x1 = xs[ci + 1] + MCON / 2 + M1_ENC_X
+        c.rect("met1", x0, y - TRACK_H / 2, x1, y + TRACK_H / 2)
+
+    # labels: signal pins on li1 (pin + label), storage nodes as labels
+    for net in pl.pins:
+        if net in POWER or net in ("VPB", "VNB"):
+            continue
+        if net not in net_shapes:
+            raise LayoutSourceError(f"{pl.cell}: pin {net} has no li1 shape in the layout source")
+        for box in net_shapes[net]:      # all li1 of a pin net is the pin, as in the kit
+            c.pin(net, "li1", box)
+    for net in pl.labels:
+        if net not in net_shapes:
+            raise LayoutSourceError(f"{pl.cell}: storage node {net} has no li1 shape")
+        box = net_shapes[net][0]
+        c.label("li1.label", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    return c
+
+
+def _draw_double_frame(c: CellLayout, li_boxes) -> None:
+    """Frame of a double-height cell.  Signal li1 crossing the middle VPWR rail
+    cuts the rail's li1 (li.3 either side); every VPWR li1 that ends on the
+    middle rail must still land on a piece of it (tied to met1 by mcons)."""
+    mid, lw = T.height, T.rail_li_width / 2
+    cuts = [(b[0] - LI_S, b[2] + LI_S) for net, b in li_boxes
+            if net not in POWER and b[1] < mid + lw + LI_S - 1e-9 and b[3] > mid - lw - LI_S + 1e-9]
+    pieces = draw_cell_frame(c, mid_cuts=cuts)
+    for net, b in li_boxes:
+        if net == "VPWR" and b[1] - 1e-9 <= mid <= b[3] + 1e-9:
+            if not any(a - 1e-9 <= b[0] and b[2] <= e + 1e-9 for a, e in pieces):
+                raise LayoutSourceError(f"{c.name}: VPWR li1 at x={b[0] + LI_W / 2:.3f} lands on no "
+                                        f"piece of the middle rail (crossings too close)")
+
+
+def _draw_devices(c: CellLayout, cols: list[Column]) -> None:
+    """Diffusion, gates, poly pads, npc and contacts of one row, in row coordinates."""
     # diffusion runs, one row at a time
     for row in ("n", "p"):
         run_start = None
@@ -568,49 +725,6 @@ def draw(pl: Placement) -> CellLayout:
             for y in _licons(y0, y1):
                 c.rect("licon1", col.x - LICON / 2, y - LICON / 2, col.x + LICON / 2, y + LICON / 2)
 
-    # li1 in the columns: fixed shapes plus routed nodes and edges, per net
-    per: dict[tuple[int, str], list[tuple[float, float]]] = {}
-    for t in terms:
-        per.setdefault((t.col, t.net), []).append((t.lo, t.hi))
-    for (ci, k), net in r.li_own.items():
-        per.setdefault((ci, net), []).append((TRACKS[k] - MCON / 2, TRACKS[k] + MCON / 2))
-    for (ci, k), net in r.li_edge.items():
-        per.setdefault((ci, net), []).append((TRACKS[k] - MCON / 2, TRACKS[k + 1] + MCON / 2))
-    net_shapes: dict[str, list[tuple[float, float, float, float]]] = {}
-    for (ci, net), ivs in sorted(per.items()):
-        x = cols[ci].x
-        for lo, hi in _merge(ivs):
-            box = (x - LI_W / 2, lo, x + LI_W / 2, hi)
-            c.rect("li1", *box)
-            net_shapes.setdefault(net, []).append(box)
-
-    # met1 on the tracks and mcons
-    xs = [col.x for col in cols]
-    for (ci, k), net in r.vias.items():
-        y = TRACKS[k]
-        c.rect("mcon", xs[ci] - MCON / 2, y - MCON / 2, xs[ci] + MCON / 2, y + MCON / 2)
-    for (ci, k), net in r.m1_own.items():
-        y = TRACKS[k]
-        x0 = xs[ci] - MCON / 2 - M1_ENC_X
-        x1 = xs[ci] + MCON / 2 + M1_ENC_X
-        if (ci, k) in r.m1_edge:
-            x1 = xs[ci + 1] + MCON / 2 + M1_ENC_X
-        c.rect("met1", x0, y - TRACK_H / 2, x1, y + TRACK_H / 2)
-
-    # labels: signal pins on li1 (pin + label), storage nodes as labels
-    for net in pl.pins:
-        if net in POWER or net in ("VPB", "VNB"):
-            continue
-        if net not in net_shapes:
-            raise LayoutSourceError(f"{pl.cell}: pin {net} has no li1 shape in the layout source")
-        for box in net_shapes[net]:      # all li1 of a pin net is the pin, as in the kit
-            c.pin(net, "li1", box)
-    for net in pl.labels:
-        if net not in net_shapes:
-            raise LayoutSourceError(f"{pl.cell}: storage node {net} has no li1 shape")
-        box = net_shapes[net][0]
-        c.label("li1.label", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    return c
 
 
 def _close_run(c: CellLayout, cols, start, end, row) -> None:

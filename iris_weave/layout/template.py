@@ -66,11 +66,14 @@ class CellLayout:
         return path
 
 
-def draw_row_frame(c: CellLayout, y0: float = 0.0, flip: bool = False) -> None:
+def draw_row_frame(c: CellLayout, y0: float = 0.0, flip: bool = False,
+                   top_li_rail: bool = True) -> None:
     """Rails, wells, implants, boundary markers of one hd row at y0.
 
     flip=True mirrors the row in y (VPWR at the bottom), which is how the
     second row of a double-height cell continues the hd rows.
+    top_li_rail=False leaves out the li1 rail and its mcons on the VPWR side
+    (a double-height cell draws its shared middle rail itself).
     """
     w, h = c.width, T.height
 
@@ -90,25 +93,65 @@ def draw_row_frame(c: CellLayout, y0: float = 0.0, flip: bool = False) -> None:
     R("met1", 0, h - rw, w, h + rw)
     lw = T.rail_li_width / 2
     R("li1", 0, -lw, w, lw)
-    R("li1", 0, h - lw, w, h + lw)
+    if top_li_rail:
+        R("li1", 0, h - lw, w, h + lw)
     # mcon on the rails at every site centre, as the kit places them
     ct = RULES["ct.1"] / 2
     nsite = int(round(w / T.site))
     for k in range(nsite):
         x = (k + 0.5) * T.site
         R("mcon", x - ct, -ct, x + ct, ct)
-        R("mcon", x - ct, h - ct, x + ct, h + ct)
+        if top_li_rail:
+            R("mcon", x - ct, h - ct, x + ct, h + ct)
 
 
-def draw_cell_frame(c: CellLayout) -> None:
+def middle_rail_pieces(width: float, cuts) -> list[tuple[float, float]]:
+    """The li1 of the shared middle rail: [0, width] less the cuts (x intervals
+    where li1 crosses the rail), keeping only pieces that meet li.6 alone."""
+    min_len = RULES["li.6"] / T.rail_li_width
+    pieces, x = [], 0.0
+    for a, b in sorted(cuts) + [(width, width)]:
+        a, b = max(0.0, snap(a)), min(width, snap(b))
+        if a - x >= min_len - 1e-9:
+            pieces.append((x, a))
+        x = max(x, b)
+    return pieces
+
+
+def _draw_middle_rail(c: CellLayout, cuts) -> list[tuple[float, float]]:
+    """li1 pieces of the middle (VPWR) rail, each tied to the met1 rail by mcons:
+    at the site centres that lie inside it, else one at its centre."""
+    y, lw, ct = T.height, T.rail_li_width / 2, RULES["ct.1"] / 2
+    pieces = middle_rail_pieces(c.width, cuts)
+    for a, b in pieces:
+        c.rect("li1", a, y - lw, b, y + lw)
+        xs = [(k + 0.5) * T.site for k in range(int(round(c.width / T.site)))]
+        xs = [x for x in xs if a - 1e-9 <= x - ct and x + ct <= b + 1e-9]
+        if not xs:
+            xs = [snap((a + b) / 2)]
+        for x in xs:
+            c.rect("mcon", x - ct, y - ct, x + ct, y + ct)
+    return pieces
+
+
+def draw_cell_frame(c: CellLayout, mid_cuts=()) -> list[tuple[float, float]]:
     """Frame of a single (2.72 um) or double (5.44 um) height cell.
 
     Double height: VGND on both outer rails, VPWR shared in the middle; the
     upper row is the lower one mirrored, so nwell/pwell continue the hd rows.
+    The middle met1 rail is continuous; its li1 is left out over ``mid_cuts``
+    (x intervals where signal li1 crosses it).  Returns the middle li1 pieces.
     """
     rows = int(round(c.height / T.height))
-    for r in range(rows):
-        draw_row_frame(c, y0=r * T.height, flip=bool(r % 2))
+    if rows not in (1, 2) or abs(rows * T.height - c.height) > 1e-6:
+        raise ValueError(f"{c.name}: height {c.height} is neither one nor two hd rows")
+    pieces = []
+    if rows == 1:
+        draw_row_frame(c)
+    else:
+        draw_row_frame(c, y0=0.0, flip=False, top_li_rail=False)
+        draw_row_frame(c, y0=T.height, flip=True, top_li_rail=False)
+        pieces = _draw_middle_rail(c, mid_cuts)
     c.rect("areaid.standardc", 0, 0, c.width, c.height)
     c.rect("prBoundary.boundary", 0, 0, c.width, c.height)
     # power and well ports, on the rails as the kit's cells have them
@@ -124,6 +167,7 @@ def draw_cell_frame(c: CellLayout) -> None:
         top = 2 * T.height
         c.rect("met1.pin", 0, top - rw, c.width, top + rw)
         c.label("met1.label", "VGND", c.width / 2, top)
+    return pieces
 
 
 def site_width(raw: float) -> float:
