@@ -37,3 +37,15 @@ test: venv
 
 clean:
 	rm -rf build/gds build/signoff build/functional build/results build/faults
+
+# flop measurements (comparison with dfxtp_1, Monte Carlo setup margin, sizing)
+MC_SAMPLES ?= 3000
+.PHONY: flops montecarlo size
+flops: venv
+	$(PY) -m iris_weave.charz.compare -j $(JOBS)
+
+montecarlo: venv
+	$(PY) -m iris_weave.charz.montecarlo -j $(JOBS) --samples $(MC_SAMPLES)
+
+size: venv
+	$(PY) -m iris_weave.charz.sizing -j $(JOBS)
