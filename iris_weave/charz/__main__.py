@@ -23,11 +23,15 @@ TT = "tt_025C_1v80"
 
 
 def run(cells: list[str] | None = None, corners: list[str] | None = None,
-        out: Path | None = None) -> dict:
+        out: Path | None = None, from_json: bool = False) -> dict:
     t0 = time.time()
     cells = cells or paths.all_cells()
     corners = corners or list(tech.CORNERS)
-    datas = ch.characterise_library(cells, corners)
+    if from_json:     # rewrite the views from the last characterisation's data
+        datas = [json.loads((paths.BUILD / "charz" / k / f"{c}.json").read_text())
+                 for k in corners for c in cells]
+    else:
+        datas = ch.characterise_library(cells, corners)
     files = {}
     for c in corners:
         dest = (Path(out) / liberty.lib_path(c).name) if out else None
@@ -54,8 +58,10 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--corner", action="append")
     ap.add_argument("--out", type=Path)
+    ap.add_argument("--from-json", action="store_true",
+                    help="write the views from build/charz/<corner>/<cell>.json, no simulation")
     a = ap.parse_args(argv)
-    s = run(a.cells or None, a.corner, a.out)
+    s = run(a.cells or None, a.corner, a.out, a.from_json)
     print(json.dumps(s, indent=1))
     return 0
 

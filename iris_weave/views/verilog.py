@@ -6,7 +6,7 @@ in cells/<cell>/<cell>.v; the specify block is replaced by one generated
 from the tt characterisation data:
 
 * delay arcs: edge arcs ``(posedge CLK => (Q +: D)) = (rise, fall);``,
-  combinational ``(D => Q) = (rise, fall);`` (``+=>``/``-=>`` by unateness);
+  combinational ``(D => Q) = (rise, fall);``;
   values are the Liberty tables read at input slew SLEWS[SPEC_SLEW] and load
   index SPEC_LOAD (bilinear index points, no interpolation);
 * ``$setuphold(<sampling edge>, posedge|negedge D, setup, hold)`` for rising
@@ -37,8 +37,9 @@ def specify(d: dict) -> list[str]:
         r = a["cell_rise"][SPEC_SLEW][SPEC_LOAD]
         f = a["cell_fall"][SPEC_SLEW][SPEC_LOAD]
         if a["timing_type"] == "combinational":
-            op = {"positive_unate": "+=>", "negative_unate": "-=>"}.get(a["sense"], "=>")
-            L.append(f"        ({a['related']} {op} {a['output']}) = ({_v(r)}, {_v(f)});")
+            # plain '=>': yosys does not read the polarity forms (+=>, -=>);
+            # the unateness lives in the Liberty
+            L.append(f"        ({a['related']} => {a['output']}) = ({_v(r)}, {_v(f)});")
         else:
             edge = "posedge" if a["timing_type"] == "rising_edge" else "negedge"
             L.append(f"        ({edge} {a['related']} => ({a['output']} +: {sp['data']})) = "
@@ -69,12 +70,12 @@ def strip_specify(text: str) -> str:
 
 def render(source: str, d: dict) -> str:
     body = strip_specify(source)
-    m = list(re.finditer(r"^\s*endmodule\b", body, re.M))
+    m = list(re.finditer(r"^[ \t]*endmodule\b", body, re.M))
     if len(m) != 1:
         raise ValueError(f"{d['cell']}: expected one endmodule in the Verilog model")
     k = m[0].start()
     head = body[:k].rstrip("\n")
-    return head + "\n" + "\n".join(specify(d)) + body[k:]
+    return head + "\n" + "\n".join(specify(d)) + "\n" + body[k:]
 
 
 def write(path: Path, d: dict) -> bool:

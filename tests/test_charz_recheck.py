@@ -1,0 +1,235 @@
+"""Re-measure the committed tt Liberty in benches written apart from the
+characteriser (iris_weave.charz): own decks, ngspice .meas, the storage
+roles read from the Liberty's ff/latch group.
+
+* one delay arc per cell at a point between table indices, against the
+  table's bilinear interpolation (10 %);
+* the clock pin's capacitance by an RC time-constant bench: the pin is
+  driven through a resistor R by a step; C = integral of the voltage
+  shortfall / (R * vdd) (10 %);
+* a damaged copy (a delay halved) fails the delay re-check.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from iris_weave import paths, tech
+from iris_weave.charz import characterise as ch
+from libparse import bilinear, parse
+
+pytestmark = pytest.mark.xdist_group("charz_recheck")
+
+CORNER = tech.CORNERS["tt_025C_1v80"]
+LIB = paths.ROOT / "lib" / "iris_weave__tt_025C_1v80.lib"
+TOL = 0.10
+WORK = paths.BUILD / "charz" / "recheck"
+
+
+def lib_cells():
+    if not LIB.exists():
+        return []
+    return [g.args[0] for g in parse(LIB.read_text()).sub("cell")]
+
+
+CELLS = lib_cells()
+
+
+def test_every_cell_in_the_liberty():
+    assert set(CELLS) == set(paths.all_cells())
+
+
+_NETLISTS: dict[str, Path] = {}
+
+
+def netlist(cell: str) -> Path:
+    if cell not in _NETLISTS:
+        _NETLISTS[cell] = ch.extracted(cell)
+    return _NETLISTS[cell]
+
+
+def ports(path: Path, cell: str) -> list[str]:
+    text = re.sub(r"\n\+", " ", path.read_text())
+    m = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)", text, re.M | re.I)
+    return m.group(1).split()
+
+
+def spice(deck: str, name: str) -> dict[str, float]:
+    WORK.mkdir(parents=True, exist_ok=True)
+    cir = WORK / f"{name}.cir"
+    cir.write_text(deck)
+    r = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True, cwd=WORK,
+                       env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    out = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M):
+        out[m.group(1).lower()] = float(m.group(2))
+    (WORK / f"{name}.log").write_text(r.stdout + r.stderr)
+    return out
+
+
+def header(cell: str) -> list[str]:
+    pex = netlist(cell)
+    node = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    pins = ports(pex, cell)
+    return [f"* recheck {cell}", f'.lib "{tech.SPICE_LIB}" {CORNER.process}',
+            f'.include "{pex}"', f".temp {CORNER.temp:g}", f"VDD vdd 0 {CORNER.vdd:g}",
+            f"X1 {' '.join(node.get(p, p.lower()) for p in pins)} {cell}"]
+
+
+def roles(cellg):
+    """(storage kind, clock pin, data pin) from the Liberty's ff/latch group."""
+    ff = cellg.sub("ff")
+    if ff:
+        return "ff", ff[0].attrs["clocked_on"], ff[0].attrs["next_state"]
+    la = cellg.one("latch")
+    return "latch", la.attrs["enable"], la.attrs["data_in"]
+
+
+# --------------------------------------------------------------------------
+# delay re-check
+# --------------------------------------------------------------------------
+def edge_arc(cellg):
+    for pin in cellg.sub("pin"):
+        for t in pin.sub("timing"):
+            if t.attrs.get("timing_type") in ("rising_edge", "falling_edge"):
+                return pin.args[0], t
+    raise AssertionError("no edge arc")
+
+
+def point_of(t):
+    """A point between indices: 30 % of the way in slew index 2..3, load 3..4."""
+    g = t.one("cell_rise")
+    xs, ys = g.floats("index_1")[0], g.floats("index_2")[0]
+    x = xs[2] + 0.3 * (xs[3] - xs[2])
+    y = ys[3] + 0.3 * (ys[4] - ys[3])
+    return x, y
+
+
+def simulate_edge(cell, kind, clk, data, out, slew_ns, load_pf) -> float:
+    """Clock-to-output (output rising) in ns, measured with .meas."""
+    vdd = CORNER.vdd
+    tr = slew_ns / 0.6                       # 20-80 % slew -> full ramp
+    lines = header(cell)
+    c, d = clk.lower(), data.lower()
+    # clk: pulse at 1 ns (stores 0), then the measured edge at 5 ns
+    lines.append(f"VC {c} 0 PWL(0 0 1n 0 {1 + tr}n {vdd} 2n {vdd} {2 + tr}n 0 "
+                 f"5n 0 {5 + tr}n {vdd} 9n {vdd} {9 + tr}n 0)")
+    lines.append(f"VD {d} 0 PWL(0 0 3n 0 3.05n {vdd})")
+    lines.append(f"CL {out.lower()} 0 {load_pf}p")
+    lines += [".tran 1p 9n 0 2p",
+              f".meas tran tcq trig v({c}) val={vdd / 2} rise=1 td=4.5n "
+              f"targ v({out.lower()}) val={vdd / 2} rise=1 td=4.5n", ".end"]
+    res = spice("\n".join(lines) + "\n", f"{cell}_edge")
+    assert "tcq" in res, f"{cell}: no output rise measured; see {WORK}/{cell}_edge.log"
+    assert res["tcq"] > 0, f"{cell}: output rose before the clock; see {WORK}/{cell}_edge.log"
+    return res["tcq"] * 1e9
+
+
+def delay_error(libtext: str, cell: str) -> tuple[float, float, float]:
+    """(relative error, simulated, table) of the cell's edge arc, output rising."""
+    cg = parse(libtext).one("cell", cell)
+    kind, clk, data = roles(cg)
+    out, t = edge_arc(cg)
+    x, y = point_of(t)
+    g = t.one("cell_rise")
+    table = bilinear(g.floats("index_1")[0], g.floats("index_2")[0], g.floats("values"), x, y)
+    sim = _SIM.get(cell)
+    if sim is None:
+        sim = _SIM[cell] = simulate_edge(cell, kind, clk, data, out, x, y)
+    return abs(table - sim) / abs(sim), sim, table
+
+
+_SIM: dict[str, float] = {}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_delay_between_indices(cell):
+    err, sim, table = delay_error(LIB.read_text(), cell)
+    print(f"{cell}: edge arc re-simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})")
+    assert err <= TOL, f"{cell}: simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})"
+
+
+def damaged(text: str, cell: str, whole: bool) -> str:
+    """Halve the edge arc's cell_rise: the whole table, or only the entry with
+    the largest weight at the re-check point."""
+    lib = parse(text)
+    cg = lib.one("cell", cell)
+    out, t = edge_arc(cg)
+    x, y = point_of(t)
+    g = t.one("cell_rise")
+    xs, ys = g.floats("index_1")[0], g.floats("index_2")[0]
+    i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
+    j = max(k for k in range(len(ys) - 1) if ys[k] <= y)
+    i += (x - xs[i]) / (xs[i + 1] - xs[i]) > 0.5
+    j += (y - ys[j]) / (ys[j + 1] - ys[j]) > 0.5
+    start = text.index(f'cell ("{cell}")')
+    tstart = text.index(f'related_pin : "{t.attrs["related_pin"]}";\n', text.index(f'pin ("{out}")', start))
+    cr = text.index("cell_rise", tstart)
+    vs = text.index("values(", cr)
+    ve = text.index(");", vs)
+    rows = re.findall(r'"([^"]*)"', text[vs:ve])
+    new = []
+    for r, row in enumerate(rows):
+        vals = [float(v) for v in row.split(",")]
+        for k in range(len(vals)):
+            if whole or (r, k) == (i, j):
+                vals[k] /= 2
+        new.append('"' + ", ".join(repr(v) for v in vals) + '"')
+    return text[:vs] + "values(" + ", ".join(new) + text[ve:]
+
+
+@pytest.mark.parametrize("whole", [False, True], ids=["one_entry", "whole_table"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_damaged_delay_is_caught(cell, whole):
+    text = LIB.read_text()
+    bad = damaged(text, cell, whole)
+    assert bad != text
+    err, sim, table = delay_error(bad, cell)
+    assert err > TOL, f"{cell}: halved delay not caught (sim {sim:.4f}, table {table:.4f})"
+
+
+# --------------------------------------------------------------------------
+# clock pin capacitance by an RC time constant
+# --------------------------------------------------------------------------
+R_OHM = 20e3
+
+
+def rc_capacitance(cell: str, clk: str, data: str, dval: int) -> tuple[float, float]:
+    """(rise, fall) capacitance in pF of the clock pin, data held at dval.
+    The clock pin is driven through R from ideal steps; before the measured
+    steps the clock pulses once with data at dval so the stored value equals
+    the data (nothing else switches)."""
+    vdd = CORNER.vdd
+    c, d = clk.lower(), data.lower()
+    lines = header(cell)
+    lines.append(f"VS src 0 PWL(0 0 1n 0 1.001n {vdd} 2n {vdd} 2.001n 0 "
+                 f"4n 0 4.001n {vdd} 8n {vdd} 8.001n 0)")
+    lines.append(f"RS src {c} {R_OHM:g}")
+    lines.append(f"VD {d} 0 {dval * vdd:g}")
+    lines += [".tran 1p 12n 0 2p",
+              f".meas tran arise INTEG par('{vdd}-v({c})') FROM=4n TO=8n",
+              f".meas tran afall INTEG v({c}) FROM=8n TO=12n", ".end"]
+    res = spice("\n".join(lines) + "\n", f"{cell}_rc_{dval}")
+    assert "arise" in res and "afall" in res, f"see {WORK}/{cell}_rc_{dval}.log"
+    return (res["arise"] / (R_OHM * vdd) * 1e12, res["afall"] / (R_OHM * vdd) * 1e12)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_clock_pin_capacitance_rc(cell):
+    cg = parse(LIB.read_text()).one("cell", cell)
+    kind, clk, data = roles(cg)
+    pin = cg.one("pin", clk)
+    assert pin.attrs["clock"] == "true"
+    meas = [rc_capacitance(cell, clk, data, v) for v in (0, 1)]
+    rise = sum(m[0] for m in meas) / 2
+    fall = sum(m[1] for m in meas) / 2
+    got = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+    bad = {k: (v, float(pin.attrs[k])) for k, v in got.items()
+           if abs(v - float(pin.attrs[k])) > TOL * float(pin.attrs[k])}
+    print(f"{cell} {clk}: RC bench {got}; Liberty "
+          f"{ {k: pin.attrs[k] for k in got} }")
+    assert not bad, f"{cell} {clk}: RC bench vs Liberty (pF): {bad}"

@@ -1,0 +1,124 @@
+"""The committed Liberty files: read by OpenSTA and yosys without warnings,
+in the kit's units, and equal to a fresh characterisation (CI re-characterises
+every cell at every corner: `python -m iris_weave.charz --out`)."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from iris_weave import paths, tech
+from iris_weave.charz import __main__ as charz_main
+from libparse import parse
+
+pytestmark = pytest.mark.xdist_group("charz_regen")
+
+LIBS = {c: paths.ROOT / "lib" / f"iris_weave__{c}.lib" for c in tech.CORNERS}
+REGEN = paths.BUILD / "charz" / "regen"
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_opensta_reads_without_warnings(corner, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {LIBS[corner]}\nputs IW_OK\nexit\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and "IW_OK" in out, out
+    assert not [l for l in out.splitlines() if l.strip() and l.strip() != "IW_OK"], out
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_opensta_reads_beside_the_kit(corner, tmp_path):
+    kit = tech.HD / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {kit}\nread_liberty {LIBS[corner]}\nputs IW_OK\nexit\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       capture_output=True, text=True, timeout=300)
+    out = r.stdout + r.stderr
+    ours = [l for l in out.splitlines() if "iris_weave" in l]
+    assert "IW_OK" in out and not ours, out[-3000:]
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_yosys_reads_without_warnings(corner):
+    r = subprocess.run(["yosys", "-p", f"read_liberty -lib {LIBS[corner]}"],
+                       capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out
+    bad = [l for l in out.splitlines() if "warning" in l.lower() or "error" in l.lower()]
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_kit_units_and_conventions(corner):
+    lib = parse(LIBS[corner].read_text())
+    kit = parse_head(tech.HD / "lib" / f"sky130_fd_sc_hd__{corner}.lib")
+    for k in ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit",
+              "pulling_resistance_unit", "slew_lower_threshold_pct_rise",
+              "slew_upper_threshold_pct_fall", "input_threshold_pct_rise",
+              "output_threshold_pct_fall"):
+        assert _same(lib.attrs[k], kit[k]), (k, lib.attrs[k], kit[k])
+    assert lib.complex["capacitive_load_unit"][0][1].lower() == "pf"
+    vmap = {a[0]: float(a[1]) for a in lib.complex["voltage_map"]}
+    assert vmap == {"VGND": 0.0, "VNB": 0.0, "VPB": tech.CORNERS[corner].vdd,
+                    "VPWR": tech.CORNERS[corner].vdd}
+    cells = lib.sub("cell")
+    assert {c.args[0] for c in cells} == set(paths.all_cells())
+    for c in cells:
+        assert {g.args[0] for g in c.sub("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
+        assert c.sub("ff") or c.sub("latch") or all(
+            "function" in p.attrs for p in c.sub("pin") if p.attrs["direction"] == "output")
+        for p in c.sub("pin"):
+            if p.attrs["direction"] == "input":
+                assert 0.0002 < float(p.attrs["capacitance"]) < 0.05, (c.args, p.args)
+            for t in p.sub("timing"):
+                assert t.attrs["timing_type"]
+                if t.sub("cell_rise"):
+                    assert t.attrs["timing_sense"] in ("positive_unate", "negative_unate",
+                                                       "non_unate")
+
+
+def _same(a, b):
+    try:
+        return float(a) == float(b)
+    except ValueError:
+        return a.strip('"').lower() == b.strip('"').lower()
+
+
+def parse_head(path) -> dict:
+    """Simple attributes of the kit's library header (read where it lies)."""
+    out = {}
+    with open(path) as f:
+        for line in f:
+            if line.strip().startswith("cell ("):
+                break
+            if ":" in line and line.strip().endswith(";"):
+                k, v = line.split(":", 1)
+                out[k.strip()] = v.strip().rstrip(";").strip().strip('"')
+    return out
+
+
+@pytest.fixture(scope="module")
+def regenerated():
+    if REGEN.exists():
+        shutil.rmtree(REGEN)
+    REGEN.mkdir(parents=True)
+    summary = charz_main.run(out=REGEN)
+    print("characterisation run times (s):", summary)
+    return summary
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_committed_liberty_equals_regenerated(regenerated, corner):
+    new = (REGEN / LIBS[corner].name).read_text()
+    assert LIBS[corner].read_text() == new, (
+        f"lib/{LIBS[corner].name} differs from a fresh characterisation "
+        f"({REGEN / LIBS[corner].name}); run `make characterise`")
+
+
+def test_committed_verilog_equals_regenerated(regenerated):
+    for c in paths.all_cells():
+        assert (paths.CELLS / c / f"{c}.v").read_text() == (REGEN / f"{c}.v").read_text(), c
