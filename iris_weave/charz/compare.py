@@ -48,6 +48,8 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 N_CLOCK_CYCLES = 4
 LFSR_BITS = 127
 RESOLUTION = 1e-12
+SU_LO = 0.45     # setup bracket: D 0.45 period after the edge must fail (pulsed flops have long windows)
+H_HI = 0.45      # hold bracket: D held 0.45 period after the edge must pass
 
 
 def _work(dut: str, corner: str, what: str) -> Path:
@@ -129,9 +131,9 @@ def timing(dut: Dut, corner, workdir: Path | None = None, *, resolution: float =
     settled = 0.4 * P
     # round 0: settled CLK->Q and the bracket ends
     pts = [fb.capture_point(f"nom{v}", vdd, v, settled) for v in (0, 1)]
-    pts += [fb.capture_point(f"su_lo{v}", vdd, v, -0.3 * P) for v in (0, 1)]
+    pts += [fb.capture_point(f"su_lo{v}", vdd, v, -SU_LO * P) for v in (0, 1)]
     pts += [fb.capture_point(f"h_lo{v}", vdd, v, settled, -0.35 * P) for v in (0, 1)]
-    pts += [fb.capture_point(f"h_hi{v}", vdd, v, settled, 0.3 * P) for v in (0, 1)]
+    pts += [fb.capture_point(f"h_hi{v}", vdd, v, settled, H_HI * P) for v in (0, 1)]
     ws = fb.simulate(dut, corner, pts, wd / "r00")
     nom = [fb.judge_capture(ws[v], vdd, v, settled, None) for v in (0, 1)]
     for v in (0, 1):
@@ -139,7 +141,7 @@ def timing(dut: Dut, corner, workdir: Path | None = None, *, resolution: float =
             raise BenchError(f"{dut.name} {corner.name}: no capture of D={v} with "
                              f"{settled*1e12:.0f} ps setup ({nom[v].why}); see {wd/'r00'}")
     cmax = [(1 + fb.PUSHOUT) * nom[v].clkq for v in (0, 1)]
-    chk = {("su", v): fb.judge_capture(ws[2 + v], vdd, v, -0.3 * P, cmax[v]) for v in (0, 1)}
+    chk = {("su", v): fb.judge_capture(ws[2 + v], vdd, v, -SU_LO * P, cmax[v]) for v in (0, 1)}
     chk.update({("h_lo", v): fb.judge_capture(ws[4 + v], vdd, v, settled, cmax[v]) for v in (0, 1)})
     chk.update({("h_hi", v): fb.judge_capture(ws[6 + v], vdd, v, settled, cmax[v]) for v in (0, 1)})
     for (k, v), c in chk.items():
@@ -147,8 +149,8 @@ def timing(dut: Dut, corner, workdir: Path | None = None, *, resolution: float =
             raise BenchError(f"{dut.name} {corner.name}: bracket end {k} D={v} "
                              f"{'passes' if c.ok else 'fails'} ({c.why}); see {wd/'r00'}")
     # bisection state: (kind, v) -> [lo (fail), hi (pass), capture at hi]
-    st = {("setup", v): [-0.3 * P, settled, nom[v]] for v in (0, 1)}
-    st.update({("hold", v): [-0.35 * P, 0.3 * P, chk[("h_hi", v)]] for v in (0, 1)})
+    st = {("setup", v): [-SU_LO * P, settled, nom[v]] for v in (0, 1)}
+    st.update({("hold", v): [-0.35 * P, H_HI * P, chk[("h_hi", v)]] for v in (0, 1)})
     rnd = 0
     while any(s[1] - s[0] > resolution for s in st.values()):
         rnd += 1

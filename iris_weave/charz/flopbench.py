@@ -239,8 +239,10 @@ def run_deck(text: str, workdir: Path, name: str = "bench", timeout: float = 360
     log = workdir / f"{name}.log"
     sp.write_text(text)
     try:
+        # one thread per ngspice: the benches run os.cpu_count() processes side by side
+        env = dict(os.environ, OMP_NUM_THREADS="1")
         r = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
-                           cwd=workdir, timeout=timeout)
+                           cwd=workdir, timeout=timeout, env=env)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice timed out on {sp}") from None
     out = r.stdout + r.stderr

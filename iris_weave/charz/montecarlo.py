@@ -115,7 +115,8 @@ def nominal_setup(dut: Dut, corner: tech.Corner, workdir: Path, lo=-0.3e-9, hi=0
 
 def run_cell(dut: Dut, n: int, *, workers: int | None = None, seed0: int = SEED0,
              corner=CORNER, workdir: Path | None = None, log=print,
-             grid_centre: float | None = None, batch: int = BATCH) -> dict:
+             grid_centre: float | None = None, batch: int = BATCH,
+             clock_to_pin: bool = True) -> dict:
     corner = tech.CORNERS[corner] if isinstance(corner, str) else corner
     wd = Path(workdir or paths.BUILD / "montecarlo" / dut.name)
     workers = workers or os.cpu_count() or 1
@@ -138,7 +139,7 @@ def run_cell(dut: Dut, n: int, *, workers: int | None = None, seed0: int = SEED0
         def one(ci_c):
             ci, c = ci_c
             r = run_batch(dut, corner, [(seeds[s], float(grid[idx[s]])) for s in c],
-                          wd / f"r{rnd:02d}" / f"b{ci:03d}")
+                          wd / f"r{rnd:02d}" / f"b{ci:03d}", clock_to_pin=clock_to_pin)
             with lock:
                 for s, (ok, fp) in zip(c, r):
                     out[s] = ok
@@ -153,6 +154,9 @@ def run_cell(dut: Dut, n: int, *, workers: int | None = None, seed0: int = SEED0
     res = do_round(0, allidx, np.full(n, top))
     for s, ok in zip(allidx, res):
         dead[s] = not ok
+    if dead.all():
+        raise BenchError(f"{dut.name}: every sample fails at the top of the setup grid "
+                         f"({grid[top]*1e12:.1f} ps): the bench does not work; see {wd / 'r00'}")
     log(f"{dut.name}: round 0 (top {grid[top]*1e12:.1f} ps): {int(dead.sum())} of {n} fail "
         f"({time.time() - t0:.0f} s)")
     rnd = 0

@@ -1,0 +1,40 @@
+"""Monte Carlo setup margin (iris_weave.charz.montecarlo) on a small sample."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from iris_weave.charz import flopbench as fb, montecarlo as mc
+from iris_weave.charz.flopbench import BenchError
+
+
+@pytest.fixture(scope="module")
+def dut():
+    return fb.pex_dut("tgff_1")
+
+
+def test_clopper_pearson():
+    assert mc.cp_lower(2995, 2995) > 0.999 > mc.cp_lower(2994, 2994)
+    assert mc.cp_lower(0, 10) == 0.0
+    assert mc.cp_lower(5, 10) == pytest.approx(0.2224, abs=1e-3)
+
+
+def test_twenty_samples_reproducible(dut, tmp_path):
+    kw = dict(workers=4, batch=5, grid_centre=40e-12, log=lambda m: None)
+    a = mc.run_cell(dut, 20, workdir=tmp_path / "a", **kw)
+    b = mc.run_cell(dut, 20, workdir=tmp_path / "b", **kw)
+    assert a["critical"] == b["critical"]
+    crit = np.array(a["critical"])
+    assert np.all(np.isfinite(crit))
+    assert len(set(a["critical"])) > 3              # the samples differ (mismatch is on)
+    c = mc.run_cell(dut, 20, workdir=tmp_path / "c", seed0=5000, **kw)
+    assert c["critical"] != a["critical"]
+    # the yield curve is monotonic and ends at 20/20
+    ks = [x["pass"] for x in a["curve"]]
+    assert ks == sorted(ks) and ks[-1] == 20 and ks[0] < 20
+
+
+def test_disconnected_clock_is_an_error(dut, tmp_path):
+    with pytest.raises(BenchError):
+        mc.run_cell(dut, 4, workers=2, batch=2, grid_centre=40e-12, workdir=tmp_path,
+                    log=lambda m: None, clock_to_pin=False)
