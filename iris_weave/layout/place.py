@@ -46,8 +46,8 @@ def join(blocks: list[list]) -> list:
     return cols
 
 
-def routable(src: dict, cols: list, pins, storage) -> bool:
-    tmp = dict(src, columns=cols)
+def routable(src: dict, cols: list, pins, storage, rows: list | None = None) -> bool:
+    tmp = dict(src, columns=cols) if rows is None else dict(src, rows=rows)
     try:
         pl = P.placement_from_dict(tmp, "search", pins, storage)
         P.route(pl)
@@ -63,7 +63,7 @@ def search(path: Path, pins: list[str], storage: list[str], tries: int = 400, se
     best = None
     cands = []
     n = len(blocks)
-    if n <= 5:
+    if n <= 4:
         for perm in itertools.permutations(range(n)):
             for flips in itertools.product((False, True), repeat=n):
                 cands.append((perm, flips))
@@ -85,6 +85,44 @@ def search(path: Path, pins: list[str], storage: list[str], tries: int = 400, se
     return src, best
 
 
+def _orders(blocks: list, rng: random.Random, tries: int):
+    n = len(blocks)
+    if n <= 4:
+        for perm in itertools.permutations(range(n)):
+            for flips in itertools.product((False, True), repeat=n):
+                yield perm, flips
+    else:
+        for _ in range(tries):
+            perm = list(range(n))
+            rng.shuffle(perm)
+            yield tuple(perm), tuple(rng.random() < 0.5 for _ in range(n))
+
+
+def search_rows(path: Path, pins: list[str], storage: list[str], tries: int = 400, seed: int = 1):
+    """Double height: ``row_blocks`` = [bottom blocks, top blocks]; each row's
+    order and orientations are drawn at random (the rows together, so that
+    nets that cross the middle rail find columns that line up); the pair with
+    the narrowest longer row that the router completes is kept."""
+    src = json.loads(Path(path).read_text())
+    rb = src["row_blocks"]
+    rng = random.Random(seed)
+    cands = [list(_orders(b, rng, tries)) for b in rb]
+    best, best_len, seen = None, None, set()
+    for _ in range(tries):
+        rows = []
+        for blocks, cs in zip(rb, cands):
+            perm, flips = rng.choice(cs)
+            rows.append(join([blocks[i][::-1] if f else blocks[i] for i, f in zip(perm, flips)]))
+        key = json.dumps(rows)
+        width = max(len(r) for r in rows)
+        if key in seen or (best is not None and width >= best_len):
+            continue
+        seen.add(key)
+        if routable(src, None, pins, storage, rows=rows):
+            best, best_len = rows, width
+    return src, best
+
+
 def main(argv=None) -> int:
     from .. import cells
     ap = argparse.ArgumentParser()
@@ -92,17 +130,22 @@ def main(argv=None) -> int:
     ap.add_argument("--tries", type=int, default=400)
     a = ap.parse_args(argv)
     path = Path(a.layout_json)
-    cell = cells.load(path.parent.name)
-    src, best = search(path, list(cell.pins), cell.storage, a.tries)
+    cell = cells.load(path.parent.name, root=path.resolve().parent.parent)
+    if "row_blocks" in json.loads(path.read_text()):
+        src, best = search_rows(path, list(cell.pins), cell.storage, a.tries)
+        key = "rows"
+    else:
+        src, best = search(path, list(cell.pins), cell.storage, a.tries)
+        key = "columns"
     if best is None:
         print(f"{path}: no routable order found")
         return 1
-    src["columns"] = best
+    src[key] = best
     text = json.dumps(src, indent=2)
     import re
     text = re.sub(r'\[\s+("?[\w]+"?|null),\s+("?[\w]+"?|null)\s+\]', r'[\1, \2]', text)
     path.write_text(text + "\n")
-    print(f"{path}: {len(best)} columns")
+    print(f"{path}: {max(len(r) for r in best) if key == 'rows' else len(best)} columns")
     return 0
 
 
