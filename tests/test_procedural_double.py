@@ -100,6 +100,9 @@ def test_frame_refuses_other_heights():
         draw_cell_frame(CellLayout("bad", 1.38, height=3 * T.height))
 
 
+DOUBLE_CELLS_ANY = [n for n in paths.all_cells() if cells.load(n).height == pytest.approx(H2)]
+
+
 # ---------------------------------------------------------------- li1 across the middle rail
 # An inverter A -> Y in the lower row drives an inverter Y -> Z in the upper
 # row: Y has no way between the rows but li1 across the VPWR rail.
@@ -178,10 +181,44 @@ def test_crossing_cell_drc_clean_and_matches(crossing):
     assert lvs.lvs(ext.lvs, cdl, "xrow2", workname=f"test_xrow2_{tag}").match
 
 
-def test_router_never_crosses_two_columns_apart():
-    """Crossings at columns c and c+2 would leave a rail piece below li.6."""
-    assert P.Router.cross_resources(3)[1] == P.Router.cross_resources(5)[0]
-    assert not set(P.Router.cross_resources(3)) & set(P.Router.cross_resources(4))
+def test_crossings_claim_vpwr_columns(crossing):
+    """Crossings at columns c-1 and c+1 would leave the rail piece over c below
+    li.6 (dropped): they must not both happen where VPWR li1 of column c lands
+    on the middle rail."""
+    pl = crossing[0]
+    r = P.Router(pl, P.terminals(pl))
+    assert r.mid_vpwr == {0}          # the upper row's VPWR contact in column 0
+    assert r.cross_resources(1) == (("X", 0),)
+    assert r.cross_resources(-1) == (("X", 0),)
+    assert r.cross_resources(2) == ()
+
+
+@pytest.mark.parametrize("name", DOUBLE_CELLS_ANY)
+def test_library_double_cells_middle_rail(name, tmp_path):
+    """Every crossing of the middle rail in a library cell keeps li.3 from the
+    rail's li1, and every rail piece is tied to the met1 rail by an mcon."""
+    c = cells.load(name)
+    pl = P.load_source(c.layout_source, list(c.pins), c.storage)
+    r = P.route(pl)
+    assert any(r.crosses(k, k + 1) for (_, k) in r.li_edge), "no net crosses the middle rail"
+    gds = P.draw(pl).to_gds(tmp_path / f"{name}.gds")
+    cell = {x.name: x for x in gdstk.read_gds(str(gds)).cells}[name]
+    mid, lw, s = T.height, T.rail_li_width / 2, tech.RULES["li.3"]
+    li = gdstk.boolean(_polys(cell, "li1"), [], "or")
+    band = gdstk.rectangle((-1, mid - lw), (pl.width + 1, mid + lw))
+    # li1 that runs through the rail band from one row into the other
+    cross = [_box(p) for p in li if _box(p)[1] < mid - lw - s and _box(p)[3] > mid + lw + s
+             and _box(p)[2] - _box(p)[0] < 2 * P.LI_W]
+    # the rail's li1: what lies in the band, less the crossings
+    rail = [_box(p) for p in gdstk.boolean(gdstk.boolean(li, band, "and"),
+                                           [gdstk.rectangle(b[:2], b[2:]) for b in cross], "not")]
+    mcons = [_box(p) for p in _polys(cell, "mcon") if _box(p)[1] < mid < _box(p)[3]]
+    assert rail and cross
+    for p in rail:
+        assert p[1] == pytest.approx(mid - lw) and p[3] == pytest.approx(mid + lw)
+        assert any(p[0] - EPS <= m[0] and m[2] <= p[2] + EPS for m in mcons), p
+        for b in cross:
+            assert max(p[0] - b[2], b[0] - p[2]) >= s - EPS, (p, b)
 
 
 def test_rows_source_errors(tmp_path):
@@ -194,7 +231,7 @@ def test_rows_source_errors(tmp_path):
 
 
 # ---------------------------------------------------------------- planted fault
-DOUBLE_CELLS = [n for n in paths.all_cells() if cells.load(n).height == pytest.approx(H2)]
+DOUBLE_CELLS = DOUBLE_CELLS_ANY
 
 
 def _lvs(c, gds, tag, ports=None):

@@ -324,6 +324,9 @@ class Router:
         self.fixed: dict[int, list[tuple[str, float, float]]] = {}
         for t in terms:
             self.fixed.setdefault(t.col, []).append((t.net, t.lo, t.hi))
+        # columns whose VPWR li1 ends on the shared middle rail
+        self.mid_vpwr = {t.col for t in terms if pl.nrows == 2 and t.net == "VPWR"
+                         and t.lo - 1e-9 <= T.height <= t.hi + 1e-9}
 
     def node_iv(self, k):
         return self.tracks[k] - MCON / 2, self.tracks[k] + MCON / 2
@@ -332,12 +335,13 @@ class Router:
         """Does li1 from track k to track kk cross the shared middle rail?"""
         return self.cross_k is not None and min(k, kk) == self.cross_k and max(k, kk) == self.cross_k + 1
 
-    @staticmethod
-    def cross_resources(c):
-        """A crossing of the middle rail at column c cuts the rail's li1 around
-        it.  Two crossings two columns apart would leave a rail piece shorter
-        than li.6 between them: each crossing claims the columns beside it."""
-        return (("X", c - 1), ("X", c + 1))
+    def cross_resources(self, c):
+        """A crossing of the middle rail at column c cuts the rail's li1 li.3
+        either side.  Crossings at c and c+2 leave between them a piece too
+        short for li.6, which is dropped: harmless unless VPWR li1 of column
+        c+1 lands on it.  So a crossing claims each neighbouring column that
+        has such VPWR li1; two crossings may not claim the same one."""
+        return tuple(("X", cc) for cc in (c - 1, c + 1) if cc in self.mid_vpwr)
 
     def li_allowed(self, net, c, y0, y1) -> bool:
         """May `net` draw li1 from y0 to y1 in column c, given the fixed li1?"""
@@ -405,6 +409,7 @@ class Router:
                 groups.append({("L", t.col, k) for k in nodes})
         tree = set(groups[0])
         edges = []
+        own_x: set = set()          # rail-crossing claims of this net's route so far
         pending = []
         for g in groups[1:]:
             if g & tree:
@@ -428,6 +433,8 @@ class Router:
                 for m, w in self.neighbours(net, n):
                     nd = d + self.cost(net, m, w)
                     if m[0] == n[0] == "L" and self.crosses(n[2], m[2]):
+                        if own_x & set(self.cross_resources(n[1])):
+                            continue
                         nd += w * sum(self.hist.get(r, 0.0) + self.pres * self.others(r, net)
                                       for r in self.cross_resources(n[1]))
                     if nd < dist.get(m, float("inf")):
@@ -440,6 +447,8 @@ class Router:
             while path[-1] not in tree:
                 path.append(prev[path[-1]])
             edges += list(zip(path, path[1:]))
+            own_x |= {r for a, b in zip(path, path[1:]) if a[0] == b[0] == "L"
+                      and self.crosses(a[2], b[2]) for r in self.cross_resources(a[1])}
             tree |= set(path)
             for g in list(pending):
                 if g & tree:
@@ -520,6 +529,9 @@ class Router:
             over = [r for r, users in self.occ.items()
                     if len({self.owner(r, u) for u in users}) > 1]
             if not over:
+                if self._claimed_twice():
+                    raise LayoutSourceError(f"{self.pl.cell}: a net crosses the middle rail "
+                                            f"on both sides of a VPWR column")
                 self._commit(self.routed)
                 return
             for r in over:
@@ -528,6 +540,16 @@ class Router:
         worst = sorted({u.replace("ACCESS:", "access to ") for r in over for u in self.occ[r]})
         raise LayoutSourceError(f"{self.pl.cell}: the router could not separate nets "
                                 f"{', '.join(worst)} (5 met1 tracks)")
+
+    def _claimed_twice(self) -> bool:
+        """Does one net claim a middle-rail piece with two crossings (a path of
+        its own that went up and down again two columns apart)?"""
+        for net, (tree, edges) in self.routed.items():
+            claims = [r for a, b in edges if a[0] == b[0] == "L" and self.crosses(a[2], b[2])
+                      for r in self.cross_resources(a[1])]
+            if len(claims) != len(set(claims)):
+                return True
+        return False
 
     def _commit(self, routes):
         self.li_own, self.li_edge, self.m1_own, self.m1_edge, self.vias = {}, {}, {}, {}, {}
