@@ -11,6 +11,16 @@ at that column (``null``: no contact, the diffusion just continues between
 two stacked gates); for a G column the nets on the nfet and pfet gates
 (``null``: no transistor there, the diffusion of that row is broken).
 
+A double-height (5.44 um) cell gives ``"rows": [bottom, top]`` instead of
+``columns``, each row in the same format on one shared column grid.  The top
+row is the hd row mirrored in y (nfets by the top VGND rail, pfets by the
+shared VPWR rail), as the template's frame is.  The router works on one grid
+over both rows (5 met1 tracks per row); li1 may cross the middle VPWR rail in
+a column where no fixed li1 blocks it, and the rail's li1 is then drawn in
+pieces li.3 clear of the crossing, each tied to the continuous met1 rail by
+an mcon (a crossing claims the neighbouring columns whose VPWR li1 lands on
+the rail, so no such piece can shrink below li.6 and vanish).
+
 Geometry (all from :mod:`iris_weave.tech`):
 
 * C and G columns are ``COL`` apart, the larger of the li1 pitch (li.1+li.3)
