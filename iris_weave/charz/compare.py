@@ -383,7 +383,19 @@ def report(result: dict) -> str:
                 cells_txt.append(txt)
             L.append(f"| {label} | " + " | ".join(cells_txt) + " |")
         L.append("")
-    L += ["Hold ratios are not meaningful where dfxtp_1's hold is negative; read the values.", ""]
+    L += ["Hold ratios are not meaningful where dfxtp_1's hold is negative, nor setup ratios "
+          "where a setup time is negative; read the values.", ""]
+    try:
+        c = result["results"][ref]["tt_025C_1v80"]["clock"]["c_clk"]
+        L += [f"Check against the kit: dfxtp_1's Liberty CLK capacitance (tt_025C_1v80) is "
+              f"1.794 fF (rise 1.877, fall 1.712); this bench measures {c*1e15:.3f} fF on the Magic "
+              f"extraction ({(c/1.794e-15-1)*100:+.1f} %). Magic puts 0.27 fF of grounded and "
+              "0.22 fF of coupling capacitance (to the cell's own inverted clock, so counted twice "
+              "by the Miller effect) on CLK; the same bench on the kit's schematic netlist "
+              "without parasitics gave 1.33 fF (one trial). The comparison between cells is made "
+              "on one extraction flow throughout.", ""]
+    except KeyError:
+        pass
     if result["errors"]:
         L += ["## Errors", ""] + [f"- {e}" for e in result["errors"]] + [""]
     L += [f"Run: {result['seconds']:.0f} s wall on {result['workers']} workers. Netlists: "
@@ -396,7 +408,13 @@ def main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=None)
     ap.add_argument("--cells", default=None, help="comma-separated library flops (default: all)")
     ap.add_argument("--out", default=str(paths.ROOT / "reports" / "flops.md"))
+    ap.add_argument("--report-only", action="store_true",
+                    help="rewrite the report from build/flops/results.json")
     a = ap.parse_args(argv)
+    if a.report_only:
+        res = json.loads((paths.BUILD / "flops" / "results.json").read_text())
+        Path(a.out).write_text(report(res))
+        return 0
     res = run(a.cells.split(",") if a.cells else None, workers=a.jobs)
     Path(a.out).write_text(report(res))
     print(f"wrote {a.out}")
