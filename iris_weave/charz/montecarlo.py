@@ -131,7 +131,8 @@ def run_cell(dut: Dut, n: int, *, workers: int | None = None, seed0: int = SEED0
     dead = np.zeros(n, bool)     # fails at the top of the grid
 
     def do_round(rnd: int, which: list[int], idx: np.ndarray) -> list[bool]:
-        chunks = [which[i:i + batch] for i in range(0, len(which), batch)]
+        size = max(1, min(batch, math.ceil(len(which) / workers)))
+        chunks = [which[i:i + size] for i in range(0, len(which), size)]
         chunks = [c for c in chunks if c]
         out: dict[int, bool] = {}
         lock = threading.Lock()
@@ -249,8 +250,15 @@ def main(argv=None) -> int:
     ap.add_argument("--samples", type=int, default=3000)
     ap.add_argument("--cells", default=None)
     ap.add_argument("--out", default=str(paths.ROOT / "reports" / "montecarlo.md"))
+    ap.add_argument("--report-only", action="store_true",
+                    help="rewrite the report from build/montecarlo/<cell>.json")
     a = ap.parse_args(argv)
     cells = a.cells.split(",") if a.cells else fb.library_flops()
+    if a.report_only:
+        rs = [json.loads((paths.BUILD / "montecarlo" / f"{c}.json").read_text()) for c in cells
+              if (paths.BUILD / "montecarlo" / f"{c}.json").is_file()]
+        Path(a.out).write_text(report(rs, 3000))
+        return 0
     results = []
     t0 = time.time()
     for c in cells:
