@@ -45,9 +45,11 @@ def test_extracted_function(cell, corner):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_on_template(cell):
-    """Whole sites wide, hd height, top cell named as the cell."""
+    """Whole sites wide, one or two hd rows high as its definition says."""
     r = cell_result(cell)
-    assert r.height == pytest.approx(tech.HD_ROW.height)
+    c = cells.load(cell)
+    assert c.height in (tech.HD_ROW.height, tech.DOUBLE_HEIGHT)
+    assert r.height == pytest.approx(c.height)
     assert r.width == pytest.approx(r.sites * tech.HD_ROW.site)
 
 
