@@ -153,7 +153,11 @@ DOUBLE_SITE_NAME = "iris_weave_dbl"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 DEVICES = {NFET: "n", PFET: "p"}
-NFET_MIN_W = 0.36     # under areaid.standardc
+# sky130_fd_pr__nfet_01v8's model bins start at W=0.42: a narrower nfet
+# (down to 0.36 under areaid.standardc) is extracted by Magic as
+# sky130_fd_pr__special_nfet_01v8, another device (and one the Monte Carlo
+# section lacks), so the library's nfets stay at 0.42 or wider.
+NFET_MIN_W = 0.42
 PFET_MIN_W = 0.42
 L_MIN = 0.15
 

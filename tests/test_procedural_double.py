@@ -100,7 +100,18 @@ def test_frame_refuses_other_heights():
         draw_cell_frame(CellLayout("bad", 1.38, height=3 * T.height))
 
 
-DOUBLE_CELLS_ANY = [n for n in paths.all_cells() if cells.load(n).height == pytest.approx(H2)]
+# double-height layouts in the library, and in drafts/ (cells whose layout is
+# signed off but whose characterisation is not, see drafts/README.md): both
+# exercise the double-height template
+DRAFTS = paths.ROOT / "drafts"
+
+
+def _load(name):
+    return cells.load(name) if (paths.CELLS / name).is_dir() else cells.load(name, root=DRAFTS)
+
+
+DOUBLE_CELLS_ANY = [n for n in paths.all_cells() + sorted(p.name for p in DRAFTS.iterdir() if p.is_dir())
+                    if _load(n).height == pytest.approx(H2)]
 
 
 # ---------------------------------------------------------------- li1 across the middle rail
@@ -197,7 +208,7 @@ def test_crossings_claim_vpwr_columns(crossing):
 def test_library_double_cells_middle_rail(name, tmp_path):
     """Every crossing of the middle rail in a library cell keeps li.3 from the
     rail's li1, and every rail piece is tied to the met1 rail by an mcon."""
-    c = cells.load(name)
+    c = _load(name)
     pl = P.load_source(c.layout_source, list(c.pins), c.storage)
     r = P.route(pl)
     assert any(r.crosses(k, k + 1) for (_, k) in r.li_edge), "no net crosses the middle rail"
@@ -255,8 +266,8 @@ def _lvs(c, gds, tag, ports=None):
 
 @pytest.fixture(scope="module")
 def double_cell():
-    assert DOUBLE_CELLS, "the library has no double-height cell"
-    c = cells.load(DOUBLE_CELLS[0])
+    assert DOUBLE_CELLS, "no double-height cell in the library or drafts"
+    c = _load(DOUBLE_CELLS[0])
     work = paths.work("faults", f"{c.name}_{uuid.uuid4().hex[:6]}")
     return c, flow.build_layout(c, work / f"{c.name}.gds"), work
 

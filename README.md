@@ -31,10 +31,32 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 
 ## Cells
 
-| cell | function | generator | sites |
+| cell | function | height | generator |
 |---|---|---|---|
-| `cfglat_1` | configuration latch, transparent while GATE=1 | procedural | 13 |
-| `tgff_1` | transmission-gate master-slave flop (Fig. 1 of the soft-error study) | procedural | 24 |
+| `cfglat_1` | configuration latch, transparent while GATE=1 | 2.72 | procedural |
+| `tgff_1` | transmission-gate master-slave flop (Fig. 1 of the soft-error study) | 2.72 | procedural |
+| `c2mff_1` | modified clocked-CMOS master-slave flop (Fig. 2) | 2.72 | procedural |
+| `sdynff_1` | semi-dynamic pulsed flop with keeper on X (Fig. 3) | 5.44 | procedural |
+| `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
+
+Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
+`sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`. The lclayout path
+(`iris_weave/layout/lclayout_flow.py`) is real and tested on hand-written
+half-rows (`tests/cases/lclayout/`: an inverter and a NAND2 come out DRC and
+LVS clean); no library cell uses it yet, because it cannot route the clocked
+structures of these cells at 2.72 um.
+
+## Make targets
+
+| target | what |
+|---|---|
+| `make library` | layout, sign-off, extraction and function check of every cell; `reports/signoff.md` |
+| `make characterise` | ngspice characterisation at tt_025C_1v80 and ss_100C_1v60: `lib/*.lib`, specify blocks in `cells/*/*.v` |
+| `make views` | LEF (`cells/*/*.lef`, `lef/iris_weave.lef` with the `iris_weave_dbl` site), datasheets, layout pictures under `build/datasheet/` |
+| `make flops` | every flop beside dfxtp_1: `reports/flops.md` |
+| `make montecarlo` | mismatch Monte Carlo setup margin (`MC_SAMPLES`, default 3000) |
+| `make size` | minimum-PDP sizing search on the schematics |
+| `make test` | everything CI checks |
 
 ## The procedural generator in one paragraph
 

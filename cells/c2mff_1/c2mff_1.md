@@ -24,8 +24,8 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| CLK | input | clock | li1 | not characterised | not characterised |
-| D | input | signal | li1 | not characterised | not characterised |
+| CLK | input | clock | li1 | 7.919 | 7.845 |
+| D | input | signal | li1 | 1.661 | 1.616 |
 | Q | output | signal | li1 | - | - |
 | VGND | inout | ground | met1 | - | - |
 | VNB | inout | ground | pwell | - | - |
@@ -62,17 +62,17 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| CLK to Q delay, Q rise | ps | not characterised | not characterised |
-| CLK to Q delay, Q fall | ps | not characterised | not characterised |
-| setup of D to CLK, data rise | ps | not characterised | not characterised |
-| setup of D to CLK, data fall | ps | not characterised | not characterised |
-| hold of D to CLK, data rise | ps | not characterised | not characterised |
-| hold of D to CLK, data fall | ps | not characterised | not characterised |
-| internal energy at CLK, rise | fJ | not characterised | not characterised |
-| internal energy at CLK, fall | fJ | not characterised | not characterised |
-| internal energy of Q switching (CLK edge), Q rise | fJ | not characterised | not characterised |
-| internal energy of Q switching (CLK edge), Q fall | fJ | not characterised | not characterised |
-| leakage (cell_leakage_power) | pW | not characterised | not characterised |
+| CLK to Q delay, Q rise | ps | 474.4 | 744.3 |
+| CLK to Q delay, Q fall | ps | 272.4 | 443.7 |
+| setup of D to CLK, data rise | ps | 92.9 | 165.6 |
+| setup of D to CLK, data fall | ps | 407.0 | 601.1 |
+| hold of D to CLK, data rise | ps | -7.3 | -5.1 |
+| hold of D to CLK, data fall | ps | -313.9 | -444.9 |
+| internal energy at CLK, rise | fJ | 1.99 | 1.94 |
+| internal energy at CLK, fall | fJ | 20.33 | 16.46 |
+| internal energy of Q switching (CLK edge), Q rise | fJ | 37.11 | 29.73 |
+| internal energy of Q switching (CLK edge), Q fall | fJ | 5.64 | 5.69 |
+| leakage (cell_leakage_power) | pW | 94.2 | 107.8 |
 
 ## Compared with the kit
 
@@ -82,15 +82,15 @@ Nearest kit cell: `sky130_fd_sc_hd__dfxtp_1` (from the mapping in `iris_weave/vi
 |---|---|---|---|---|---|
 | area | - | um2 | 30.029 | 20.019 | 1.50 |
 | width | - | sites | 24 | 16 | 1.50 |
-| CLK capacitance | tt_025C_1v80 | fF | not characterised | 1.794 | - |
-| D capacitance | tt_025C_1v80 | fF | not characterised | 1.678 | - |
-| CLK to Q delay, Q rise | tt_025C_1v80 | ps | not characterised | 369.7 | - |
-| CLK to Q delay, Q fall | tt_025C_1v80 | ps | not characterised | 345.5 | - |
-| internal energy at CLK, mean of rise and fall | tt_025C_1v80 | fJ | not characterised | 19.94 | - |
-| leakage | tt_025C_1v80 | pW | not characterised | 8.4 | - |
-| CLK capacitance | ss_100C_1v60 | fF | not characterised | 1.657 | - |
-| D capacitance | ss_100C_1v60 | fF | not characterised | 1.578 | - |
-| CLK to Q delay, Q rise | ss_100C_1v60 | ps | not characterised | 715.2 | - |
-| CLK to Q delay, Q fall | ss_100C_1v60 | ps | not characterised | 643.6 | - |
-| internal energy at CLK, mean of rise and fall | ss_100C_1v60 | fJ | not characterised | 15.37 | - |
-| leakage | ss_100C_1v60 | pW | not characterised | 14652.0 | - |
+| CLK capacitance | tt_025C_1v80 | fF | 7.919 | 1.794 | 4.41 |
+| D capacitance | tt_025C_1v80 | fF | 1.661 | 1.678 | 0.99 |
+| CLK to Q delay, Q rise | tt_025C_1v80 | ps | 474.4 | 369.7 | 1.28 |
+| CLK to Q delay, Q fall | tt_025C_1v80 | ps | 272.4 | 345.5 | 0.79 |
+| internal energy at CLK, mean of rise and fall | tt_025C_1v80 | fJ | 11.16 | 19.94 | 0.56 |
+| leakage | tt_025C_1v80 | pW | 94.2 | 8.4 | 11.21 |
+| CLK capacitance | ss_100C_1v60 | fF | 7.845 | 1.657 | 4.73 |
+| D capacitance | ss_100C_1v60 | fF | 1.616 | 1.578 | 1.02 |
+| CLK to Q delay, Q rise | ss_100C_1v60 | ps | 744.3 | 715.2 | 1.04 |
+| CLK to Q delay, Q fall | ss_100C_1v60 | ps | 443.7 | 643.6 | 0.69 |
+| internal energy at CLK, mean of rise and fall | ss_100C_1v60 | fJ | 9.20 | 15.37 | 0.60 |
+| leakage | ss_100C_1v60 | pW | 107.8 | 14652.0 | 0.01 |

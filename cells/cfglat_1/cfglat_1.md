@@ -24,8 +24,8 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| D | input | signal | li1 | not characterised | not characterised |
-| GATE | input | clock | li1 | not characterised | not characterised |
+| D | input | signal | li1 | 1.152 | 1.241 |
+| GATE | input | clock | li1 | 4.309 | 4.239 |
 | Q | output | signal | li1 | - | - |
 | VGND | inout | ground | met1 | - | - |
 | VNB | inout | ground | pwell | - | - |
@@ -62,19 +62,19 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| GATE to Q delay, Q rise | ps | not characterised | not characterised |
-| GATE to Q delay, Q fall | ps | not characterised | not characterised |
-| D to Q delay, Q rise | ps | not characterised | not characterised |
-| D to Q delay, Q fall | ps | not characterised | not characterised |
-| setup of D to GATE, data rise | ps | not characterised | not characterised |
-| setup of D to GATE, data fall | ps | not characterised | not characterised |
-| hold of D to GATE, data rise | ps | not characterised | not characterised |
-| hold of D to GATE, data fall | ps | not characterised | not characterised |
-| internal energy at GATE, rise | fJ | not characterised | not characterised |
-| internal energy at GATE, fall | fJ | not characterised | not characterised |
-| internal energy of Q switching (GATE edge), Q rise | fJ | not characterised | not characterised |
-| internal energy of Q switching (GATE edge), Q fall | fJ | not characterised | not characterised |
-| leakage (cell_leakage_power) | pW | not characterised | not characterised |
+| GATE to Q delay, Q rise | ps | 326.4 | 500.1 |
+| GATE to Q delay, Q fall | ps | 255.2 | 401.5 |
+| D to Q delay, Q rise | ps | 285.9 | 432.1 |
+| D to Q delay, Q fall | ps | 252.0 | 385.4 |
+| setup of D to GATE, data rise | ps | 99.2 | 123.0 |
+| setup of D to GATE, data fall | ps | 149.6 | 203.2 |
+| hold of D to GATE, data rise | ps | -42.3 | -71.2 |
+| hold of D to GATE, data fall | ps | -106.2 | -158.4 |
+| internal energy at GATE, rise | fJ | -2.03 | -1.36 |
+| internal energy at GATE, fall | fJ | 13.73 | 10.96 |
+| internal energy of Q switching (GATE edge), Q rise | fJ | 17.25 | 13.68 |
+| internal energy of Q switching (GATE edge), Q fall | fJ | 7.07 | 6.17 |
+| leakage (cell_leakage_power) | pW | 28.8 | 28.9 |
 
 ## Compared with the kit
 
@@ -84,15 +84,15 @@ Nearest kit cell: `sky130_fd_sc_hd__dlxtp_1` (from the mapping in `iris_weave/vi
 |---|---|---|---|---|---|
 | area | - | um2 | 16.266 | 15.014 | 1.08 |
 | width | - | sites | 13 | 12 | 1.08 |
-| GATE capacitance | tt_025C_1v80 | fF | not characterised | 1.751 | - |
-| D capacitance | tt_025C_1v80 | fF | not characterised | 1.774 | - |
-| GATE to Q delay, Q rise | tt_025C_1v80 | ps | not characterised | 371.3 | - |
-| GATE to Q delay, Q fall | tt_025C_1v80 | ps | not characterised | 319.3 | - |
-| internal energy at GATE, mean of rise and fall | tt_025C_1v80 | fJ | not characterised | 13.33 | - |
-| leakage | tt_025C_1v80 | pW | not characterised | 7.9 | - |
-| GATE capacitance | ss_100C_1v60 | fF | not characterised | 1.635 | - |
-| D capacitance | ss_100C_1v60 | fF | not characterised | 1.658 | - |
-| GATE to Q delay, Q rise | ss_100C_1v60 | ps | not characterised | 727.1 | - |
-| GATE to Q delay, Q fall | ss_100C_1v60 | ps | not characterised | 601.9 | - |
-| internal energy at GATE, mean of rise and fall | ss_100C_1v60 | fJ | not characterised | 10.52 | - |
-| leakage | ss_100C_1v60 | pW | not characterised | 12663.0 | - |
+| GATE capacitance | tt_025C_1v80 | fF | 4.309 | 1.751 | 2.46 |
+| D capacitance | tt_025C_1v80 | fF | 1.152 | 1.774 | 0.65 |
+| GATE to Q delay, Q rise | tt_025C_1v80 | ps | 326.4 | 371.3 | 0.88 |
+| GATE to Q delay, Q fall | tt_025C_1v80 | ps | 255.2 | 319.3 | 0.80 |
+| internal energy at GATE, mean of rise and fall | tt_025C_1v80 | fJ | 5.85 | 13.33 | 0.44 |
+| leakage | tt_025C_1v80 | pW | 28.8 | 7.9 | 3.65 |
+| GATE capacitance | ss_100C_1v60 | fF | 4.239 | 1.635 | 2.59 |
+| D capacitance | ss_100C_1v60 | fF | 1.241 | 1.658 | 0.75 |
+| GATE to Q delay, Q rise | ss_100C_1v60 | ps | 500.1 | 727.1 | 0.69 |
+| GATE to Q delay, Q fall | ss_100C_1v60 | ps | 401.5 | 601.9 | 0.67 |
+| internal energy at GATE, mean of rise and fall | ss_100C_1v60 | fJ | 4.80 | 10.52 | 0.46 |
+| leakage | ss_100C_1v60 | pW | 28.9 | 12663.0 | 0.00 |

@@ -24,8 +24,8 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| CLK | input | clock | li1 | not characterised | not characterised |
-| D | input | signal | li1 | not characterised | not characterised |
+| CLK | input | clock | li1 | 1.832 | 1.789 |
+| D | input | signal | li1 | 4.897 | 5.029 |
 | Q | output | signal | li1 | - | - |
 | VGND | inout | ground | met1 | - | - |
 | VNB | inout | ground | pwell | - | - |
@@ -62,17 +62,17 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| CLK to Q delay, Q rise | ps | not characterised | not characterised |
-| CLK to Q delay, Q fall | ps | not characterised | not characterised |
-| setup of D to CLK, data rise | ps | not characterised | not characterised |
-| setup of D to CLK, data fall | ps | not characterised | not characterised |
-| hold of D to CLK, data rise | ps | not characterised | not characterised |
-| hold of D to CLK, data fall | ps | not characterised | not characterised |
-| internal energy at CLK, rise | fJ | not characterised | not characterised |
-| internal energy at CLK, fall | fJ | not characterised | not characterised |
-| internal energy of Q switching (CLK edge), Q rise | fJ | not characterised | not characterised |
-| internal energy of Q switching (CLK edge), Q fall | fJ | not characterised | not characterised |
-| leakage (cell_leakage_power) | pW | not characterised | not characterised |
+| CLK to Q delay, Q rise | ps | 496.5 | 786.2 |
+| CLK to Q delay, Q fall | ps | 413.5 | 662.4 |
+| setup of D to CLK, data rise | ps | -21.5 | -46.3 |
+| setup of D to CLK, data fall | ps | 133.6 | 181.6 |
+| hold of D to CLK, data rise | ps | 137.7 | 208.2 |
+| hold of D to CLK, data fall | ps | -28.6 | -39.5 |
+| internal energy at CLK, rise | fJ | 24.50 | 19.82 |
+| internal energy at CLK, fall | fJ | 30.71 | 24.38 |
+| internal energy of Q switching (CLK edge), Q rise | fJ | 39.45 | 31.57 |
+| internal energy of Q switching (CLK edge), Q fall | fJ | 4.71 | 3.95 |
+| leakage (cell_leakage_power) | pW | 44.4 | 54.1 |
 
 ## Compared with the kit
 
@@ -82,15 +82,15 @@ Nearest kit cell: `sky130_fd_sc_hd__dfxtp_1` (from the mapping in `iris_weave/vi
 |---|---|---|---|---|---|
 | area | - | um2 | 31.280 | 20.019 | 1.56 |
 | width | - | sites | 25 | 16 | 1.56 |
-| CLK capacitance | tt_025C_1v80 | fF | not characterised | 1.794 | - |
-| D capacitance | tt_025C_1v80 | fF | not characterised | 1.678 | - |
-| CLK to Q delay, Q rise | tt_025C_1v80 | ps | not characterised | 369.7 | - |
-| CLK to Q delay, Q fall | tt_025C_1v80 | ps | not characterised | 345.5 | - |
-| internal energy at CLK, mean of rise and fall | tt_025C_1v80 | fJ | not characterised | 19.94 | - |
-| leakage | tt_025C_1v80 | pW | not characterised | 8.4 | - |
-| CLK capacitance | ss_100C_1v60 | fF | not characterised | 1.657 | - |
-| D capacitance | ss_100C_1v60 | fF | not characterised | 1.578 | - |
-| CLK to Q delay, Q rise | ss_100C_1v60 | ps | not characterised | 715.2 | - |
-| CLK to Q delay, Q fall | ss_100C_1v60 | ps | not characterised | 643.6 | - |
-| internal energy at CLK, mean of rise and fall | ss_100C_1v60 | fJ | not characterised | 15.37 | - |
-| leakage | ss_100C_1v60 | pW | not characterised | 14652.0 | - |
+| CLK capacitance | tt_025C_1v80 | fF | 1.832 | 1.794 | 1.02 |
+| D capacitance | tt_025C_1v80 | fF | 4.897 | 1.678 | 2.92 |
+| CLK to Q delay, Q rise | tt_025C_1v80 | ps | 496.5 | 369.7 | 1.34 |
+| CLK to Q delay, Q fall | tt_025C_1v80 | ps | 413.5 | 345.5 | 1.20 |
+| internal energy at CLK, mean of rise and fall | tt_025C_1v80 | fJ | 27.61 | 19.94 | 1.38 |
+| leakage | tt_025C_1v80 | pW | 44.4 | 8.4 | 5.29 |
+| CLK capacitance | ss_100C_1v60 | fF | 1.789 | 1.657 | 1.08 |
+| D capacitance | ss_100C_1v60 | fF | 5.029 | 1.578 | 3.19 |
+| CLK to Q delay, Q rise | ss_100C_1v60 | ps | 786.2 | 715.2 | 1.10 |
+| CLK to Q delay, Q fall | ss_100C_1v60 | ps | 662.4 | 643.6 | 1.03 |
+| internal energy at CLK, mean of rise and fall | ss_100C_1v60 | fJ | 22.10 | 15.37 | 1.44 |
+| leakage | ss_100C_1v60 | pW | 54.1 | 14652.0 | 0.00 |
