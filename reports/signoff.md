@@ -10,4 +10,4 @@ in the abutment array (itself, its mirror, a kit cell, two rows, taps).
 | cfglat_1 | procedural | 13 | 5.98 x 2.72 | 0/0 | 0/0 | unique match | none | 0 / 0 |
 | tgff_1 | procedural | 25 | 11.50 x 2.72 | 0/0 | 0/0 | unique match | none | 0 / 0 |
 
-Whole rebuild: 18 s with 8 cores.
+Whole rebuild: 20 s with 8 cores.
