@@ -84,6 +84,11 @@ def gds_checks(gds: Path, name: str, work: str) -> tuple[dict, dict, dict, dict]
 
 
 def run_cell(name: str, corners=tuple(tech.CORNERS)) -> CellResult:
+    with paths.lock(f"cell_{name}"):       # one build of a cell at a time
+        return _run_cell(name, corners)
+
+
+def _run_cell(name: str, corners) -> CellResult:
     t0 = time.time()
     cell = cellsrc.load(name)
     res = CellResult(name, cell.generator)

@@ -1,6 +1,8 @@
 """Where sources are read from and where generated files go (all under build/)."""
 from __future__ import annotations
 
+import fcntl
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,3 +29,17 @@ def work(stage: str, cell: str) -> Path:
 
 def all_cells() -> list[str]:
     return sorted(p.name for p in CELLS.iterdir() if p.is_dir() and not p.name.startswith("."))
+
+
+@contextmanager
+def lock(name: str):
+    """An exclusive lock across processes (pytest-xdist workers building the
+    same cell into the same build folder wait for each other)."""
+    d = BUILD / "locks"
+    d.mkdir(parents=True, exist_ok=True)
+    with open(d / f"{name}.lock", "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(f, fcntl.LOCK_UN)

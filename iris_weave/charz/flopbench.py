@@ -118,11 +118,12 @@ def pex_dut(cell: str, build: bool = True) -> Dut:
     """Extracted (parasitic C) netlist of a library flop or of the kit flop."""
     if cell.startswith("sky130_fd_sc_hd__"):
         pex = paths.BUILD / "signoff" / cell / f"{cell}.pex.spice"
-        if not pex.is_file():
-            if not build:
-                raise BenchError(f"{pex}: no extraction")
-            from iris_weave.signoff.extract import extract_kit
-            pex = extract_kit(cell).pex
+        with paths.lock(f"cell_{cell}"):      # xdist workers share this extraction
+            if not pex.is_file():
+                if not build:
+                    raise BenchError(f"{pex}: no extraction")
+                from iris_weave.signoff.extract import extract_kit
+                pex = extract_kit(cell).pex
         w, h = lef_size(tech.HD_LEF, cell)
     else:
         pex = paths.BUILD / "signoff" / cell / f"{cell}.pex.spice"
@@ -130,15 +131,22 @@ def pex_dut(cell: str, build: bool = True) -> Dut:
             if not build:
                 raise BenchError(f"{pex}: no extraction")
             from iris_weave import flow
-            flow.run_cell(cell)
+            flow.run_cell(cell)           # locked per cell against other workers
             if not pex.is_file():
                 raise BenchError(f"{pex}: the flow of {cell} wrote no extraction")
         lef = paths.CELLS / cell / f"{cell}.lef"
         w, h = lef_size(lef, cell) if lef.is_file() else _gds_size(cell)
-    ports = subckt_ports(pex.read_text(), cell)
+    # a private copy, taken under the cell's lock: another worker may rebuild
+    # the cell (and rewrite its extraction) while this bench runs
+    own = paths.BUILD / "flopbench" / f"{cell}.{os.getpid()}.pex.spice"
+    own.parent.mkdir(parents=True, exist_ok=True)
+    with paths.lock(f"cell_{cell}"):
+        text = pex.read_text()
+    own.write_text(text)
+    ports = subckt_ports(text, cell)
     if ports is None:
         raise BenchError(f"{pex}: no .subckt {cell}")
-    return Dut(cell, pex, cell, tuple(ports), round(w * h, 4), w, h, "pex")
+    return Dut(cell, own, cell, tuple(ports), round(w * h, 4), w, h, "pex")
 
 
 def _check_ports(dut: Dut) -> None:
