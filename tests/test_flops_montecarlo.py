@@ -19,19 +19,22 @@ def test_clopper_pearson():
     assert mc.cp_lower(5, 10) == pytest.approx(0.2224, abs=1e-3)
 
 
-def test_twenty_samples_reproducible(dut, tmp_path):
+N_SMALL = 10     # CI sample; `make montecarlo` runs MC_SAMPLES (3000)
+
+
+def test_small_sample_reproducible(dut, tmp_path):
     kw = dict(workers=4, batch=5, grid_centre=40e-12, log=lambda m: None)
-    a = mc.run_cell(dut, 20, workdir=tmp_path / "a", **kw)
-    b = mc.run_cell(dut, 20, workdir=tmp_path / "b", **kw)
+    a = mc.run_cell(dut, N_SMALL, workdir=tmp_path / "a", **kw)
+    b = mc.run_cell(dut, N_SMALL, workdir=tmp_path / "b", **kw)
     assert a["critical"] == b["critical"]
     crit = np.array(a["critical"])
     assert np.all(np.isfinite(crit))
     assert len(set(a["critical"])) > 3              # the samples differ (mismatch is on)
-    c = mc.run_cell(dut, 20, workdir=tmp_path / "c", seed0=5000, **kw)
+    c = mc.run_cell(dut, N_SMALL, workdir=tmp_path / "c", seed0=5000, **kw)
     assert c["critical"] != a["critical"]
-    # the yield curve is monotonic and ends at 20/20
+    # the yield curve is monotonic and ends at N_SMALL/N_SMALL
     ks = [x["pass"] for x in a["curve"]]
-    assert ks == sorted(ks) and ks[-1] == 20 and ks[0] < 20
+    assert ks == sorted(ks) and ks[-1] == N_SMALL and ks[0] < N_SMALL
 
 
 def test_disconnected_clock_is_an_error(dut, tmp_path):
