@@ -70,7 +70,6 @@ PD_Y1 = T.pdiff_top
 PAD_A = ND_Y0 + WN_MAX + R["licon.14"] + LICON / 2                # n-gate pad licon centre (0.93)
 PAD_B = PAD_A + LICON + 2 * R["li.5"] + R["li.3"]                 # p-gate pad licon centre (1.43)
 PAD_M = (PAD_A + PAD_B) / 2                                       # full-gate pad licon centre
-P_LICON_TO_PDIFF = 0.235                                          # licon.9 + psdm.5a (Magic rule)
 NPC_ENC = R["licon.15"]
 
 
