@@ -1,6 +1,7 @@
 # iris-weave: SKY130 standard cells for an embedded FPGA fabric.
 #   make library   set up the virtualenv, rebuild every cell and sign it off
 #   make test      everything CI checks
+#   make block     the tile placed, routed and signed off (reports/block.md)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 VENV    := build/venv
@@ -49,3 +50,8 @@ montecarlo: venv
 
 size: venv
 	$(PY) -m iris_weave.charz.sizing -j $(JOBS)
+
+# the tile placed and routed beside sky130_fd_sc_hd and signed off (build/block/, reports/block.md)
+.PHONY: block
+block: venv
+	$(PY) -m iris_weave.block
