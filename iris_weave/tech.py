@@ -59,6 +59,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met1": (68, 20),
     "met1.label": (68, 5),
     "met1.pin": (68, 16),
+    "met2": (69, 20),            # routing above the cells (block-level checks)
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),

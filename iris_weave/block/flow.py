@@ -133,6 +133,18 @@ def pnr(v: dict, out: Path = OUT / "pnr") -> dict:
             "verilog": out / "tile_routed.v", "verilog_pg": out / "tile_routed_pg.v"}
 
 
+def pdn_only(v: dict, out: Path, workaround: bool) -> dict:
+    """Floorplan, taps and pdngen only (with or without the double-row
+    workaround): check_power_grid on both nets and the rail check of its DEF."""
+    out.mkdir(parents=True, exist_ok=True)
+    log = run(["openroad", "-exit", "-no_init", str(HERE / "pnr.tcl")], out / "log.txt",
+              env=pnr_env(v, out, workaround=workaround, stop_after_pdn=True), check=False)
+    d = out / "pdn.def"
+    if not d.exists():
+        raise BlockFlowError(f"pdngen run wrote no DEF, see {out / 'log.txt'}")
+    return {"pgcheck": pgcheck(log), "rails": check_rails(d.read_text()), "def": d}
+
+
 # ------------------------------------------------------------------ 3 rails
 def _def_units(text: str) -> int:
     return int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))

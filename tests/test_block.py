@@ -1,0 +1,178 @@
+"""The tile placed, routed and signed off (iris_weave.block, ``make block``).
+
+The flow runs once (module fixture) and each check is read from it; every
+check also has a planted fault that must make it fail:
+
+* the power grid: pdngen without the double-row workaround draws VPWR where
+  hd rows need VGND -> check_power_grid -net VGND and our rail check fail;
+* the rail check: a follow-pin rail renamed in the routed DEF;
+* DRC: a 0.10 um met1 strip added to the merged GDS (Magic and KLayout);
+* LVS: two configuration inputs swapped in the Verilog netlist;
+* simulation: the bench told to expect other functions than programmed;
+* STA: a clock too fast for the tile gives negative setup slack.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from iris_weave import cells, paths, tech
+from iris_weave.block import flow as B
+from iris_weave.block import tile as T
+
+pytestmark = pytest.mark.xdist_group("block")
+
+
+@pytest.fixture(scope="module")
+def block():
+    with paths.lock("block"):
+        yield B.run_block(report=False)
+
+
+# ------------------------------------------------------------------ the tile
+def test_tile_has_every_cell_and_the_drafts():
+    t = T.build(T.load_all(), T.liberty_cells(paths.ROOT / "lib" / B.CORNERS["tt"][1]))
+    want = set(paths.all_cells()) | {n for n in T.BLOCK_DRAFTS if (T.DRAFTS / n).is_dir()}
+    assert set(t.cells) == want
+    assert want <= set(t.instances.values())
+    assert "sdynff_1" in want, "the double-height draft is expected in the tile"
+
+
+def test_tile_grows_with_a_new_cell_and_refuses_unknown_functions():
+    base = T.load_all()
+    timed = T.liberty_cells(paths.ROOT / "lib" / B.CORNERS["tt"][1])
+    c = cells.load("tgff_1")
+    extra = [cells.Cell(**{**c.__dict__, "name": "newff_1"}), cells.Cell(**{**c.__dict__, "name": "newff_2"})]
+    t = T.build(base + extra, timed)
+    assert {"newff_1", "newff_2"} <= set(t.instances.values())
+    assert t.latency == len([x for x in base + extra if x.function == "flop"]) - 1
+    odd = cells.Cell(**{**c.__dict__, "name": "lut2_1", "function": "lut"})
+    with pytest.raises(T.BlockError, match="ROLES"):
+        T.build(base + [odd], timed)
+
+
+# ------------------------------------------------------------------ power
+def test_power_grid_and_rails(block):
+    assert block["pnr"]["pgcheck"] == {"VPWR": True, "VGND": True}
+    assert block["rails"] == []
+
+
+def test_pdngen_double_row_problem_is_caught_and_worked_around(block):
+    v = B.views()
+    naive = B.pdn_only(v, B.OUT / "pdn_naive", workaround=False)
+    fixed = B.pdn_only(v, B.OUT / "pdn_fixed", workaround=True)
+    # without the workaround: VPWR rails where hd rows need VGND
+    assert naive["pgcheck"].get("VGND") is False
+    assert any("want VGND, drawn ['VPWR']" in f for f in naive["rails"]), naive["rails"]
+    assert fixed["pgcheck"] == {"VPWR": True, "VGND": True}
+    assert fixed["rails"] == []
+    # the double rows are back after pdngen
+    assert re.search(r"^ROW \S+ iris_weave_dbl ", fixed["def"].read_text(), re.M)
+
+
+def test_rail_check_catches_a_renamed_rail(block):
+    text = block["pnr"]["def"].read_text()
+    B.DOUBLE_MASTERS.update(c.name for c in block["cells"] if c.height > 3.0)
+    assert B.check_rails(text) == []
+    body = re.search(r"^SPECIALNETS.*?^END SPECIALNETS", text, re.M | re.S).group(0)
+    # move VGND's first follow-pin rail one row up (onto a VPWR rail's place)
+    m = re.search(r"- VGND.*?met1 480 \+ SHAPE FOLLOWPIN \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", body, re.S)
+    x0, y, x1, _ = m.groups()
+    y2 = int(y) + 2720
+    bad_body = body.replace(m.group(0), m.group(0).replace(f"( {x0} {y} ) ( {x1} {y} )", f"( {x0} {y2} ) ( {x1} {y2} )"), 1)
+    faults = B.check_rails(text.replace(body, bad_body))
+    assert faults, "a rail moved onto the other net's place was not caught"
+
+
+def test_double_height_cell_on_a_double_row(block):
+    text = block["pnr"]["def"].read_text()
+    dbl = {int(y) for y in re.findall(r"^ROW \S+ iris_weave_dbl \S+ (-?\d+)", text, re.M)}
+    placed = re.findall(r"^\s*- (\S+) sdynff_1 \+ PLACED \( (-?\d+) (-?\d+) \)", text, re.M)
+    assert placed, "sdynff_1 not placed"
+    for inst, _x, y in placed:
+        assert int(y) in dbl, f"{inst} at y={y} is not on a double row"
+
+
+# ------------------------------------------------------------------ route, timing
+def test_routed_without_violations(block):
+    assert block["pnr"]["route_drc"] == 0
+    assert 0 < block["pnr"]["util"] < 100
+
+
+def test_sta_both_corners(block):
+    sl = block["sta"]["slack"]
+    for c in ("tt", "ss"):
+        for kind in ("setup", "hold"):
+            for clock in ("clk", "cfg_we"):
+                s = sl.get((c, kind, clock))
+                assert s is not None and s[0] is not None, (c, kind, clock)
+                assert s[0] >= 0, (c, kind, clock, s)
+    # ss is slower than tt on the flop paths
+    assert sl[("ss", "setup", "clk")][0] < sl[("tt", "setup", "clk")][0]
+
+
+def test_sta_fails_at_a_clock_too_fast(block):
+    s = B.sta(block["pnr"], out=B.OUT / "sta_fast", period=0.4)
+    assert s["slack"][("ss", "setup", "clk")][0] < 0
+
+
+# ------------------------------------------------------------------ DRC, LVS
+def test_drc_clean(block):
+    assert block["magic"]["count"] == 0, block["magic"]["why"]
+    assert block["klayout"]["count"] == 0, block["klayout"]["per"]
+
+
+def test_drc_catches_planted_slivers_at_top_and_inside_a_cell(block):
+    """A met1 sliver in the tile itself and a met2 sliver inside the library
+    cell cfglat_1 (all its instances): both must be found by both decks, so
+    the checks reach into the placed cells, not only the routing."""
+    lib = gdstk.read_gds(str(block["gds"]))
+    by = {c.name: c for c in lib.cells}
+    m1, m2 = tech.LAYERS["met1"], tech.LAYERS["met2"]
+    by["tile"].add(gdstk.rectangle((3.0, 1.0), (3.10, 3.0), layer=m1[0], datatype=m1[1]))
+    by["cfglat_1"].add(gdstk.rectangle((0.5, 0.9), (0.60, 1.9), layer=m2[0], datatype=m2[1]))
+    bad = B.OUT / "fault" / "tile.gds"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(bad))
+    m = B.magic(bad, out=B.OUT / "fault" / "magic")
+    k = B.klayout_drc(bad, out=B.OUT / "fault" / "klayout")
+    assert any("met1.1" in w for w in m["why"]), m["why"]
+    assert any("met2.1" in w for w in m["why"]), m["why"]
+    assert any(r.startswith("m1.1") for r in k["per"]), k["per"]
+    assert any(r.startswith("m2.1") for r in k["per"]), k["per"]
+
+
+def test_lvs_matches(block):
+    assert block["lvs"]["match"], block["lvs"]["final"]
+
+
+def test_lvs_catches_swapped_inputs(block):
+    v = B.views()
+    src = block["pnr"]["verilog_pg"].read_text()
+    a = re.search(r"cfglat_1 u_cfg0 \((.*?)\);", src, re.S).group(0)
+    assert ".D(cfg_d[0])" in a
+    bad_text = src.replace(a, a.replace(".D(cfg_d[0])", ".D(cfg_d[1])"))
+    b = re.search(r"cfglat_1 u_cfg1 \((.*?)\);", bad_text, re.S).group(0)
+    bad_text = bad_text.replace(b, b.replace(".D(cfg_d[1])", ".D(cfg_d[0])"))
+    bad = B.OUT / "fault" / "tile_swapped.v"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(bad_text)
+    r = B.lvs(v, block["magic"]["spice"], bad, out=B.OUT / "fault" / "lvs")
+    assert not r["match"], r["final"]
+
+
+# ------------------------------------------------------------------ simulation
+def test_gate_level_simulation(block):
+    assert block["sim"]["checks"] >= 3 * 30
+    assert block["sim"]["errors"] == 0
+
+
+def test_simulation_catches_a_wrong_function(block):
+    v = B.views()
+    wrong = [(n, (tt ^ 0b0001), inv) for n, tt, inv in B.PROGRAMS]
+    r = B.simulate(v, block["pnr"]["verilog"], check=wrong, tag="wrong")
+    assert r["errors"] > 0
