@@ -100,6 +100,7 @@ def test_double_height_cell_on_a_double_row(block):
 # ------------------------------------------------------------------ route, timing
 def test_routed_without_violations(block):
     assert block["pnr"]["route_drc"] == 0
+    assert block["pnr"]["antenna"] == 0
     assert 0 < block["pnr"]["util"] < 100
 
 

@@ -75,6 +75,7 @@ def views(out: Path = OUT) -> dict:
     out.mkdir(parents=True, exist_ok=True)
     cells = tilegen.load_all()
     gds, lefs = {}, []
+    lib_macros = lefview.parse(LIB_LEF.read_text())
     ddir = out / "drafts"
     ddir.mkdir(exist_ok=True)
     for c in cells:
@@ -89,6 +90,12 @@ def views(out: Path = OUT) -> dict:
             with paths.lock(c.name):
                 if not g.exists():
                     libflow.build_layout(c, g)
+            # the router sees the committed library LEF: it must describe this GDS
+            if c.name not in lib_macros:
+                raise BlockFlowError(f"{c.name} is not in {LIB_LEF} (run make views)")
+            bad = lefview.check_against_gds(lib_macros[c.name], g, c)
+            if bad:
+                raise BlockFlowError(f"{LIB_LEF} does not match {g}: " + "; ".join(bad))
         gds[c.name] = g
     v, t = tilegen.write(out, paths.ROOT / "lib" / CORNERS["tt"][1])
     return {"gds": gds, "draft_lefs": lefs, "verilog": v, "tile": t, "cells": cells}
@@ -126,7 +133,9 @@ def pnr(v: dict, out: Path = OUT / "pnr") -> dict:
     m = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", log)
     die = re.search(r"Die BBox:\s*\(\s*([\d.]+)\s+([\d.]+)\s*\)\s*\(\s*([\d.]+)\s+([\d.]+)\s*\)", log)
     core = re.search(r"Core area:\s*([\d.]+)", log)
+    ant = re.search(r"Found (\d+) net violations", log)
     return {"log": log, "pgcheck": pg, "route_drc": route_drc,
+            "antenna": int(ant.group(1)) if ant else None,
             "cell_area": float(m.group(1)), "util": float(m.group(2)),
             "die": tuple(float(x) for x in die.groups()), "core_area": float(core.group(1)),
             "def": out / "tile.def", "odb": out / "tile.odb", "spef": out / "tile.spef",
@@ -406,9 +415,15 @@ def write_report(r: dict, path: Path = paths.ROOT / "reports" / "block.md") -> P
          f"| cell area (openroad report_design_area) | {p['cell_area']:.0f} um2 |",
          f"| utilisation | {p['util']:.0f} % (floorplan target {UTIL} %) |",
          f"| detailed-route violations | {p['route_drc']} |",
+         f"| antenna check (openroad check_antennas), nets violating | {p['antenna']} |",
          f"| check_power_grid VPWR / VGND | {'pass' if p['pgcheck'].get('VPWR') else 'FAIL'} / "
          f"{'pass' if p['pgcheck'].get('VGND') else 'FAIL'} |",
          f"| follow-pin rails (own check of the routed DEF) | {'right' if not r['rails'] else '; '.join(r['rails'])} |",
+         "", "Power: met1 follow-pin rails (0.48 um) and met4 straps (1.6 um, 12 um pitch, the "
+         "block's VPWR/VGND pins). pdngen draws VPWR where the hd rows need VGND when the "
+         "iris_weave_dbl rows exist, so the flow removes the double rows before pdngen and "
+         "recreates them after; `tests/test_block.py` runs pdngen both ways and sees "
+         "check_power_grid -net VGND and the rail check fail without the workaround.",
          "", "### Cell counts by library", "", "| library | cell | count |", "|---|---|---|"]
     for lib, d in sorted(r["counts"].items()):
         for m, n in sorted(d.items()):
@@ -492,7 +507,7 @@ def run_block(report: bool = True) -> dict:
 def main() -> int:
     r = run_block()
     ok = (all(r["pnr"]["pgcheck"].get(n) for n in ("VPWR", "VGND")) and not r["rails"]
-          and r["pnr"]["route_drc"] == 0 and r["magic"]["count"] == 0 and r["klayout"]["count"] == 0
+          and r["pnr"]["route_drc"] == 0 and r["pnr"]["antenna"] == 0 and r["magic"]["count"] == 0 and r["klayout"]["count"] == 0
           and r["lvs"]["match"] and r["sim"]["errors"] == 0 and r["sim"]["checks"] > 0
           and all(v[0] is not None and v[0] >= 0 for v in r["sta"]["slack"].values()))
     print("[block] clean" if ok else "[block] NOT clean", flush=True)

@@ -73,6 +73,7 @@ check_placement -verbose
 set_routing_layers -signal met1-met4
 global_route
 detailed_route -output_drc $out/route_drc.rpt -verbose 0
+check_antennas -report_file $out/antenna.rpt
 write_db $out/tile.odb
 write_def $out/tile.def
 write_verilog $out/tile_routed.v

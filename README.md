@@ -6,6 +6,7 @@ signed off cell by cell beside the kit's `sky130_fd_sc_hd`.
 ```sh
 make library   # sets up build/venv, regenerates every cell, signs it off, writes reports/signoff.md
 make test      # everything CI checks (.ci/run calls this)
+make block     # the tile placed, routed and signed off (reports/block.md)
 ```
 
 Both commands work on a fresh machine of the `chip` kind: magic, netgen,
@@ -25,6 +26,7 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 | `iris_weave/signoff/` | Magic and KLayout DRC (between taps, abutment arrays), Magic extraction, netgen LVS, XOR against the kit |
 | `iris_weave/charz/` | ngspice benches: extracted netlist against the Verilog model |
 | `iris_weave/flow.py` | the stages in order for one cell or the library |
+| `iris_weave/block/` | the tile: `tile.py` (structural Verilog from every cell in `cells/` plus `BLOCK_DRAFTS`), `flow.py` driving `pnr.tcl`, `sta.tcl` (OpenROAD/OpenSTA), `magic.tcl`, `lvs.tcl`; output in `build/block/` |
 | `reports/` | short measured reports (`signoff.md`) |
 | `tests/` | pytest; `tests/cases/` inputs written by the project |
 | `build/` | everything generated (GDS, extraction, simulation); git-ignored |
@@ -58,6 +60,7 @@ structures of these cells at 2.72 um.
 | `make flops` | every flop beside dfxtp_1: `reports/flops.md` |
 | `make montecarlo` | mismatch Monte Carlo setup margin (`MC_SAMPLES`, default 3000) |
 | `make size` | minimum-PDP sizing search on the schematics |
+| `make block` | the tile with every cell (and the draft `sdynff_1` on double-height rows) placed and routed by OpenROAD beside sky130_fd_sc_hd; STA tt/ss, Magic and KLayout DRC and netgen LVS of the merged GDS, gate-level simulation; `reports/block.md` |
 | `make test` | everything CI checks |
 
 ## The procedural generator in one paragraph

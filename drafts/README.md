@@ -1,8 +1,10 @@
 # Draft cells (not in the library yet)
 
 Sources of cells that are not signed off as library cells, kept so the work
-is not lost. The library flow reads only `cells/`; nothing here is built or
-tested.
+is not lost. The library flow reads only `cells/`. The block flow
+(`iris_weave/block`, `BLOCK_DRAFTS`) places `sdynff_1` in the tile to exercise
+the double-height rows: it generates its GDS and LEF into `build/block/drafts/`;
+without Liberty it is not timed there.
 
 | cell | state | what blocks it |
 |---|---|---|

@@ -13,8 +13,11 @@ Cells of the library and drafts in the tile: c2mff_1, cfglat_1, sdynff_1, tgff_1
 | cell area (openroad report_design_area) | 244 um2 |
 | utilisation | 39 % (floorplan target 35 %) |
 | detailed-route violations | 0 |
+| antenna check (openroad check_antennas), nets violating | 0 |
 | check_power_grid VPWR / VGND | pass / pass |
 | follow-pin rails (own check of the routed DEF) | right |
+
+Power: met1 follow-pin rails (0.48 um) and met4 straps (1.6 um, 12 um pitch, the block's VPWR/VGND pins). pdngen draws VPWR where the hd rows need VGND when the iris_weave_dbl rows exist, so the flow removes the double rows before pdngen and recreates them after; `tests/test_block.py` runs pdngen both ways and sees check_power_grid -net VGND and the rail check fail without the workaround.
 
 ### Cell counts by library
 
@@ -70,11 +73,11 @@ The simulation uses the library's Verilog models with their specify blocks (iver
 | stage | seconds |
 |---|---|
 | views (GDS, draft LEF, tile.v) | 0.2 |
-| place and route (openroad) | 15.2 |
-| sta tt+ss (openroad) | 0.9 |
-| merge GDS (klayout) | 3.4 |
-| Magic DRC + extraction | 4.9 |
-| KLayout DRC | 7.4 |
-| netgen LVS | 1.1 |
+| place and route (openroad) | 13.2 |
+| sta tt+ss (openroad) | 1.2 |
+| merge GDS (klayout) | 3.7 |
+| Magic DRC + extraction | 5.9 |
+| KLayout DRC | 4.9 |
+| netgen LVS | 0.7 |
 | gate-level simulation | 0.2 |
-| **total** | 33.3 |
+| **total** | 29.9 |
