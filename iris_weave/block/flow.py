@@ -3,7 +3,7 @@ signed off.  Everything goes to build/block/.
 
 Stages (each writes its files under build/block/ and a line of results):
 
-1. views:  every library cell's GDS (build/gds/), the drafts' GDS and LEF
+1. views:  every library cell's GDS (build/block/cells/), the drafts' GDS and LEF
    (build/block/drafts/), the tile Verilog (tile.py);
 2. pnr:    OpenROAD (pnr.tcl): floorplan with the double site, taps, power
    (double rows removed around pdngen), placement, routing,
@@ -71,7 +71,8 @@ def run(cmd: list[str], log: Path, cwd: Path | None = None, env: dict | None = N
 
 # ------------------------------------------------------------------ 1 views
 def views(out: Path = OUT) -> dict:
-    """GDS of every cell in the tile; LEF of the drafts (the library LEF holds the rest)."""
+    """GDS of every cell in the tile (build/block/cells/, build/block/drafts/); LEF of
+    the drafts (the library LEF holds the rest, checked against the GDS)."""
     out.mkdir(parents=True, exist_ok=True)
     cells = tilegen.load_all()
     gds, lefs = {}, []
@@ -86,10 +87,10 @@ def views(out: Path = OUT) -> dict:
             p.write_text(lefview.HEADER + "\n" + lefview.macro_text(m) + "\nEND LIBRARY\n")
             lefs.append(p)
         else:
-            g = paths.gds(c.name)
-            with paths.lock(c.name):
-                if not g.exists():
-                    libflow.build_layout(c, g)
+            # the block's own copy, from today's sources (build/gds/ belongs to
+            # the library flow, whose workers may rewrite it meanwhile)
+            (out / "cells").mkdir(exist_ok=True)
+            g = libflow.build_layout(c, out / "cells" / f"{c.name}.gds")
             # the router sees the committed library LEF: it must describe this GDS
             if c.name not in lib_macros:
                 raise BlockFlowError(f"{c.name} is not in {LIB_LEF} (run make views)")

@@ -72,12 +72,12 @@ The simulation uses the library's Verilog models with their specify blocks (iver
 
 | stage | seconds |
 |---|---|
-| views (GDS, draft LEF, tile.v) | 0.2 |
-| place and route (openroad) | 13.2 |
-| sta tt+ss (openroad) | 1.2 |
-| merge GDS (klayout) | 3.7 |
-| Magic DRC + extraction | 5.9 |
-| KLayout DRC | 4.9 |
-| netgen LVS | 0.7 |
-| gate-level simulation | 0.2 |
-| **total** | 29.9 |
+| views (GDS, draft LEF, tile.v) | 1.2 |
+| place and route (openroad) | 13.8 |
+| sta tt+ss (openroad) | 0.9 |
+| merge GDS (klayout) | 2.6 |
+| Magic DRC + extraction | 4.7 |
+| KLayout DRC | 5.9 |
+| netgen LVS | 0.6 |
+| gate-level simulation | 0.1 |
+| **total** | 29.8 |
