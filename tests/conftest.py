@@ -1,6 +1,14 @@
 """Shared fixtures: each library cell is rebuilt and signed off once per test worker."""
 from __future__ import annotations
 
+import os
+
+# ngspice processes per test worker: the workers share the machine's cores
+# (set before iris_weave.charz.bench sizes its process pool on import)
+if os.environ.get("PYTEST_XDIST_WORKER_COUNT") and not os.environ.get("IRIS_WEAVE_JOBS"):
+    _workers = int(os.environ["PYTEST_XDIST_WORKER_COUNT"])
+    os.environ["IRIS_WEAVE_JOBS"] = str(max(1, -(-(os.cpu_count() or 1) // _workers)))
+
 import pytest
 
 from iris_weave import flow, paths

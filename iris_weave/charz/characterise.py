@@ -21,6 +21,7 @@ import json
 import os
 import sys
 import time
+from dataclasses import dataclass
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -38,6 +39,23 @@ MIN_LOAD = 0.0005                                                             # 
 CAP_SLEW = SLEWS[2]          # ns: input slew of the capacitance measurement
 CAP_SETTLE = 1e-9            # s: charge is integrated over the ramp and this long after
 MIN_POINTS_PER_JOB = 12   # a job loads the models once (~3.5 s): keep it busy
+
+
+@dataclass(frozen=True)
+class Sample:
+    """Which index positions a characterisation simulates (the full tables by
+    default).  A sample keeps the Liberty's index axes and leaves the entries
+    it does not simulate as NaN (see ``spotcheck``)."""
+    slew: tuple[int, ...] = tuple(range(len(SLEWS)))
+    load: tuple[int, ...] = tuple(range(7))
+    constraint: tuple[int, ...] = tuple(range(len(CONSTRAINT_SLEWS)))
+
+    def __post_init__(self):
+        if SLEWS.index(CAP_SLEW) not in self.slew:
+            raise ValueError("a sample must hold CAP_SLEW (the capacitance is measured there)")
+
+
+FULL = Sample()
 
 
 def loads_for(spec: Spec) -> list[float]:
@@ -96,31 +114,38 @@ class _Runner:
         return out
 
 
-def characterise(cell: str, corner: str, netlist: Path | None = None) -> dict:
+def characterise(cell: str, corner: str, netlist: Path | None = None,
+                  sample: Sample = FULL) -> dict:
+    """The cell's characterisation data at ``corner``.  With a ``sample``
+    only those index positions are simulated; the tables then have the
+    sample's size (``spotcheck.expand`` widens them to the full index)."""
     t0 = time.time()
     c = cellsrc.load(cell)
     spec = from_cell(c)
     cor = tech.CORNERS[corner]
     if netlist is None:
         netlist = extracted(cell)
-    root = workroot(corner, cell)
+    root = workroot(corner, cell) if sample == FULL else \
+        workroot(corner, cell + "__sample")
     run = _Runner(Path(netlist).resolve(), cell, cor, root, f"{cell}@{corner}")
     vdd = cor.vdd
-    loads = loads_for(spec)
+    slews = [SLEWS[i] for i in sample.slew]
+    cslews = [CONSTRAINT_SLEWS[i] for i in sample.constraint]
+    loads = [loads_for(spec)[i] for i in sample.load]
     data: dict = {"cell": cell, "corner": corner, "vdd": vdd, "temp": cor.temp,
                   "process": cor.process,
                   "spec": {"kind": spec.kind, "clock": spec.clock, "data": spec.data,
                            "clock_active": spec.clock_active, "functions": spec.functions,
                            "inputs": spec.inputs, "outputs": spec.outputs,
                            "max_capacitance": spec.max_capacitance},
-                  "index": {"slew": SLEWS, "load": loads, "constraint": CONSTRAINT_SLEWS}}
+                  "index": {"slew": slews, "load": loads, "constraint": cslews}}
 
     # the batches do not depend on each other: run them side by side
     with ThreadPoolExecutor(max_workers=4) as ex:
-        f_pins = ex.submit(_input_pins, spec, run)
+        f_pins = ex.submit(_input_pins, spec, run, slews)
         f_leak = ex.submit(_leakage, spec, run)
-        f_arcs = ex.submit(_arcs, spec, run, loads, vdd)
-        f_cons = ex.submit(_constraints, spec, run) if spec.sequential else None
+        f_arcs = ex.submit(_arcs, spec, run, slews, loads, vdd)
+        f_cons = ex.submit(_constraints, spec, run, cslews) if spec.sequential else None
         pins = f_pins.result()
         data["leakage"], data["cell_leakage"] = f_leak.result()
         arcs = f_arcs.result()
@@ -144,23 +169,26 @@ def characterise(cell: str, corner: str, netlist: Path | None = None) -> dict:
     data["pins"] = pins
     data["arcs"] = arcs
     data["seconds"] = round(time.time() - t0, 1)
+    if sample != FULL:
+        return data
     out = paths.BUILD / "charz" / corner / f"{cell}.json"
     out.write_text(json.dumps(data, indent=1))
     print(f"[charz] {cell}@{corner}: done in {data['seconds']} s", file=sys.stderr, flush=True)
     return data
 
 
-def _arcs(spec: Spec, run: _Runner, loads: list[float], vdd: float) -> list[dict]:
+def _arcs(spec: Spec, run: _Runner, slews: list[float], loads: list[float],
+          vdd: float) -> list[dict]:
     pts, keys = [], []
     for ai, arc in enumerate(spec.arcs):
-        for i, s in enumerate(SLEWS):
+        for i, s in enumerate(slews):
             for j, l in enumerate(loads):
                 p, ev = stimuli.arc_point(spec, arc, s * 1e-9, l * 1e-12)
                 pts.append(p)
                 keys.append((ai, i, j, ev))
     runs = run(pts, "delay")
     res = []
-    n = len(SLEWS)
+    n = len(slews)
     for ai, arc in enumerate(spec.arcs):
         t = {k: np.zeros((n, len(loads))) for k in
              ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -179,7 +207,7 @@ def _arcs(spec: Spec, run: _Runner, loads: list[float], vdd: float) -> list[dict
                 t2 = r.cross(arc.output, hi, ev.out_rising, ev.t)
                 if None in (tin, tout, t1, t2):
                     raise RuntimeError(f"{spec.cell}: arc {arc.related}->{arc.output} "
-                                       f"slew {SLEWS[i]} load {loads[j]}: no output {d}")
+                                       f"slew {slews[i]} load {loads[j]}: no output {d}")
                 t[f"cell_{d}"][i, j] = (tout - tin) * 1e9
                 t[f"{d}_transition"][i, j] = (t2 - t1) * 1e9
                 e = r.energy(ev.t, ev.t + ev.window) - 0.5 * cl * vdd ** 2
@@ -193,16 +221,16 @@ def _arcs(spec: Spec, run: _Runner, loads: list[float], vdd: float) -> list[dict
     return res
 
 
-def _input_pins(spec: Spec, run: _Runner) -> dict:
+def _input_pins(spec: Spec, run: _Runner, slews: list[float]) -> dict:
     pts, keys = [], []
     for p in spec.inputs:
-        for i, s in enumerate(SLEWS):
+        for i, s in enumerate(slews):
             for pt, evs, state in stimuli.quiet_toggle(spec, p, s * 1e-9):
                 pts.append(pt)
                 keys.append((p, i, evs))
     runs = run(pts, "pins")
     # the same stimuli with no cell: the fixture's own charge (subtracted)
-    cap_pts = [(pt, k) for pt, k in zip(pts, keys) if k[1] == SLEWS.index(CAP_SLEW)]
+    cap_pts = [(pt, k) for pt, k in zip(pts, keys) if k[1] == slews.index(CAP_SLEW)]
     fixture = run([pt for pt, _ in cap_pts], "fixture", dut=False)
     fix_q = {}
     for (pt, (p, i, evs)), r in zip(cap_pts, fixture):
@@ -211,7 +239,7 @@ def _input_pins(spec: Spec, run: _Runner) -> dict:
             fix_q.setdefault((p, ev.rising_in), []).append(q)
     pins = {}
     for p in spec.inputs:
-        e = {"rise": [[] for _ in SLEWS], "fall": [[] for _ in SLEWS]}
+        e = {"rise": [[] for _ in slews], "fall": [[] for _ in slews]}
         q = {"rise": [], "fall": []}
         for (pp, i, evs), r in zip(keys, runs):
             if pp != p:
@@ -219,7 +247,7 @@ def _input_pins(spec: Spec, run: _Runner) -> dict:
             for ev in evs:
                 d = "rise" if ev.rising_in else "fall"
                 e[d][i].append(r.energy(ev.t, ev.t + ev.window) * 1e12)
-                if SLEWS[i] == CAP_SLEW:
+                if slews[i] == CAP_SLEW:
                     qq = r.charge(p, ev.t, ev.t + ev.ramp + CAP_SETTLE)
                     q[d].append(abs(qq))
         info: dict = {"direction": "input", "clock": p == spec.clock}
@@ -256,8 +284,8 @@ def _leakage(spec: Spec, run: _Runner) -> tuple[list[dict], float]:
     return out, float(np.mean([o["value"] for o in out]))
 
 
-def _constraints(spec: Spec, run: _Runner) -> tuple[list[dict], dict]:
-    ns = [s * 1e-9 for s in CONSTRAINT_SLEWS]
+def _constraints(spec: Spec, run: _Runner, cslews: list[float]) -> tuple[list[dict], dict]:
+    ns = [s * 1e-9 for s in cslews]
     sh = constraints.setup_hold_searches(spec, ns, ns)
     pw = constraints.pulse_searches(spec)
     rounds = [0]
@@ -269,7 +297,7 @@ def _constraints(spec: Spec, run: _Runner) -> tuple[list[dict], dict]:
     samp = (1 - spec.clock_active) if spec.kind == "latch" else spec.clock_active
     edge = "rising" if samp == 1 else "falling"
     out = []
-    n = len(CONSTRAINT_SLEWS)
+    n = len(cslews)
     for kind in ("setup", "hold"):
         g = {"pin": spec.data, "related": spec.clock, "timing_type": f"{kind}_{edge}"}
         for d in ("rise", "fall"):
