@@ -39,7 +39,14 @@ def vector_set(cell: cellsrc.Cell) -> dict:
         return vectors.latch_vectors(d="D", gate="GATE")
     if cell.function == "flop":
         return vectors.flop_vectors(clk="CLK", d="D")
+    if cell.function == "comb":
+        return vectors.comb_vectors(cell.inputs)
     raise cellsrc.CellSourceError(f"{cell.folder}: no vector set for function {cell.function}")
+
+
+def tristate_outputs(cell: cellsrc.Cell) -> list[str]:
+    """Outputs with a Liberty three_state condition in definition.json."""
+    return sorted((cell.extra.get("liberty") or {}).get("three_state", {}))
 
 
 @dataclass
@@ -105,7 +112,8 @@ def _run_cell(name: str, corners) -> CellResult:
     vs = vector_set(cell)
     for corner in corners:
         r = functional.run(ext.pex, name, cell.verilog, vs, corner,
-                           paths.work("functional", name) / corner)
+                           paths.work("functional", name) / corner,
+                           tristate=tristate_outputs(cell))
         res.function[corner] = len(r.mismatches) if r.n_checked else -1
     res.seconds = round(time.time() - t0, 1)
     out = paths.BUILD / "results" / f"{name}.json"

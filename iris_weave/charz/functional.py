@@ -50,6 +50,7 @@ class Bench:
     load: float = 5e-15           # F on every output
     sample_before: float = 10e-12  # sample this long before the next step
     tmax: float = 10e-12          # ngspice max time step
+    z_resistor: float = 100e3     # ohm from a tri-state output to vdd/2 (see run())
 
 
 @dataclass
@@ -219,7 +220,7 @@ def _pwl(values: list[int], vdd: float, bench: Bench) -> str:
 
 def run_spice(netlist: Path, cell: str, subckt: str | None, vs: vecmod.VectorSet,
               inputs: list[str], outputs: list[str], corner: tech.Corner, bench: Bench,
-              workdir: Path) -> tuple[np.ndarray, np.ndarray]:
+              workdir: Path, tristate: tuple[str, ...] = ()) -> tuple[np.ndarray, np.ndarray]:
     """Simulate; returns (times, volts[n_outputs, n_steps]) at the sample instants."""
     nl = nlmod.read(netlist)
     name = subckt or cell
@@ -249,6 +250,10 @@ def run_spice(netlist: Path, cell: str, subckt: str | None, vs: vecmod.VectorSet
         deck.append(f"V_{p} n_{p} 0 PWL({_pwl([s.values[p] for s in vs.steps], vdd, bench)})")
     for p in outputs:
         deck.append(f"C_{p} n_{p} 0 {bench.load:g}")
+    if tristate:
+        deck.append(f"Vhalf vhalf 0 {vdd / 2:g}")
+    for p in tristate:
+        deck.append(f"R_Z_{p} n_{p} vhalf {bench.z_resistor:g}")
     out = workdir / "spice_out.txt"
     deck += [f".tran {bench.tmax:g} {tstop:g} 0 {bench.tmax:g}",
              ".control", "set wr_singlescale", "set wr_vecnames",
@@ -280,8 +285,12 @@ def run_spice(netlist: Path, cell: str, subckt: str | None, vs: vecmod.VectorSet
     return ts, volts
 
 
-def logic(v: float, vdd: float) -> str:
-    """0/1 if within RAIL_FRACTION of a rail (which implies the vdd/2 side), else X."""
+def logic(v: float, vdd: float, tristate: bool = False) -> str:
+    """0/1 if within RAIL_FRACTION of a rail (which implies the vdd/2 side), else X.
+    A tri-state output (pulled to vdd/2 through ``Bench.z_resistor``) reads Z
+    when within RAIL_FRACTION * vdd of vdd/2: neither side drives it."""
+    if tristate and abs(v - vdd / 2) <= RAIL_FRACTION * vdd:
+        return "Z"
     if v <= RAIL_FRACTION * vdd:
         return "0"
     if v >= (1 - RAIL_FRACTION) * vdd:
@@ -291,7 +300,7 @@ def logic(v: float, vdd: float) -> str:
 
 def run(netlist: str | Path, cell: str, verilog: str | Path, vectors: dict | list | str | Path,
         corner: str | tech.Corner, workdir: str | Path, *, bench: Bench = Bench(),
-        subckt: str | None = None) -> Result:
+        subckt: str | None = None, tristate: tuple[str, ...] | list[str] = ()) -> Result:
     """Compare the netlist of ``cell`` with its Verilog model on ``vectors``.
 
     netlist  SPICE file holding ``.subckt <subckt or cell> ports...`` (or a flat
@@ -299,6 +308,9 @@ def run(netlist: str | Path, cell: str, verilog: str | Path, vectors: dict | lis
     verilog  file with ``module <cell>``; power ports, if present, are tied.
     vectors  a vector-set dict / list of steps, or a path to its JSON.
     subckt   subckt name in the netlist if it differs from the module name.
+    tristate outputs that may float: each is tied to vdd/2 through
+             ``bench.z_resistor``; the circuit reads Z near vdd/2 and must
+             agree with the model's z (and drive 0/1 where the model does).
     """
     netlist, verilog = Path(netlist).resolve(), Path(verilog).resolve()
     workdir = Path(workdir).resolve()
@@ -312,16 +324,22 @@ def run(netlist: str | Path, cell: str, verilog: str | Path, vectors: dict | lis
     if isinstance(vectors, (str, Path)):
         vectors = vecmod.load(vectors)
     inputs, outputs, power = verilog_ports(verilog, cell)
+    tristate = tuple(tristate)
+    for o in tristate:
+        if o not in outputs:
+            raise FunctionalError(f"{verilog}: tri-state output {o} is not an output of {cell}")
     vs = vecmod.normalise(vectors, inputs)
     model = run_model(verilog, cell, vs, inputs, outputs, power, bench, workdir)
-    _, volts = run_spice(netlist, cell, subckt, vs, inputs, outputs, corner, bench, workdir)
+    _, volts = run_spice(netlist, cell, subckt, vs, inputs, outputs, corner, bench, workdir,
+                         tristate)
     samples, mism = [], []
     for k, st in enumerate(vs.steps):
         for j, o in enumerate(outputs):
             v = float(volts[j, k])
-            sp, md = logic(v, corner.vdd), model[k][o]
+            sp, md = logic(v, corner.vdd, o in tristate), model[k][o]
             samples.append(Sample(k, o, v, sp, md, st.check))
-            if st.check and (sp == "X" or md not in ("0", "1") or sp != md):
+            ok_model = md in ("0", "1") or (md == "z" and o in tristate)
+            if st.check and (sp == "X" or not ok_model or sp != md.upper()):
                 mism.append(Mismatch(k, o, sp, md, v, st.note, st.where))
     res = Result(cell, corner.name, bench, inputs, outputs, samples, mism, workdir,
                  n_checked=sum(s.checked for s in samples))

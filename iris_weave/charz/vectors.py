@@ -203,6 +203,28 @@ def flop_vectors(clk: str = "CLK", d: str = "D") -> dict:
             "clocks": [clk], "steps": steps}
 
 
+def comb_vectors(inputs: list[str], name: str = "comb_exhaustive") -> dict:
+    """Exhaustive truth table of a combinational cell: every assignment of the
+    inputs, visited twice -- once in binary order (several inputs change at
+    once) and once in reflected Gray order (one input changes per step) --
+    every step checked.  2 x 2^n steps."""
+    if not inputs:
+        raise VectorError("a combinational vector set needs at least one input")
+    n = len(inputs)
+    steps = []
+    for k in range(2 ** n):
+        vals = {p: (k >> (n - 1 - i)) & 1 for i, p in enumerate(inputs)}
+        steps.append(_s(f"binary {k:0{n}b}", **vals))
+    for k in range(2 ** n):
+        g = k ^ (k >> 1)
+        vals = {p: (g >> (n - 1 - i)) & 1 for i, p in enumerate(inputs)}
+        steps.append(_s(f"gray {g:0{n}b}", **vals))
+    return {"name": name,
+            "description": f"exhaustive truth table over {', '.join(inputs)}: binary then "
+                           "Gray order, every step checked",
+            "steps": steps}
+
+
 def dump(vs: dict, path: str | Path) -> None:
     """Write a vector set as JSON, one step per line."""
     head = {k: v for k, v in vs.items() if k != "steps" and not k.startswith("_")}
