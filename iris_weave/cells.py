@@ -21,7 +21,8 @@ from .netlist import NetlistError, read as read_netlist
 
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
 GENERATORS = ("procedural", "lclayout")
-FUNCTIONS = ("latch", "flop", "comb")
+FUNCTIONS = ("latch", "flop", "comb", "pass")
+DIRECTIONS = ("input", "output", "inout")
 
 
 class CellSourceError(ValueError):
@@ -33,7 +34,7 @@ class Cell:
     name: str
     folder: Path
     description: str
-    pins: dict[str, str]                    # name -> input/output (signal pins only)
+    pins: dict[str, str]                    # name -> input/output/inout (signal pins only)
     storage: list[str]
     generator: str
     function: str
@@ -60,6 +61,10 @@ class Cell:
     def outputs(self) -> list[str]:
         return [p for p, d in self.pins.items() if d == "output"]
 
+    @property
+    def inouts(self) -> list[str]:
+        return [p for p, d in self.pins.items() if d == "inout"]
+
 
 def load(name: str, root: Path | None = None) -> Cell:
     folder = (root or paths.CELLS) / name
@@ -83,8 +88,11 @@ def load(name: str, root: Path | None = None) -> Cell:
         raise CellSourceError(f"{dpath}: function '{d['function']}' is not one of {FUNCTIONS}")
     pins = {}
     for p in d["pins"]:
-        if p.get("direction") not in ("input", "output"):
-            raise CellSourceError(f"{dpath}: pin {p.get('name')!r} needs direction input or output")
+        if p.get("direction") not in DIRECTIONS:
+            raise CellSourceError(f"{dpath}: pin {p.get('name')!r} needs direction "
+                                  f"{', '.join(DIRECTIONS)}")
+        if p["direction"] == "inout" and d["function"] != "pass":
+            raise CellSourceError(f"{dpath}: pin {p['name']!r}: inout pins only on pass cells")
         pins[p["name"]] = p["direction"]
     cell = Cell(name, folder, d.get("description", ""), pins, list(d.get("storage_nodes", [])),
                 d["generator"], d["function"], float(d.get("height", tech.HD_ROW.height)), d)

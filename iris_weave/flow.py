@@ -63,7 +63,9 @@ class CellResult:
     lvs: str = ""
     lvs_match: bool = False
     xor_equal: list = field(default_factory=list)
-    function: dict = field(default_factory=dict)        # corner -> mismatches (-1: not run)
+    function: dict = field(default_factory=dict)        # corner -> mismatches (-1: not run);
+                                                        # pass cells: failed DC-test limits
+    dc: dict = field(default_factory=dict)              # pass cells: corner -> measured values
     pex: str = ""
     seconds: float = 0.0
 
@@ -109,12 +111,24 @@ def _run_cell(name: str, corners) -> CellResult:
     lv = lvs.lvs(ext.lvs, cell.cdl, name)
     res.lvs, res.lvs_match = lv.reason, lv.match
     res.xor_equal = xor.xor_kit(gds, name)
+    if cell.function == "pass":       # no logic: the stated DC test instead
+        from .charz import passgate
+        for corner in corners:
+            r = passgate.run(ext.pex, cell, corner, paths.work("functional", name) / corner)
+            res.function[corner] = r.fails
+            res.dc[corner] = {"r_on_ohm": r.r_on, "i_off_a": r.i_off}
+        return _finish(res, t0)
     vs = vector_set(cell)
     for corner in corners:
         r = functional.run(ext.pex, name, cell.verilog, vs, corner,
                            paths.work("functional", name) / corner,
                            tristate=tristate_outputs(cell))
         res.function[corner] = len(r.mismatches) if r.n_checked else -1
+    return _finish(res, t0)
+
+
+def _finish(res: "CellResult", t0: float) -> "CellResult":
+    name = res.cell
     res.seconds = round(time.time() - t0, 1)
     out = paths.BUILD / "results" / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)

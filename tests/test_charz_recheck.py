@@ -39,6 +39,15 @@ def lib_cells():
 CELLS = lib_cells()
 
 
+def _kind(cell: str) -> str:
+    cg = parse(LIB.read_text()).one("cell", cell)
+    return "seq" if (cg.sub("ff") or cg.sub("latch")) else "comb"
+
+
+SEQ_CELLS = [c for c in CELLS if _kind(c) == "seq"]
+COMB_CELLS = [c for c in CELLS if _kind(c) == "comb"]
+
+
 def test_every_cell_in_the_liberty():
     assert set(CELLS) == set(paths.all_cells())
 
@@ -146,7 +155,7 @@ def delay_error(libtext: str, cell: str) -> tuple[float, float, float]:
 _SIM: dict[str, float] = {}
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", SEQ_CELLS)
 def test_delay_between_indices(cell):
     err, sim, table = delay_error(LIB.read_text(), cell)
     print(f"{cell}: edge arc re-simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})")
@@ -183,7 +192,7 @@ def damaged(text: str, cell: str, whole: bool) -> str:
 
 
 @pytest.mark.parametrize("whole", [False, True], ids=["one_entry", "whole_table"])
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", SEQ_CELLS)
 def test_damaged_delay_is_caught(cell, whole):
     text = LIB.read_text()
     bad = damaged(text, cell, whole)
@@ -218,7 +227,7 @@ def rc_capacitance(cell: str, clk: str, data: str, dval: int) -> tuple[float, fl
     return (res["arise"] / (R_OHM * vdd) * 1e12, res["afall"] / (R_OHM * vdd) * 1e12)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", SEQ_CELLS)
 def test_clock_pin_capacitance_rc(cell):
     cg = parse(LIB.read_text()).one("cell", cell)
     kind, clk, data = roles(cg)
@@ -233,3 +242,117 @@ def test_clock_pin_capacitance_rc(cell):
     print(f"{cell} {clk}: RC bench {got}; Liberty "
           f"{ {k: pin.attrs[k] for k in got} }")
     assert not bad, f"{cell} {clk}: RC bench vs Liberty (pF): {bad}"
+
+
+# --------------------------------------------------------------------------
+# combinational cells: a combinational arc between indices, an input pin's
+# capacitance by the RC bench; side values from the Liberty function alone
+# --------------------------------------------------------------------------
+def comb_roles(cg):
+    """(output, its function, three_state or None, input pins, first combinational arc)."""
+    from iris_weave.charz.spec import evaluate    # the Liberty-syntax evaluator
+    for pin in cg.sub("pin"):
+        if pin.attrs.get("direction") != "output":
+            continue
+        for t in pin.sub("timing"):
+            if t.attrs.get("timing_type", "combinational") == "combinational":
+                ins = [p.args[0] for p in cg.sub("pin") if p.attrs.get("direction") == "input"]
+                return pin.args[0], pin.attrs["function"], pin.attrs.get("three_state"), ins, t
+    raise AssertionError("no combinational arc")
+
+
+def comb_side(func, ts, ins, rel):
+    """Side values (binary order) under which func depends on rel, output driven."""
+    import itertools
+    from iris_weave.charz.spec import evaluate
+    others = [p for p in ins if p != rel]
+    for vals in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, vals))
+        if ts and (evaluate(ts, {**side, rel: 0}) or evaluate(ts, {**side, rel: 1})):
+            continue
+        if evaluate(func, {**side, rel: 0}) != evaluate(func, {**side, rel: 1}):
+            return side, evaluate(func, {**side, rel: 1}) == 1
+    raise AssertionError(f"{rel} never controls {func}")
+
+
+def simulate_comb(cell, rel, side, positive, out, slew_ns, load_pf) -> float:
+    """rel -> out delay (output rising) in ns, by .meas."""
+    vdd = CORNER.vdd
+    tr = slew_ns / 0.6
+    lines = header(cell)
+    for p, v in side.items():
+        lines.append(f"V{p} {p.lower()} 0 {v * vdd:g}")
+    r = rel.lower()
+    if positive:      # rel rises at 2 ns, output rises
+        lines.append(f"VR {r} 0 PWL(0 0 2n 0 {2 + tr}n {vdd})")
+        edge = "rise"
+    else:             # rel falls at 2 ns, output rises
+        lines.append(f"VR {r} 0 PWL(0 {vdd} 2n {vdd} {2 + tr}n 0)")
+        edge = "fall"
+    lines.append(f"CL {out.lower()} 0 {load_pf}p")
+    lines += [".tran 1p 6n 0 2p",
+              f".meas tran td trig v({r}) val={vdd / 2} {edge}=1 td=1.5n "
+              f"targ v({out.lower()}) val={vdd / 2} rise=1 td=1.5n", ".end"]
+    res = spice("\n".join(lines) + "\n", f"{cell}_comb_{rel}")
+    assert "td" in res, f"{cell}: no output rise measured; see {WORK}/{cell}_comb_{rel}.log"
+    return res["td"] * 1e9
+
+
+@pytest.mark.parametrize("cell", COMB_CELLS)
+def test_comb_delay_between_indices(cell):
+    cg = parse(LIB.read_text()).one("cell", cell)
+    out, func, ts, ins, t = comb_roles(cg)
+    rel = t.attrs["related_pin"]
+    side, positive = comb_side(func, ts, ins, rel)
+    x, y = point_of(t)
+    g = t.one("cell_rise")
+    table = bilinear(g.floats("index_1")[0], g.floats("index_2")[0], g.floats("values"), x, y)
+    sim = simulate_comb(cell, rel, side, positive, out, x, y)
+    err = abs(table - sim) / sim
+    print(f"{cell}: {rel}->{out} re-simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})")
+    assert err <= TOL, f"{cell}: simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})"
+
+
+def rc_capacitance_comb(cell: str, pin: str, side: dict[str, int]) -> tuple[float, float]:
+    vdd = CORNER.vdd
+    c = pin.lower()
+    lines = header(cell)
+    lines.append(f"VS src 0 PWL(0 0 4n 0 4.001n {vdd} 8n {vdd} 8.001n 0)")
+    lines.append(f"RS src {c} {R_OHM:g}")
+    for p, v in side.items():
+        lines.append(f"V{p} {p.lower()} 0 {v * vdd:g}")
+    lines += [".tran 1p 12n 0 2p",
+              f".meas tran arise INTEG par('{vdd}-v({c})') FROM=4n TO=8n",
+              f".meas tran afall INTEG v({c}) FROM=8n TO=12n", ".end"]
+    res = spice("\n".join(lines) + "\n", f"{cell}_rc_{pin}")
+    assert "arise" in res and "afall" in res, f"see {WORK}/{cell}_rc_{pin}.log"
+    return (res["arise"] / (R_OHM * vdd) * 1e12, res["afall"] / (R_OHM * vdd) * 1e12)
+
+
+@pytest.mark.parametrize("cell", COMB_CELLS)
+def test_comb_input_capacitance_rc(cell):
+    """The first input pin, in a state where the (driven) output does not move."""
+    import itertools
+    from iris_weave.charz.spec import evaluate
+    cg = parse(LIB.read_text()).one("cell", cell)
+    out, func, ts, ins, t = comb_roles(cg)
+    pin = ins[0]
+    others = [p for p in ins if p != pin]
+    side = None
+    for vals in itertools.product((0, 1), repeat=len(others)):
+        sd = dict(zip(others, vals))
+        driven = not ts or not (evaluate(ts, {**sd, pin: 0}) or evaluate(ts, {**sd, pin: 1}))
+        if driven and evaluate(func, {**sd, pin: 0}) == evaluate(func, {**sd, pin: 1}):
+            side = sd
+            break
+    if side is None:      # no state keeps a driven output still: take one where it floats
+        side = next(dict(zip(others, v)) for v in itertools.product((0, 1), repeat=len(others))
+                    if ts and evaluate(ts, {**dict(zip(others, v)), pin: 0})
+                    and evaluate(ts, {**dict(zip(others, v)), pin: 1}))
+    rise, fall = rc_capacitance_comb(cell, pin, side)
+    p = cg.one("pin", pin)
+    got = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+    bad = {k: (v, float(p.attrs[k])) for k, v in got.items()
+           if abs(v - float(p.attrs[k])) > TOL * float(p.attrs[k])}
+    print(f"{cell} {pin} (side {side}): RC bench {got}; Liberty { {k: p.attrs[k] for k in got} }")
+    assert not bad, f"{cell} {pin}: RC bench vs Liberty (pF): {bad}"

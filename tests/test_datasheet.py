@@ -61,23 +61,32 @@ def test_numbers_equal_project_liberty(cell, corner, gds_dir):
     text = (paths.CELLS / cell / f"{cell}.md").read_text()
     col = 2 + list(tech.CORNERS).index(corner)
     rows = _timing_table(text)
-    assert len(rows) >= 9
+    clk = ds.clock_pin(c)
+    assert len(rows) >= (9 if clk else 1 if c.function == "pass" else 2 * len(c.inputs) + 3)
     nums = ds.project_numbers(c, corner)
     if nums is None:
         assert all(r[col] == ds.NOT_CHAR for r in rows)
         return
-    clk = ds.clock_pin(c)
-    q = c.outputs[0]
-    want = {f"{clk} to {q} delay, {q} rise": ds.fmt(nums.delay[clk]["rise"], 1, 1000),
-            f"{clk} to {q} delay, {q} fall": ds.fmt(nums.delay[clk]["fall"], 1, 1000),
-            f"internal energy at {clk}, rise": ds.fmt(nums.clock_energy["rise"], 2),
-            "leakage (cell_leakage_power)": ds.fmt(nums.leakage, 1, 1000)}
+    q = c.outputs[0] if c.outputs else None
+    if c.function == "pass":
+        want = {"leakage (cell_leakage_power)": ds.fmt(nums.leakage, 1, 1000)}
+    elif clk is None:       # combinational: every input's arc, the first arc's energy
+        want = {f"{r} to {q} delay, {q} {k}": ds.fmt(nums.delay[r][k], 1, 1000)
+                for r in c.inputs for k in ("rise", "fall")}
+        want[f"internal energy of {q} switching ({c.inputs[0]} input), {q} rise"] = \
+            ds.fmt(nums.out_energy["rise"], 2)
+        want["leakage (cell_leakage_power)"] = ds.fmt(nums.leakage, 1, 1000)
+    else:
+        want = {f"{clk} to {q} delay, {q} rise": ds.fmt(nums.delay[clk]["rise"], 1, 1000),
+                f"{clk} to {q} delay, {q} fall": ds.fmt(nums.delay[clk]["fall"], 1, 1000),
+                f"internal energy at {clk}, rise": ds.fmt(nums.clock_energy["rise"], 2),
+                "leakage (cell_leakage_power)": ds.fmt(nums.leakage, 1, 1000)}
     got = {r[0]: r[col] for r in rows}
     for k, v in want.items():
         assert got[k] == v, (k, got[k], v)
         assert v != "-"
-    for p in c.inputs:
-        assert re.search(rf"^\| {p} \| input \|.*\| {nums.caps[p]:.3f} \|", text, re.M)
+    for p in list(c.inputs) + list(c.inouts):
+        assert re.search(rf"^\| {p} \| {c.pins[p]} \|.*\| {nums.caps[p]:.3f} \|", text, re.M)
 
 
 def _timing_table(text: str) -> list[list[str]]:
@@ -187,6 +196,23 @@ def test_state_tables():
     ff = cellsrc.load(next(n for n in CELLS if cellsrc.load(n).function == "flop"))
     t = "\n".join(ds.STATE_TABLES["flop"](ff))
     assert "| rising | 1 | 1 |" in t and "| rising | 0 | 0 |" in t
+
+
+def test_comb_truth_table():
+    """The combinational table comes from definition.json's Liberty function,
+    with Z where a three_state condition floats the output."""
+    combs = [n for n in CELLS if cellsrc.load(n).function == "comb"]
+    assert combs
+    for n in combs:
+        c = cellsrc.load(n)
+        from iris_weave.charz import spec as specmod
+        sp = specmod.from_cell(c)
+        t = "\n".join(ds.STATE_TABLES["comb"](c))
+        assert "| " + " | ".join(sp.inputs + sp.outputs) + " |" in t
+        rows = [ln for ln in t.splitlines() if re.match(r"^\| [01] ", ln)]
+        assert len(rows) == 2 ** len(sp.inputs)
+        if sp.three_state:
+            assert any(ln.rstrip().endswith("| Z |") for ln in rows)
 
 
 def test_unknown_function_is_refused(gds_dir):

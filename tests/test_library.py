@@ -60,7 +60,17 @@ def test_fits_between_taps(cell):
     assert r.width <= tech.TAP_DISTANCE - tech.HD_ROW.site
 
 
+SEQUENTIAL = [c for c in CELLS if cells.load(c).function not in ("comb", "pass")]
+
+
 @pytest.mark.parametrize("cell", CELLS)
+def test_storage_nodes_only_in_sequential_cells(cell):
+    """A sequential cell names its storage nodes; a combinational or pass cell has none."""
+    c = cells.load(cell)
+    assert bool(c.storage) == (c.function not in ("comb", "pass")), (c.function, c.storage)
+
+
+@pytest.mark.parametrize("cell", SEQUENTIAL)
 def test_storage_nodes_named_after_extraction(cell):
     """Labelled storage nodes keep their names in the parasitic netlist."""
     c = cells.load(cell)

@@ -35,7 +35,8 @@ def run(cells: list[str] | None = None, corners: list[str] | None = None,
     files = {}
     for c in corners:
         dest = (Path(out) / liberty.lib_path(c).name) if out else None
-        files[c] = liberty.write(datas, c, dest)
+        # cells not characterised in this run stay as the committed Liberty has them
+        files[c] = liberty.write(datas, c, dest, keep_from=liberty.lib_path(c))
     for d in datas:
         if d["corner"] != TT:
             continue

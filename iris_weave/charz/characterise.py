@@ -112,7 +112,8 @@ def characterise(cell: str, corner: str, netlist: Path | None = None) -> dict:
                   "spec": {"kind": spec.kind, "clock": spec.clock, "data": spec.data,
                            "clock_active": spec.clock_active, "functions": spec.functions,
                            "inputs": spec.inputs, "outputs": spec.outputs,
-                           "max_capacitance": spec.max_capacitance},
+                           "max_capacitance": spec.max_capacitance,
+                           "three_state": spec.three_state},
                   "index": {"slew": SLEWS, "load": loads, "constraint": CONSTRAINT_SLEWS}}
 
     # the batches do not depend on each other: run them side by side
@@ -222,7 +223,8 @@ def _input_pins(spec: Spec, run: _Runner) -> dict:
                 if SLEWS[i] == CAP_SLEW:
                     qq = r.charge(p, ev.t, ev.t + ev.ramp + CAP_SETTLE)
                     q[d].append(abs(qq))
-        info: dict = {"direction": "input", "clock": p == spec.clock}
+        info: dict = {"direction": "inout" if p in spec.inouts else "input",
+                      "clock": p == spec.clock}
         if not q["rise"]:
             raise RuntimeError(f"{spec.cell}: pin {p} has no state in which it toggles quietly")
         for d in ("rise", "fall"):
@@ -234,6 +236,8 @@ def _input_pins(spec: Spec, run: _Runner) -> dict:
     for o in spec.outputs:
         pins[o] = {"direction": "output", "function": spec.functions[o],
                    "max_capacitance": spec.max_capacitance}
+        if o in spec.three_state:
+            pins[o]["three_state"] = spec.three_state[o]
     return pins
 
 

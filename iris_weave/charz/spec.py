@@ -7,13 +7,18 @@ describes the cell in Liberty's own terms::
       "outputs": {"Q": "IQ"},                         # Liberty function per output
       "ff":    {"clocked_on": "CLK", "next_state": "D"},   # edge-triggered storage
       "latch": {"enable": "GATE", "data_in": "D"},         # level-sensitive storage
-      "max_capacitance": 0.1                          # pF, top of the load index
+      "max_capacitance": 0.1,                         # pF, top of the load index
+      "three_state": {"Z": "!TE"}                     # combinational: output floats while true
     }
 
 Exactly one of ``ff``/``latch`` for a sequential cell, none for a
 combinational one (then every output has a Boolean ``function`` over the
 input pins, e.g. ``"!(A&B)"``; ``&``/``*``, ``|``/``+``, ``^``, ``!``/postfix
-``'`` and parentheses as in Liberty).  ``clocked_on`` / ``enable`` may be
+``'`` and parentheses as in Liberty).  A combinational output may carry a
+``three_state`` condition (Liberty's attribute: the output floats while it
+is true); its delay arcs are then measured with the output driven, and every
+input of the condition gets a ``three_state_enable`` arc (output from
+floating to driven).  ``clocked_on`` / ``enable`` may be
 prefixed ``!`` for a falling edge / active-low enable.
 
 When ``"liberty"`` is absent, the cell's ``"function"`` kind supplies the
@@ -144,7 +149,7 @@ def names(expr: str) -> set[str]:
 class Arc:
     """A delay arc ``related`` -> ``output``.
 
-    timing_type: combinational | rising_edge | falling_edge
+    timing_type: combinational | rising_edge | falling_edge | three_state_enable
     sense:       positive_unate | negative_unate | non_unate
     side:        fixed values of the other inputs while ``related`` toggles
                  (combinational arcs; for a latch's data arc the enable)
@@ -168,6 +173,14 @@ class Spec:
     data: str | None = None            # ff next_state / latch data_in pin
     max_capacitance: float = DEFAULT_MAX_CAP
     arcs: list[Arc] = field(default_factory=list)
+    three_state: dict[str, str] = field(default_factory=dict)   # output -> floats-while expr
+    inouts: list[str] = field(default_factory=list)              # pass cells: track pins
+    switch: tuple = ()                                           # pass cells: (a, b, on)
+
+    def driven(self, out: str, vals: dict[str, int]) -> bool:
+        """Is ``out`` driven (not floating) for these input values?"""
+        ts = self.three_state.get(out)
+        return ts is None or evaluate(ts, vals) == 0
 
     @property
     def sequential(self) -> bool:
@@ -191,6 +204,18 @@ def _pin_ref(s: str, where: str, inputs: list[str]) -> tuple[str, int]:
 def from_cell(cell: cellsrc.Cell) -> Spec:
     d = cell.extra
     where = str(cell.folder / "definition.json")
+    if cell.function == "pass":
+        # a switch: no output, no arcs; its track pins are driven like inputs
+        # by the bench (capacitance, leakage), the DC test checks the switch
+        lib = d.get("liberty") or {}
+        sp = Spec(cell.name, list(cell.inputs) + list(cell.inouts), [], {}, "pass",
+                  max_capacitance=float(lib.get("max_capacitance", DEFAULT_MAX_CAP)))
+        sp.inouts = list(cell.inouts)
+        sw = d.get("switch") or {}
+        sp.switch = (sw.get("a"), sw.get("b"), sw.get("on"))
+        if set(sp.switch) - set(sp.inputs) or len(set(sp.switch)) != 3:
+            raise SpecError(f"{where}: 'switch' must name a, b (tracks) and on (control) pins")
+        return sp
     lib = d.get("liberty") or DEFAULTS.get(cell.function)
     if lib is None:
         raise SpecError(f"{where}: no 'liberty' key and no default for function "
@@ -215,7 +240,16 @@ def from_cell(cell: cellsrc.Cell) -> Spec:
         if bad:
             raise SpecError(f"{where}: function of {o} uses {sorted(bad)} (allowed {sorted(allowed)})")
     sp = Spec(cell.name, inputs, outputs, funcs, kind,
-              max_capacitance=float(lib.get("max_capacitance", DEFAULT_MAX_CAP)))
+              max_capacitance=float(lib.get("max_capacitance", DEFAULT_MAX_CAP)),
+              three_state=dict(lib.get("three_state") or {}))
+    for o, f in sp.three_state.items():
+        if kind != "comb":
+            raise SpecError(f"{where}: three_state is supported on combinational cells only")
+        if o not in outputs:
+            raise SpecError(f"{where}: three_state names {o}, not an output pin")
+        bad = names(f) - set(inputs)
+        if bad:
+            raise SpecError(f"{where}: three_state of {o} uses {sorted(bad)} (allowed {inputs})")
     if kind == "ff":
         g = lib["ff"]
         sp.clock, sp.clock_active = _pin_ref(g["clocked_on"], where + ": ff.clocked_on", inputs)
@@ -242,18 +276,46 @@ def from_cell(cell: cellsrc.Cell) -> Spec:
                                {sp.clock: sp.clock_active}))
     else:
         for o in outputs:
+            ts = sp.three_state.get(o)
             for a in inputs:
-                sp.arcs.extend(_comb_arcs(funcs[o], a, o, inputs))
+                sp.arcs.extend(_comb_arcs(funcs[o], a, o, inputs, ts))
+            if ts:
+                for a in inputs:
+                    sp.arcs.extend(_enable_arcs(ts, a, o, inputs))
     return sp
 
 
-def _comb_arcs(f: str, a: str, o: str, inputs: list[str]) -> list[Arc]:
-    """One arc per input: the first side-input assignment (in binary order)
-    that makes ``o`` depend on ``a``; sense from all assignments."""
+def _enable_arcs(ts: str, a: str, o: str, inputs: list[str]) -> list[Arc]:
+    """A three_state_enable arc a -> o if ``a`` switches the output from
+    floating to driven; side: the first (binary order) assignment of the other
+    inputs where it does; sense from the enabling direction of ``a``."""
+    if a not in names(ts):
+        return []
     others = [p for p in inputs if p != a]
     sens, first = set(), None
     for vals in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, vals))
+        f0, f1 = evaluate(ts, {**side, a: 0}), evaluate(ts, {**side, a: 1})
+        if f0 != f1:
+            sens.add("positive_unate" if f0 else "negative_unate")   # enabled by a rising
+            first = first or side
+    if not sens:
+        return []
+    sense = sens.pop() if len(sens) == 1 else "non_unate"
+    return [Arc(a, o, "three_state_enable", sense, first)]
+
+
+def _comb_arcs(f: str, a: str, o: str, inputs: list[str], ts: str | None = None) -> list[Arc]:
+    """One arc per input: the first side-input assignment (in binary order)
+    that makes ``o`` depend on ``a`` while ``o`` is driven (``ts``, its
+    three_state condition, false for both values of ``a``); sense from all
+    such assignments."""
+    others = [p for p in inputs if p != a]
+    sens, first = set(), None
+    for vals in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, vals))
+        if ts and (evaluate(ts, {**side, a: 0}) or evaluate(ts, {**side, a: 1})):
+            continue
         y0 = evaluate(f, {**side, a: 0})
         y1 = evaluate(f, {**side, a: 1})
         if y0 != y1:

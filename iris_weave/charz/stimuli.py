@@ -71,7 +71,9 @@ def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, li
     g = gap(ramp, load)
     loads = {o: (load if o == arc.output else 0.0) for o in spec.outputs}
     events: list[Event] = []
-    if arc.timing_type == "combinational":
+    if arc.timing_type == "three_state_enable":
+        s, events = _enable_events(spec, arc, ramp, g)
+    elif arc.timing_type == "combinational":
         init = dict(arc.side)
         init[arc.related] = 0
         s = Seq(spec.inputs, init, t0=0.5e-9)
@@ -95,6 +97,45 @@ def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, li
     return Point(s.w, loads, s.t + 0.1e-9, tmax(ramp)), events
 
 
+def _enable_events(spec: Spec, arc: Arc, ramp: float, g: float) -> tuple["Seq", list[Event]]:
+    """three_state_enable arc: for each output value v, drive the output to
+    !v, float it, set the other inputs for v, then move ``arc.related`` to
+    its enabling value: the output goes from !v (held on its capacitance) to v."""
+    from .spec import evaluate
+    a, o = arc.related, arc.output
+    ts = spec.three_state[o]
+    others = [p for p in spec.inputs if p != a]
+    side_for: dict[int, dict] = {}
+    en = None
+    for vals in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, vals))
+        f0, f1 = evaluate(ts, {**side, a: 0}), evaluate(ts, {**side, a: 1})
+        if f0 == f1:
+            continue
+        e = 1 if f0 else 0                    # value of a that drives the output
+        if en is None:
+            en = e
+        if e != en:
+            continue
+        y = evaluate(spec.functions[o], {**side, a: e})
+        side_for.setdefault(y, side)
+    if set(side_for) != {0, 1}:
+        raise ValueError(f"{spec.cell}: {a} enables {o} but the output cannot be set both ways")
+    s = Seq(spec.inputs, {**side_for[0], a: en}, t0=0.5e-9)
+    events = []
+    for v in (1, 0):
+        for p, x in side_for[1 - v].items():   # drive !v
+            s.set(p, x)
+        s.set(a, en)
+        s.wait(SETTLE)
+        s.set(a, 1 - en)                        # float the output, holding !v
+        for p, x in side_for[v].items():
+            s.set(p, x)
+        t = s.set(a, en, ramp, g)
+        events.append(Event(t, ramp, en == 1, v == 1, g))
+    return s, events
+
+
 def _out(spec: Spec, arc: Arc, vals: dict[str, int]) -> int:
     from .spec import evaluate
     if spec.kind == "comb":
@@ -112,12 +153,19 @@ def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Ev
     loads = {o: 0.0 for o in spec.outputs}
     out = []
     cases = []   # (initial values, iq or None, state label)
-    if spec.kind == "comb":
+    if spec.kind == "pass":
+        a, b, on = spec.switch
         others = [p for p in spec.inputs if p != pin]
         for vals in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, vals))
-            if all(_out(spec, _A(o), {**side, pin: 0}) == _out(spec, _A(o), {**side, pin: 1})
-                   for o in spec.outputs):
+            quiet = (side[a] == side[b]) if pin == on else (side[on] == 0)
+            if quiet:      # control with equal tracks; a track with the switch open
+                cases.append((side, None, dict(side)))
+    elif spec.kind == "comb":
+        others = [p for p in spec.inputs if p != pin]
+        for vals in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, vals))
+            if all(_quiet(spec, o, side, pin) for o in spec.outputs):
                 cases.append((side, None, dict(side)))
     elif pin == spec.clock:
         # the clock toggles with data equal to the stored value: nothing changes
@@ -131,7 +179,13 @@ def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Ev
                 cases.append(({spec.clock: c}, iq, {spec.clock: c, "IQ": iq}))
     for side, iq, state in cases:
         if iq is None:
-            s = Seq(spec.inputs, {**side, pin: 0}, t0=0.5e-9)
+            # a tri-state output starts driven, so that it holds its value
+            # when the pin floats it (no output transition in the window)
+            en = _driving_value(spec, side, pin)
+            s = Seq(spec.inputs, {**side, pin: en}, t0=0.5e-9)
+            if en == 1:
+                s.wait(SETTLE)
+                s.set(pin, 0)
         else:
             s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
             capture(spec, s, iq)
@@ -147,6 +201,28 @@ def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Ev
     return out
 
 
+def _quiet(spec: Spec, o: str, side: dict[str, int], pin: str) -> bool:
+    """Does ``o`` keep its value while ``pin`` toggles (a floating output
+    keeps the value it was last driven to)?"""
+    v0, v1 = {**side, pin: 0}, {**side, pin: 1}
+    d0, d1 = spec.driven(o, v0), spec.driven(o, v1)
+    if d0 and d1:
+        return _out(spec, _A(o), v0) == _out(spec, _A(o), v1)
+    if not d0 and not d1:
+        return True
+    # driven on one side only: the driven value is held while floating
+    return True
+
+
+def _driving_value(spec: Spec, side: dict[str, int], pin: str) -> int:
+    """Start value of ``pin`` in a quiet toggle: one at which every tri-state
+    output is driven (0 when there is no tri-state output)."""
+    for v in (0, 1):
+        if all(spec.driven(o, {**side, pin: v}) for o in spec.outputs):
+            return v
+    return 0
+
+
 def _A(o):
     return Arc("", o, "combinational", "")
 
@@ -157,6 +233,11 @@ def leakage_states(spec: Spec) -> list[dict[str, int]]:
     states = []
     for vals in itertools.product((0, 1), repeat=len(spec.inputs)):
         st = dict(zip(spec.inputs, vals))
+        if spec.kind == "pass":      # a closed switch between unequal tracks is not a state
+            a, b, on = spec.switch
+            if st[on] == 0 or st[a] == st[b]:
+                states.append(st)
+            continue
         if not spec.sequential:
             states.append(st)
             continue
@@ -190,5 +271,6 @@ def when(spec: Spec, state: dict[str, int]) -> str:
         vals.update({o: spec.output_value(o, state["IQ"]) for o in spec.outputs})
     else:
         from .spec import evaluate
-        vals.update({o: evaluate(spec.functions[o], state) for o in spec.outputs})
+        vals.update({o: evaluate(spec.functions[o], state) for o in spec.outputs
+                     if spec.driven(o, state)})
     return "&".join(("" if v else "!") + p for p, v in vals.items())

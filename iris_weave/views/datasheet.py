@@ -48,6 +48,8 @@ KIT_EQUIVALENT = {
     "tgff_1": "sky130_fd_sc_hd__dfxtp_1",
     "c2mff_1": "sky130_fd_sc_hd__dfxtp_1",
 }
+COMB = "comb"
+PASS = "pass"
 
 
 # --------------------------------------------------------------------------
@@ -323,8 +325,9 @@ def cell_numbers(lib: Liberty, cell_name: str, clock: str, inputs: list[str],
             t = arcs[0]
             delay[rel] = {k: (table_value(lib, t.first(f"cell_{k}"), pt) * u.time_ns
                               if t.first(f"cell_{k}") else None) for k in ("rise", "fall")}
+        energy_pin = clock if clock is not None else (inputs[0] if inputs else None)
         for ip in outp.sub("internal_power"):
-            if ip.attrs.get("related_pin") == clock:
+            if ip.attrs.get("related_pin") == energy_pin:
                 for k in ("rise", "fall"):
                     g = ip.first(f"{k}_power")
                     if g is not None:
@@ -347,7 +350,7 @@ def cell_numbers(lib: Liberty, cell_name: str, clock: str, inputs: list[str],
                 if g is not None:
                     target[k] = table_value(lib, g, pt) * u.time_ns
     clock_energy = {"rise": None, "fall": None}
-    cp = c.first("pin", clock)
+    cp = c.first("pin", clock) if clock is not None else None
     for ip in (cp.sub("internal_power") if cp else []):
         if ip.attrs.get("related_pin", clock) in (clock, ""):
             for k in ("rise", "fall"):
@@ -367,18 +370,27 @@ def project_numbers(cell: cellsrc.Cell, corner: str, lib_dir: Path | None = None
     p = project_lib(corner, lib_dir)
     if not p.exists():
         return None
-    return cell_numbers(liberty(str(p)), cell.name, clock_pin(cell), cell.inputs, cell.outputs[0])
+    pins = list(cell.inputs) + list(cell.inouts)
+    out = cell.outputs[0] if cell.outputs else ""
+    return cell_numbers(liberty(str(p)), cell.name, clock_pin(cell), pins, out)
 
 
 def kit_numbers(cell: cellsrc.Cell, kit_cell: str, corner: str) -> CellNumbers | None:
     p = Path(str(KIT_LIB).format(corner=corner))
-    return cell_numbers(liberty(str(p)), kit_cell, clock_pin(cell), cell.inputs, "Q")
+    if cell.function == PASS:     # the kit cell's own pins (no pin of a switch matches)
+        return cell_numbers(liberty(str(p)), kit_cell, None, list(cell.inputs) + list(cell.inouts),
+                            "")
+    out = cell.outputs[0] if cell.function == COMB else "Q"
+    return cell_numbers(liberty(str(p)), kit_cell, clock_pin(cell), cell.inputs, out)
 
 
 # --------------------------------------------------------------------------
 # Function: state tables per function kind (extend STATE_TABLES for new kinds)
 # --------------------------------------------------------------------------
-def clock_pin(cell: cellsrc.Cell) -> str:
+def clock_pin(cell: cellsrc.Cell) -> str | None:
+    """The clock (latch enable) pin; None for a combinational or pass cell."""
+    if cell.function in (COMB, PASS):
+        return None
     pin = lefview.CLOCK_PIN.get(cell.function)
     if pin is None or pin not in cell.pins:
         raise cellsrc.CellSourceError(f"{cell.folder}: function {cell.function} needs a clock "
@@ -412,7 +424,43 @@ def _flop_table(cell: cellsrc.Cell) -> list[str]:
     return _md_table(head, rows) + ["", f"{q} takes {data[0]} at the rising edge of {c}."]
 
 
-STATE_TABLES = {"latch": _latch_table, "flop": _flop_table}
+def _comb_table(cell: cellsrc.Cell) -> list[str]:
+    """Truth table from the Liberty functions (and three_state conditions) in
+    definition.json: every input assignment, Z where the output floats."""
+    from ..charz import spec as specmod
+    sp = specmod.from_cell(cell)
+    head = list(sp.inputs) + list(sp.outputs)
+    rows = []
+    n = len(sp.inputs)
+    for k in range(2 ** n):
+        vals = {p: (k >> (n - 1 - i)) & 1 for i, p in enumerate(sp.inputs)}
+        outs = [str(specmod.evaluate(sp.functions[o], vals)) if sp.driven(o, vals) else "Z"
+                for o in sp.outputs]
+        rows.append([str(vals[p]) for p in sp.inputs] + outs)
+    notes = [f"{o} = {sp.functions[o]}" + (f", high impedance while {sp.three_state[o]}"
+                                           if o in sp.three_state else "") for o in sp.outputs]
+    return _md_table(head, rows) + ["", "; ".join(notes) + " (Liberty syntax)."]
+
+
+def _pass_table(cell: cellsrc.Cell) -> list[str]:
+    """A switch: the control pin joins or separates the two tracks; the DC
+    test's stated limits (checked at tt and ss on the extracted netlist)."""
+    sw, dc = cell.extra["switch"], cell.extra["dc_test"]
+    a, b, on = sw["a"], sw["b"], sw["on"]
+    L = _md_table([on, f"{a} - {b}"], [["1", "connected (transmission gate closed)"],
+                                        ["0", "separated (open)"]])
+    L += ["", f"No logic: instead of the truth-table check the flow runs a DC test on the "
+              f"extracted netlist at every corner (`iris_weave/charz/passgate.py`): on-resistance "
+              f"{dc['delta_v'] * 1000:g} mV across the closed switch at common mode "
+              f"{', '.join(f'{x:g}' for x in dc['common_mode'])} x vdd must stay at or below "
+              f"{dc['r_on_max_ohm'] / 1000:g} kohm; the open switch's leakage with one track at "
+              f"vdd and the other at 0 at or below {dc['i_off_max_na']:g} nA. Both devices "
+              f"(nfet and pfet) pass, so a track swings rail to rail through the switch."]
+    return L
+
+
+STATE_TABLES = {"latch": _latch_table, "flop": _flop_table, COMB: _comb_table,
+                PASS: _pass_table}
 
 
 # --------------------------------------------------------------------------
@@ -480,8 +528,13 @@ def _val(nums: CellNumbers | None, get, digits: int, scale: float = 1.0) -> str:
 
 
 def delay_pins(cell: cellsrc.Cell) -> list[str]:
-    """Pins with a delay arc to the output: the clock, and the data pins of a latch."""
+    """Pins with a delay arc to the output: the clock, and the data pins of a latch;
+    every input of a combinational cell."""
     c = clock_pin(cell)
+    if cell.function == PASS:
+        return []
+    if c is None:
+        return list(cell.inputs)
     return [c] + ([p for p in cell.inputs if p != c] if cell.function == "latch" else [])
 
 
@@ -495,6 +548,18 @@ def timing_rows(cell: cellsrc.Cell, nums: dict[str, CellNumbers | None]) -> list
         for k in ("rise", "fall"):
             spec.append((f"{rel} to {q} delay, {q} {k}", "ps", 1,
                          lambda n, rel=rel, k=k: n.delay[rel][k] if rel in n.delay else None, 1000))
+    if cell.function == PASS:
+        spec = [("leakage (cell_leakage_power)", "pW", 1, lambda n: n.leakage, 1000)]
+        return [[label, unit] + [_val(nums[cn], get, d, sc) for cn in tech.CORNERS]
+                for label, unit, d, get, sc in spec]
+    if c is None:
+        first = delay_pins(cell)[0]
+        for k in ("rise", "fall"):
+            spec.append((f"internal energy of {q} switching ({first} input), {q} {k}", "fJ", 2,
+                         lambda n, k=k: n.out_energy[k], 1))
+        spec.append(("leakage (cell_leakage_power)", "pW", 1, lambda n: n.leakage, 1000))
+        return [[label, unit] + [_val(nums[cn], get, d, sc) for cn in tech.CORNERS]
+                for label, unit, d, get, sc in spec]
     for what, attr in (("setup", "setup"), ("hold", "hold")):
         for k in ("rise", "fall"):
             spec.append((f"{what} of {', '.join(data)} to {c}, data {k}", "ps", 1,
@@ -512,7 +577,7 @@ def timing_rows(cell: cellsrc.Cell, nums: dict[str, CellNumbers | None]) -> list
 def datasheet(cell: cellsrc.Cell, macro: lefview.Macro, lib_dir: Path | None = None) -> str:
     n = cell.name
     c = clock_pin(cell)
-    q = cell.outputs[0]
+    q = cell.outputs[0] if cell.outputs else None
     w, h = macro.width / 1000, macro.height / 1000
     sites = round(macro.width / tech.nm(tech.HD_ROW.site))
     rows = round(macro.height / tech.nm(tech.HD_ROW.height))
@@ -524,7 +589,9 @@ def datasheet(cell: cellsrc.Cell, macro: lefview.Macro, lib_dir: Path | None = N
          f"`build/gds/{n}.gds` (through `{n}.lef`) and the Liberty files in `lib/`. "
          "Do not edit by hand.", "",
          "## Function", "",
-         f"Kind: **{cell.function}**, clock pin {c}.", ""]
+         (f"Kind: **{cell.function}**, clock pin {c}." if c else
+          f"Kind: **{cell.function}** (switch, no logic)." if cell.function == PASS else
+          f"Kind: **{cell.function}** (combinational, no clock)."), ""]
     if cell.function not in STATE_TABLES:
         raise cellsrc.CellSourceError(f"{cell.folder}: no state table for function {cell.function}")
     L += STATE_TABLES[cell.function](cell)
@@ -539,7 +606,7 @@ def datasheet(cell: cellsrc.Cell, macro: lefview.Macro, lib_dir: Path | None = N
         layers = ", ".join(p.layers)
         if p.name in cell.pins:
             caps = [_val(nums[cn], lambda x, p=p: x.caps[p.name], 3)
-                    if cell.pins[p.name] == "input" else "-" for cn in tech.CORNERS]
+                    if cell.pins[p.name] in ("input", "inout") else "-" for cn in tech.CORNERS]
         else:
             caps = ["-"] * len(tech.CORNERS)
         prow.append([p.name, p.direction.lower(), p.use.lower(), layers] + caps)
@@ -598,13 +665,23 @@ def datasheet(cell: cellsrc.Cell, macro: lefview.Macro, lib_dir: Path | None = N
             rows_.append(["width", "-", "sites", str(sites), str(round(kw / tech.HD_ROW.site)),
                           f"{sites / round(kw / tech.HD_ROW.site):.2f}"])
         data = [p for p in cell.inputs if p != c]
-        quantities = [(f"{c} capacitance", "fF", 3, lambda x: x.caps[c], 1)]
-        quantities += [(f"{d} capacitance", "fF", 3, lambda x, d=d: x.caps[d], 1) for d in data]
-        for k in ("rise", "fall"):
-            quantities.append((f"{c} to {q} delay, {q} {k}", "ps", 1,
-                               lambda x, k=k: x.delay[c][k], 1000))
-        quantities.append((f"internal energy at {c}, mean of rise and fall", "fJ", 2,
-                           lambda x: (x.clock_energy["rise"] + x.clock_energy["fall"]) / 2, 1))
+        if cell.function == PASS:   # a switch: its pins' capacitance
+            quantities = [(f"{d} capacitance", "fF", 3, lambda x, d=d: x.caps[d], 1)
+                          for d in list(cell.inputs) + list(cell.inouts)]
+        elif c is None:       # combinational: input caps and the first input's delay
+            quantities = [(f"{d} capacitance", "fF", 3, lambda x, d=d: x.caps[d], 1) for d in data]
+            r0 = data[0]
+            for k in ("rise", "fall"):
+                quantities.append((f"{r0} to {q} delay, {q} {k}", "ps", 1,
+                                   lambda x, k=k: x.delay[r0][k], 1000))
+        else:
+            quantities = [(f"{c} capacitance", "fF", 3, lambda x: x.caps[c], 1)]
+            quantities += [(f"{d} capacitance", "fF", 3, lambda x, d=d: x.caps[d], 1) for d in data]
+            for k in ("rise", "fall"):
+                quantities.append((f"{c} to {q} delay, {q} {k}", "ps", 1,
+                                   lambda x, k=k: x.delay[c][k], 1000))
+            quantities.append((f"internal energy at {c}, mean of rise and fall", "fJ", 2,
+                               lambda x: (x.clock_energy["rise"] + x.clock_energy["fall"]) / 2, 1))
         quantities.append(("leakage", "pW", 1, lambda x: x.leakage, 1000))
         for cn in tech.CORNERS:
             kn = kit_numbers(cell, kc, cn)

@@ -49,14 +49,41 @@ def lib_path(corner: str) -> Path:
     return paths.ROOT / "lib" / f"{LIB_PREFIX}__{corner}.lib"
 
 
-def write(datas: list[dict], corner: str, out: Path | None = None) -> Path:
+def write(datas: list[dict], corner: str, out: Path | None = None,
+          keep_from: Path | None = None) -> Path:
+    """Write the Liberty of ``datas`` at ``corner``.  With ``keep_from`` (an
+    existing Liberty of the same corner), the cells it holds that ``datas``
+    does not characterise are carried over unchanged, so characterising a few
+    cells leaves the others in the file."""
     out = Path(out or lib_path(corner))
+    keep = {}
+    if keep_from is not None and Path(keep_from).exists():
+        have = {d["cell"] for d in datas if d["corner"] == corner}
+        keep = {c: b for c, b in cell_blocks(Path(keep_from).read_text()).items() if c not in have}
+    text = render(datas, corner, keep)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(datas, corner))
+    out.write_text(text)
     return out
 
 
-def render(datas: list[dict], corner: str) -> str:
+def cell_blocks(text: str) -> dict[str, list[str]]:
+    """The ``cell (...) { ... }`` groups of a Liberty written by render(), as lines."""
+    import re
+    out, cur, name = {}, None, None
+    for line in text.splitlines():
+        m = re.match(r'^    cell \("([^"]+)"\) \{$', line)
+        if m:
+            name, cur = m.group(1), [line]
+            continue
+        if cur is not None:
+            cur.append(line)
+            if line == "    }":
+                out[name] = cur
+                cur = None
+    return out
+
+
+def render(datas: list[dict], corner: str, keep: dict[str, list[str]] | None = None) -> str:
     ds = sorted((d for d in datas if d["corner"] == corner), key=lambda d: d["cell"])
     if not ds:
         raise ValueError(f"no characterisation data for corner {corner}")
@@ -129,8 +156,10 @@ def render(datas: list[dict], corner: str) -> str:
          f'        index_1({_vec(range(1, nc + 1))});',
          f'        index_2({_vec(range(1, nc + 1))});',
          '    }']
-    for d in ds:
-        L += _cell(d, nc)
+    blocks = {d["cell"]: _cell(d, nc) for d in ds}
+    blocks.update({c: b for c, b in (keep or {}).items() if c not in blocks})
+    for c in sorted(blocks):
+        L += blocks[c]
     L += ["}", ""]
     return "\n".join(L)
 
@@ -168,7 +197,7 @@ def _cell(d: dict, nc: int) -> list[str]:
         L.append(f'{i1}pin ("{p}") {{')
         L.append(f'{i2}direction : "{info["direction"]}";')
         L += [f'{i2}related_ground_pin : "VGND";', f'{i2}related_power_pin : "VPWR";']
-        if info["direction"] == "input":
+        if info["direction"] in ("input", "inout"):
             L.append(f"{i2}capacitance : {num(info['capacitance'])};")
             L.append(f"{i2}rise_capacitance : {num(info['rise_capacitance'])};")
             L.append(f"{i2}fall_capacitance : {num(info['fall_capacitance'])};")
@@ -193,6 +222,8 @@ def _cell(d: dict, nc: int) -> list[str]:
                 L.append(f"{i2}}}")
         else:
             L.append(f'{i2}function : "{info["function"]}";')
+            if info.get("three_state"):
+                L.append(f'{i2}three_state : "{info["three_state"]}";')
             L.append(f"{i2}max_capacitance : {num(info['max_capacitance'])};")
             L.append(f'{i2}power_down_function : "(!VPWR + VGND)";')
             for a in d["arcs"]:

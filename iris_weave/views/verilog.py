@@ -6,7 +6,7 @@ in cells/<cell>/<cell>.v; the specify block is replaced by one generated
 from the tt characterisation data:
 
 * delay arcs: edge arcs ``(posedge CLK => (Q +: D)) = (rise, fall);``,
-  combinational ``(D => Q) = (rise, fall);``;
+  combinational and three-state enable ``(D => Q) = (rise, fall);``;
   values are the Liberty tables read at input slew SLEWS[SPEC_SLEW] and load
   index SPEC_LOAD (bilinear index points, no interpolation);
 * ``$setuphold(<sampling edge>, posedge|negedge D, setup, hold)`` for rising
@@ -36,7 +36,7 @@ def specify(d: dict) -> list[str]:
     for a in d["arcs"]:
         r = a["cell_rise"][SPEC_SLEW][SPEC_LOAD]
         f = a["cell_fall"][SPEC_SLEW][SPEC_LOAD]
-        if a["timing_type"] == "combinational":
+        if a["timing_type"] in ("combinational", "three_state_enable"):
             # plain '=>': yosys does not read the polarity forms (+=>, -=>);
             # the unateness lives in the Liberty
             L.append(f"        ({a['related']} => {a['output']}) = ({_v(r)}, {_v(f)});")

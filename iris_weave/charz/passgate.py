@@ -1,0 +1,133 @@
+"""DC test of a switch cell (``function: "pass"``): a cell with no logic gets
+measured numbers against limits stated in its definition.json instead of the
+truth-table check.
+
+definition.json::
+
+    "switch":  {"a": "T0", "b": "T1", "on": "C"},   # the two tracks, the control (on while 1)
+    "dc_test": {"r_on_max_ohm": 25000, "i_off_max_na": 1.0,
+                "common_mode": [0.1, 0.5, 0.9],      # fractions of vdd
+                "delta_v": 0.05}                      # V across the closed switch
+
+On the (extracted) netlist, at one corner, with ngspice operating points:
+
+* on-resistance: control at vdd, a = cm*vdd + delta_v/2, b = cm*vdd - delta_v/2,
+  R_on = delta_v / |I(a)|, for every common-mode point;
+* off-leakage: control at 0, (a, b) = (vdd, 0) and (0, vdd); the largest of
+  |I(a)|, |I(b)| over both;
+* every other input of the cell (if any) is held at 0.
+
+A limit is failed when max R_on > r_on_max_ohm or max I_off > i_off_max_na;
+``Result.fails`` counts failed limits (0: the test passes).
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from iris_weave import netlist as nlmod
+from iris_weave import tech
+
+POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+
+class PassTestError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    cell: str
+    corner: str
+    r_on: dict[float, float] = field(default_factory=dict)      # cm fraction -> ohm
+    i_off: dict[str, float] = field(default_factory=dict)       # case -> A
+    r_on_max: float = 0.0
+    i_off_max: float = 0.0
+    fails: int = 0
+
+    def summary(self) -> str:
+        ron = ", ".join(f"{k:g}vdd {v / 1e3:.2f} kohm" for k, v in self.r_on.items())
+        ioff = ", ".join(f"{k} {v * 1e12:.1f} pA" for k, v in self.i_off.items())
+        return (f"{self.cell} @ {self.corner}: {'PASS' if not self.fails else 'FAIL'} "
+                f"R_on [{ron}] (limit {self.r_on_max / 1e3:g} kohm); "
+                f"I_off [{ioff}] (limit {self.i_off_max * 1e9:g} nA)")
+
+
+def spec(cell) -> tuple[dict, dict]:
+    sw, dc = cell.extra.get("switch"), cell.extra.get("dc_test")
+    where = cell.folder / "definition.json"
+    if not sw or not dc:
+        raise PassTestError(f"{where}: a pass cell needs 'switch' and 'dc_test'")
+    for k in ("a", "b", "on"):
+        if sw.get(k) not in cell.pins:
+            raise PassTestError(f"{where}: switch.{k} = {sw.get(k)!r} is not a pin")
+    for k in ("r_on_max_ohm", "i_off_max_na", "common_mode", "delta_v"):
+        if k not in dc:
+            raise PassTestError(f"{where}: dc_test lacks '{k}'")
+    return sw, dc
+
+
+def run(netlist: Path, cell, corner: str, workdir: Path) -> Result:
+    sw, dc = spec(cell)
+    cor = tech.CORNERS[corner]
+    vdd = cor.vdd
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    nl = nlmod.read(Path(netlist))
+    text, sub = nlmod.subckt_text(nl, cell.name)
+    (workdir / "dut.spice").write_text(text)
+    a, b, on = sw["a"], sw["b"], sw["on"]
+    node = lambda p: POWER.get(p, f"n_{p}")
+    others = [p for p in sub.ports if p not in POWER and p not in (a, b, on)]
+    deck = [f"* DC test {cell.name} @ {corner}",
+            f'.lib "{tech.SPICE_LIB}" {cor.process}',
+            f'.include "{workdir / "dut.spice"}"',
+            f".temp {cor.temp:g}",
+            f"Vvdd vdd 0 {vdd:g}",
+            f"Xdut {' '.join(node(p) for p in sub.ports)} {cell.name}",
+            f"Va n_{a} 0 0", f"Vb n_{b} 0 0", f"Von n_{on} 0 0"]
+    deck += [f"Vx_{p} n_{p} 0 0" for p in others]
+    cases = []
+    dv = float(dc["delta_v"])
+    for cm in dc["common_mode"]:
+        v = float(cm) * vdd
+        cases.append((f"on_{cm}", vdd, v + dv / 2, v - dv / 2))
+    cases += [("off_a_high", 0.0, vdd, 0.0), ("off_b_high", 0.0, 0.0, vdd)]
+    ctl = [".control", "option numdgt=9"]
+    for name, von, va, vb in cases:
+        ctl += [f"alter von = {von:.9g}", f"alter va = {va:.9g}", f"alter vb = {vb:.9g}", "op",
+                f"echo CASE {name}", "print i(va) i(vb)"]
+    ctl += ["quit", ".endc", ".end", ""]
+    cir = workdir / "dc.cir"
+    cir.write_text("\n".join(deck + ctl))
+    r = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True, cwd=workdir,
+                       env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    out = r.stdout + r.stderr
+    (workdir / "ngspice.log").write_text(out)
+    cur: dict[str, dict[str, float]] = {}
+    name = None
+    for ln in out.splitlines():
+        m = re.match(r"^CASE (\S+)", ln.strip())
+        if m:
+            name = m.group(1)
+            continue
+        m = re.match(r"^i\((va|vb)\)\s*=\s*([-+0-9.eE]+)", ln.strip())
+        if m and name:
+            cur.setdefault(name, {})[m.group(1)] = float(m.group(2))
+    if r.returncode or any(len(cur.get(c[0], {})) != 2 for c in cases):
+        raise PassTestError(f"{cir}: ngspice failed or printed no currents; see "
+                            f"{workdir / 'ngspice.log'}")
+    res = Result(cell.name, corner, r_on_max=float(dc["r_on_max_ohm"]),
+                 i_off_max=float(dc["i_off_max_na"]) * 1e-9)
+    for cm in dc["common_mode"]:
+        i = abs(cur[f"on_{cm}"]["va"])
+        res.r_on[float(cm)] = dv / i if i > 0 else float("inf")
+    for k in ("off_a_high", "off_b_high"):
+        res.i_off[k] = max(abs(cur[k]["va"]), abs(cur[k]["vb"]))
+    res.fails = int(max(res.r_on.values()) > res.r_on_max) + \
+        int(max(res.i_off.values()) > res.i_off_max)
+    (workdir / "result.txt").write_text(res.summary() + "\n")
+    return res

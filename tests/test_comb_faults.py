@@ -1,0 +1,69 @@
+"""Planted faults for the combinational function check (exhaustive truth table
+of the Verilog model against a transistor netlist, tt and ss).
+
+rmux4_1's hand-written schematic (drafts/rmux4_1: its layout does not route
+yet, so the netlist here is the schematic, not an extraction) passes; the
+same schematic with S0 and S1 swapped inside (each select drives the other's
+level of the tree) must fail: the truth table is asymmetric in S0/S1
+(X = A1 for S1 S0 = 01, A2 for 10).
+"""
+from __future__ import annotations
+
+import re
+import uuid
+
+import pytest
+
+from iris_weave import paths, tech
+from iris_weave.charz import functional, vectors
+
+pytestmark = pytest.mark.xdist_group("comb_faults")
+
+DRAFT = paths.ROOT / "drafts" / "rmux4_1"
+CELL = "rmux4_1"
+INPUTS = ["A0", "A1", "A2", "A3", "S0", "S1"]
+
+
+def _swapped(text: str) -> str:
+    """S0 <-> S1 (and their complements) on every device line; ports unchanged."""
+    out = []
+    for ln in text.splitlines():
+        if ln.upper().startswith("X"):
+            ln = re.sub(r"\bS([01])(B?)\b", lambda m: f"S{1 - int(m.group(1))}{m.group(2)}", ln)
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def _run(netlist, corner):
+    vs = vectors.comb_vectors(INPUTS)
+    wd = paths.work("faults", f"comb_{uuid.uuid4().hex[:6]}") / corner
+    return functional.run(netlist, CELL, DRAFT / f"{CELL}.v", vs, corner, wd)
+
+
+def test_truth_table_is_asymmetric_in_the_selects():
+    """Swapping S0 and S1 changes the model's output for some input (else the
+    planted fault could not be seen)."""
+    def model(v):
+        return [v["A0"], v["A1"], v["A2"], v["A3"]][v["S1"] * 2 + v["S0"]]
+    steps = vectors.comb_vectors(INPUTS)["steps"]
+    diff = [s for s in steps if model(s["set"]) != model({**s["set"], "S0": s["set"]["S1"],
+                                                         "S1": s["set"]["S0"]})]
+    assert diff
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_schematic_passes(corner):
+    r = _run(DRAFT / f"{CELL}.cdl", corner)
+    assert r.n_checked == 2 * 2 ** len(INPUTS)
+    assert r.passed, r.summary()
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_swapped_selects_fail(corner, tmp_path):
+    bad = tmp_path / f"{CELL}_swapped.cdl"
+    text = (DRAFT / f"{CELL}.cdl").read_text()
+    bad.write_text(_swapped(text))
+    assert bad.read_text() != text
+    r = _run(bad, corner)
+    assert r.n_checked == 2 * 2 ** len(INPUTS)
+    assert not r.passed and len(r.mismatches) > 0, r.summary()

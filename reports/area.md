@@ -1,0 +1,11 @@
+# Area of the fabric cells beside the kit
+
+Written by `python -m iris_weave.views.area` from the cells' LEF (`cells/<cell>/<cell>.lef`) and the kit's LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`). Ratio = our area / kit alternative's area (below 1: smaller).
+
+| cell | sites x height (um) | area um2 | kit alternative | kit area um2 | ratio |
+|---|---|---|---|---|---|
+| rtbuf_2 | 11 x 2.72 | 13.763 | ebufn_2 (active-low enable: needs an inverter or an inverted bit) | 11.261 | 1.22 |
+| rtbuf_2 | 11 x 2.72 | 13.763 | ebufn_2 + inv_1 (same active-high enable) | 15.014 | 0.92 |
+| rtbuf_2 | 11 x 2.72 | 13.763 | ebufn_1 (drive 1) | 10.010 | 1.37 |
+
+Not in the library yet (no layout to measure): `rmux4_1`, `lut2_1`, `sbpass_1` -- see `drafts/README.md`.
