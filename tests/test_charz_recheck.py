@@ -41,11 +41,15 @@ CELLS = lib_cells()
 
 def _kind(cell: str) -> str:
     cg = parse(LIB.read_text()).one("cell", cell)
-    return "seq" if (cg.sub("ff") or cg.sub("latch")) else "comb"
+    if cg.sub("ff") or cg.sub("latch"):
+        return "seq"
+    outs = [p for p in cg.sub("pin") if p.attrs.get("direction") == "output"]
+    return "comb" if outs else "pass"
 
 
 SEQ_CELLS = [c for c in CELLS if _kind(c) == "seq"]
 COMB_CELLS = [c for c in CELLS if _kind(c) == "comb"]
+PASS_CELLS = [c for c in CELLS if _kind(c) == "pass"]
 
 
 def test_every_cell_in_the_liberty():
@@ -356,3 +360,25 @@ def test_comb_input_capacitance_rc(cell):
            if abs(v - float(p.attrs[k])) > TOL * float(p.attrs[k])}
     print(f"{cell} {pin} (side {side}): RC bench {got}; Liberty { {k: p.attrs[k] for k in got} }")
     assert not bad, f"{cell} {pin}: RC bench vs Liberty (pF): {bad}"
+
+
+@pytest.mark.parametrize("cell", PASS_CELLS)
+def test_pass_pin_capacitances_rc(cell):
+    """Every pin of a switch cell: the control with both tracks at 0, a track
+    with the control at 0 (switch open) and the other track at 0."""
+    cg = parse(LIB.read_text()).one("cell", cell)
+    pins = [p for p in cg.sub("pin") if p.attrs.get("direction") in ("input", "inout")]
+    names = [p.args[0] for p in pins]
+    control = [p.args[0] for p in pins if p.attrs["direction"] == "input"]
+    assert len(control) == 1 and len(names) == 3
+    bad = {}
+    for p in pins:
+        pin = p.args[0]
+        side = {q: 0 for q in names if q != pin}
+        rise, fall = rc_capacitance_comb(cell, pin, side)
+        got = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+        print(f"{cell} {pin} (side {side}): RC bench {got}; Liberty "
+              f"{ {k: p.attrs[k] for k in got} }")
+        bad.update({f"{pin}.{k}": (v, float(p.attrs[k])) for k, v in got.items()
+                    if abs(v - float(p.attrs[k])) > TOL * float(p.attrs[k])})
+    assert not bad, f"{cell}: RC bench vs Liberty (pF): {bad}"

@@ -72,8 +72,8 @@ def test_macro_header_and_pins(cell, gds_dir):
     for name, direction in c.pins.items():
         p = m.pin(name)
         assert p.direction == direction.upper() and list(p.layers) == ["li1"]
-    clock = lef.CLOCK_PIN.get(c.function)          # none for a combinational cell
-    assert c.function in lef.CLOCK_PIN or c.function == "comb"
+    clock = lef.CLOCK_PIN.get(c.function)          # none for a combinational or pass cell
+    assert c.function in lef.CLOCK_PIN or c.function in ("comb", "pass")
     for name in c.pins:
         assert m.pin(name).use == ("CLOCK" if name == clock else "SIGNAL"), name
     assert (m.pin("VPWR").use, m.pin("VGND").use) == ("POWER", "GROUND")

@@ -541,7 +541,7 @@ def delay_pins(cell: cellsrc.Cell) -> list[str]:
 def timing_rows(cell: cellsrc.Cell, nums: dict[str, CellNumbers | None]) -> list[list[str]]:
     """(quantity, unit, value per corner) rows of the timing and energy table."""
     c = clock_pin(cell)
-    q = cell.outputs[0]
+    q = cell.outputs[0] if cell.outputs else None
     data = [p for p in cell.inputs if p != c]
     spec = []
     for rel in delay_pins(cell):

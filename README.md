@@ -36,6 +36,20 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 | `cfglat_1` | configuration latch, transparent while GATE=1 | 2.72 | procedural |
 | `tgff_1` | transmission-gate master-slave flop (Fig. 1 of the soft-error study) | 2.72 | procedural |
 | `c2mff_1` | modified clocked-CMOS master-slave flop (Fig. 2) | 2.72 | procedural |
+| `rtbuf_2` | fabric: tri-state routing driver, Z = A while TE = 1 (drive 2, Liberty `three_state`, Verilog `bufif1`) | 2.72 | procedural |
+| `sbpass_1` | fabric: switch-box pass gate, tracks T0 and T1 joined while C = 1 (8 transmission-gate fingers; DC test instead of a truth table) | 2.72 | procedural |
+
+Cell kinds (`function` in definition.json): `latch`, `flop`, `comb` (the
+function check is the exhaustive truth table of the Verilog model, binary
+then Gray order, against the extracted netlist at tt and ss; a tri-state
+output is tied to vdd/2 through 100 kohm and must read Z near vdd/2 where the
+model gives z) and `pass` (a switch with no logic: `iris_weave/charz/passgate.py`
+measures on-resistance and off-leakage on the extracted netlist at tt and ss
+against the limits stated in the cell's `dc_test`). Area beside the kit:
+`reports/area.md` (`python -m iris_weave.views.area`).
+
+`drafts/` also holds `rmux4_1` and `lut2_1` (schematics and models; no layout
+routes yet, `drafts/README.md`).
 
 `drafts/` holds `sdynff_1` (Fig. 3) and `saff_1` (Fig. 4): double-height
 layouts that pass DRC, LVS and the function check, but whose Liberty
