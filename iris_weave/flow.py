@@ -161,7 +161,10 @@ def write_report(results: list[CellResult], seconds: float) -> Path:
     lines = ["# Sign-off summary", "",
              "Written by `make library` (`python -m iris_weave library`). Every figure is",
              "measured by this run; DRC counts are for the cell between two kit taps and",
-             "in the abutment array (itself, its mirror, a kit cell, two rows, taps).", "",
+             "in the abutment array (itself, its mirror, a kit cell, two rows, taps).",
+             "Function: mismatches against the Verilog model (latch, flop, comb: the",
+             "exhaustive truth table); for a pass cell, the number of DC-test limits",
+             "failed (on-resistance, off-leakage; measured values below).", "",
              "| cell | generator | sites | um x um | Magic DRC taps/abut | KLayout DRC taps/abut "
              "| LVS | XOR equal kit cells | function tt / ss mismatches |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -172,6 +175,14 @@ def write_report(results: list[CellResult], seconds: float) -> Path:
                      f"| {r.klayout_drc.get('taps')}/{r.klayout_drc.get('abut')} "
                      f"| {'unique match' if r.lvs_match else r.lvs} "
                      f"| {', '.join(r.xor_equal) or 'none'} | {f} |")
+    if any(r.dc for r in results):
+        lines.append("")
+    for r in results:
+        for corner, dc in r.dc.items():
+            ron = ", ".join(f"{float(k):g} vdd: {v / 1e3:.2f} kohm" for k, v in dc["r_on_ohm"].items())
+            ioff = max(dc["i_off_a"].values())
+            lines.append(f"- {r.cell} @ {corner}: R_on {ron}; worst off-leakage "
+                         f"{ioff * 1e12:.1f} pA")
     lines += ["", f"Whole rebuild: {seconds:.0f} s with {os.cpu_count()} cores.", ""]
     out = paths.ROOT / "reports" / "signoff.md"
     out.parent.mkdir(exist_ok=True)

@@ -1,0 +1,66 @@
+"""The combinational vector set and the tri-state reading of the function check.
+
+* comb_vectors visits every input assignment in binary order and again in
+  Gray order (one input changes per step);
+* rtbuf_2's schematic passes with Z read as high impedance where TE = 0, and
+  fails when its output stage is wired to drive regardless of TE (the enable
+  gates tied to the rails: a planted fault).
+"""
+from __future__ import annotations
+
+import itertools
+import re
+import uuid
+
+import pytest
+
+from iris_weave import cells, paths, tech
+from iris_weave.charz import functional, vectors
+
+
+@pytest.mark.parametrize("n", [1, 2, 3, 6])
+def test_comb_vectors_exhaustive(n):
+    pins = [f"P{i}" for i in range(n)]
+    vs = vectors.normalise(vectors.comb_vectors(pins), pins)
+    assert len(vs.steps) == 2 * 2 ** n and all(s.check for s in vs.steps)
+    want = set(itertools.product((0, 1), repeat=n))
+    half = [tuple(s.values[p] for p in pins) for s in vs.steps[:2 ** n]]
+    gray = [tuple(s.values[p] for p in pins) for s in vs.steps[2 ** n:]]
+    assert set(half) == want and set(gray) == want
+    assert all(sum(a != b for a, b in zip(x, y)) == 1 for x, y in zip(gray, gray[1:]))
+
+
+TRI = [c for c in paths.all_cells() if (cells.load(c).extra.get("liberty") or {}).get("three_state")]
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+@pytest.mark.parametrize("cell", TRI)
+def test_tristate_schematic_passes(cell, corner):
+    c = cells.load(cell)
+    outs = sorted(c.extra["liberty"]["three_state"])
+    r = functional.run(c.cdl, cell, c.verilog, vectors.comb_vectors(c.inputs), corner,
+                       paths.work("faults", f"tri_{uuid.uuid4().hex[:6]}") / corner, tristate=outs)
+    assert r.passed, r.summary()
+    assert any(s.spice == "Z" for s in r.samples) and any(s.spice in "01" for s in r.samples)
+
+
+def test_always_driving_output_fails(tmp_path):
+    """rtbuf_2's output-stage enable devices (gate TE or TEB, drain not TEB)
+    get their gates tied on: the output never floats, which must be reported."""
+    cell = "rtbuf_2"
+    c = cells.load(cell)
+    lines, changed = [], 0
+    for ln in c.cdl.read_text().splitlines():
+        t = ln.split()
+        if t and t[0].upper().startswith("X") and t[2] in ("TE", "TEB") and t[1] != "TEB":
+            t[2] = "VPWR" if "nfet" in ln else "VGND"
+            ln = " ".join(t)
+            changed += 1
+        lines.append(ln)
+    assert changed == 4
+    bad = tmp_path / f"{cell}.cdl"
+    bad.write_text("\n".join(lines) + "\n")
+    r = functional.run(bad, cell, c.verilog, vectors.comb_vectors(c.inputs), "tt_025C_1v80",
+                       tmp_path / "run", tristate=["Z"])
+    assert not r.passed and r.mismatches, r.summary()
+    assert all(m.model == "z" for m in r.mismatches)
