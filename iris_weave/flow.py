@@ -39,7 +39,14 @@ def vector_set(cell: cellsrc.Cell) -> dict:
         return vectors.latch_vectors(d="D", gate="GATE")
     if cell.function == "flop":
         return vectors.flop_vectors(clk="CLK", d="D")
+    if cell.function == "comb":
+        return vectors.comb_vectors(cell.inputs)
     raise cellsrc.CellSourceError(f"{cell.folder}: no vector set for function {cell.function}")
+
+
+def tristate_outputs(cell: cellsrc.Cell) -> list[str]:
+    """Outputs with a Liberty three_state condition in definition.json."""
+    return sorted((cell.extra.get("liberty") or {}).get("three_state", {}))
 
 
 @dataclass
@@ -56,7 +63,9 @@ class CellResult:
     lvs: str = ""
     lvs_match: bool = False
     xor_equal: list = field(default_factory=list)
-    function: dict = field(default_factory=dict)        # corner -> mismatches (-1: not run)
+    function: dict = field(default_factory=dict)        # corner -> mismatches (-1: not run);
+                                                        # pass cells: failed DC-test limits
+    dc: dict = field(default_factory=dict)              # pass cells: corner -> measured values
     pex: str = ""
     seconds: float = 0.0
 
@@ -102,11 +111,24 @@ def _run_cell(name: str, corners) -> CellResult:
     lv = lvs.lvs(ext.lvs, cell.cdl, name)
     res.lvs, res.lvs_match = lv.reason, lv.match
     res.xor_equal = xor.xor_kit(gds, name)
+    if cell.function == "pass":       # no logic: the stated DC test instead
+        from .charz import passgate
+        for corner in corners:
+            r = passgate.run(ext.pex, cell, corner, paths.work("functional", name) / corner)
+            res.function[corner] = r.fails
+            res.dc[corner] = {"r_on_ohm": r.r_on, "i_off_a": r.i_off}
+        return _finish(res, t0)
     vs = vector_set(cell)
     for corner in corners:
         r = functional.run(ext.pex, name, cell.verilog, vs, corner,
-                           paths.work("functional", name) / corner)
+                           paths.work("functional", name) / corner,
+                           tristate=tristate_outputs(cell))
         res.function[corner] = len(r.mismatches) if r.n_checked else -1
+    return _finish(res, t0)
+
+
+def _finish(res: "CellResult", t0: float) -> "CellResult":
+    name = res.cell
     res.seconds = round(time.time() - t0, 1)
     out = paths.BUILD / "results" / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -139,7 +161,10 @@ def write_report(results: list[CellResult], seconds: float) -> Path:
     lines = ["# Sign-off summary", "",
              "Written by `make library` (`python -m iris_weave library`). Every figure is",
              "measured by this run; DRC counts are for the cell between two kit taps and",
-             "in the abutment array (itself, its mirror, a kit cell, two rows, taps).", "",
+             "in the abutment array (itself, its mirror, a kit cell, two rows, taps).",
+             "Function: mismatches against the Verilog model (latch, flop, comb: the",
+             "exhaustive truth table); for a pass cell, the number of DC-test limits",
+             "failed (on-resistance, off-leakage; measured values below).", "",
              "| cell | generator | sites | um x um | Magic DRC taps/abut | KLayout DRC taps/abut "
              "| LVS | XOR equal kit cells | function tt / ss mismatches |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -150,6 +175,14 @@ def write_report(results: list[CellResult], seconds: float) -> Path:
                      f"| {r.klayout_drc.get('taps')}/{r.klayout_drc.get('abut')} "
                      f"| {'unique match' if r.lvs_match else r.lvs} "
                      f"| {', '.join(r.xor_equal) or 'none'} | {f} |")
+    if any(r.dc for r in results):
+        lines.append("")
+    for r in results:
+        for corner, dc in r.dc.items():
+            ron = ", ".join(f"{float(k):g} vdd: {v / 1e3:.2f} kohm" for k, v in dc["r_on_ohm"].items())
+            ioff = max(dc["i_off_a"].values())
+            lines.append(f"- {r.cell} @ {corner}: R_on {ron}; worst off-leakage "
+                         f"{ioff * 1e12:.1f} pA")
     lines += ["", f"Whole rebuild: {seconds:.0f} s with {os.cpu_count()} cores.", ""]
     out = paths.ROOT / "reports" / "signoff.md"
     out.parent.mkdir(exist_ok=True)
