@@ -311,44 +311,87 @@ def lvs(v: dict, layout: Path, verilog: Path, out: Path = OUT / "lvs") -> dict:
 PROGRAMS = [("xor", 0b0110, 0), ("nand", 0b1000, 1), ("a_and_not_b", 0b0010, 0)]
 
 
+def _vexpr(expr: str, env: dict[str, str]) -> str:
+    """A Liberty function (! & | ^ parentheses, pin names) as a Verilog expression over env."""
+    def pin(m):
+        if m.group(0) not in env:
+            raise BlockFlowError(f"function {expr!r}: pin {m.group(0)} is not an input")
+        return env[m.group(0)]
+    return re.sub(r"[A-Za-z_]\w*", pin, expr.replace("!", "~"))
+
+
 def testbench(t: tilegen.Tile, programs=PROGRAMS, check=None, cycles: int = 40, period: int = 20) -> str:
-    """Programs the tile with each truth table in turn (cfg_d changed after the
-    write strobe, so the latches must hold), drives random a/b and compares q
-    with the programmed function ``latency`` edges later. ``check`` replaces
-    the expected functions (a test uses it to show the bench catches a wrong one)."""
+    """Programs the tile with each truth table in turn, with every driver and
+    switch of the route to q turned on (cfg_d changed after the write strobe, so
+    the latches must hold), drives random a/b and compares q with the
+    programmed function ``latency`` edges later: the function reaches q only
+    through the route's tri-state drivers and pass gates. Then, for each
+    driver and switch, the same program with that one turned off: the track
+    to q floats and q must read x (a route element that always conducted would
+    be caught). Logic cells' outputs (obs[]) are compared with their Liberty
+    functions on every cycle, their configuration inputs set from a
+    pseudo-random pattern per program. ``check`` replaces the expected
+    functions (a test uses it to show the bench catches a wrong one)."""
     check = check or programs
+    on = t.route_on()
+    runs = [(n, tt, inv, ctt, cinv, on, True) for (n, tt, inv), (_, ctt, cinv) in zip(programs, check)]
+    n0, tt0, inv0 = programs[0]
+    _, ctt0, cinv0 = check[0]
+    for r in t.route:
+        runs.append((f"{n0}_{r['inst']}_off", tt0, inv0, ctt0, cinv0, on ^ (1 << r["cfg"]), False))
+    obs_port = ", .obs(obs)" if t.nobs else ""
     L = ["`timescale 1ns / 1ps", "module tb;",
          "    reg clk = 0, cfg_we = 0, a = 0, b = 0;",
-         f"    reg [{t.ncfg - 1}:0] cfg_d = 0;",
-         "    wire q;",
-         "    integer errors = 0, checks = 0, p, i, seed = 7;",
-         "    reg [3:0] tt; reg inv;",
-         f"    reg ha [0:{cycles}]; reg hb [0:{cycles}];",
-         "    tile dut (.clk(clk), .cfg_we(cfg_we), .cfg_d(cfg_d), .a(a), .b(b), .q(q));",
-         f"    always #{period // 2} clk = ~clk;",
-         "    initial begin"]
-    for (name, tt, inv), (_, ctt, cinv) in zip(programs, check):
+         f"    reg [{t.ncfg - 1}:0] cfg_d = 0, cfgv = 0;",
+         "    wire q;"]
+    if t.nobs:
+        L.append(f"    wire [{t.nobs - 1}:0] obs;")
+    L += ["    integer errors = 0, checks = 0, p, i, seed = 7;",
+          "    reg [3:0] tt; reg inv; reg routed;",
+          f"    reg ha [0:{cycles}]; reg hb [0:{cycles}];",
+          f"    tile dut (.clk(clk), .cfg_we(cfg_we), .cfg_d(cfg_d), .a(a), .b(b), .q(q){obs_port});",
+          f"    always #{period // 2} clk = ~clk;",
+          "    initial begin"]
+    logic_mask = 0
+    for o in t.observed:
+        for sig in o["inputs"].values():
+            m = re.fullmatch(r"cfg\[(\d+)\]", sig)
+            if m:
+                logic_mask |= 1 << int(m.group(1))
+    for k, (name, tt, inv, ctt, cinv, route, routed) in enumerate(runs):
+        pattern = (0x5A3C96E1 * (k + 1)) & logic_mask
+        word = tt | (inv << tilegen.CFG_INV) | route | pattern
         L += [f"        // program {name}",
               "        @(negedge clk);",
-              f"        cfg_d = {t.ncfg}'d{tt | (inv << 4)}; cfg_we = 1;",
+              f"        cfgv = {t.ncfg}'d{word}; cfg_d = cfgv; cfg_we = 1;",
               f"        #{period // 4} cfg_we = 0;",
               f"        #{period // 8} cfg_d = ~cfg_d;   // the latches must hold",
-              f"        tt = 4'd{ctt}; inv = 1'b{cinv};",
+              f"        tt = 4'd{ctt}; inv = 1'b{cinv}; routed = 1'b{int(routed)};",
               f"        for (p = 0; p < {cycles}; p = p + 1) begin",
               "            @(negedge clk);",
               f"            if (p >= {t.latency}) begin",
               f"                i = p - {t.latency};",
               "                checks = checks + 1;",
-              "                if (q !== (tt[{hb[i], ha[i]}] ^ inv)) begin",
+              "                if (routed ? (q !== (tt[{hb[i], ha[i]}] ^ inv)) : (q !== 1'bx)) begin",
               "                    errors = errors + 1;",
               f"                    $display(\"MISMATCH {name} cycle %0d a=%b b=%b q=%b\", p, ha[i], hb[i], q);",
               "                end",
-              "            end",
-              "            a = $random(seed); b = $random(seed); ha[p] = a; hb[p] = b;",
+              "            end"]
+        for o in t.observed:
+            if not o["function"]:
+                raise BlockFlowError(f"{o['cell']}.{o['pin']}: no liberty.outputs function to check obs against")
+            env = {p: ("cfgv" + s[3:] if s.startswith("cfg[") else s) for p, s in o["inputs"].items()}
+            L += ["            checks = checks + 1;",
+                  f"            if (obs[{o['obs']}] !== ({_vexpr(o['function'], env)})) begin",
+                  "                errors = errors + 1;",
+                  f"                $display(\"MISMATCH {name} obs[{o['obs']}] ({o['cell']}.{o['pin']}) cycle %0d\", p);",
+                  "            end"]
+        L += ["            a = $random(seed); b = $random(seed); ha[p] = a; hb[p] = b;",
+              f"            #{period // 4};" if t.nobs else "",
               "        end"]
     L += ["        $display(\"CHECKS %0d ERRORS %0d\", checks, errors);",
           "        $finish;", "    end", "endmodule"]
-    return "\n".join(L) + "\n"
+    return "\n".join(x for x in L if x) + "\n"
 
 
 def simulate(v: dict, netlist: Path, out: Path = OUT / "sim", check=None, tag: str = "tb") -> dict:
