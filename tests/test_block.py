@@ -8,7 +8,8 @@ check also has a planted fault that must make it fail:
 * the rail check: a follow-pin rail renamed in the routed DEF;
 * DRC: a 0.10 um met1 strip added to the merged GDS (Magic and KLayout);
 * LVS: two configuration inputs swapped in the Verilog netlist;
-* simulation: the bench told to expect other functions than programmed;
+* simulation: the bench told to expect other functions than programmed, and
+  the pass gate's control tied on (the off-route program sees q driven);
 * STA: a clock too fast for the tile gives negative setup slack.
 """
 from __future__ import annotations
@@ -53,6 +54,74 @@ def test_tile_grows_with_a_new_cell_and_refuses_unknown_functions():
     odd = cells.Cell(**{**c.__dict__, "name": "lut2_1", "function": "lut"})
     with pytest.raises(T.BlockError, match="ROLES"):
         T.build(base + [odd], timed)
+
+
+def test_route_to_q_passes_through_driver_and_switch():
+    t = T.build(T.load_all(), T.liberty_cells(paths.ROOT / "lib" / B.CORNERS["tt"][1]))
+    kinds = {r["cell"]: r["kind"] for r in t.route}
+    assert kinds.get("rtbuf_2") == "driver" and kinds.get("sbpass_1") == "switch"
+    v = t.verilog
+    drv = re.search(r"rtbuf_2 \S+ \((.*?)\);", v).group(1)
+    sw = re.search(r"sbpass_1 \S+ \((.*?)\);", v).group(1)
+    assert ".Z(trk[0])" in drv and ".T0(trk[0])" in sw and ".T1(trk[1])" in sw
+    assert "u_q (.A(trk[1]), .X(q))" in v
+    # driver enable and switch control are configuration latch outputs
+    assert re.search(r"\.TE\(cfg\[\d+\]\)", drv) and re.search(r"\.C\(cfg\[\d+\]\)", sw)
+
+
+def _variant(c, **kw):
+    return cells.Cell(**{**c.__dict__, **kw})
+
+
+def test_next_cells_drop_in_from_their_definitions(tmp_path):
+    """A multi-bit latch bank, a multi-bit flop bank and a comb cell (the lut2_1
+    draft) are instantiated from their definitions alone; the tile with them
+    simulates (RTL models) and the bench checks the comb cell's output obs[]
+    against its Liberty function."""
+    base = T.load_all()
+    timed = T.liberty_cells(paths.ROOT / "lib" / B.CORNERS["tt"][1])
+    lat, ff = cells.load("cfglat_1"), cells.load("tgff_1")
+    pins8 = {"GATE": "input", **{f"D{i}": "input" for i in range(8)}, **{f"Q{i}": "output" for i in range(8)}}
+    pins4 = {"CLK": "input", **{f"D{i}": "input" for i in range(4)}, **{f"Q{i}": "output" for i in range(4)}}
+    bank = _variant(lat, name="cfgbank8_1", pins=pins8)
+    fbank = _variant(ff, name="sdynbank4_1", pins=pins4)
+    lut = cells.load("lut2_1", root=T.DRAFTS)
+    t = T.build(base + [bank, fbank, lut], timed)
+    assert {"cfgbank8_1", "sdynbank4_1", "lut2_1"} <= set(t.instances.values())
+    assert re.search(r"cfgbank8_1 \S+ \(\.GATE\(gate\)(, \.D\d\(cfg_d\[\d+\]\), \.Q\d\(cfg\[\d+\]\)){8}\);", t.verilog)
+    assert t.latency == sum(len(T.storage_bits(c, "CLK")) for c in base + [fbank] if c.function == "flop") - 1
+    o = [x for x in t.observed if x["cell"] == "lut2_1"]
+    assert len(o) == 1 and o[0]["inputs"]["A"] == "a" and o[0]["inputs"]["B"] == "b"
+    assert all(o[0]["inputs"][p].startswith("cfg[") for p in ("C0", "C1", "C2", "C3"))
+    # behavioural models of the banks for the RTL simulation
+    models = tmp_path / "banks.v"
+    models.write_text(
+        "module cfgbank8_1(" + ", ".join(pins8) + ");\n input GATE;\n"
+        + "".join(f" input D{i}; output reg Q{i};\n always @(GATE or D{i}) if (GATE) Q{i} = D{i};\n" for i in range(8))
+        + "endmodule\nmodule sdynbank4_1(" + ", ".join(pins4) + ");\n input CLK;\n"
+        + "".join(f" input D{i}; output reg Q{i};\n always @(posedge CLK) Q{i} <= D{i};\n" for i in range(4))
+        + "endmodule\n")
+    (tmp_path / "tile.v").write_text(t.verilog)
+    v = {"tile": t, "cells": base + [lut]}
+    r = B.simulate(v, tmp_path / "tile.v", out=tmp_path, extra=[models])
+    assert r["checks"] > 0 and r["errors"] == 0, r
+    # a wrong function for lut2_1 is caught
+    t.observed[0]["function"] = "!(" + t.observed[0]["function"] + ")"
+    r = B.simulate(v, tmp_path / "tile.v", out=tmp_path, tag="wrong", extra=[models])
+    assert r["errors"] > 0
+
+
+def test_storage_and_route_cells_with_wrong_pins_are_refused():
+    base = T.load_all()
+    timed = T.liberty_cells(paths.ROOT / "lib" / B.CORNERS["tt"][1])
+    lat, drv, sw = cells.load("cfglat_1"), cells.load("rtbuf_2"), cells.load("sbpass_1")
+    with pytest.raises(T.BlockError, match="D<i>/Q<i>"):
+        T.build(base + [_variant(lat, name="badlat", pins={"GATE": "input", "D0": "input", "Q1": "output"})], timed)
+    with pytest.raises(T.BlockError, match="pass cell"):
+        T.build(base + [_variant(sw, name="badsw", extra={**sw.extra, "switch": {"a": "T0", "b": "C", "on": "T1"}})], timed)
+    lib = {"outputs": {"Z": "A"}, "three_state": {"Z": "!EN"}}
+    with pytest.raises(T.BlockError, match="track driver"):
+        T.build(base + [_variant(drv, name="baddrv", extra={**drv.extra, "liberty": lib})], timed)
 
 
 # ------------------------------------------------------------------ power
@@ -170,6 +239,21 @@ def test_lvs_catches_swapped_inputs(block):
 def test_gate_level_simulation(block):
     assert block["sim"]["checks"] >= 3 * 30
     assert block["sim"]["errors"] == 0
+
+
+def test_simulation_catches_a_switch_that_never_opens(block):
+    """The pass gate's control tied on in the routed netlist: the off-route
+    program must see q driven where it should float."""
+    v = B.views()
+    src = block["pnr"]["verilog"].read_text()
+    sw = re.search(r"sbpass_1 \S+ \((.*?)\);", src, re.S).group(0)
+    bad_sw = re.sub(r"\.C\([^)]*\)", ".C(1'b1)", sw)
+    assert bad_sw != sw
+    bad = B.OUT / "fault" / "tile_switch_on.v"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(src.replace(sw, bad_sw))
+    r = B.simulate(v, bad, tag="switch_on")
+    assert r["errors"] > 0
 
 
 def test_simulation_catches_a_wrong_function(block):

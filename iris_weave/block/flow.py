@@ -226,7 +226,10 @@ def sta(p: dict, out: Path = OUT / "sta", period: float = CLOCK_PERIOD) -> dict:
     if "UNCONSTRAINED" in log:
         tail = log.split("UNCONSTRAINED", 1)[1]
         unconstrained = sorted(set(re.findall(r"^\s*(u_\S+/\S+|\w+)\s*$", tail.split("tns")[0], re.M)))
+    arrival = {(m.group(1), m.group(2)): (float(m.group(3)), m.group(4))
+               for m in re.finditer(r"^ARRIVAL (\w+) (\S+) (\S+) (\S+)", log, re.M)}
     return {"slack": slack, "period": period, "log": log, "unconstrained": unconstrained,
+            "arrival": arrival,
             "borrow": max(borrow) if borrow else None, "max_borrow": min(max_borrow) if max_borrow else None}
 
 
@@ -394,7 +397,8 @@ def testbench(t: tilegen.Tile, programs=PROGRAMS, check=None, cycles: int = 40, 
     return "\n".join(x for x in L if x) + "\n"
 
 
-def simulate(v: dict, netlist: Path, out: Path = OUT / "sim", check=None, tag: str = "tb") -> dict:
+def simulate(v: dict, netlist: Path, out: Path = OUT / "sim", check=None, tag: str = "tb",
+             extra: list[Path] = ()) -> dict:
     """``latency`` here counts negedge samples: a/b set at negedge p is captured
     at the next posedge by the input register; the value reaches q after the
     remaining registers, i.e. it is sampled at negedge p + latency."""
@@ -405,7 +409,7 @@ def simulate(v: dict, netlist: Path, out: Path = OUT / "sim", check=None, tag: s
     models = [c.verilog for c in v["cells"]]
     vvp = out / f"{tag}.vvp"
     run(["iverilog", "-g2012", "-gspecify", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(vvp),
-         "-s", "tb", *[str(x) for x in KIT_VERILOG], *[str(m) for m in models], str(netlist), str(tb)],
+         "-s", "tb", *[str(x) for x in KIT_VERILOG], *[str(m) for m in models], *[str(m) for m in extra], str(netlist), str(tb)],
         out / f"{tag}.compile.log")
     log = run(["vvp", "-n", str(vvp)], out / f"{tag}.log")
     m = re.search(r"CHECKS (\d+) ERRORS (\d+)", log)
@@ -452,7 +456,14 @@ def write_report(r: dict, path: Path = paths.ROOT / "reports" / "block.md") -> P
          f"(drafts: {', '.join(c.name for c in r['cells'] if tilegen.is_draft(c)) or 'none'}). "
          f"{r['tile'].ncfg} configuration latches, LUT2 (kit mux4) + invert bit (kit xor2), "
          f"{len([i for i, m in r['tile'].instances.items() if m in r['flops']])} user-data flops, "
-         f"latency {r['tile'].latency} clock edges.", "",
+         f"latency {r['tile'].latency} clock edges. "
+         + (("Route from the last flop to `q` (a buffer) through "
+             + " -> ".join(f"{x['cell']} ({x['kind']}, {x['inst']}, on when cfg[{x['cfg']}] = {x['level']})"
+                           for x in r['tile'].route)
+             + ": a tri-state driver drives a routing track, a switch-box pass gate joins it to "
+               "the next track segment, each controlled by a configuration latch. ") if r['tile'].route else "")
+         + (f"Logic cells observed on obs[]: {', '.join(sorted({o['cell'] for o in r['tile'].observed}))}. "
+            if r['tile'].observed else "No other combinational cells (obs[] absent)."), "",
          "| figure | value |", "|---|---|",
          f"| die | {x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.1f} um2 |",
          f"| core area | {p['core_area']:.1f} um2 |",
@@ -491,6 +502,14 @@ def write_report(r: dict, path: Path = paths.ROOT / "reports" / "block.md") -> P
           "GATE); paths from the latches to the flops are timed across the two clocks, no false "
           "paths. A transparent latch borrows time, so its setup slack reads 0: largest borrow "
           f"seen {s['borrow']} ns of at most {s['max_borrow']} ns allowed."]
+    if s.get("arrival"):
+        L += ["", "Pass gates: the Liberty of a pass cell has no timing arcs (a bidirectional "
+              "transmission gate; its DC on-resistance and off-leakage are signed off in the library "
+              "flow instead), so a path ends at the pass gate's track pin and the segment after it, "
+              "to `q`, is not timed: `q` is an unconstrained endpoint by construction. Latest "
+              "arrival at the pass-gate pins (unconstrained paths): "
+              + "; ".join(f"{c} {pin} {a:.3f} ns from {sp}" for (c, pin), (a, sp) in sorted(s["arrival"].items()))
+              + "."]
     if r["tile"].untimed:
         L += ["", f"Not timed: {', '.join(r['tile'].untimed)} has no Liberty (draft, characterisation "
               "incomplete), so paths into and out of it are unconstrained"
@@ -507,7 +526,9 @@ def write_report(r: dict, path: Path = paths.ROOT / "reports" / "block.md") -> P
           f"{r['klayout']['per'] if r['klayout']['per'] else ''} |",
           f"| netgen LVS (Magic extraction vs routed Verilog, kit spice + library CDL) | {r['lvs']['final']} |",
           f"| iverilog gate-level simulation of the routed netlist | {r['sim']['checks']} checks, "
-          f"{r['sim']['errors']} errors over programs {', '.join(n for n, _, _ in PROGRAMS)} |",
+          f"{r['sim']['errors']} errors over programs {', '.join(n for n, _, _ in PROGRAMS)} "
+          f"(route on) and {PROGRAMS[0][0]} with each of {', '.join(x['inst'] for x in r['tile'].route) or 'none'} "
+          f"turned off (q must read x) |",
           "", "The simulation uses the library's Verilog models with their specify blocks "
           "(iverilog -gspecify: path delays; iverilog does not run the timing checks) and the kit "
           "models from $PDK_ROOT (FUNCTIONAL, UNIT_DELAY=#1).", "",

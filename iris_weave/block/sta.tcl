@@ -36,6 +36,19 @@ foreach c {tt ss} {
         report_checks -corner $c -path_delay $flag -format full_clock_expanded -fields {slew cap} -digits 3
     }
 }
+# pass gates (bidirectional pins) have no timing arcs in the Liberty: a path
+# ends at the pass gate's track pin and what follows it (to q) is unconstrained.
+# The arrival at each bidirectional pin is printed so the report can state it.
+foreach c {tt ss} {
+    foreach pin [get_pins -hierarchical *] {
+        if {[get_property $pin direction] ne "bidirect"} { continue }
+        set p [find_timing_paths -corner $c -path_delay max -through $pin -unconstrained -group_path_count 1]
+        foreach path $p {
+            if {[get_full_name [get_property $path endpoint]] ne [get_full_name $pin]} { continue }
+            puts "ARRIVAL $c [get_full_name $pin] [format %.4f [get_property [lindex [get_property $path points] end] arrival]] [get_full_name [get_property $path startpoint]]"
+        }
+    }
+}
 report_check_types -max_slew -max_capacitance -violators
 puts "UNCONSTRAINED"
 check_setup -verbose -unconstrained_endpoints
