@@ -529,8 +529,8 @@ def write_report(r: dict, path: Path = paths.ROOT / "reports" / "block.md") -> P
           f"{r['sim']['errors']} errors over programs {', '.join(n for n, _, _ in PROGRAMS)} "
           f"(route on) and {PROGRAMS[0][0]} with each of {', '.join(x['inst'] for x in r['tile'].route) or 'none'} "
           f"turned off (q must read x) |",
-          "", "LVS and the pass gate: the sbpass_1 pins T0/T1 are inout in its CDL, LEF, Liberty "
-          "and Verilog; netgen compares them as plain terminals of the two track nets, which matched "
+          "", "LVS and the pass gate: the sbpass_1 pins T0/T1 are inout in its LEF, Liberty and Verilog "
+          "(the CDL has no directions); netgen compares them as plain terminals of the two track nets, which matched "
           "above (a transmission gate's T0/T1 are symmetric, so a swap of the two would also match). "
           "A track whose driver or switch is off floats (no keeper in this tile); the bench "
           "checks that it does.",

@@ -72,7 +72,7 @@ Merged with KLayout (`$FLOW_HOME/util/def2stream.py`, routed DEF + kit GDS + lib
 | netgen LVS (Magic extraction vs routed Verilog, kit spice + library CDL) | Circuits match uniquely. |
 | iverilog gate-level simulation of the routed netlist | 190 checks, 0 errors over programs xor, nand, a_and_not_b (route on) and xor with each of u_drv0, u_sw1 turned off (q must read x) |
 
-LVS and the pass gate: the sbpass_1 pins T0/T1 are inout in its CDL, LEF, Liberty and Verilog; netgen compares them as plain terminals of the two track nets, which matched above (a transmission gate's T0/T1 are symmetric, so a swap of the two would also match). A track whose driver or switch is off floats (no keeper in this tile); the bench checks that it does.
+LVS and the pass gate: the sbpass_1 pins T0/T1 are inout in its LEF, Liberty and Verilog (the CDL has no directions); netgen compares them as plain terminals of the two track nets, which matched above (a transmission gate's T0/T1 are symmetric, so a swap of the two would also match). A track whose driver or switch is off floats (no keeper in this tile); the bench checks that it does.
 
 The simulation uses the library's Verilog models with their specify blocks (iverilog -gspecify: path delays; iverilog does not run the timing checks) and the kit models from $PDK_ROOT (FUNCTIONAL, UNIT_DELAY=#1).
 
@@ -80,12 +80,12 @@ The simulation uses the library's Verilog models with their specify blocks (iver
 
 | stage | seconds |
 |---|---|
-| views (GDS, draft LEF, tile.v) | 1.5 |
-| place and route (openroad) | 30.4 |
-| sta tt+ss (openroad) | 1.9 |
-| merge GDS (klayout) | 4.1 |
+| views (GDS, draft LEF, tile.v) | 1.3 |
+| place and route (openroad) | 23.6 |
+| sta tt+ss (openroad) | 1.5 |
+| merge GDS (klayout) | 4.4 |
 | Magic DRC + extraction | 8.3 |
-| KLayout DRC | 9.7 |
-| netgen LVS | 0.7 |
+| KLayout DRC | 9.0 |
+| netgen LVS | 0.8 |
 | gate-level simulation | 0.3 |
-| **total** | 56.8 |
+| **total** | 49.1 |
