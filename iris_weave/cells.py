@@ -21,7 +21,7 @@ from .netlist import NetlistError, read as read_netlist
 
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
 GENERATORS = ("procedural", "lclayout")
-FUNCTIONS = ("latch", "flop")
+FUNCTIONS = ("latch", "flop", "comb")   # comb: drafts (check comes with the fabric branch)
 
 
 class CellSourceError(ValueError):
