@@ -10,3 +10,37 @@ without Liberty it is not timed there.
 |---|---|---|
 | `sdynff_1` | double-height procedural layout: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match, extracted function passes at tt and ss (all measured before it moved here) | Liberty characterisation stops at CLK->Q with a 1.5 ns clock slew (the top of the kit's slew index): the pulse window (four inverters and the NAND) closes before a slow clock edge turns the evaluation stack on, so the flop captures nothing. Needs a characterisation range per clock pin (max_transition) or a pulse generator that tracks the clock slew. |
 | `saff_1` | double-height procedural layout: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match, extracted function passes at tt and ss (measured before it moved here); a hand bench on the extracted netlist shows Q rising through 100 fF in about 1.5 ns | the characteriser reports "no output rise" for CLK->Q even at 0.01 ns slew and 0.05 pF (`liberty.max_capacitance` 0.05 in its definition): its bench and this cell disagree (window length or the way it stores the opposite value first), not yet found. |
+| `rmux8_2` | double-height procedural layout (31 sites, 14.26 x 5.44 um): Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match, XOR none (`tests/test_dbl_drafts.py`); hand sanity simulation of the extracted netlist correct for all 8 select codes | the combinational function check and characterisation (`"function": "comb"`) come with the `fabric` branch; `cells.py` here only accepts the word. |
+
+`lut4_1` is not here: its sources are in `wip/lut4_1/` (the router does not
+complete it yet; `wip/lut4_1/README.md` says why).
+
+## rmux8_2 and lut4_1 (issue 6): the double-height combinational cells
+
+`rmux8_2`: X = A[{S2,S1,S0}], S0 the LSB; transmission-gate tree (three
+levels, 14 gates), three select inverters, Y -> YB -> X with the last
+inverter in two fingers (drive 2).  The rows of `layout.json` are written by
+hand, column-aligned: inputs A0-A3 and A4-A7 each form a group whose
+level-1 and level-2 nodes (M01, M23, N03 / M45, M67, N47) sit in the same
+column of both rows, so they cross the VPWR rail in li1 without met1.  Each
+row uses one polarity per select (bottom: S0, S1 pass on 1, S2 on 0; top the
+opposite), so a select's n-pads and p-pads stay on one side of the row.
+`place.py`'s block search (random orders of blocks) found no routable order
+in the time tried; the hand arrangement routes in about 6 s.
+
+Sanity simulation (`drafts/rmux8_2/sanity_tt.sp`, ngspice, tt, 1.8 V, the
+extracted pex netlist, 10 fF load, data A7..A0 = 1011 0010, select codes 0-7
+in 2 ns steps): X at the end of each step = 0, 1.8, 0, 0, 1.8, 1.8, 0, 1.8 V
+(expected 0 1 0 0 1 1 0 1); S0 rising to X (code 0 -> 1) 0.58 ns.
+
+Area beside kit equivalents (sky130_fd_sc_hd LEF sizes):
+
+| cell | size | area um2 | kit equivalent | kit area um2 |
+|---|---|---|---|---|
+| `rmux8_2` | 31 sites x 2 rows (14.26 x 5.44) | 77.6 | 2 x mux4_2 + mux2_2 (8.28 + 8.28 + 4.14 = 20.70 x 2.72, 45 sites) | 56.3 |
+| | | | 2 x mux4_1 + mux2_2 (23.46 x 2.72, 51 sites) | 63.8 |
+| `lut4_1` (not routed) | the unrouted arrangement is 83 columns: 30.36 x 5.44 (66 sites x 2 rows) | 165 | 5 x mux4_1 (48.30 x 2.72, 105 sites) | 131.4 |
+
+`rmux8_2` is about 20-40 % larger than the kit trees: the linear-matrix
+generator gives every transmission gate its own contact columns and the
+groups need empty columns for the rail crossings and breaks.
