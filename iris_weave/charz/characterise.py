@@ -30,6 +30,7 @@ from iris_weave import cells as cellsrc
 from iris_weave import paths, tech
 
 from . import bench, constraints, stimuli
+from .bench import SLEW_HIGH, SLEW_LOW
 from .spec import Spec, from_cell
 
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]   # ns
@@ -172,6 +173,12 @@ def _arcs(spec: Spec, run: _Runner, loads: list[float], vdd: float) -> list[dict
             cl = loads[j] * 1e-12
             for ev in evs:
                 d = "rise" if ev.out_rising else "fall"
+                v0 = r.value(arc.output, ev.t) / vdd
+                if (v0 > SLEW_LOW) if ev.out_rising else (v0 < SLEW_HIGH):
+                    raise RuntimeError(f"{spec.cell}: arc {arc.related}->{arc.output} "
+                                       f"slew {SLEWS[i]} load {loads[j]}: output at "
+                                       f"{v0:.2f} vdd before the edge, not the opposite "
+                                       f"value (the state was not set up)")
                 tin = r.cross(arc.related, 0.5, ev.rising_in, ev.t - 1e-12)
                 tout = r.cross(arc.output, 0.5, ev.out_rising, ev.t)
                 lo, hi = (0.2, 0.8) if ev.out_rising else (0.8, 0.2)

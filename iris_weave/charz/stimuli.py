@@ -56,13 +56,22 @@ class Seq:
         self.t += dt
 
 
-def capture(spec: Spec, s: Seq, iq: int):
-    """Store iq in a sequential cell, leaving the clock/enable inactive."""
+def capture(spec: Spec, s: Seq, iq: int, load: float = 0.0):
+    """Store iq in a sequential cell, leaving the clock/enable inactive.
+
+    The clock stays active, and the sequence waits after it returns, for
+    gap(DEFAULT_RAMP, load): in a cell whose output node is itself a storage
+    node (the NAND SR latch of a sense-amplifier flop drives Q directly) the
+    value is written only while the clock is active, and through the output
+    load that takes as long as the output transition.  A fixed SETTLE here
+    returned the clock before Q had flipped at large loads (ss), the latch
+    restored the old value and the measured edge then had nothing to move."""
     c, d, a = spec.clock, spec.data, spec.clock_active
+    g = gap(DEFAULT_RAMP, load)
     s.set(c, 1 - a)
     s.set(d, iq)
-    s.set(c, a)
-    s.set(c, 1 - a)
+    s.set(c, a, wait=g)
+    s.set(c, 1 - a, wait=g)
 
 
 def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, list[Event]]:
@@ -84,7 +93,7 @@ def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, li
             events.append(Event(t, ramp, v == 1, after > before, g))
     else:
         s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
-        capture(spec, s, 0)
+        capture(spec, s, 0, load)
         for iq in (1, 0):
             s.set(spec.data, iq)
             a = spec.clock_active
