@@ -41,6 +41,17 @@ class Cell:
     extra: dict = field(default_factory=dict)
 
     @property
+    def probes(self) -> list[str]:
+        """Internal nodes labelled in the layout for test benches (not storage),
+        ``"probe_nodes"`` in definition.json."""
+        return list(self.extra.get("probe_nodes", []))
+
+    @property
+    def labels(self) -> list[str]:
+        """Every internal net the layout labels: storage nodes, then probes."""
+        return self.storage + [p for p in self.probes if p not in self.storage]
+
+    @property
     def cdl(self) -> Path:
         return self.folder / f"{self.name}.cdl"
 
@@ -137,6 +148,10 @@ def check_cdl(cell: Cell) -> None:
     for s in cell.storage:
         if s not in nets:
             raise CellSourceError(f"{path}: storage node {s} named in definition.json "
+                                  f"is not a net of the schematic")
+    for s in cell.probes:
+        if s not in nets:
+            raise CellSourceError(f"{path}: probe node {s} named in definition.json "
                                   f"is not a net of the schematic")
 
 

@@ -29,7 +29,7 @@ from .signoff import arrays, extract, klayout_drc, lvs, magic_drc, xor
 def build_layout(cell: cellsrc.Cell, out: Path | None = None) -> Path:
     out = Path(out or paths.gds(cell.name))
     if cell.generator == "procedural":
-        return procedural.generate(cell.layout_source, out, list(cell.pins), cell.storage)
+        return procedural.generate(cell.layout_source, out, list(cell.pins), cell.labels)
     from .layout import lclayout_flow
     return lclayout_flow.generate_cell(cell, out)
 

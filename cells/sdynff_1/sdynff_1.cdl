@@ -1,18 +1,26 @@
 * sdynff_1 -- semi-dynamic pulsed D flip-flop (Klass SD-FF, Fig. 3 of the
 * soft-error study in shared/references), rising edge.
 * Hand-written schematic (LVS reference).
-* CLK low: X is precharged high, the output node QI holds (keeper).
+* CLK (CK) low: X is precharged high, the output node QI holds (keeper).
 * CLK rises: for a short window (until the delayed clock CD has risen and
 * the NAND has turned S off when X stayed high) the stack CLK-D-S may
 * discharge X.  X low pulls QI high; X high with CLK high pulls QI low.
 * The conditional shut-off (S = !(X & CD)) closes the window only when X
 * stayed high, so a late falling D cannot disturb a discharged X.
+* Clock buffer: CLK -> CKN -> CK (two inverters).  Every clocked device and
+* the pulse chain take the buffered CK, whose edge is sharp whatever the
+* input slew: with CLK itself on the chain a slow (1.5 ns) clock edge let the
+* pulse window close before the evaluation stack turned on.
 * Storage nodes: X (held by the keeper through XB), XB,
 * QI (output node, held by its keeper), QB.  Q = !QB = QI.
 .SUBCKT sdynff_1 CLK D VGND VNB VPB VPWR Q
-* delayed clock CD = CLK through four inverters (sets the transparency window)
-XMN1 CB CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMP1 CB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMN0A CKN CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP0A CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMN0B CK CKN VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP0B CK CKN VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+* delayed clock CD = CK through four inverters (sets the transparency window)
+XMN1 CB CK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP1 CB CK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
 XMN1B CC CB VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMP1B CC CB VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
 XMN1C CE CC VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
@@ -25,30 +33,30 @@ XMP4 S CD VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
 XMN3 S X XS VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMN4 XS CD VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * precharge and evaluation of X
-XMP5 X CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
-XMN5 X CLK XE1 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP5 X CK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMN5 X CK XE1 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMN6 XE1 D XE2 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMN7 XE2 S VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * keeper on X: inverter X -> XB, a weak stacked pull-up XB -> X and a
-* pull-down XB -> X that only holds while CLK is high, so it never fights the
+* pull-down XB -> X that only holds while CK is high, so it never fights the
 * precharge
 XMN8 XB X VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMP8 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
 XMP9A X XB XK1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 XMP9B XK1 XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 XMN9A X XB XK2 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMN9B XK2 CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* output stage: QI = 1 when X falls, QI = 0 when X stays high with CLK high
+XMN9B XK2 CK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* output stage: QI = 1 when X falls, QI = 0 when X stays high with CK high
 XMP10 QI X VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
-XMN10A QI CLK XO VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMN10A QI CK XO VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMN10B XO X VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * keeper on QI: inverter QI -> QB and a feedback QB -> QI whose pull-up is
-* cut while CLK is high and whose pull-down is cut while X is low, so the
+* cut while CK is high and whose pull-down is cut while X is low, so the
 * output stage never fights it
 XMN11 QB QI VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMP11 QB QI VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
 XMP12A QI QB XQ1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-XMP12B XQ1 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMP12B XQ1 CK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 XMN12A QI QB XQ2 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMN12B XQ2 X VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * output inverter
