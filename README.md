@@ -36,10 +36,15 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 | `cfglat_1` | configuration latch, transparent while GATE=1 | 2.72 | procedural |
 | `tgff_1` | transmission-gate master-slave flop (Fig. 1 of the soft-error study) | 2.72 | procedural |
 | `c2mff_1` | modified clocked-CMOS master-slave flop (Fig. 2) | 2.72 | procedural |
+| `sdynff_1` | semi-dynamic pulsed flop, keeper on X, clock buffer ahead of the pulse chain (Fig. 3) | 5.44 | procedural |
+| `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
 
-`drafts/` holds `sdynff_1` (Fig. 3) and `saff_1` (Fig. 4): double-height
-layouts that pass DRC, LVS and the function check, but whose Liberty
-characterisation does not complete yet (`drafts/README.md` says why).
+The double-height cells (`sdynff_1`, `saff_1`) sit on the `iris_weave_dbl`
+site (VGND on both outer rails, VPWR in the middle). `tests/test_sdynff.py`
+checks the semi-dynamic flop at ss (100 C, 1.60 V): keeper margin of node X
+against worst-case leakage and an injected charge, the narrowest internal
+pulse, and a planted fault (keeper deleted) that the keeper test must catch.
+`drafts/` is empty for now (`drafts/README.md`).
 
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
 `sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`. The lclayout path

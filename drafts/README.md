@@ -4,7 +4,17 @@ Sources of cells that are not signed off as library cells, kept so the work
 is not lost. The library flow reads only `cells/`; nothing here is built or
 tested.
 
-| cell | state | what blocks it |
-|---|---|---|
-| `sdynff_1` | double-height procedural layout: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match, extracted function passes at tt and ss (all measured before it moved here) | Liberty characterisation stops at CLK->Q with a 1.5 ns clock slew (the top of the kit's slew index): the pulse window (four inverters and the NAND) closes before a slow clock edge turns the evaluation stack on, so the flop captures nothing. Needs a characterisation range per clock pin (max_transition) or a pulse generator that tracks the clock slew. |
-| `saff_1` | double-height procedural layout: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match, extracted function passes at tt and ss (measured before it moved here); a hand bench on the extracted netlist shows Q rising through 100 fF in about 1.5 ns | the characteriser reports "no output rise" for CLK->Q even at 0.01 ns slew and 0.05 pF (`liberty.max_capacitance` 0.05 in its definition): its bench and this cell disagree (window length or the way it stores the opposite value first), not yet found. |
+No draft at present. `sdynff_1` and `saff_1` moved to `cells/`:
+
+- `sdynff_1`: its pulse window closed before a slow (1.5 ns) clock edge
+  turned the evaluation stack on. A two-inverter clock buffer (CLK -> CKN ->
+  CK) now drives every clocked device and the pulse chain, so the internal
+  edges are sharp at any input slew in the Liberty index.
+- `saff_1`: the characteriser stored the opposite value before each measured
+  edge with the clock high for a fixed 0.6 ns. The SR latch output Q is itself
+  the storage node and is written only while CLK is high; at ss through the
+  largest load Q had not flipped when the clock fell, the latch restored the
+  old value and the measured edge had nothing to move ("no output rise").
+  `stimuli.capture` now holds the clock (and waits after it) for the output
+  transition time at the load, and `characterise._arcs` checks that the
+  output starts at the opposite value before every measured edge.
