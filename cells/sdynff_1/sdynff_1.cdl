@@ -7,7 +7,8 @@
 * discharge X.  X low pulls QI high; X high with CLK high pulls QI low.
 * The conditional shut-off (S = !(X & CD)) closes the window only when X
 * stayed high, so a late falling D cannot disturb a discharged X.
-* Clock buffer: CLK -> CKN -> CK (two inverters).  Every clocked device and
+* Clock buffer: CLK -> CKN -> CK (two inverters, the second with two
+* fingers: CK drives every clocked device and must rise fast at ss).  Every clocked device and
 * the pulse chain take the buffered CK, whose edge is sharp whatever the
 * input slew: with CLK itself on the chain a slow (1.5 ns) clock edge let the
 * pulse window close before the evaluation stack turned on.
@@ -18,6 +19,8 @@ XMN0A CKN CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMP0A CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
 XMN0B CK CKN VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMP0B CK CKN VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMN0C CK CKN VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP0C CK CKN VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
 * delayed clock CD = CK through four inverters (sets the transparency window)
 XMN1 CB CK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMP1 CB CK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15

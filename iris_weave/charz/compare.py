@@ -238,8 +238,11 @@ def activity(dut: Dut | None, corner, workdir: Path | None = None, *, n: int = L
 # --------------------------------------------------------------------------
 # The whole comparison
 # --------------------------------------------------------------------------
+MEASUREMENTS = ("clock", "timing", "activity")
+
+
 def run(cells: list[str] | None = None, corners=CORNERS, workers: int | None = None,
-        out_json: Path | None = None) -> dict:
+        out_json: Path | None = None, what=MEASUREMENTS) -> dict:
     cells = list(cells or fb.library_flops())
     names = [fb.KIT_FLOP] + [c for c in cells if c != fb.KIT_FLOP]
     workers = workers or os.cpu_count() or 1
@@ -267,7 +270,7 @@ def run(cells: list[str] | None = None, corners=CORNERS, workers: int | None = N
     if fb.KIT_FLOP not in duts:
         raise BenchError(f"no netlist for the reference {fb.KIT_FLOP}: {errors}")
     tasks = [(n, c, k) for n in names if n in duts for c in corners
-             for k in ("clock", "timing", "activity")]
+             for k in what]
     res: dict = {n: {c: {} for c in corners} for n in names}
 
     def one(task):
@@ -408,6 +411,9 @@ def main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=None)
     ap.add_argument("--cells", default=None, help="comma-separated library flops (default: all)")
     ap.add_argument("--out", default=str(paths.ROOT / "reports" / "flops.md"))
+    ap.add_argument("--what", default=",".join(MEASUREMENTS),
+                    help="comma-separated subset of clock,timing,activity (the rest "
+                         "reads 'not measured' in the report)")
     ap.add_argument("--report-only", action="store_true",
                     help="rewrite the report from build/flops/results.json")
     a = ap.parse_args(argv)
@@ -415,7 +421,11 @@ def main(argv=None) -> int:
         res = json.loads((paths.BUILD / "flops" / "results.json").read_text())
         Path(a.out).write_text(report(res))
         return 0
-    res = run(a.cells.split(",") if a.cells else None, workers=a.jobs)
+    what = tuple(w for w in a.what.split(",") if w)
+    bad = set(what) - set(MEASUREMENTS)
+    if bad:
+        ap.error(f"--what: unknown {sorted(bad)}")
+    res = run(a.cells.split(",") if a.cells else None, workers=a.jobs, what=what)
     Path(a.out).write_text(report(res))
     print(f"wrote {a.out}")
     return 1 if res["errors"] else 0
