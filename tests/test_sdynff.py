@@ -189,6 +189,8 @@ def test_min_pulse_width_ss(pex, tmp_path):
     widths = [pulse_window(pex, tmp_path / f"w{k}", r) for k, r in enumerate(ramps)]
     k = int(np.argmin(widths))
     ramp, wmin = ramps[k], widths[k]
+    print(f"windows at ss (ps) per clock slew {characterise.SLEWS}: "
+          f"{[round(w * 1e12, 1) for w in widths]}")
     assert wmin > 0
     for d in (0, 1):
         w = simulate(pex, tmp_path / f"cap{d}", ramp, d, None, EDGE + 3e-9, ["CK", "S", "X"])
@@ -198,3 +200,5 @@ def test_min_pulse_width_ss(pex, tmp_path):
             tck = fb.crossing(t, w["CK"], vdd / 2, True, EDGE - ramp)
             tx = fb.crossing(t, w["X"], vdd / 2, False, EDGE - ramp)
             assert tx is not None and tx - tck < wmin, (tx - tck, wmin)
+            print(f"narrowest window {wmin * 1e12:.1f} ps; X reaches vdd/2 "
+                  f"{(tx - tck) * 1e12:.1f} ps after CK")

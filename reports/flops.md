@@ -17,44 +17,53 @@ Written by `make flops` (`python -m iris_weave.charz.compare`). Every number bel
 
 ## tt_025C_1v80
 
-| quantity | sky130_fd_sc_hd__dfxtp_1 | c2mff_1 | sdynff_1 | tgff_1 |
-|---|---|---|---|---|
-| area (um^2) | 20.02 | 30.03 (1.50x) | 50.05 (2.50x) | 31.28 (1.56x) |
-| CLK capacitance (fF) | 2.037 | 7.924 (3.89x) | 7.600 (3.73x) | 1.834 (0.90x) |
-| clock energy / cycle, D=0 (fJ) | 48.90 | 48.80 (1.00x) | 96.81 (1.98x) | 65.86 (1.35x) |
-| clock energy / cycle, D=1 (fJ) | 48.81 | 48.73 (1.00x) | 226.06 (4.63x) | 64.37 (1.32x) |
-| total energy / cycle, 50 % LFSR (fJ) | 77.33 | 78.18 (1.01x) | 163.70 (2.12x) | 95.52 (1.24x) |
-| total power at 500 MHz (uW) | 38.66 | 39.09 (1.01x) | 81.85 (2.12x) | 47.76 (1.24x) |
-| CLK->Q rise (ps) | 371.5 | 467.4 (1.26x) | 670.5 (1.80x) | 489.3 (1.32x) |
-| CLK->Q fall (ps) | 358.6 | 265.6 (0.74x) | 283.4 (0.79x) | 407.4 (1.14x) |
-| setup, D rise (ps) | 69 | 78 (1.13x) | -62 (-0.91x) | -48 (-0.70x) |
-| setup, D fall (ps) | 122 | 384 (3.15x) | -329 (-2.70x) | 93 (0.76x) |
-| hold, D rise (ps) | -50 | -286 (ref -50) | 363 (ref -50) | -21 (ref -50) |
-| hold, D fall (ps) | -39 | -7 (ref -39) | 148 (ref -39) | 97 (ref -39) |
-| D->Q at setup (ps) | 496.0 | 633.4 (1.28x) | 314.6 (0.63x) | 514.2 (1.04x) |
-| PDP (fJ) | 19.175 | 24.760 (1.29x) | 25.750 (1.34x) | 24.561 (1.28x) |
+| quantity | sky130_fd_sc_hd__dfxtp_1 | c2mff_1 | saff_1 | sdynff_1 | tgff_1 |
+|---|---|---|---|---|---|
+| area (um^2) | 20.02 | 30.03 (1.50x) | 40.04 (2.00x) | 50.05 (2.50x) | 31.28 (1.56x) |
+| CLK capacitance (fF) | 2.037 | 7.924 (3.89x) | 3.497 (1.72x) | 1.974 (0.97x) | 1.834 (0.90x) |
+| clock energy / cycle, D=0 (fJ) | 48.90 | 48.80 (1.00x) | 42.21 (0.86x) | 126.93 (2.60x) | 65.86 (1.35x) |
+| clock energy / cycle, D=1 (fJ) | 48.81 | 48.73 (1.00x) | 45.39 (0.93x) | 258.01 (5.29x) | 64.37 (1.32x) |
+| total energy / cycle, 50 % LFSR (fJ) | not measured | not measured | not measured | not measured | not measured |
+| total power at 500 MHz (uW) | not measured | not measured | not measured | not measured | not measured |
+| CLK->Q rise (ps) | not measured | not measured | not measured | not measured | not measured |
+| CLK->Q fall (ps) | not measured | not measured | not measured | not measured | not measured |
+| setup, D rise (ps) | not measured | not measured | not measured | not measured | not measured |
+| setup, D fall (ps) | not measured | not measured | not measured | not measured | not measured |
+| hold, D rise (ps) | not measured | not measured | not measured | not measured | not measured |
+| hold, D fall (ps) | not measured | not measured | not measured | not measured | not measured |
+| D->Q at setup (ps) | not measured | not measured | not measured | not measured | not measured |
+| PDP (fJ) | not measured | not measured | not measured | not measured | not measured |
 
 ## ss_100C_1v60
 
-| quantity | sky130_fd_sc_hd__dfxtp_1 | c2mff_1 | sdynff_1 | tgff_1 |
-|---|---|---|---|---|
-| area (um^2) | 20.02 | 30.03 (1.50x) | 50.05 (2.50x) | 31.28 (1.56x) |
-| CLK capacitance (fF) | 1.993 | 7.848 (3.94x) | 7.405 (3.72x) | 1.789 (0.90x) |
-| clock energy / cycle, D=0 (fJ) | 38.89 | 39.16 (1.01x) | 77.53 (1.99x) | 52.40 (1.35x) |
-| clock energy / cycle, D=1 (fJ) | 38.82 | 39.09 (1.01x) | 181.36 (4.67x) | 51.33 (1.32x) |
-| total energy / cycle, 50 % LFSR (fJ) | 61.09 | 62.75 (1.03x) | 131.11 (2.15x) | 76.17 (1.25x) |
-| total power at 500 MHz (uW) | 30.54 | 31.37 (1.03x) | 65.56 (2.15x) | 38.09 (1.25x) |
-| CLK->Q rise (ps) | 586.6 | 735.5 (1.25x) | 1161.0 (1.98x) | 779.0 (1.33x) |
-| CLK->Q fall (ps) | 582.2 | 433.1 (0.74x) | 460.1 (0.79x) | 656.3 (1.13x) |
-| setup, D rise (ps) | 134 | 145 (1.08x) | -102 (-0.76x) | -73 (-0.55x) |
-| setup, D fall (ps) | 212 | 572 (2.69x) | -634 (-2.99x) | 145 (0.68x) |
-| hold, D rise (ps) | -65 | -370 (ref -65) | 651 (ref -65) | -24 (ref -65) |
-| hold, D fall (ps) | -68 | -2 (ref -68) | 194 (ref -68) | 149 (ref -68) |
-| D->Q at setup (ps) | 815.3 | 1000.2 (1.23x) | 504.5 (0.62x) | 823.3 (1.01x) |
-| PDP (fJ) | 24.900 | 31.379 (1.26x) | 33.077 (1.33x) | 31.357 (1.26x) |
+| quantity | sky130_fd_sc_hd__dfxtp_1 | c2mff_1 | saff_1 | sdynff_1 | tgff_1 |
+|---|---|---|---|---|---|
+| area (um^2) | 20.02 | 30.03 (1.50x) | 40.04 (2.00x) | 50.05 (2.50x) | 31.28 (1.56x) |
+| CLK capacitance (fF) | 1.993 | 7.848 (3.94x) | 3.421 (1.72x) | 1.931 (0.97x) | 1.789 (0.90x) |
+| clock energy / cycle, D=0 (fJ) | 38.89 | 39.16 (1.01x) | 33.17 (0.85x) | 101.64 (2.61x) | 52.40 (1.35x) |
+| clock energy / cycle, D=1 (fJ) | 38.82 | 39.09 (1.01x) | 35.51 (0.91x) | 206.35 (5.32x) | 51.33 (1.32x) |
+| total energy / cycle, 50 % LFSR (fJ) | not measured | not measured | not measured | not measured | not measured |
+| total power at 500 MHz (uW) | not measured | not measured | not measured | not measured | not measured |
+| CLK->Q rise (ps) | not measured | not measured | not measured | not measured | not measured |
+| CLK->Q fall (ps) | not measured | not measured | not measured | not measured | not measured |
+| setup, D rise (ps) | not measured | not measured | not measured | not measured | not measured |
+| setup, D fall (ps) | not measured | not measured | not measured | not measured | not measured |
+| hold, D rise (ps) | not measured | not measured | not measured | not measured | not measured |
+| hold, D fall (ps) | not measured | not measured | not measured | not measured | not measured |
+| D->Q at setup (ps) | not measured | not measured | not measured | not measured | not measured |
+| PDP (fJ) | not measured | not measured | not measured | not measured | not measured |
 
 Hold ratios are not meaningful where dfxtp_1's hold is negative, nor setup ratios where a setup time is negative; read the values.
 
 Check against the kit: dfxtp_1's Liberty CLK capacitance (tt_025C_1v80) is 1.794 fF (rise 1.877, fall 1.712); this bench measures 2.037 fF on the Magic extraction (+13.5 %). Magic puts 0.27 fF of grounded and 0.22 fF of coupling capacitance (to the cell's own inverted clock, so counted twice by the Miller effect) on CLK; the same bench on the kit's schematic netlist without parasitics gave 1.33 fF (one trial). The comparison between cells is made on one extraction flow throughout.
 
-Run: 729 s wall on 8 workers. Netlists: `build/signoff/sdynff_1/sdynff_1.pex.spice`, `build/signoff/c2mff_1/c2mff_1.pex.spice`, `build/signoff/sky130_fd_sc_hd__dfxtp_1/sky130_fd_sc_hd__dfxtp_1.pex.spice`, `build/signoff/tgff_1/tgff_1.pex.spice` (build/, not committed).
+Run: 372 s wall on 2 workers. Netlists: `build/flopbench/c2mff_1.32474.pex.spice`, `build/flopbench/saff_1.32474.pex.spice`, `build/flopbench/sky130_fd_sc_hd__dfxtp_1.32474.pex.spice`, `build/flopbench/tgff_1.32474.pex.spice`, `build/flopbench/sdynff_1.32474.pex.spice` (build/, not committed).
+## This round (flops branch)
+
+Only the clock measurements (`--what clock`: CLK capacitance and clock
+energy) were run in this round, for all four flops and dfxtp_1 in one run at
+both corners; timing, 50 % activity energy and PDP read "not measured" (the
+machine was shared and the bisections did not fit the time). The previous
+full run (before sdynff_1 got its clock buffer, without saff_1) is in git
+history (`git show e8a0e7f:reports/flops.md`); its sdynff_1 column describes
+the old circuit.
