@@ -46,6 +46,16 @@ against worst-case leakage and an injected charge, the narrowest internal
 pulse, and a planted fault (keeper deleted) that the keeper test must catch.
 `drafts/` is empty for now (`drafts/README.md`).
 
+Open: `lib/*.lib` does not hold `saff_1` and `sdynff_1` yet (the full
+`make characterise` did not fit the shared machine in this round). A CLK->Q
+delay-table run of `sdynff_1` at ss stops at 0.01 ns / 0.5 fF with "no
+output rise": the characteriser keeps the clock high for 0.67 ns there
+(`stimuli.gap`), and at ss the extracted cell needs a longer high phase to
+capture a 1 (it captures both values with 1 ns high in `make flops` and with
+the clock left high in `tests/test_sdynff.py`). Either the arc bench holds
+the clock for the cell's minimum pulse width or the cell gets faster; not
+decided yet.
+
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
 `sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`. The lclayout path
 (`iris_weave/layout/lclayout_flow.py`) is real and tested on hand-written
