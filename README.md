@@ -52,10 +52,25 @@ against the limits stated in the cell's `dc_test`). Area beside the kit:
 
 `drafts/` also holds `rmux4_1` and `lut2_1` (schematics and models; no layout
 routes yet, `drafts/README.md`).
+| `sdynff_1` | semi-dynamic pulsed flop, keeper on X, clock buffer ahead of the pulse chain (Fig. 3) | 5.44 | procedural |
+| `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
 
-`drafts/` holds `sdynff_1` (Fig. 3) and `saff_1` (Fig. 4): double-height
-layouts that pass DRC, LVS and the function check, but whose Liberty
-characterisation does not complete yet (`drafts/README.md` says why).
+The double-height cells (`sdynff_1`, `saff_1`) sit on the `iris_weave_dbl`
+site (VGND on both outer rails, VPWR in the middle). `tests/test_sdynff.py`
+checks the semi-dynamic flop at ss (100 C, 1.60 V): keeper margin of node X
+against worst-case leakage and an injected charge, the narrowest internal
+pulse, and a planted fault (keeper deleted) that the keeper test must catch.
+`drafts/` is empty for now (`drafts/README.md`).
+
+Open: `lib/*.lib` does not hold `saff_1` and `sdynff_1` yet (the full
+`make characterise` did not fit the shared machine in this round). A CLK->Q
+delay-table run of `sdynff_1` at ss stops at 0.01 ns / 0.5 fF with "no
+output rise": the characteriser keeps the clock high for 0.67 ns there
+(`stimuli.gap`), and at ss the extracted cell needs a longer high phase to
+capture a 1 (it captures both values with 1 ns high in `make flops` and with
+the clock left high in `tests/test_sdynff.py`). Either the arc bench holds
+the clock for the cell's minimum pulse width or the cell gets faster; not
+decided yet.
 
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
 `sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`. The lclayout path
