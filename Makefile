@@ -49,3 +49,10 @@ montecarlo: venv
 
 size: venv
 	$(PY) -m iris_weave.charz.sizing -j $(JOBS)
+
+# critical charge of every storage node (reports/qcrit.md, reports/qcrit.json);
+# ngspice processes: nproc, at most 3 (the CPU is shared)
+SER_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
+.PHONY: ser
+ser: venv
+	$(PY) -m iris_weave.charz.ser -j $(SER_JOBS)
