@@ -490,6 +490,15 @@ def _q(r: dict | None) -> str:
     return f"{r['qcrit_fC']:.2f}" if r["qcrit_fC"] is not None else "no t_f"
 
 
+def datasheet_value(res: dict, cell: str, corner: str) -> str:
+    """Weakest Qcrit of a cell at a corner, as the datasheet shows it."""
+    w = summary(res, cell, corner)["all"]
+    if w is None:
+        return "-"
+    clk = "CLK" if res["cells"][cell]["function"] == "flop" else "GATE"
+    return f"{_q(w)} ({w['node']}, {clk}={w['phase']}, {w['flip']})"
+
+
 def _tf(r: dict | None) -> str:
     return f"{r['tf_ps']:.0f}" if r and r["tf_ps"] is not None else "-"
 
@@ -549,8 +558,9 @@ def report(res: dict) -> str:
           "a static inverter N -> NB whose output NB gates a device on a channel path (at most "
           "three devices, no supply crossed) back to N: the two nets of each latch loop. The "
           "same net names (Magic's a_x_y names from the lower-left corner of the net) are then "
-          "required in the extracted netlist. dfxtp_1: master a_466_413# / a_634_159#, slave "
-          "a_891_413# / a_1059_315#; dlxtp_1: a_560_47# / a_713_21#. The same function finds "
+          "required in the extracted netlist. Found: " + "; ".join(
+              f"{n}: {', '.join(c['nodes'])}" for n, c in res["cells"].items()
+              if n.startswith("sky130_fd_sc_hd__")) + ". The same function finds "
           "M, MB, S, SB in tgff_1 and c2mff_1 and L, LB in cfglat_1 (tests/test_ser.py).", "",
           "## Context", "", PAPER, "",
           f"Run time of this table: {res.get('seconds', 0)} s on {res.get('cpus')} cores.", ""]

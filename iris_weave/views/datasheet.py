@@ -22,6 +22,8 @@ Table values are read at one reference point, bilinear inside the table
 """
 from __future__ import annotations
 
+import json
+
 import re
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -509,6 +511,25 @@ def timing_rows(cell: cellsrc.Cell, nums: dict[str, CellNumbers | None]) -> list
             for label, unit, d, get, sc in spec]
 
 
+def qcrit_section(cell: cellsrc.Cell, path: Path | None = None) -> list[str]:
+    """Soft errors: the weakest node's critical charge from reports/qcrit.json."""
+    from iris_weave.charz import ser
+    path = Path(path or ser.REPORT_JSON)
+    if not cell.storage:
+        return []
+    L = ["", "## Soft errors", ""]
+    data = json.loads(path.read_text()) if path.is_file() else {"cells": {}}
+    if cell.name not in data["cells"]:
+        return L + ["Critical charge not measured (run `make ser`)."]
+    L += ["Critical charge of the weakest storage node (eq. (3) of the soft-error study, "
+          "charge delivered until Q flips; node, clock level at the strike, flip of Q) from "
+          "`reports/qcrit.json` (`make ser`, method and every node in `reports/qcrit.md`).", ""]
+    row = ["Qcrit, weakest storage node", "fC"] + [
+        ser.datasheet_value(data, cell.name, cn) if cn in data["cells"][cell.name]["corners"]
+        else NOT_CHAR for cn in tech.CORNERS]
+    return L + _md_table(["quantity", "unit"] + list(tech.CORNERS), [row])
+
+
 def datasheet(cell: cellsrc.Cell, macro: lefview.Macro, lib_dir: Path | None = None) -> str:
     n = cell.name
     c = clock_pin(cell)
@@ -577,6 +598,8 @@ def datasheet(cell: cellsrc.Cell, macro: lefview.Macro, lib_dir: Path | None = N
           f"{REF_SLEW * 1000:.1f} ps and load {REF_LOAD * 1000:.1f} fF (constraints: "
           f"{REF_SLEW * 1000:.1f} ps on both pins), bilinear inside the tables.", "",
           *_md_table(["quantity", "unit"] + list(tech.CORNERS), timing_rows(cell, nums))]
+
+    L += qcrit_section(cell)
 
     # kit comparison
     kc = kit_equivalent(cell)

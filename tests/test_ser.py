@@ -1,0 +1,131 @@
+"""Soft-error strike bench (iris_weave/charz/ser.py): storage nodes by topology,
+the injected charge equals the model's, one node bisected coarsely, a halved
+keeper lowers Qcrit, the datasheets carry reports/qcrit.json."""
+from __future__ import annotations
+
+import json
+import math
+import re
+
+import pytest
+
+from iris_weave import paths, tech
+from iris_weave.charz import ser
+
+TT = tech.CORNERS["tt_025C_1v80"]
+CI_CELL, CI_NODE, CI_PHASE = "tgff_1", "M", 1     # master node while the master holds
+COARSE = 0.10                                      # CI bisection resolution (10 %)
+
+pytestmark = pytest.mark.xdist_group("ser")
+
+
+@pytest.fixture(scope="module")
+def tgff():
+    return ser.dut(CI_CELL)
+
+
+@pytest.mark.parametrize("cell", ["tgff_1", "c2mff_1", "cfglat_1"])
+def test_topology_finds_the_labelled_storage_nodes(cell):
+    """The finder used on the kit cells gives the labelled nodes on ours."""
+    d = ser.dut(cell)
+    found = ser.storage_by_topology(ser.devices(d.pex.read_text()))
+    assert found == sorted(d.nodes)
+
+
+@pytest.mark.parametrize("kit,n", [(ser.KIT_FLOP, 4), (ser.KIT_LATCH, 2)])
+def test_kit_storage_nodes_exist_in_the_extraction(kit, n):
+    d = ser.dut(kit)                      # raises when a net is missing in the extraction
+    assert len(d.nodes) == n and all(x.startswith("a_") for x in d.nodes)
+
+
+def test_keeper_devices_are_the_feedback_stacks(tgff):
+    devs = ser.devices(tgff.pex.read_text())
+    keep = ser.keeper_devices(devs, tgff.nodes)
+    # two latches x (nfet stack + pfet stack) x 2 devices
+    assert len(keep) == 8
+    by = {d[0]: d for d in devs}
+    gates = {by[k][2] for k in keep}
+    assert {"M", "MB", "S", "SB"} & gates == {"MB", "SB"}     # fed back from the inverter outputs
+
+
+def test_injected_charge_matches_the_model(tgff, tmp_path):
+    """INTEG of the source current over [td, td + 3 ns] = I_peak (tau_a - tau_b)
+    within 1 %; the tail after 3 ns is exp(-15) of the pulse, accounted exactly too."""
+    window = 3e-9
+    q_model = 20e-15
+    ip = ser.ipeak_of(q_model)
+    td = ser.strike_time(1)
+    with ser.Session(tgff, TT, tmp_path) as s:
+        k = tgff.nodes.index(CI_NODE)
+        s.cmd("\n".join([f"alterparam dv={TT.vdd:g}", f"alterparam td={td:.9g}"]
+                        + [f"alterparam ip{j}={(ip if j == k else 0):.9g}"
+                           for j in range(len(tgff.nodes))]
+                        + ["reset", f"save all @istrike{k}[current]",
+                           f"tran 1p {td + window + 0.1e-9:.9g} 0 {5e-12:g}"]))
+        out = s.cmd(f"meas tran q integ @istrike{k}[current] from={td:.9g} to={td + window:.9g}"
+                    "\nprint q")
+    m = [re.match(r"\s*q\s*=\s*(\S+)", ln) for ln in out]
+    q = float(next(x.group(1) for x in m if x))
+    truncated = ser.pulse_charge(ip, window)
+    assert truncated / q_model == pytest.approx(1 - 200 / 190 * math.exp(-15), abs=1e-9)
+    assert q == pytest.approx(q_model, rel=0.01)
+    assert q == pytest.approx(truncated, rel=0.01)
+
+
+@pytest.fixture(scope="module")
+def ci_case(tgff, tmp_path_factory):
+    [c] = ser.qcrit(tgff, TT, tmp_path_factory.mktemp("ser_ci"), nodes=[CI_NODE],
+                    phases=(CI_PHASE,), datas=(1,), resolution=COARSE)
+    return c
+
+
+def test_one_node_bisected(ci_case, tgff, tmp_path):
+    c = ci_case
+    assert c.status == "done" and c.hi / c.lo <= 1 + COARSE
+    assert 1e-15 < c.hi < ser.Q_MAX and c.tf is not None and 0 < c.tf < 2e-9
+    # the two ends, simulated again: hi flips Q at the next sample, lo does not
+    with ser.Session(tgff, TT, tmp_path) as s:
+        assert ser._flipped(s.run(c, c.hi), c, TT.vdd)[0]
+        assert not ser._flipped(s.run(c, c.lo), c, TT.vdd)[0]
+    r = ser.case_record(c)
+    assert r["flip"] == "1-to-0" and r["qcrit_fC"] <= r["q_pulse_fC"]
+
+
+def test_halved_keeper_lowers_qcrit(ci_case, tgff, tmp_path):
+    [w] = ser.qcrit(tgff, TT, tmp_path, nodes=[CI_NODE], phases=(CI_PHASE,), datas=(1,),
+                    resolution=COARSE, keeper_m=0.5)
+    assert w.status == "done"
+    assert w.hi < ci_case.lo, (w.hi, ci_case.lo)
+
+
+def test_weaken_touches_only_the_named_devices():
+    text = "X1 a b c d nfet w=1\nX2 a b c d nfet w=1\nC1 a b 1f\n"
+    assert ser.weaken(text, ["X2"]) == "X1 a b c d nfet w=1\nX2 a b c d nfet w=1 m=0.5\nC1 a b 1f\n"
+
+
+def test_pulse_charge_formula():
+    ip = 1e-4
+    assert ser.pulse_charge(ip) == pytest.approx(ip * 190e-12)
+    assert ser.pulse_charge(ip, 10e-12) < ser.pulse_charge(ip, 200e-12) < ser.pulse_charge(ip)
+
+
+def test_storage_cells_include_drafts():
+    names = ser.storage_cells()
+    for d in (paths.ROOT / "drafts").glob("*/definition.json"):
+        if json.loads(d.read_text()).get("storage_nodes"):
+            assert d.parent.name in names
+
+
+def test_datasheets_show_the_committed_qcrit():
+    """Each storage cell's datasheet row holds the weakest record of reports/qcrit.json."""
+    data = json.loads(ser.REPORT_JSON.read_text())
+    for cell in paths.all_cells():
+        assert cell in data["cells"], f"{cell} missing in {ser.REPORT_JSON}: run make ser"
+        text = (paths.CELLS / cell / f"{cell}.md").read_text()
+        clk = "CLK" if data["cells"][cell]["function"] == "flop" else "GATE"
+        want = []
+        for cn in tech.CORNERS:
+            recs = [r for r in data["cells"][cell]["corners"][cn] if r["qcrit_fC"] is not None]
+            w = min(recs, key=lambda r: r["qcrit_fC"])
+            want.append(f"{w['qcrit_fC']:.2f} ({w['node']}, {clk}={w['phase']}, {w['flip']})")
+        assert f"| Qcrit, weakest storage node | fC | {' | '.join(want)} |" in text, cell
