@@ -42,7 +42,8 @@ layouts that pass DRC, LVS and the function check, but whose Liberty
 characterisation does not complete yet (`drafts/README.md` says why).
 
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
-`sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`. The lclayout path
+`sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`; critical charge of every storage
+node: `reports/qcrit.md`. The lclayout path
 (`iris_weave/layout/lclayout_flow.py`) is real and tested on hand-written
 half-rows (`tests/cases/lclayout/`: an inverter and a NAND2 come out DRC and
 LVS clean); no library cell uses it yet, because it cannot route the clocked
@@ -58,6 +59,7 @@ structures of these cells at 2.72 um.
 | `make flops` | every flop beside dfxtp_1: `reports/flops.md` |
 | `make montecarlo` | mismatch Monte Carlo setup margin (`MC_SAMPLES`, default 3000) |
 | `make size` | minimum-PDP sizing search on the schematics |
+| `make ser` | critical charge (soft-error strike, eq. (2) of the study) of every storage node of every cell with `storage_nodes` (cells/ and drafts/) beside dfxtp_1 and dlxtp_1, tt and ss: `reports/qcrit.md`, `reports/qcrit.json` (read by the datasheets) |
 | `make test` | everything CI checks |
 
 ## The procedural generator in one paragraph
