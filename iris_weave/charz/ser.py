@@ -255,6 +255,7 @@ class Case:
     hi: float = Q_MAX        # smallest charge seen to flip
     tf: float | None = None  # flipping time at hi
     status: str = "open"     # open | done | none (no flip up to Q_MAX) | below (flips at Q_MIN)
+    why: str = ""            # status error: the unstruck bench did not hold the data
 
     @property
     def key(self) -> str:
@@ -391,20 +392,26 @@ def qcrit(dut: Dut, corner: tech.Corner, workdir: Path, *, nodes: list[str] | No
             ref = Case(cases[0].node, *st)
             w = s.run(ref, 0.0)
             q0 = fb.logic(fb.value_at(w.t, w["v(q)"], strike_time(st[0])), vdd)
-            if _flipped(w, ref, vdd)[0] or q0 != st[1]:
-                raise SerError(f"{dut.name} {corner.name}: without a strike Q does not hold "
-                               f"{st[1]} at the sample time (CLK={st[0]} strike); see {s.wd}")
-            for c in cases:
-                if (c.phase, c.data) == st:
-                    v = fb.value_at(w.t, w[f"v({_net(c.node).lower()})"], strike_time(c.phase))
-                    c.sign = 1.0 if v > vdd / 2 else -1.0
+            bad = _flipped(w, ref, vdd)[0] or q0 != st[1]
+            for c in [c for c in cases if (c.phase, c.data) == st]:
+                if bad:     # this state cannot be struck: say so, keep the others
+                    c.status = "error"
+                    c.why = (f"without a strike Q is not {st[1]} at the strike "
+                             f"(Q={q0 if q0 is not None else 'mid-rail'}) or at the sample")
+                    continue
+                v = fb.value_at(w.t, w[f"v({_net(c.node).lower()})"], strike_time(c.phase))
+                c.sign = 1.0 if v > vdd / 2 else -1.0
         for c in cases:
-            bisect(s, c, resolution)
+            if c.status == "open":
+                bisect(s, c, resolution)
     return cases
 
 
 def case_record(c: Case) -> dict:
     ip = ipeak_of(c.hi)
+    if c.status == "error":
+        return {"node": c.node, "phase": c.phase, "flip": "1-to-0" if c.data else "0-to-1",
+                "status": "error", "why": c.why, "qcrit_fC": None, "tf_ps": None}
     tf = c.tf if c.tf is not None and c.status in ("done", "below") else None
     return {"node": c.node, "phase": c.phase, "flip": "1-to-0" if c.data else "0-to-1",
             "status": c.status, "ipeak_uA": ip * 1e6 if c.status != "none" else None,
@@ -439,7 +446,14 @@ def run(names: list[str] | None = None, corners=tuple(tech.CORNERS), workers: in
     def one(job):
         n, cn, node = job
         wd = paths.BUILD / "ser" / n / cn / _net(node)
-        return job, qcrit(duts[n], tech.CORNERS[cn], wd, nodes=[node])
+        key = json.dumps([TAU_A, TAU_B, Q_MIN, Q_MAX, RESOLUTION, STRIKE_DELAY, SAMPLE,
+                          duts[n].pex.read_text()])
+        cache = wd / "result.json"
+        if cache.is_file() and json.loads(cache.read_text())["key"] == key:
+            return job, json.loads(cache.read_text())["records"]
+        recs = [case_record(c) for c in qcrit(duts[n], tech.CORNERS[cn], wd, nodes=[node])]
+        cache.write_text(json.dumps({"key": key, "records": recs}))
+        return job, recs
 
     res: dict = {"tau_a_ps": TAU_A * 1e12, "tau_b_ps": TAU_B * 1e12, "resolution": RESOLUTION,
                  "strike_delay_ps": STRIKE_DELAY * 1e12, "q_range_fC": [Q_MIN * 1e15, Q_MAX * 1e15],
@@ -450,11 +464,11 @@ def run(names: list[str] | None = None, corners=tuple(tech.CORNERS), workers: in
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = [ex.submit(one, j) for j in jobs]
         for i, f in enumerate(as_completed(futs), 1):
-            (n, cn, node), cases = f.result()
-            res["cells"][n]["corners"][cn] += [case_record(c) for c in cases]
+            (n, cn, node), recs = f.result()
+            res["cells"][n]["corners"][cn] += recs
             print(f"[ser] {i}/{len(jobs)} {n} {cn} {node}: " + ", ".join(
-                f"CLK={c.phase} {'1-0' if c.data else '0-1'} "
-                + (f"{c.hi * 1e15:.3g} fC" if c.status != 'none' else "none") for c in cases)
+                f"CLK={r['phase']} {r['flip']} " + (r["status"] if r["qcrit_fC"] is None
+                                                     else f"{r['qcrit_fC']:.3g} fC") for r in recs)
                 + f"  {time.time() - t0:.0f}s", file=sys.stderr, flush=True)
     order = {n: k for k, n in enumerate(all_duts())}
     for c in res["cells"].values():
@@ -485,6 +499,8 @@ def summary(res: dict, cell: str, corner: str) -> dict:
 def _q(r: dict | None) -> str:
     if r is None:
         return f"none <= {Q_MAX * 1e15:g}"
+    if r["status"] == "error":
+        return "not measured"
     if r["status"] == "below":
         return f"< {Q_MIN * 1e15:g}"
     return f"{r['qcrit_fC']:.2f}" if r["qcrit_fC"] is not None else "no t_f"
@@ -552,6 +568,11 @@ def report(res: dict) -> str:
                     L.append(f"| {node} | {'CLK' if c['function'] == 'flop' else 'GATE'}={ph} "
                              f"| {cn} | {_q(g('1-to-0'))} | {_tf(g('1-to-0'))} "
                              f"| {_q(g('0-to-1'))} | {_tf(g('0-to-1'))} |")
+        errs = sorted({f"{r['flip']} with the strike at CLK={r['phase']} ({cn}): {r['why']}"
+                       for cn in corners for r in c["corners"][cn] if r["status"] == "error"})
+        if errs:
+            L += ["", "Not measured (the unstruck bench fails the criterion, so no strike can "
+                  "be judged):", ""] + [f"- {e}" for e in errs]
     L += ["", "## Kit storage nodes", "",
           "The kit GDS carries no labels on internal nets. `storage_by_topology` reads the "
           "kit's SPICE netlist (libs.ref/sky130_fd_sc_hd/spice) and takes the nets N that drive "
