@@ -76,6 +76,14 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 | internal energy of Q switching (GATE edge), Q fall | fJ | 7.07 | 6.17 |
 | leakage (cell_leakage_power) | pW | 28.8 | 28.9 |
 
+## Soft errors
+
+Critical charge of the weakest storage node (eq. (3) of the soft-error study, charge delivered until Q flips; node, clock level at the strike, flip of Q) from `reports/qcrit.json` (`make ser`, method and every node in `reports/qcrit.md`).
+
+| quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| Qcrit, weakest storage node | fC | 16.78 (L, GATE=0, 1-to-0) | 13.27 (L, GATE=0, 1-to-0) |
+
 ## Compared with the kit
 
 Nearest kit cell: `sky130_fd_sc_hd__dlxtp_1` (from the mapping in `iris_weave/views/datasheet.py` (definition.json has no "kit_equivalent" yet)). Kit area from its LEF, kit numbers from its Liberty files at the same reference point.
