@@ -55,3 +55,9 @@ size: venv
 .PHONY: block
 block: venv
 	$(PY) -m iris_weave.block
+
+# critical charge of every storage node (reports/qcrit.md, reports/qcrit.json);
+# ngspice processes: JOBS (nproc)
+.PHONY: ser
+ser: venv
+	$(PY) -m iris_weave.charz.ser -j $(JOBS)

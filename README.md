@@ -73,7 +73,8 @@ the clock for the cell's minimum pulse width or the cell gets faster; not
 decided yet.
 
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
-`sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`. The lclayout path
+`sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`; critical charge of every storage
+node: `reports/qcrit.md`. The lclayout path
 (`iris_weave/layout/lclayout_flow.py`) is real and tested on hand-written
 half-rows (`tests/cases/lclayout/`: an inverter and a NAND2 come out DRC and
 LVS clean); no library cell uses it yet, because it cannot route the clocked
@@ -90,6 +91,7 @@ structures of these cells at 2.72 um.
 | `make montecarlo` | mismatch Monte Carlo setup margin (`MC_SAMPLES`, default 3000) |
 | `make size` | minimum-PDP sizing search on the schematics |
 | `make block` | the tile with every cell (and the draft `sdynff_1` on double-height rows) placed and routed by OpenROAD beside sky130_fd_sc_hd; STA tt/ss, Magic and KLayout DRC and netgen LVS of the merged GDS, gate-level simulation; `reports/block.md` |
+| `make ser` | critical charge (soft-error strike, eq. (2) of the study) of every storage node of every cell with `storage_nodes` (cells/ and drafts/) beside dfxtp_1 and dlxtp_1, tt and ss: `reports/qcrit.md`, `reports/qcrit.json` (read by the datasheets) |
 | `make test` | everything CI checks |
 
 ## The procedural generator in one paragraph
