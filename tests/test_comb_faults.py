@@ -1,11 +1,11 @@
 """Planted faults for the combinational function check (exhaustive truth table
 of the Verilog model against a transistor netlist, tt and ss).
 
-rmux4_1's hand-written schematic (drafts/rmux4_1: its layout does not route
-yet, so the netlist here is the schematic, not an extraction) passes; the
-same schematic with S0 and S1 swapped inside (each select drives the other's
-level of the tree) must fail: the truth table is asymmetric in S0/S1
-(X = A1 for S1 S0 = 01, A2 for 10).
+rmux4_1's netlist extracted from its generated layout (and its hand-written
+schematic) passes; the same netlist with S0 and S1 swapped on every device
+line (each select drives the other's level of the tree; ports unchanged)
+must fail: the truth table is asymmetric in S0/S1 (X = A1 for S1 S0 = 01,
+A2 for 10).
 """
 from __future__ import annotations
 
@@ -14,12 +14,13 @@ import uuid
 
 import pytest
 
-from iris_weave import paths, tech
+from iris_weave import cells, flow, paths, tech
 from iris_weave.charz import functional, vectors
+from iris_weave.signoff import extract
 
 pytestmark = pytest.mark.xdist_group("comb_faults")
 
-DRAFT = paths.ROOT / "drafts" / "rmux4_1"
+SRC = paths.cell_dir("rmux4_1")
 CELL = "rmux4_1"
 INPUTS = ["A0", "A1", "A2", "A3", "S0", "S1"]
 
@@ -34,10 +35,22 @@ def _swapped(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+@pytest.fixture(scope="module")
+def extracted():
+    """rmux4_1 laid out and extracted (with parasitics) in a folder of its own."""
+    cell = cells.load(CELL)
+    work = "faults_" + CELL
+    with paths.lock(f"cell_{work}"):
+        gds = flow.build_layout(cell, paths.work("faults", work) / f"{CELL}.gds")
+        ext = extract.extract(gds, CELL, ports=list(cell.pins) + list(cells.POWER_PINS),
+                              workname=work)
+    return ext.pex
+
+
 def _run(netlist, corner):
     vs = vectors.comb_vectors(INPUTS)
     wd = paths.work("faults", f"comb_{uuid.uuid4().hex[:6]}") / corner
-    return functional.run(netlist, CELL, DRAFT / f"{CELL}.v", vs, corner, wd)
+    return functional.run(netlist, CELL, SRC / f"{CELL}.v", vs, corner, wd)
 
 
 def test_truth_table_is_asymmetric_in_the_selects():
@@ -53,15 +66,27 @@ def test_truth_table_is_asymmetric_in_the_selects():
 
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
 def test_schematic_passes(corner):
-    r = _run(DRAFT / f"{CELL}.cdl", corner)
+    r = _run(SRC / f"{CELL}.cdl", corner)
     assert r.n_checked == 2 * 2 ** len(INPUTS)
     assert r.passed, r.summary()
 
 
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
-def test_swapped_selects_fail(corner, tmp_path):
-    bad = tmp_path / f"{CELL}_swapped.cdl"
-    text = (DRAFT / f"{CELL}.cdl").read_text()
+def test_extracted_passes(corner, extracted):
+    r = _run(extracted, corner)
+    assert r.n_checked == 2 * 2 ** len(INPUTS)
+    assert r.passed, r.summary()
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_swapped_selects_fail(corner, tmp_path, extracted):
+    """The planted fault on the extracted netlist: both selects drive gates
+    there (the complements are unnamed internal nets, driven by inverters
+    whose gates are swapped too)."""
+    bad = tmp_path / f"{CELL}_swapped.spice"
+    text = extracted.read_text()
+    gates = [ln.split()[2] for ln in text.splitlines() if ln.upper().startswith("X")]
+    assert "S0" in gates and "S1" in gates
     bad.write_text(_swapped(text))
     assert bad.read_text() != text
     r = _run(bad, corner)
