@@ -1,7 +1,7 @@
 """Planted faults for the combinational function check (exhaustive truth table
 of the Verilog model against a transistor netlist, tt and ss).
 
-rmux4_1's netlist extracted from its generated layout (and its hand-written
+rmux4_1's netlist extracted from its generated layout (drafts/rmux4_1) (and its hand-written
 schematic) passes; the same netlist with S0 and S1 swapped on every device
 line (each select drives the other's level of the tree; ports unchanged)
 must fail: the truth table is asymmetric in S0/S1 (X = A1 for S1 S0 = 01,
@@ -20,7 +20,7 @@ from iris_weave.signoff import extract
 
 pytestmark = pytest.mark.xdist_group("comb_faults")
 
-SRC = paths.cell_dir("rmux4_1")
+SRC = paths.ROOT / "drafts" / "rmux4_1"
 CELL = "rmux4_1"
 INPUTS = ["A0", "A1", "A2", "A3", "S0", "S1"]
 
@@ -38,7 +38,7 @@ def _swapped(text: str) -> str:
 @pytest.fixture(scope="module")
 def extracted():
     """rmux4_1 laid out and extracted (with parasitics) in a folder of its own."""
-    cell = cells.load(CELL)
+    cell = cells.load(CELL, root=SRC.parent)
     work = "faults_" + CELL
     with paths.lock(f"cell_{work}"):
         gds = flow.build_layout(cell, paths.work("faults", work) / f"{CELL}.gds")

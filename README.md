@@ -50,8 +50,9 @@ measures on-resistance and off-leakage on the extracted netlist at tt and ss
 against the limits stated in the cell's `dc_test`). Area beside the kit:
 `reports/area.md` (`python -m iris_weave.views.area`).
 
-`drafts/` also holds `rmux4_1` and `lut2_1` (schematics and models; no layout
-routes yet, `drafts/README.md`).
+`drafts/` also holds `rmux4_1` and `lut2_1`: double-height (5.44 um, 13
+sites) layouts that pass DRC, LVS and the function check; not characterised
+yet (`drafts/README.md`).
 
 `drafts/` holds `sdynff_1` (Fig. 3) and `saff_1` (Fig. 4): double-height
 layouts that pass DRC, LVS and the function check, but whose Liberty
