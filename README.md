@@ -54,6 +54,9 @@ against the limits stated in the cell's `dc_test`). Area beside the kit:
 routes yet, `drafts/README.md`).
 | `sdynff_1` | semi-dynamic pulsed flop, keeper on X, clock buffer ahead of the pulse chain (Fig. 3) | 5.44 | procedural |
 | `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
+`drafts/` also holds `rmux4_1` and `lut2_1`: double-height (5.44 um, 13
+sites) layouts that pass DRC, LVS and the function check; not characterised
+yet (`drafts/README.md`).
 
 The double-height cells (`sdynff_1`, `saff_1`) sit on the `iris_weave_dbl`
 site (VGND on both outer rails, VPWR in the middle). `tests/test_sdynff.py`
