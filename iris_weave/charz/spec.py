@@ -176,6 +176,7 @@ class Spec:
     three_state: dict[str, str] = field(default_factory=dict)   # output -> floats-while expr
     inouts: list[str] = field(default_factory=list)              # pass cells: track pins
     switch: tuple = ()                                           # pass cells: (a, b, on)
+    clock_hold: float = 0.0     # s: the benches hold the clock active at least this long
 
     def driven(self, out: str, vals: dict[str, int]) -> bool:
         """Is ``out`` driven (not floating) for these input values?"""
@@ -250,6 +251,9 @@ def from_cell(cell: cellsrc.Cell) -> Spec:
         bad = names(f) - set(inputs)
         if bad:
             raise SpecError(f"{where}: three_state of {o} uses {sorted(bad)} (allowed {inputs})")
+    sp.clock_hold = float(lib.get("clock_hold_ns", 0.0)) * 1e-9
+    if sp.clock_hold < 0 or (sp.clock_hold and kind == "comb"):
+        raise SpecError(f"{where}: clock_hold_ns must be >= 0 and on a sequential cell")
     if kind == "ff":
         g = lib["ff"]
         sp.clock, sp.clock_active = _pin_ref(g["clocked_on"], where + ": ff.clocked_on", inputs)

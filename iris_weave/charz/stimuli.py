@@ -67,7 +67,7 @@ def capture(spec: Spec, s: Seq, iq: int, load: float = 0.0):
     returned the clock before Q had flipped at large loads (ss), the latch
     restored the old value and the measured edge then had nothing to move."""
     c, d, a = spec.clock, spec.data, spec.clock_active
-    g = gap(DEFAULT_RAMP, load)
+    g = max(gap(DEFAULT_RAMP, load), spec.clock_hold)
     s.set(c, 1 - a)
     s.set(d, iq)
     s.set(c, a, wait=g)
@@ -99,9 +99,13 @@ def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, li
         for iq in (1, 0):
             s.set(spec.data, iq)
             a = spec.clock_active
-            t = s.set(spec.clock, a, ramp, g)
+            # the clock stays active for the output transition, and at least
+            # for the cell's stated clock_hold (a pulsed flop's output stage
+            # is clocked: it finishes only while the clock is active)
+            ga = max(g, spec.clock_hold)
+            t = s.set(spec.clock, a, ramp, ga)
             out_rises = spec.output_value(arc.output, iq) == 1
-            events.append(Event(t, ramp, a == 1, out_rises, g))
+            events.append(Event(t, ramp, a == 1, out_rises, ga))
             s.set(spec.clock, 1 - a, ramp, SETTLE)
     return Point(s.w, loads, s.t + 0.1e-9, tmax(ramp)), events
 
@@ -236,8 +240,23 @@ def _A(o):
     return Arc("", o, "combinational", "")
 
 
+MAX_LEAKAGE_STATES = 64     # every state up to 6 inputs (the kit's mux4 lists 64)
+
+
 def leakage_states(spec: Spec) -> list[dict[str, int]]:
-    """Every state (inputs, plus IQ for a sequential cell) the cell can sit in."""
+    """Every state (inputs, plus IQ for a sequential cell) the cell can sit
+    in; a cell with more than MAX_LEAKAGE_STATES of them (rmux8_2 has 2048)
+    gets a fixed pseudo-random sample of that many (seed 0, the same on every
+    run), so its cell_leakage_power is the sample mean."""
+    states = _all_leakage_states(spec)
+    if len(states) <= MAX_LEAKAGE_STATES:
+        return states
+    import numpy as np
+    pick = np.random.default_rng(0).choice(len(states), MAX_LEAKAGE_STATES, replace=False)
+    return [states[i] for i in sorted(pick)]
+
+
+def _all_leakage_states(spec: Spec) -> list[dict[str, int]]:
     import itertools
     states = []
     for vals in itertools.product((0, 1), repeat=len(spec.inputs)):
