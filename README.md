@@ -6,11 +6,11 @@ signed off cell by cell beside the kit's `sky130_fd_sc_hd`.
 ```sh
 make library   # sets up build/venv, regenerates every cell, signs it off, writes reports/signoff.md
 make test      # everything CI checks (.ci/run calls this)
-make block     # the tile placed, routed and signed off (reports/block.md)
 ```
 
-Both commands work on a fresh machine of the `chip` kind: magic, netgen,
-klayout, ngspice and iverilog on PATH and the kit in `$PDK_ROOT` (sky130A).
+Both work on a fresh machine of the `chip` kind: magic, netgen,
+klayout, ngspice, iverilog, openroad, sta and yosys on PATH, OpenROAD-flow-scripts
+in `$FLOW_HOME` and the kit in `$PDK_ROOT` (sky130A).
 Python packages (gdstk, numpy, scipy, lclayout, klayout < 0.30 for
 lclayout, pytest) install into `build/venv` from `pyproject.toml`. Jobs run in
 parallel, sized by `nproc` (`make library JOBS=2`).
@@ -38,8 +38,16 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 | `cfglat_1` | configuration latch, transparent while GATE=1 | 2.72 | procedural |
 | `tgff_1` | transmission-gate master-slave flop (Fig. 1 of the soft-error study) | 2.72 | procedural |
 | `c2mff_1` | modified clocked-CMOS master-slave flop (Fig. 2) | 2.72 | procedural |
+| `sdynff_1` | semi-dynamic pulsed flop, keeper on X, clock buffer ahead of the pulse chain (Fig. 3) | 5.44 | procedural |
+| `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
 | `rtbuf_2` | fabric: tri-state routing driver, Z = A while TE = 1 (drive 2, Liberty `three_state`, Verilog `bufif1`) | 2.72 | procedural |
 | `sbpass_1` | fabric: switch-box pass gate, tracks T0 and T1 joined while C = 1 (8 transmission-gate fingers; DC test instead of a truth table) | 2.72 | procedural |
+| `rmux4_1` | fabric: 4:1 routing mux, configuration selects S0, S1, buffered X | 5.44 | procedural |
+| `lut2_1` | fabric: 2-input LUT, configuration bits C0..C3 as pins | 5.44 | procedural |
+| `rmux8_2` | fabric: 8:1 routing mux, selects S0..S2, drive 2 | 5.44 | procedural (rows written by hand) |
+
+Double-height cells sit on the library's `iris_weave_dbl` site (0.46 x 5.44
+um, VGND on both outer rails, VPWR in the middle, SYMMETRY X Y).
 
 Cell kinds (`function` in definition.json): `latch`, `flop`, `comb` (the
 function check is the exhaustive truth table of the Verilog model, binary
@@ -50,30 +58,28 @@ measures on-resistance and off-leakage on the extracted netlist at tt and ss
 against the limits stated in the cell's `dc_test`). Area beside the kit:
 `reports/area.md` (`python -m iris_weave.views.area`).
 
-`drafts/` also holds `rmux4_1` and `lut2_1` (schematics and models; no layout
-routes yet, `drafts/README.md`).
-| `sdynff_1` | semi-dynamic pulsed flop, keeper on X, clock buffer ahead of the pulse chain (Fig. 3) | 5.44 | procedural |
-| `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
-`drafts/` also holds `rmux4_1` and `lut2_1`: double-height (5.44 um, 13
-sites) layouts that pass DRC, LVS and the function check; not characterised
-yet (`drafts/README.md`).
+`tests/test_sdynff.py` checks the semi-dynamic flop at ss (100 C, 1.60 V):
+keeper margin of node X against worst-case leakage and an injected charge,
+the narrowest internal pulse, and a planted fault (keeper deleted) that the
+keeper test must catch. A pulsed flop's output stage is clocked, so its
+definition states `clock_hold_ns` (1.0 for sdynff_1): the characteriser holds
+the clock active at least that long around a measured edge.
 
-The double-height cells (`sdynff_1`, `saff_1`) sit on the `iris_weave_dbl`
-site (VGND on both outer rails, VPWR in the middle). `tests/test_sdynff.py`
-checks the semi-dynamic flop at ss (100 C, 1.60 V): keeper margin of node X
-against worst-case leakage and an injected charge, the narrowest internal
-pulse, and a planted fault (keeper deleted) that the keeper test must catch.
-`drafts/` is empty for now (`drafts/README.md`).
+Not in the library yet (`drafts/README.md`): `lut4_1` (sources in
+`wip/lut4_1/`; the 5-track router does not close it), `cfgbank8_1` and
+`sdynbank4_1` (clean on a branch that could not be merged in time; kept as
+`drafts/banks/bank-branch.patch` with their measured state).
 
-Open: `lib/*.lib` does not hold `saff_1` and `sdynff_1` yet (the full
-`make characterise` did not fit the shared machine in this round). A CLK->Q
-delay-table run of `sdynff_1` at ss stops at 0.01 ns / 0.5 fF with "no
-output rise": the characteriser keeps the clock high for 0.67 ns there
-(`stimuli.gap`), and at ss the extracted cell needs a longer high phase to
-capture a 1 (it captures both values with 1 ns high in `make flops` and with
-the clock left high in `tests/test_sdynff.py`). Either the arc bench holds
-the clock for the cell's minimum pulse width or the cell gets faster; not
-decided yet.
+## What CI checks, and how long it takes
+
+`make test` runs the whole suite with pytest-xdist (`-n $(nproc)`; each worker
+runs nproc/workers ngspice processes). The full characterisation is about 4
+CPU-minutes per cell and corner, too long for CI, so
+`tests/test_liberty.py` re-characterises a fixed sample of every cell's
+table positions at both corners (`iris_weave/charz/spotcheck.py`: slews 2
+and 5, loads 2 and 6, constraints [0][0], every pin capacitance, leakage and
+pulse width) and requires the committed Liberty and specify blocks to equal
+it digit for digit; `make characterise` regenerates everything.
 
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
 `sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`; critical charge of every storage
@@ -93,7 +99,7 @@ structures of these cells at 2.72 um.
 | `make flops` | every flop beside dfxtp_1: `reports/flops.md` |
 | `make montecarlo` | mismatch Monte Carlo setup margin (`MC_SAMPLES`, default 3000) |
 | `make size` | minimum-PDP sizing search on the schematics |
-| `make block` | the tile with every cell (and the draft `sdynff_1` on double-height rows) placed and routed by OpenROAD beside sky130_fd_sc_hd; STA tt/ss, Magic and KLayout DRC and netgen LVS of the merged GDS, gate-level simulation; `reports/block.md` |
+| `make block` | the tile with every cell placed and routed by OpenROAD beside sky130_fd_sc_hd; STA tt/ss, Magic and KLayout DRC and netgen LVS of the merged GDS, gate-level simulation; `reports/block.md` |
 | `make ser` | critical charge (soft-error strike, eq. (2) of the study) of every storage node of every cell with `storage_nodes` (cells/ and drafts/) beside dfxtp_1 and dlxtp_1, tt and ss: `reports/qcrit.md`, `reports/qcrit.json` (read by the datasheets) |
 | `make test` | everything CI checks |
 
