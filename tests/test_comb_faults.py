@@ -1,7 +1,7 @@
 """Planted faults for the combinational function check (exhaustive truth table
 of the Verilog model against a transistor netlist, tt and ss).
 
-rmux4_1's netlist extracted from its generated layout (drafts/rmux4_1) (and its hand-written
+rmux4_1's netlist extracted from its generated layout (cells/rmux4_1, or drafts/ while a draft) (and its hand-written
 schematic) passes; the same netlist with S0 and S1 swapped on every device
 line (each select drives the other's level of the tree; ports unchanged)
 must fail: the truth table is asymmetric in S0/S1 (X = A1 for S1 S0 = 01,
@@ -20,8 +20,9 @@ from iris_weave.signoff import extract
 
 pytestmark = pytest.mark.xdist_group("comb_faults")
 
-SRC = paths.ROOT / "drafts" / "rmux4_1"
 CELL = "rmux4_1"
+# the library cell, or the draft while it is one
+SRC = paths.CELLS / CELL if (paths.CELLS / CELL).is_dir() else paths.ROOT / "drafts" / CELL
 INPUTS = ["A0", "A1", "A2", "A3", "S0", "S1"]
 
 
