@@ -42,8 +42,6 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 | `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
 | `rtbuf_2` | fabric: tri-state routing driver, Z = A while TE = 1 (drive 2, Liberty `three_state`, Verilog `bufif1`) | 2.72 | procedural |
 | `sbpass_1` | fabric: switch-box pass gate, tracks T0 and T1 joined while C = 1 (8 transmission-gate fingers; DC test instead of a truth table) | 2.72 | procedural |
-| `rmux4_1` | fabric: 4:1 routing mux, configuration selects S0, S1, buffered X | 5.44 | procedural |
-| `lut2_1` | fabric: 2-input LUT, configuration bits C0..C3 as pins | 5.44 | procedural |
 
 Double-height cells sit on the library's `iris_weave_dbl` site (0.46 x 5.44
 um, VGND on both outer rails, VPWR in the middle, SYMMETRY X Y).
@@ -64,7 +62,8 @@ keeper test must catch. A pulsed flop's output stage is clocked, so its
 definition states `clock_hold_ns` (1.0 for sdynff_1): the characteriser holds
 the clock active at least that long around a measured edge.
 
-Not in the library yet (`drafts/README.md`): `rmux8_2` (clean layout; its
+Not in the library yet (`drafts/README.md`): `rmux4_1` and `lut2_1`
+(double-height, clean layout and function; Liberty not finished), `rmux8_2` (clean layout; its
 exhaustive function check is too long for one transient), `lut4_1` (sources in
 `wip/lut4_1/`; the 5-track router does not close it), `cfgbank8_1` and
 `sdynbank4_1` (clean on a branch that could not be merged in time; kept as

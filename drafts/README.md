@@ -9,7 +9,12 @@ library cell.
 | `rmux8_2` | `drafts/rmux8_2/` | double-height, 31 sites, rows written by hand: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match, XOR none (measured on the dbl branch) | the exhaustive truth-table check (2 x 2048 vectors per corner in one transient) stops in ngspice at 3.83 us with "timestep too small" on source S1 at tt; with method=gear it runs but far too slowly for CI. Needs a shorter vector set for wide multiplexers (every data input under every select code with the other inputs opposite, not all 2048 combinations) before it can enter `cells/`. |
 | `lut4_1` | `wip/lut4_1/` (not here: `tests/test_procedural_double.py` routes every double-height draft) | schematic, Verilog model, definition, a script writing the rows | the procedural router has 5 met1 tracks; each 4-input group needs A0, A0B, A1, A1B on separate tracks in both rows, leaving one track for the group-spanning level-3/4 nodes and the pins (`wip/lut4_1/README.md`). Needs met2 in the router or another split of the tree across the rows. |
 
-`rmux4_1` and `lut2_1` (double-height, 13 sites) moved to `cells/` in this
-round. `rmux8_2`'s rows are column-aligned so the level-1/2 nodes of each
+`rmux4_1` and `lut2_1` (double-height, 13 sites: S0 inverter and both
+first-level chains in the bottom row, S1 inverter, second level and output
+buffer in the top row) pass Magic and KLayout DRC (taps and abutment), LVS,
+XOR and the exhaustive function check at tt and ss (measured on the mux
+branch with the cell in `cells/`); their Liberty characterisation did not
+finish in the session (the input-pin stage is 900 simulations per corner for
+six inputs), so they wait here. `rmux8_2`'s rows are column-aligned so the level-1/2 nodes of each
 4-input group cross the VPWR rail in li1. `rmux8_2` is about 1.2-1.4x the area of a kit mux4/mux2 tree; the
 linear-matrix generator gives each transmission gate its own contact columns.
