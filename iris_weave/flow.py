@@ -92,6 +92,15 @@ def gds_checks(gds: Path, name: str, work: str) -> tuple[dict, dict, dict, dict]
     return mag, kl, mrules, krules
 
 
+def load_cell(name: str) -> cellsrc.Cell:
+    """A library cell (cells/), or a draft (drafts/) when no library cell has
+    that name: drafts are signed off by the same stages, the library report
+    covers cells/ only."""
+    if (paths.CELLS / name).is_dir() or not (paths.DRAFTS / name).is_dir():
+        return cellsrc.load(name)
+    return cellsrc.load(name, root=paths.DRAFTS)
+
+
 def run_cell(name: str, corners=tuple(tech.CORNERS)) -> CellResult:
     with paths.lock(f"cell_{name}"):       # one build of a cell at a time
         return _run_cell(name, corners)
@@ -99,7 +108,7 @@ def run_cell(name: str, corners=tuple(tech.CORNERS)) -> CellResult:
 
 def _run_cell(name: str, corners) -> CellResult:
     t0 = time.time()
-    cell = cellsrc.load(name)
+    cell = load_cell(name)
     res = CellResult(name, cell.generator)
     gds = build_layout(cell)
     res.width, res.height = arrays.cell_size(gds, name)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
+DRAFTS = ROOT / "drafts"
 BUILD = ROOT / "build"
 TESTS = ROOT / "tests"
 

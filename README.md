@@ -38,8 +38,6 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 | `cfglat_1` | configuration latch, transparent while GATE=1 | 2.72 | procedural |
 | `tgff_1` | transmission-gate master-slave flop (Fig. 1 of the soft-error study) | 2.72 | procedural |
 | `c2mff_1` | modified clocked-CMOS master-slave flop (Fig. 2) | 2.72 | procedural |
-| `sdynff_1` | semi-dynamic pulsed flop, keeper on X, clock buffer ahead of the pulse chain (Fig. 3) | 5.44 | procedural |
-| `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
 | `rtbuf_2` | fabric: tri-state routing driver, Z = A while TE = 1 (drive 2, Liberty `three_state`, Verilog `bufif1`) | 2.72 | procedural |
 | `sbpass_1` | fabric: switch-box pass gate, tracks T0 and T1 joined while C = 1 (8 transmission-gate fingers; DC test instead of a truth table) | 2.72 | procedural |
 
@@ -55,14 +53,19 @@ measures on-resistance and off-leakage on the extracted netlist at tt and ss
 against the limits stated in the cell's `dc_test`). Area beside the kit:
 `reports/area.md` (`python -m iris_weave.views.area`).
 
-`tests/test_sdynff.py` checks the semi-dynamic flop at ss (100 C, 1.60 V):
+`tests/test_sdynff.py` checks the semi-dynamic flop (a draft: `flow.run_cell`
+signs drafts off by the same stages) at ss (100 C, 1.60 V):
 keeper margin of node X against worst-case leakage and an injected charge,
 the narrowest internal pulse, and a planted fault (keeper deleted) that the
 keeper test must catch. A pulsed flop's output stage is clocked, so its
 definition states `clock_hold_ns` (1.0 for sdynff_1): the characteriser holds
 the clock active at least that long around a measured edge.
 
-Not in the library yet (`drafts/README.md`): `rmux4_1` and `lut2_1`
+Not in the library yet (`drafts/README.md`): `sdynff_1` (Fig. 3, semi-dynamic
+pulsed flop, keeper on X, clock buffer ahead of the pulse chain) and `saff_1`
+(Fig. 4, sense-amplifier flop with NAND SR latch), both double-height with
+clean DRC, LVS, XOR and function at tt and ss, Liberty not finished;
+`rmux4_1` and `lut2_1`
 (double-height, clean layout and function; Liberty not finished), `rmux8_2` (clean layout; its
 exhaustive function check is too long for one transient), `lut4_1` (sources in
 `wip/lut4_1/`; the 5-track router does not close it), `cfgbank8_1` and
