@@ -119,7 +119,10 @@ def test_storage_cells_include_drafts():
 def test_datasheets_show_the_committed_qcrit():
     """Each storage cell's datasheet row holds the weakest record of reports/qcrit.json."""
     data = json.loads(ser.REPORT_JSON.read_text())
-    for cell in paths.all_cells():
+    storage = [c for c in paths.all_cells()
+               if json.loads((paths.CELLS / c / "definition.json").read_text()).get("storage_nodes")]
+    assert storage
+    for cell in storage:
         assert cell in data["cells"], f"{cell} missing in {ser.REPORT_JSON}: run make ser"
         text = (paths.CELLS / cell / f"{cell}.md").read_text()
         clk = "CLK" if data["cells"][cell]["function"] == "flop" else "GATE"

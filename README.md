@@ -70,7 +70,7 @@ clean DRC, LVS, XOR and function at tt and ss, Liberty not finished;
 exhaustive function check is too long for one transient), `lut4_1` (sources in
 `wip/lut4_1/`; the 5-track router does not close it), `cfgbank8_1` and
 `sdynbank4_1` (clean on a branch that could not be merged in time; kept as
-`drafts/banks/bank-branch.patch` with their measured state).
+`wip/banks/bank-branch.patch` with their measured state).
 
 ## What CI checks, and how long it takes
 
