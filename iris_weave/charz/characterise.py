@@ -132,7 +132,8 @@ def characterise(cell: str, corner: str, netlist: Path | None = None,
     vdd = cor.vdd
     slews = [SLEWS[i] for i in sample.slew]
     cslews = [CONSTRAINT_SLEWS[i] for i in sample.constraint]
-    loads = [loads_for(spec)[i] for i in sample.load]
+    all_loads = loads_for(spec)
+    loads = [all_loads[i] for i in sample.load]
     data: dict = {"cell": cell, "corner": corner, "vdd": vdd, "temp": cor.temp,
                   "process": cor.process,
                   "spec": {"kind": spec.kind, "clock": spec.clock, "data": spec.data,
