@@ -59,16 +59,19 @@ class Seq:
 def capture(spec: Spec, s: Seq, iq: int, load: float = 0.0):
     """Store iq in a sequential cell, leaving the clock/enable inactive.
 
-    The clock stays active for SETTLE.  (A cell whose output node is itself
-    a storage node -- saff_1's NAND SR latch -- needs the clock active until
-    Q has flipped through the load; that change, made on the flops branch,
-    is held back until every committed Liberty is re-characterised with it:
-    see drafts/README.md.)  ``load`` is accepted for that change."""
+    The clock stays active, and the sequence waits after it returns, for
+    gap(DEFAULT_RAMP, load): in a cell whose output node is itself a storage
+    node (the NAND SR latch of a sense-amplifier flop drives Q directly) the
+    value is written only while the clock is active, and through the output
+    load that takes as long as the output transition.  A fixed SETTLE here
+    returned the clock before Q had flipped at large loads (ss), the latch
+    restored the old value and the measured edge then had nothing to move."""
     c, d, a = spec.clock, spec.data, spec.clock_active
+    g = max(gap(DEFAULT_RAMP, load), spec.clock_hold)
     s.set(c, 1 - a)
     s.set(d, iq)
-    s.set(c, a)
-    s.set(c, 1 - a)
+    s.set(c, a, wait=g)
+    s.set(c, 1 - a, wait=g)
 
 
 def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, list[Event]]:
