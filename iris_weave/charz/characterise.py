@@ -66,13 +66,25 @@ def loads_for(spec: Spec) -> list[float]:
 
 def extracted(cell: str) -> Path:
     """Layout and Magic extraction (with parasitic C) of the cell, done afresh
-    in build/signoff/charz_<cell>/ (the same stages as flow.run_cell)."""
+    in build/signoff/charz_<cell>/ (the same stages as flow.run_cell).
+
+    Processes (test workers) that extract the same cell wait for each other,
+    and each gets its own copy of the netlist (build/charz/netlists/), so a
+    later extraction by another process never rewrites a netlist that this
+    one's ngspice runs are reading."""
     from iris_weave import flow
     from iris_weave.signoff import extract
     c = cellsrc.load(cell)
-    gds = flow.build_layout(c, paths.BUILD / "charz" / "gds" / f"{cell}.gds")
     ports = list(c.pins) + list(cellsrc.POWER_PINS)
-    return Path(extract.extract(gds, cell, ports=ports, workname=f"charz_{cell}").pex)
+    snap = paths.BUILD / "charz" / "netlists" / f"{cell}.{os.getpid()}.pex.spice"
+    snap.parent.mkdir(parents=True, exist_ok=True)
+    with paths.lock(f"charz_{cell}"):
+        gds = flow.build_layout(c, paths.BUILD / "charz" / "gds" / f"{cell}.gds")
+        pex = Path(extract.extract(gds, cell, ports=ports, workname=f"charz_{cell}").pex)
+        tmp = snap.with_suffix(".tmp")
+        tmp.write_text(pex.read_text())
+        tmp.replace(snap)
+    return snap
 
 
 def area(cell: str) -> float:
@@ -206,7 +218,7 @@ def _arcs(spec: Spec, run: _Runner, slews: list[float], loads: list[float],
                 v0 = r.value(arc.output, ev.t) / vdd
                 if (v0 > SLEW_LOW) if ev.out_rising else (v0 < SLEW_HIGH):
                     raise RuntimeError(f"{spec.cell}: arc {arc.related}->{arc.output} "
-                                       f"slew {SLEWS[i]} load {loads[j]}: output at "
+                                       f"slew {slews[i]} load {loads[j]}: output at "
                                        f"{v0:.2f} vdd before the edge, not the opposite "
                                        f"value (the state was not set up)")
                 tin = r.cross(arc.related, 0.5, ev.rising_in, ev.t - 1e-12)

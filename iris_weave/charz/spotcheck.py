@@ -127,9 +127,6 @@ def compare(committed: list[str], regen: list[str]) -> tuple[int, list[str]]:
     return n, diffs
 
 
-def extracted(cell: str) -> Path:
-    with paths.lock(f"charz_{cell}"):       # test workers share the extraction folder
-        return ch.extracted(cell)
 
 
 def check(cell: str, corner: str, lib: Path | None = None,
@@ -138,7 +135,7 @@ def check(cell: str, corner: str, lib: Path | None = None,
     with the committed Liberty (and at tt the committed Verilog model)."""
     lib = Path(lib or liberty.lib_path(corner))
     model = Path(model or paths.CELLS / cell / f"{cell}.v")
-    d = ch.characterise(cell, corner, extracted(cell), SAMPLE)
+    d = ch.characterise(cell, corner, ch.extracted(cell), SAMPLE)
     (ch.workroot(corner, cell + "__sample") / "data.json").write_text(json.dumps(d, indent=1))
     return compare_data(d, lib, model)
 
