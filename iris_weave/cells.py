@@ -77,6 +77,14 @@ class Cell:
         return [p for p, d in self.pins.items() if d == "inout"]
 
 
+def load_any(name: str) -> Cell:
+    """A library cell (cells/), or else a draft (drafts/) of that name: drafts
+    are signed off by the same stages; the library's views cover cells/ only."""
+    if (paths.CELLS / name).is_dir() or not (paths.DRAFTS / name).is_dir():
+        return load(name)
+    return load(name, root=paths.DRAFTS)
+
+
 def load(name: str, root: Path | None = None) -> Cell:
     folder = (root or paths.CELLS) / name
     if not folder.is_dir():

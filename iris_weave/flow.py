@@ -92,13 +92,7 @@ def gds_checks(gds: Path, name: str, work: str) -> tuple[dict, dict, dict, dict]
     return mag, kl, mrules, krules
 
 
-def load_cell(name: str) -> cellsrc.Cell:
-    """A library cell (cells/), or a draft (drafts/) when no library cell has
-    that name: drafts are signed off by the same stages, the library report
-    covers cells/ only."""
-    if (paths.CELLS / name).is_dir() or not (paths.DRAFTS / name).is_dir():
-        return cellsrc.load(name)
-    return cellsrc.load(name, root=paths.DRAFTS)
+load_cell = cellsrc.load_any
 
 
 def run_cell(name: str, corners=tuple(tech.CORNERS)) -> CellResult:

@@ -103,11 +103,10 @@ def test_frame_refuses_other_heights():
 # double-height layouts in the library, and in drafts/ (cells whose layout is
 # signed off but whose characterisation is not, see drafts/README.md): both
 # exercise the double-height template
-DRAFTS = paths.ROOT / "drafts"
+DRAFTS = paths.DRAFTS
 
 
-def _load(name):
-    return cells.load(name) if (paths.CELLS / name).is_dir() else cells.load(name, root=DRAFTS)
+_load = cells.load_any
 
 
 DOUBLE_CELLS_ANY = [n for n in paths.all_cells() + sorted(p.name for p in DRAFTS.iterdir() if p.is_dir())

@@ -46,7 +46,7 @@ from pathlib import Path
 from .. import cells as cellsrc
 from .. import paths
 
-DRAFTS = paths.ROOT / "drafts"
+DRAFTS = paths.DRAFTS
 # drafts placed in the tile too (double-height rows): extend here
 BLOCK_DRAFTS = ("sdynff_1",)
 # function -> role; "comb" is split by role_of() into "driver" and "logic"
@@ -61,12 +61,9 @@ class BlockError(RuntimeError):
 
 
 def load_all() -> list[cellsrc.Cell]:
-    out = [cellsrc.load(n) for n in paths.all_cells()]
-    have = {c.name for c in out}
-    for n in BLOCK_DRAFTS:
-        if n not in have and (DRAFTS / n).is_dir():
-            out.append(cellsrc.load(n, root=DRAFTS))
-    return out
+    names = paths.all_cells()
+    names += [n for n in BLOCK_DRAFTS if n not in names and (paths.DRAFTS / n).is_dir()]
+    return [cellsrc.load_any(n) for n in names]
 
 
 def is_draft(cell: cellsrc.Cell) -> bool:

@@ -59,7 +59,7 @@ STRIKE_DELAY = 0.25e-9   # strike this long after the clock's 50 % crossing
 KIT_FLOP = fb.KIT_FLOP
 KIT_LATCH = "sky130_fd_sc_hd__dlxtp_1"
 KIT_OF = {"flop": KIT_FLOP, "latch": KIT_LATCH}
-DRAFTS = paths.ROOT / "drafts"
+DRAFTS = paths.DRAFTS
 REPORT_JSON = paths.ROOT / "reports" / "qcrit.json"
 REPORT_MD = paths.ROOT / "reports" / "qcrit.md"
 SUPPLIES = {"VPWR", "VPB", "VGND", "VNB"}
@@ -171,13 +171,6 @@ class Dut:
     how: str                 # where the storage nodes come from
 
 
-def _folder(name: str) -> Path:
-    for root in (paths.CELLS, DRAFTS):
-        if (root / name / "definition.json").is_file():
-            return root
-    raise SerError(f"no cell {name} in cells/ or drafts/")
-
-
 def storage_cells() -> list[str]:
     """Every cell of cells/ and drafts/ whose definition.json lists storage_nodes."""
     out = {}
@@ -217,7 +210,10 @@ def dut(name: str) -> Dut:
         fn = "latch" if "GATE" in d.ports else "flop"
         return Dut(name, fn, "GATE" if fn == "latch" else "CLK", d.netlist, nodes,
                    "topology of the kit SPICE netlist")
-    cell = cellsrc.load(name, root=_folder(name))
+    try:
+        cell = cellsrc.load_any(name)
+    except cellsrc.CellSourceError as e:
+        raise SerError(str(e)) from None
     clock = next(p for p in CLOCK_PINS if p in cell.pins)
     return Dut(name, cell.function, clock, _own_extraction(cell), list(cell.storage),
                "definition.json (labelled in the layout)")
