@@ -76,6 +76,24 @@ class Cell:
     def inouts(self) -> list[str]:
         return [p for p, d in self.pins.items() if d == "inout"]
 
+    @property
+    def power_pins(self) -> tuple[str, ...]:
+        """A cell with its own well taps (definition.json ``"well_taps": true``)
+        ties its wells to the rails inside, so, like the kit's tapvpwrvgnd_1,
+        it has only VGND and VPWR; every other cell also has VNB and VPB."""
+        return ("VGND", "VPWR") if self.extra.get("well_taps") else POWER_PINS
+
+    @property
+    def bits(self) -> list[tuple[str, str]]:
+        """(D, Q) pins of each bit of a multi-bit storage cell (definition.json
+        ``bits``); empty for a single-bit cell."""
+        return [tuple(b) for b in self.extra.get("bits", [])]
+
+    @property
+    def clock(self) -> str:
+        """The clock (flop) or enable (latch) pin."""
+        return self.extra.get("clock", "CLK" if self.function == "flop" else "GATE")
+
 
 def load(name: str, root: Path | None = None) -> Cell:
     folder = (root or paths.CELLS) / name
@@ -107,8 +125,33 @@ def load(name: str, root: Path | None = None) -> Cell:
         pins[p["name"]] = p["direction"]
     cell = Cell(name, folder, d.get("description", ""), pins, list(d.get("storage_nodes", [])),
                 d["generator"], d["function"], float(d.get("height", tech.HD_ROW.height)), d)
+    _check_bits(cell, dpath)
     check_cdl(cell)
     return cell
+
+
+def _check_bits(cell: Cell, dpath: Path) -> None:
+    """A multi-bit cell: every bit a [D, Q] pair of an input and an output, no
+    pin in two bits, and the clock the only other input."""
+    bits = cell.extra.get("bits")
+    if bits is None:
+        return
+    if not isinstance(bits, list) or len(bits) < 2:
+        raise CellSourceError(f"{dpath}: 'bits' must list at least two [D, Q] pairs")
+    seen = set()
+    for b in bits:
+        if not (isinstance(b, list) and len(b) == 2):
+            raise CellSourceError(f"{dpath}: bit {b!r} is not a [D, Q] pair")
+        d, q = b
+        if cell.pins.get(d) != "input" or cell.pins.get(q) != "output":
+            raise CellSourceError(f"{dpath}: bit {b!r}: {d} must be an input and {q} an output")
+        if d in seen or q in seen:
+            raise CellSourceError(f"{dpath}: bit {b!r} shares a pin with another bit")
+        seen |= {d, q}
+    rest = [p for p in cell.pins if p not in seen]
+    if rest != [cell.clock]:
+        raise CellSourceError(f"{dpath}: pins outside 'bits' must be the clock {cell.clock} "
+                              f"alone, found {rest}")
 
 
 def check_cdl(cell: Cell) -> None:
@@ -123,7 +166,7 @@ def check_cdl(cell: Cell) -> None:
     sub = nl.subckts.get(cell.name)
     if sub is None:
         raise CellSourceError(f"{path}: no .SUBCKT {cell.name}")
-    want = set(cell.pins) | set(POWER_PINS)
+    want = set(cell.pins) | set(cell.power_pins)
     have = set(sub.ports)
     if want - have:
         raise CellSourceError(f"{path}:{sub.lineno}: .SUBCKT {cell.name} lacks pin(s) "

@@ -92,6 +92,7 @@ RULES: dict[str, float] = {
     "licon.2": 0.17,       # spacing
     "licon.5a": 0.04,      # diff enclosure of licon
     "licon.5c": 0.06,      # diff enclosure of licon, one of two opposite sides
+    "licon.7": 0.12,       # tap enclosure of licon, one of two adjacent sides
     "licon.8": 0.05,       # poly enclosure of licon
     "licon.8a": 0.08,      # poly enclosure of licon, one of two opposite sides
     "licon.11": 0.055,     # licon on diff to gate spacing

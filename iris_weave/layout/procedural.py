@@ -44,7 +44,7 @@ from pathlib import Path
 
 from .. import tech
 from ..tech import HD_ROW as T, RULES as R
-from .template import CellLayout, draw_cell_frame, site_width
+from .template import TAP_HOLE_HW, CellLayout, draw_cell_frame, site_width
 
 POWER = {"VGND", "VPWR"}
 
@@ -71,6 +71,8 @@ PAD_A = ND_Y0 + WN_MAX + R["licon.14"] + LICON / 2                # n-gate pad l
 PAD_B = PAD_A + LICON + 2 * R["li.5"] + R["li.3"]                 # p-gate pad licon centre (1.43)
 PAD_M = (PAD_A + PAD_B) / 2                                       # full-gate pad licon centre
 NPC_ENC = R["licon.15"]
+TAP_IMPLANT_HW = DIFF_END + R["nsd.5a"]                           # tap implant patch, half width
+assert abs(TAP_IMPLANT_HW - TAP_HOLE_HW) < 1e-9                  # the frame's hole fits the patch
 
 
 def _tracks() -> list[float]:
@@ -113,6 +115,7 @@ class Column:
     p: str | None
     wn: float = 0.0         # nfet / n-diffusion width at this column
     wp: float = 0.0         # pfet / p-diffusion width at this column
+    tap: bool = False       # a well-tap column (ptap VGND, ntap VPWR)
 
     def ndiff(self) -> tuple[float, float]:
         return ND_Y0, ND_Y0 + self.wn
@@ -200,6 +203,10 @@ def _parse_row(cols: list, path, where: str, x0: float, wn: float, wp: float) ->
     columns = []
     for i, entry in enumerate(cols):
         kind = "C" if i % 2 == 0 else "G"
+        if kind == "C" and isinstance(entry, list) and len(entry) == 3 and entry[2] == {"tap": True}:
+            _check_tap(path, pre, cols, i)
+            columns.append(Column("C", tech.snap(x0 + i * COL), "VGND", "VPWR", wn, wp, tap=True))
+            continue
         ok = isinstance(entry, list) and (len(entry) == 2 or (
             kind == "G" and len(entry) == 3 and isinstance(entry[2], dict)))
         if not ok:
@@ -221,6 +228,27 @@ def _parse_row(cols: list, path, where: str, x0: float, wn: float, wp: float) ->
         col.wn = max(wns) if wns else wn
         col.wp = max(wps) if wps else wp
     return columns
+
+
+def _check_tap(path, pre: str, cols: list, i: int) -> None:
+    """A well-tap column ``["VGND", "VPWR", {"tap": true}]``: ptap by the VGND
+    rail, ntap by VPWR, with no diffusion in the gate columns either side (so
+    the tap keeps difftap.3 from every diffusion and its own implant fits)."""
+    if cols[i][:2] != ["VGND", "VPWR"]:
+        raise LayoutSourceError(f"{path}: {pre}column {i}: a tap column is [\"VGND\", \"VPWR\", "
+                                f"{{\"tap\": true}}]")
+    if not (0 < i < len(cols) - 1) or cols[i - 1] != [None, None] or cols[i + 1] != [None, None]:
+        raise LayoutSourceError(f"{path}: {pre}column {i}: a tap column needs a broken gate "
+                                f"column [null, null] on both sides")
+
+
+def tap_xs(rows: list[list[Column]]) -> list[float]:
+    """x of the tap columns; a double-height cell taps both rows at the same x
+    (the implant patches of the two rows meet at the shared VPWR rail)."""
+    per = [sorted(c.x for c in cols if c.tap) for cols in rows]
+    if any(p != per[0] for p in per):
+        raise LayoutSourceError("tap columns differ between the rows of a double-height cell")
+    return per[0]
 
 
 # ---------------------------------------------------------------------------
@@ -642,10 +670,11 @@ def draw(pl: Placement) -> CellLayout:
             li_boxes.append((net, (x - LI_W / 2, lo, x + LI_W / 2, hi)))
 
     c = CellLayout(pl.cell, pl.width, height=pl.height)
+    taps = tap_xs(pl.rows)
     if pl.nrows == 1:
-        draw_cell_frame(c)
+        draw_cell_frame(c, taps=taps)
     else:
-        _draw_double_frame(c, li_boxes)
+        _draw_double_frame(c, li_boxes, taps)
     for ri, cols in enumerate(pl.rows):
         if ri == 0:
             _draw_devices(c, cols)
@@ -689,14 +718,14 @@ def draw(pl: Placement) -> CellLayout:
     return c
 
 
-def _draw_double_frame(c: CellLayout, li_boxes) -> None:
+def _draw_double_frame(c: CellLayout, li_boxes, taps=()) -> None:
     """Frame of a double-height cell.  Signal li1 crossing the middle VPWR rail
     cuts the rail's li1 (li.3 either side); every VPWR li1 that ends on the
     middle rail must still land on a piece of it (tied to met1 by mcons)."""
     mid, lw = T.height, T.rail_li_width / 2
     cuts = [(b[0] - LI_S, b[2] + LI_S) for net, b in li_boxes
             if net not in POWER and b[1] < mid + lw + LI_S - 1e-9 and b[3] > mid - lw - LI_S + 1e-9]
-    pieces = draw_cell_frame(c, mid_cuts=cuts)
+    pieces = draw_cell_frame(c, mid_cuts=cuts, taps=taps)
     for net, b in li_boxes:
         if net == "VPWR" and b[1] - 1e-9 <= mid <= b[3] + 1e-9:
             if not any(a - 1e-9 <= b[0] and b[2] <= e + 1e-9 for a, e in pieces):
@@ -745,6 +774,22 @@ def _draw_devices(c: CellLayout, cols: list[Column]) -> None:
         xs = [p[0] for p in pad_ys]
         c.rect("npc", min(xs) - PAD_W / 2 - NPC_ENC, PAD_A - LICON / 2 - NPC_ENC,
                max(xs) + PAD_W / 2 + NPC_ENC, PAD_B + LICON / 2 + NPC_ENC)
+
+    # well taps: tap diffusion in place of the n and p diffusion of the column,
+    # each under its own implant (the frame leaves a hole in the other one)
+    for col in cols:
+        if not col.tap:
+            continue
+        ext = []
+        for (y0, y1) in (col.ndiff(), col.pdiff()):
+            ys = _licons(y0, y1)      # licon.7: tap beyond the contacts along y
+            y0 = min(y0, ys[0] - LICON / 2 - R["licon.7"])
+            y1 = max(y1, ys[-1] + LICON / 2 + R["licon.7"])
+            c.rect("tap", col.x - DIFF_END, y0, col.x + DIFF_END, y1)
+            ext.append((y0, y1))
+        hw = TAP_IMPLANT_HW
+        c.rect("psdm", col.x - hw, 0.0, col.x + hw, ext[0][1] + R["nsd.5a"])
+        c.rect("nsdm", col.x - hw, ext[1][0] - R["nsd.5a"], col.x + hw, T.height)
 
     # diffusion contacts
     for col in cols:

@@ -67,7 +67,7 @@ class CellLayout:
 
 
 def draw_row_frame(c: CellLayout, y0: float = 0.0, flip: bool = False,
-                   top_li_rail: bool = True) -> None:
+                   top_li_rail: bool = True, taps=()) -> None:
     """Rails, wells, implants, boundary markers of one hd row at y0.
 
     flip=True mirrors the row in y (VPWR at the bottom), which is how the
@@ -85,9 +85,12 @@ def draw_row_frame(c: CellLayout, y0: float = 0.0, flip: bool = False,
 
     ov = T.nwell_overhang
     R("nwell", -ov, T.nwell_bottom, w + ov, h + ov)
-    R("nsdm", 0, -T.implant_overhang, w, T.nsdm_top)
-    R("psdm", 0, T.psdm_bottom, w, h + T.implant_overhang)
-    R("hvtp", 0, T.hvtp_bottom, w, h)
+    # implants and hvtp, with a hole at every well-tap column (taps: x centres;
+    # the tap draws its own opposite implant there)
+    for xa, xb in _spans(w, taps):
+        R("nsdm", xa, -T.implant_overhang, xb, T.nsdm_top)
+        R("psdm", xa, T.psdm_bottom, xb, h + T.implant_overhang)
+        R("hvtp", xa, T.hvtp_bottom, xb, h)
     rw = T.rail_m1_width / 2
     R("met1", 0, -rw, w, rw)
     R("met1", 0, h - rw, w, h + rw)
@@ -103,6 +106,25 @@ def draw_row_frame(c: CellLayout, y0: float = 0.0, flip: bool = False,
         R("mcon", x - ct, -ct, x + ct, ct)
         if top_li_rail:
             R("mcon", x - ct, h - ct, x + ct, h + ct)
+
+
+# half width of the implant hole at a well-tap column: the tap (as wide as a
+# contact column's diffusion) plus the implant's enclosure of it
+TAP_HOLE_HW = RULES["licon.1"] / 2 + RULES["licon.5a"] + RULES["nsd.5a"]
+
+
+def _spans(w: float, taps) -> list[tuple[float, float]]:
+    """[0, w] less a hole of TAP_HOLE_HW either side of each tap x."""
+    out, x = [], 0.0
+    for t in sorted(taps):
+        out.append((x, t - TAP_HOLE_HW))
+        x = t + TAP_HOLE_HW
+    out.append((x, w))
+    for a, b in out:
+        if b - a < RULES["nsd.1"] - 1e-9:
+            raise ValueError(f"implant piece {a:.3f}..{b:.3f} narrower than nsd.1 (tap too "
+                             f"close to another tap or the cell edge)")
+    return out
 
 
 def middle_rail_pieces(width: float, cuts) -> list[tuple[float, float]]:
@@ -134,7 +156,7 @@ def _draw_middle_rail(c: CellLayout, cuts) -> list[tuple[float, float]]:
     return pieces
 
 
-def draw_cell_frame(c: CellLayout, mid_cuts=()) -> list[tuple[float, float]]:
+def draw_cell_frame(c: CellLayout, mid_cuts=(), taps=()) -> list[tuple[float, float]]:
     """Frame of a single (2.72 um) or double (5.44 um) height cell.
 
     Double height: VGND on both outer rails, VPWR shared in the middle; the
@@ -147,22 +169,24 @@ def draw_cell_frame(c: CellLayout, mid_cuts=()) -> list[tuple[float, float]]:
         raise ValueError(f"{c.name}: height {c.height} is neither one nor two hd rows")
     pieces = []
     if rows == 1:
-        draw_row_frame(c)
+        draw_row_frame(c, taps=taps)
     else:
-        draw_row_frame(c, y0=0.0, flip=False, top_li_rail=False)
-        draw_row_frame(c, y0=T.height, flip=True, top_li_rail=False)
+        draw_row_frame(c, y0=0.0, flip=False, top_li_rail=False, taps=taps)
+        draw_row_frame(c, y0=T.height, flip=True, top_li_rail=False, taps=taps)
         pieces = _draw_middle_rail(c, mid_cuts)
     c.rect("areaid.standardc", 0, 0, c.width, c.height)
     c.rect("prBoundary.boundary", 0, 0, c.width, c.height)
     # power and well ports, on the rails as the kit's cells have them
     rw = T.rail_m1_width / 2
     c.pin("VGND", "met1", (0, -rw, c.width, rw))
-    c.label("pwell.label", "VNB", c.width / 2, 0.0)
-    c.rect("pwell.pin", c.width / 2 - 0.085, -0.085, c.width / 2 + 0.085, 0.085)
+    if not taps:     # a tapped cell ties its wells to the rails: no VNB/VPB pins
+        c.label("pwell.label", "VNB", c.width / 2, 0.0)
+        c.rect("pwell.pin", c.width / 2 - 0.085, -0.085, c.width / 2 + 0.085, 0.085)
     vy = T.height
     c.pin("VPWR", "met1", (0, vy - rw, c.width, vy + rw))
-    c.label("nwell.label", "VPB", c.width / 2, vy)
-    c.rect("nwell.pin", c.width / 2 - 0.085, vy - 0.085, c.width / 2 + 0.085, vy + 0.085)
+    if not taps:
+        c.label("nwell.label", "VPB", c.width / 2, vy)
+        c.rect("nwell.pin", c.width / 2 - 0.085, vy - 0.085, c.width / 2 + 0.085, vy + 0.085)
     if rows == 2:
         top = 2 * T.height
         c.rect("met1.pin", 0, top - rw, c.width, top + rw)

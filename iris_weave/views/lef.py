@@ -220,16 +220,22 @@ def macro_from_gds(cell: cellsrc.Cell, gds: Path) -> Macro:
         raise LefError(f"{what}: met1.pin shapes named {sorted(set(m1_pins) - {'VGND', 'VPWR'})}")
 
     nw_pin = g.named_shapes("nwell.pin", "nwell.label")
-    if set(nw_pin) != {"VPB"}:
-        raise LefError(f"{what}: nwell.pin shapes named {sorted(nw_pin)}, expected VPB")
-    vpb = g.region("nwell").interacting(nw_pin["VPB"])
-    if vpb.is_empty():
-        raise LefError(f"{what}: VPB pin shape lies on no nwell")
     pw_pin = g.named_shapes("pwell.pin", "pwell.label")
-    if set(pw_pin) != {"VNB"}:
-        raise LefError(f"{what}: pwell.pin shapes named {sorted(pw_pin)}, expected VNB")
+    wells = "VPB" in cell.power_pins
+    if not wells:      # a cell with its own well taps: wells tied inside, rails only
+        if nw_pin or pw_pin:
+            raise LefError(f"{what}: a cell with its own well taps has well pins "
+                           f"{sorted(set(nw_pin) | set(pw_pin))}")
+    else:
+        if set(nw_pin) != {"VPB"}:
+            raise LefError(f"{what}: nwell.pin shapes named {sorted(nw_pin)}, expected VPB")
+        vpb = g.region("nwell").interacting(nw_pin["VPB"])
+        if vpb.is_empty():
+            raise LefError(f"{what}: VPB pin shape lies on no nwell")
+        if set(pw_pin) != {"VNB"}:
+            raise LefError(f"{what}: pwell.pin shapes named {sorted(pw_pin)}, expected VNB")
 
-    for name in sorted(("VGND", "VPWR", "VPB", "VNB")):
+    for name in sorted(cell.power_pins):
         if name in ("VGND", "VPWR"):
             layers = {"met1": rects(m1_pins[name], f"{what} {name}")}
         elif name == "VPB":
@@ -417,7 +423,7 @@ def check_against_gds(m: Macro, gds: Path, cell: cellsrc.Cell) -> list[str]:
     nw_pin = g.named_shapes("nwell.pin", "nwell.label")
     pw_pin = g.named_shapes("pwell.pin", "pwell.label")
     li1, met1 = g.region("li1"), g.region("met1")
-    want = set(cell.pins) | set(cellsrc.POWER_PINS)
+    want = set(cell.pins) | set(cell.power_pins)
     have = {p.name for p in m.pins}
     if want != have:
         bad.append(f"{m.name}: LEF pins {sorted(have)} differ from the cell's {sorted(want)}")
