@@ -35,6 +35,12 @@ def build_layout(cell: cellsrc.Cell, out: Path | None = None) -> Path:
 
 
 def vector_set(cell: cellsrc.Cell) -> dict:
+    if cell.bits:      # multi-bit storage: every bit, neighbours with different data
+        ds = [d for d, _ in cell.bits]
+        if cell.function == "latch":
+            return vectors.latch_bank_vectors(ds, gate=cell.clock)
+        if cell.function == "flop":
+            return vectors.flop_bank_vectors(cell.clock, ds)
     if cell.function == "latch":
         return vectors.latch_vectors(d="D", gate="GATE")
     if cell.function == "flop":
@@ -114,7 +120,7 @@ def _run_cell(name: str, corners) -> CellResult:
     res.width, res.height = arrays.cell_size(gds, name)
     res.sites = int(round(res.width / tech.HD_ROW.site))
     res.magic_drc, res.klayout_drc, res.magic_rules, res.klayout_rules = gds_checks(gds, name, name)
-    ports = list(cell.pins) + list(cellsrc.POWER_PINS)
+    ports = list(cell.pins) + list(cell.power_pins)
     ext = extract.extract(gds, name, ports=ports)
     res.pex = str(ext.pex)
     lv = lvs.lvs(ext.lvs, cell.cdl, name)

@@ -1,4 +1,5 @@
-"""Double-height combinational drafts (drafts/rmux8_2, drafts/lut4_1): layout
+"""Double-height drafts (drafts/rmux8_2, drafts/lut4_1, and the multi-bit
+storage banks drafts/cfgbank8_1, drafts/sdynbank4_1): layout
 from their layout.json, Magic and KLayout DRC between taps and in the
 abutment array, extraction, netgen LVS against the hand-written CDL, XOR
 against the kit.  The library flow reads only cells/, so these run here
@@ -17,7 +18,7 @@ from iris_weave import cells, flow, paths, tech
 from iris_weave.signoff import arrays, extract, lvs, xor
 
 DRAFTS = paths.ROOT / "drafts"
-NAMES = ["rmux8_2", "lut4_1"]
+NAMES = ["rmux8_2", "lut4_1", "cfgbank8_1", "sdynbank4_1"]
 
 
 def signoff(name: str) -> dict:
@@ -26,7 +27,7 @@ def signoff(name: str) -> dict:
     gds = flow.build_layout(c, paths.work("drafts", name) / f"{name}.gds")
     w, h = arrays.cell_size(gds, name)
     mag, kl, mrules, krules = flow.gds_checks(gds, name, work)
-    ext = extract.extract(gds, name, ports=list(c.pins) + list(cells.POWER_PINS), workname=work)
+    ext = extract.extract(gds, name, ports=list(c.pins) + list(c.power_pins), workname=work)
     lv = lvs.lvs(ext.lvs, c.cdl, name, workname=work)
     return {"cell": name, "width": w, "height": h, "sites": int(round(w / tech.HD_ROW.site)),
             "magic": mag, "klayout": kl, "magic_rules": mrules, "klayout_rules": krules,

@@ -254,7 +254,7 @@ def _lvs(c, gds, tag, ports=None):
     w = f"fault2_{tag}_{uuid.uuid4().hex[:6]}"
     refused = None
     try:
-        ports = ports or list(c.pins) + list(cells.POWER_PINS)
+        ports = ports or list(c.pins) + list(c.power_pins)
         netlist = extract.extract(gds, c.name, ports=ports, workname=w).lvs
     except SignoffError as e:
         refused = str(e)

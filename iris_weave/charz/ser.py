@@ -197,7 +197,7 @@ def _own_extraction(cell: cellsrc.Cell) -> Path:
     with paths.lock(f"ser_{cell.name}"):
         if not pex.is_file():
             gds = flow.build_layout(cell, paths.BUILD / "ser" / f"{cell.name}.gds")
-            extract.extract(gds, cell.name, ports=list(cell.pins) + list(cellsrc.POWER_PINS),
+            extract.extract(gds, cell.name, ports=list(cell.pins) + list(cell.power_pins),
                             workname=f"ser_{cell.name}")
     return pex
 
