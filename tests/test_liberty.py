@@ -8,6 +8,7 @@ import subprocess
 
 import pytest
 
+from iris_weave import cells as cells_mod
 from iris_weave import paths, tech
 from iris_weave.charz import spotcheck
 from libparse import parse
@@ -64,7 +65,7 @@ def test_kit_units_and_conventions(corner):
     cells = lib.sub("cell")
     assert {c.args[0] for c in cells} == set(paths.all_cells())
     for c in cells:
-        assert {g.args[0] for g in c.sub("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
+        assert {g.args[0] for g in c.sub("pg_pin")} == set(cells_mod.load(c.args[0]).power_pins)
         assert c.sub("ff") or c.sub("latch") or all(
             "function" in p.attrs for p in c.sub("pin") if p.attrs["direction"] == "output")
         for p in c.sub("pin"):

@@ -170,6 +170,10 @@ def _deck(job: Job, ports: list[str]) -> tuple[str, list[str]]:
     lines += src
     if not job.dut:
         lines += [f"R_{o} n_{o} 0 1e12" for o in outputs]
+        # ports no point drives or loads (the other bits' outputs of a multi-bit
+        # cell): give them a node, as their vectors are written too
+        lines += [f"R_{p} n_{p} 0 1e12" for p in ports
+                  if p not in POWER and p not in inputs and p not in outputs]
     vecs = ["v(n_%s)" % p for p in ports if p not in POWER] + ["i(Vvdd)"] + \
            [f"i(V_{p})" for p in inputs]
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]

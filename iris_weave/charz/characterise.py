@@ -75,7 +75,7 @@ def extracted(cell: str) -> Path:
     from iris_weave import flow
     from iris_weave.signoff import extract
     c = cellsrc.load(cell)
-    ports = list(c.pins) + list(cellsrc.POWER_PINS)
+    ports = list(c.pins) + list(c.power_pins)
     snap = paths.BUILD / "charz" / "netlists" / f"{cell}.{os.getpid()}.pex.spice"
     snap.parent.mkdir(parents=True, exist_ok=True)
     with paths.lock(f"charz_{cell}"):
@@ -155,14 +155,54 @@ def characterise(cell: str, corner: str, netlist: Path | None = None,
                            "three_state": spec.three_state},
                   "index": {"slew": slews, "load": loads, "constraint": cslews}}
 
+    if c.power_pins != cellsrc.POWER_PINS:     # a cell with its own well taps
+        data["power_pins"] = list(c.power_pins)
+    if spec.bits:
+        data["spec"]["bits"] = [list(b) for b in spec.bits]
+        pins, arcs = _bank(spec, run, slews, cslews, loads, vdd, data)
+    else:
+        pins, arcs = _one(spec, run, slews, cslews, loads, vdd, data)
+    return _finish(cell, corner, data, pins, arcs, t0, sample)
+
+
+def _bank(spec: Spec, run: _Runner, slews: list[float], cslews: list[float],
+          loads: list[float], vdd: float, data: dict):
+    """A multi-bit cell, bit by bit (``Spec.bit_spec``: the other data pins at 0).
+    Each bit gives its own D and Q pins, arcs and constraints; the clock pin's
+    capacitance and power come from bit 0 (the clock toggles with every bit's
+    data equal to its stored value, as in a single-bit cell), its minimum
+    pulse widths are the largest over the bits; leakage states are bit 0's
+    (the other bits store 0)."""
+    pins, arcs, cons = {}, [], []
+    for i, (d, q) in enumerate(spec.bits):
+        bp, ba = _one(spec.bit_spec(i), run, slews, cslews, loads, vdd, data,
+                      leakage=(i == 0))
+        cons += data.pop("constraints")
+        for a in ba:
+            a["data"] = d
+        arcs += ba
+        pins[d], pins[q] = bp[d], bp[q]
+        pins[q]["function"] = spec.functions[q]
+        if i == 0:
+            pins[spec.clock] = bp[spec.clock]
+        for k, v in bp[spec.clock].items():
+            if k.startswith("min_pulse_width_"):
+                pins[spec.clock][k] = max(v, pins[spec.clock].get(k, v))
+    data["constraints"] = cons
+    return pins, arcs
+
+
+def _one(spec: Spec, run: _Runner, slews: list[float], cslews: list[float],
+         loads: list[float], vdd: float, data: dict, leakage: bool = True):
     # the batches do not depend on each other: run them side by side
     with ThreadPoolExecutor(max_workers=4) as ex:
         f_pins = ex.submit(_input_pins, spec, run, slews)
-        f_leak = ex.submit(_leakage, spec, run)
+        f_leak = ex.submit(_leakage, spec, run) if leakage else None
         f_arcs = ex.submit(_arcs, spec, run, slews, loads, vdd)
         f_cons = ex.submit(_constraints, spec, run, cslews) if spec.sequential else None
         pins = f_pins.result()
-        data["leakage"], data["cell_leakage"] = f_leak.result()
+        if f_leak:
+            data["leakage"], data["cell_leakage"] = f_leak.result()
         arcs = f_arcs.result()
         if f_cons:
             data["constraints"], mpw = f_cons.result()
@@ -180,6 +220,11 @@ def characterise(cell: str, corner: str, netlist: Path | None = None,
             else:
                 a.pop(f"_{d}_in")
             a[f"{d}_power"] = e.tolist()
+    return pins, arcs
+
+
+def _finish(cell: str, corner: str, data: dict, pins: dict, arcs: list, t0: float,
+            sample: Sample) -> dict:
     data["area"] = area(cell)
     data["pins"] = pins
     data["arcs"] = arcs

@@ -102,7 +102,7 @@ def _sh(spec, kind, d_rise, sr, sc, loads, a):
     old = 1 - new
 
     def make(off: float):
-        s = Seq(spec.inputs, {c: 1 - a, d: 0})
+        s = Seq(spec.all_inputs, {c: 1 - a, d: 0})
         if latch:
             s.set(d, old)
             s.set(c, a)                       # transparent, output = old
@@ -154,7 +154,7 @@ def pulse_searches(spec: Spec) -> list[Search]:
     levels = [a] + ([1 - a] if spec.kind == "ff" else [])
     for lvl in levels:
         def make(w: float, lvl=lvl):
-            s = Seq(spec.inputs, {c: 1 - a, d: 0})
+            s = Seq(spec.all_inputs, {c: 1 - a, d: 0})
             capture(spec, s, 0)
             if lvl == a:
                 s.set(d, 1)

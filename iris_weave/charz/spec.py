@@ -21,6 +21,12 @@ input of the condition gets a ``three_state_enable`` arc (output from
 floating to driven).  ``clocked_on`` / ``enable`` may be
 prefixed ``!`` for a falling edge / active-low enable.
 
+A multi-bit storage cell (definition.json ``"bits": [["D0", "Q0"], ...]``,
+one clock/enable) takes the default of its function kind for every bit:
+``from_cell`` gives the whole cell (``bits``), and ``bit_spec`` one bit as a
+single-bit cell (data D_i, output Q_i = IQ) whose other data pins stay at 0
+(``held``), which is what the benches characterise bit by bit.
+
 When ``"liberty"`` is absent, the cell's ``"function"`` kind supplies the
 default the flow already uses for its vector sets (``flop``: ``ff`` on
 CLK/D, ``latch``: ``latch`` on GATE/D; every output ``IQ``).  Nothing here
@@ -182,10 +188,27 @@ class Spec:
         """Is ``out`` driven (not floating) for these input values?"""
         ts = self.three_state.get(out)
         return ts is None or evaluate(ts, vals) == 0
+    bits: list[tuple[str, str]] = field(default_factory=list)   # multi-bit: (D, Q) per bit
+    held: list[str] = field(default_factory=list)   # inputs held at 0 (other bits' data)
 
     @property
     def sequential(self) -> bool:
         return self.kind in ("ff", "latch")
+
+    @property
+    def all_inputs(self) -> list[str]:
+        """Every input pin the bench drives (a bit's own and the held ones)."""
+        return self.inputs + self.held
+
+    def bit_spec(self, i: int) -> "Spec":
+        """Bit i of a multi-bit cell as a single-bit cell (see the module text)."""
+        d, q = self.bits[i]
+        sp = Spec(self.cell, [self.clock, d], [q], {q: "IQ"}, self.kind, self.clock,
+                  self.clock_active, d, self.max_capacitance,
+                  held=[p for p in self.inputs if p not in (self.clock, d)],
+                  clock_hold=self.clock_hold)
+        sp.arcs = [a for a in self.arcs if a.output == q]
+        return sp
 
     def output_value(self, out: str, iq: int) -> int:
         """Value of ``out`` for storage state IQ (sequential cells)."""
@@ -205,6 +228,8 @@ def _pin_ref(s: str, where: str, inputs: list[str]) -> tuple[str, int]:
 def from_cell(cell: cellsrc.Cell) -> Spec:
     d = cell.extra
     where = str(cell.folder / "definition.json")
+    if cell.bits:
+        return _bank(cell, where)
     if cell.function == "pass":
         # a switch: no output, no arcs; its track pins are driven like inputs
         # by the bench (capacitance, leakage), the DC test checks the switch
@@ -286,6 +311,33 @@ def from_cell(cell: cellsrc.Cell) -> Spec:
             if ts:
                 for a in inputs:
                     sp.arcs.extend(_enable_arcs(ts, a, o, inputs))
+    return sp
+
+
+def _bank(cell: cellsrc.Cell, where: str) -> Spec:
+    """A multi-bit storage cell: one ff/latch of the default kind per bit."""
+    lib = cell.extra.get("liberty", {})
+    if lib.keys() - {"max_capacitance", "clock_hold_ns"}:
+        raise SpecError(f"{where}: a multi-bit cell takes only liberty.max_capacitance "
+                        f"and liberty.clock_hold_ns")
+    kind = {"flop": "ff", "latch": "latch"}.get(cell.function)
+    if kind is None:
+        raise SpecError(f"{where}: 'bits' needs function flop or latch")
+    outs = [q for _, q in cell.bits]
+    sp = Spec(cell.name, cell.inputs, cell.outputs,
+              {q: f"IQ{i}" for i, q in enumerate(outs)}, kind,
+              max_capacitance=float(lib.get("max_capacitance", DEFAULT_MAX_CAP)),
+              bits=list(cell.bits))
+    sp.clock_hold = float(lib.get("clock_hold_ns", 0.0)) * 1e-9
+    if sp.clock_hold < 0:
+        raise SpecError(f"{where}: clock_hold_ns must be >= 0")
+    sp.clock, sp.clock_active = _pin_ref(cell.clock, where + ": clock", cell.inputs)
+    tt = "rising_edge" if sp.clock_active else "falling_edge"
+    for d, q in cell.bits:
+        sp.arcs.append(Arc(sp.clock, q, tt, "non_unate"))
+        if kind == "latch":
+            sp.arcs.append(Arc(d, q, "combinational", "positive_unate",
+                               {sp.clock: sp.clock_active}))
     return sp
 
 

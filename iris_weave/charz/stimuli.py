@@ -85,7 +85,7 @@ def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, li
     elif arc.timing_type == "combinational":
         init = dict(arc.side)
         init[arc.related] = 0
-        s = Seq(spec.inputs, init, t0=0.5e-9)
+        s = Seq(spec.all_inputs, init, t0=0.5e-9)
         if spec.sequential:      # a transparent latch: settle its state first
             s.wait(SETTLE)
         for v in (1, 0):
@@ -94,7 +94,7 @@ def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, li
             t = s.set(arc.related, v, ramp, g)
             events.append(Event(t, ramp, v == 1, after > before, g))
     else:
-        s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
+        s = Seq(spec.all_inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
         capture(spec, s, 0, load)
         for iq in (1, 0):
             s.set(spec.data, iq)
@@ -200,7 +200,7 @@ def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Ev
                 s.wait(SETTLE)
                 s.set(pin, 0)
         else:
-            s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
+            s = Seq(spec.all_inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
             capture(spec, s, iq)
             for p, v in side.items():
                 s.set(p, v)
@@ -282,7 +282,7 @@ def leakage_point(spec: Spec, state: dict[str, int], settle: float = 1e-6) -> tu
     start of the averaging window (the last tenth of the wait)."""
     loads = {o: 0.0 for o in spec.outputs}
     if spec.sequential:
-        s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
+        s = Seq(spec.all_inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
         capture(spec, s, state["IQ"])
         s.set(spec.data, state[spec.data])
         s.set(spec.clock, state[spec.clock])

@@ -225,6 +225,76 @@ def comb_vectors(inputs: list[str], name: str = "comb_exhaustive") -> dict:
             "steps": steps}
 
 
+# --------------------------------------------------------------------------
+# Multi-bit storage cells: several D/Q pairs behind one clock or enable
+# --------------------------------------------------------------------------
+def _bank_patterns(n: int) -> list[tuple[str, list[int]]]:
+    """Data words for an n-bit bank: alternating words (every bit differs from
+    its neighbours), all-0/all-1, then a walking one and a walking zero (a
+    swap or short between any two bits shows in one of these)."""
+    alt0 = [i % 2 for i in range(n)]
+    alt1 = [1 - v for v in alt0]
+    words = [("alternating 0101", alt0), ("alternating 1010", alt1),
+             ("all 1", [1] * n), ("all 0", [0] * n)]
+    words += [(f"walking one at bit {i}", [int(j == i) for j in range(n)]) for i in range(n)]
+    words += [(f"walking zero at bit {i}", [int(j != i) for j in range(n)]) for i in range(n)]
+    return words
+
+
+def latch_bank_vectors(ds: list[str], gate: str = "GATE") -> dict:
+    """Several active-high transparent latches on one enable: every word of
+    ``_bank_patterns`` written through, then each alternating word held
+    while D moves to its complement, to all-0 and to all-1."""
+    n = len(ds)
+    if n < 2:
+        raise VectorError("a bank needs at least two data pins")
+    word = lambda w: {d: v for d, v in zip(ds, w)}
+    alt0 = [i % 2 for i in range(n)]
+    alt1 = [1 - v for v in alt0]
+    steps = [_s("open, all D=0 pass", **word([0] * n), **{gate: 1})]
+    for note, w in _bank_patterns(n):
+        steps.append(_s("write-through " + note, **word(w)))
+    for held, other in ((alt0, alt1), (alt1, alt0)):
+        steps.append(_s("write-through, word to hold", **word(held)))
+        steps.append(_s("close", **{gate: 0}))
+        steps.append(_s("hold: D to the complement", **word(other)))
+        steps.append(_s("hold: D all 1", **word([1] * n)))
+        steps.append(_s("hold: D all 0", **word([0] * n)))
+        steps.append(_s("hold: D back to the held word", **word(held)))
+        steps.append(_s("open", **{gate: 1}))
+    steps.append(_s("write-through alternating 1010 again", **word(alt1)))
+    return {"name": f"latch_bank{n}",
+            "description": f"{n} transparent-high latches on {gate}: write-through of "
+                           "alternating, walking-one and walking-zero words, hold of both "
+                           "alternating words with D moving",
+            "clocks": [gate], "steps": steps}
+
+
+def flop_bank_vectors(clk: str, ds: list[str]) -> dict:
+    """Several positive-edge flops on one clock: every word of
+    ``_bank_patterns`` captured on a rising edge after the previous word was
+    held with D already moved to it (so each edge changes Q where the words
+    differ), and D moved inside the clock-high phase, which must not pass."""
+    n = len(ds)
+    if n < 2:
+        raise VectorError("a bank needs at least two data pins")
+    word = lambda w: {d: v for d, v in zip(ds, w)}
+    steps = [_s("initial, state unknown", False, **word([0] * n), **{clk: 0}),
+             _s("rising edge captures all 0", **{clk: 1}),
+             _s("clock low", **{clk: 0})]
+    for note, w in _bank_patterns(n):
+        steps.append(_s("hold: D moves to " + note + " with CLK low", **word(w)))
+        steps.append(_s("rising edge captures " + note, **{clk: 1}))
+        inv = [1 - v for v in w]
+        steps.append(_s("D to the complement while CLK high: must not pass", **word(inv)))
+        steps.append(_s("clock low, Q holds", **{clk: 0}))
+    return {"name": f"dff_bank{n}",
+            "description": f"{n} positive-edge flops on {clk}: capture of alternating, "
+                           "walking-one and walking-zero words, hold with D moving in both "
+                           "clock phases",
+            "clocks": [clk], "steps": steps}
+
+
 def dump(vs: dict, path: str | Path) -> None:
     """Write a vector set as JSON, one step per line."""
     head = {k: v for k, v in vs.items() if k != "steps" and not k.startswith("_")}

@@ -426,6 +426,19 @@ def _flop_table(cell: cellsrc.Cell) -> list[str]:
     return _md_table(head, rows) + ["", f"{q} takes {data[0]} at the rising edge of {c}."]
 
 
+def _bank_table(cell: cellsrc.Cell) -> list[str]:
+    """A multi-bit storage cell: the table of one bit, for every bit i."""
+    c = clock_pin(cell)
+    pairs = ", ".join(f"{d}->{q}" for d, q in cell.bits)
+    if cell.function == "latch":
+        rows = [["1", "0", "0"], ["1", "1", "1"], ["0", "x", "Qi (holds)"]]
+        note = f"Every bit ({pairs}) is transparent while {c} = 1 and holds while {c} = 0."
+    else:
+        rows = [["rising", "0", "0"], ["rising", "1", "1"], ["0, 1 or falling", "x", "Qi (holds)"]]
+        note = f"Every bit ({pairs}) takes its D at the rising edge of {c}."
+    return _md_table([c, "Di", "Qi (next)"], rows) + ["", note]
+
+
 def _comb_table(cell: cellsrc.Cell) -> list[str]:
     """Truth table from the Liberty functions (and three_state conditions) in
     definition.json: every input assignment, Z where the output floats."""
@@ -533,6 +546,8 @@ def delay_pins(cell: cellsrc.Cell) -> list[str]:
     """Pins with a delay arc to the output: the clock, and the data pins of a latch;
     every input of a combinational cell."""
     c = clock_pin(cell)
+    if cell.bits:
+        return [c] + ([cell.bits[0][0]] if cell.function == "latch" else [])
     if cell.function == PASS:
         return []
     if c is None:
@@ -545,6 +560,8 @@ def timing_rows(cell: cellsrc.Cell, nums: dict[str, CellNumbers | None]) -> list
     c = clock_pin(cell)
     q = cell.outputs[0] if cell.outputs else None
     data = [p for p in cell.inputs if p != c]
+    if cell.bits:        # a multi-bit cell: the numbers of bit 0 (the Liberty has every bit)
+        data = [cell.bits[0][0]]
     spec = []
     for rel in delay_pins(cell):
         for k in ("rise", "fall"):
@@ -615,7 +632,7 @@ def datasheet(cell: cellsrc.Cell, macro: lefview.Macro, lib_dir: Path | None = N
           f"Kind: **{cell.function}** (combinational, no clock)."), ""]
     if cell.function not in STATE_TABLES:
         raise cellsrc.CellSourceError(f"{cell.folder}: no state table for function {cell.function}")
-    L += STATE_TABLES[cell.function](cell)
+    L += (_bank_table(cell) if cell.bits else STATE_TABLES[cell.function](cell))
     if cell.storage:
         L += ["", f"Storage nodes (labelled in the layout): {', '.join(cell.storage)}."]
 

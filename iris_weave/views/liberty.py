@@ -174,7 +174,16 @@ def _cell(d: dict, nc: int) -> list[str]:
               f'{i1}    when : "{lk["when"]}";', f"{i1}}}"]
     L.append(f"{i1}area : {num(d['area'])};")
     L.append(f"{i1}cell_leakage_power : {num(d['cell_leakage'])};")
-    if sp["kind"] == "ff":
+    if sp.get("bits"):      # multi-bit storage: one ff/latch group per bit, IQ<i>
+        en = ("!" if not sp["clock_active"] else "") + sp["clock"]
+        for i, (dpin, _) in enumerate(sp["bits"]):
+            if sp["kind"] == "ff":
+                L += [f'{i1}ff ("IQ{i}","IQ{i}_N") {{', f'{i1}    clocked_on : "{en}";',
+                      f'{i1}    next_state : "{dpin}";', f"{i1}}}"]
+            else:
+                L += [f'{i1}latch ("IQ{i}","IQ{i}_N") {{', f'{i1}    enable : "{en}";',
+                      f'{i1}    data_in : "{dpin}";', f"{i1}}}"]
+    elif sp["kind"] == "ff":
         clk = ("!" if not sp["clock_active"] else "") + sp["clock"]
         L += [f'{i1}ff ("IQ","IQ_N") {{', f'{i1}    clocked_on : "{clk}";',
               f'{i1}    next_state : "{sp["data"]}";', f"{i1}}}"]
@@ -182,13 +191,16 @@ def _cell(d: dict, nc: int) -> list[str]:
         en = ("!" if not sp["clock_active"] else "") + sp["clock"]
         L += [f'{i1}latch ("IQ","IQ_N") {{', f'{i1}    enable : "{en}";',
               f'{i1}    data_in : "{sp["data"]}";', f"{i1}}}"]
-    for pg, typ, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
-                          ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
+    pgs = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
+           ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB"))
+    if "power_pins" in d:    # a cell with its own well taps: only its rails
+        pgs = [(pg, typ, None) for pg, typ, _ in pgs if pg in d["power_pins"]]
+    for pg, typ, bias in pgs:
         L.append(f'{i1}pg_pin ("{pg}") {{')
         L.append(f'{i1}    pg_type : "{typ}";')
         if bias:
             L.append(f'{i1}    related_bias_pin : "{bias}";')
-        else:
+        elif typ in ("pwell", "nwell"):
             L.append(f'{i1}    physical_connection : "device_layer";')
         L += [f'{i1}    voltage_name : "{pg}";', f"{i1}}}"]
     i2, i3 = " " * 12, " " * 16

@@ -42,7 +42,7 @@ def specify(d: dict) -> list[str]:
             L.append(f"        ({a['related']} => {a['output']}) = ({_v(r)}, {_v(f)});")
         else:
             edge = "posedge" if a["timing_type"] == "rising_edge" else "negedge"
-            L.append(f"        ({edge} {a['related']} => ({a['output']} +: {sp['data']})) = "
+            L.append(f"        ({edge} {a['related']} => ({a['output']} +: {a.get('data', sp['data'])})) = "
                      f"({_v(r)}, {_v(f)});")
     for c in d["constraints"]:
         if not c["timing_type"].startswith("setup"):
