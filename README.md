@@ -69,8 +69,8 @@ clean DRC, LVS, XOR and function at tt and ss, Liberty not finished;
 (double-height, clean layout and function; Liberty not finished), `rmux8_2` (clean layout; its
 exhaustive function check is too long for one transient), `lut4_1` (sources in
 `wip/lut4_1/`; the 5-track router does not close it), `cfgbank8_1` and
-`sdynbank4_1` (clean on a branch that could not be merged in time; kept as
-`wip/banks/bank-branch.patch` with their measured state).
+`sdynbank4_1` (multi-bit storage banks, double height with their own well-tap
+columns: clean DRC, LVS, XOR and function at tt and ss; Liberty not run yet).
 
 ## What CI checks, and how long it takes
 
@@ -90,6 +90,24 @@ node: `reports/qcrit.md`. The lclayout path
 half-rows (`tests/cases/lclayout/`: an inverter and a NAND2 come out DRC and
 LVS clean); no library cell uses it yet, because it cannot route the clocked
 structures of these cells at 2.72 um.
+
+Multi-bit storage cells list their bits in `definition.json`
+(`"bits": [["D0", "Q0"], ...]`, one clock/enable). The function check drives
+them with `vectors.latch_bank_vectors` / `flop_bank_vectors` (alternating,
+walking-one and walking-zero words, so every bit is checked at 0 and 1 with
+different data on its neighbours); the characteriser measures them bit by bit
+(`Spec.bit_spec`) and the Liberty has one `latch`/`ff` group per bit (`IQ0`,
+`IQ1`, ...). A cell wider than the latch-up distance allows between the
+tile's taps carries its own well-tap columns (`["VGND", "VPWR", {"tap": true}]`
+in `layout.json`, `"well_taps": true` in `definition.json`); like the kit's
+`tapvpwrvgnd_1` it then has no VNB/VPB pins. Every other cell keeps the hd
+convention (no taps inside, VNB/VPB pins, kit tap cells in the rows). The
+only tapped cells are the two banks, and only because the latch-up rules
+force it: with the tap columns taken out, Magic reports LU.2/LU.3 in the
+abutment array (two banks side by side between kit taps) for both, and for
+`sdynbank4_1` (31.7 um) already alone between two kit taps
+(`tests/test_bank_drafts.py::test_banks_need_their_own_taps`; the reasoning
+is in `drafts/README.md`).
 
 ## Make targets
 

@@ -5,7 +5,8 @@ library cell.
 
 | cell | where | state | what blocks it |
 |---|---|---|---|
-| `cfgbank8_1`, `sdynbank4_1` | `wip/banks/` (a patch of the branch that built them) | DRC, LVS, XOR, function clean on that branch (`wip/banks/README.md`) | the branch was cut before the combinational work and conflicts with it in the characteriser and views; no Liberty yet |
+| `cfgbank8_1` | `drafts/cfgbank8_1/` | eight cfglat_1 latches on one enable buffer (GATE -> GN -> GI), double height, 45 sites (20.70 x 5.44 um, 112.6 um2 = 0.94 x eight kit `dlxtp_1`), one well-tap column per row. On this branch: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match against the hand-written CDL, XOR none, extracted function 0 mismatches at tt and ss with the bank vectors; every written word read back bit for bit (`tests/test_bank_drafts.py`) | Liberty not run (bit-by-bit characterisation of the extracted 8-bit netlist; the characteriser reads `cells/` only, so the cell moves there for it) |
+| `sdynbank4_1` | `drafts/sdynbank4_1/` | four `sdynff_1` flops behind one pulse generator that first sharpens CLK (inverter pair CKB, CK) before the four-inverter delay chain; 69 sites (31.74 x 5.44 um, 172.7 um2 = 2.16 x four kit `dfxtp_1`), two well-tap columns per row. Same sign-off as cfgbank8_1, all clean; function 0 mismatches at tt and ss; every rising edge writes all four bits through the one shared pulse (`test_sdynbank4_one_pulse_captures_all_bits`) | Liberty not run, as cfgbank8_1; its definition states `clock_hold_ns` 1.0 as sdynff_1 does (same clocked output stage per bit; carried over, not measured on the bank) |
 | `sdynff_1`, `saff_1` | `drafts/` | double-height; Magic and KLayout DRC 0 (taps, abutment), LVS unique, XOR none, function 0/0 at tt and ss (flops branch); `tests/test_sdynff.py` (keeper margin, narrowest pulse, keeper-deleted fault at ss) runs on the draft | Liberty: saff_1's "no output rise" was the characteriser's capture (fixed: the clock stays active for the output's settling time); sdynff_1 now states `clock_hold_ns` 1.0 for its clocked output stage. The full characterisation did not finish on the shared machine in this session. |
 | `rmux8_2` | `drafts/rmux8_2/` | double-height, 31 sites, rows written by hand: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match, XOR none (measured on the dbl branch) | the exhaustive truth-table check (2 x 2048 vectors per corner in one transient) stops in ngspice at 3.83 us with "timestep too small" on source S1 at tt; with method=gear it runs but far too slowly for CI. Needs a shorter vector set for wide multiplexers (every data input under every select code with the other inputs opposite, not all 2048 combinations) before it can enter `cells/`. |
 | `lut4_1` | `wip/lut4_1/` (not here: `tests/test_procedural_double.py` routes every double-height draft) | schematic, Verilog model, definition, a script writing the rows | the procedural router has 5 met1 tracks; each 4-input group needs A0, A0B, A1, A1B on separate tracks in both rows, leaving one track for the group-spanning level-3/4 nodes and the pins (`wip/lut4_1/README.md`). Needs met2 in the router or another split of the tree across the rows. |
@@ -19,3 +20,28 @@ finish in the session (the input-pin stage is 900 simulations per corner for
 six inputs), so they wait here. `rmux8_2`'s rows are column-aligned so the level-1/2 nodes of each
 4-input group cross the VPWR rail in li1. `rmux8_2` is about 1.2-1.4x the area of a kit mux4/mux2 tree; the
 linear-matrix generator gives each transmission gate its own contact columns.
+
+### Well taps in the banks (decision)
+
+The hd convention is that a cell has no taps and keeps VNB/VPB pins, and the
+block puts kit `tapvpwrvgnd_1` cells in the rows (OpenROAD `tapcell`, every
+14 um). Every cell of this library follows it except the two banks, which
+tie their wells to the rails with their own tap columns (ptap to VGND by the
+outer rails, ntap to VPWR by the middle rail, both rows at the same x) and
+therefore have only VGND and VPWR pins, like `tapvpwrvgnd_1` itself. This was
+measured on bank2, with the tap columns taken out of the same rows (44 and 66
+sites): Magic full DRC
+reports LU.2/LU.3 latch-up errors (diffusion more than 15 um from a tap) in
+the abutment array for both cells (Magic counts: cfgbank8_1 384, sdynbank4_1 1122), and
+for sdynbank4_1 already alone between two kit taps (8); with the taps, 0 in
+every array (KLayout, which has no latch-up rules, is 0 either way).
+`tapcell` does not tap double-height rows (TOOLCHAIN-NOTES), and a bank 20-32
+um wide cannot keep every diffusion within 15 um of a neighbour's tap, so
+the taps have to be inside. Keeping VNB/VPB pins as well is not an option:
+with taps tied to the rails those pins would be shorted to VGND/VPWR inside
+the cell (LVS would merge them), and taps tied only to VNB/VPB would satisfy
+the DRC's distance rule without tying the wells to a supply. The price is one
+site (cfgbank8_1) and three sites (sdynbank4_1) of tap columns.
+`tests/test_bank_drafts.py::test_banks_need_their_own_taps` rebuilds the
+untapped rows and requires the LU errors, so the argument is checked, not
+only stated.
