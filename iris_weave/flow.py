@@ -40,7 +40,20 @@ def vector_set(cell: cellsrc.Cell) -> dict:
     if cell.function == "flop":
         return vectors.flop_vectors(clk="CLK", d="D")
     if cell.function == "comb":
-        return vectors.comb_vectors(cell.inputs)
+        if len(cell.inputs) <= vectors.EXHAUSTIVE_MAX_INPUTS:
+            return vectors.comb_vectors(cell.inputs)
+        mux = cell.extra.get("mux")
+        if not mux:
+            raise cellsrc.CellSourceError(
+                f"{cell.folder}/definition.json: {len(cell.inputs)} inputs exceed the "
+                f"exhaustive limit ({vectors.EXHAUSTIVE_MAX_INPUTS}) and no covering set is "
+                "described (\"mux\": {\"data\": [...], \"select\": [LSB first]})")
+        data, sel = list(mux.get("data", [])), list(mux.get("select", []))
+        if sorted(data + sel) != sorted(cell.inputs):
+            raise cellsrc.CellSourceError(
+                f"{cell.folder}/definition.json: \"mux\" data {data} and select {sel} must "
+                f"name every input once (inputs: {cell.inputs})")
+        return vectors.mux_vectors(data, sel)
     raise cellsrc.CellSourceError(f"{cell.folder}: no vector set for function {cell.function}")
 
 

@@ -225,6 +225,65 @@ def comb_vectors(inputs: list[str], name: str = "comb_exhaustive") -> dict:
             "steps": steps}
 
 
+# Above this many inputs the exhaustive set (2 x 2^n steps of Bench.period,
+# 2 ns) is not run: 8 inputs give 512 steps (about 1 us of transient); 11
+# inputs (rmux8_2) would give 4096 steps, 8.2 us in one transient, minutes per
+# corner.  Wider cells need a covering set for their function (mux_vectors).
+EXHAUSTIVE_MAX_INPUTS = 8
+
+
+def mux_code(values: dict[str, int], selects: list[str]) -> int:
+    """The select code of an assignment; ``selects`` lists the LSB first."""
+    return sum(values[s] << i for i, s in enumerate(selects))
+
+
+def mux_vectors(data: list[str], selects: list[str], name: str = "mux_cover") -> dict:
+    """Covering set of a multiplexer X = data[code], code = sum(S_i << i) with
+    ``selects`` LSB first.  Every step is checked.
+
+    1. For every select code: the selected input toggled 0->1->0 while every
+       other data input is held at 1, then 1->0->1 while every other data
+       input is held at 0 (6 steps per code).  A stuck, disconnected or
+       swapped data input, an inverted output or a select code that reaches
+       another input shows as a wrong value.
+    2. For every ordered pair of codes (c, c') and both values v: the data
+       set to A_c = v, A_c' = not v, every other input v, with the selects at
+       c (X = v), then only the selects move to c' (X = not v; any code
+       other than c' would give v).  So every select transition makes the
+       output change (4 steps per pair).
+
+    The note of each step holds the value the function gives ("X=0/1") so the
+    set can be checked against the model without simulating.
+    len(data) must be 2 ** len(selects)."""
+    n = len(data)
+    if not selects or n != 2 ** len(selects):
+        raise VectorError(f"mux_vectors: {n} data inputs need {n.bit_length() - 1} selects "
+                          f"and a power of two; got selects {selects}")
+    if len(set(data) | set(selects)) != n + len(selects):
+        raise VectorError(f"mux_vectors: pins repeat in data {data} / selects {selects}")
+    sel = lambda c: {s: (c >> i) & 1 for i, s in enumerate(selects)}
+    steps: list[dict] = []
+    for c in range(n):
+        for others in (1, 0):
+            v0 = 1 - others
+            for v in (v0, others, v0):
+                vals = {**sel(c), **{d: others for d in data}, data[c]: v}
+                steps.append(_s(f"code {c}: {data[c]}={v}, others {others}, X={v}", **vals))
+    for c in range(n):
+        for c2 in range(n):
+            if c2 == c:
+                continue
+            for v in (0, 1):
+                vals = {**sel(c), **{d: v for d in data}, data[c2]: 1 - v}
+                steps.append(_s(f"code {c}, {data[c]}={v} {data[c2]}={1 - v}, X={v}", **vals))
+                steps.append(_s(f"select {c}->{c2}, X={1 - v}", **sel(c2)))
+    return {"name": name,
+            "description": f"multiplexer covering set, data {', '.join(data)}, selects "
+                           f"{', '.join(selects)} (LSB first): every input under its code "
+                           "with the others opposite, every select transition changing X",
+            "steps": steps}
+
+
 def dump(vs: dict, path: str | Path) -> None:
     """Write a vector set as JSON, one step per line."""
     head = {k: v for k, v in vs.items() if k != "steps" and not k.startswith("_")}
