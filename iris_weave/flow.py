@@ -144,7 +144,8 @@ def _run_cell(name: str, corners) -> CellResult:
     for corner in corners:
         r = functional.run(ext.pex, name, cell.verilog, vs, corner,
                            paths.work("functional", name) / corner,
-                           tristate=tristate_outputs(cell))
+                           tristate=tristate_outputs(cell),
+                           combinational=cell.function == "comb")
         res.function[corner] = len(r.mismatches) if r.n_checked else -1
     return _finish(res, t0)
 

@@ -64,3 +64,35 @@ def test_always_driving_output_fails(tmp_path):
                        tmp_path / "run", tristate=["Z"])
     assert not r.passed and r.mismatches, r.summary()
     assert all(m.model == "z" for m in r.mismatches)
+
+
+def test_split_transient_matches_one_run(monkeypatch):
+    """A combinational set longer than MAX_RUN_STEPS runs as several
+    transients (each later part led in by the previous step); the samples
+    equal those of the single transient within 2 % of vdd, and a sequential
+    run (combinational=False) is never cut."""
+    cell = "rmux4_1"
+    c = cells.load(cell)
+    vs = vectors.comb_vectors(c.inputs)
+    wd = paths.work("faults", f"split_{uuid.uuid4().hex[:6]}")
+    one = functional.run(c.cdl, cell, c.verilog, vs, "tt_025C_1v80", wd / "one",
+                         combinational=True)
+    assert not (wd / "one" / "part00").exists()        # 128 steps: one transient
+    monkeypatch.setattr(functional, "MAX_RUN_STEPS", 50)
+    cut = functional.run(c.cdl, cell, c.verilog, vs, "tt_025C_1v80", wd / "cut",
+                         combinational=True)
+    assert sorted(p.name for p in (wd / "cut").glob("part*")) == ["part00", "part01", "part02"]
+    # part01 starts from step 49's inputs and runs 1 + 50 steps
+    deck = (wd / "cut" / "part01" / "bench.cir").read_text()
+    lead = vectors.normalise(vs, c.inputs).steps[49].values
+    for pin in c.inputs:
+        m = re.search(rf"^V_{pin} n_{pin} 0 PWL\(0 (\S+)", deck, re.M)
+        assert m and float(m.group(1)) == pytest.approx(1.8 * lead[pin])
+    assert re.search(r"^\.tran \S+ 1\.02e-07 ", deck, re.M)     # 51 steps of 2 ns
+    assert one.passed and cut.passed, (one.summary(), cut.summary())
+    assert len(cut.samples) == len(one.samples) == 2 * 2 ** len(c.inputs)
+    for a, b in zip(one.samples, cut.samples):
+        assert (a.step, a.spice) == (b.step, b.spice)
+        assert abs(a.volts - b.volts) < 0.02 * 1.8
+    seq = functional.run(c.cdl, cell, c.verilog, vs, "tt_025C_1v80", wd / "seq")
+    assert seq.passed and not list((wd / "seq").glob("part*"))

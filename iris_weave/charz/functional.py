@@ -218,10 +218,32 @@ def _pwl(values: list[int], vdd: float, bench: Bench) -> str:
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
 
 
+# A combinational bench is cut into transients of at most this many steps
+# (2 ns each, about 1 us).  Cause: in one 8.2 us transient (rmux8_2's 4096-step
+# exhaustive table) ngspice stopped at 3.832 us with "timestep too small"
+# (1.25e-23 s, below the double-precision spacing of the absolute time there);
+# the same 100 steps pass when started at t = 0 and stop at the same instant
+# when preceded by 3.7 us of quiet inputs.  Each later part starts with the
+# previous part's last step (not sampled), so every step keeps its transition.
+# Sequential vector sets carry state from step to step and are never cut.
+MAX_RUN_STEPS = 512
+
+
+def _parts(n: int, max_steps: int | None) -> list[tuple[int, int]]:
+    """[start, stop) step ranges of the transients for ``n`` steps."""
+    if not max_steps or n <= max_steps:
+        return [(0, n)]
+    return [(i, min(i + max_steps, n)) for i in range(0, n, max_steps)]
+
+
 def run_spice(netlist: Path, cell: str, subckt: str | None, vs: vecmod.VectorSet,
               inputs: list[str], outputs: list[str], corner: tech.Corner, bench: Bench,
-              workdir: Path, tristate: tuple[str, ...] = ()) -> tuple[np.ndarray, np.ndarray]:
-    """Simulate; returns (times, volts[n_outputs, n_steps]) at the sample instants."""
+              workdir: Path, tristate: tuple[str, ...] = (),
+              max_steps: int | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """Simulate; returns (times, volts[n_outputs, n_steps]) at the sample instants
+    (times from the start of the whole set).  ``max_steps``: cut the set into
+    transients of at most that many steps (combinational cells only, see
+    MAX_RUN_STEPS); each part runs in workdir/partNN."""
     nl = nlmod.read(netlist)
     name = subckt or cell
     text, sub = nlmod.subckt_text(nl, name, ports_if_flat=inputs + outputs + list(POWER_PINS))
@@ -236,18 +258,38 @@ def run_spice(netlist: Path, cell: str, subckt: str | None, vs: vecmod.VectorSet
             raise NetlistError(f"{where}: port '{p}' of subckt {name} is neither a model pin "
                                f"nor a power pin (pins: {' '.join(sorted(known))})")
     (workdir / "dut.spice").write_text(text)
-    vdd = corner.vdd
     n = len(vs.steps)
+    parts = _parts(n, max_steps)
+    volts = np.zeros((len(outputs), n))
+    for k, (a, b) in enumerate(parts):
+        lead = 1 if a else 0                       # the previous step, not sampled
+        values = [s.values for s in vs.steps[a - lead:b]]
+        wd = workdir if len(parts) == 1 else workdir / f"part{k:02d}"
+        wd.mkdir(parents=True, exist_ok=True)
+        v = _transient(workdir / "dut.spice", name, sub.ports, values, inputs, outputs,
+                       corner, bench, wd, tristate, f"{cell} steps {a}-{b - 1}")
+        volts[:, a:b] = v[:, lead:]
+    ts = (np.arange(n) + 1) * bench.period - bench.sample_before
+    return ts, volts
+
+
+def _transient(dut: Path, name: str, ports: list[str], values: list[dict[str, int]],
+               inputs: list[str], outputs: list[str], corner: tech.Corner, bench: Bench,
+               workdir: Path, tristate: tuple[str, ...], what: str) -> np.ndarray:
+    """One ngspice transient over ``values`` (one dict per step); volts[n_outputs,
+    n_steps] at each step's sample instant."""
+    vdd = corner.vdd
+    n = len(values)
     tstop = n * bench.period
     node = lambda p: {"vdd": "vdd", "0": "0"}[POWER_PINS[p]] if p in POWER_PINS else f"n_{p}"
-    deck = [f"* functional bench {cell} @ {corner.name}",
+    deck = [f"* functional bench {what} @ {corner.name}",
             f'.lib "{tech.SPICE_LIB}" {corner.process}',
-            f'.include "{workdir / "dut.spice"}"',
+            f'.include "{dut}"',
             f".temp {corner.temp:g}",
             f"Vvdd vdd 0 {vdd:g}",
-            f"Xdut {' '.join(node(p) for p in sub.ports)} {name}"]
+            f"Xdut {' '.join(node(p) for p in ports)} {name}"]
     for p in inputs:
-        deck.append(f"V_{p} n_{p} 0 PWL({_pwl([s.values[p] for s in vs.steps], vdd, bench)})")
+        deck.append(f"V_{p} n_{p} 0 PWL({_pwl([s[p] for s in values], vdd, bench)})")
     for p in outputs:
         deck.append(f"C_{p} n_{p} 0 {bench.load:g}")
     if tristate:
@@ -281,8 +323,7 @@ def run_spice(netlist: Path, cell: str, subckt: str | None, vs: vecmod.VectorSet
         raise FunctionalError(f"{cir}: transient stopped at {t[-1]:.3g} s of {tstop:.3g} s; "
                               f"see {log}")
     ts = (np.arange(n) + 1) * bench.period - bench.sample_before
-    volts = np.array([np.interp(ts, t, data[:, 1 + j]) for j in range(len(outputs))])
-    return ts, volts
+    return np.array([np.interp(ts, t, data[:, 1 + j]) for j in range(len(outputs))])
 
 
 def logic(v: float, vdd: float, tristate: bool = False) -> str:
@@ -300,7 +341,8 @@ def logic(v: float, vdd: float, tristate: bool = False) -> str:
 
 def run(netlist: str | Path, cell: str, verilog: str | Path, vectors: dict | list | str | Path,
         corner: str | tech.Corner, workdir: str | Path, *, bench: Bench = Bench(),
-        subckt: str | None = None, tristate: tuple[str, ...] | list[str] = ()) -> Result:
+        subckt: str | None = None, tristate: tuple[str, ...] | list[str] = (),
+        combinational: bool = False) -> Result:
     """Compare the netlist of ``cell`` with its Verilog model on ``vectors``.
 
     netlist  SPICE file holding ``.subckt <subckt or cell> ports...`` (or a flat
@@ -311,6 +353,8 @@ def run(netlist: str | Path, cell: str, verilog: str | Path, vectors: dict | lis
     tristate outputs that may float: each is tied to vdd/2 through
              ``bench.z_resistor``; the circuit reads Z near vdd/2 and must
              agree with the model's z (and drive 0/1 where the model does).
+    combinational  the outputs depend on the present inputs only: a set longer
+             than MAX_RUN_STEPS runs as several shorter transients.
     """
     netlist, verilog = Path(netlist).resolve(), Path(verilog).resolve()
     workdir = Path(workdir).resolve()
@@ -331,7 +375,7 @@ def run(netlist: str | Path, cell: str, verilog: str | Path, vectors: dict | lis
     vs = vecmod.normalise(vectors, inputs)
     model = run_model(verilog, cell, vs, inputs, outputs, power, bench, workdir)
     _, volts = run_spice(netlist, cell, subckt, vs, inputs, outputs, corner, bench, workdir,
-                         tristate)
+                         tristate, MAX_RUN_STEPS if combinational else None)
     samples, mism = [], []
     for k, st in enumerate(vs.steps):
         for j, o in enumerate(outputs):
