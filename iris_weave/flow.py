@@ -186,7 +186,8 @@ def write_report(results: list[CellResult], seconds: float) -> Path:
              "measured by this run; DRC counts are for the cell between two kit taps and",
              "in the abutment array (itself, its mirror, a kit cell, two rows, taps).",
              "Function: mismatches against the Verilog model (latch, flop, comb: the",
-             "exhaustive truth table); for a pass cell, the number of DC-test limits",
+             "exhaustive truth table up to 8 inputs, the multiplexer covering set",
+             "above); for a pass cell, the number of DC-test limits",
              "failed (on-resistance, off-leakage; measured values below).", "",
              "| cell | generator | sites | um x um | Magic DRC taps/abut | KLayout DRC taps/abut "
              "| LVS | XOR equal kit cells | function tt / ss mismatches |",
