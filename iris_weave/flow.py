@@ -46,7 +46,20 @@ def vector_set(cell: cellsrc.Cell) -> dict:
     if cell.function == "flop":
         return vectors.flop_vectors(clk="CLK", d="D")
     if cell.function == "comb":
-        return vectors.comb_vectors(cell.inputs)
+        if len(cell.inputs) <= vectors.EXHAUSTIVE_MAX_INPUTS:
+            return vectors.comb_vectors(cell.inputs)
+        mux = cell.extra.get("mux")
+        if not mux:
+            raise cellsrc.CellSourceError(
+                f"{cell.folder}/definition.json: {len(cell.inputs)} inputs exceed the "
+                f"exhaustive limit ({vectors.EXHAUSTIVE_MAX_INPUTS}) and no covering set is "
+                "described (\"mux\": {\"data\": [...], \"select\": [LSB first]})")
+        data, sel = list(mux.get("data", [])), list(mux.get("select", []))
+        if sorted(data + sel) != sorted(cell.inputs):
+            raise cellsrc.CellSourceError(
+                f"{cell.folder}/definition.json: \"mux\" data {data} and select {sel} must "
+                f"name every input once (inputs: {cell.inputs})")
+        return vectors.mux_vectors(data, sel)
     raise cellsrc.CellSourceError(f"{cell.folder}: no vector set for function {cell.function}")
 
 
@@ -131,7 +144,8 @@ def _run_cell(name: str, corners) -> CellResult:
     for corner in corners:
         r = functional.run(ext.pex, name, cell.verilog, vs, corner,
                            paths.work("functional", name) / corner,
-                           tristate=tristate_outputs(cell))
+                           tristate=tristate_outputs(cell),
+                           combinational=cell.function == "comb")
         res.function[corner] = len(r.mismatches) if r.n_checked else -1
     return _finish(res, t0)
 
@@ -172,7 +186,8 @@ def write_report(results: list[CellResult], seconds: float) -> Path:
              "measured by this run; DRC counts are for the cell between two kit taps and",
              "in the abutment array (itself, its mirror, a kit cell, two rows, taps).",
              "Function: mismatches against the Verilog model (latch, flop, comb: the",
-             "exhaustive truth table); for a pass cell, the number of DC-test limits",
+             "exhaustive truth table up to 8 inputs, the multiplexer covering set",
+             "above); for a pass cell, the number of DC-test limits",
              "failed (on-resistance, off-leakage; measured values below).", "",
              "| cell | generator | sites | um x um | Magic DRC taps/abut | KLayout DRC taps/abut "
              "| LVS | XOR equal kit cells | function tt / ss mismatches |",
