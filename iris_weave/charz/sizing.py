@@ -56,7 +56,7 @@ from iris_weave.layout.procedural import WN_MAX, WP_MAX
 CORNER = "tt_025C_1v80"
 DIFF_LEN = 0.29          # um of contacted diffusion beside a gate (licon 0.17 + 2 x 0.06)
 C_WIRE = 0.3e-15         # F per signal / internal net
-TSU_GRID = np.arange(-120e-12, 241e-12, 30e-12)
+TSU_GRID = np.arange(-120e-12, 601e-12, 40e-12)   # c2mff_1 sets up D=0 in ~320 ps (Liberty, tt)
 FD_STEP = 0.02           # um
 RESOLUTION = 1e-12       # setup bisection inside the grid bracket
 LFSR = {"n": 31, "taps": (5, 3)}
