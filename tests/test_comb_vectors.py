@@ -96,3 +96,41 @@ def test_split_transient_matches_one_run(monkeypatch):
         assert abs(a.volts - b.volts) < 0.02 * 1.8
     seq = functional.run(c.cdl, cell, c.verilog, vs, "tt_025C_1v80", wd / "seq")
     assert seq.passed and not list((wd / "seq").glob("part*"))
+
+
+# ---------------------------------------------------------------- sampled states of wide cells
+def _quiet_states(name):
+    from iris_weave import cells
+    from iris_weave.charz import stimuli
+    from iris_weave.charz.spec import from_cell
+    s = from_cell(cells.load_any(name))
+    return {p: [st for _, _, st in stimuli.quiet_toggle(s, p, 0.1e-9)] for p in s.inputs}, s
+
+
+def test_quiet_states_complete_up_to_six_inputs():
+    """rmux4_1 (6 inputs): every quiet state of each pin, none dropped by the cap."""
+    from iris_weave.charz import stimuli
+    got, s = _quiet_states("rmux4_1")
+    for p, sts in got.items():
+        assert 0 < len(sts) <= stimuli.MAX_QUIET_STATES
+        others = [q for q in s.inputs if q != p]
+        # a data pin is quiet exactly when another input is selected: 3/4 of the states
+        if p.startswith("A"):
+            assert len(sts) == 3 * 2 ** (len(others) - 2), p
+
+
+def test_quiet_states_of_a_wide_mux_are_a_fixed_sample():
+    """rmux8_2 (11 inputs): each pin gets MAX_QUIET_STATES distinct quiet states,
+    the same on every call, and each one really is quiet (the pin unselected)."""
+    from iris_weave.charz import stimuli
+    a, s = _quiet_states("rmux8_2")
+    b, _ = _quiet_states("rmux8_2")
+    assert a == b
+    for p, sts in a.items():
+        assert len(sts) == stimuli.MAX_QUIET_STATES
+        assert len({tuple(sorted(st.items())) for st in sts}) == len(sts)
+        if p.startswith("A"):
+            k = int(p[1:])
+            for st in sts:
+                code = st["S0"] + 2 * st["S1"] + 4 * st["S2"]
+                assert code != k, (p, st)

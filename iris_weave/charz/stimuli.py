@@ -190,6 +190,13 @@ def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Ev
         for c in levels:
             for iq in (0, 1):
                 cases.append(({spec.clock: c}, iq, {spec.clock: c, "IQ": iq}))
+    if len(cases) > MAX_QUIET_STATES:
+        # a wide cell (rmux8_2: 1024 states per data pin): a fixed pseudo-random
+        # sample (seed 0, the same on every run); the pin's capacitance and
+        # power are the sample mean, as cell_leakage_power is
+        import numpy as np
+        pick = np.random.default_rng(0).choice(len(cases), MAX_QUIET_STATES, replace=False)
+        cases = [cases[i] for i in sorted(pick)]
     for side, iq, state in cases:
         if iq is None:
             # a tri-state output starts driven, so that it holds its value
@@ -241,6 +248,7 @@ def _A(o):
 
 
 MAX_LEAKAGE_STATES = 64     # every state up to 6 inputs (the kit's mux4 lists 64)
+MAX_QUIET_STATES = 32       # per pin: every state of the other pins up to 6 inputs
 
 
 def leakage_states(spec: Spec) -> list[dict[str, int]]:
