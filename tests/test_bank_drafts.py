@@ -39,7 +39,7 @@ _RUNS: dict[tuple[str, str], tuple[functional.Result, vectors.VectorSet]] = {}
 
 
 def _cell(name: str) -> cells.Cell:
-    return cells.load(name, root=paths.DRAFTS)
+    return cells.load_any(name)
 
 
 def _pex(name: str) -> str:
@@ -163,7 +163,7 @@ def _untapped(name: str, dst_root) -> cells.Cell:
     """A copy of the draft whose rows lose their tap columns (each tap column
     and one of the two broken gate columns beside it)."""
     dst = dst_root / name
-    shutil.copytree(paths.DRAFTS / name, dst)
+    shutil.copytree(cells.load_any(name).folder, dst)
     lj = json.loads((dst / "layout.json").read_text())
     removed = 0
     for r, row in enumerate(lj["rows"]):

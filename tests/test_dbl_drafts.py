@@ -22,7 +22,7 @@ NAMES = ["rmux8_2", "lut4_1", "cfgbank8_1", "sdynbank4_1"]
 
 
 def signoff(name: str) -> dict:
-    c = cells.load(name, root=DRAFTS)
+    c = cells.load_any(name)
     work = f"draft_{name}"
     gds = flow.build_layout(c, paths.work("drafts", name) / f"{name}.gds")
     w, h = arrays.cell_size(gds, name)
