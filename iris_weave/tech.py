@@ -59,7 +59,8 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met1": (68, 20),
     "met1.label": (68, 5),
     "met1.pin": (68, 16),
-    "met2": (69, 20),            # routing above the cells (block-level checks)
+    "via1": (68, 44),            # the kit's "via" (met1-met2 cut)
+    "met2": (69, 20),            # routing above the cells; a few in-cell segments (procedural router)
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -113,6 +114,16 @@ RULES: dict[str, float] = {
     "m1.4": 0.03,          # enclosure of mcon
     "m1.5": 0.06,          # enclosure of mcon, one of two opposite sides
     "m1.6": 0.083,         # min area (um^2)
+    # via1 / met2 (periphery rules via.*, m2.*)
+    "via.1a": 0.15,        # via1 exact size
+    "via.2": 0.17,         # via1 spacing
+    "via.4a": 0.055,       # met1 enclosure of via1
+    "via.5a": 0.085,       # met1 enclosure of via1, one of two adjacent sides
+    "m2.1": 0.14,          # width
+    "m2.2": 0.14,          # spacing
+    "m2.4": 0.055,         # enclosure of via1
+    "m2.5": 0.085,         # enclosure of via1, one of two adjacent sides
+    "m2.6": 0.0676,        # min area (um^2)
     # implants
     "nsd.1": 0.38,         # width
     "nsd.5a": 0.125,       # enclosure of diff

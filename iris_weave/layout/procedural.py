@@ -61,6 +61,13 @@ M1_ENC_X = R["m1.5"]
 M1_ENC_Y = R["m1.4"]
 TRACK_H = MCON + 2 * M1_ENC_Y                                     # 0.23
 TRACK_PITCH = TRACK_H + R["m1.2"]                                 # 0.37
+# via1 and met2 (opt-in per cell, "met2" in the layout source): a via1 on a
+# met1 track node, its met1 and met2 pads as the kit's M1M2_PR (via.5a /
+# m2.5 along x, via.4a / m2.4 along y); met2 runs from track to track in a
+# column and, dearer, along a track.
+VIA1 = R["via.1a"]
+V1_M1 = (VIA1 + 2 * R["via.5a"], VIA1 + 2 * R["via.4a"])         # met1 pad 0.32 x 0.26
+V1_M2 = (VIA1 + 2 * R["m2.5"], VIA1 + 2 * R["m2.4"])             # met2 pad 0.32 x 0.26
 
 # Poly-contact band: pads are placed from licon.14 (n side) to licon.9+psdm.5a (p side).
 WN_MAX = 0.42
@@ -131,6 +138,7 @@ class Placement:
     labels: list[str] = field(default_factory=list)   # internal nodes to label
     pins: list[str] = field(default_factory=list)
     rows: list[list[Column]] = field(default_factory=list)   # bottom row first
+    met2_nets: list[str] = field(default_factory=list)   # nets the router may lift to met2
 
     def __post_init__(self):
         if not self.rows:
@@ -191,8 +199,15 @@ def placement_from_dict(src: dict, path, pins: list[str], storage: list[str]) ->
     width = site_width(span + 2 * EDGE)
     x0 = tech.snap((width - span) / 2)
     rows = [_parse_row(cols, path, w, x0, wn, wp) for w, cols in zip(where, rows_src)]
+    met2 = src.get("met2", [])
+    used = {n for cols in rows for c in cols for n in (c.n, c.p) if n is not None}
+    if not isinstance(met2, list) or not all(isinstance(n, str) for n in met2):
+        raise LayoutSourceError(f"{path}: 'met2' must be a list of net names")
+    for n in met2:
+        if n in POWER or n not in used:
+            raise LayoutSourceError(f"{path}: 'met2' names {n!r}, not a signal net of the rows")
     return Placement(cell, wn, wp, rows[0], width, labels=list(storage), pins=list(pins),
-                     rows=rows)
+                     rows=rows, met2_nets=list(met2))
 
 
 def _parse_row(cols: list, path, where: str, x0: float, wn: float, wp: float) -> list[Column]:
@@ -319,7 +334,12 @@ class Router:
     Resources: li1 nodes ("L", col, track), met1 nodes ("M", col, track) and
     the met1 gaps between neighbouring columns ("G", 2*col+-1, track), which
     two different nets may not share (met1 ends of adjacent columns are
-    closer than m1.2).  Every net is routed each pass; resources used by more
+    closer than m1.2).  Nets the layout source lists under "met2" may also
+    use met2 nodes ("V", col, track), joined to the met1 node below by a
+    via1 and to the met2 nodes beside them (vertical steps cheaper than
+    horizontal ones: met2 above the cells runs vertically); a met2 node
+    claims the met2 gaps ("H", 2*col+-1, track) to its neighbouring columns
+    (pads 0.32 wide at the 0.36 column pitch: closer than m2.2).  Every net is routed each pass; resources used by more
     than one net get dearer (present and history costs) until none is.
     """
 
@@ -336,6 +356,13 @@ class Router:
         # columns whose VPWR li1 ends on the shared middle rail
         self.mid_vpwr = {t.col for t in terms if pl.nrows == 2 and t.net == "VPWR"
                          and t.lo - 1e-9 <= T.height <= t.hi + 1e-9}
+        self.met2 = set(pl.met2_nets)
+        # tracks where a via1's met1 pad (taller than the track) keeps m1.2 from the rails
+        rails = [i * T.height for i in range(pl.nrows + 1)]
+        self.via1_k = {k for k, y in enumerate(self.tracks)
+                       if all(_gap(y - V1_M1[1] / 2, y + V1_M1[1] / 2,
+                                   ry - T.rail_m1_width / 2, ry + T.rail_m1_width / 2)
+                              >= R["m1.2"] - 1e-9 for ry in rails)}
 
     def node_iv(self, k):
         return self.tracks[k] - MCON / 2, self.tracks[k] + MCON / 2
@@ -369,6 +396,8 @@ class Router:
         layer, c, k = n
         if layer == "L":
             return (n,)
+        if layer == "V":
+            return (n, ("H", 2 * c - 1, k), ("H", 2 * c + 1, k))
         return (n, ("G", 2 * c - 1, k), ("G", 2 * c + 1, k))
 
     def neighbours(self, net, n):
@@ -380,12 +409,23 @@ class Router:
                                         max(self.tracks[k], self.tracks[kk]) + MCON / 2):
                     yield ("L", c, kk), 1.0
             yield ("M", c, k), 2.5
+        elif layer == "V":
+            for kk in (k - 1, k + 1):
+                if 0 <= kk < self.ntr:
+                    yield ("V", c, kk), MET2_STEP
+            for cc in (c - 1, c + 1):
+                if 0 <= cc < self.ncol:
+                    yield ("V", cc, k), MET2_STEP_H
+            if k in self.via1_k:
+                yield ("M", c, k), VIA1_COST
         else:
             for cc in (c - 1, c + 1):
                 if 0 <= cc < self.ncol:
                     yield ("M", cc, k), 1.0
             if self.li_allowed(net, c, *self.node_iv(k)):
                 yield ("L", c, k), 2.5
+            if net in self.met2 and k in self.via1_k:
+                yield ("V", c, k), VIA1_COST
 
     @staticmethod
     def owner(r, user):
@@ -494,7 +534,9 @@ class Router:
         return sorted(cands.items())
 
     def access_resources(self, c, k, chain):
-        return list(self.resources(("M", c, k))) + [("L", c, kk) for kk in chain]
+        # the block router's via1 stacks on the mcon: its met2 pad is kept free too
+        return (list(self.resources(("M", c, k))) + list(self.resources(("V", c, k)))
+                + [("L", c, kk) for kk in chain])
 
     def choose_access(self, net):
         user = "ACCESS:" + net
@@ -541,6 +583,7 @@ class Router:
                 if self._claimed_twice():
                     raise LayoutSourceError(f"{self.pl.cell}: a net crosses the middle rail "
                                             f"on both sides of a VPWR column")
+                self._drop_met2(routes)
                 self._commit(self.routed)
                 return
             for r in over:
@@ -549,6 +592,51 @@ class Router:
         worst = sorted({u.replace("ACCESS:", "access to ") for r in over for u in self.occ[r]})
         raise LayoutSourceError(f"{self.pl.cell}: the router could not separate nets "
                                 f"{', '.join(worst)} (5 met1 tracks)")
+
+    def _net_resources(self, net, tree, edges) -> set:
+        used = {r for n in tree for r in self.resources(n)}
+        used |= {r for a, b in edges if a[0] == b[0] == "L" and self.crosses(a[2], b[2])
+                 for r in self.cross_resources(a[1])}
+        return used
+
+    def _drop_met2(self, routes) -> None:
+        """Met2 is for what met1 cannot carry: once every net is separated,
+        each net on met2 is routed again, first without met2 at all, then with
+        met2 only where it is dearer than before (horizontal steps excluded),
+        and the new route is kept when it overlaps no other net and uses
+        fewer met2 nodes."""
+        def m2_nodes(tree):
+            return sum(1 for n in tree if n[0] == "V")
+
+        for net in sorted(self.routed):
+            tree, edges = self.routed[net]
+            if not m2_nodes(tree):
+                continue
+            for r in routes[net]:
+                self.occ[r].discard(net)
+            saved_met2, saved_pres = set(self.met2), self.pres
+            self.pres = 1e6                     # any overlap with another net is out
+            best = None
+            for allow in (False, True):
+                self.met2 = saved_met2 if allow else saved_met2 - {net}
+                try:
+                    t2, e2 = self.route_net(net)
+                except LayoutSourceError:
+                    continue
+                used = self._net_resources(net, t2, e2)
+                if any(self.others(r, net) for r in used) or m2_nodes(t2) >= m2_nodes(tree):
+                    continue
+                best = (t2, e2, used)
+                break
+            self.met2, self.pres = saved_met2, saved_pres
+            if best:
+                self.routed[net] = best[:2]
+                routes[net] = best[2]
+            for r in routes[net]:
+                self.occ.setdefault(r, set()).add(net)
+        if self._claimed_twice():
+            raise LayoutSourceError(f"{self.pl.cell}: a net crosses the middle rail "
+                                    f"on both sides of a VPWR column")
 
     def _claimed_twice(self) -> bool:
         """Does one net claim a middle-rail piece with two crossings (a path of
@@ -562,6 +650,7 @@ class Router:
 
     def _commit(self, routes):
         self.li_own, self.li_edge, self.m1_own, self.m1_edge, self.vias = {}, {}, {}, {}, {}
+        self.m2_own, self.m2_edge, self.m2_hedge, self.via1 = {}, {}, {}, {}
         for net, (c, k, chain) in self.access.items():   # the spot lies on the pin's li1
             for a, b in zip(chain, chain[1:]):
                 self.li_edge[(c, min(a, b))] = net
@@ -575,15 +664,26 @@ class Router:
                 for n in (a, b):
                     if n[0] == "M":
                         self.m1_own[(n[1], n[2])] = net
-                if a[0] != b[0]:
+                    elif n[0] == "V":
+                        self.m2_own[(n[1], n[2])] = net
+                if {a[0], b[0]} == {"L", "M"}:
                     self.vias[(a[1], a[2])] = net
+                elif {a[0], b[0]} == {"M", "V"}:
+                    self.via1[(a[1], a[2])] = net
                 elif a[0] == "L":
                     self.li_edge[(a[1], min(a[2], b[2]))] = net
+                elif a[0] == "V" and a[1] == b[1]:
+                    self.m2_edge[(a[1], min(a[2], b[2]))] = net
+                elif a[0] == "V":
+                    self.m2_hedge[(min(a[1], b[1]), a[2])] = net
                 else:
                     self.m1_edge[(min(a[1], b[1]), a[2])] = net
 
 
 RESTARTS = 8
+VIA1_COST = 4.0      # met1 -> met2: dear, so met2 is used where met1 tracks run out
+MET2_STEP = 1.5      # one track up or down on met2
+MET2_STEP_H = 3.0    # one column along a track on met2 (dearer: met2 runs vertically above cells)
 
 
 def route(pl: Placement) -> Router:
@@ -672,6 +772,22 @@ def draw(pl: Placement) -> CellLayout:
         if (ci, k) in r.m1_edge:
             x1 = xs[ci + 1] + MCON / 2 + M1_ENC_X
         c.rect("met1", x0, y - TRACK_H / 2, x1, y + TRACK_H / 2)
+
+    # via1 with its met1 and met2 pads; met2 vertical in its column
+    for (ci, k), net in r.via1.items():
+        x, y = xs[ci], tracks[k]
+        c.rect("via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+        c.rect("met1", x - V1_M1[0] / 2, y - V1_M1[1] / 2, x + V1_M1[0] / 2, y + V1_M1[1] / 2)
+    for (ci, k), net in r.m2_own.items():
+        x, y = xs[ci], tracks[k]
+        c.rect("met2", x - V1_M2[0] / 2, y - V1_M2[1] / 2, x + V1_M2[0] / 2, y + V1_M2[1] / 2)
+    for (ci, k), net in r.m2_edge.items():
+        x = xs[ci]
+        c.rect("met2", x - V1_M2[0] / 2, tracks[k] - V1_M2[1] / 2,
+               x + V1_M2[0] / 2, tracks[k + 1] + V1_M2[1] / 2)
+    for (ci, k), net in r.m2_hedge.items():
+        y = tracks[k]
+        c.rect("met2", xs[ci] - V1_M2[0] / 2, y - V1_M2[1] / 2, xs[ci + 1] + V1_M2[0] / 2, y + V1_M2[1] / 2)
 
     # labels: signal pins on li1 (pin + label), storage nodes as labels
     for net in pl.pins:

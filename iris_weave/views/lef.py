@@ -17,7 +17,8 @@ What goes in, read from build/gds/<cell>.gds:
   nwell.pin/label VPB (as the kit does); VNB: pwell.pin (122/16) shapes
   named by pwell.label (64/59).
 * OBS: li1 minus signal pins, met1 minus power pins: every real met1 shape
-  is reported (dropping one would let the router short to it).
+  is reported (dropping one would let the router short to it); every met2
+  shape of the cell (none in most cells), likewise.
 
 ``access_spots`` then checks, on the LEF geometry as a router sees it, that
 every signal pin keeps at least one place for the kit's L1M1_PR or
@@ -51,6 +52,8 @@ MCON_HALF = tech.nm(tech.RULES["ct.1"] / 2)                       # 85
 L1M1_MET1 = {"L1M1_PR": (145, 115), "L1M1_PR_R": (115, 145)}
 M1M2_MET1 = {"M1M2_PR": (160, 130), "M1M2_PR_R": (130, 160)}
 M1_SPACE = tech.nm(tech.RULES["m1.2"])                            # 140
+M1M2_MET2 = {"M1M2_PR": (130, 160), "M1M2_PR_R": (160, 130)}
+M2_SPACE = tech.nm(tech.RULES["m2.2"])                            # 140
 
 Rect = tuple[int, int, int, int]              # dbu, x0 y0 x1 y1
 
@@ -246,7 +249,9 @@ def macro_from_gds(cell: cellsrc.Cell, gds: Path) -> Macro:
     for r in m1_pins.values():
         pw += r
     obs = {"li1": rects(li1 - sig, f"{what} li1 OBS"),
-           "met1": rects(met1 - pw, f"{what} met1 OBS")}
+           "met1": rects(met1 - pw, f"{what} met1 OBS"),
+           # in-cell met2 (the procedural router's few vertical segments): all of it
+           "met2": rects(g.region("met2"), f"{what} met2 OBS")}
     order = {n: i for i, n in enumerate(cell.pins)}
     pins.sort(key=lambda p: (p.name not in order, order.get(p.name, 0), p.name))
     return Macro(cell.name, w, h, site, pins, {k: v for k, v in obs.items() if v})
@@ -463,9 +468,11 @@ def access_spots(m: Macro) -> dict[str, list[tuple[int, int, str]]]:
     """Per signal pin, the positions (x, y, vias) on the 0.005 um grid where a
     kit li1-met1 via with a met1-met2 via on top fits: the mcon inside the
     pin's li1, both vias' met1 at least m1.2 from all met1 of the cell (OBS
-    and rails).  Corners are kept out square (stricter than the Euclidean
+    and rails), and the met1-met2 via's met2 at least m2.2 from the cell's
+    met2 OBS.  Corners are kept out square (stricter than the Euclidean
     rule)."""
     block = met1_blockage(m)
+    block2 = _box_region(list(m.obs.get("met2", [])))
     out = {}
     for p in m.pins:
         li = p.layers.get("li1")
@@ -485,7 +492,11 @@ def access_spots(m: Macro) -> dict[str, list[tuple[int, int, str]]]:
                             # closer than m1.2 is a violation, exactly 0.14 um is not
                             d = M1_SPACE - 1
                             keep.insert(kdb.Box(cx - hx - d, cy - hy - d, cx + hx + d, cy + hy + d))
-                        if block.interacting(keep).is_empty():
+                        hx, hy = M1M2_MET2[v2]
+                        d = M2_SPACE - 1
+                        keep2 = kdb.Region(kdb.Box(cx - hx - d, cy - hy - d, cx + hx + d, cy + hy + d))
+                        if block.interacting(keep).is_empty() and (
+                                block2.is_empty() or block2.interacting(keep2).is_empty()):
                             spots.append((cx, cy, f"{v1}+{v2}"))
         out[p.name] = sorted(set(spots))
     return out
