@@ -11,18 +11,23 @@ def cat(*segs):
     out = list(segs[0])
     for s in segs[1:]: out += SEP + list(s)
     return out
-EMPTY3 = [[N,N],[N,N],[N,N]]
 g = [grp(i) for i in range(4)]
-bot = cat(g[0][0], [["N0","N0"],["A2B","A2"],["P0","P0"]], [["A2B","A2B"],["A2","A2"],["VGND","VPWR"]], g[1][0],
-          [["P0","P0"],["A3B","A3"],["Y","Y"]], [["A0B","A0B"],["A0","A0"],["VGND","VPWR"],["A1","A1"],["A1B","A1B"]], g[2][0],
-          [["N2","N2"],["A2B","A2"],["P1","P1"]], [["A3B","A3B"],["A3","A3"],["VGND","VPWR"]], g[3][0])
-top = cat(g[0][1], [["N1","N1"],["A2","A2B"],["P0","P0"]], EMPTY3, g[1][1],
-          [["P1","P1"],["A3","A3B"],["Y","Y"]], [["YB","YB"],["Y","Y"],["VGND","VPWR"],["YB","YB"],["X","X"]], g[2][1],
-          [["N3","N3"],["A2","A2B"],["P1","P1"]], EMPTY3, g[3][1])
+L34b = [["N0","N0"],["A2B","A2"],["P0","P0"],["A3B","A3"],["Y","Y"],[N,N],["P1","P1"],["A2","A2B"],["N3","N3"]]
+L34t = [["N1","N1"],["A2","A2B"],["P0","P0"],[N,N],["Y","Y"],["A3","A3B"],["P1","P1"],["A2B","A2"],["N2","N2"]]
+INVb = [["A0B","A0B"],["A0","A0"],["VGND","VPWR"],["A1","A1"],["A1B","A1B"]]
+INVt = [["A2B","A2B"],["A2","A2"],["VGND","VPWR"],["A3","A3"],["A3B","A3B"]]
+BUFb = [["YB","YB"],["Y","Y"],["VGND","VPWR"]]
+BUFt = [["X","X"],["YB","YB"],["VGND","VPWR"]]
+order = sys.argv[3].split(",") if len(sys.argv) > 3 else "g0,g1,INV,L34,BUF,g2,g3".split(",")
+blk = {"g0": g[0], "g1": g[1], "g2": g[2], "g3": g[3], "INV": (INVb, INVt), "L34": (L34b, L34t), "BUF": (BUFb, BUFt)}
+bot = cat(*[blk[k][0] for k in order]); top = cat(*[blk[k][1] for k in order])
+n = max(len(bot), len(top))
+bot += [[N,N]] * (n - len(bot)); top += [[N,N]] * (n - len(top))
 print(len(bot), len(top))
 src = {"cell": "lut4_1", "generator": "procedural",
-       "note": "rows written by hand, column-aligned as in rmux8_2: four groups of four inputs (levels 1-2) share M and N in the same column of both rows; level 3 (A2) beside groups 0/1 and 2/3, level 4 (A3) between groups 1 and 2",
-       "wn": 0.42, "wp": 0.64, "rows": [bot, top]}
+       "note": "rows written by hand (wip/lut4_1/rows.py): four groups of four inputs (levels 1-2, A0/A1) column-aligned as in rmux8_2, their M and N nodes crossing the VPWR rail in li1; in the middle the select inverters, levels 3-4 (A2, A3; P0, P1, Y crossing the rail) and the output buffer; select nets may lift to short vertical met2 segments",
+       "wn": 0.42, "wp": 0.64, "met2": ["A0", "A0B", "A1", "A1B"], "rows": [bot, top]}
 text = json.dumps(src, indent=2)
 text = re.sub(r'\[\s+("?[\w]+"?|null),\s+("?[\w]+"?|null)\s+\]', r'[\1, \2]', text)
+text = re.sub(r'\[\s+("[\w]+"),\s+("[\w]+"),\s+("[\w]+"),\s+("[\w]+")\s+\]', r'[\1, \2, \3, \4]', text)
 open(sys.argv[2], "w").write(text + "\n")
