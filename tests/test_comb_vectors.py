@@ -64,3 +64,73 @@ def test_always_driving_output_fails(tmp_path):
                        tmp_path / "run", tristate=["Z"])
     assert not r.passed and r.mismatches, r.summary()
     assert all(m.model == "z" for m in r.mismatches)
+
+
+def test_split_transient_matches_one_run(monkeypatch):
+    """A combinational set longer than MAX_RUN_STEPS runs as several
+    transients (each later part led in by the previous step); the samples
+    equal those of the single transient within 2 % of vdd, and a sequential
+    run (combinational=False) is never cut."""
+    cell = "rmux4_1"
+    c = cells.load(cell)
+    vs = vectors.comb_vectors(c.inputs)
+    wd = paths.work("faults", f"split_{uuid.uuid4().hex[:6]}")
+    one = functional.run(c.cdl, cell, c.verilog, vs, "tt_025C_1v80", wd / "one",
+                         combinational=True)
+    assert not (wd / "one" / "part00").exists()        # 128 steps: one transient
+    monkeypatch.setattr(functional, "MAX_RUN_STEPS", 50)
+    cut = functional.run(c.cdl, cell, c.verilog, vs, "tt_025C_1v80", wd / "cut",
+                         combinational=True)
+    assert sorted(p.name for p in (wd / "cut").glob("part*")) == ["part00", "part01", "part02"]
+    # part01 starts from step 49's inputs and runs 1 + 50 steps
+    deck = (wd / "cut" / "part01" / "bench.cir").read_text()
+    lead = vectors.normalise(vs, c.inputs).steps[49].values
+    for pin in c.inputs:
+        m = re.search(rf"^V_{pin} n_{pin} 0 PWL\(0 (\S+)", deck, re.M)
+        assert m and float(m.group(1)) == pytest.approx(1.8 * lead[pin])
+    assert re.search(r"^\.tran \S+ 1\.02e-07 ", deck, re.M)     # 51 steps of 2 ns
+    assert one.passed and cut.passed, (one.summary(), cut.summary())
+    assert len(cut.samples) == len(one.samples) == 2 * 2 ** len(c.inputs)
+    for a, b in zip(one.samples, cut.samples):
+        assert (a.step, a.spice) == (b.step, b.spice)
+        assert abs(a.volts - b.volts) < 0.02 * 1.8
+    seq = functional.run(c.cdl, cell, c.verilog, vs, "tt_025C_1v80", wd / "seq")
+    assert seq.passed and not list((wd / "seq").glob("part*"))
+
+
+# ---------------------------------------------------------------- sampled states of wide cells
+def _quiet_states(name):
+    from iris_weave import cells
+    from iris_weave.charz import stimuli
+    from iris_weave.charz.spec import from_cell
+    s = from_cell(cells.load_any(name))
+    return {p: [st for _, _, st in stimuli.quiet_toggle(s, p, 0.1e-9)] for p in s.inputs}, s
+
+
+def test_quiet_states_complete_up_to_six_inputs():
+    """rmux4_1 (6 inputs): every quiet state of each pin, none dropped by the cap."""
+    from iris_weave.charz import stimuli
+    got, s = _quiet_states("rmux4_1")
+    for p, sts in got.items():
+        assert 0 < len(sts) <= stimuli.MAX_QUIET_STATES
+        others = [q for q in s.inputs if q != p]
+        # a data pin is quiet exactly when another input is selected: 3/4 of the states
+        if p.startswith("A"):
+            assert len(sts) == 3 * 2 ** (len(others) - 2), p
+
+
+def test_quiet_states_of_a_wide_mux_are_a_fixed_sample():
+    """rmux8_2 (11 inputs): each pin gets MAX_QUIET_STATES distinct quiet states,
+    the same on every call, and each one really is quiet (the pin unselected)."""
+    from iris_weave.charz import stimuli
+    a, s = _quiet_states("rmux8_2")
+    b, _ = _quiet_states("rmux8_2")
+    assert a == b
+    for p, sts in a.items():
+        assert len(sts) == stimuli.MAX_QUIET_STATES
+        assert len({tuple(sorted(st.items())) for st in sts}) == len(sts)
+        if p.startswith("A"):
+            k = int(p[1:])
+            for st in sts:
+                code = st["S0"] + 2 * st["S1"] + 4 * st["S2"]
+                assert code != k, (p, st)

@@ -85,7 +85,7 @@ def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, li
     elif arc.timing_type == "combinational":
         init = dict(arc.side)
         init[arc.related] = 0
-        s = Seq(spec.inputs, init, t0=0.5e-9)
+        s = Seq(spec.all_inputs, init, t0=0.5e-9)
         if spec.sequential:      # a transparent latch: settle its state first
             s.wait(SETTLE)
         for v in (1, 0):
@@ -94,7 +94,7 @@ def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, li
             t = s.set(arc.related, v, ramp, g)
             events.append(Event(t, ramp, v == 1, after > before, g))
     else:
-        s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
+        s = Seq(spec.all_inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
         capture(spec, s, 0, load)
         for iq in (1, 0):
             s.set(spec.data, iq)
@@ -190,6 +190,13 @@ def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Ev
         for c in levels:
             for iq in (0, 1):
                 cases.append(({spec.clock: c}, iq, {spec.clock: c, "IQ": iq}))
+    if len(cases) > MAX_QUIET_STATES:
+        # a wide cell (rmux8_2: 1024 states per data pin): a fixed pseudo-random
+        # sample (seed 0, the same on every run); the pin's capacitance and
+        # power are the sample mean, as cell_leakage_power is
+        import numpy as np
+        pick = np.random.default_rng(0).choice(len(cases), MAX_QUIET_STATES, replace=False)
+        cases = [cases[i] for i in sorted(pick)]
     for side, iq, state in cases:
         if iq is None:
             # a tri-state output starts driven, so that it holds its value
@@ -200,7 +207,7 @@ def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Ev
                 s.wait(SETTLE)
                 s.set(pin, 0)
         else:
-            s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
+            s = Seq(spec.all_inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
             capture(spec, s, iq)
             for p, v in side.items():
                 s.set(p, v)
@@ -241,6 +248,7 @@ def _A(o):
 
 
 MAX_LEAKAGE_STATES = 64     # every state up to 6 inputs (the kit's mux4 lists 64)
+MAX_QUIET_STATES = 32       # per pin: every state of the other pins up to 6 inputs
 
 
 def leakage_states(spec: Spec) -> list[dict[str, int]]:
@@ -282,7 +290,7 @@ def leakage_point(spec: Spec, state: dict[str, int], settle: float = 1e-6) -> tu
     start of the averaging window (the last tenth of the wait)."""
     loads = {o: 0.0 for o in spec.outputs}
     if spec.sequential:
-        s = Seq(spec.inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
+        s = Seq(spec.all_inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
         capture(spec, s, state["IQ"])
         s.set(spec.data, state[spec.data])
         s.set(spec.clock, state[spec.clock])
