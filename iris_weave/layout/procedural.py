@@ -367,7 +367,8 @@ class Router:
     via1 and to the met2 nodes beside them (vertical steps cheaper than
     horizontal ones: met2 above the cells runs vertically); a met2 node
     claims the met2 gaps ("H", 2*col+-1, track) to its neighbouring columns
-    (pads 0.32 wide at the 0.36 column pitch: closer than m2.2).  Every net is routed each pass; resources used by more
+    (pads 0.32 wide at the 0.36 column pitch: closer than m2.2; along the
+    column and diagonally the 0.43 um track pitch keeps m2.2).  Every net is routed each pass; resources used by more
     than one net get dearer (present and history costs) until none is.
     """
 
@@ -562,9 +563,22 @@ class Router:
         return sorted(cands.items())
 
     def access_resources(self, c, k, chain):
-        # the block router's via1 stacks on the mcon: its met2 pad is kept free too
-        return (list(self.resources(("M", c, k))) + list(self.resources(("V", c, k)))
-                + [("L", c, kk) for kk in chain])
+        # the block router's via1 stacks on the mcon.  In a cell with met2
+        # its met2 pad is kept free too.  Next to a rail (a track outside
+        # via1_k) the via1's met1 only fits shifted off the track towards the
+        # next one, where the kit's M1M2_PR met2 (0.26 x 0.32) comes closer
+        # than m2.2 to a met2 pad on that next track, in its own column or a
+        # neighbouring one: those met2 nodes are kept free as well (on a
+        # via1 track the 0.43 um track pitch keeps m2.2 to them).  A cell
+        # without met2 has none to keep away: its pins choose their spots
+        # exactly as before met2 existed.
+        m2 = []
+        if self.pl.met2_nets:
+            m2 = list(self.resources(("V", c, k)))
+            if k not in self.via1_k:
+                m2 += [("V", c + dc, k + dk) for dc in (-1, 0, 1) for dk in (-1, 0, 1)
+                       if dk and 0 <= c + dc < self.ncol and 0 <= k + dk < self.ntr]
+        return list(self.resources(("M", c, k))) + m2 + [("L", c, kk) for kk in chain]
 
     def choose_access(self, net):
         user = "ACCESS:" + net
