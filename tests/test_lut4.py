@@ -1,19 +1,22 @@
-"""lut4_1 (drafts/lut4_1): the covering vector set of its function check, the
-function check itself on the extracted netlist at tt and ss, the met2 the
-procedural router puts into it (LEF OBS, pin access), and the router's met2
-option on a small case.
+"""lut4_1 (drafts/lut4_1): its function check through the flow's covering
+set, the function check itself on the extracted netlist at tt and ss, the
+well-tap columns it needs, the met2 the procedural router puts into it (LEF
+OBS, pin access), and the router's met2 option on small cases.
 
-2^(4+16) input assignments are far too many for one transient.  The set used
-here (``lut_cover_vectors``, local to this file: a general wide-input set for
-the function check is being added on another branch) selects every
-configuration bit by its address with all other configuration bits at the
-opposite value, in both polarities: a circuit passing it selects the
-addressed bit and no other, for every address.
+2^(4+16) input assignments are far too many for one transient.  A LUT with
+16 configuration inputs C0..C15 and address inputs A0..A3 (A0 the LSB) is a
+16:1 multiplexer, so definition.json's ``"mux"`` entry gives it the flow's
+multiplexer covering set (``vectors.mux_vectors``, ``flow.vector_set``):
+every configuration bit toggled under its address with all others opposite,
+and every address transition changing the output.
 
     build/venv/bin/python -m pytest tests/test_lut4.py
 """
 from __future__ import annotations
 
+import json
+import re
+import shutil
 import uuid
 
 import gdstk
@@ -22,71 +25,60 @@ import pytest
 from iris_weave import cells, flow, paths, tech
 from iris_weave.charz import functional, vectors
 from iris_weave.layout import procedural as P
-from iris_weave.signoff import extract
+from iris_weave.signoff import arrays, extract, magic_drc
 from iris_weave.views import lef
 
 NAME = "lut4_1"
-# the cell's folder: drafts/ once its layout closes, wip/ before
-DRAFTS = next(d for d in (paths.ROOT / "drafts", paths.ROOT / "wip") if (d / NAME).is_dir())
-
-
-def lut_cover_vectors(addr: list[str], data: list[str]) -> dict:
-    """Every data input under its own address, all other data inputs opposite,
-    both polarities: first the addresses in binary order (data bit 0 then 1),
-    then in Gray order (1 then 0), so each address is entered from another
-    one with the output changing.  4 x 2^len(addr) steps, every one checked.
-    addr[0] is the LSB; data[k] is selected by address k."""
-    if len(data) != 2 ** len(addr):
-        raise ValueError(f"{len(data)} data inputs for {len(addr)} address bits")
-    steps = []
-    orders = [(list(range(len(data))), (0, 1)),
-              ([k ^ (k >> 1) for k in range(len(data))], (1, 0))]
-    for seq, pols in orders:
-        for a in seq:
-            for v in pols:
-                vals = {p: (a >> i) & 1 for i, p in enumerate(addr)}
-                vals.update({d: (v if k == a else 1 - v) for k, d in enumerate(data)})
-                steps.append({"set": vals, "note": f"address {a} selects {data[a]}={v}, others {1 - v}"})
-    return {"name": "lut_cover", "description": "each data input selected by its address with "
-            "all other data inputs opposite, both polarities", "steps": steps}
-
+DRAFTS = paths.ROOT / "drafts"
 
 ADDR = ["A0", "A1", "A2", "A3"]
 DATA = [f"C{i}" for i in range(16)]
+N_STEPS = 16 * 6 + 16 * 15 * 4      # mux_vectors: 6 per code, 4 per ordered code pair
 
 
-def _model(values: dict) -> int:
-    return values[DATA[sum(values[a] << i for i, a in enumerate(ADDR))]]
+def _model(values: dict, addr=ADDR) -> int:
+    """The LUT written independently of the flow: X = C[address]."""
+    return values[DATA[sum(values[a] << i for i, a in enumerate(addr))]]
 
 
-def test_cover_vectors_select_each_bit_alone():
-    pins = DATA + ADDR
-    vs = vectors.normalise(lut_cover_vectors(ADDR, DATA), pins)
-    assert len(vs.steps) == 64 and all(s.check for s in vs.steps)
-    seen = set()
-    for s in vs.steps:
-        a = sum(s.values[p] << i for i, p in enumerate(ADDR))
-        v = s.values[DATA[a]]
-        # the addressed bit differs from every other one: any wrong selection shows
-        assert all(s.values[d] == 1 - v for k, d in enumerate(DATA) if k != a)
-        seen.add((a, v))
-    assert seen == {(a, v) for a in range(16) for v in (0, 1)}
-    # an output that follows the wrong address (A2 and A3 swapped) disagrees on some step
-    swapped = [s for s in vs.steps
-               if s.values[DATA[s.values["A0"] | s.values["A1"] << 1 | s.values["A3"] << 2
-                                | s.values["A2"] << 3]] != _model(s.values)]
-    assert swapped
+def _cell() -> cells.Cell:
+    return cells.load(NAME, root=DRAFTS)
 
 
-def test_cover_vectors_refuse_wrong_width():
-    with pytest.raises(ValueError):
-        lut_cover_vectors(ADDR[:3], DATA)
+def test_lut_gets_the_mux_covering_set():
+    c = _cell()
+    assert c.inputs == DATA + ADDR and len(c.inputs) > vectors.EXHAUSTIVE_MAX_INPUTS
+    assert c.extra["mux"] == {"select": ADDR, "data": DATA}
+    vs = flow.vector_set(c)
+    assert vs == vectors.mux_vectors(DATA, ADDR)
+    steps = vectors.normalise(vs, c.inputs).steps
+    assert len(steps) == N_STEPS and all(s.check for s in steps)
+    # the value each step's note states is the LUT's
+    assert all(f"X={_model(s.values)}" == re.search(r"X=[01]$", s.note).group(0) for s in steps)
+    # every configuration bit is seen alone, both values, all other bits opposite
+    alone = {(sum(s.values[a] << i for i, a in enumerate(ADDR)), _model(s.values)) for s in steps
+             if len({s.values[d] for d in DATA}) == 2
+             and sum(s.values[d] != _model(s.values) for d in DATA) == 15}
+    assert alone == {(a, v) for a in range(16) for v in (0, 1)}
+    # a tree with the address bits in a wrong order disagrees on some step
+    for wrong in (["A1", "A0", "A2", "A3"], ["A0", "A1", "A3", "A2"], ADDR[::-1]):
+        assert any(_model(s.values, wrong) != _model(s.values) for s in steps), wrong
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
+def test_verilog_model_agrees_with_the_mux_description():
+    c = _cell()
+    ins, outs, power = functional.verilog_ports(c.verilog, c.name)
+    vs = vectors.normalise(flow.vector_set(c), ins)
+    wd = paths.work("lut4", f"model_{uuid.uuid4().hex[:6]}")
+    got = functional.run_model(c.verilog, c.name, vs, ins, outs, power, functional.Bench(), wd)
+    assert [g["X"] for g in got] == [str(_model(s.values)) for s in vs.steps]
 
 
 # ---------------------------------------------------------------- the draft
 @pytest.fixture(scope="module")
 def draft():
-    c = cells.load(NAME, root=DRAFTS)
+    c = _cell()
     tag = uuid.uuid4().hex[:6]
     gds = flow.build_layout(c, paths.work("drafts", f"{NAME}_{tag}") / f"{NAME}.gds")
     return c, gds, tag
@@ -95,7 +87,7 @@ def draft():
 @pytest.fixture(scope="module")
 def extracted(draft):
     c, gds, tag = draft
-    return extract.extract(gds, NAME, ports=list(c.pins) + list(cells.POWER_PINS),
+    return extract.extract(gds, NAME, ports=list(c.pins) + list(c.power_pins),
                            workname=f"lut4fn_{tag}")
 
 
@@ -103,16 +95,16 @@ def extracted(draft):
 def test_function_after_extraction(extracted, draft, corner):
     c, _, tag = draft
     assert c.inputs == DATA + ADDR
-    r = functional.run(extracted.pex, NAME, c.verilog, lut_cover_vectors(ADDR, DATA), corner,
-                       paths.work("functional", f"{NAME}_{tag}") / corner)
-    assert r.n_checked == 64, r.summary()
+    r = functional.run(extracted.pex, NAME, c.verilog, flow.vector_set(c), corner,
+                       paths.work("functional", f"{NAME}_{tag}") / corner, combinational=True)
+    assert r.n_checked == N_STEPS, r.summary()
     assert r.passed, r.summary()
 
 
 def test_function_check_sees_a_wrong_tree(tmp_path):
     """The schematic with two level-1 inputs swapped (C0 and C1) must fail the
-    same vector set: the set can tell the selected bit from its neighbour."""
-    c = cells.load(NAME, root=DRAFTS)
+    flow's vector set: the set can tell the selected bit from its neighbour."""
+    c = _cell()
     text = c.cdl.read_text()
     bad = text.replace("XMN1_0 C0 ", "XMN1_0 CX ").replace("XMP1_0 C0 ", "XMP1_0 CX ")
     bad = bad.replace("XMN1_1 C1 ", "XMN1_1 C0 ").replace("XMP1_1 C1 ", "XMP1_1 C0 ")
@@ -120,10 +112,61 @@ def test_function_check_sees_a_wrong_tree(tmp_path):
     assert bad != text
     net = tmp_path / "bad.cdl"
     net.write_text(bad)
-    r = functional.run(net, NAME, c.verilog, lut_cover_vectors(ADDR, DATA), "tt_025C_1v80",
-                       tmp_path / "tt")
-    assert r.n_checked == 64
-    assert {m.step for m in r.mismatches} and not r.passed
+    r = functional.run(net, NAME, c.verilog, flow.vector_set(c), "tt_025C_1v80",
+                       tmp_path / "tt", combinational=True)
+    assert r.n_checked == N_STEPS
+    assert r.mismatches and not r.passed
+    # only where C0 or C1 is addressed (code 0 or 1)
+    steps = vectors.normalise(flow.vector_set(c), c.inputs).steps
+    assert {vectors.mux_code(steps[m.step].values, ADDR) for m in r.mismatches} <= {0, 1}
+
+
+def _tap_columns(rows) -> list[list[int]]:
+    return [[i for i, e in enumerate(row) if isinstance(e, list) and len(e) == 3
+             and e[2] == {"tap": True}] for row in rows]
+
+
+def test_lut_has_tap_columns_within_latch_up_reach(draft):
+    """Both rows tap their wells at the same columns, and the taps split the
+    cell so that no column lies farther than 15 um (Magic LU.2/LU.3) from a
+    tap also when the cell abuts a copy of itself, mirrored or not."""
+    c, gds, _ = draft
+    lj = json.loads(c.layout_source.read_text())
+    cols = _tap_columns(lj["rows"])
+    assert len(cols[0]) >= 2 and cols[0] == cols[1], cols
+    assert c.power_pins == ("VGND", "VPWR")       # wells tied inside, like tapvpwrvgnd_1
+    pl = P.placement_from_dict(lj, c.layout_source, list(c.pins), c.labels)
+    xs = P.tap_xs(pl.rows)
+    w, _ = arrays.cell_size(gds, NAME)
+    # farthest point from a tap: half the gap between two taps, inside the
+    # cell or across an abutment (with a copy, or a mirrored copy)
+    gaps = [b - a for a, b in zip(xs, xs[1:])]
+    gaps += [xs[0] + w - xs[-1], 2 * xs[0], 2 * (w - xs[-1])]
+    assert max(gaps) / 2 < 15.0, gaps
+
+
+def test_lut_needs_its_own_taps(tmp_path):
+    """The same rows with each tap column replaced by an empty column (the
+    layout that routed before the taps) break the latch-up distance in the
+    abutment array: Magic reports LU.2/LU.3 and nothing else."""
+    dst = tmp_path / NAME
+    shutil.copytree(DRAFTS / NAME, dst)
+    lj = json.loads((dst / "layout.json").read_text())
+    cols = _tap_columns(lj["rows"])
+    assert all(cols)
+    for row, idx in zip(lj["rows"], cols):
+        for i in idx:
+            row[i] = [None, None]
+    assert not any(_tap_columns(lj["rows"]))
+    (dst / "layout.json").write_text(json.dumps(lj))
+    c = cells.load(NAME, root=tmp_path)
+    gds = flow.build_layout(c, tmp_path / f"{NAME}.gds")
+    tl = arrays.abut_layout(gds, NAME, tmp_path / f"{NAME}__abut.gds")
+    n, errs = magic_drc.drc(tl.gds, tl.top, workname=f"lut4_untapped_{uuid.uuid4().hex[:6]}")
+    rules = magic_drc.summary(errs)
+    assert n > 0
+    assert any("LU.2" in k for k in rules) and any("LU.3" in k for k in rules), rules
+    assert all("LU." in k for k in rules), rules
 
 
 def test_met2_sparse_and_in_lef(draft):
@@ -177,3 +220,91 @@ def test_met2_off_by_default_and_via1_off_rail_tracks():
         assert y - P.V1_M1[1] / 2 - rail >= tech.RULES["m1.2"] - 1e-9
         assert tech.HD_ROW.height - rail - (y + P.V1_M1[1] / 2) >= tech.RULES["m1.2"] - 1e-9
     assert 0 not in r.via1_k and len(r.tracks) - 1 not in r.via1_k
+
+
+def test_pin_access_without_met2_claims_no_met2():
+    """A cell without a "met2" list chooses its pin access spots on the same
+    resources as before the met2 option (met1 node, met1 gaps, li1 chain):
+    claiming met2 there changed which spot rmux8_2's pins took."""
+    src = {"cell": "inv", "columns": [["VGND", "VPWR"], ["A", "A"], ["Y", "Y"]]}
+    pl = P.placement_from_dict(src, paths.ROOT / "x.json", ["A", "Y"], [])
+    r = P.Router(pl, P.terminals(pl))
+    assert r.access_resources(1, 2, [2, 3]) == [("M", 1, 2), ("G", 1, 2), ("G", 3, 2),
+                                                ("L", 1, 2), ("L", 1, 3)]
+    pl.met2_nets = ["A"]
+    r = P.Router(pl, P.terminals(pl))
+    assert ("V", 1, 2) in r.access_resources(1, 2, [2, 3])
+
+
+def test_pin_access_keeps_met2_clear_near_rails():
+    """A pin's access spot keeps its met2 pad free of every net; on a track
+    next to a rail (no via1 there: its met1 would come within m1.2 of the
+    rail) it also keeps the met2 nodes of the next track, in its own and the
+    neighbouring columns, because the block router's via1 has to shift off
+    the track towards them (lut4_1's C15 lost every spot to such a met2
+    segment).  On a via1 track the track pitch keeps m2.2 without that."""
+    src = {"cell": "inv", "columns": [["VGND", "VPWR"], ["A", "A"], ["Y", "Y"]]}
+    pl = P.placement_from_dict(dict(src, met2=["A"]), paths.ROOT / "x.json", ["A", "Y"], [])
+    r = P.Router(pl, P.terminals(pl))
+    near_rail = [k for k in range(r.ntr) if k not in r.via1_k]
+    assert near_rail == [0, r.ntr - 1]
+    for k in near_rail:
+        acc = set(r.access_resources(1, k, [k]))
+        kk = 1 if k == 0 else k - 1
+        for c in (0, 1, 2):
+            assert ("V", c, kk) in acc, (c, kk)
+    k = 2
+    acc = set(r.access_resources(1, k, [k]))
+    assert ("V", 1, k) in acc and ("H", 1, k) in acc and ("H", 3, k) in acc
+    assert not {n for n in acc if n[0] == "V"} - {("V", 1, k)}
+    # the geometry behind it, with the kit's M1M2_PR (met1 0.32 x 0.26, met2
+    # 0.26 x 0.32) and the router's met2 pad (0.32 x 0.26) one column over
+    tr, rail = P.tracks_for(1), tech.HD_ROW.rail_m1_width / 2
+    m1_half, m2_half, pad = 0.13, 0.16, P.V1_M2
+    gx = P.COL - pad[0] / 2 - 0.13
+    assert gx < tech.RULES["m2.2"]
+    on_track = tr[k + 1] - pad[1] / 2 - (tr[k] + m2_half)
+    assert on_track >= tech.RULES["m2.2"] - 1e-9
+    shifted = rail + tech.RULES["m1.2"] + m1_half           # lowest via1 centre above VGND
+    assert shifted > tr[0]
+    assert tr[1] - pad[1] / 2 - (shifted + m2_half) < tech.RULES["m2.2"]
+
+
+def test_pin_access_without_met2_claims_no_met2():
+    """A cell without a "met2" list chooses its pin access spots on the same
+    resources as before the met2 option (met1 node, met1 gaps, li1 chain):
+    claiming met2 there changed which spot rmux8_2's pins took."""
+    src = {"cell": "inv", "columns": [["VGND", "VPWR"], ["A", "A"], ["Y", "Y"]]}
+    pl = P.placement_from_dict(src, paths.ROOT / "x.json", ["A", "Y"], [])
+    r = P.Router(pl, P.terminals(pl))
+    assert r.access_resources(1, 2, [2, 3]) == [("M", 1, 2), ("G", 1, 2), ("G", 3, 2),
+                                                ("L", 1, 2), ("L", 1, 3)]
+    pl.met2_nets = ["A"]
+    r = P.Router(pl, P.terminals(pl))
+    assert ("V", 1, 2) in r.access_resources(1, 2, [2, 3])
+
+
+def test_met2_keeps_clear_of_other_nets_and_pin_access():
+    """Two nets may not hold neighbouring met2 nodes in any of the eight
+    directions (pads 0.32 x 0.26 at the 0.36 x 0.37 grid are closer than
+    m2.2), and a pin's access spot reserves its met2 pad the same way, so no
+    in-cell met2 lands next to the block router's via1."""
+    src = {"cell": "inv", "columns": [["VGND", "VPWR"], ["A", "A"], ["Y", "Y"]]}
+    pl = P.placement_from_dict(dict(src, met2=["A"]), paths.ROOT / "x.json", ["A", "Y"], [])
+    r = P.Router(pl, P.terminals(pl))
+    c, k = 1, 2
+    mine = set(r.resources(("V", c, k)))
+    for dc in (-1, 0, 1):
+        for dk in (-1, 0, 1):
+            shared = mine & set(r.resources(("V", c + dc, k + dk)))
+            assert shared, (dc, dk)
+    for dc, dk in ((2, 0), (0, 2), (2, 2), (-2, 1)):
+        assert not mine & set(r.resources(("V", c + dc, k + dk))), (dc, dk)
+    acc = set(r.access_resources(c, k, [k]))
+    assert all(acc & set(r.resources(("V", c + dc, k + dk)))
+               for dc in (-1, 0, 1) for dk in (-1, 0, 1))
+    # and the geometry behind it: diagonal pads are closer than m2.2
+    gx = P.COL - P.V1_M2[0]
+    gy = P.tracks_for(1)[k + 1] - P.tracks_for(1)[k] - P.V1_M2[1]
+    assert gx < tech.RULES["m2.2"] and gy < tech.RULES["m2.2"]
+    assert (gx ** 2 + gy ** 2) ** 0.5 < tech.RULES["m2.2"]
