@@ -67,8 +67,9 @@ pulsed flop, keeper on X, clock buffer ahead of the pulse chain) and `saff_1`
 clean DRC, LVS, XOR and function at tt and ss, Liberty not finished;
 `rmux4_1` and `lut2_1`
 (double-height, clean layout and function; Liberty not finished), `rmux8_2` (clean layout; its
-exhaustive function check is too long for one transient), `lut4_1` (sources in
-`wip/lut4_1/`; the 5-track router does not close it), `cfgbank8_1` and
+exhaustive function check is too long for one transient), `lut4_1` (4-input LUT, double
+height with met2 select nets and its own well-tap columns: clean DRC, LVS,
+XOR and function at tt and ss; Liberty not run yet), `cfgbank8_1` and
 `sdynbank4_1` (multi-bit storage banks, double height with their own well-tap
 columns: clean DRC, LVS, XOR and function at tt and ss; Liberty not run yet).
 

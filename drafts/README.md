@@ -9,7 +9,7 @@ library cell.
 | `sdynbank4_1` | `drafts/sdynbank4_1/` | four `sdynff_1` flops behind one pulse generator that first sharpens CLK (inverter pair CKB, CK) before the four-inverter delay chain; 69 sites (31.74 x 5.44 um, 172.7 um2 = 2.16 x four kit `dfxtp_1`), two well-tap columns per row. Same sign-off as cfgbank8_1, all clean; function 0 mismatches at tt and ss; every rising edge writes all four bits through the one shared pulse (`test_sdynbank4_one_pulse_captures_all_bits`) | Liberty not run, as cfgbank8_1; its definition states `clock_hold_ns` 1.0 as sdynff_1 does (same clocked output stage per bit; carried over, not measured on the bank) |
 | `sdynff_1`, `saff_1` | `drafts/` | double-height; Magic and KLayout DRC 0 (taps, abutment), LVS unique, XOR none, function 0/0 at tt and ss (flops branch); `tests/test_sdynff.py` (keeper margin, narrowest pulse, keeper-deleted fault at ss) runs on the draft | Liberty: saff_1's "no output rise" was the characteriser's capture (fixed: the clock stays active for the output's settling time); sdynff_1 now states `clock_hold_ns` 1.0 for its clocked output stage. The full characterisation did not finish on the shared machine in this session. |
 | `rmux8_2` | `drafts/rmux8_2/` | double-height, 31 sites, rows written by hand: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match, XOR none; function 0/0 at tt and ss with the multiplexer covering set (`flow.run_cell("rmux8_2")` clean, r8 branch) | Liberty only (a separate job). The function check was the blocker: see below. |
-| `lut4_1` | `wip/lut4_1/` | routes with the router's opt-in met2 (select nets), 56 sites double height (140.13 um2, 1.07x five kit mux4_1): Magic DRC 0 between taps, KLayout 0/0, LVS unique, XOR none, function 0/64 at tt and ss on the extracted netlist (`tests/test_lut4.py`, branch lut4) | Magic LU.2/LU.3 in the abutment array (the cell is wider than the tap spacing: needs an in-cell tap); C15 loses its LEF access spot to an in-cell met2 segment (`wip/lut4_1/README.md`) |
+| `lut4_1` | `drafts/lut4_1/` | 4-input LUT (16:1 multiplexer, C0..C15 configuration inputs, A0..A3 address), double height, 56 sites (25.76 x 5.44 um, 140.13 um2 = 1.07 x five kit `mux4_1`), routed with the router's opt-in met2 (select nets), one well-tap column per row after the first and third input group (no extra sites; VGND/VPWR pins only, as the banks). On branch lut4: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match against the hand-written CDL, XOR none, extracted function 0 mismatches of 1056 at tt and at ss with the multiplexer covering set (1056 steps, `"mux"` in definition.json), every pin keeps a LEF access spot (`tests/test_lut4.py`, `tests/test_dbl_drafts.py`) | Liberty not run (a separate job) |
 
 `rmux4_1` and `lut2_1` (double-height, 13 sites: S0 inverter and both
 first-level chains in the bottom row, S1 inverter, second level and output
@@ -45,6 +45,11 @@ site (cfgbank8_1) and three sites (sdynbank4_1) of tap columns.
 `tests/test_bank_drafts.py::test_banks_need_their_own_taps` rebuilds the
 untapped rows and requires the LU errors, so the argument is checked, not
 only stated.
+
+`lut4_1` (25.76 um wide) follows the same decision for the same reason: its
+untapped rows give LU.2/LU.3 in the abutment array (Magic: 624, LU.2 312 and LU.3 312; checked by
+`tests/test_lut4.py::test_lut_needs_its_own_taps`). Its two tap columns sit
+in separator columns that were empty, so they cost no sites.
 
 ### rmux8_2 function check (r8 branch)
 
