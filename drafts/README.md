@@ -1,27 +1,19 @@
 # Draft cells (not in the library yet)
 
-The library flow reads only `cells/`; nothing here is built or tested as a
-library cell.
+The library's views (Liberty, LEF, datasheets) cover `cells/` only. A draft
+is signed off by the same stages (`cells.load_any`, `flow.run_cell`,
+`tests/test_dbl_drafts.py`) but has no Liberty yet.
 
 | cell | where | state | what blocks it |
 |---|---|---|---|
-| `cfgbank8_1` | `drafts/cfgbank8_1/` | eight cfglat_1 latches on one enable buffer (GATE -> GN -> GI), double height, 45 sites (20.70 x 5.44 um, 112.6 um2 = 0.94 x eight kit `dlxtp_1`), one well-tap column per row. On this branch: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match against the hand-written CDL, XOR none, extracted function 0 mismatches at tt and ss with the bank vectors; every written word read back bit for bit (`tests/test_bank_drafts.py`) | Liberty not run (bit-by-bit characterisation of the extracted 8-bit netlist; the characteriser reads `cells/` only, so the cell moves there for it) |
-| `sdynbank4_1` | `drafts/sdynbank4_1/` | four `sdynff_1` flops behind one pulse generator that first sharpens CLK (inverter pair CKB, CK) before the four-inverter delay chain; 69 sites (31.74 x 5.44 um, 172.7 um2 = 2.16 x four kit `dfxtp_1`), two well-tap columns per row. Same sign-off as cfgbank8_1, all clean; function 0 mismatches at tt and ss; every rising edge writes all four bits through the one shared pulse (`test_sdynbank4_one_pulse_captures_all_bits`) | Liberty not run, as cfgbank8_1; its definition states `clock_hold_ns` 1.0 as sdynff_1 does (same clocked output stage per bit; carried over, not measured on the bank) |
-| `sdynff_1`, `saff_1` | `drafts/` | double-height; Magic and KLayout DRC 0 (taps, abutment), LVS unique, XOR none, function 0/0 at tt and ss (flops branch); `tests/test_sdynff.py` (keeper margin, narrowest pulse, keeper-deleted fault at ss) runs on the draft | Liberty: saff_1's "no output rise" was the characteriser's capture (fixed: the clock stays active for the output's settling time); sdynff_1 now states `clock_hold_ns` 1.0 for its clocked output stage. The full characterisation did not finish on the shared machine in this session. |
-| `rmux8_2` | `drafts/rmux8_2/` | double-height, 31 sites, rows written by hand: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match, XOR none; function 0/0 at tt and ss with the multiplexer covering set (`flow.run_cell("rmux8_2")` clean, r8 branch) | Liberty only (a separate job). The function check was the blocker: see below. |
 | `lut4_1` | `drafts/lut4_1/` | 4-input LUT (16:1 multiplexer, C0..C15 configuration inputs, A0..A3 address), double height, 56 sites (25.76 x 5.44 um, 140.13 um2 = 1.07 x five kit `mux4_1`), routed with the router's opt-in met2 (select nets), one well-tap column per row after the first and third input group (no extra sites; VGND/VPWR pins only, as the banks). On branch lut4: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match against the hand-written CDL, XOR none, extracted function 0 mismatches of 1056 at tt and at ss with the multiplexer covering set (1056 steps, `"mux"` in definition.json), every pin keeps a LEF access spot (`tests/test_lut4.py`, `tests/test_dbl_drafts.py`) | Liberty not run (a separate job) |
 
-`rmux4_1` and `lut2_1` (double-height, 13 sites: S0 inverter and both
-first-level chains in the bottom row, S1 inverter, second level and output
-buffer in the top row) pass Magic and KLayout DRC (taps and abutment), LVS,
-XOR and the exhaustive function check at tt and ss (measured on the mux
-branch with the cell in `cells/`); their Liberty characterisation did not
-finish in the session (the input-pin stage is 900 simulations per corner for
-six inputs), so they wait here. `rmux8_2`'s rows are column-aligned so the level-1/2 nodes of each
-4-input group cross the VPWR rail in li1. `rmux8_2` is about 1.2-1.4x the area of a kit mux4/mux2 tree; the
-linear-matrix generator gives each transmission gate its own contact columns.
+`lut4_1` has 20 inputs: its Liberty needs 20 arcs of 7 x 7 points and about
+640 input-pin states per slew at the sampled 32 quiet states per pin
+(`stimuli.MAX_QUIET_STATES`): by the counts of rmux4_1 (6 inputs, about an hour per corner on the loaded machine) an estimated several hours per corner;
+not run in the session that closed its layout.
 
-### Well taps in the banks (decision)
+## Well taps in the banks (decision)
 
 The hd convention is that a cell has no taps and keeps VNB/VPB pins, and the
 block puts kit `tapvpwrvgnd_1` cells in the rows (OpenROAD `tapcell`, every
@@ -51,7 +43,7 @@ untapped rows give LU.2/LU.3 in the abutment array (Magic: 624, LU.2 312 and LU.
 `tests/test_lut4.py::test_lut_needs_its_own_taps`). Its two tap columns sit
 in separator columns that were empty, so they cost no sites.
 
-### rmux8_2 function check (r8 branch)
+## rmux8_2 function check (r8 branch)
 
 The exhaustive table (11 inputs: 2 x 2048 steps, 8.2 us in one transient)
 stopped at 3.832 us with ngspice "timestep too small" (1.25e-23 s, "trouble
