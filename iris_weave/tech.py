@@ -7,7 +7,10 @@ and libs.tech/klayout/drc/sky130A_mr.drc).  Dimensions are in micrometres;
 """
 from __future__ import annotations
 
+import functools
+import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -162,6 +165,112 @@ DEVICES = {NFET: "n", PFET: "p"}
 NFET_MIN_W = 0.42
 PFET_MIN_W = 0.42
 L_MIN = 0.15
+
+# --------------------------------------------------------------------------
+# Model bins: which device sizes the kit's SPICE models cover
+# --------------------------------------------------------------------------
+# The benches load tech.SPICE_LIB (libs.tech/combined/sky130.lib.spice) at a
+# corner's process section.  Its transistors are binned BSIM4 models: a device
+# whose (L, W) lies in no bin's [lmin, lmax] x [wmin, wmax] stops ngspice
+# ("could not find a valid modelname").  The bins are read from the model
+# files that the section includes, at run time.
+@dataclass(frozen=True)
+class ModelBin:
+    name: str
+    lmin: float     # um
+    lmax: float
+    wmin: float
+    wmax: float
+
+    def covers(self, l: float, w: float, tol: float = 1e-6) -> bool:
+        return (self.lmin - tol <= l <= self.lmax + tol
+                and self.wmin - tol <= w <= self.wmax + tol)
+
+
+def _lib_section_files(lib: Path, section: str, _seen=None) -> list[Path]:
+    """Files a ``.lib <lib> <section>`` loads, in order (includes followed)."""
+    seen = _seen if _seen is not None else set()
+    text = Path(lib).read_text(errors="replace")
+    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"{lib}: no .lib section {section!r}")
+    return _follow(Path(lib).parent, m.group(1), seen)
+
+
+def _follow(base: Path, text: str, seen: set) -> list[Path]:
+    out = []
+    for ln in text.splitlines():
+        toks = ln.split()
+        if not toks:
+            continue
+        kw = toks[0].lower()
+        if kw == ".include" and len(toks) >= 2:
+            f = (base / toks[1].strip("\"'")).resolve()
+            if f in seen:
+                continue
+            seen.add(f)
+            out.append(f)
+            out += _follow(f.parent, f.read_text(errors="replace"), seen)
+        elif kw == ".lib" and len(toks) >= 3:
+            out += _lib_section_files(base / toks[1].strip("\"'"), toks[2], seen)
+    return out
+
+
+@functools.lru_cache(maxsize=None)
+def _subckt_bins(path: Path, device: str) -> tuple[ModelBin, ...] | None:
+    text = path.read_text(errors="replace")
+    m = re.search(rf"^\.subckt\s+{re.escape(device)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not m:
+        return None
+    scale = 1e6          # the model cards give lengths in metres (.option scale=1.0u)
+    bins = []
+    for mm in re.finditer(r"^\.model\s+(\S+)\s+[np]mos\b(.*?)(?=^\.model\b|\Z)",
+                          m.group(0), re.M | re.S | re.I):
+        vals = {}
+        for k in ("lmin", "lmax", "wmin", "wmax"):
+            v = re.search(rf"\b{k}\s*=\s*([-+0-9.eE]+)", mm.group(2), re.I)
+            if not v:
+                raise ValueError(f"{path}: model {mm.group(1)} has no {k}")
+            vals[k] = float(v.group(1)) * scale
+        bins.append(ModelBin(mm.group(1), **vals))
+    if not bins:
+        raise ValueError(f"{path}: subcircuit {device} has no binned .model cards")
+    return tuple(bins)
+
+
+@functools.lru_cache(maxsize=None)
+def model_bins(device: str, process: str = "tt") -> tuple[ModelBin, ...]:
+    """The bins of ``device`` in tech.SPICE_LIB's ``process`` section (the
+    subcircuit's first definition among the files the section loads)."""
+    for f in _lib_section_files(SPICE_LIB, process):
+        bins = _subckt_bins(f, device)
+        if bins is not None:
+            return bins
+    raise ValueError(f"{SPICE_LIB} section {process}: no subcircuit {device}")
+
+
+def modelled_widths(device: str, l: float = L_MIN, lo: float = 0.0, hi: float = 10.0,
+                    grid: float = SIZING_GRID) -> tuple[float, ...]:
+    """Widths on ``grid`` in [lo, hi] that a model bin covers at length ``l``
+    in every process section of ``CORNERS``, ascending."""
+    procs = sorted({c.process for c in CORNERS.values()})
+    n0, n1 = math.ceil(lo / grid - 1e-6), math.floor(hi / grid + 1e-6)
+    out = []
+    for k in range(n0, n1 + 1):
+        w = round(k * grid, 6)
+        if lo - 1e-9 <= w <= hi + 1e-9 and all(
+                any(b.covers(l, w) for b in model_bins(device, p)) for p in procs):
+            out.append(w)
+    return tuple(out)
+
+
+def snap_width(w: float, allowed) -> float:
+    """The modelled width nearest to ``w`` (the smaller one on a tie)."""
+    a = sorted(allowed)
+    if not a:
+        raise ValueError("no modelled width")
+    return min(a, key=lambda v: (abs(v - w), v))
+
 
 # --------------------------------------------------------------------------
 # Corners
