@@ -11,8 +11,11 @@ Objective (the same for every flop): PDP = D->Q x total power, at tt, 25 C,
   (x^5+x^3+1, 31 cycles, 16 D transitions), divided by the clock period;
   Q is checked against the data at every edge;
 * D->Q at the setup time: settled CLK->Q (D 0.4 period ahead) per
-  direction; CLK->Q over a grid of setup times (``TSU_GRID``); the setup time
-  bracket of the 1.1 x settled crossing is narrowed by bisection to 1 ps and
+  direction; CLK->Q over a grid of setup times (``TSU_GRID``), extended in
+  ``TSU_STEP`` steps below (the earliest point already passes: negative
+  setup) or above (the latest still fails) until it brackets the 1.1 x
+  settled crossing, within ``TSU_LIMITS`` (``extend_bracket``; an error
+  names the limit otherwise); the bracket is narrowed by bisection to 1 ps and
   the setup time interpolated linearly inside it, and
   D->Q = that setup time + 1.1 x settled CLK->Q; mean of D rise and D fall.
   (``compare`` finds the same point by bisection on the extracted netlist.)
@@ -24,17 +27,25 @@ fixed wire capacitance ``C_WIRE`` to ground.  The cell's files are never
 written; the result goes to reports/sizing.md and build/sizing/.
 
 Variables: one width per device group; devices whose names differ only by a
-letter suffix (series stacks such as XMN5A/XMN5B) share a width.  nfet
-widths in [tech.NFET_MIN_W, procedural.WN_MAX], pfet in [tech.PFET_MIN_W,
-procedural.WP_MAX] (what the procedural template draws), on the
-tech.SIZING_GRID (0.01 um) grid.  The optimiser (scipy.optimize.minimize,
-L-BFGS-B, bounds, forward-difference gradient of ``FD_STEP`` evaluated in
-parallel) works on continuous widths; the result is rounded to the grid and
-evaluated again, and the better of rounded optimum and start is reported.
+letter suffix (series stacks such as XMN5A/XMN5B) share a width.  A group may
+take the widths (``Schematic.allowed``) on the tech.SIZING_GRID (0.01 um)
+grid that lie within the procedural template's bounds (nfet
+[tech.NFET_MIN_W, procedural.WN_MAX], pfet [tech.PFET_MIN_W,
+procedural.WP_MAX]) and inside a model bin of the kit's SPICE models at the
+device's length (tech.modelled_widths, read from the model files); a width
+outside them is refused by ``Objective``.  Groups with a single allowed
+width (the nfets: the template draws them 0.42 um only) stay fixed.  The
+optimiser (scipy.optimize.minimize, L-BFGS-B, bounds) works on continuous
+widths, every evaluation snaps each to the nearest allowed width; the
+forward-difference gradient steps from the snapped point to the allowed width
+nearest ``FD_STEP`` above it (below at the upper end), divides by the step
+actually taken and is evaluated in parallel.  The snapped optimum is
+evaluated, and the better of it and the start is reported.
 """
 from __future__ import annotations
 
 import argparse
+import contextlib
 import json
 import os
 import re
@@ -56,7 +67,14 @@ from iris_weave.layout.procedural import WN_MAX, WP_MAX
 CORNER = "tt_025C_1v80"
 DIFF_LEN = 0.29          # um of contacted diffusion beside a gate (licon 0.17 + 2 x 0.06)
 C_WIRE = 0.3e-15         # F per signal / internal net
-TSU_GRID = np.arange(-120e-12, 601e-12, 40e-12)   # c2mff_1 sets up D=0 in ~320 ps (Liberty, tt)
+TSU_STEP = 40e-12
+TSU_GRID = np.arange(-120e-12, 601e-12, TSU_STEP)  # first grid; c2mff_1 sets up D=0 in ~320 ps
+# the grid is extended in TSU_STEP steps (EXTEND_BATCH per ngspice run) while it
+# does not bracket the push-out point, within these setup times: at 0.4 period
+# the data is the settled reference itself; at -0.4 period D moves 0.4 period
+# after the capturing edge.
+TSU_LIMITS = (-0.4 * fb.PERIOD, 0.4 * fb.PERIOD)
+EXTEND_BATCH = 4
 FD_STEP = 0.02           # um
 RESOLUTION = 1e-12       # setup bisection inside the grid bracket
 LFSR = {"n": 31, "taps": (5, 3)}
@@ -97,6 +115,28 @@ class Schematic:
     def bounds(self) -> list[tuple[float, float]]:
         return [(tech.NFET_MIN_W, WN_MAX) if self.kind[g] == "n" else (tech.PFET_MIN_W, WP_MAX)
                 for g in self.groups]
+
+    def allowed(self) -> list[tuple[float, ...]]:
+        """Per group: the widths the optimiser may evaluate, ascending: on the
+        tech.SIZING_GRID grid, within the template bounds (what the procedural
+        generator draws) and covered by a model bin of every device of the
+        group at its length (tech.modelled_widths, read from the kit)."""
+        out = []
+        for g, (lo, hi) in zip(self.groups, self.bounds()):
+            ws = None
+            for d in self.devices:
+                if self.group_of[d.name] == g:
+                    a = set(tech.modelled_widths(d.model, d.l, lo, hi))
+                    ws = a if ws is None else ws & a
+            if not ws:
+                raise BenchError(f"{self.cell}: group {g}: no modelled width in [{lo}, {hi}] um")
+            out.append(tuple(sorted(ws)))
+        return out
+
+    def snap(self, x, allowed: list[tuple[float, ...]] | None = None) -> np.ndarray:
+        """Each width moved to its group's nearest allowed width."""
+        allowed = allowed or self.allowed()
+        return np.array([tech.snap_width(float(v), a) for v, a in zip(x, allowed)])
 
 
 def group_name(dev: str) -> str:
@@ -196,40 +236,48 @@ def pdp(dut: Dut, workdir: Path, corner=CORNER, lfsr: dict = LFSR, clock_to_pin:
     out = {}
     k = 0
     dq = []
-    brackets = {}
+    samples: dict[int, dict[float, float]] = {}
+    lims: dict[int, float] = {}
     wdr = Path(workdir).resolve()
     for v in (0, 1):
         nom = fb.judge_capture(ws[k], vdd, v, settled, None)
         if not nom.ok:
             raise BenchError(f"{dut.name}: no capture of D={v} with settled data ({nom.why}); {workdir}")
-        lim = (1 + fb.PUSHOUT) * nom.clkq
-        cq = np.array([fb.judge_capture(ws[k + 1 + j], vdd, v, float(t), None).clkq
-                       for j, t in enumerate(TSU_GRID)])
+        lims[v] = (1 + fb.PUSHOUT) * nom.clkq
+        samples[v] = {float(t): fb.judge_capture(ws[k + 1 + j], vdd, v, float(t), None).clkq
+                      for j, t in enumerate(TSU_GRID)}
         k += 1 + len(TSU_GRID)
-        ok = cq <= lim
-        if not ok[-1] or ok[0]:
-            raise BenchError(f"{dut.name}: setup grid {TSU_GRID[0]*1e12:.0f}..{TSU_GRID[-1]*1e12:.0f} ps "
-                             f"does not bracket the 10 % push-out point (D={v}); {workdir}")
-        j = int(np.nonzero(~ok)[0].max())          # last failing grid point
-        brackets[v] = [float(TSU_GRID[j]), float(TSU_GRID[j + 1]), float(cq[j]), float(cq[j + 1]), lim]
         out[f"clkq{v}"] = nom.clkq
-    # bisection inside the grid bracket (both directions per ngspice run)
-    rnd = 0
-    while any(b[1] - b[0] > RESOLUTION for b in brackets.values()):
-        rnd += 1
-        bp = [fb.capture_point(f"b{v}", vdd, v, 0.5 * (brackets[v][0] + brackets[v][1])) for v in (0, 1)]
+    runs = [0]
+
+    def measure(need: dict[int, list[float]], tag: str) -> dict[int, list[float]]:
+        """CLK->Q at the given setup times per direction, one ngspice run."""
+        runs[0] += 1
+        spec = [(v, t) for v in sorted(need) for t in need[v]]
+        bp = [fb.capture_point(f"s{i}", vdd, v, t) for i, (v, t) in enumerate(spec)]
         for p in bp:
             p.params["lf"] = 0.0
-        wdb = wdr / f"b{rnd:02d}"
+        wdb = wdr / f"{tag}{runs[0]:02d}"
         wdb.mkdir(parents=True, exist_ok=True)
         t2 = fb.deck(dut, corner, bp, wdb, d_text=d_text, clock_to_pin=clock_to_pin)
         t2 = t2.replace(".param ", ".param lf=0 ", 1)
-        fb.run_deck(t2, wdb, "bisect")
-        for v, p in zip((0, 1), bp):
-            b = brackets[v]
-            mid = p.params["td1"]
-            mid = fb.edge(1) - mid
-            c = fb.judge_capture(fb.read_wave(wdb / f"p{v}.dat"), vdd, v, mid, None).clkq
+        fb.run_deck(t2, wdb, tag)
+        got: dict[int, list[float]] = {v: [] for v in need}
+        for i, (v, t) in enumerate(spec):
+            got[v].append(fb.judge_capture(fb.read_wave(wdb / f"p{i}.dat"), vdd, v, t, None).clkq)
+        return got
+
+    try:
+        brackets = extend_bracket(samples, lims, lambda need: measure(need, "x"))
+    except BracketError as e:
+        raise BenchError(f"{dut.name}: {e}; {workdir}") from None
+    out["tsu_range"] = {v: [min(samples[v]), max(samples[v])] for v in (0, 1)}
+    # bisection inside the bracket (both directions per ngspice run)
+    while any(b[1] - b[0] > RESOLUTION for b in brackets.values()):
+        mids = {v: 0.5 * (brackets[v][0] + brackets[v][1]) for v in (0, 1)}
+        got = measure({v: [mids[v]] for v in (0, 1)}, "b")
+        for v in (0, 1):
+            b, mid, c = brackets[v], mids[v], got[v][0]
             if c <= b[4]:
                 b[1], b[3] = mid, c
             else:
@@ -257,23 +305,89 @@ def pdp(dut: Dut, workdir: Path, corner=CORNER, lfsr: dict = LFSR, clock_to_pin:
     return out
 
 
+class BracketError(ValueError):
+    pass
+
+
+def extend_bracket(samples: dict[int, dict[float, float]], lims: dict[int, float], measure,
+                   step: float = TSU_STEP, limits: tuple[float, float] = TSU_LIMITS,
+                   batch: int = EXTEND_BATCH) -> dict[int, list[float]]:
+    """Bracket the setup time where CLK->Q = ``lims[v]`` for each direction v.
+
+    ``samples[v]`` maps setup time -> CLK->Q (inf: no capture) and is extended
+    in place: while the earliest sampled setup time already passes
+    (CLK->Q <= lim: the setup time lies below the grid), up to ``batch`` points
+    ``step`` apart are added below it, down to ``limits[0]``; while the latest
+    fails, points are added above it, up to ``limits[1]``.  ``measure({v: [t,
+    ...]})`` returns ``{v: [CLK->Q, ...]}`` (one simulation for all
+    directions).  Returns ``{v: [t_fail, t_pass, clkq_fail, clkq_pass, lim]}``
+    with t_pass the first point of the final passing run and t_fail the point
+    before it.  BracketError when a limit is reached without a bracket."""
+    eps = 1e-3 * step
+    while True:
+        need: dict[int, list[float]] = {}
+        for v, smp in samples.items():
+            ts = sorted(smp)
+            if smp[ts[0]] <= lims[v]:
+                new = [ts[0] - i * step for i in range(1, batch + 1) if ts[0] - i * step >= limits[0] - eps]
+                if not new:
+                    raise BracketError(
+                        f"D={v}: CLK->Q is within {lims[v]*1e12:.1f} ps already at setup time "
+                        f"{ts[0]*1e12:.0f} ps, the lower limit of the search "
+                        f"({limits[0]*1e12:.0f}..{limits[1]*1e12:.0f} ps)")
+            elif not smp[ts[-1]] <= lims[v]:
+                new = [ts[-1] + i * step for i in range(1, batch + 1) if ts[-1] + i * step <= limits[1] + eps]
+                if not new:
+                    raise BracketError(
+                        f"D={v}: CLK->Q {smp[ts[-1]]*1e12:.1f} ps exceeds {lims[v]*1e12:.1f} ps still at "
+                        f"setup time {ts[-1]*1e12:.0f} ps, the upper limit of the search "
+                        f"({limits[0]*1e12:.0f}..{limits[1]*1e12:.0f} ps)")
+            else:
+                continue
+            need[v] = new
+        if not need:
+            break
+        got = measure(need)
+        for v, ts in need.items():
+            if len(got[v]) != len(ts):
+                raise BracketError(f"D={v}: measured {len(got[v])} of {len(ts)} points")
+            samples[v].update(zip(ts, (float(c) for c in got[v])))
+    out = {}
+    for v, smp in samples.items():
+        ts = sorted(smp)
+        ok = np.array([smp[t] <= lims[v] for t in ts])
+        j = int(np.nonzero(~ok)[0].max())          # last failing point
+        out[v] = [ts[j], ts[j + 1], smp[ts[j]], smp[ts[j + 1]], lims[v]]
+    return out
+
+
 class Objective:
     """PDP (fJ) of a schematic at given widths; every evaluation recorded."""
 
-    def __init__(self, s: Schematic, workdir: Path, lfsr: dict = LFSR, log=None):
-        self.s, self.wd, self.lfsr, self.log = s, Path(workdir), lfsr, log
+    def __init__(self, s: Schematic, workdir: Path, lfsr: dict = LFSR, log=None, slots=None):
+        """``slots``: a semaphore shared by all cells, bounding the ngspice
+        processes running at once (each evaluation runs one at a time)."""
+        self.s, self.wd, self.lfsr, self.log, self.slots = s, Path(workdir), lfsr, log, slots
         self.history: list[dict] = []
         self.lock = threading.Lock()
         self.count = 0
+        self.allowed: list[tuple[float, ...]] | None = None
 
     def evaluate(self, x) -> dict:
         x = np.asarray(x, float)
+        if self.allowed is None:
+            self.allowed = self.s.allowed()
+        bad = [f"{g}={v:.4f}" for g, v, a in zip(self.s.groups, x, self.allowed)
+               if not any(abs(v - w) < 1e-9 for w in a)]
+        if bad:
+            raise BenchError(f"{self.s.cell}: widths not modelled / not drawable: {', '.join(bad)}")
         with self.lock:
             self.count += 1
             k = self.count
         wd = self.wd / f"e{k:04d}"
         dut = write_netlist(self.s, x, wd / f"{self.s.cell}.sized.spice")
-        r = pdp(dut, wd, lfsr=self.lfsr)
+        with (self.slots or contextlib.nullcontext()):
+            r = pdp(dut, wd, lfsr=self.lfsr)
         rec = {"eval": k, "widths": [round(float(v), 4) for v in x], **r}
         with self.lock:
             self.history.append(rec)
@@ -286,52 +400,88 @@ class Objective:
         return self.evaluate(x)["pdp"] * 1e15
 
 
+def fd_point(w: float, allowed: tuple[float, ...], step: float = FD_STEP) -> float:
+    """The finite-difference neighbour of the allowed width ``w``: the allowed
+    width nearest to w + step among those above w, or (at the top) nearest to
+    w - step among those below."""
+    up = [a for a in allowed if a > w + 1e-9]
+    if up:
+        return tech.snap_width(w + step, up)
+    down = [a for a in allowed if a < w - 1e-9]
+    if not down:
+        raise ValueError(f"width {w}: no other allowed width")
+    return tech.snap_width(w - step, down)
+
+
 def optimise(cell: str, *, workers: int = 4, maxiter: int = 6, log=print,
-             lfsr: dict = LFSR, workdir: Path | None = None) -> dict:
+             lfsr: dict = LFSR, workdir: Path | None = None, slots=None) -> dict:
     s = read_cdl(cell)
     wd = Path(workdir or paths.BUILD / "sizing" / cell)
-    obj = Objective(s, wd, lfsr, log)
+    obj = Objective(s, wd, lfsr, log, slots)
     x0 = s.start()
-    lo = np.array([b[0] for b in s.bounds()])
-    hi = np.array([b[1] for b in s.bounds()])
-    if np.any(x0 < lo - 1e-9) or np.any(x0 > hi + 1e-9):
-        raise BenchError(f"{cell}: current widths outside the template bounds")
+    allowed = s.allowed()
+    off = [f"{g}={w}" for g, w, a in zip(s.groups, x0, allowed) if not any(abs(w - v) < 1e-9 for v in a)]
+    if off:
+        raise BenchError(f"{cell}: current widths not modelled or outside the template bounds: {off}")
+    # variables: the groups with more than one allowed width; the others stay
+    free = [i for i, a in enumerate(allowed) if len(a) > 1]
+    lo = np.array([allowed[i][0] for i in free])
+    hi = np.array([allowed[i][-1] for i in free])
     ex = ThreadPoolExecutor(max_workers=workers)
-    cache: dict[tuple, float] = {}
+    cache: dict[tuple, dict] = {}
+    clock = threading.Lock()
 
-    def f(x):
+    def full(xf) -> np.ndarray:
+        """Free variables (continuous) -> all widths, each snapped to an allowed width."""
+        x = x0.copy()
+        for i, v in zip(free, xf):
+            x[i] = tech.snap_width(float(v), allowed[i])
+        return x
+
+    def f(x) -> dict:
         key = tuple(np.round(x, 6))
-        if key not in cache:
-            cache[key] = obj(x)
-        return cache[key]
+        with clock:
+            hit = cache.get(key)
+        if hit is None:
+            hit = obj.evaluate(x)
+            with clock:
+                cache[key] = hit
+        return hit
 
-    def fg(x):
-        x = np.clip(np.asarray(x, float), lo, hi)
+    def fg(xf):
+        x = full(xf)
         pts = [x]
-        for i in range(len(x)):
+        for i in free:
             y = x.copy()
-            # forward step, backward where the upper bound is reached
-            y[i] = x[i] + FD_STEP if x[i] + FD_STEP <= hi[i] + 1e-12 else x[i] - FD_STEP
+            y[i] = fd_point(x[i], allowed[i])
             pts.append(y)
-        vals = list(ex.map(f, pts))
-        g = np.array([(vals[i + 1] - vals[0]) / (pts[i + 1][i] - x[i]) for i in range(len(x))])
+        vals = [r["pdp"] * 1e15 for r in ex.map(f, pts)]
+        # gradient over the step actually taken (between two modelled widths)
+        g = np.array([(vals[k + 1] - vals[0]) / (pts[k + 1][i] - x[i]) for k, i in enumerate(free)])
         return vals[0], g
 
     t0 = time.time()
-    res = minimize(fg, x0, jac=True, method="L-BFGS-B", bounds=list(zip(lo, hi)),
-                   options={"maxiter": maxiter, "maxfun": maxiter * 2 + 2})
+    if free:
+        res = minimize(fg, x0[free], jac=True, method="L-BFGS-B", bounds=list(zip(lo, hi)),
+                       options={"maxiter": maxiter, "maxfun": maxiter * 2 + 2})
+        xr = full(res.x)
+        xc = [float(v) for v in res.x]
+        sci = {"message": str(res.message), "nit": int(res.nit), "nfev": int(res.nfev)}
+    else:
+        xr, xc, sci = x0.copy(), [], {"message": "no free variable", "nit": 0, "nfev": 0}
     ex.shutdown()
-    xr = np.clip(np.round(res.x / tech.SIZING_GRID) * tech.SIZING_GRID, lo, hi)
-    start = obj.evaluate(x0)
-    final = obj.evaluate(xr)
+    start = f(x0)
+    final = f(xr)
     best = (xr, final) if final["pdp"] <= start["pdp"] else (x0, start)
     return {"cell": cell, "groups": s.groups, "kind": [s.kind[g] for g in s.groups],
             "devices": {g: [d.name for d in s.devices if s.group_of[d.name] == g] for g in s.groups},
+            "free": [s.groups[i] for i in free],
+            "allowed": {g: [a[0], a[-1], len(a)] for g, a in zip(s.groups, allowed)},
             "start": {"widths": [float(v) for v in x0], **start},
-            "optimum_continuous": [float(v) for v in res.x],
+            "optimum_continuous": xc,
             "rounded": {"widths": [float(v) for v in xr], **final},
             "best": {"widths": [float(v) for v in best[0]], **best[1]},
-            "scipy": {"message": str(res.message), "nit": int(res.nit), "nfev": int(res.nfev)},
+            "scipy": sci,
             "history": sorted(obj.history, key=lambda h: h["eval"]),
             "evaluations": obj.count, "seconds": time.time() - t0, "maxiter": maxiter}
 
@@ -347,17 +497,21 @@ def report(results: list[dict], errors: list[str]) -> str:
          "from each source) / period",
          f"- D->Q at the setup time where CLK->Q is 1.1 x settled CLK->Q (setup grid "
          f"{TSU_GRID[0]*1e12:.0f}..{TSU_GRID[-1]*1e12:.0f} ps step "
-         f"{(TSU_GRID[1]-TSU_GRID[0])*1e12:.0f} ps, then bisection to {RESOLUTION*1e12:.0f} ps and "
-         "linear interpolation); mean of D rise and fall",
+         f"{TSU_STEP*1e12:.0f} ps, extended in that step where it does not bracket the point, "
+         f"within {TSU_LIMITS[0]*1e12:.0f}..{TSU_LIMITS[1]*1e12:.0f} ps; then bisection to "
+         f"{RESOLUTION*1e12:.0f} ps and linear interpolation); mean of D rise and fall",
          f"- netlist: the hand-written CDL with estimated parasitics: AD = AS = W x {DIFF_LEN} um, "
          f"PD = PS = 2 (W + {DIFF_LEN} um) on every device, {C_WIRE*1e15:.1f} fF wire capacitance "
          "to ground on every non-supply net (no extraction: the numbers differ from "
          "reports/flops.md, which uses the extracted layouts)",
          f"- variables: one width per device group (series stacks, names differing by a letter "
-         f"suffix, share one); nfet {tech.NFET_MIN_W}..{WN_MAX} um, pfet {tech.PFET_MIN_W}.."
-         f"{WP_MAX} um (the procedural template), result rounded to {tech.SIZING_GRID} um",
-         f"- optimiser: scipy.optimize.minimize L-BFGS-B with bounds, forward differences of "
-         f"{FD_STEP} um evaluated in parallel; history in build/sizing/<cell>.json", ""]
+         f"suffix, share one); widths on the {tech.SIZING_GRID} um grid within the procedural "
+         f"template (nfet {tech.NFET_MIN_W}..{WN_MAX} um, pfet {tech.PFET_MIN_W}..{WP_MAX} um) "
+         "and inside a model bin of the kit's models at L = 0.15 um (read from "
+         "tech.SPICE_LIB's model files); groups with one such width (the nfets) stay fixed",
+         f"- optimiser: scipy.optimize.minimize L-BFGS-B with bounds on continuous widths, each "
+         f"evaluation at the nearest allowed widths; forward differences of {FD_STEP} um from "
+         "there to an allowed width, divided by the step taken, evaluated in parallel; history in build/sizing/<cell>.json", ""]
     if results:
         L += ["## Result", "",
               "| cell | PDP now (fJ) | PDP optimum (fJ) | change | D->Q now / opt (ps) | "
@@ -377,6 +531,11 @@ def report(results: list[dict], errors: list[str]) -> str:
                   f"{r['rounded']['pdp']*1e15:.4f} fJ"
                   + ("" if r["best"]["pdp"] < r["start"]["pdp"] else
                      " -- not better than the current sizing, which is kept") + ".", "",
+                  "Setup time D=0 / D=1: now "
+                  f"{r['start']['setup0']*1e12:.1f} / {r['start']['setup1']*1e12:.1f} ps, optimum "
+                  f"{r['best']['setup0']*1e12:.1f} / {r['best']['setup1']*1e12:.1f} ps. "
+                  f"Variables: {len(r['free'])} of {len(r['groups'])} groups "
+                  f"({', '.join(r['free']) or 'none'}); the others have one allowed width.", "",
                   "| group | devices | type | now (um) | optimum (um) |", "|---|---|---|---|---|"]
             for g, k, w0, w1 in zip(r["groups"], r["kind"], r["start"]["widths"], r["best"]["widths"]):
                 L.append(f"| {g} | {' '.join(r['devices'][g])} | {k}fet | {w0:.2f} | {w1:.2f} |")
@@ -403,12 +562,14 @@ def main(argv=None) -> int:
         with lock:
             print(f"[{time.time() - t0:7.1f} s] {m}", flush=True)
 
-    per = max(1, jobs // len(cells))
+    # every cell may start `jobs` evaluations; the shared semaphore keeps the
+    # ngspice processes of all cells together at `jobs`
+    slots = threading.BoundedSemaphore(jobs)
     results, errors = [], []
 
     def one(c):
         try:
-            r = optimise(c, workers=per, maxiter=a.maxiter, log=log)
+            r = optimise(c, workers=jobs, maxiter=a.maxiter, log=log, slots=slots)
             out = paths.BUILD / "sizing" / f"{c}.json"
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(json.dumps(r, indent=1))
