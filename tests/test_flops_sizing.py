@@ -30,8 +30,9 @@ def test_objective_repeatable_and_bad_sizing_worse(sch, tmp_path):
     assert a == b and a > 0
     # deliberately bad: strong feedback/keeper devices, weak forward path and output
     bad = x0.copy()
+    allowed = sch.allowed()
     for i, g in enumerate(sch.groups):
-        lo, hi = sch.bounds()[i]
+        lo, hi = allowed[i][0], allowed[i][-1]
         if g[-1] in "58":
             bad[i] = hi
         elif g[-1] in "4679":
