@@ -76,16 +76,12 @@ class Dut:
 
 
 def library_flops() -> list[str]:
-    """Every cell of cells/ whose definition.json says "function": "flop"."""
-    out = []
-    for name in paths.all_cells():
-        try:
-            d = json.loads((paths.CELLS / name / "definition.json").read_text())
-        except (OSError, json.JSONDecodeError):
-            continue
-        if d.get("function") == "flop":
-            out.append(name)
-    return out
+    """Every single-bit flop of cells/ ("function": "flop", no "bits"): the
+    four flops of the study; the multi-bit banks are measured bit by bit by
+    the characteriser, not in this bench."""
+    from iris_weave import cells as cellsrc
+    return [c.name for c in map(cellsrc.load, paths.all_cells())
+            if c.function == "flop" and not c.bits]
 
 
 def lef_size(lef: Path, macro: str) -> tuple[float, float]:
