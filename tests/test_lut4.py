@@ -42,7 +42,7 @@ def _model(values: dict, addr=ADDR) -> int:
 
 
 def _cell() -> cells.Cell:
-    return cells.load(NAME, root=DRAFTS)
+    return cells.load_any(NAME)
 
 
 def test_lut_gets_the_mux_covering_set():
@@ -119,6 +119,32 @@ def test_function_check_sees_a_wrong_tree(tmp_path):
     # only where C0 or C1 is addressed (code 0 or 1)
     steps = vectors.normalise(flow.vector_set(c), c.inputs).steps
     assert {vectors.mux_code(steps[m.step].values, ADDR) for m in r.mismatches} <= {0, 1}
+
+
+def test_swapped_address_bits_fail(tmp_path):
+    """The planted fault of issue 6: S0 and S1 (here A0 and A1, the two
+    lowest address bits) swapped at the cell's pins.  The covering set holds
+    every configuration bit alone with all others opposite -- an asymmetric
+    truth table -- so the swap must fail, and only where it changes the
+    address (steps with A0 != A1)."""
+    c = _cell()
+    text = c.cdl.read_text()
+    head = re.search(rf"^\.subckt\s+{NAME}\b.*$", text, re.M | re.I)
+    ports = head.group(0).split()
+    i, j = ports.index("A0"), ports.index("A1")
+    ports[i], ports[j] = ports[j], ports[i]
+    bad = text[:head.start()] + " ".join(ports) + text[head.end():]
+    assert bad != text
+    net = tmp_path / "swapped.cdl"
+    net.write_text(bad)
+    r = functional.run(net, NAME, c.verilog, flow.vector_set(c), "tt_025C_1v80",
+                       tmp_path / "tt", combinational=True)
+    assert r.n_checked == N_STEPS
+    assert r.mismatches and not r.passed
+    steps = vectors.normalise(flow.vector_set(c), c.inputs).steps
+    for m in r.mismatches:
+        v = steps[m.step].values
+        assert v["A0"] != v["A1"], m
 
 
 def _tap_columns(rows) -> list[list[int]]:
