@@ -6,6 +6,8 @@ is signed off by the same stages (`cells.load_any`, `flow.run_cell`,
 
 | cell | where | state | what blocks it |
 |---|---|---|---|
+| `rmux8_2` | `drafts/rmux8_2/` | double height, 31 sites; Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique, XOR none, function 0 mismatches at tt and ss with the multiplexer covering set (`tests/test_mux_faults.py`, `tests/test_dbl_drafts.py`) | Liberty: 11 inputs, 352 input-pin states per slew (32 sampled per pin); the run was stopped unfinished when the machine (8 cores, load 35) could not finish it beside the other cells' characterisation |
+| `cfgbank8_1`, `sdynbank4_1` | `drafts/` | double height, own well-tap columns (decision below); DRC, LVS, XOR, function and read-back clean at tt and ss (`tests/test_bank_drafts.py`) | Liberty: the characteriser measures a bank bit by bit, one bit after the other (8 and 4 times a cfglat_1 / sdynff_1 characterisation, serially); stopped unfinished for the same reason. Characterising all bits in the same simulations (each bit's arcs from one run) is the obvious speed-up, not done |
 | `lut4_1` | `drafts/lut4_1/` | 4-input LUT (16:1 multiplexer, C0..C15 configuration inputs, A0..A3 address), double height, 56 sites (25.76 x 5.44 um, 140.13 um2 = 1.07 x five kit `mux4_1`), routed with the router's opt-in met2 (select nets), one well-tap column per row after the first and third input group (no extra sites; VGND/VPWR pins only, as the banks). On branch lut4: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match against the hand-written CDL, XOR none, extracted function 0 mismatches of 1056 at tt and at ss with the multiplexer covering set (1056 steps, `"mux"` in definition.json), every pin keeps a LEF access spot (`tests/test_lut4.py`, `tests/test_dbl_drafts.py`) | Liberty not run (a separate job) |
 
 `lut4_1` has 20 inputs: its Liberty needs 20 arcs of 7 x 7 points and about
