@@ -40,6 +40,10 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 | `c2mff_1` | modified clocked-CMOS master-slave flop (Fig. 2) | 2.72 | procedural |
 | `rtbuf_2` | fabric: tri-state routing driver, Z = A while TE = 1 (drive 2, Liberty `three_state`, Verilog `bufif1`) | 2.72 | procedural |
 | `sbpass_1` | fabric: switch-box pass gate, tracks T0 and T1 joined while C = 1 (8 transmission-gate fingers; DC test instead of a truth table) | 2.72 | procedural |
+| `sdynff_1` | semi-dynamic pulsed flop (Fig. 3): precharged node X with cross-coupled keeper, clock buffer ahead of the pulse chain | 5.44 | procedural |
+| `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
+| `rmux4_1` | fabric: routing multiplexer X = A[{S1,S0}], transmission-gate tree, buffered output | 5.44 | procedural |
+| `lut2_1` | fabric: 2-input LUT, X = C[{B,A}], configuration bits C0..C3 on input pins | 5.44 | procedural |
 
 Double-height cells sit on the library's `iris_weave_dbl` site (0.46 x 5.44
 um, VGND on both outer rails, VPWR in the middle, SYMMETRY X Y).
@@ -53,25 +57,18 @@ measures on-resistance and off-leakage on the extracted netlist at tt and ss
 against the limits stated in the cell's `dc_test`). Area beside the kit:
 `reports/area.md` (`python -m iris_weave.views.area`).
 
-`tests/test_sdynff.py` checks the semi-dynamic flop (a draft: `flow.run_cell`
-signs drafts off by the same stages) at ss (100 C, 1.60 V):
+`tests/test_sdynff.py` checks the semi-dynamic flop
+at ss (100 C, 1.60 V):
 keeper margin of node X against worst-case leakage and an injected charge,
 the narrowest internal pulse, and a planted fault (keeper deleted) that the
 keeper test must catch. A pulsed flop's output stage is clocked, so its
 definition states `clock_hold_ns` (1.0 for sdynff_1): the characteriser holds
 the clock active at least that long around a measured edge.
 
-Not in the library yet (`drafts/README.md`): `sdynff_1` (Fig. 3, semi-dynamic
-pulsed flop, keeper on X, clock buffer ahead of the pulse chain) and `saff_1`
-(Fig. 4, sense-amplifier flop with NAND SR latch), both double-height with
-clean DRC, LVS, XOR and function at tt and ss, Liberty not finished;
-`rmux4_1` and `lut2_1`
-(double-height, clean layout and function; Liberty not finished), `rmux8_2` (clean layout; its
-exhaustive function check is too long for one transient), `lut4_1` (4-input LUT, double
-height with met2 select nets and its own well-tap columns: clean DRC, LVS,
-XOR and function at tt and ss; Liberty not run yet), `cfgbank8_1` and
-`sdynbank4_1` (multi-bit storage banks, double height with their own well-tap
-columns: clean DRC, LVS, XOR and function at tt and ss; Liberty not run yet).
+Not in the library yet (`drafts/README.md`: signed off by the same stages,
+no Liberty): `rmux8_2` (double height, 31 sites), `lut4_1` (double height,
+56 sites, opt-in met2 for its select nets), `cfgbank8_1` and `sdynbank4_1`
+(multi-bit storage banks, double height with their own well-tap columns).
 
 ## What CI checks, and how long it takes
 

@@ -23,16 +23,16 @@ Written by `make flops` (`python -m iris_weave.charz.compare`). Every number bel
 | CLK capacitance (fF) | 2.037 | 7.924 (3.89x) | 3.497 (1.72x) | 1.974 (0.97x) | 1.834 (0.90x) |
 | clock energy / cycle, D=0 (fJ) | 48.90 | 48.80 (1.00x) | 42.21 (0.86x) | 126.93 (2.60x) | 65.86 (1.35x) |
 | clock energy / cycle, D=1 (fJ) | 48.81 | 48.73 (1.00x) | 45.39 (0.93x) | 258.01 (5.29x) | 64.37 (1.32x) |
-| total energy / cycle, 50 % LFSR (fJ) | not measured | not measured | not measured | not measured | not measured |
-| total power at 500 MHz (uW) | not measured | not measured | not measured | not measured | not measured |
-| CLK->Q rise (ps) | not measured | not measured | not measured | not measured | not measured |
-| CLK->Q fall (ps) | not measured | not measured | not measured | not measured | not measured |
-| setup, D rise (ps) | not measured | not measured | not measured | not measured | not measured |
-| setup, D fall (ps) | not measured | not measured | not measured | not measured | not measured |
-| hold, D rise (ps) | not measured | not measured | not measured | not measured | not measured |
-| hold, D fall (ps) | not measured | not measured | not measured | not measured | not measured |
-| D->Q at setup (ps) | not measured | not measured | not measured | not measured | not measured |
-| PDP (fJ) | not measured | not measured | not measured | not measured | not measured |
+| total energy / cycle, 50 % LFSR (fJ) | 77.33 | 78.18 (1.01x) | 65.71 (0.85x) | 194.74 (2.52x) | 95.52 (1.24x) |
+| total power at 500 MHz (uW) | 38.66 | 39.09 (1.01x) | 32.86 (0.85x) | 97.37 (2.52x) | 47.76 (1.24x) |
+| CLK->Q rise (ps) | 371.5 | 467.4 (1.26x) | 415.2 (1.12x) | 818.1 (2.20x) | 489.3 (1.32x) |
+| CLK->Q fall (ps) | 358.6 | 265.6 (0.74x) | 435.0 (1.21x) | 425.1 (1.19x) | 407.4 (1.14x) |
+| setup, D rise (ps) | 69 | 78 (1.13x) | 13 (0.19x) | -224 (-3.27x) | -48 (-0.70x) |
+| setup, D fall (ps) | 122 | 384 (3.15x) | 39 (0.32x) | -494 (-4.06x) | 93 (0.76x) |
+| hold, D rise (ps) | -50 | -286 (ref -50) | 268 (ref -50) | 523 (ref -50) | -21 (ref -50) |
+| hold, D fall (ps) | -39 | -7 (ref -39) | 52 (ref -39) | 280 (ref -39) | 97 (ref -39) |
+| D->Q at setup (ps) | 496.0 | 633.4 (1.28x) | 493.3 (0.99x) | 309.1 (0.62x) | 514.2 (1.04x) |
+| PDP (fJ) | 19.175 | 24.760 (1.29x) | 16.210 (0.85x) | 30.095 (1.57x) | 24.561 (1.28x) |
 
 ## ss_100C_1v60
 
@@ -42,28 +42,23 @@ Written by `make flops` (`python -m iris_weave.charz.compare`). Every number bel
 | CLK capacitance (fF) | 1.993 | 7.848 (3.94x) | 3.421 (1.72x) | 1.931 (0.97x) | 1.789 (0.90x) |
 | clock energy / cycle, D=0 (fJ) | 38.89 | 39.16 (1.01x) | 33.17 (0.85x) | 101.64 (2.61x) | 52.40 (1.35x) |
 | clock energy / cycle, D=1 (fJ) | 38.82 | 39.09 (1.01x) | 35.51 (0.91x) | 206.35 (5.32x) | 51.33 (1.32x) |
-| total energy / cycle, 50 % LFSR (fJ) | not measured | not measured | not measured | not measured | not measured |
-| total power at 500 MHz (uW) | not measured | not measured | not measured | not measured | not measured |
-| CLK->Q rise (ps) | not measured | not measured | not measured | not measured | not measured |
-| CLK->Q fall (ps) | not measured | not measured | not measured | not measured | not measured |
-| setup, D rise (ps) | not measured | not measured | not measured | not measured | not measured |
-| setup, D fall (ps) | not measured | not measured | not measured | not measured | not measured |
-| hold, D rise (ps) | not measured | not measured | not measured | not measured | not measured |
-| hold, D fall (ps) | not measured | not measured | not measured | not measured | not measured |
-| D->Q at setup (ps) | not measured | not measured | not measured | not measured | not measured |
-| PDP (fJ) | not measured | not measured | not measured | not measured | not measured |
+| total energy / cycle, 50 % LFSR (fJ) | 61.09 | 62.75 (1.03x) | 51.69 (0.85x) | 155.36 (2.54x) | 76.17 (1.25x) |
+| total power at 500 MHz (uW) | 30.54 | 31.37 (1.03x) | 25.84 (0.85x) | not measured | 38.09 (1.25x) |
+| CLK->Q rise (ps) | 586.6 | 735.5 (1.25x) | 691.3 (1.18x) | not measured | 779.0 (1.33x) |
+| CLK->Q fall (ps) | 582.2 | 433.1 (0.74x) | 767.9 (1.32x) | not measured | 656.3 (1.13x) |
+| setup, D rise (ps) | 134 | 145 (1.08x) | 104 (0.77x) | not measured | -73 (-0.55x) |
+| setup, D fall (ps) | 212 | 572 (2.69x) | 35 (0.17x) | not measured | 145 (0.68x) |
+| hold, D rise (ps) | -65 | -370 (ref -65) | 452 (ref -65) | not measured | -24 (ref -65) |
+| hold, D fall (ps) | -68 | -2 (ref -68) | 83 (ref -68) | not measured | 149 (ref -68) |
+| D->Q at setup (ps) | 815.3 | 1000.2 (1.23x) | 871.7 (1.07x) | not measured | 823.3 (1.01x) |
+| PDP (fJ) | 24.900 | 31.379 (1.26x) | 22.527 (0.90x) | not measured | 31.357 (1.26x) |
 
 Hold ratios are not meaningful where dfxtp_1's hold is negative, nor setup ratios where a setup time is negative; read the values.
 
 Check against the kit: dfxtp_1's Liberty CLK capacitance (tt_025C_1v80) is 1.794 fF (rise 1.877, fall 1.712); this bench measures 2.037 fF on the Magic extraction (+13.5 %). Magic puts 0.27 fF of grounded and 0.22 fF of coupling capacitance (to the cell's own inverted clock, so counted twice by the Miller effect) on CLK; the same bench on the kit's schematic netlist without parasitics gave 1.33 fF (one trial). The comparison between cells is made on one extraction flow throughout.
 
-Run: 372 s wall on 2 workers. Netlists: `build/flopbench/c2mff_1.32474.pex.spice`, `build/flopbench/saff_1.32474.pex.spice`, `build/flopbench/sky130_fd_sc_hd__dfxtp_1.32474.pex.spice`, `build/flopbench/tgff_1.32474.pex.spice`, `build/flopbench/sdynff_1.32474.pex.spice` (build/, not committed).
-## This round (flops branch)
+## Errors
 
-Only the clock measurements (`--what clock`: CLK capacitance and clock
-energy) were run in this round, for all four flops and dfxtp_1 in one run at
-both corners; timing, 50 % activity energy and PDP read "not measured" (the
-machine was shared and the bisections did not fit the time). The previous
-full run (before sdynff_1 got its clock buffer, without saff_1) is in git
-history (`git show e8a0e7f:reports/flops.md`); its sdynff_1 column describes
-the old circuit.
+- sdynff_1 ss_100C_1v60 timing: sdynff_1 ss_100C_1v60: bracket end h_hi D=1 fails (Q did not capture); see /work/main/build/flops/sdynff_1/ss_100C_1v60/timing/r00
+
+Run: 2900 s wall on 4 workers. Netlists: `build/flopbench/sky130_fd_sc_hd__dfxtp_1.1498.pex.spice`, `build/flopbench/c2mff_1.1498.pex.spice`, `build/flopbench/tgff_1.1498.pex.spice`, `build/flopbench/saff_1.1498.pex.spice`, `build/flopbench/sdynff_1.1498.pex.spice` (build/, not committed).
