@@ -62,3 +62,10 @@ Check against the kit: dfxtp_1's Liberty CLK capacitance (tt_025C_1v80) is 1.794
 - sdynff_1 ss_100C_1v60 timing: sdynff_1 ss_100C_1v60: bracket end h_hi D=1 fails (Q did not capture); see /work/main/build/flops/sdynff_1/ss_100C_1v60/timing/r00
 
 Run: 2900 s wall on 4 workers. Netlists: `build/flopbench/sky130_fd_sc_hd__dfxtp_1.1498.pex.spice`, `build/flopbench/c2mff_1.1498.pex.spice`, `build/flopbench/tgff_1.1498.pex.spice`, `build/flopbench/saff_1.1498.pex.spice`, `build/flopbench/sdynff_1.1498.pex.spice` (build/, not committed).
+
+Reading of the sdynff_1 error (looked at after the run, waveforms of `r00`): at ss its Q rises
+about 1.3-1.5 ns after the rising CLK edge even with the data settled 0.8 ns ahead, i.e. only
+after the clock has fallen again (2.0 ns period, 50 % duty); the hold bracket end (D held
+0.9 ns) therefore never sees a capture within the push-out limit. At tt its CLK->Q rise is
+818 ps (2.2x dfxtp_1). Its output stage is too slow for this bench's 500 MHz clock at ss; the
+cell needs a stronger Q pull-up path, not a wider bench bracket.
