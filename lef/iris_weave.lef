@@ -218,6 +218,310 @@ MACRO cfglat_1
   END
 END cfglat_1
 
+MACRO lut2_1
+  CLASS CORE ;
+  FOREIGN lut2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.980 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE iris_weave_dbl ;
+  PIN C0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.825 0.300 1.995 2.310 ;
+    END
+  END C0
+  PIN C1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.385 0.300 0.555 2.310 ;
+    END
+  END C1
+  PIN C2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.985 0.300 4.155 2.310 ;
+    END
+  END C2
+  PIN C3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.545 0.300 2.715 2.310 ;
+    END
+  END C3
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.745 0.410 0.915 1.095 ;
+        RECT 2.905 0.410 3.075 1.095 ;
+        RECT 5.065 0.410 5.235 1.875 ;
+        RECT 1.465 1.265 1.635 1.875 ;
+        RECT 3.625 1.265 3.795 1.875 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.745 3.565 0.915 5.030 ;
+        RECT 2.185 3.565 2.355 4.175 ;
+        RECT 2.905 4.345 3.075 5.030 ;
+    END
+  END B
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.985 3.130 4.155 5.140 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.980 0.240 ;
+        RECT 0.000 5.200 5.980 5.680 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 2.905 -0.085 3.075 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 6.170 4.135 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 5.980 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 5.980 0.085 ;
+      RECT 4.705 0.085 4.875 0.630 ;
+      RECT 1.105 0.300 1.275 2.310 ;
+      RECT 3.265 0.300 3.435 5.140 ;
+      RECT 5.425 0.300 5.595 2.310 ;
+      RECT 1.465 0.765 1.635 1.095 ;
+      RECT 3.625 0.765 3.795 1.095 ;
+      RECT 2.185 0.845 2.355 1.445 ;
+      RECT 0.745 1.265 0.915 1.875 ;
+      RECT 2.905 1.265 3.075 1.875 ;
+      RECT 4.705 1.980 4.875 2.635 ;
+      RECT 0.745 2.140 0.915 3.300 ;
+      RECT 0.000 2.635 0.575 2.805 ;
+      RECT 1.085 2.635 3.095 2.805 ;
+      RECT 3.605 2.635 5.980 2.805 ;
+      RECT 1.105 2.805 1.275 3.460 ;
+      RECT 4.705 2.805 4.875 3.460 ;
+      RECT 0.385 3.130 0.555 5.140 ;
+      RECT 1.825 3.130 1.995 5.140 ;
+      RECT 2.545 3.130 2.715 5.140 ;
+      RECT 5.425 3.130 5.595 5.140 ;
+      RECT 2.905 3.565 3.075 4.175 ;
+      RECT 5.065 3.565 5.235 4.595 ;
+      RECT 3.625 3.995 3.795 4.595 ;
+      RECT 4.345 3.995 4.515 4.595 ;
+      RECT 2.185 4.345 2.355 4.675 ;
+      RECT 1.105 4.810 1.275 5.355 ;
+      RECT 4.705 4.810 4.875 5.355 ;
+      RECT 0.000 5.355 5.980 5.525 ;
+    LAYER met1 ;
+      RECT 0.685 0.380 5.295 0.610 ;
+      RECT 1.405 0.815 5.655 1.045 ;
+      RECT 0.685 1.245 3.135 1.475 ;
+      RECT 3.565 1.245 5.295 1.475 ;
+      RECT 1.405 1.675 3.855 1.905 ;
+      RECT 0.685 2.110 1.335 2.340 ;
+      RECT 0.685 3.100 2.055 3.330 ;
+      RECT 2.485 3.535 5.295 3.765 ;
+      RECT 0.685 3.965 2.415 4.195 ;
+      RECT 2.845 3.965 3.855 4.195 ;
+      RECT 4.285 3.965 5.655 4.195 ;
+      RECT 0.325 4.395 3.855 4.625 ;
+      RECT 0.685 4.830 3.135 5.060 ;
+  END
+END lut2_1
+
+MACRO rmux4_1
+  CLASS CORE ;
+  FOREIGN rmux4_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.980 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE iris_weave_dbl ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.825 0.300 1.995 2.310 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.385 0.300 0.555 2.310 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.985 0.300 4.155 2.310 ;
+    END
+  END A2
+  PIN A3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.545 0.300 2.715 2.310 ;
+    END
+  END A3
+  PIN S0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.745 0.410 0.915 1.095 ;
+        RECT 2.905 0.410 3.075 1.095 ;
+        RECT 5.065 0.410 5.235 1.875 ;
+        RECT 1.465 1.265 1.635 1.875 ;
+        RECT 3.625 1.265 3.795 1.875 ;
+    END
+  END S0
+  PIN S1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.745 3.565 0.915 5.030 ;
+        RECT 2.185 3.565 2.355 4.175 ;
+        RECT 2.905 4.345 3.075 5.030 ;
+    END
+  END S1
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.985 3.130 4.155 5.140 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.980 0.240 ;
+        RECT 0.000 5.200 5.980 5.680 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 2.905 -0.085 3.075 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 6.170 4.135 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 5.980 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 5.980 0.085 ;
+      RECT 4.705 0.085 4.875 0.630 ;
+      RECT 1.105 0.300 1.275 2.310 ;
+      RECT 3.265 0.300 3.435 5.140 ;
+      RECT 5.425 0.300 5.595 2.310 ;
+      RECT 1.465 0.765 1.635 1.095 ;
+      RECT 3.625 0.765 3.795 1.095 ;
+      RECT 2.185 0.845 2.355 1.445 ;
+      RECT 0.745 1.265 0.915 1.875 ;
+      RECT 2.905 1.265 3.075 1.875 ;
+      RECT 4.705 1.980 4.875 2.635 ;
+      RECT 0.745 2.140 0.915 3.300 ;
+      RECT 0.000 2.635 0.575 2.805 ;
+      RECT 1.085 2.635 3.095 2.805 ;
+      RECT 3.605 2.635 5.980 2.805 ;
+      RECT 1.105 2.805 1.275 3.460 ;
+      RECT 4.705 2.805 4.875 3.460 ;
+      RECT 0.385 3.130 0.555 5.140 ;
+      RECT 1.825 3.130 1.995 5.140 ;
+      RECT 2.545 3.130 2.715 5.140 ;
+      RECT 5.425 3.130 5.595 5.140 ;
+      RECT 2.905 3.565 3.075 4.175 ;
+      RECT 5.065 3.565 5.235 4.595 ;
+      RECT 3.625 3.995 3.795 4.595 ;
+      RECT 4.345 3.995 4.515 4.595 ;
+      RECT 2.185 4.345 2.355 4.675 ;
+      RECT 1.105 4.810 1.275 5.355 ;
+      RECT 4.705 4.810 4.875 5.355 ;
+      RECT 0.000 5.355 5.980 5.525 ;
+    LAYER met1 ;
+      RECT 0.685 0.380 5.295 0.610 ;
+      RECT 1.405 0.815 5.655 1.045 ;
+      RECT 0.685 1.245 3.135 1.475 ;
+      RECT 3.565 1.245 5.295 1.475 ;
+      RECT 1.405 1.675 3.855 1.905 ;
+      RECT 0.685 2.110 1.335 2.340 ;
+      RECT 0.685 3.100 2.055 3.330 ;
+      RECT 2.485 3.535 5.295 3.765 ;
+      RECT 0.685 3.965 2.415 4.195 ;
+      RECT 2.845 3.965 3.855 4.195 ;
+      RECT 4.285 3.965 5.655 4.195 ;
+      RECT 0.325 4.395 3.855 4.625 ;
+      RECT 0.685 4.830 3.135 5.060 ;
+  END
+END rmux4_1
+
 MACRO rtbuf_2
   CLASS CORE ;
   FOREIGN rtbuf_2 ;
@@ -305,6 +609,134 @@ MACRO rtbuf_2
       RECT 0.225 1.245 3.755 1.475 ;
   END
 END rtbuf_2
+
+MACRO saff_1
+  CLASS CORE ;
+  FOREIGN saff_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.360 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE iris_weave_dbl ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER li1 ;
+        RECT 5.755 0.765 5.925 2.310 ;
+        RECT 3.595 1.265 3.765 2.310 ;
+        RECT 4.315 1.265 4.485 2.310 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.475 0.410 6.645 1.445 ;
+        RECT 4.315 0.765 4.485 1.095 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.515 3.130 2.685 5.140 ;
+        RECT 3.955 3.130 4.125 4.165 ;
+        RECT 0.715 3.995 0.885 4.595 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
+        RECT 0.000 5.200 7.360 5.680 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 3.595 -0.085 3.765 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 7.550 4.135 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 7.360 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 7.360 0.085 ;
+      RECT 6.115 0.085 6.285 0.630 ;
+      RECT 0.355 0.300 0.525 2.310 ;
+      RECT 1.075 0.300 1.245 1.445 ;
+      RECT 1.795 0.300 1.965 0.630 ;
+      RECT 2.515 0.300 2.685 2.310 ;
+      RECT 3.235 0.300 3.405 0.630 ;
+      RECT 3.955 0.300 4.125 0.630 ;
+      RECT 4.675 0.300 4.845 1.445 ;
+      RECT 5.395 0.300 5.565 0.630 ;
+      RECT 6.835 0.300 7.005 3.735 ;
+      RECT 1.435 0.765 1.605 2.635 ;
+      RECT 3.595 0.765 3.765 1.095 ;
+      RECT 0.715 0.845 0.885 3.735 ;
+      RECT 2.155 0.845 2.325 4.595 ;
+      RECT 2.875 0.845 3.045 3.735 ;
+      RECT 3.235 1.705 3.405 2.310 ;
+      RECT 4.675 1.705 4.845 4.595 ;
+      RECT 1.075 1.980 1.245 2.635 ;
+      RECT 1.795 1.980 1.965 2.635 ;
+      RECT 3.955 1.980 4.125 2.635 ;
+      RECT 6.115 1.980 6.285 2.635 ;
+      RECT 0.000 2.635 0.545 2.805 ;
+      RECT 1.055 2.635 1.985 2.805 ;
+      RECT 3.215 2.635 4.505 2.805 ;
+      RECT 5.015 2.635 6.665 2.805 ;
+      RECT 1.075 2.805 1.245 3.460 ;
+      RECT 3.235 2.805 3.405 3.460 ;
+      RECT 0.355 3.130 0.525 3.735 ;
+      RECT 1.795 3.130 1.965 5.140 ;
+      RECT 3.595 3.130 3.765 4.595 ;
+      RECT 1.435 3.565 1.605 4.595 ;
+      RECT 2.875 3.995 3.045 4.595 ;
+      RECT 0.355 4.810 0.525 5.355 ;
+      RECT 1.075 4.810 1.245 5.140 ;
+      RECT 3.235 4.810 3.405 5.140 ;
+      RECT 3.955 4.810 4.125 5.355 ;
+      RECT 0.000 5.355 7.360 5.525 ;
+    LAYER met1 ;
+      RECT 1.735 0.380 3.465 0.610 ;
+      RECT 3.895 0.380 5.625 0.610 ;
+      RECT 0.295 0.815 2.385 1.045 ;
+      RECT 2.815 0.815 3.825 1.045 ;
+      RECT 4.255 0.815 6.705 1.045 ;
+      RECT 1.015 1.245 4.905 1.475 ;
+      RECT 0.655 1.675 3.465 1.905 ;
+      RECT 3.535 2.110 5.985 2.340 ;
+      RECT 0.295 3.100 3.825 3.330 ;
+      RECT 0.655 3.535 1.665 3.765 ;
+      RECT 2.815 3.535 7.065 3.765 ;
+      RECT 0.655 3.965 4.185 4.195 ;
+      RECT 2.095 4.395 4.905 4.625 ;
+  END
+END saff_1
 
 MACRO sbpass_1
   CLASS CORE ;
@@ -408,6 +840,162 @@ MACRO sbpass_1
       RECT 2.325 1.675 6.935 1.905 ;
   END
 END sbpass_1
+
+MACRO sdynff_1
+  CLASS CORE ;
+  FOREIGN sdynff_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 9.200 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE iris_weave_dbl ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER li1 ;
+        RECT 8.475 3.565 8.645 4.595 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.595 4.345 5.765 5.030 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.675 0.300 6.845 2.310 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 9.200 0.240 ;
+        RECT 0.000 5.200 9.200 5.680 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 4.515 -0.085 4.685 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 9.390 4.135 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 9.200 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 9.200 0.085 ;
+      RECT 0.915 0.085 1.085 0.630 ;
+      RECT 3.075 0.085 3.245 0.630 ;
+      RECT 5.955 0.085 6.125 0.630 ;
+      RECT 8.115 0.085 8.285 0.630 ;
+      RECT 0.195 0.300 0.365 2.310 ;
+      RECT 1.635 0.300 1.805 2.310 ;
+      RECT 2.355 0.300 2.525 2.310 ;
+      RECT 3.795 0.300 3.965 0.630 ;
+      RECT 4.515 0.300 4.685 2.310 ;
+      RECT 5.235 0.300 5.405 0.630 ;
+      RECT 7.395 0.300 7.565 2.310 ;
+      RECT 8.835 0.300 9.005 2.310 ;
+      RECT 0.555 0.410 0.725 1.445 ;
+      RECT 3.435 0.765 3.605 1.095 ;
+      RECT 4.875 0.765 5.045 1.095 ;
+      RECT 5.595 0.765 5.765 2.310 ;
+      RECT 1.275 0.845 1.445 1.445 ;
+      RECT 1.995 0.845 2.165 4.165 ;
+      RECT 2.715 0.845 2.885 1.875 ;
+      RECT 4.155 0.845 4.325 1.445 ;
+      RECT 6.315 0.845 6.485 1.445 ;
+      RECT 7.755 0.845 7.925 3.735 ;
+      RECT 8.475 0.845 8.645 1.445 ;
+      RECT 3.435 1.265 3.605 4.675 ;
+      RECT 4.875 1.265 5.045 2.310 ;
+      RECT 1.275 1.705 1.445 4.595 ;
+      RECT 0.915 1.980 1.085 2.635 ;
+      RECT 3.075 1.980 3.245 2.635 ;
+      RECT 5.235 1.980 5.405 2.635 ;
+      RECT 5.955 1.980 6.125 2.635 ;
+      RECT 8.115 1.980 8.285 2.635 ;
+      RECT 3.795 2.090 3.965 2.420 ;
+      RECT 0.000 2.635 1.105 2.805 ;
+      RECT 2.335 2.635 3.265 2.805 ;
+      RECT 3.775 2.635 7.585 2.805 ;
+      RECT 8.095 2.635 9.200 2.805 ;
+      RECT 0.915 2.805 1.085 3.460 ;
+      RECT 3.075 2.805 3.245 3.460 ;
+      RECT 4.515 2.805 4.685 3.460 ;
+      RECT 6.675 2.805 6.845 3.460 ;
+      RECT 8.115 2.805 8.285 3.460 ;
+      RECT 5.955 3.020 6.125 3.350 ;
+      RECT 0.195 3.130 0.365 5.140 ;
+      RECT 1.635 3.130 1.805 4.595 ;
+      RECT 2.355 3.130 2.525 5.140 ;
+      RECT 4.155 3.130 4.325 5.030 ;
+      RECT 5.235 3.130 5.405 4.165 ;
+      RECT 5.595 3.130 5.765 4.175 ;
+      RECT 6.315 3.130 6.485 4.175 ;
+      RECT 7.395 3.130 7.565 5.140 ;
+      RECT 8.835 3.130 9.005 5.140 ;
+      RECT 4.875 3.565 5.045 4.595 ;
+      RECT 0.555 3.995 0.725 4.595 ;
+      RECT 2.715 3.995 2.885 4.595 ;
+      RECT 4.515 3.995 4.685 5.140 ;
+      RECT 7.035 3.995 7.205 4.595 ;
+      RECT 7.755 3.995 7.925 4.595 ;
+      RECT 6.315 4.345 6.485 4.675 ;
+      RECT 0.915 4.810 1.085 5.140 ;
+      RECT 1.635 4.810 1.805 5.355 ;
+      RECT 3.075 4.810 3.245 5.355 ;
+      RECT 3.795 4.810 3.965 5.140 ;
+      RECT 5.235 4.810 5.405 5.140 ;
+      RECT 5.955 4.810 6.125 5.140 ;
+      RECT 6.675 4.810 6.845 5.355 ;
+      RECT 8.115 4.810 8.285 5.355 ;
+      RECT 0.000 5.355 9.200 5.525 ;
+    LAYER met1 ;
+      RECT 0.495 0.380 9.065 0.610 ;
+      RECT 0.135 0.815 1.505 1.045 ;
+      RECT 1.935 0.815 3.665 1.045 ;
+      RECT 4.815 0.815 7.985 1.045 ;
+      RECT 2.295 1.245 6.545 1.475 ;
+      RECT 7.335 1.245 8.705 1.475 ;
+      RECT 1.215 1.675 1.865 1.905 ;
+      RECT 2.655 1.675 4.745 1.905 ;
+      RECT 1.935 2.110 5.825 2.340 ;
+      RECT 0.135 3.100 1.865 3.330 ;
+      RECT 4.095 3.100 6.545 3.330 ;
+      RECT 3.375 3.535 7.985 3.765 ;
+      RECT 0.495 3.965 5.465 4.195 ;
+      RECT 6.975 3.965 9.065 4.195 ;
+      RECT 1.575 4.395 6.545 4.625 ;
+      RECT 2.295 4.830 4.385 5.060 ;
+  END
+END sdynff_1
 
 MACRO tgff_1
   CLASS CORE ;

@@ -4,10 +4,15 @@ Written by `python -m iris_weave.views.area` from the cells' LEF (`cells/<cell>/
 
 | cell | sites x height (um) | area um2 | kit alternative | kit area um2 | ratio |
 |---|---|---|---|---|---|
+| rmux4_1 | 13 x 5.44 | 32.531 | mux4_1 | 26.275 | 1.24 |
+| rmux4_1 | 13 x 5.44 | 32.531 | three mux2_1 (tree) | 33.782 | 0.96 |
+| rmux4_1 | 13 x 5.44 | 32.531 | three mux2i_1 + inv_1 (tree) | 33.782 | 0.96 |
+| lut2_1 | 13 x 5.44 | 32.531 | mux4_1 with the configuration bits on its data inputs | 26.275 | 1.24 |
+| lut2_1 | 13 x 5.44 | 32.531 | three mux2_1 (tree) | 33.782 | 0.96 |
 | rtbuf_2 | 11 x 2.72 | 13.763 | ebufn_2 (active-low enable: needs an inverter or an inverted bit) | 11.261 | 1.22 |
 | rtbuf_2 | 11 x 2.72 | 13.763 | ebufn_2 + inv_1 (same active-high enable) | 15.014 | 0.92 |
 | rtbuf_2 | 11 x 2.72 | 13.763 | ebufn_1 (drive 1) | 10.010 | 1.37 |
 | sbpass_1 | 17 x 2.72 | 21.270 | ebufn_1 (a buffered, one-directional switch) | 10.010 | 2.12 |
 | sbpass_1 | 17 x 2.72 | 21.270 | two ebufn_1 (both directions) | 20.019 | 1.06 |
 
-Not in the library yet (no layout to measure): `rmux4_1`, `lut2_1` -- see `drafts/README.md`.
+Not in the library yet (no layout to measure): `rmux8_2` -- see `drafts/README.md`.

@@ -24,7 +24,7 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| CLK | input | clock | li1 | 7.919 | 7.845 |
+| CLK | input | clock | li1 | 7.918 | 7.845 |
 | D | input | signal | li1 | 1.661 | 1.616 |
 | Q | output | signal | li1 | - | - |
 | VGND | inout | ground | met1 | - | - |
@@ -64,15 +64,15 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 |---|---|---|---|
 | CLK to Q delay, Q rise | ps | 474.4 | 744.3 |
 | CLK to Q delay, Q fall | ps | 272.4 | 443.7 |
-| setup of D to CLK, data rise | ps | 92.9 | 165.6 |
+| setup of D to CLK, data rise | ps | 93.2 | 165.6 |
 | setup of D to CLK, data fall | ps | 407.0 | 601.1 |
 | hold of D to CLK, data rise | ps | -7.3 | -5.1 |
 | hold of D to CLK, data fall | ps | -313.9 | -444.9 |
-| internal energy at CLK, rise | fJ | 1.99 | 1.94 |
-| internal energy at CLK, fall | fJ | 20.33 | 16.46 |
-| internal energy of Q switching (CLK edge), Q rise | fJ | 37.11 | 29.73 |
-| internal energy of Q switching (CLK edge), Q fall | fJ | 5.64 | 5.69 |
-| leakage (cell_leakage_power) | pW | 94.2 | 107.8 |
+| internal energy at CLK, rise | fJ | 1.97 | 1.92 |
+| internal energy at CLK, fall | fJ | 20.32 | 16.46 |
+| internal energy of Q switching (CLK edge), Q rise | fJ | 37.14 | 29.76 |
+| internal energy of Q switching (CLK edge), Q fall | fJ | 5.66 | 5.72 |
+| leakage (cell_leakage_power) | pW | 93.6 | 107.9 |
 
 ## Soft errors
 
@@ -90,15 +90,15 @@ Nearest kit cell: `sky130_fd_sc_hd__dfxtp_1` (from the mapping in `iris_weave/vi
 |---|---|---|---|---|---|
 | area | - | um2 | 30.029 | 20.019 | 1.50 |
 | width | - | sites | 24 | 16 | 1.50 |
-| CLK capacitance | tt_025C_1v80 | fF | 7.919 | 1.794 | 4.41 |
+| CLK capacitance | tt_025C_1v80 | fF | 7.918 | 1.794 | 4.41 |
 | D capacitance | tt_025C_1v80 | fF | 1.661 | 1.678 | 0.99 |
 | CLK to Q delay, Q rise | tt_025C_1v80 | ps | 474.4 | 369.7 | 1.28 |
 | CLK to Q delay, Q fall | tt_025C_1v80 | ps | 272.4 | 345.5 | 0.79 |
-| internal energy at CLK, mean of rise and fall | tt_025C_1v80 | fJ | 11.16 | 19.94 | 0.56 |
-| leakage | tt_025C_1v80 | pW | 94.2 | 8.4 | 11.21 |
+| internal energy at CLK, mean of rise and fall | tt_025C_1v80 | fJ | 11.14 | 19.94 | 0.56 |
+| leakage | tt_025C_1v80 | pW | 93.6 | 8.4 | 11.14 |
 | CLK capacitance | ss_100C_1v60 | fF | 7.845 | 1.657 | 4.73 |
 | D capacitance | ss_100C_1v60 | fF | 1.616 | 1.578 | 1.02 |
 | CLK to Q delay, Q rise | ss_100C_1v60 | ps | 744.3 | 715.2 | 1.04 |
 | CLK to Q delay, Q fall | ss_100C_1v60 | ps | 443.7 | 643.6 | 0.69 |
-| internal energy at CLK, mean of rise and fall | ss_100C_1v60 | fJ | 9.20 | 15.37 | 0.60 |
-| leakage | ss_100C_1v60 | pW | 107.8 | 14652.0 | 0.01 |
+| internal energy at CLK, mean of rise and fall | ss_100C_1v60 | fJ | 9.19 | 15.37 | 0.60 |
+| leakage | ss_100C_1v60 | pW | 107.9 | 14652.0 | 0.01 |

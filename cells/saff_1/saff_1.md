@@ -24,8 +24,8 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| CLK | input | clock | li1 | not characterised | not characterised |
-| D | input | signal | li1 | not characterised | not characterised |
+| CLK | input | clock | li1 | 3.498 | 3.424 |
+| D | input | signal | li1 | 2.978 | 2.927 |
 | Q | output | signal | li1 | - | - |
 | VGND | inout | ground | met1 | - | - |
 | VNB | inout | ground | pwell | - | - |
@@ -62,17 +62,25 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| CLK to Q delay, Q rise | ps | not characterised | not characterised |
-| CLK to Q delay, Q fall | ps | not characterised | not characterised |
-| setup of D to CLK, data rise | ps | not characterised | not characterised |
-| setup of D to CLK, data fall | ps | not characterised | not characterised |
-| hold of D to CLK, data rise | ps | not characterised | not characterised |
-| hold of D to CLK, data fall | ps | not characterised | not characterised |
-| internal energy at CLK, rise | fJ | not characterised | not characterised |
-| internal energy at CLK, fall | fJ | not characterised | not characterised |
-| internal energy of Q switching (CLK edge), Q rise | fJ | not characterised | not characterised |
-| internal energy of Q switching (CLK edge), Q fall | fJ | not characterised | not characterised |
-| leakage (cell_leakage_power) | pW | not characterised | not characterised |
+| CLK to Q delay, Q rise | ps | 428.0 | 712.4 |
+| CLK to Q delay, Q fall | ps | 440.4 | 774.3 |
+| setup of D to CLK, data rise | ps | 43.1 | 33.8 |
+| setup of D to CLK, data fall | ps | 53.4 | 47.3 |
+| hold of D to CLK, data rise | ps | 74.2 | 127.1 |
+| hold of D to CLK, data fall | ps | 257.8 | 429.9 |
+| internal energy at CLK, rise | fJ | 10.11 | 7.89 |
+| internal energy at CLK, fall | fJ | 21.14 | 16.93 |
+| internal energy of Q switching (CLK edge), Q rise | fJ | 32.74 | 25.99 |
+| internal energy of Q switching (CLK edge), Q fall | fJ | 2.17 | 1.82 |
+| leakage (cell_leakage_power) | pW | 68.2 | 124.5 |
+
+## Soft errors
+
+Critical charge of the weakest storage node (eq. (3) of the soft-error study, charge delivered until Q flips; node, clock level at the strike, flip of Q) from `reports/qcrit.json` (`make ser`, method and every node in `reports/qcrit.md`).
+
+| quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| Qcrit, weakest storage node | fC | 28.29 (R, CLK=1, 1-to-0) | 8.24 (R, CLK=1, 1-to-0) |
 
 ## Compared with the kit
 

@@ -24,8 +24,8 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| CLK | input | clock | li1 | not characterised | not characterised |
-| D | input | signal | li1 | not characterised | not characterised |
+| CLK | input | clock | li1 | 1.973 | 1.929 |
+| D | input | signal | li1 | 0.737 | 0.666 |
 | Q | output | signal | li1 | - | - |
 | VGND | inout | ground | met1 | - | - |
 | VNB | inout | ground | pwell | - | - |
@@ -62,17 +62,25 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| CLK to Q delay, Q rise | ps | not characterised | not characterised |
-| CLK to Q delay, Q fall | ps | not characterised | not characterised |
-| setup of D to CLK, data rise | ps | not characterised | not characterised |
-| setup of D to CLK, data fall | ps | not characterised | not characterised |
-| hold of D to CLK, data rise | ps | not characterised | not characterised |
-| hold of D to CLK, data fall | ps | not characterised | not characterised |
-| internal energy at CLK, rise | fJ | not characterised | not characterised |
-| internal energy at CLK, fall | fJ | not characterised | not characterised |
-| internal energy of Q switching (CLK edge), Q rise | fJ | not characterised | not characterised |
-| internal energy of Q switching (CLK edge), Q fall | fJ | not characterised | not characterised |
-| leakage (cell_leakage_power) | pW | not characterised | not characterised |
+| CLK to Q delay, Q rise | ps | 825.4 | 1406.3 |
+| CLK to Q delay, Q fall | ps | 432.0 | 696.7 |
+| setup of D to CLK, data rise | ps | -199.1 | -339.4 |
+| setup of D to CLK, data fall | ps | -494.8 | -861.2 |
+| hold of D to CLK, data rise | ps | 265.8 | 430.0 |
+| hold of D to CLK, data fall | ps | 533.0 | 934.0 |
+| internal energy at CLK, rise | fJ | 94.59 | 76.48 |
+| internal energy at CLK, fall | fJ | 76.01 | 60.70 |
+| internal energy of Q switching (CLK edge), Q rise | fJ | 33.41 | 21.48 |
+| internal energy of Q switching (CLK edge), Q fall | fJ | -29.96 | -24.37 |
+| leakage (cell_leakage_power) | pW | 96.0 | 111.4 |
+
+## Soft errors
+
+Critical charge of the weakest storage node (eq. (3) of the soft-error study, charge delivered until Q flips; node, clock level at the strike, flip of Q) from `reports/qcrit.json` (`make ser`, method and every node in `reports/qcrit.md`).
+
+| quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| Qcrit, weakest storage node | fC | 13.49 (QI, CLK=0, 1-to-0) | 18.92 (X, CLK=1, 0-to-1) |
 
 ## Compared with the kit
 

@@ -66,13 +66,13 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 | CLK to Q delay, Q fall | ps | 413.5 | 662.4 |
 | setup of D to CLK, data rise | ps | -21.5 | -46.3 |
 | setup of D to CLK, data fall | ps | 133.6 | 181.6 |
-| hold of D to CLK, data rise | ps | 137.7 | 208.2 |
+| hold of D to CLK, data rise | ps | 137.7 | 207.9 |
 | hold of D to CLK, data fall | ps | -28.6 | -39.5 |
 | internal energy at CLK, rise | fJ | 24.50 | 19.82 |
 | internal energy at CLK, fall | fJ | 30.71 | 24.38 |
 | internal energy of Q switching (CLK edge), Q rise | fJ | 39.45 | 31.57 |
 | internal energy of Q switching (CLK edge), Q fall | fJ | 4.71 | 3.95 |
-| leakage (cell_leakage_power) | pW | 44.4 | 54.1 |
+| leakage (cell_leakage_power) | pW | 44.4 | 54.2 |
 
 ## Soft errors
 
@@ -101,4 +101,4 @@ Nearest kit cell: `sky130_fd_sc_hd__dfxtp_1` (from the mapping in `iris_weave/vi
 | CLK to Q delay, Q rise | ss_100C_1v60 | ps | 786.2 | 715.2 | 1.10 |
 | CLK to Q delay, Q fall | ss_100C_1v60 | ps | 662.4 | 643.6 | 1.03 |
 | internal energy at CLK, mean of rise and fall | ss_100C_1v60 | fJ | 22.10 | 15.37 | 1.44 |
-| leakage | ss_100C_1v60 | pW | 54.1 | 14652.0 | 0.00 |
+| leakage | ss_100C_1v60 | pW | 54.2 | 14652.0 | 0.00 |
