@@ -4,14 +4,14 @@ Written by `python -m iris_weave.block` from the run below; every number is read
 
 ## Tile
 
-Cells of the library and drafts in the tile: c2mff_1, cfglat_1, rtbuf_2, sbpass_1, sdynff_1, tgff_1 (drafts: sdynff_1). 7 configuration latches, LUT2 (kit mux4) + invert bit (kit xor2), 3 user-data flops, latency 2 clock edges. Route from the last flop to `q` (a buffer) through rtbuf_2 (driver, u_drv0, on when cfg[5] = 1) -> sbpass_1 (switch, u_sw1, on when cfg[6] = 1): a tri-state driver drives a routing track, a switch-box pass gate joins it to the next track segment, each controlled by a configuration latch. No other combinational cells (obs[] absent).
+Cells of the library and drafts in the tile: c2mff_1, cfglat_1, lut2_1, rmux4_1, rtbuf_2, saff_1, sbpass_1, sdynff_1, tgff_1 (drafts: none). 15 configuration latches, LUT2 (kit mux4) + invert bit (kit xor2), 4 user-data flops, latency 3 clock edges. Route from the last flop to `q` (a buffer) through rtbuf_2 (driver, u_drv0, on when cfg[5] = 1) -> sbpass_1 (switch, u_sw1, on when cfg[6] = 1): a tri-state driver drives a routing track, a switch-box pass gate joins it to the next track segment, each controlled by a configuration latch. Logic cells observed on obs[]: lut2_1, rmux4_1. 
 
 | figure | value |
 |---|---|
-| die | 33.53 x 33.53 um = 1124.6 um2 |
-| core area | 788.3 um2 |
-| cell area (openroad report_design_area) | 320 um2 |
-| utilisation | 41 % (floorplan target 35 %) |
+| die | 43.30 x 43.30 um = 1874.9 um2 |
+| core area | 1471.4 um2 |
+| cell area (openroad report_design_area) | 561 um2 |
+| utilisation | 38 % (floorplan target 35 %) |
 | detailed-route violations | 0 |
 | antenna check (openroad check_antennas), nets violating | 0 |
 | check_power_grid VPWR / VGND | pass / pass |
@@ -24,23 +24,25 @@ Power: met1 follow-pin rails (0.48 um) and met4 straps (1.6 um, 12 um pitch, the
 | library | cell | count |
 |---|---|---|
 | iris_weave | c2mff_1 | 1 |
-| iris_weave | cfglat_1 | 7 |
+| iris_weave | cfglat_1 | 15 |
+| iris_weave | lut2_1 | 1 |
+| iris_weave | rmux4_1 | 1 |
 | iris_weave | rtbuf_2 | 1 |
+| iris_weave | saff_1 | 1 |
 | iris_weave | sbpass_1 | 1 |
+| iris_weave | sdynff_1 | 1 |
 | iris_weave | tgff_1 | 1 |
-| iris_weave | **total** | 11 |
-| iris_weave drafts | sdynff_1 | 1 |
-| iris_weave drafts | **total** | 1 |
+| iris_weave | **total** | 23 |
 | sky130_fd_sc_hd | sky130_fd_sc_hd__buf_2 | 2 |
 | sky130_fd_sc_hd | sky130_fd_sc_hd__mux4_1 | 1 |
 | sky130_fd_sc_hd | sky130_fd_sc_hd__xor2_1 | 1 |
 | sky130_fd_sc_hd | **total** | 4 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_1 | 14 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_2 | 14 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_4 | 11 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_8 | 36 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__tapvpwrvgnd_1 | 12 |
-| sky130_fd_sc_hd (tap/fill) | **total** | 87 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_1 | 34 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_2 | 19 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_4 | 30 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_8 | 67 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__tapvpwrvgnd_1 | 16 |
+| sky130_fd_sc_hd (tap/fill) | **total** | 166 |
 
 ## Timing (OpenSTA in openroad 26Q2)
 
@@ -48,16 +50,14 @@ Clock `clk` 10.0 ns, propagated (no clock tree: the port drives the flops direct
 
 | corner | clock (endpoints) | worst setup slack | path | worst hold slack | path |
 |---|---|---|---|---|---|
-| tt (tt_025C_1v80) | clk (flops, output) | +6.980 ns | u_cfg1/Q -> u_r2/D | +0.492 ns | u_r1/Q -> u_r2/D |
-| tt (tt_025C_1v80) | cfg_we (config latches) | +0.000 ns | cfg_d[3] -> u_cfg3/D | +6.829 ns | cfg_d[5] -> u_cfg5/D |
-| ss (ss_100C_1v60) | clk (flops, output) | +5.958 ns | u_cfg1/Q -> u_r2/D | +0.852 ns | u_cfg4/Q -> u_r2/D |
-| ss (ss_100C_1v60) | cfg_we (config latches) | +0.000 ns | cfg_d[3] -> u_cfg3/D | +6.693 ns | cfg_d[6] -> u_cfg6/D |
+| tt (tt_025C_1v80) | clk (flops, output) | +5.387 ns | u_cfg10/Q -> obs[0] | +0.118 ns | u_r1/Q -> u_r2/D |
+| tt (tt_025C_1v80) | cfg_we (config latches) | +0.000 ns | cfg_d[7] -> u_cfg7/D | +6.754 ns | cfg_d[10] -> u_cfg10/D |
+| ss (ss_100C_1v60) | clk (flops, output) | +5.013 ns | u_cfg10/Q -> obs[0] | +0.212 ns | u_r1/Q -> u_r2/D |
+| ss (ss_100C_1v60) | cfg_we (config latches) | +0.000 ns | cfg_d[7] -> u_cfg7/D | +6.549 ns | cfg_d[10] -> u_cfg10/D |
 
-`cfg_we` is declared a clock of the same period and edges as `clk` (the latches' GATE); paths from the latches to the flops are timed across the two clocks, no false paths. A transparent latch borrows time, so its setup slack reads 0: largest borrow seen 1.776 ns of at most 4.877 ns allowed.
+`cfg_we` is declared a clock of the same period and edges as `clk` (the latches' GATE); paths from the latches to the flops are timed across the two clocks, no false paths. A transparent latch borrows time, so its setup slack reads 0: largest borrow seen 1.643 ns of at most 4.77 ns allowed.
 
-Pass gates: the Liberty of a pass cell has no timing arcs (a bidirectional transmission gate; its DC on-resistance and off-leakage are signed off in the library flow instead), so a path ends at the pass gate's track pin and the segment after it, to `q`, is not timed: `q` is an unconstrained endpoint by construction. Latest arrival at the pass-gate pins (unconstrained paths): ss u_sw1/T0 2.737 ns from u_cfg5/Q; tt u_sw1/T0 2.469 ns from u_cfg5/Q.
-
-Not timed: sdynff_1 has no Liberty (draft, characterisation incomplete), so paths into and out of it are unconstrained.
+Pass gates: the Liberty of a pass cell has no timing arcs (a bidirectional transmission gate; its DC on-resistance and off-leakage are signed off in the library flow instead), so a path ends at the pass gate's track pin and the segment after it, to `q`, is not timed: `q` is an unconstrained endpoint by construction. Latest arrival at the pass-gate pins (unconstrained paths): ss u_sw1/T0 2.778 ns from u_cfg5/Q; tt u_sw1/T0 2.495 ns from u_cfg5/Q.
 
 Unconstrained endpoints reported by OpenSTA: q.
 
@@ -70,7 +70,7 @@ Merged with KLayout (`$FLOW_HOME/util/def2stream.py`, routed DEF + kit GDS + lib
 | Magic drc(full), hierarchy kept | 0 errors  |
 | KLayout kit deck (feol, beol, offgrid) | 0 errors  |
 | netgen LVS (Magic extraction vs routed Verilog, kit spice + library CDL) | Circuits match uniquely. |
-| iverilog gate-level simulation of the routed netlist | 190 checks, 0 errors over programs xor, nand, a_and_not_b (route on) and xor with each of u_drv0, u_sw1 turned off (q must read x) |
+| iverilog gate-level simulation of the routed netlist | 585 checks, 0 errors over programs xor, nand, a_and_not_b (route on) and xor with each of u_drv0, u_sw1 turned off (q must read x) |
 
 LVS and the pass gate: the sbpass_1 pins T0/T1 are inout in its LEF, Liberty and Verilog (the CDL has no directions); netgen compares them as plain terminals of the two track nets, which matched above (a transmission gate's T0/T1 are symmetric, so a swap of the two would also match). A track whose driver or switch is off floats (no keeper in this tile); the bench checks that it does.
 
@@ -80,12 +80,12 @@ The simulation uses the library's Verilog models with their specify blocks (iver
 
 | stage | seconds |
 |---|---|
-| views (GDS, draft LEF, tile.v) | 1.3 |
-| place and route (openroad) | 23.6 |
-| sta tt+ss (openroad) | 1.5 |
-| merge GDS (klayout) | 4.4 |
-| Magic DRC + extraction | 8.3 |
-| KLayout DRC | 9.0 |
+| views (GDS, draft LEF, tile.v) | 3.4 |
+| place and route (openroad) | 27.4 |
+| sta tt+ss (openroad) | 1.2 |
+| merge GDS (klayout) | 3.9 |
+| Magic DRC + extraction | 13.4 |
+| KLayout DRC | 7.6 |
 | netgen LVS | 0.8 |
-| gate-level simulation | 0.3 |
-| **total** | 49.1 |
+| gate-level simulation | 0.2 |
+| **total** | 58.1 |
