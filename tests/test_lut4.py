@@ -18,6 +18,7 @@ import json
 import re
 import shutil
 import uuid
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -101,47 +102,49 @@ def test_function_after_extraction(extracted, draft, corner):
     assert r.passed, r.summary()
 
 
-def test_function_check_sees_a_wrong_tree(tmp_path):
-    """The schematic with two level-1 inputs swapped (C0 and C1) must fail the
-    flow's vector set: the set can tell the selected bit from its neighbour."""
-    c = _cell()
-    text = c.cdl.read_text()
-    bad = text.replace("XMN1_0 C0 ", "XMN1_0 CX ").replace("XMP1_0 C0 ", "XMP1_0 CX ")
-    bad = bad.replace("XMN1_1 C1 ", "XMN1_1 C0 ").replace("XMP1_1 C1 ", "XMP1_1 C0 ")
-    bad = bad.replace("XMN1_0 CX ", "XMN1_0 C1 ").replace("XMP1_0 CX ", "XMP1_0 C1 ")
-    assert bad != text
-    net = tmp_path / "bad.cdl"
-    net.write_text(bad)
+def _swap_nets(pex: Path, x: str, y: str, dst: Path) -> Path:
+    """The extracted netlist with nets x and y exchanged on every device (the
+    port list is kept: the bench connects the cell's pins by name, so this
+    is the cell wired with x and y crossed)."""
+    text = re.sub(r"\n\+", " ", Path(pex).read_text())
+    out, swapped = [], 0
+    for line in text.splitlines():
+        if line.split()[:1] and not line.startswith((".", "*")):
+            toks = line.split()
+            new = [y if t == x else x if t == y else t for t in toks]
+            swapped += new != toks
+            line = " ".join(new)
+        out.append(line)
+    assert swapped, f"no device on {x} or {y} in {pex}"
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
+def _run_fault(net, c, tmp_path):
     r = functional.run(net, NAME, c.verilog, flow.vector_set(c), "tt_025C_1v80",
                        tmp_path / "tt", combinational=True)
     assert r.n_checked == N_STEPS
     assert r.mismatches and not r.passed
-    # only where C0 or C1 is addressed (code 0 or 1)
-    steps = vectors.normalise(flow.vector_set(c), c.inputs).steps
+    return r, vectors.normalise(flow.vector_set(c), c.inputs).steps
+
+
+def test_function_check_sees_a_wrong_tree(extracted, draft, tmp_path):
+    """Two level-1 inputs swapped (C0 and C1) in the extracted cell must fail
+    the flow's vector set: the set tells the selected bit from its
+    neighbour, and fails only where C0 or C1 is addressed (code 0 or 1)."""
+    c, _, _ = draft
+    r, steps = _run_fault(_swap_nets(extracted.pex, "C0", "C1", tmp_path / "c.spice"), c, tmp_path)
     assert {vectors.mux_code(steps[m.step].values, ADDR) for m in r.mismatches} <= {0, 1}
 
 
-def test_swapped_address_bits_fail(tmp_path):
+def test_swapped_address_bits_fail(extracted, draft, tmp_path):
     """The planted fault of issue 6: S0 and S1 (here A0 and A1, the two
-    lowest address bits) swapped at the cell's pins.  The covering set holds
-    every configuration bit alone with all others opposite -- an asymmetric
-    truth table -- so the swap must fail, and only where it changes the
-    address (steps with A0 != A1)."""
-    c = _cell()
-    text = c.cdl.read_text()
-    head = re.search(rf"^\.subckt\s+{NAME}\b.*$", text, re.M | re.I)
-    ports = head.group(0).split()
-    i, j = ports.index("A0"), ports.index("A1")
-    ports[i], ports[j] = ports[j], ports[i]
-    bad = text[:head.start()] + " ".join(ports) + text[head.end():]
-    assert bad != text
-    net = tmp_path / "swapped.cdl"
-    net.write_text(bad)
-    r = functional.run(net, NAME, c.verilog, flow.vector_set(c), "tt_025C_1v80",
-                       tmp_path / "tt", combinational=True)
-    assert r.n_checked == N_STEPS
-    assert r.mismatches and not r.passed
-    steps = vectors.normalise(flow.vector_set(c), c.inputs).steps
+    lowest address bits) swapped in the extracted cell.  The covering set
+    holds every configuration bit alone with all others opposite -- an
+    asymmetric truth table -- so the swap must fail, and only where it
+    changes the address (steps with A0 != A1)."""
+    c, _, _ = draft
+    r, steps = _run_fault(_swap_nets(extracted.pex, "A0", "A1", tmp_path / "a.spice"), c, tmp_path)
     for m in r.mismatches:
         v = steps[m.step].values
         assert v["A0"] != v["A1"], m
