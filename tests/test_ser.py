@@ -132,3 +132,18 @@ def test_datasheets_show_the_committed_qcrit():
             w = min(recs, key=lambda r: r["qcrit_fC"])
             want.append(f"{w['qcrit_fC']:.2f} ({w['node']}, {clk}={w['phase']}, {w['flip']})")
         assert f"| Qcrit, weakest storage node | fC | {' | '.join(want)} |" in text, cell
+
+
+def test_keep_carries_other_cells_over(tmp_path):
+    """--keep: a run of some cells keeps the other cells of the existing
+    table, and refuses a table made with other bench settings."""
+    old = json.loads(ser.REPORT_JSON.read_text())
+    out = tmp_path / "q.json"
+    out.write_text(json.dumps(old))
+    res = ser.run([], out_json=out, keep=True)          # no cell measured: all carried over
+    assert set(res["cells"]) == set(old["cells"])
+    assert json.loads(out.read_text())["cells"] == old["cells"]
+    bad = dict(old, tau_a_ps=old["tau_a_ps"] * 2)
+    out.write_text(json.dumps(bad))
+    with pytest.raises(ser.SerError, match="other bench settings"):
+        ser.run([], out_json=out, keep=True)

@@ -431,8 +431,11 @@ def weakest(records: list[dict], flip: str | None = None) -> dict | None:
 
 
 def run(names: list[str] | None = None, corners=tuple(tech.CORNERS), workers: int = 3,
-        out_json: Path = REPORT_JSON) -> dict:
-    names = names or all_duts()
+        out_json: Path = REPORT_JSON, keep: bool = False) -> dict:
+    """The Qcrit table of ``names`` (every storage cell and the two kit cells
+    by default).  With ``keep``, the cells of an existing ``out_json`` that
+    this run does not measure are carried over (same bench settings only)."""
+    names = all_duts() if names is None else names
     t0 = time.time()
     duts = {n: dut(n) for n in names}            # extractions (serially: Magic, locks)
     jobs = [(n, cn, node) for n in names for cn in corners for node in duts[n].nodes]
@@ -473,6 +476,17 @@ def run(names: list[str] | None = None, corners=tuple(tech.CORNERS), workers: in
                                                  r["flip"]))
     res["seconds"] = round(time.time() - t0)
     res["cpus"] = os.cpu_count()
+    if keep and out_json.is_file():
+        # cells measured by an earlier run and not by this one stay as they were
+        old = json.loads(out_json.read_text())
+        same = {k: old.get(k) for k in ("tau_a_ps", "tau_b_ps", "resolution", "strike_delay_ps",
+                                         "q_range_fC")}
+        if same != {k: res[k] for k in same}:
+            raise SerError(f"{out_json}: made with other bench settings {same}; run every cell")
+        for n, c in old["cells"].items():
+            if n not in res["cells"]:
+                res["cells"][n] = c
+        res["seconds"] = {"this run": res["seconds"], "earlier": old.get("seconds")}
     out_json.parent.mkdir(parents=True, exist_ok=True)
     out_json.write_text(json.dumps(res, indent=1) + "\n")
     return res
@@ -580,7 +594,11 @@ def report(res: dict) -> str:
               if n.startswith("sky130_fd_sc_hd__")) + ". The same function finds "
           "M, MB, S, SB in tgff_1 and c2mff_1 and L, LB in cfglat_1 (tests/test_ser.py).", "",
           "## Context", "", PAPER, "",
-          f"Run time of this table: {res.get('seconds', 0)} s on {res.get('cpus')} cores.", ""]
+          "Run time of this table: " + (
+              f"{res['seconds']['this run']} s on {res.get('cpus')} cores for the cells of the "
+              f"last run, earlier cells carried over from a run of {res['seconds']['earlier']} s"
+              if isinstance(res.get("seconds"), dict) else
+              f"{res.get('seconds', 0)} s on {res.get('cpus')} cores") + ".", ""]
     return "\n".join(L)
 
 
@@ -589,8 +607,12 @@ def main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=3)
     ap.add_argument("--cells", nargs="*")
     ap.add_argument("--corners", nargs="*", default=list(tech.CORNERS))
+    ap.add_argument("--keep", action="store_true",
+                    help="with --cells: keep the other cells of reports/qcrit.json")
     a = ap.parse_args(argv)
-    res = run(a.cells, tuple(a.corners), max(1, a.jobs))
+    if a.keep and not a.cells:
+        ap.error("--keep needs --cells")
+    res = run(a.cells, tuple(a.corners), max(1, a.jobs), keep=a.keep)
     REPORT_MD.write_text(report(res))
     print(f"[ser] wrote {REPORT_JSON} and {REPORT_MD} ({res['seconds']} s)", file=sys.stderr)
     return 0
