@@ -34,7 +34,7 @@ characterise: venv
 	IRIS_WEAVE_JOBS=$(JOBS) $(PY) -m iris_weave.charz
 
 test: venv
-	$(PY) -m pytest -n $(JOBS) --dist loadgroup -rA tests
+	$(PY) -m pytest -n $(JOBS) --dist loadgroup -rA --durations=40 tests
 
 clean:
 	rm -rf build/gds build/signoff build/functional build/results build/faults

@@ -85,7 +85,7 @@ def test_next_cells_drop_in_from_their_definitions(tmp_path):
     pins4 = {"CLK": "input", **{f"D{i}": "input" for i in range(4)}, **{f"Q{i}": "output" for i in range(4)}}
     bank = _variant(lat, name="cfgbank8_1", pins=pins8)
     fbank = _variant(ff, name="sdynbank4_1", pins=pins4)
-    lut = cells.load("lut2_1", root=T.DRAFTS)
+    lut = cells.load_any("lut2_1")
     t = T.build(base + [bank, fbank, lut], timed)
     assert {"cfgbank8_1", "sdynbank4_1", "lut2_1"} <= set(t.instances.values())
     assert re.search(r"cfgbank8_1 \S+ \(\.GATE\(gate\)(, \.D\d\(cfg_d\[\d+\]\), \.Q\d\(cfg\[\d+\]\)){8}\);", t.verilog)

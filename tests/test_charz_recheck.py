@@ -16,6 +16,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from iris_weave import paths, tech
@@ -335,25 +336,24 @@ def rc_capacitance_comb(cell: str, pin: str, side: dict[str, int]) -> tuple[floa
 
 @pytest.mark.parametrize("cell", COMB_CELLS)
 def test_comb_input_capacitance_rc(cell):
-    """The first input pin, in a state where the (driven) output does not move."""
-    import itertools
-    from iris_weave.charz.spec import evaluate
+    """The first input pin.  The Liberty value is the mean over the states in
+    which the pin toggles without moving the output (a transmission-gate
+    tree loads a data pin more while its gate is on); the RC bench measures
+    the pin in each of those states (their list from stimuli.quiet_toggle,
+    the measurement its own) and compares the mean."""
+    from iris_weave import cells as cellsrc
+    from iris_weave.charz import stimuli
+    from iris_weave.charz.spec import from_cell
     cg = parse(LIB.read_text()).one("cell", cell)
     out, func, ts, ins, t = comb_roles(cg)
     pin = ins[0]
-    others = [p for p in ins if p != pin]
-    side = None
-    for vals in itertools.product((0, 1), repeat=len(others)):
-        sd = dict(zip(others, vals))
-        driven = not ts or not (evaluate(ts, {**sd, pin: 0}) or evaluate(ts, {**sd, pin: 1}))
-        if driven and evaluate(func, {**sd, pin: 0}) == evaluate(func, {**sd, pin: 1}):
-            side = sd
-            break
-    if side is None:      # no state keeps a driven output still: take one where it floats
-        side = next(dict(zip(others, v)) for v in itertools.product((0, 1), repeat=len(others))
-                    if ts and evaluate(ts, {**dict(zip(others, v)), pin: 0})
-                    and evaluate(ts, {**dict(zip(others, v)), pin: 1}))
-    rise, fall = rc_capacitance_comb(cell, pin, side)
+    spec = from_cell(cellsrc.load(cell))
+    sides = [{k: v for k, v in st.items() if k != pin}
+             for _, _, st in stimuli.quiet_toggle(spec, pin, 0.1e-9)]
+    assert sides, f"{cell} {pin}: no quiet state"
+    rf = [rc_capacitance_comb(cell, pin, sd) for sd in sides]
+    rise, fall = (float(np.mean([x[k] for x in rf])) for k in (0, 1))
+    side = f"mean of {len(sides)} states"
     p = cg.one("pin", pin)
     got = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
     bad = {k: (v, float(p.attrs[k])) for k, v in got.items()
