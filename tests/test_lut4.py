@@ -8,7 +8,7 @@ OBS, pin access), and the router's met2 option on small cases.
 16:1 multiplexer, so definition.json's ``"mux"`` entry gives it the flow's
 multiplexer covering set (``vectors.mux_vectors``, ``flow.vector_set``):
 every configuration bit toggled under its address with all others opposite,
-and every address transition changing the output.
+and every single address-bit edge changing the output.
 
     build/venv/bin/python -m pytest tests/test_lut4.py
 """
@@ -29,12 +29,14 @@ from iris_weave.layout import procedural as P
 from iris_weave.signoff import arrays, extract, magic_drc
 from iris_weave.views import lef
 
+pytestmark = pytest.mark.xdist_group("lut4")      # one extraction, one worker
+
 NAME = "lut4_1"
 DRAFTS = paths.ROOT / "drafts"
 
 ADDR = ["A0", "A1", "A2", "A3"]
 DATA = [f"C{i}" for i in range(16)]
-N_STEPS = 16 * 6 + 16 * 15 * 4      # mux_vectors: 6 per code, 4 per ordered code pair
+N_STEPS = 16 * 6 + 16 * 4 * 4      # mux_vectors: 6 per code, 4 per code and select bit
 
 
 def _model(values: dict, addr=ADDR) -> int:

@@ -26,7 +26,7 @@ pytestmark = pytest.mark.xdist_group("mux_faults")
 
 CELL = "rmux8_2"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
-N_STEPS = 272
+N_STEPS = 8 * 6 + 8 * 3 * 4      # vectors.mux_vectors for 8 inputs, 3 selects
 
 
 @pytest.fixture(scope="module")

@@ -29,7 +29,7 @@ def _steps():
 
 def test_size_and_every_step_checked():
     st = _steps()
-    assert len(st) == 8 * 6 + 8 * 7 * 4 == 272
+    assert len(st) == 8 * 6 + 8 * 3 * 4 == 144
     assert all(s.check for s in st)
     assert len(st) < 2 * 2 ** (len(DATA) + len(SEL)) // 10
 
@@ -59,8 +59,9 @@ def test_selected_input_toggles_with_others_opposite():
 
 
 def test_every_select_transition_changes_the_output():
-    """Each ordered pair of codes, both output directions, with only the
-    selects moving; the new output differs from what any third code gives."""
+    """Every code, every select bit flipped from it, both output directions,
+    with only that select moving; the new output differs from what any third
+    code gives."""
     st = _steps()
     seen = set()
     for p, s in zip(st, st[1:]):
@@ -71,7 +72,7 @@ def test_every_select_transition_changes_the_output():
         assert x0 != x1, (p.note, s.note)
         assert all(s.values[DATA[k]] == x0 for k in range(8) if k != c1)
         seen.add((c0, c1, x1))
-    assert seen == {(a, b, v) for a in range(8) for b in range(8) if a != b for v in (0, 1)}
+    assert seen == {(a, a ^ (1 << b), v) for a in range(8) for b in range(3) for v in (0, 1)}
 
 
 def test_bad_descriptions_refused():

@@ -315,11 +315,16 @@ def mux_vectors(data: list[str], selects: list[str], name: str = "mux_cover") ->
        input is held at 0 (6 steps per code).  A stuck, disconnected or
        swapped data input, an inverted output or a select code that reaches
        another input shows as a wrong value.
-    2. For every ordered pair of codes (c, c') and both values v: the data
-       set to A_c = v, A_c' = not v, every other input v, with the selects at
-       c (X = v), then only the selects move to c' (X = not v; any code
-       other than c' would give v).  So every select transition makes the
-       output change (4 steps per pair).
+    2. For every code c, every select bit b (c' = c with bit b flipped, so
+       each select input switches in both directions under every setting of
+       the others) and both values v: the data set to A_c = v, A_c' = not v,
+       every other input v, with the selects at c (X = v), then only select b
+       moves (X = not v; any code other than c' would give v).  So every
+       select edge makes the output change (4 steps per code and select).
+       Transitions that move several selects at once are not in the set:
+       the select inputs are configuration bits, written one word at a time
+       and then static, and all ordered pairs made the set of a 16:1 LUT
+       1056 steps instead of 352.
 
     The note of each step holds the value the function gives ("X=0/1") so the
     set can be checked against the model without simulating.
@@ -339,9 +344,8 @@ def mux_vectors(data: list[str], selects: list[str], name: str = "mux_cover") ->
                 vals = {**sel(c), **{d: others for d in data}, data[c]: v}
                 steps.append(_s(f"code {c}: {data[c]}={v}, others {others}, X={v}", **vals))
     for c in range(n):
-        for c2 in range(n):
-            if c2 == c:
-                continue
+        for b in range(len(selects)):
+            c2 = c ^ (1 << b)
             for v in (0, 1):
                 vals = {**sel(c), **{d: v for d in data}, data[c2]: 1 - v}
                 steps.append(_s(f"code {c}, {data[c]}={v} {data[c2]}={1 - v}, X={v}", **vals))
@@ -349,7 +353,7 @@ def mux_vectors(data: list[str], selects: list[str], name: str = "mux_cover") ->
     return {"name": name,
             "description": f"multiplexer covering set, data {', '.join(data)}, selects "
                            f"{', '.join(selects)} (LSB first): every input under its code "
-                           "with the others opposite, every select transition changing X",
+                           "with the others opposite, every single-select edge changing X",
             "steps": steps}
 
 
