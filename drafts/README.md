@@ -8,7 +8,7 @@ is signed off by the same stages (`cells.load_any`, `flow.run_cell`,
 |---|---|---|---|
 | `rmux8_2` | `drafts/rmux8_2/` | double height, 31 sites; Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique, XOR none, function 0 mismatches at tt and ss with the multiplexer covering set (`tests/test_mux_faults.py`, `tests/test_dbl_drafts.py`) | Liberty: 11 inputs, 352 input-pin states per slew (32 sampled per pin); the run was stopped unfinished when the machine (8 cores, load 35) could not finish it beside the other cells' characterisation |
 | `cfgbank8_1`, `sdynbank4_1` | `drafts/` | double height, own well-tap columns (decision below); DRC, LVS, XOR, function and read-back clean at tt and ss (`tests/test_bank_drafts.py`) | Liberty: the characteriser measures a bank bit by bit, one bit after the other (8 and 4 times a cfglat_1 / sdynff_1 characterisation, serially); stopped unfinished for the same reason. Characterising all bits in the same simulations (each bit's arcs from one run) is the obvious speed-up, not done |
-| `lut4_1` | `drafts/lut4_1/` | 4-input LUT (16:1 multiplexer, C0..C15 configuration inputs, A0..A3 address), double height, 56 sites (25.76 x 5.44 um, 140.13 um2 = 1.07 x five kit `mux4_1`), routed with the router's opt-in met2 (select nets), one well-tap column per row after the first and third input group (no extra sites; VGND/VPWR pins only, as the banks). On branch lut4: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match against the hand-written CDL, XOR none, extracted function 0 mismatches of 1056 at tt and at ss with the multiplexer covering set (1056 steps, `"mux"` in definition.json), every pin keeps a LEF access spot (`tests/test_lut4.py`, `tests/test_dbl_drafts.py`) | Liberty not run (a separate job) |
+| `lut4_1` | `drafts/lut4_1/` | 4-input LUT (16:1 multiplexer, C0..C15 configuration inputs, A0..A3 address), double height, 56 sites (25.76 x 5.44 um, 140.13 um2 = 1.07 x five kit `mux4_1`), routed with the router's opt-in met2 (select nets), one well-tap column per row after the first and third input group (no extra sites; VGND/VPWR pins only, as the banks). On branch lut4: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match against the hand-written CDL, XOR none, extracted function 0 mismatches at tt and at ss with the multiplexer covering set (now 352 steps, `"mux"` in definition.json), every pin keeps a LEF access spot (`tests/test_lut4.py`, `tests/test_dbl_drafts.py`) | Liberty not run (a separate job) |
 
 `lut4_1` has 20 inputs: its Liberty needs 20 arcs of 7 x 7 points and about
 640 input-pin states per slew at the sampled 32 quiet states per pin
@@ -59,9 +59,9 @@ tolerance or time-step option was changed. Two changes:
   a `"mux": {"data": [...], "select": [LSB first]}` entry in definition.json
   (`flow.vector_set` refuses a wide cell without one) and get
   `vectors.mux_vectors`: every code with the selected input 0->1->0 (others
-  1) and 1->0->1 (others 0), and every ordered select transition in both
-  directions with only the selects moving so X must change: 272 steps
-  (0.54 us), about 30 s per corner on an idle core.
+  1) and 1->0->1 (others 0), and every single-select edge from every code (both
+  directions, only that select moving) so X must change: 144 steps
+  (0.29 us; 272 steps with all ordered code pairs, as first written).
 - `functional.MAX_RUN_STEPS` (512): a combinational set longer than that runs
   as several transients, each later one led in by the previous step (not
   sampled). With it the exhaustive 4096-step table of the extracted rmux8_2

@@ -19,7 +19,7 @@ nets A0, A0B, A1, A1B may lift to met2 (the procedural router's opt-in layer).
 
 Function check: definition.json describes the cell as a 16:1 multiplexer
 (`"mux"`: data C0..C15, select A0..A3 LSB first), so the flow uses
-`vectors.mux_vectors` (1056 steps, run as split transients).
+`vectors.mux_vectors` (352 steps since the set takes single-select edges only; 1056 with all ordered code pairs when the layout was closed).
 
 State (branch lut4, measured): Magic and KLayout DRC 0 between taps and in
 the abutment array, LVS "Circuits match uniquely." against `lut4_1.cdl`, XOR
