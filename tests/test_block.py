@@ -86,7 +86,8 @@ def test_next_cells_drop_in_from_their_definitions(tmp_path):
     bank = _variant(lat, name="cfgbank8_1", pins=pins8)
     fbank = _variant(ff, name="sdynbank4_1", pins=pins4)
     lut = cells.load_any("lut2_1")
-    t = T.build(base + [bank, fbank, lut], timed)
+    extra = [] if lut.name in {c.name for c in base} else [lut]   # a library cell by now
+    t = T.build(base + [bank, fbank] + extra, timed)
     assert {"cfgbank8_1", "sdynbank4_1", "lut2_1"} <= set(t.instances.values())
     assert re.search(r"cfgbank8_1 \S+ \(\.GATE\(gate\)(, \.D\d\(cfg_d\[\d+\]\), \.Q\d\(cfg\[\d+\]\)){8}\);", t.verilog)
     assert t.latency == sum(len(T.storage_bits(c, "CLK")) for c in base + [fbank] if c.function == "flop") - 1
@@ -102,7 +103,7 @@ def test_next_cells_drop_in_from_their_definitions(tmp_path):
         + "".join(f" input D{i}; output reg Q{i};\n always @(posedge CLK) Q{i} <= D{i};\n" for i in range(4))
         + "endmodule\n")
     (tmp_path / "tile.v").write_text(t.verilog)
-    v = {"tile": t, "cells": base + [lut]}
+    v = {"tile": t, "cells": base + extra}
     r = B.simulate(v, tmp_path / "tile.v", out=tmp_path, extra=[models])
     assert r["checks"] > 0 and r["errors"] == 0, r
     # a wrong function for lut2_1 is caught
