@@ -30,7 +30,8 @@ import pytest
 
 from iris_weave import cells, flow, paths
 from iris_weave.charz import functional, vectors
-from iris_weave.signoff import arrays, extract, magic_drc
+from iris_weave.signoff import extract
+from latchup import abutment_drc
 
 BANKS = ["cfgbank8_1", "sdynbank4_1"]
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
@@ -188,11 +189,7 @@ def test_banks_need_their_own_taps(name, tmp_path):
     """Without the in-cell tap columns the abutment array (cell | cell
     between kit taps, as a placer may put two banks) breaks the 15 um
     latch-up distance: Magic reports LU.2/LU.3."""
-    c = _untapped(name, tmp_path)
-    gds = flow.build_layout(c, tmp_path / f"{name}.gds")
-    tl = arrays.abut_layout(gds, name, tmp_path / f"{name}__abut.gds")
-    n, errs = magic_drc.drc(tl.gds, tl.top, workname=f"bank_untapped_{name}")
-    rules = magic_drc.summary(errs)
+    n, rules = abutment_drc(_untapped(name, tmp_path), tmp_path, f"bank_untapped_{name}")
     assert n > 0
     assert any("LU.2" in k for k in rules) and any("LU.3" in k for k in rules), rules
     assert all("LU." in k for k in rules), rules     # nothing but latch-up

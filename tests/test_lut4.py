@@ -26,13 +26,13 @@ import pytest
 from iris_weave import cells, flow, paths, tech
 from iris_weave.charz import functional, vectors
 from iris_weave.layout import procedural as P
-from iris_weave.signoff import arrays, extract, magic_drc
+from iris_weave.signoff import arrays, extract
 from iris_weave.views import lef
+from latchup import abutment_drc
 
 pytestmark = pytest.mark.xdist_group("lut4")      # one extraction, one worker
 
 NAME = "lut4_1"
-DRAFTS = paths.ROOT / "drafts"
 
 ADDR = ["A0", "A1", "A2", "A3"]
 DATA = [f"C{i}" for i in range(16)]
@@ -181,7 +181,7 @@ def test_lut_needs_its_own_taps(tmp_path):
     layout that routed before the taps) break the latch-up distance in the
     abutment array: Magic reports LU.2/LU.3 and nothing else."""
     dst = tmp_path / NAME
-    shutil.copytree(DRAFTS / NAME, dst)
+    shutil.copytree(_cell().folder, dst)
     lj = json.loads((dst / "layout.json").read_text())
     cols = _tap_columns(lj["rows"])
     assert all(cols)
@@ -190,11 +190,8 @@ def test_lut_needs_its_own_taps(tmp_path):
             row[i] = [None, None]
     assert not any(_tap_columns(lj["rows"]))
     (dst / "layout.json").write_text(json.dumps(lj))
-    c = cells.load(NAME, root=tmp_path)
-    gds = flow.build_layout(c, tmp_path / f"{NAME}.gds")
-    tl = arrays.abut_layout(gds, NAME, tmp_path / f"{NAME}__abut.gds")
-    n, errs = magic_drc.drc(tl.gds, tl.top, workname=f"lut4_untapped_{uuid.uuid4().hex[:6]}")
-    rules = magic_drc.summary(errs)
+    n, rules = abutment_drc(cells.load(NAME, root=tmp_path), tmp_path,
+                            f"lut4_untapped_{uuid.uuid4().hex[:6]}")
     assert n > 0
     assert any("LU.2" in k for k in rules) and any("LU.3" in k for k in rules), rules
     assert all("LU." in k for k in rules), rules
