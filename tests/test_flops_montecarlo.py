@@ -41,3 +41,24 @@ def test_disconnected_clock_is_an_error(dut, tmp_path):
     with pytest.raises(BenchError):
         mc.run_cell(dut, 4, workers=2, batch=2, grid_centre=40e-12, workdir=tmp_path,
                     log=lambda m: None, clock_to_pin=False)
+
+
+def test_screened_samples_match_full_bisection(dut, tmp_path):
+    """Past the pilot, a screened sample's critical point is exact from the
+    screen level up: it equals what full bisection gives for that sample."""
+    kw = dict(workers=4, batch=4, grid_centre=40e-12, log=lambda m: None)
+    full = mc.run_cell(dut, 8, workdir=tmp_path / "full", **kw)
+    scr = mc.run_cell(dut, 8, workdir=tmp_path / "scr", pilot=4, **kw)
+    assert scr["pilot"] == 4 and scr["screen"] is not None
+    assert scr["critical"][:4] == full["critical"][:4]
+    for f, s in zip(full["critical"][4:], scr["critical"][4:]):
+        if f > scr["screen"] + 1e-15:
+            assert s == f                      # failed the screen: bisected above it
+        else:
+            assert s == pytest.approx(scr["screen"])   # passed: known only to be <= screen
+    # rows at and above the screen count every sample and agree with the full run
+    for a, b in zip(full["curve"], scr["curve"]):
+        if b["tsu"] >= scr["screen"] - 1e-15:
+            assert b["n"] == 8 and a["pass"] == b["pass"]
+        else:
+            assert b["n"] == 4

@@ -13,7 +13,7 @@ MACRO sdynff_1
   CLASS CORE ;
   FOREIGN sdynff_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 9.200 BY 5.440 ;
+  SIZE 11.500 BY 5.440 ;
   SYMMETRY X Y ;
   SITE iris_weave_dbl ;
   PIN CLK
@@ -21,7 +21,7 @@ MACRO sdynff_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 8.475 3.565 8.645 4.595 ;
+        RECT 10.705 3.995 10.875 4.595 ;
     END
   END CLK
   PIN D
@@ -29,7 +29,8 @@ MACRO sdynff_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.595 4.345 5.765 5.030 ;
+        RECT 5.665 3.130 5.835 5.030 ;
+        RECT 7.825 4.345 7.995 5.030 ;
     END
   END D
   PIN Q
@@ -37,7 +38,8 @@ MACRO sdynff_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.675 0.300 6.845 2.310 ;
+        RECT 0.265 0.300 0.435 2.310 ;
+        RECT 1.705 0.300 1.875 2.310 ;
     END
   END Q
   PIN VGND
@@ -46,8 +48,8 @@ MACRO sdynff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 9.200 0.240 ;
-        RECT 0.000 5.200 9.200 5.680 ;
+        RECT 0.000 -0.240 11.500 0.240 ;
+        RECT 0.000 5.200 11.500 5.680 ;
     END
   END VGND
   PIN VNB
@@ -55,7 +57,7 @@ MACRO sdynff_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 4.515 -0.085 4.685 0.085 ;
+        RECT 5.665 -0.085 5.835 0.085 ;
     END
   END VNB
   PIN VPB
@@ -63,7 +65,7 @@ MACRO sdynff_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 9.390 4.135 ;
+        RECT -0.190 1.305 11.690 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -72,96 +74,115 @@ MACRO sdynff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 9.200 2.960 ;
+        RECT 0.000 2.480 11.500 2.960 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 9.200 0.085 ;
-      RECT 0.915 0.085 1.085 0.630 ;
-      RECT 3.075 0.085 3.245 0.630 ;
-      RECT 5.955 0.085 6.125 0.630 ;
-      RECT 8.115 0.085 8.285 0.630 ;
-      RECT 0.195 0.300 0.365 2.310 ;
-      RECT 1.635 0.300 1.805 2.310 ;
-      RECT 2.355 0.300 2.525 2.310 ;
-      RECT 3.795 0.300 3.965 0.630 ;
-      RECT 4.515 0.300 4.685 2.310 ;
-      RECT 5.235 0.300 5.405 0.630 ;
-      RECT 7.395 0.300 7.565 2.310 ;
-      RECT 8.835 0.300 9.005 2.310 ;
-      RECT 0.555 0.410 0.725 1.445 ;
-      RECT 3.435 0.765 3.605 1.095 ;
-      RECT 4.875 0.765 5.045 1.095 ;
-      RECT 5.595 0.765 5.765 2.310 ;
-      RECT 1.275 0.845 1.445 1.445 ;
-      RECT 1.995 0.845 2.165 4.165 ;
-      RECT 2.715 0.845 2.885 1.875 ;
-      RECT 4.155 0.845 4.325 1.445 ;
-      RECT 6.315 0.845 6.485 1.445 ;
-      RECT 7.755 0.845 7.925 3.735 ;
-      RECT 8.475 0.845 8.645 1.445 ;
-      RECT 3.435 1.265 3.605 4.675 ;
-      RECT 4.875 1.265 5.045 2.310 ;
-      RECT 1.275 1.705 1.445 4.595 ;
-      RECT 0.915 1.980 1.085 2.635 ;
-      RECT 3.075 1.980 3.245 2.635 ;
-      RECT 5.235 1.980 5.405 2.635 ;
-      RECT 5.955 1.980 6.125 2.635 ;
-      RECT 8.115 1.980 8.285 2.635 ;
-      RECT 3.795 2.090 3.965 2.420 ;
-      RECT 0.000 2.635 1.105 2.805 ;
-      RECT 2.335 2.635 3.265 2.805 ;
-      RECT 3.775 2.635 7.585 2.805 ;
-      RECT 8.095 2.635 9.200 2.805 ;
-      RECT 0.915 2.805 1.085 3.460 ;
-      RECT 3.075 2.805 3.245 3.460 ;
-      RECT 4.515 2.805 4.685 3.460 ;
-      RECT 6.675 2.805 6.845 3.460 ;
-      RECT 8.115 2.805 8.285 3.460 ;
-      RECT 5.955 3.020 6.125 3.350 ;
-      RECT 0.195 3.130 0.365 5.140 ;
-      RECT 1.635 3.130 1.805 4.595 ;
-      RECT 2.355 3.130 2.525 5.140 ;
-      RECT 4.155 3.130 4.325 5.030 ;
-      RECT 5.235 3.130 5.405 4.165 ;
-      RECT 5.595 3.130 5.765 4.175 ;
-      RECT 6.315 3.130 6.485 4.175 ;
-      RECT 7.395 3.130 7.565 5.140 ;
-      RECT 8.835 3.130 9.005 5.140 ;
-      RECT 4.875 3.565 5.045 4.595 ;
-      RECT 0.555 3.995 0.725 4.595 ;
-      RECT 2.715 3.995 2.885 4.595 ;
-      RECT 4.515 3.995 4.685 5.140 ;
-      RECT 7.035 3.995 7.205 4.595 ;
-      RECT 7.755 3.995 7.925 4.595 ;
-      RECT 6.315 4.345 6.485 4.675 ;
-      RECT 0.915 4.810 1.085 5.140 ;
-      RECT 1.635 4.810 1.805 5.355 ;
-      RECT 3.075 4.810 3.245 5.355 ;
-      RECT 3.795 4.810 3.965 5.140 ;
-      RECT 5.235 4.810 5.405 5.140 ;
-      RECT 5.955 4.810 6.125 5.140 ;
-      RECT 6.675 4.810 6.845 5.355 ;
-      RECT 8.115 4.810 8.285 5.355 ;
-      RECT 0.000 5.355 9.200 5.525 ;
+      RECT 0.000 -0.085 11.500 0.085 ;
+      RECT 0.985 0.085 1.155 0.630 ;
+      RECT 3.145 0.085 3.315 0.630 ;
+      RECT 6.025 0.085 6.195 0.630 ;
+      RECT 7.465 0.085 7.635 0.630 ;
+      RECT 9.625 0.085 9.795 0.630 ;
+      RECT 2.425 0.300 2.595 2.310 ;
+      RECT 3.865 0.300 4.035 0.630 ;
+      RECT 4.585 0.300 4.755 2.310 ;
+      RECT 5.305 0.300 5.475 0.630 ;
+      RECT 6.745 0.300 6.915 2.310 ;
+      RECT 8.185 0.300 8.355 2.310 ;
+      RECT 8.905 0.300 9.075 2.310 ;
+      RECT 10.345 0.300 10.515 2.310 ;
+      RECT 4.225 0.410 4.395 1.445 ;
+      RECT 4.945 0.410 5.115 1.095 ;
+      RECT 7.105 0.410 7.275 4.595 ;
+      RECT 3.505 0.765 3.675 1.095 ;
+      RECT 0.625 0.845 0.795 1.445 ;
+      RECT 1.345 0.845 1.515 1.445 ;
+      RECT 2.065 0.845 2.235 4.595 ;
+      RECT 2.785 0.845 2.955 1.875 ;
+      RECT 5.665 0.845 5.835 1.445 ;
+      RECT 7.825 0.845 7.995 1.445 ;
+      RECT 9.265 0.845 9.435 1.445 ;
+      RECT 9.985 0.845 10.155 1.445 ;
+      RECT 3.505 1.265 3.675 2.310 ;
+      RECT 4.945 1.265 5.115 4.165 ;
+      RECT 6.025 1.705 6.195 2.310 ;
+      RECT 9.265 1.705 9.435 3.300 ;
+      RECT 0.985 1.980 1.155 2.635 ;
+      RECT 3.145 1.980 3.315 2.635 ;
+      RECT 5.305 1.980 5.475 2.635 ;
+      RECT 7.465 1.980 7.635 2.635 ;
+      RECT 9.625 1.980 9.795 2.635 ;
+      RECT 3.865 2.090 4.035 2.420 ;
+      RECT 2.785 2.140 2.955 4.595 ;
+      RECT 4.225 2.140 4.395 4.595 ;
+      RECT 0.000 2.635 1.895 2.805 ;
+      RECT 3.125 2.635 4.055 2.805 ;
+      RECT 5.285 2.635 6.935 2.805 ;
+      RECT 7.445 2.635 9.095 2.805 ;
+      RECT 9.605 2.635 11.500 2.805 ;
+      RECT 1.705 2.805 1.875 3.460 ;
+      RECT 3.865 2.805 4.035 3.460 ;
+      RECT 6.745 2.805 6.915 3.460 ;
+      RECT 8.905 2.805 9.075 3.460 ;
+      RECT 10.345 2.805 10.515 3.460 ;
+      RECT 8.185 3.020 8.355 3.350 ;
+      RECT 2.425 3.130 2.595 5.140 ;
+      RECT 3.145 3.130 3.315 5.140 ;
+      RECT 4.585 3.130 4.755 4.595 ;
+      RECT 6.385 3.130 6.555 4.675 ;
+      RECT 7.465 3.130 7.635 4.165 ;
+      RECT 9.625 3.130 9.795 5.140 ;
+      RECT 11.065 3.130 11.235 5.140 ;
+      RECT 7.825 3.565 7.995 4.175 ;
+      RECT 8.545 3.565 8.715 4.175 ;
+      RECT 9.985 3.565 10.155 4.595 ;
+      RECT 0.265 3.995 0.435 5.140 ;
+      RECT 3.505 3.995 3.675 4.595 ;
+      RECT 6.745 3.995 6.915 5.140 ;
+      RECT 9.265 3.995 9.435 4.595 ;
+      RECT 0.625 4.345 0.795 5.030 ;
+      RECT 1.345 4.345 1.515 4.675 ;
+      RECT 4.945 4.345 5.115 4.675 ;
+      RECT 8.545 4.345 8.715 4.675 ;
+      RECT 0.985 4.810 1.155 5.140 ;
+      RECT 1.705 4.810 1.875 5.355 ;
+      RECT 3.865 4.810 4.035 5.140 ;
+      RECT 4.585 4.810 4.755 5.355 ;
+      RECT 5.305 4.810 5.475 5.140 ;
+      RECT 6.025 4.810 6.195 5.140 ;
+      RECT 7.465 4.810 7.635 5.140 ;
+      RECT 8.185 4.810 8.355 5.140 ;
+      RECT 8.905 4.810 9.075 5.355 ;
+      RECT 10.345 4.810 10.515 5.355 ;
+      RECT 0.000 5.355 11.500 5.525 ;
     LAYER met1 ;
-      RECT 0.495 0.380 9.065 0.610 ;
-      RECT 0.135 0.815 1.505 1.045 ;
-      RECT 1.935 0.815 3.665 1.045 ;
-      RECT 4.815 0.815 7.985 1.045 ;
-      RECT 2.295 1.245 6.545 1.475 ;
-      RECT 7.335 1.245 8.705 1.475 ;
-      RECT 1.215 1.675 1.865 1.905 ;
-      RECT 2.655 1.675 4.745 1.905 ;
-      RECT 1.935 2.110 5.825 2.340 ;
-      RECT 0.135 3.100 1.865 3.330 ;
-      RECT 4.095 3.100 6.545 3.330 ;
-      RECT 3.375 3.535 7.985 3.765 ;
-      RECT 0.495 3.965 5.465 4.195 ;
-      RECT 6.975 3.965 9.065 4.195 ;
-      RECT 1.575 4.395 6.545 4.625 ;
-      RECT 2.295 4.830 4.385 5.060 ;
+      RECT 0.205 0.380 1.935 0.610 ;
+      RECT 2.365 0.380 4.455 0.610 ;
+      RECT 4.885 0.380 7.335 0.610 ;
+      RECT 0.565 0.815 1.575 1.045 ;
+      RECT 2.005 0.815 5.895 1.045 ;
+      RECT 6.685 0.815 8.055 1.045 ;
+      RECT 8.845 0.815 10.215 1.045 ;
+      RECT 1.285 1.245 2.655 1.475 ;
+      RECT 3.445 1.245 7.335 1.475 ;
+      RECT 8.125 1.245 9.495 1.475 ;
+      RECT 2.725 1.675 6.255 1.905 ;
+      RECT 7.045 1.675 9.495 1.905 ;
+      RECT 2.725 2.110 3.735 2.340 ;
+      RECT 4.165 2.110 10.575 2.340 ;
+      RECT 3.085 3.100 4.815 3.330 ;
+      RECT 6.325 3.100 7.335 3.330 ;
+      RECT 9.205 3.100 9.855 3.330 ;
+      RECT 2.365 3.535 8.775 3.765 ;
+      RECT 9.925 3.535 11.295 3.765 ;
+      RECT 0.205 3.965 7.695 4.195 ;
+      RECT 9.205 3.965 10.215 4.195 ;
+      RECT 1.285 4.395 3.015 4.625 ;
+      RECT 4.525 4.395 8.775 4.625 ;
+      RECT 0.565 4.830 2.655 5.060 ;
+      RECT 5.605 4.830 8.055 5.060 ;
   END
 END sdynff_1
 

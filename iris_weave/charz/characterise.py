@@ -20,8 +20,9 @@ from __future__ import annotations
 import json
 import os
 import sys
+import threading
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -74,7 +75,7 @@ def extracted(cell: str) -> Path:
     one's ngspice runs are reading."""
     from iris_weave import flow
     from iris_weave.signoff import extract
-    c = cellsrc.load(cell)
+    c = cellsrc.load_any(cell)
     ports = list(c.pins) + list(c.power_pins)
     snap = paths.BUILD / "charz" / "netlists" / f"{cell}.{os.getpid()}.pex.spice"
     snap.parent.mkdir(parents=True, exist_ok=True)
@@ -93,7 +94,7 @@ def area(cell: str) -> float:
     from iris_weave.signoff import arrays
     gds = paths.BUILD / "charz" / "gds" / f"{cell}.gds"
     if not gds.exists():
-        flow.build_layout(cellsrc.load(cell), gds)
+        flow.build_layout(cellsrc.load_any(cell), gds)
     w, h = arrays.cell_size(gds, cell)
     return round(w * h, 6)
 
@@ -133,7 +134,7 @@ def characterise(cell: str, corner: str, netlist: Path | None = None,
     only those index positions are simulated; the tables then have the
     sample's size (``spotcheck.expand`` widens them to the full index)."""
     t0 = time.time()
-    c = cellsrc.load(cell)
+    c = cellsrc.load_any(cell)
     spec = from_cell(c)
     cor = tech.CORNERS[corner]
     if netlist is None:
@@ -165,18 +166,106 @@ def characterise(cell: str, corner: str, netlist: Path | None = None,
     return _finish(cell, corner, data, pins, arcs, t0, sample)
 
 
+class _Mirror:
+    """All bits of a bank in the same simulations: every data pin gets the
+    waveform of the bit being exercised and every output the same load (the
+    way a configuration bank is written: all bits at once).  ``bit(i)`` is a
+    runner for ``Spec.bit_spec(i)``: its points (other data pins held at 0)
+    are mapped onto the mirrored point, simulated once for all bits (cached
+    by the mirrored point) and handed back with the supply current divided
+    by the number of bits, so an energy read from it is one bit's share.
+    ``whole`` runs mirrored points unscaled (constraints: every output judged)."""
+
+    def __init__(self, run: "_Runner", spec: Spec):
+        self.base, self.spec = run, spec
+        self.n = len(spec.bits)
+        self.cache: dict = {}
+        self.lock = threading.Lock()
+        self.corner = run.corner
+        self.whole = _View(self, None, 1.0)
+
+    def bit(self, i: int) -> "_View":
+        return _View(self, i, 1.0 / self.n)
+
+    def _mirrored(self, pt: bench.Point, i: int | None) -> bench.Point:
+        datas = [d for d, _ in self.spec.bits]
+        outs = [q for _, q in self.spec.bits]
+        src_d = datas[i] if i is not None else datas[0]
+        src_q = outs[i] if i is not None else outs[0]
+        for d in datas:
+            if d == src_d:
+                continue
+            w = pt.waves.get(d)
+            if i is not None and w is not None and (w.ramps or w.v0 != 0):
+                raise RuntimeError(f"{self.spec.cell}: bit {i} moves data pin {d} "
+                                   f"(bits are mirrored; only the exercised bit's data may move)")
+        waves = {p: w for p, w in pt.waves.items() if p not in datas}
+        for d in datas:
+            waves[d] = bench.Wave(pt.waves[src_d].v0, list(pt.waves[src_d].ramps))
+        loads = {q: pt.loads[src_q] for q in outs}
+        return bench.Point(waves, loads, pt.tstop, pt.tmax, pt.tag)
+
+    @staticmethod
+    def _key(pt: bench.Point, dut: bool):
+        return (dut, pt.tstop, pt.tmax,
+                tuple(sorted((p, w.v0, tuple(w.ramps)) for p, w in pt.waves.items())),
+                tuple(sorted(pt.loads.items())))
+
+    def _run(self, pts, label, dut, i, scale):
+        mp = [self._mirrored(p, i) for p in pts]
+        keys = [self._key(p, dut) for p in mp]
+        with self.lock:
+            todo = {k: p for k, p in zip(keys, mp) if k not in self.cache}
+        if todo:
+            runs = self.base(list(todo.values()), label, dut=dut)
+            with self.lock:
+                self.cache.update(zip(todo.keys(), runs))
+        out = []
+        for k, p in zip(keys, pts):
+            r = self.cache[k]
+            i_sc = dict(r.i)
+            i_sc["vdd"] = r.i["vdd"] * scale
+            out.append(replace(r, point=p, i=i_sc))
+        return out
+
+
+@dataclass
+class _View:
+    """A runner for one bit of a ``_Mirror`` (``i`` None: the mirrored points as they are)."""
+    mirror: _Mirror
+    i: int | None
+    scale: float
+
+    @property
+    def corner(self) -> tech.Corner:
+        return self.mirror.corner
+
+    def __call__(self, pts, label: str = "", dut: bool = True):
+        return self.mirror._run(pts, label, dut, self.i, self.scale)
+
+
 def _bank(spec: Spec, run: _Runner, slews: list[float], cslews: list[float],
           loads: list[float], vdd: float, data: dict):
-    """A multi-bit cell, bit by bit (``Spec.bit_spec``: the other data pins at 0).
-    Each bit gives its own D and Q pins, arcs and constraints; the clock pin's
-    capacitance and power come from bit 0 (the clock toggles with every bit's
-    data equal to its stored value, as in a single-bit cell), its minimum
-    pulse widths are the largest over the bits; leakage states are bit 0's
-    (the other bits store 0)."""
+    """A multi-bit cell, all bits in the same simulations (``_Mirror``).
+    Each bit gives its own D and Q pins and arcs (read at its own pins); an
+    arc's internal energy is the bit's share of the supply energy (their sum
+    over the bits is the energy when every bit switches).  The clock pin's
+    capacitance and power are the whole cell's (the clock toggles with every
+    bit's data equal to its stored value).  Setup, hold and minimum pulse
+    widths come from one search in which every bit is written at once and a
+    candidate passes only if every output passes; every bit gets them.
+    Leakage states are bit 0's with the other bits storing 0 (not mirrored)."""
+    m = _Mirror(run, spec)
+    cs = spec.bit_spec(0)
+    cs.outputs = [q for _, q in spec.bits]
+    cs.functions = {q: "IQ" for q in cs.outputs}
+    cs.held = []
+    cons0, mpw = _constraints(cs, m.whole, cslews)
     pins, arcs, cons = {}, [], []
     for i, (d, q) in enumerate(spec.bits):
-        bp, ba = _one(spec.bit_spec(i), run, slews, cslews, loads, vdd, data,
-                      leakage=(i == 0))
+        bc = [dict(c, pin=d) for c in cons0]
+        bp, ba = _one(spec.bit_spec(i), m.bit(i), slews, cslews, loads, vdd, data,
+                      leakage=(i == 0), leak_run=run, cons=(bc, mpw))
         cons += data.pop("constraints")
         for a in ba:
             a["data"] = d
@@ -184,28 +273,35 @@ def _bank(spec: Spec, run: _Runner, slews: list[float], cslews: list[float],
         pins[d], pins[q] = bp[d], bp[q]
         pins[q]["function"] = spec.functions[q]
         if i == 0:
-            pins[spec.clock] = bp[spec.clock]
-        for k, v in bp[spec.clock].items():
-            if k.startswith("min_pulse_width_"):
-                pins[spec.clock][k] = max(v, pins[spec.clock].get(k, v))
+            ck = dict(bp[spec.clock])
+            ck["power"] = {k: [e * m.n for e in v] for k, v in ck["power"].items()}
+            pins[spec.clock] = ck
     data["constraints"] = cons
     return pins, arcs
 
 
 def _one(spec: Spec, run: _Runner, slews: list[float], cslews: list[float],
-         loads: list[float], vdd: float, data: dict, leakage: bool = True):
+         loads: list[float], vdd: float, data: dict, leakage: bool = True,
+         leak_run: _Runner | None = None, cons: tuple | None = None):
+    """A single-bit cell (or one bit of a bank: ``leak_run`` runs its leakage
+    points, ``cons`` gives its constraints and minimum pulse widths)."""
     # the batches do not depend on each other: run them side by side
     with ThreadPoolExecutor(max_workers=4) as ex:
         f_pins = ex.submit(_input_pins, spec, run, slews)
-        f_leak = ex.submit(_leakage, spec, run) if leakage else None
+        f_leak = ex.submit(_leakage, spec, leak_run or run) if leakage else None
         f_arcs = ex.submit(_arcs, spec, run, slews, loads, vdd)
-        f_cons = ex.submit(_constraints, spec, run, cslews) if spec.sequential else None
+        f_cons = ex.submit(_constraints, spec, run, cslews) \
+            if spec.sequential and cons is None else None
         pins = f_pins.result()
         if f_leak:
             data["leakage"], data["cell_leakage"] = f_leak.result()
         arcs = f_arcs.result()
         if f_cons:
             data["constraints"], mpw = f_cons.result()
+            for lvl, v in mpw.items():
+                pins[spec.clock][f"min_pulse_width_{lvl}"] = v
+        elif cons is not None:
+            data["constraints"], mpw = cons
             for lvl, v in mpw.items():
                 pins[spec.clock][f"min_pulse_width_{lvl}"] = v
         else:

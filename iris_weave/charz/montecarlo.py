@@ -11,19 +11,32 @@ A per-run fingerprint (supply current at t = 0.1 ns, before any input moves)
 is compared across all runs of one sample; a difference is an error.
 
 One run of a sample at setup time tsu (D 50 % to CLK 50 %):
-edge 0 stores 0; D rises tsu before edge 1; edge 2 stores 1 again (long
-setup); D falls tsu before edge 3.  The sample *passes* at tsu when Q,
-read 0.9 period after each edge, is at the right rail (within 10 % of vdd)
-after all four edges: 0, 1, 1, 0 -- both data directions captured.
+edge 0 stores 0; D rises tsu before edge 1 and falls tsu before edge 2
+(D high for one period).  The sample *passes* at tsu when Q, read 0.9
+period after each edge, is at the right rail (within 10 % of vdd) after all
+three edges: 0, 1, 0 -- both data directions captured.
 
 Setup times form a grid (``STEP``, centred on the mismatch-free critical
-setup time); each sample's critical grid point (smallest passing tsu) is
-found by bisection, assuming pass/fail is monotonic in tsu for one sample.
-The top of the grid is run first for every sample; a sample that fails
-there fails at every grid point.  Yield at tsu = samples whose critical
-point <= tsu / samples; its one-sided 95 % lower bound is Clopper-Pearson.
-The chosen setup time is the smallest grid point whose lower bound exceeds
-99.9 % (needs >= 2995 samples without a failure).
+setup time).  Pass/fail is assumed monotonic in tsu for one sample.
+
+* Pilot: the first ``PILOT`` samples run at the top of the grid (a sample
+  that fails there fails at every grid point), then each one's critical
+  grid point (smallest passing tsu) is found by bisection.
+* Screen: every other sample runs once at the screen level, the grid point
+  at or above the pilot's mean + ``SCREEN_SIGMA`` sigma of the critical
+  points.  A sample that passes there has its critical point at or below
+  it; one that fails is bisected between the screen level and the top.
+  So the yield is exact over all samples from the screen level up (where
+  the chosen setup time lies: 99.9 % needs no failure in 3000), and from
+  the pilot alone below it; a run costs about pilot x 8 + samples runs
+  instead of samples x 8.
+
+Yield at tsu = samples whose critical point <= tsu / samples; its one-sided
+95 % lower bound is Clopper-Pearson.  The chosen setup time is the smallest
+grid point, counted over every sample, whose lower bound exceeds 99.9 %
+(needs >= 2995 samples without a failure).  If no sample fails at the
+screen level, the chosen point is the screen level: the minimum may lie
+lower (the report says so).
 """
 from __future__ import annotations
 
@@ -52,19 +65,21 @@ HALF_SPAN = 64           # grid points either side of the nominal critical setup
 TARGET = 0.999
 CONFIDENCE = 0.95
 BATCH = 60               # samples per ngspice process
+PILOT = 300              # samples bisected in full before the others are screened
+SCREEN_SIGMA = 2.5       # screen level: pilot mean + this many pilot sigmas
 
 
 def point(vdd: float, tsu: float, seed: int | None) -> Point:
-    tstop = fb.edge(3) + 0.9 * fb.PERIOD + 20e-12
+    tstop = fb.edge(2) + 0.9 * fb.PERIOD + 20e-12
     p = fb.default_params(vdd, tstop)
     p["td1"] = fb.edge(1) - tsu
-    p["td2"] = fb.edge(3) - tsu
+    p["td2"] = fb.edge(2) - tsu
     return Point(f"su{tsu:.3g}", p, tstop, seed)
 
 
-MEAS = [f"meas tran q{k}_{{i}} find v(q) at={fb.edge(k) + 0.9 * fb.PERIOD:.6g}" for k in range(4)]
+MEAS = [f"meas tran q{k}_{{i}} find v(q) at={fb.edge(k) + 0.9 * fb.PERIOD:.6g}" for k in range(3)]
 MEAS.append("meas tran fp_{i} find i(vvdd) at=0.1n")
-WANT = (0, 1, 1, 0)
+WANT = (0, 1, 0)
 
 
 def run_batch(dut: Dut, corner: tech.Corner, jobs: list[tuple[int | None, float]], workdir: Path,
@@ -80,7 +95,7 @@ def run_batch(dut: Dut, corner: tech.Corner, jobs: list[tuple[int | None, float]
     res = []
     for i in range(len(jobs)):
         try:
-            qs = [vals[(f"q{k}", i)] for k in range(4)]
+            qs = [vals[(f"q{k}", i)] for k in range(len(WANT))]
             fp = vals[("fp", i)]
         except KeyError:
             raise BenchError(f"{workdir}: run {i} has no measurement; log {workdir}/mc.log") from None
@@ -116,7 +131,10 @@ def nominal_setup(dut: Dut, corner: tech.Corner, workdir: Path, lo=-0.3e-9, hi=0
 def run_cell(dut: Dut, n: int, *, workers: int | None = None, seed0: int = SEED0,
              corner=CORNER, workdir: Path | None = None, log=print,
              grid_centre: float | None = None, batch: int = BATCH,
-             clock_to_pin: bool = True) -> dict:
+             clock_to_pin: bool = True, pilot: int = PILOT) -> dict:
+    """Critical grid point of every sample.  With ``n`` > ``pilot`` the
+    samples past the pilot are *screened* (see the module text): the curve is
+    exact from the screen level up, the pilot's curve is reported below it."""
     corner = tech.CORNERS[corner] if isinstance(corner, str) else corner
     wd = Path(workdir or paths.BUILD / "montecarlo" / dut.name)
     workers = workers or os.cpu_count() or 1
@@ -125,15 +143,17 @@ def run_cell(dut: Dut, n: int, *, workers: int | None = None, seed0: int = SEED0
     grid = np.round((centre + STEP * np.arange(-HALF_SPAN, HALF_SPAN + 1)) / 1e-13) * 1e-13
     top = len(grid) - 1
     seeds = [seed0 + i for i in range(n)]
-    lo = np.full(n, -1)          # index assumed failing (-1: below the grid)
-    hi = np.full(n, top)         # index passing
+    lo = np.full(n, -1)          # index known failing (-1: below the grid)
+    hi = np.full(n, top)         # index known passing
     fps: list[list[float]] = [[] for _ in range(n)]
     dead = np.zeros(n, bool)     # fails at the top of the grid
+    rounds = [0]
 
-    def do_round(rnd: int, which: list[int], idx: np.ndarray) -> list[bool]:
+    def do_round(which: list[int], idx: np.ndarray) -> list[bool]:
+        rnd = rounds[0]
+        rounds[0] += 1
         size = max(1, min(batch, math.ceil(len(which) / workers)))
         chunks = [which[i:i + size] for i in range(0, len(which), size)]
-        chunks = [c for c in chunks if c]
         out: dict[int, bool] = {}
         lock = threading.Lock()
 
@@ -150,47 +170,74 @@ def run_cell(dut: Dut, n: int, *, workers: int | None = None, seed0: int = SEED0
             list(ex.map(one, enumerate(chunks)))
         return [out[s] for s in which]
 
-    # round 0: every sample at the top of the grid
-    allidx = list(range(n))
-    res = do_round(0, allidx, np.full(n, top))
-    for s, ok in zip(allidx, res):
-        dead[s] = not ok
-    if dead.all():
-        raise BenchError(f"{dut.name}: every sample fails at the top of the setup grid "
-                         f"({grid[top]*1e12:.1f} ps): the bench does not work; see {wd / 'r00'}")
-    log(f"{dut.name}: round 0 (top {grid[top]*1e12:.1f} ps): {int(dead.sum())} of {n} fail "
-        f"({time.time() - t0:.0f} s)")
-    rnd = 0
-    while True:
-        act = [s for s in range(n) if not dead[s] and hi[s] - lo[s] > 1]
-        if not act:
-            break
-        rnd += 1
-        mid = np.array([(lo[s] + hi[s]) // 2 if s in set(act) else 0 for s in range(n)])
-        mid = np.maximum(mid, 0)
-        res = do_round(rnd, act, mid)
-        for s, ok in zip(act, res):
+    def at(which: list[int], j: int, what: str) -> list[bool]:
+        """Run ``which`` at grid index j; record pass (hi) / fail (lo)."""
+        res = do_round(which, np.full(n, j))
+        for s, ok in zip(which, res):
             if ok:
-                hi[s] = mid[s]
+                hi[s] = min(hi[s], j)
             else:
-                lo[s] = mid[s]
-        log(f"{dut.name}: round {rnd}: {len(act)} samples ({time.time() - t0:.0f} s)")
+                lo[s] = max(lo[s], j)
+        log(f"{dut.name}: {what} at {grid[j]*1e12:.1f} ps: {len(which) - sum(res)} of "
+            f"{len(which)} fail ({time.time() - t0:.0f} s)")
+        return res
+
+    def bisect(which: list[int], what: str) -> None:
+        while True:
+            act = [s for s in which if not dead[s] and hi[s] - lo[s] > 1]
+            if not act:
+                return
+            mid = np.zeros(n, int)
+            for s in act:
+                mid[s] = max((lo[s] + hi[s]) // 2, 0)
+            res = do_round(act, mid)
+            for s, ok in zip(act, res):
+                if ok:
+                    hi[s] = mid[s]
+                else:
+                    lo[s] = mid[s]
+            log(f"{dut.name}: {what} round: {len(act)} samples ({time.time() - t0:.0f} s)")
+
+    first = list(range(min(n, pilot)))
+    rest = list(range(len(first), n))
+    # the pilot (every sample when n <= pilot): top of the grid, then bisection
+    for s, ok in zip(first, at(first, top, "pilot, top of the grid")):
+        dead[s] = not ok
+    if dead[first].all():
+        raise BenchError(f"{dut.name}: every sample fails at the top of the setup grid "
+                         f"({grid[top]*1e12:.1f} ps): the bench does not work; see {wd}")
+    bisect(first, "pilot")
+    screen = None
+    if rest:
+        pc = grid[hi[first][~dead[first]]]
+        level = pc.mean() + SCREEN_SIGMA * pc.std(ddof=1)
+        screen = int(min(top, np.searchsorted(grid, level - 1e-15)))
+        failed = [s for s, ok in zip(rest, at(rest, screen, "screen")) if not ok]
+        if failed:
+            for s, ok in zip(failed, at(failed, top, "screen failures, top of the grid")):
+                dead[s] = not ok
+            bisect(failed, "screen failures")
     for s in range(n):
         if len(set(fps[s])) != 1:
             raise BenchError(f"{dut.name}: sample seed {seeds[s]} is not the same circuit in all "
                              f"its runs (fingerprints {fps[s]}); mismatch draws not reproducible")
     crit = np.where(dead, np.inf, grid[np.minimum(hi, top)])
+    pcrit = crit[first]
     curve = []
     for j, t in enumerate(grid):
-        k = int(np.sum(crit <= t + 1e-15))
-        curve.append({"tsu": float(t), "pass": k, "n": n, "yield": k / n,
-                      "lower95": cp_lower(k, n)})
-    chosen = next((c for c in curve if c["lower95"] > TARGET), None)
+        exact = screen is None or j >= screen
+        k = int(np.sum(crit <= t + 1e-15)) if exact else int(np.sum(pcrit <= t + 1e-15))
+        m = n if exact else len(first)
+        curve.append({"tsu": float(t), "pass": k, "n": m, "yield": k / m,
+                      "lower95": cp_lower(k, m)})
+    chosen = next((c for c in curve if c["n"] == n and c["lower95"] > TARGET), None)
     return {"cell": dut.name, "corner": corner.name, "samples": n, "seed0": seed0,
             "seeds": [seeds[0], seeds[-1]], "nominal_setup": centre, "grid_step": STEP,
+            "pilot": len(first), "screen": None if screen is None else float(grid[screen]),
+            "screen_failures": int(np.sum(crit[rest] > grid[screen] + 1e-15)) if rest else 0,
             "critical": [float(x) for x in crit], "curve": curve, "chosen": chosen,
             "failing_at_top": int(dead.sum()), "below_grid": int(np.sum(hi == 0)),
-            "seconds": time.time() - t0, "rounds": rnd + 1}
+            "seconds": time.time() - t0, "rounds": rounds[0]}
 
 
 def report(results: list[dict], full_n: int) -> str:
@@ -200,7 +247,7 @@ def report(results: list[dict], full_n: int) -> str:
          "section (per-device mismatch), 25 C, 1.80 V, 500 MHz clock, 100 ps 20-80 % ramps, "
          "9 fF load. Sample i = `setseed " f"{SEED0} + i` before each run; a sample passes at a "
          "setup time when both D directions are captured (Q at the right rail 0.9 period after "
-         f"each of 4 edges). Setup grid step {STEP*1e12:.0f} ps around the mismatch-free "
+         f"each of 3 edges). Setup grid step {STEP*1e12:.0f} ps around the mismatch-free "
          "critical setup; per-sample critical point by bisection (pass/fail assumed monotonic "
          "in the setup time for one sample). Lower bound: one-sided 95 % Clopper-Pearson. "
          f"Target: yield > {TARGET*100:.1f} % at 95 % confidence, which needs at least "
@@ -215,11 +262,22 @@ def report(results: list[dict], full_n: int) -> str:
               f"- samples failing even at the top of the grid: {r['failing_at_top']}; "
               f"passing at the bottom of the grid: {r['below_grid']}"]
         crit = np.array(r["critical"])
-        fin = crit[np.isfinite(crit)]
+        pc = crit[:r.get("pilot", n)]
+        fin = pc[np.isfinite(pc)]
         if len(fin):
-            L.append(f"- per-sample critical setup: mean {fin.mean()*1e12:.1f} ps, sigma "
-                     f"{fin.std(ddof=1)*1e12 if len(fin) > 1 else 0:.1f} ps, max {fin.max()*1e12:.1f} ps")
+            L.append(f"- per-sample critical setup ({len(pc)} fully bisected samples): mean "
+                     f"{fin.mean()*1e12:.1f} ps, sigma "
+                     f"{fin.std(ddof=1)*1e12 if len(fin) > 1 else 0:.1f} ps; max over all "
+                     f"{n}: {crit[np.isfinite(crit)].max()*1e12:.1f} ps")
+        if r.get("screen") is not None:
+            L.append(f"- pilot: first {r['pilot']} samples bisected in full; the other "
+                     f"{n - r['pilot']} screened at {r['screen']*1e12:.0f} ps (pilot mean + "
+                     f"{SCREEN_SIGMA} sigma): {r['screen_failures']} failed there and were "
+                     f"bisected; rows below {r['screen']*1e12:.0f} ps count the pilot only")
         c = r["chosen"]
+        if c and r.get("screen") is not None and c["tsu"] <= r["screen"] + 1e-15:
+            L.append(f"- no sample fails at the screen level: the chosen point is the screen "
+                     f"level, an upper bound of the smallest passing one")
         if c:
             L.append(f"- **chosen setup time: {c['tsu']*1e12:.0f} ps** (yield {c['pass']}/{c['n']}, "
                      f"95 % lower bound {c['lower95']*100:.3f} %)")

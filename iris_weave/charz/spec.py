@@ -384,4 +384,4 @@ def _comb_arcs(f: str, a: str, o: str, inputs: list[str], ts: str | None = None)
 
 
 def load(name: str) -> Spec:
-    return from_cell(cellsrc.load(name))
+    return from_cell(cellsrc.load_any(name))

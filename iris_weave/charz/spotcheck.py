@@ -73,7 +73,7 @@ def _widen(m, rows: tuple[int, ...], cols: tuple[int, ...] | None, n: int, k: in
 def expand(d: dict, sample: ch.Sample = SAMPLE) -> dict:
     """Sampled characterisation data -> data on the full index, NaN where
     nothing was simulated."""
-    spec = from_cell(cellsrc.load(d["cell"]))
+    spec = from_cell(cellsrc.load_any(d["cell"]))
     loads = ch.loads_for(spec)
     ns, nl, nc = len(ch.SLEWS), len(loads), len(ch.CONSTRAINT_SLEWS)
     if ([ch.SLEWS[i] for i in sample.slew] != d["index"]["slew"]

@@ -24,8 +24,8 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| CLK | input | clock | li1 | 1.973 | 1.929 |
-| D | input | signal | li1 | 0.737 | 0.666 |
+| CLK | input | clock | li1 | 1.864 | 1.820 |
+| D | input | signal | li1 | 2.240 | 2.204 |
 | Q | output | signal | li1 | - | - |
 | VGND | inout | ground | met1 | - | - |
 | VNB | inout | ground | pwell | - | - |
@@ -36,9 +36,9 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | quantity | value |
 |---|---|
-| width | 9.200 um = 20 sites of 0.46 um |
+| width | 11.500 um = 25 sites of 0.46 um |
 | height | 5.440 um = 2 unithd rows |
-| area | 50.048 um2 |
+| area | 62.560 um2 |
 | LEF site | iris_weave_dbl |
 | generator | procedural (`iris_weave/layout/procedural.py`) |
 
@@ -46,9 +46,9 @@ Pin access (from the LEF, `iris_weave.views.lef.access_spots`): positions on the
 
 | pin | access positions | on a met1 track |
 |---|---|---|
-| CLK | 20 | 0 |
+| CLK | 87 | 1 |
 | D | 8 | 1 |
-| Q | 94 | 2 |
+| Q | 274 | 5 |
 
 ## Layout
 
@@ -62,17 +62,17 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| CLK to Q delay, Q rise | ps | 825.4 | 1406.3 |
-| CLK to Q delay, Q fall | ps | 432.0 | 696.7 |
-| setup of D to CLK, data rise | ps | -199.1 | -339.4 |
-| setup of D to CLK, data fall | ps | -494.8 | -861.2 |
-| hold of D to CLK, data rise | ps | 265.8 | 430.0 |
-| hold of D to CLK, data fall | ps | 533.0 | 934.0 |
-| internal energy at CLK, rise | fJ | 94.59 | 76.48 |
-| internal energy at CLK, fall | fJ | 76.01 | 60.70 |
-| internal energy of Q switching (CLK edge), Q rise | fJ | 33.41 | 21.48 |
-| internal energy of Q switching (CLK edge), Q fall | fJ | -29.96 | -24.37 |
-| leakage (cell_leakage_power) | pW | 96.0 | 111.4 |
+| CLK to Q delay, Q rise | ps | 598.7 | 986.9 |
+| CLK to Q delay, Q fall | ps | 477.4 | 772.8 |
+| setup of D to CLK, data rise | ps | -201.7 | -341.0 |
+| setup of D to CLK, data fall | ps | -289.6 | -438.0 |
+| hold of D to CLK, data rise | ps | 378.6 | 617.5 |
+| hold of D to CLK, data fall | ps | 398.3 | 659.6 |
+| internal energy at CLK, rise | fJ | 82.40 | 65.40 |
+| internal energy at CLK, fall | fJ | 85.68 | 68.34 |
+| internal energy of Q switching (CLK edge), Q rise | fJ | 53.71 | 43.74 |
+| internal energy of Q switching (CLK edge), Q fall | fJ | -5.91 | -3.75 |
+| leakage (cell_leakage_power) | pW | 124.9 | 135.5 |
 
 ## Soft errors
 
