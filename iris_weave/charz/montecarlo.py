@@ -65,7 +65,7 @@ HALF_SPAN = 64           # grid points either side of the nominal critical setup
 TARGET = 0.999
 CONFIDENCE = 0.95
 BATCH = 60               # samples per ngspice process
-PILOT = 300              # samples bisected in full before the others are screened
+PILOT = 100              # samples bisected in full before the others are screened
 SCREEN_SIGMA = 2.5       # screen level: pilot mean + this many pilot sigmas
 
 
