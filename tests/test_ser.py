@@ -147,3 +147,26 @@ def test_keep_carries_other_cells_over(tmp_path):
     out.write_text(json.dumps(bad))
     with pytest.raises(ser.SerError, match="other bench settings"):
         ser.run([], out_json=out, keep=True)
+
+
+def test_bank_node_flips_only_its_own_bit(tmp_path):
+    """A bank's storage node belongs to the bit of its number: struck above
+    its Qcrit, L3 of cfgbank8_1 flips Q3 and no other output."""
+    d = ser.dut("cfgbank8_1")
+    assert d.output("L3") == "Q3" and d.output("LB7") == "Q7"
+    [c] = ser.qcrit(d, TT, tmp_path / "q", nodes=["L3"], phases=(0,), datas=(1,),
+                    resolution=0.5)
+    assert c.status == "done", c
+    with ser.Session(d, TT, tmp_path / "s") as s:
+        w = s.run(c, c.hi)
+    assert ser._flipped(w, c, TT.vdd, "Q3")[0]
+    assert not any(ser._flipped(w, c, TT.vdd, q)[0] for _, q in d.bits if q != "Q3")
+
+
+def test_bank_node_without_a_bit_number_is_an_error():
+    d = ser.Dut("bank", "latch", "GATE", paths.ROOT, ["L3"], "test",
+                bits=[("D0", "Q0"), ("D1", "Q1")])
+    with pytest.raises(ser.SerError, match="L3 names no bit"):
+        d.output("L3")
+    with pytest.raises(ser.SerError, match="LX names no bit"):
+        d.output("LX")

@@ -169,6 +169,19 @@ class Dut:
     pex: Path
     nodes: list[str]
     how: str                 # where the storage nodes come from
+    bits: list[tuple[str, str]] = field(default_factory=lambda: [("D", "Q")])
+    # a multi-bit cell (bank): every data pin takes the same value; a node
+    # belongs to the bit of its trailing number (L3 -> Q3)
+
+    def output(self, node: str) -> str:
+        """The output pin a strike at ``node`` can flip."""
+        if len(self.bits) == 1:
+            return self.bits[0][1]
+        m = re.search(r"(\d+)$", node)
+        if not m or int(m.group(1)) >= len(self.bits):
+            raise SerError(f"{self.name}: storage node {node} names no bit (a bank's storage "
+                           f"nodes end with their bit number, 0..{len(self.bits) - 1})")
+        return self.bits[int(m.group(1))][1]
 
 
 def storage_cells() -> list[str]:
@@ -215,8 +228,13 @@ def dut(name: str) -> Dut:
     except cellsrc.CellSourceError as e:
         raise SerError(str(e)) from None
     clock = next(p for p in CLOCK_PINS if p in cell.pins)
-    return Dut(name, cell.function, clock, _own_extraction(cell), list(cell.storage),
-               "definition.json (labelled in the layout)")
+    d = Dut(name, cell.function, clock, _own_extraction(cell), list(cell.storage),
+            "definition.json (labelled in the layout)")
+    if cell.bits:
+        d.bits = [tuple(b) for b in cell.bits]
+        for n in d.nodes:
+            d.output(n)                 # every node names its bit
+    return d
 
 
 # --------------------------------------------------------------------------
@@ -276,7 +294,9 @@ def deck(dut: Dut, corner: tech.Corner, keeper_m: float | None = None) -> str:
          f".temp {corner.temp}", ".option method=gear",
          f"Vpwr VPWR 0 {vdd}", f"Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0",
          fb.clock_source(vdd).replace("Vclk clk 0", f"Vclk {dut.clock} 0"),
-         "Vd D 0 {dv}", f"Cload Q 0 {fb.LOAD:.6g}"]
+         ]
+    for d, q in dut.bits:
+        L += [f"V{d} {d} 0 {{dv}}", f"Cload{q} {q} 0 {fb.LOAD:.6g}"]
     L += [f"Istrike{k} {n} 0 EXP(0 {{ip{k}}} {{td}} {TAU_B:g} {{td}} {TAU_A:g})"
           for k, n in enumerate(nodes)]
     return "\n".join(L + [".end", ""])
@@ -297,7 +317,7 @@ class Session:
         self.p = subprocess.Popen(["ngspice", "-p", "-n", str(cir)], cwd=self.wd, env=env,
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.vecs = "v(q) " + " ".join(f"v({_net(n)})" for n in dut.nodes)
+        self.vecs = " ".join([f"v({q})" for _, q in dut.bits] + [f"v({_net(n)})" for n in dut.nodes])
         self.cmd("set wr_singlescale\nset wr_vecnames\noption numdgt=9")
 
     def cmd(self, text: str) -> list[str]:
@@ -344,29 +364,32 @@ class Session:
         self.close()
 
 
-def _flipped(w: fb.Wave, c: Case, vdd: float) -> tuple[bool, float | None]:
-    q = fb.value_at(w.t, w["v(q)"], SAMPLE)
+def _flipped(w: fb.Wave, c: Case, vdd: float, out: str = "Q") -> tuple[bool, float | None]:
+    """Is ``out`` wrong at the sample, and when did it cross vdd/2 after the strike?"""
+    vq = w[f"v({out.lower()})"]
+    q = fb.value_at(w.t, vq, SAMPLE)
     wrong = (q < vdd / 2) if c.data else (q > vdd / 2)
     td = strike_time(c.phase)
-    tc = fb.crossing(w.t, w["v(q)"], vdd / 2, not c.data, td, SAMPLE)
+    tc = fb.crossing(w.t, vq, vdd / 2, not c.data, td, SAMPLE)
     return wrong, (tc - td if tc is not None else None)
 
 
 def bisect(s: Session, c: Case, resolution: float = RESOLUTION) -> Case:
     """Geometric bisection of the pulse charge of one case (sign already set)."""
     vdd = s.corner.vdd
-    fh, tfh = _flipped(s.run(c, c.hi), c, vdd)
+    out = s.dut.output(c.node)
+    fh, tfh = _flipped(s.run(c, c.hi), c, vdd, out)
     if not fh:
         c.status = "none"
         return c
-    fl, tfl = _flipped(s.run(c, c.lo), c, vdd)
+    fl, tfl = _flipped(s.run(c, c.lo), c, vdd, out)
     if fl:
         c.status, c.hi, c.tf = "below", c.lo, tfl
         return c
     c.tf = tfh
     while c.hi / c.lo > 1 + resolution:
         q = math.sqrt(c.hi * c.lo)
-        f, tf = _flipped(s.run(c, q), c, vdd)
+        f, tf = _flipped(s.run(c, q), c, vdd, out)
         if f:
             c.hi, c.tf = q, tf
         else:
@@ -383,12 +406,15 @@ def qcrit(dut: Dut, corner: tech.Corner, workdir: Path, *, nodes: list[str] | No
     cases = [Case(n, p, d) for n in (nodes or dut.nodes) for p in phases for d in datas]
     vdd = corner.vdd
     with Session(dut, corner, workdir, keeper_m) as s:
-        # no strike: Q must hold the data; the node's value gives the direction
+        # no strike: every Q must hold the data; the node's value gives the direction
         for st in sorted({(c.phase, c.data) for c in cases}):
             ref = Case(cases[0].node, *st)
             w = s.run(ref, 0.0)
-            q0 = fb.logic(fb.value_at(w.t, w["v(q)"], strike_time(st[0])), vdd)
-            bad = _flipped(w, ref, vdd)[0] or q0 != st[1]
+            bad, q0 = False, st[1]
+            for _, out in dut.bits:
+                q = fb.logic(fb.value_at(w.t, w[f"v({out.lower()})"], strike_time(st[0])), vdd)
+                if _flipped(w, ref, vdd, out)[0] or q != st[1]:
+                    bad, q0 = True, q
             for c in [c for c in cases if (c.phase, c.data) == st]:
                 if bad:     # this state cannot be struck: say so, keep the others
                     c.status = "error"
