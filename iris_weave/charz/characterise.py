@@ -387,7 +387,8 @@ def _input_pins(spec: Spec, run: _Runner, slews: list[float]) -> dict:
     pts, keys = [], []
     for p in spec.inputs:
         for i, s in enumerate(slews):
-            for pt, evs, state in stimuli.quiet_toggle(spec, p, s * 1e-9):
+            for pt, evs, state in stimuli.quiet_toggle(spec, p, s * 1e-9,
+                                                       power_only=(s != CAP_SLEW)):
                 pts.append(pt)
                 keys.append((p, i, evs))
     runs = run(pts, "pins")

@@ -35,8 +35,11 @@ or in the measurement code names a particular cell.
 from __future__ import annotations
 
 import itertools
+from functools import lru_cache
 import re
 from dataclasses import dataclass, field
+
+import numpy as np
 
 from iris_weave import cells as cellsrc
 
@@ -58,6 +61,7 @@ DEFAULT_MAX_CAP = 0.1   # pF
 _TOK = re.compile(r"\s*(?:(\w+)|(.))")
 
 
+@lru_cache(maxsize=None)
 def _parse(expr: str):
     toks = [(a or b) for a, b in _TOK.findall(expr) if (a or b).strip()]
     pos = 0
@@ -133,6 +137,34 @@ def evaluate(expr: str, values: dict[str, int]) -> int:
         a, b = ev(n[1]), ev(n[2])
         return {"and": a & b, "or": a | b, "xor": a ^ b}[k]
     return ev(_parse(expr))
+
+
+@lru_cache(maxsize=16)
+def truth_table(expr: str, order: tuple[str, ...]) -> np.ndarray:
+    """``expr`` at every assignment of ``order`` (bool array of 2^n), in
+    itertools.product order: the first name is the most significant bit."""
+    n = len(order)
+    idx = np.arange(1 << n, dtype=np.int64)
+    pos = {p: n - 1 - i for i, p in enumerate(order)}
+    var: dict[str, np.ndarray] = {}
+
+    def ev(t):
+        k = t[0]
+        if k == "const":
+            return np.full(1 << n, bool(t[1]))
+        if k == "var":
+            if t[1] not in pos:
+                raise SpecError(f"{expr!r}: unknown name {t[1]}")
+            if t[1] not in var:
+                var[t[1]] = ((idx >> pos[t[1]]) & 1).astype(bool)
+            return var[t[1]]
+        if k == "not":
+            return ~ev(t[1])
+        a, b = ev(t[1]), ev(t[2])
+        return {"and": a & b, "or": a | b, "xor": a ^ b}[k]
+    out = ev(_parse(expr))
+    out.flags.writeable = False
+    return out
 
 
 def names(expr: str) -> set[str]:
@@ -367,18 +399,26 @@ def _comb_arcs(f: str, a: str, o: str, inputs: list[str], ts: str | None = None)
     three_state condition, false for both values of ``a``); sense from all
     such assignments."""
     others = [p for p in inputs if p != a]
-    sens, first = set(), None
-    for vals in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, vals))
-        if ts and (evaluate(ts, {**side, a: 0}) or evaluate(ts, {**side, a: 1})):
-            continue
-        y0 = evaluate(f, {**side, a: 0})
-        y1 = evaluate(f, {**side, a: 1})
-        if y0 != y1:
-            sens.add("positive_unate" if y1 else "negative_unate")
-            first = first or side
-    if not sens:
+    n, bit = len(inputs), len(inputs) - 1 - inputs.index(a)
+    idx = np.arange(1 << n, dtype=np.int64)
+    i0 = idx[(idx >> bit) & 1 == 0]      # a = 0; the others in binary order
+    i1 = i0 | (1 << bit)
+    t = truth_table(f, tuple(inputs))
+    y0, y1 = t[i0], t[i1]
+    dep = y0 != y1
+    if ts:
+        z = truth_table(ts, tuple(inputs))
+        dep &= ~(z[i0] | z[i1])
+    if not dep.any():
         return []
+    sens = set()
+    if (dep & y1).any():
+        sens.add("positive_unate")
+    if (dep & ~y1).any():
+        sens.add("negative_unate")
+    k = int(np.argmax(dep))
+    m = len(others)
+    first = {p: (k >> (m - 1 - i)) & 1 for i, p in enumerate(others)}
     sense = sens.pop() if len(sens) == 1 else "non_unate"
     return [Arc(a, o, "combinational", sense, first)]
 

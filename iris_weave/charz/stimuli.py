@@ -157,15 +157,21 @@ def _out(spec: Spec, arc: Arc, vals: dict[str, int]) -> int:
     return spec.output_value(arc.output, vals[spec.data])
 
 
-def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Event], dict]]:
+def quiet_toggle(spec: Spec, pin: str, slew: float, power_only: bool = False
+                 ) -> list[tuple[Point, list[Event], dict]]:
     """Points where ``pin`` rises then falls and no output moves (for input
     capacitance and input internal power); one per usable state of the
-    other pins.  Returns (point, [rise event, fall event], state)."""
+    other pins.  Returns (point, [rise event, fall event], state).
+    A pin with more than MAX_QUIET_STATES usable states gets a fixed sample
+    of that many; with ``power_only`` (the slews where only the pin's
+    internal power is read, not its capacitance) every fourth of them
+    (POWER_QUIET_STATES)."""
     ramp = slew * RAMP_PER_SLEW
     g = gap(ramp, 0.0) + 1e-9
     loads = {o: 0.0 for o in spec.outputs}
     out = []
     cases = []   # (initial values, iq or None, state label)
+    sampled = False
     if spec.kind == "pass":
         a, b, on = spec.switch
         others = [p for p in spec.inputs if p != pin]
@@ -176,10 +182,15 @@ def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Ev
                 cases.append((side, None, dict(side)))
     elif spec.kind == "comb":
         others = [p for p in spec.inputs if p != pin]
-        for vals in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, vals))
-            if all(_quiet(spec, o, side, pin) for o in spec.outputs):
-                cases.append((side, None, dict(side)))
+        quiet = lambda side: all(_quiet(spec, o, side, pin) for o in spec.outputs)  # noqa: E731
+        if len(others) > ENUMERATE_MAX_INPUTS:
+            sides = _draw_states(others, MAX_QUIET_STATES, quiet, f"{spec.cell} pin {pin}")
+            sampled = True
+        else:
+            sides = [s for s in (dict(zip(others, v))
+                                 for v in itertools.product((0, 1), repeat=len(others)))
+                     if quiet(s)]
+        cases += [(side, None, dict(side)) for side in sides]
     elif pin == spec.clock:
         # the clock toggles with data equal to the stored value: nothing changes
         for iq in (0, 1):
@@ -197,6 +208,9 @@ def quiet_toggle(spec: Spec, pin: str, slew: float) -> list[tuple[Point, list[Ev
         import numpy as np
         pick = np.random.default_rng(0).choice(len(cases), MAX_QUIET_STATES, replace=False)
         cases = [cases[i] for i in sorted(pick)]
+        sampled = True
+    if sampled and power_only:
+        cases = cases[::MAX_QUIET_STATES // POWER_QUIET_STATES]
     for side, iq, state in cases:
         if iq is None:
             # a tri-state output starts driven, so that it holds its value
@@ -249,6 +263,28 @@ def _A(o):
 
 MAX_LEAKAGE_STATES = 64     # every state up to 6 inputs (the kit's mux4 lists 64)
 MAX_QUIET_STATES = 32       # per pin: every state of the other pins up to 6 inputs
+POWER_QUIET_STATES = 8     # per pin of a sampled cell, at the slews read for power only
+ENUMERATE_MAX_INPUTS = 12   # above: states are drawn at random, not listed (lut4_1: 2^20)
+
+
+def _draw_states(pins: list[str], n: int, keep, what: str) -> list[dict[str, int]]:
+    """``n`` distinct states of ``pins`` accepted by ``keep``, drawn uniformly
+    at random (seed 0: the same on every run), in lexicographic order: for a
+    cell too wide to list its states (2^20 for lut4_1).  An error if the
+    acceptable states are too rare to find."""
+    import numpy as np
+    rng = np.random.default_rng(0)
+    got: dict[tuple, dict[str, int]] = {}
+    for _ in range(1000 * n):
+        v = tuple(int(x) for x in rng.integers(0, 2, len(pins)))
+        if v in got:
+            continue
+        st = dict(zip(pins, v))
+        if keep(st):
+            got[v] = st
+            if len(got) == n:
+                return [got[k] for k in sorted(got)]
+    raise ValueError(f"{what}: found only {len(got)} of {n} usable states in {1000 * n} draws")
 
 
 def leakage_states(spec: Spec) -> list[dict[str, int]]:
@@ -256,6 +292,8 @@ def leakage_states(spec: Spec) -> list[dict[str, int]]:
     in; a cell with more than MAX_LEAKAGE_STATES of them (rmux8_2 has 2048)
     gets a fixed pseudo-random sample of that many (seed 0, the same on every
     run), so its cell_leakage_power is the sample mean."""
+    if not spec.sequential and spec.kind != "pass" and len(spec.inputs) > ENUMERATE_MAX_INPUTS:
+        return _draw_states(spec.inputs, MAX_LEAKAGE_STATES, lambda s: True, spec.cell)
     states = _all_leakage_states(spec)
     if len(states) <= MAX_LEAKAGE_STATES:
         return states
