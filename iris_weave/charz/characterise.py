@@ -51,6 +51,7 @@ class Sample:
     slew: tuple[int, ...] = tuple(range(len(SLEWS)))
     load: tuple[int, ...] = tuple(range(7))
     constraint: tuple[int, ...] = tuple(range(len(CONSTRAINT_SLEWS)))
+    pins: int | None = None     # at most this many input pins (sample_pins), None: all
 
     def __post_init__(self):
         if SLEWS.index(CAP_SLEW) not in self.slew:
@@ -58,6 +59,16 @@ class Sample:
 
 
 FULL = Sample()
+
+
+def sample_pins(spec: Spec, n: int | None) -> list[str]:
+    """The input pins whose toggles and arcs a sample simulates: all, or ``n``
+    evenly spaced in definition order (the first and the last among them).
+    Banks are never cut (their bits share every simulation)."""
+    ins = list(spec.inputs)
+    if n is None or len(ins) <= n or spec.bits:
+        return ins
+    return [ins[i] for i in sorted({int(round(x)) for x in np.linspace(0, len(ins) - 1, n)})]
 
 
 def loads_for(spec: Spec) -> list[float]:
@@ -162,7 +173,8 @@ def characterise(cell: str, corner: str, netlist: Path | None = None,
         data["spec"]["bits"] = [list(b) for b in spec.bits]
         pins, arcs = _bank(spec, run, slews, cslews, loads, vdd, data)
     else:
-        pins, arcs = _one(spec, run, slews, cslews, loads, vdd, data)
+        pins, arcs = _one(spec, run, slews, cslews, loads, vdd, data,
+                          pins=sample_pins(spec, sample.pins))
     return _finish(cell, corner, data, pins, arcs, t0, sample)
 
 
@@ -282,14 +294,18 @@ def _bank(spec: Spec, run: _Runner, slews: list[float], cslews: list[float],
 
 def _one(spec: Spec, run: _Runner, slews: list[float], cslews: list[float],
          loads: list[float], vdd: float, data: dict, leakage: bool = True,
-         leak_run: _Runner | None = None, cons: tuple | None = None):
+         leak_run: _Runner | None = None, cons: tuple | None = None,
+         pins: list[str] | None = None):
     """A single-bit cell (or one bit of a bank: ``leak_run`` runs its leakage
-    points, ``cons`` gives its constraints and minimum pulse widths)."""
+    points, ``cons`` gives its constraints and minimum pulse widths).
+    ``pins``: only these input pins' toggles and arcs (a sample)."""
+    pins_in = list(spec.inputs) if pins is None else pins
+    arcs_in = [a for a in spec.arcs if a.related in pins_in]
     # the batches do not depend on each other: run them side by side
     with ThreadPoolExecutor(max_workers=4) as ex:
-        f_pins = ex.submit(_input_pins, spec, run, slews)
+        f_pins = ex.submit(_input_pins, spec, run, slews, pins_in)
         f_leak = ex.submit(_leakage, spec, leak_run or run) if leakage else None
-        f_arcs = ex.submit(_arcs, spec, run, slews, loads, vdd)
+        f_arcs = ex.submit(_arcs, spec, run, slews, loads, vdd, arcs_in)
         f_cons = ex.submit(_constraints, spec, run, cslews) \
             if spec.sequential and cons is None else None
         pins = f_pins.result()
@@ -334,9 +350,10 @@ def _finish(cell: str, corner: str, data: dict, pins: dict, arcs: list, t0: floa
 
 
 def _arcs(spec: Spec, run: _Runner, slews: list[float], loads: list[float],
-          vdd: float) -> list[dict]:
+          vdd: float, arcs: list | None = None) -> list[dict]:
+    arcs = spec.arcs if arcs is None else arcs
     pts, keys = [], []
-    for ai, arc in enumerate(spec.arcs):
+    for ai, arc in enumerate(arcs):
         for i, s in enumerate(slews):
             for j, l in enumerate(loads):
                 p, ev = stimuli.arc_point(spec, arc, s * 1e-9, l * 1e-12)
@@ -345,7 +362,7 @@ def _arcs(spec: Spec, run: _Runner, slews: list[float], loads: list[float],
     runs = run(pts, "delay")
     res = []
     n = len(slews)
-    for ai, arc in enumerate(spec.arcs):
+    for ai, arc in enumerate(arcs):
         t = {k: np.zeros((n, len(loads))) for k in
              ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
               "_rise_energy", "_fall_energy")}
@@ -383,9 +400,11 @@ def _arcs(spec: Spec, run: _Runner, slews: list[float], loads: list[float],
     return res
 
 
-def _input_pins(spec: Spec, run: _Runner, slews: list[float]) -> dict:
+def _input_pins(spec: Spec, run: _Runner, slews: list[float],
+                pins: list[str] | None = None) -> dict:
+    pins_in = list(spec.inputs) if pins is None else pins
     pts, keys = [], []
-    for p in spec.inputs:
+    for p in pins_in:
         for i, s in enumerate(slews):
             for pt, evs, state in stimuli.quiet_toggle(spec, p, s * 1e-9,
                                                        power_only=(s != CAP_SLEW)):
@@ -401,7 +420,7 @@ def _input_pins(spec: Spec, run: _Runner, slews: list[float]) -> dict:
             q = r.charge(p, ev.t, ev.t + ev.ramp + CAP_SETTLE)
             fix_q.setdefault((p, ev.rising_in), []).append(q)
     pins = {}
-    for p in spec.inputs:
+    for p in pins_in:
         e = {"rise": [[] for _ in slews], "fall": [[] for _ in slews]}
         q = {"rise": [], "fall": []}
         for (pp, i, evs), r in zip(keys, runs):

@@ -12,6 +12,10 @@ for digit, at every sampled number:
   the sampled slews, leakage per state, area, minimum pulse widths (all of
   them);
 * setup and hold at the constraint tables' [0][0] entry;
+* of a cell with more than four input pins, four of them
+  (``characterise.sample_pins``: evenly spaced, first and last included):
+  their toggles and the arcs they are related to; the other pins' numbers
+  are not compared (lut4_1 has 20 inputs);
 * the whole Liberty structure of the cell (groups, attributes, arcs, index
   axes): the sampled data is written by the same writer, so every line that
   holds no unsampled number must be equal as text;
@@ -40,7 +44,7 @@ from . import characterise as ch
 from .spec import from_cell
 
 SAMPLE = ch.Sample(slew=(verilog.SPEC_SLEW, 5), load=(verilog.SPEC_LOAD, 6),
-                   constraint=(verilog.SPEC_CSLEW,))
+                   constraint=(verilog.SPEC_CSLEW,), pins=4)
 TT = "tt_025C_1v80"
 _NUM = re.compile(r"nan(?:\.0)?|-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
 
@@ -91,7 +95,37 @@ def expand(d: dict, sample: ch.Sample = SAMPLE) -> dict:
     for c in f["constraints"]:
         for k in ("rise", "fall"):
             c[k] = _widen(c[k], sample.constraint, sample.constraint, nc, nc)
+    _fill_unsampled_pins(f, spec, ns, nl)
     return f
+
+
+def _fill_unsampled_pins(f: dict, spec, ns: int, nl: int) -> None:
+    """Input pins (and their arcs) a pin sample left out: present, every
+    number NaN, in the order a full characterisation writes them."""
+    if spec.bits:
+        return
+    nan = float("nan")
+    pins = {}
+    for p in spec.inputs:
+        pins[p] = f["pins"].get(p) or {
+            "direction": "inout" if p in spec.inouts else "input", "clock": p == spec.clock,
+            "rise_capacitance": nan, "fall_capacitance": nan, "capacitance": nan,
+            "power": {"rise": [nan] * ns, "fall": [nan] * ns}}
+    for p, v in f["pins"].items():
+        pins.setdefault(p, v)
+    f["pins"] = pins
+    have = {(a["related"], a["output"], a["timing_type"]): a for a in f["arcs"]}
+    arcs = []
+    for a in spec.arcs:
+        got = have.get((a.related, a.output, a.timing_type))
+        if got is None:
+            got = {"related": a.related, "output": a.output, "timing_type": a.timing_type,
+                   "sense": a.sense, "side": a.side}
+            got.update({k: [[nan] * nl for _ in range(ns)] for k in
+                        ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                         "rise_power", "fall_power")})
+        arcs.append(got)
+    f["arcs"] = arcs
 
 
 def cell_block(lib_text: str, cell: str, where: str = "") -> list[str]:
@@ -150,8 +184,10 @@ def compare_data(d: dict, lib: Path, model: Path) -> Result:
     res.lines = len(committed)
     if corner == TT:
         src = model.read_text()
-        if verilog.render(src, full) != src:
-            res.differences.append(f"{model}: specify block differs from the sampled tt data")
+        # numbers of pins the sample left out render as nan and are not compared
+        n, diffs = compare(src.splitlines(), verilog.render(src, full).splitlines())
+        res.compared += n
+        res.differences += [f"{model}: specify block: {x}" for x in diffs]
     return res
 
 
