@@ -1,5 +1,5 @@
-"""lut4_1 (drafts/lut4_1): its function check through the flow's covering
-set, the function check itself on the extracted netlist at tt and ss, the
+"""lut4_1: its function check through the flow's covering set, the function
+check itself on the extracted netlist at tt and ss (every covering step checked), the
 well-tap columns it needs, the met2 the procedural router puts into it (LEF
 OBS, pin access), and the router's met2 option on small cases.
 

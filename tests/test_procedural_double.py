@@ -100,9 +100,9 @@ def test_frame_refuses_other_heights():
         draw_cell_frame(CellLayout("bad", 1.38, height=3 * T.height))
 
 
-# double-height layouts in the library, and in drafts/ (cells whose layout is
-# signed off but whose characterisation is not, see drafts/README.md): both
-# exercise the double-height template
+# double-height layouts in the library, and in drafts/ if there are any (cells
+# whose layout is signed off but whose characterisation is not, see
+# drafts/README.md): both exercise the double-height template
 DRAFTS = paths.DRAFTS
 
 

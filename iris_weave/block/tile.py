@@ -48,7 +48,7 @@ from .. import paths
 
 DRAFTS = paths.DRAFTS
 # drafts placed in the tile too (double-height rows): extend here
-BLOCK_DRAFTS = ("sdynff_1",)
+BLOCK_DRAFTS: tuple[str, ...] = ()
 # function -> role; "comb" is split by role_of() into "driver" and "logic"
 ROLES = {"latch": "config", "flop": "register", "comb": "comb", "pass": "switch"}
 KIT = "sky130_fd_sc_hd__"

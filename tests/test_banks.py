@@ -1,8 +1,8 @@
-"""The multi-bit storage drafts cfgbank8_1 (eight latches, one enable buffer)
+"""The multi-bit storage cells cfgbank8_1 (eight latches, one enable buffer)
 and sdynbank4_1 (four semi-dynamic flops, one pulse generator) after
 extraction (Magic, with parasitic C), at tt and ss.  Their layout sign-off
-(DRC between taps and in the abutment array, LVS, XOR) is in
-tests/test_dbl_drafts.py.
+(DRC between taps and in the abutment array, LVS, XOR) is the library's
+(tests/test_library.py).
 
 * the function check against the Verilog model with the bank vector set
   (flow.vector_set: alternating, all-0/all-1, walking-one and walking-zero
@@ -19,7 +19,7 @@ tests/test_dbl_drafts.py.
   columns taken out fail Magic's latch-up rules (LU.2/LU.3) in the sign-off
   arrays.
 
-    IRIS_WEAVE_JOBS=1 build/venv/bin/python -m pytest -n 2 tests/test_bank_drafts.py
+    IRIS_WEAVE_JOBS=1 build/venv/bin/python -m pytest -n 2 tests/test_banks.py
 """
 from __future__ import annotations
 

@@ -104,7 +104,7 @@ only tapped cells are the two banks, and only because the latch-up rules
 force it: with the tap columns taken out, Magic reports LU.2/LU.3 in the
 abutment array (two banks side by side between kit taps) for both, and for
 `sdynbank4_1` (31.7 um) already alone between two kit taps
-(`tests/test_bank_drafts.py::test_banks_need_their_own_taps`; the reasoning
+(`tests/test_banks.py::test_banks_need_their_own_taps`; the reasoning
 is in `drafts/README.md`).
 
 ## Make targets

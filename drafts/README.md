@@ -1,19 +1,11 @@
 # Draft cells (not in the library yet)
 
-The library's views (Liberty, LEF, datasheets) cover `cells/` only. A draft
-is signed off by the same stages (`cells.load_any`, `flow.run_cell`,
-`tests/test_dbl_drafts.py`) but has no Liberty yet.
-
-| cell | where | state | what blocks it |
-|---|---|---|---|
-| `rmux8_2` | `drafts/rmux8_2/` | double height, 31 sites; Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique, XOR none, function 0 mismatches at tt and ss with the multiplexer covering set (`tests/test_mux_faults.py`, `tests/test_dbl_drafts.py`) | Liberty: 11 inputs, 352 input-pin states per slew (32 sampled per pin); the run was stopped unfinished when the machine (8 cores, load 35) could not finish it beside the other cells' characterisation |
-| `cfgbank8_1`, `sdynbank4_1` | `drafts/` | double height, own well-tap columns (decision below); DRC, LVS, XOR, function and read-back clean at tt and ss (`tests/test_bank_drafts.py`) | Liberty: the characteriser measures a bank bit by bit, one bit after the other (8 and 4 times a cfglat_1 / sdynff_1 characterisation, serially); stopped unfinished for the same reason. Characterising all bits in the same simulations (each bit's arcs from one run) is the obvious speed-up, not done |
-| `lut4_1` | `drafts/lut4_1/` | 4-input LUT (16:1 multiplexer, C0..C15 configuration inputs, A0..A3 address), double height, 56 sites (25.76 x 5.44 um, 140.13 um2 = 1.07 x five kit `mux4_1`), routed with the router's opt-in met2 (select nets), one well-tap column per row after the first and third input group (no extra sites; VGND/VPWR pins only, as the banks). On branch lut4: Magic and KLayout DRC 0 between taps and in the abutment array, LVS unique match against the hand-written CDL, XOR none, extracted function 0 mismatches at tt and at ss with the multiplexer covering set (now 352 steps, `"mux"` in definition.json), every pin keeps a LEF access spot (`tests/test_lut4.py`, `tests/test_dbl_drafts.py`) | Liberty not run (a separate job) |
-
-`lut4_1` has 20 inputs: its Liberty needs 20 arcs of 7 x 7 points and about
-640 input-pin states per slew at the sampled 32 quiet states per pin
-(`stimuli.MAX_QUIET_STATES`): by the counts of rmux4_1 (6 inputs, about an hour per corner on the loaded machine) an estimated several hours per corner;
-not run in the session that closed its layout.
+A draft is a cell folder here instead of in `cells/`: signed off by the same
+stages (`cells.load_any`, `flow.run_cell`) but without Liberty, so the
+library's views (Liberty, LEF, datasheets) and the block leave it out.
+There is no draft at present: `rmux8_2`, `lut4_1`, `cfgbank8_1` and
+`sdynbank4_1` were drafts until their characterisation ran and moved into
+`cells/`. The decisions taken while they were drafts stay recorded here.
 
 ## Well taps in the banks (decision)
 
@@ -23,7 +15,7 @@ block puts kit `tapvpwrvgnd_1` cells in the rows (OpenROAD `tapcell`, every
 tie their wells to the rails with their own tap columns (ptap to VGND by the
 outer rails, ntap to VPWR by the middle rail, both rows at the same x) and
 therefore have only VGND and VPWR pins, like `tapvpwrvgnd_1` itself. This was
-measured on bank2, with the tap columns taken out of the same rows (44 and 66
+measured with the tap columns taken out of the same rows (44 and 66
 sites): Magic full DRC
 reports LU.2/LU.3 latch-up errors (diffusion more than 15 um from a tap) in
 the abutment array for both cells (Magic counts: cfgbank8_1 384, sdynbank4_1 1122), and
@@ -36,7 +28,7 @@ with taps tied to the rails those pins would be shorted to VGND/VPWR inside
 the cell (LVS would merge them), and taps tied only to VNB/VPB would satisfy
 the DRC's distance rule without tying the wells to a supply. The price is one
 site (cfgbank8_1) and three sites (sdynbank4_1) of tap columns.
-`tests/test_bank_drafts.py::test_banks_need_their_own_taps` rebuilds the
+`tests/test_banks.py::test_banks_need_their_own_taps` rebuilds the
 untapped rows and requires the LU errors, so the argument is checked, not
 only stated.
 
@@ -45,7 +37,7 @@ untapped rows give LU.2/LU.3 in the abutment array (Magic: 624, LU.2 312 and LU.
 `tests/test_lut4.py::test_lut_needs_its_own_taps`). Its two tap columns sit
 in separator columns that were empty, so they cost no sites.
 
-## rmux8_2 function check (r8 branch)
+## rmux8_2 function check
 
 The exhaustive table (11 inputs: 2 x 2048 steps, 8.2 us in one transient)
 stopped at 3.832 us with ngspice "timestep too small" (1.25e-23 s, "trouble

@@ -1,11 +1,10 @@
 # Multi-bit storage cells (issue 6): measurements
 
-Ported from branch `bank` (cut at 8863d98) onto main's structure (branch
-`bank2`) and measured again there. Both cells are drafts (`drafts/`): the
-flow's stages read them through `flow.load_cell`; the library report covers
-`cells/` only. DRC counts are between two kit taps and in the abutment array
-(`signoff/arrays.py`); `tests/test_dbl_drafts.py` and
-`tests/test_bank_drafts.py` reproduce every figure below.
+Measured while both cells were drafts; they are library cells (`cells/`) now,
+with Liberty from the bank characterisation (every bit in the same
+simulations, `characterise._Mirror`). DRC counts are between two kit taps and in the abutment array
+(`signoff/arrays.py`); `tests/test_library.py` and
+`tests/test_banks.py` reproduce every figure below.
 
 | cell | sites x rows | um x um | area um2 | Magic DRC taps/abut | KLayout DRC taps/abut | LVS (vs hand-written CDL) | XOR equal kit cells | function tt / ss mismatches |
 |---|---|---|---|---|---|---|---|---|

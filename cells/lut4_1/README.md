@@ -1,4 +1,4 @@
-# lut4_1 (draft)
+# lut4_1
 
 4-input LUT multiplexer: X = C[{A3,A2,A1,A0}], A0 the LSB, the 16
 configuration bits C0..C15 are input pins. Sources: hand-written CDL
@@ -23,9 +23,10 @@ Function check: definition.json describes the cell as a 16:1 multiplexer
 
 State (branch lut4, measured): Magic and KLayout DRC 0 between taps and in
 the abutment array, LVS "Circuits match uniquely." against `lut4_1.cdl`, XOR
-none (`tests/test_dbl_drafts.py`); extracted function 0 mismatches of 1056 at
+none (then `tests/test_dbl_drafts.py`, now `tests/test_library.py`); extracted function 0 mismatches of 1056 at
 tt and at ss; every pin has a LEF access spot (`tests/test_lut4.py`).
-Liberty not run (a separate job).
+Liberty: `make characterise` (20 pins; every pin's capacitance from 32 random
+quiet states, its internal power at the other slews from 8 of them).
 
 ## Why the in-cell taps
 
