@@ -44,6 +44,10 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 | `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
 | `rmux4_1` | fabric: routing multiplexer X = A[{S1,S0}], transmission-gate tree, buffered output | 5.44 | procedural |
 | `lut2_1` | fabric: 2-input LUT, X = C[{B,A}], configuration bits C0..C3 on input pins | 5.44 | procedural |
+| `lut4_1` | fabric: 4-input LUT, X = C[{A3,A2,A1,A0}], configuration bits C0..C15 on input pins; opt-in met2 for the select nets, own well-tap columns | 5.44 | procedural |
+| `rmux8_2` | fabric: routing multiplexer X = A[{S2,S1,S0}], buffered output, drive 2 | 5.44 | procedural |
+| `cfgbank8_1` | fabric: eight configuration latches behind one enable buffer (GATE), own well-tap columns | 5.44 | procedural |
+| `sdynbank4_1` | fabric: four semi-dynamic flops sharing one pulse generator (one CLK pin), own well-tap columns | 5.44 | procedural |
 
 Double-height cells sit on the library's `iris_weave_dbl` site (0.46 x 5.44
 um, VGND on both outer rails, VPWR in the middle, SYMMETRY X Y).
@@ -65,11 +69,6 @@ keeper test must catch. A pulsed flop's output stage is clocked, so its
 definition states `clock_hold_ns` (1.0 for sdynff_1): the characteriser holds
 the clock active at least that long around a measured edge.
 
-Not in the library yet (`drafts/README.md`: signed off by the same stages,
-no Liberty): `rmux8_2` (double height, 31 sites), `lut4_1` (double height,
-56 sites, opt-in met2 for its select nets), `cfgbank8_1` and `sdynbank4_1`
-(multi-bit storage banks, double height with their own well-tap columns).
-
 ## What CI checks, and how long it takes
 
 `make test` runs the whole suite with pytest-xdist (`-n $(nproc)`; each worker
@@ -77,8 +76,9 @@ runs nproc/workers ngspice processes). The full characterisation is about 4
 CPU-minutes per cell and corner, too long for CI, so
 `tests/test_liberty.py` re-characterises a fixed sample of every cell's
 table positions at both corners (`iris_weave/charz/spotcheck.py`: slews 2
-and 5, loads 2 and 6, constraints [0][0], every pin capacitance, leakage and
-pulse width) and requires the committed Liberty and specify blocks to equal
+and 5, loads 2 and 6, constraints [0][0], pin capacitance, leakage and
+pulse width; of a cell with more than four inputs, four pins evenly spaced
+and their arcs) and requires the committed Liberty and specify blocks to equal
 it digit for digit; `make characterise` regenerates everything.
 
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
@@ -93,8 +93,12 @@ Multi-bit storage cells list their bits in `definition.json`
 (`"bits": [["D0", "Q0"], ...]`, one clock/enable). The function check drives
 them with `vectors.latch_bank_vectors` / `flop_bank_vectors` (alternating,
 walking-one and walking-zero words, so every bit is checked at 0 and 1 with
-different data on its neighbours); the characteriser measures them bit by bit
-(`Spec.bit_spec`) and the Liberty has one `latch`/`ff` group per bit (`IQ0`,
+different data on its neighbours); the characteriser measures every bit in
+the same simulations (`characterise._Mirror`: all data pins follow the
+exercised bit, every output gets the load; each bit's arcs are read at its
+own pins, its internal energy is its share of the supply energy; setup,
+hold and pulse widths are searched with every bit written at once and every
+output judged) and the Liberty has one `latch`/`ff` group per bit (`IQ0`,
 `IQ1`, ...). A cell wider than the latch-up distance allows between the
 tile's taps carries its own well-tap columns (`["VGND", "VPWR", {"tap": true}]`
 in `layout.json`, `"well_taps": true` in `definition.json`); like the kit's
@@ -115,7 +119,7 @@ is in `drafts/README.md`).
 | `make characterise` | ngspice characterisation at tt_025C_1v80 and ss_100C_1v60: `lib/*.lib`, specify blocks in `cells/*/*.v` |
 | `make views` | LEF (`cells/*/*.lef`, `lef/iris_weave.lef` with the `iris_weave_dbl` site), datasheets, layout pictures under `build/datasheet/` |
 | `make flops` | every flop beside dfxtp_1: `reports/flops.md` |
-| `make montecarlo` | mismatch Monte Carlo setup margin (`MC_SAMPLES`, default 3000) |
+| `make montecarlo` | mismatch Monte Carlo setup margin (`MC_SAMPLES`, default 3000: a 100-sample pilot bisected in full, the others screened at the pilot's mean + 2.5 sigma and bisected above it only if they fail there) |
 | `make size` | minimum-PDP sizing search on the schematics |
 | `make block` | the tile with every cell placed and routed by OpenROAD beside sky130_fd_sc_hd; STA tt/ss, Magic and KLayout DRC and netgen LVS of the merged GDS, gate-level simulation; `reports/block.md` |
 | `make ser` | critical charge (soft-error strike, eq. (2) of the study) of every storage node of every cell with `storage_nodes` (cells/ and drafts/) beside dfxtp_1 and dlxtp_1, tt and ss: `reports/qcrit.md`, `reports/qcrit.json` (read by the datasheets) |
