@@ -57,7 +57,51 @@ Hold ratios are not meaningful where dfxtp_1's hold is negative, nor setup ratio
 
 Check against the kit: dfxtp_1's Liberty CLK capacitance (tt_025C_1v80) is 1.794 fF (rise 1.877, fall 1.712); this bench measures 2.037 fF on the Magic extraction (+13.5 %). Magic puts 0.27 fF of grounded and 0.22 fF of coupling capacitance (to the cell's own inverted clock, so counted twice by the Miller effect) on CLK; the same bench on the kit's schematic netlist without parasitics gave 1.33 fF (one trial). The comparison between cells is made on one extraction flow throughout.
 
-## Errors
+## sdynff_1 after its output-stage change
+
+The sdynff_1 columns above are the previous design, whose Q rose only after the clock fell at ss (reading below). Its evaluation stack is now two CK-D-S stacks in parallel, its QI pull-up and its output inverter two fingers each (same 20 x 5.44 um footprint). The same bench, run for sdynff_1 alone (`python -m iris_weave.charz.compare --cells sdynff_1`, 1294 s on 2 workers; dfxtp_1's numbers reproduce those above to the last digit), gives:
+
+### tt_025C_1v80
+
+| quantity | sky130_fd_sc_hd__dfxtp_1 | sdynff_1 |
+|---|---|---|
+| area (um^2) | 20.02 | 50.05 (2.50x) |
+| CLK capacitance (fF) | 2.037 | 1.865 (0.92x) |
+| clock energy / cycle, D=0 (fJ) | 48.90 | 138.51 (2.83x) |
+| clock energy / cycle, D=1 (fJ) | 48.81 | 212.85 (4.36x) |
+| total energy / cycle, 50 % LFSR (fJ) | 77.33 | 198.28 (2.56x) |
+| total power at 500 MHz (uW) | 38.66 | 99.14 (2.56x) |
+| CLK->Q rise (ps) | 371.5 | 591.0 (1.59x) |
+| CLK->Q fall (ps) | 358.6 | 470.7 (1.31x) |
+| setup, D rise (ps) | 69 | -222 (-3.23x) |
+| setup, D fall (ps) | 122 | -295 (-2.42x) |
+| hold, D rise (ps) | -50 | 393 (ref -50) |
+| hold, D fall (ps) | -39 | 380 (ref -39) |
+| D->Q at setup (ps) | 496.0 | 325.1 (0.66x) |
+| PDP (fJ) | 19.175 | 32.230 (1.68x) |
+
+### ss_100C_1v60
+
+| quantity | sky130_fd_sc_hd__dfxtp_1 | sdynff_1 |
+|---|---|---|
+| area (um^2) | 20.02 | 50.05 (2.50x) |
+| CLK capacitance (fF) | 1.993 | 1.822 (0.91x) |
+| clock energy / cycle, D=0 (fJ) | 38.89 | 110.71 (2.85x) |
+| clock energy / cycle, D=1 (fJ) | 38.82 | 168.46 (4.34x) |
+| total energy / cycle, 50 % LFSR (fJ) | 61.09 | 157.99 (2.59x) |
+| total power at 500 MHz (uW) | 30.54 | 78.99 (2.59x) |
+| CLK->Q rise (ps) | 586.6 | 977.4 (1.67x) |
+| CLK->Q fall (ps) | 582.2 | 764.3 (1.31x) |
+| setup, D rise (ps) | 134 | -350 (-2.61x) |
+| setup, D fall (ps) | 212 | -432 (-2.03x) |
+| hold, D rise (ps) | -65 | 645 (ref -65) |
+| hold, D fall (ps) | -68 | 610 (ref -68) |
+| D->Q at setup (ps) | 815.3 | 566.4 (0.69x) |
+| PDP (fJ) | 24.900 | 44.739 (1.80x) |
+
+At ss every quantity is measured now. PDP rises at tt (32.2 fJ, 1.68x, from 30.1 fJ) because the doubled devices add clock energy; D->Q at setup is 325 ps at tt (0.66x dfxtp_1). The minimum-PDP sizing in reports/sizing.md was run on the previous design.
+
+## Errors (the previous sdynff_1)
 
 - sdynff_1 ss_100C_1v60 timing: sdynff_1 ss_100C_1v60: bracket end h_hi D=1 fails (Q did not capture); see /work/main/build/flops/sdynff_1/ss_100C_1v60/timing/r00
 
