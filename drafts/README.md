@@ -3,9 +3,13 @@
 A draft is a cell folder here instead of in `cells/`: signed off by the same
 stages (`cells.load_any`, `flow.run_cell`) but without Liberty, so the
 library's views (Liberty, LEF, datasheets) and the block leave it out.
-There is no draft at present: `rmux8_2`, `lut4_1`, `cfgbank8_1` and
-`sdynbank4_1` were drafts until their characterisation ran and moved into
-`cells/`. The decisions taken while they were drafts stay recorded here.
+`rmux8_2`, `cfgbank8_1` and `sdynbank4_1` were drafts until their
+characterisation ran and moved into `cells/`; the decisions taken while they
+were drafts stay recorded here.
+
+| cell | state | what blocks it |
+|---|---|---|
+| `lut4_1` | 4-input LUT, double height, 56 sites, own tap columns, met2 select nets; DRC/LVS/XOR/function clean (`tests/test_lut4.py`, and the library's stages through `cells.load_any`) | Liberty. 20 inputs: 20 arcs of 7 x 7 points, 20 pins x (32 quiet states at the capacitance slew + 8 at the six others), 64 leakage states: about 3300 simulations per corner. Started with 6 ngspice processes: the ss arcs ran at about 10 CPU-seconds per point on the loaded machine (load 25-35), so about 13 CPU-hours for both corners; stopped after 30 minutes. The spec itself is fast now (truth tables by numpy, 1 s instead of minutes) |
 
 ## Well taps in the banks (decision)
 

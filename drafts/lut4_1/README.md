@@ -1,4 +1,4 @@
-# lut4_1
+# lut4_1 (draft)
 
 4-input LUT multiplexer: X = C[{A3,A2,A1,A0}], A0 the LSB, the 16
 configuration bits C0..C15 are input pins. Sources: hand-written CDL
@@ -25,8 +25,7 @@ State (branch lut4, measured): Magic and KLayout DRC 0 between taps and in
 the abutment array, LVS "Circuits match uniquely." against `lut4_1.cdl`, XOR
 none (then `tests/test_dbl_drafts.py`, now `tests/test_library.py`); extracted function 0 mismatches of 1056 at
 tt and at ss; every pin has a LEF access spot (`tests/test_lut4.py`).
-Liberty: `make characterise` (20 pins; every pin's capacitance from 32 random
-quiet states, its internal power at the other slews from 8 of them).
+Liberty not run to the end (see drafts/README.md for the cost).
 
 ## Why the in-cell taps
 
