@@ -8,20 +8,47 @@ Bench: the Magic C-extracted netlist (kit cells: extracted from the kit GDS by t
 
 | cell | corner | weakest 1-to-0 (fC) | weakest 0-to-1 (fC) | weakest | kit cell | ratio to the kit's weakest |
 |---|---|---|---|---|---|---|
+| sdynff_1 | tt_025C_1v80 | QI CLK=0: 15.01 | X CLK=1: 23.62 | QI | sky130_fd_sc_hd__dfxtp_1 | 1.17 |
+| sdynff_1 | ss_100C_1v60 | - | X CLK=1: 19.44 | X | sky130_fd_sc_hd__dfxtp_1 | 2.35 |
 | c2mff_1 | tt_025C_1v80 | S CLK=0: 18.15 | M CLK=1: 20.32 | S | sky130_fd_sc_hd__dfxtp_1 | 1.41 |
 | c2mff_1 | ss_100C_1v60 | S CLK=0: 14.33 | M CLK=1: 15.52 | S | sky130_fd_sc_hd__dfxtp_1 | 1.74 |
 | cfglat_1 | tt_025C_1v80 | L CLK=0: 16.78 | LB CLK=0: 28.20 | L | sky130_fd_sc_hd__dlxtp_1 | 1.33 |
 | cfglat_1 | ss_100C_1v60 | L CLK=0: 13.27 | L CLK=0: 20.35 | L | sky130_fd_sc_hd__dlxtp_1 | 1.43 |
 | saff_1 | tt_025C_1v80 | R CLK=1: 28.29 | S CLK=1: 29.60 | R | sky130_fd_sc_hd__dfxtp_1 | 2.20 |
 | saff_1 | ss_100C_1v60 | R CLK=1: 8.24 | S CLK=1: 11.60 | R | sky130_fd_sc_hd__dfxtp_1 | 1.00 |
-| sdynff_1 | tt_025C_1v80 | QI CLK=0: 13.49 | X CLK=1: 21.35 | QI | sky130_fd_sc_hd__dfxtp_1 | 1.05 |
-| sdynff_1 | ss_100C_1v60 | - | X CLK=1: 18.92 | X | sky130_fd_sc_hd__dfxtp_1 | 2.29 |
 | tgff_1 | tt_025C_1v80 | M CLK=1: 21.56 | S CLK=0: 18.66 | S | sky130_fd_sc_hd__dfxtp_1 | 1.45 |
 | tgff_1 | ss_100C_1v60 | M CLK=1: 17.92 | S CLK=0: 11.40 | S | sky130_fd_sc_hd__dfxtp_1 | 1.38 |
 | sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | a_891_413# CLK=0: 12.84 | a_466_413# CLK=1: 14.04 | a_891_413# | sky130_fd_sc_hd__dfxtp_1 | 1.00 |
 | sky130_fd_sc_hd__dfxtp_1 | ss_100C_1v60 | a_891_413# CLK=0: 8.26 | a_466_413# CLK=1: 10.16 | a_891_413# | sky130_fd_sc_hd__dfxtp_1 | 1.00 |
 | sky130_fd_sc_hd__dlxtp_1 | tt_025C_1v80 | a_560_47# CLK=0: 12.62 | a_560_47# CLK=0: 27.03 | a_560_47# | sky130_fd_sc_hd__dlxtp_1 | 1.00 |
 | sky130_fd_sc_hd__dlxtp_1 | ss_100C_1v60 | a_560_47# CLK=0: 9.28 | a_560_47# CLK=0: 16.09 | a_560_47# | sky130_fd_sc_hd__dlxtp_1 | 1.00 |
+
+## sdynff_1
+
+flop; storage nodes from definition.json (labelled in the layout): X, XB, QI, QB.
+
+| node | clock | corner | Qcrit 1-to-0 (fC) | t_f (ps) | Qcrit 0-to-1 (fC) | t_f (ps) |
+|---|---|---|---|---|---|---|
+| X | CLK=1 | tt_025C_1v80 | none <= 100 | - | 23.62 | 1119 |
+| X | CLK=1 | ss_100C_1v60 | none <= 100 | - | 19.44 | 1374 |
+| X | CLK=0 | tt_025C_1v80 | none <= 100 | - | 49.00 | 716 |
+| X | CLK=0 | ss_100C_1v60 | not measured | - | 36.24 | 745 |
+| XB | CLK=1 | tt_025C_1v80 | none <= 100 | - | 60.07 | 759 |
+| XB | CLK=1 | ss_100C_1v60 | none <= 100 | - | 40.82 | 1054 |
+| XB | CLK=0 | tt_025C_1v80 | none <= 100 | - | none <= 100 | - |
+| XB | CLK=0 | ss_100C_1v60 | not measured | - | none <= 100 | - |
+| QI | CLK=1 | tt_025C_1v80 | none <= 100 | - | none <= 100 | - |
+| QI | CLK=1 | ss_100C_1v60 | none <= 100 | - | none <= 100 | - |
+| QI | CLK=0 | tt_025C_1v80 | 15.01 | 687 | 28.94 | 414 |
+| QI | CLK=0 | ss_100C_1v60 | not measured | - | 20.05 | 649 |
+| QB | CLK=1 | tt_025C_1v80 | none <= 100 | - | none <= 100 | - |
+| QB | CLK=1 | ss_100C_1v60 | none <= 100 | - | none <= 100 | - |
+| QB | CLK=0 | tt_025C_1v80 | 48.01 | 301 | 31.84 | 720 |
+| QB | CLK=0 | ss_100C_1v60 | not measured | - | 25.50 | 502 |
+
+Not measured (the unstruck bench fails the criterion, so no strike can be judged):
+
+- 1-to-0 with the strike at CLK=0 (ss_100C_1v60): without a strike Q is not 1 at the strike (Q=mid-rail) or at the sample
 
 ## c2mff_1
 
@@ -75,34 +102,6 @@ flop; storage nodes from definition.json (labelled in the layout): S, R, QN.
 | QN | CLK=1 | ss_100C_1v60 | none <= 100 | - | none <= 100 | - |
 | QN | CLK=0 | tt_025C_1v80 | 32.45 | 361 | 30.38 | 618 |
 | QN | CLK=0 | ss_100C_1v60 | 24.90 | 701 | 22.99 | 657 |
-
-## sdynff_1
-
-flop; storage nodes from definition.json (labelled in the layout): X, XB, QI, QB.
-
-| node | clock | corner | Qcrit 1-to-0 (fC) | t_f (ps) | Qcrit 0-to-1 (fC) | t_f (ps) |
-|---|---|---|---|---|---|---|
-| X | CLK=1 | tt_025C_1v80 | not measured | - | 21.35 | 1029 |
-| X | CLK=1 | ss_100C_1v60 | none <= 100 | - | 18.92 | 1450 |
-| X | CLK=0 | tt_025C_1v80 | none <= 100 | - | 51.23 | 713 |
-| X | CLK=0 | ss_100C_1v60 | not measured | - | 40.00 | 743 |
-| XB | CLK=1 | tt_025C_1v80 | not measured | - | 51.40 | 679 |
-| XB | CLK=1 | ss_100C_1v60 | none <= 100 | - | 36.67 | 1082 |
-| XB | CLK=0 | tt_025C_1v80 | none <= 100 | - | none <= 100 | - |
-| XB | CLK=0 | ss_100C_1v60 | not measured | - | none <= 100 | - |
-| QI | CLK=1 | tt_025C_1v80 | not measured | - | none <= 100 | - |
-| QI | CLK=1 | ss_100C_1v60 | none <= 100 | - | 43.87 | 301 |
-| QI | CLK=0 | tt_025C_1v80 | 13.49 | 694 | 31.53 | 514 |
-| QI | CLK=0 | ss_100C_1v60 | not measured | - | 20.87 | 669 |
-| QB | CLK=1 | tt_025C_1v80 | not measured | - | none <= 100 | - |
-| QB | CLK=1 | ss_100C_1v60 | none <= 100 | - | none <= 100 | - |
-| QB | CLK=0 | tt_025C_1v80 | 44.30 | 296 | 31.70 | 577 |
-| QB | CLK=0 | ss_100C_1v60 | not measured | - | 26.07 | 558 |
-
-Not measured (the unstruck bench fails the criterion, so no strike can be judged):
-
-- 1-to-0 with the strike at CLK=0 (ss_100C_1v60): without a strike Q is not 1 at the strike (Q=mid-rail) or at the sample
-- 1-to-0 with the strike at CLK=1 (tt_025C_1v80): without a strike Q is not 1 at the strike (Q=mid-rail) or at the sample
 
 ## tgff_1
 
@@ -169,4 +168,4 @@ The kit GDS carries no labels on internal nets. `storage_by_topology` reads the 
 
 The study's 65 nm numbers (Table 1, most susceptible node, fC, 1-to-0 / 0-to-1): TG-MSFF X 2.91 / 3.94, M-C2MOS-MSFF X 3.51 / 3.15, SD-FF X 6.70 / 4.35, SA-FF S 0.72 / 0.71 and R 0.22 / 1.85. Context only: another process, supply and bench.
 
-Run time of this table: 3770 s on 8 cores.
+Run time of this table: 635 s on 8 cores for the cells of the last run, earlier cells carried over from a run of 3770 s.
