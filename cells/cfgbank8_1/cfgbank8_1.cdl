@@ -1,6 +1,9 @@
 * cfgbank8_1 -- eight configuration bits (latches transparent while GATE is
 * high) sharing one enable buffer.  Hand-written schematic (LVS reference).
-*   GN  = !GATE, GI = !GN               shared enable buffer (GATE sees one inverter)
+*   GN  = !GATE, GI = !GN               shared enable buffer, three fingers per
+*                                       stage: each of GN and GI drives 16 gates
+*                                       (with one finger a 0 took over 1 ns to
+*                                       write at ss_100C_1v60)
 * per bit i (0..7), the cfglat_1 latch clocked by GI/GN:
 *   Li  = Di while GATE=1               transmission gate (n: GI, p: GN)
 *   LBi = !Li                           storage inverter
@@ -11,10 +14,18 @@
 * row): device bodies are VGND and VPWR, no VNB/VPB pins.
 .SUBCKT cfgbank8_1 D0 D1 D2 D3 D4 D5 D6 D7 GATE VGND VPWR Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
 * enable buffer
-XMNB1 GN GATE VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMPB1 GN GATE VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
-XMNB2 GI GN VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMPB2 GI GN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMNB1A GN GATE VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMPB1A GN GATE VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMNB1B GN GATE VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMPB1B GN GATE VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMNB1C GN GATE VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMPB1C GN GATE VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMNB2A GI GN VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMPB2A GI GN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMNB2B GI GN VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMPB2B GI GN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMNB2C GI GN VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMPB2C GI GN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
 * bit 0
 XMN2_0 D0 GI L0 VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMP2_0 D0 GN L0 VPWR sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
