@@ -85,9 +85,12 @@ def spice(deck: str, name: str) -> dict[str, float]:
     return out
 
 
-def header(cell: str) -> list[str]:
+def header(cell: str, alias: dict[str, str] | None = None) -> list[str]:
+    """The deck's head; ``alias`` joins pins to another pin's net (a bank's
+    data pins all on the first one's source)."""
     pex = netlist(cell)
     node = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    node.update({p: q.lower() for p, q in (alias or {}).items()})
     pins = ports(pex, cell)
     return [f"* recheck {cell}", f'.lib "{tech.SPICE_LIB}" {CORNER.process}',
             f'.include "{pex}"', f".temp {CORNER.temp:g}", f"VDD vdd 0 {CORNER.vdd:g}",
@@ -95,12 +98,25 @@ def header(cell: str) -> list[str]:
 
 
 def roles(cellg):
-    """(storage kind, clock pin, data pin) from the Liberty's ff/latch group."""
+    """(storage kind, clock pin, data pin) from the Liberty's ff/latch group
+    (a bank: the first bit's)."""
     ff = cellg.sub("ff")
     if ff:
         return "ff", ff[0].attrs["clocked_on"], ff[0].attrs["next_state"]
-    la = cellg.one("latch")
-    return "latch", la.attrs["enable"], la.attrs["data_in"]
+    la = cellg.sub("latch")
+    assert la, "no ff or latch group"
+    return "latch", la[0].attrs["enable"], la[0].attrs["data_in"]
+
+
+def bank(cellg) -> tuple[dict[str, str], list[str]]:
+    """A multi-bit cell (several ff/latch groups): every other data pin
+    joined to the first one's net (its Liberty was measured with every bit
+    written at once), and every output pin (all get the load)."""
+    groups = cellg.sub("ff") + cellg.sub("latch")
+    key = "next_state" if cellg.sub("ff") else "data_in"
+    datas = [g.attrs[key] for g in groups]
+    outs = [p.args[0] for p in cellg.sub("pin") if p.attrs.get("direction") == "output"]
+    return {d: datas[0] for d in datas[1:]}, outs
 
 
 # --------------------------------------------------------------------------
@@ -127,7 +143,9 @@ def simulate_edge(cell, kind, clk, data, out, slew_ns, load_pf) -> float:
     """Clock-to-output (output rising) in ns, measured with .meas."""
     vdd = CORNER.vdd
     tr = slew_ns / 0.6                       # 20-80 % slew -> full ramp
-    lines = header(cell)
+    alias, outs = bank(parse(LIB.read_text()).one("cell", cell))
+    lines = header(cell, alias)
+    lines += [f"CL{o} {o.lower()} 0 {load_pf}p" for o in outs if o != out and alias]
     c, d = clk.lower(), data.lower()
     # clk: pulse at 1 ns (stores 0), then the measured edge at 5 ns
     lines.append(f"VC {c} 0 PWL(0 0 1n 0 {1 + tr}n {vdd} 2n {vdd} {2 + tr}n 0 "
@@ -219,7 +237,7 @@ def rc_capacitance(cell: str, clk: str, data: str, dval: int) -> tuple[float, fl
     the data (nothing else switches)."""
     vdd = CORNER.vdd
     c, d = clk.lower(), data.lower()
-    lines = header(cell)
+    lines = header(cell, bank(parse(LIB.read_text()).one("cell", cell))[0])
     lines.append(f"VS src 0 PWL(0 0 1n 0 1.001n {vdd} 2n {vdd} 2.001n 0 "
                  f"4n 0 4.001n {vdd} 8n {vdd} 8.001n 0)")
     lines.append(f"RS src {c} {R_OHM:g}")
