@@ -44,9 +44,7 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 | `saff_1` | sense-amplifier flop with NAND SR latch (Fig. 4) | 5.44 | procedural |
 | `rmux4_1` | fabric: routing multiplexer X = A[{S1,S0}], transmission-gate tree, buffered output | 5.44 | procedural |
 | `lut2_1` | fabric: 2-input LUT, X = C[{B,A}], configuration bits C0..C3 on input pins | 5.44 | procedural |
-| `rmux8_2` | fabric: routing multiplexer X = A[{S2,S1,S0}], buffered output, drive 2 | 5.44 | procedural |
 | `cfgbank8_1` | fabric: eight configuration latches behind one enable buffer (GATE), own well-tap columns | 5.44 | procedural |
-| `sdynbank4_1` | fabric: four semi-dynamic flops sharing one pulse generator (one CLK pin), own well-tap columns | 5.44 | procedural |
 
 Double-height cells sit on the library's `iris_weave_dbl` site (0.46 x 5.44
 um, VGND on both outer rails, VPWR in the middle, SYMMETRY X Y).
@@ -69,10 +67,13 @@ definition states `clock_hold_ns` (1.0 for sdynff_1): the characteriser holds
 the clock active at least that long around a measured edge.
 
 Not in the library yet (`drafts/README.md`: signed off by the same stages,
-no Liberty): `lut4_1` (4-input LUT, double height, 56 sites, opt-in met2 for
-its select nets, own well-tap columns); its characterisation is too long for
-the sessions so far (about 10 CPU-seconds per arc point on the loaded
-machine, some 3300 points per corner).
+no Liberty, with what blocks each): `lut4_1` (4-input LUT; its
+characterisation, some 3300 simulations per corner at about 10 CPU-seconds
+each on the loaded machine, did not fit), `rmux8_2` (8:1 routing
+multiplexer; characterised at tt, the ss arc bench waits less than the cell's
+0.8 ns delay) and `sdynbank4_1` (four semi-dynamic flops on one pulse
+generator; characterised at tt, its transparency window at ss exceeds the
+2 ns search bracket).
 
 ## What CI checks, and how long it takes
 

@@ -3,12 +3,13 @@
 A draft is a cell folder here instead of in `cells/`: signed off by the same
 stages (`cells.load_any`, `flow.run_cell`) but without Liberty, so the
 library's views (Liberty, LEF, datasheets) and the block leave it out.
-`rmux8_2`, `cfgbank8_1` and `sdynbank4_1` were drafts until their
-characterisation ran and moved into `cells/`; the decisions taken while they
-were drafts stay recorded here.
+`cfgbank8_1` was a draft until its characterisation ran and it moved into
+`cells/`; the decisions taken while the cells were drafts stay recorded here.
 
 | cell | state | what blocks it |
 |---|---|---|
+| `rmux8_2` | routing multiplexer 8:1, drive 2, double height, 31 sites; DRC/LVS/XOR/function clean | Liberty at ss. tt characterised (5171 s on 3 ngspice processes; A0->X 0.416 ns at the smallest load and slew). At ss_100C_1v60 the arc bench stopped: "arc A0->X slew 0.01 load 0.0005: output at -0.03 vdd before the edge". Re-run of that one point: X rises 0.8 ns after A0, but the bench waits only `stimuli.gap` = SETTLE (0.6 ns) + 2 ramps + 3 x 25 kohm x load before the opposite edge, so the second edge came before the first output edge. The bench's wait must cover the cell's own delay at ss (a per-cell wait, or a wait that grows with the measured delay), then both corners again (the windows change the tt energies too) |
+| `sdynbank4_1` | four semi-dynamic flops, one pulse generator, double height, 69 sites, own taps; DRC/LVS/XOR/function/read-back clean | Liberty at ss, and its pulse window. tt characterised (every bit in the same simulations): setup down to -1.27 ns and hold up to 1.48 ns at 1.5 ns clock and data slews (sdynff_1: -0.80 / 1.04 ns), i.e. a transparency window of about 2.7 ns. At ss_100C_1v60 the setup search for D falling at 1.5 ns slews passes already at -2 ns, the end of the search bracket: the window is longer still. The shared pulse generator (one delay chain for four bits) needs a shorter, sharper window; widening the bracket would only report the hazard |
 | `lut4_1` | 4-input LUT, double height, 56 sites, own tap columns, met2 select nets; DRC/LVS/XOR/function clean (`tests/test_lut4.py`, and the library's stages through `cells.load_any`) | Liberty. 20 inputs: 20 arcs of 7 x 7 points, 20 pins x (32 quiet states at the capacitance slew + 8 at the six others), 64 leakage states: about 3300 simulations per corner. Started with 6 ngspice processes: the ss arcs ran at about 10 CPU-seconds per point on the loaded machine (load 25-35), so about 13 CPU-hours for both corners; stopped after 30 minutes. The spec itself is fast now (truth tables by numpy, 1 s instead of minutes) |
 
 ## Well taps in the banks (decision)
