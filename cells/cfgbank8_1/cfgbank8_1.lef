@@ -13,7 +13,7 @@ MACRO cfgbank8_1
   CLASS CORE ;
   FOREIGN cfgbank8_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 20.700 BY 5.440 ;
+  SIZE 22.540 BY 5.440 ;
   SYMMETRY X Y ;
   SITE iris_weave_dbl ;
   PIN D0
@@ -21,7 +21,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.785 0.300 3.955 2.310 ;
+        RECT 5.425 0.300 5.595 2.310 ;
     END
   END D0
   PIN D1
@@ -29,7 +29,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.105 0.300 8.275 2.310 ;
+        RECT 9.745 0.300 9.915 2.310 ;
     END
   END D1
   PIN D2
@@ -37,7 +37,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.865 0.300 14.035 2.310 ;
+        RECT 15.505 0.300 15.675 2.310 ;
     END
   END D2
   PIN D3
@@ -45,7 +45,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.185 0.300 18.355 2.310 ;
+        RECT 19.825 0.300 19.995 2.310 ;
     END
   END D3
   PIN D4
@@ -53,7 +53,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.785 3.130 3.955 5.140 ;
+        RECT 5.425 3.130 5.595 5.140 ;
     END
   END D4
   PIN D5
@@ -61,7 +61,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.105 3.130 8.275 5.140 ;
+        RECT 9.745 3.130 9.915 5.140 ;
     END
   END D5
   PIN D6
@@ -69,7 +69,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.865 3.130 14.035 5.140 ;
+        RECT 15.505 3.130 15.675 5.140 ;
     END
   END D6
   PIN D7
@@ -77,7 +77,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 18.185 3.130 18.355 5.140 ;
+        RECT 19.825 3.130 19.995 5.140 ;
     END
   END D7
   PIN GATE
@@ -85,7 +85,9 @@ MACRO cfgbank8_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 0.545 0.845 0.715 1.445 ;
+        RECT 0.745 0.410 0.915 1.445 ;
+        RECT 1.465 0.845 1.635 1.445 ;
+        RECT 2.185 0.845 2.355 1.445 ;
     END
   END GATE
   PIN Q0
@@ -93,7 +95,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.625 0.300 1.795 2.310 ;
+        RECT 3.265 0.300 3.435 2.310 ;
     END
   END Q0
   PIN Q1
@@ -101,7 +103,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 10.265 0.300 10.435 2.310 ;
+        RECT 11.905 0.300 12.075 2.310 ;
     END
   END Q1
   PIN Q2
@@ -109,7 +111,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.705 0.300 11.875 2.310 ;
+        RECT 13.345 0.300 13.515 2.310 ;
     END
   END Q2
   PIN Q3
@@ -117,7 +119,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 20.345 0.300 20.515 2.310 ;
+        RECT 21.985 0.300 22.155 2.310 ;
     END
   END Q3
   PIN Q4
@@ -125,7 +127,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.625 3.130 1.795 5.140 ;
+        RECT 3.265 3.130 3.435 5.140 ;
     END
   END Q4
   PIN Q5
@@ -133,7 +135,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 10.265 3.130 10.435 5.140 ;
+        RECT 11.905 3.130 12.075 5.140 ;
     END
   END Q5
   PIN Q6
@@ -141,7 +143,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.705 3.130 11.875 5.140 ;
+        RECT 13.345 3.130 13.515 5.140 ;
     END
   END Q6
   PIN Q7
@@ -149,7 +151,7 @@ MACRO cfgbank8_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 20.345 3.130 20.515 5.140 ;
+        RECT 21.985 3.130 22.155 5.140 ;
     END
   END Q7
   PIN VGND
@@ -158,8 +160,8 @@ MACRO cfgbank8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 20.700 0.240 ;
-        RECT 0.000 5.200 20.700 5.680 ;
+        RECT 0.000 -0.240 22.540 0.240 ;
+        RECT 0.000 5.200 22.540 5.680 ;
     END
   END VGND
   PIN VPWR
@@ -168,166 +170,168 @@ MACRO cfgbank8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 20.700 2.960 ;
+        RECT 0.000 2.480 22.540 2.960 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 20.700 0.085 ;
-      RECT 0.185 0.085 0.355 0.630 ;
-      RECT 2.345 0.085 2.515 0.630 ;
-      RECT 5.945 0.085 6.115 0.630 ;
-      RECT 9.545 0.085 9.715 0.630 ;
-      RECT 10.985 0.085 11.155 0.630 ;
-      RECT 12.425 0.085 12.595 0.630 ;
-      RECT 16.025 0.085 16.195 0.630 ;
-      RECT 19.625 0.085 19.795 0.630 ;
-      RECT 0.905 0.300 1.075 2.310 ;
-      RECT 3.065 0.300 3.235 2.310 ;
-      RECT 4.505 0.300 4.675 2.310 ;
-      RECT 7.385 0.300 7.555 2.310 ;
-      RECT 8.825 0.300 8.995 2.310 ;
-      RECT 13.145 0.300 13.315 2.310 ;
-      RECT 14.585 0.300 14.755 2.310 ;
-      RECT 17.465 0.300 17.635 2.310 ;
-      RECT 18.905 0.300 19.075 2.310 ;
-      RECT 1.985 0.410 2.155 3.300 ;
-      RECT 5.225 0.410 5.395 4.595 ;
-      RECT 5.585 0.410 5.755 1.095 ;
-      RECT 6.305 0.410 6.475 1.095 ;
-      RECT 7.025 0.410 7.195 1.445 ;
-      RECT 9.905 0.410 10.075 1.445 ;
-      RECT 12.065 0.410 12.235 1.445 ;
-      RECT 14.945 0.410 15.115 1.445 ;
-      RECT 17.105 0.410 17.275 1.445 ;
-      RECT 19.985 0.410 20.155 1.445 ;
-      RECT 4.145 0.765 4.315 1.095 ;
-      RECT 7.745 0.765 7.915 1.095 ;
-      RECT 14.225 0.765 14.395 1.095 ;
-      RECT 15.665 0.765 15.835 1.095 ;
-      RECT 16.385 0.765 16.555 1.095 ;
-      RECT 17.825 0.765 17.995 1.095 ;
-      RECT 2.705 0.845 2.875 1.875 ;
-      RECT 3.425 0.845 3.595 4.595 ;
-      RECT 4.865 0.845 5.035 3.300 ;
-      RECT 6.665 0.845 6.835 1.445 ;
-      RECT 9.185 0.845 9.355 1.875 ;
-      RECT 12.785 0.845 12.955 1.875 ;
-      RECT 13.505 0.845 13.675 4.595 ;
-      RECT 15.305 0.845 15.475 4.595 ;
-      RECT 18.545 0.845 18.715 5.030 ;
-      RECT 19.265 0.845 19.435 1.875 ;
-      RECT 4.145 1.265 4.315 4.175 ;
-      RECT 5.585 1.265 5.755 4.175 ;
-      RECT 6.305 1.265 6.475 1.875 ;
-      RECT 7.745 1.265 7.915 4.175 ;
-      RECT 14.225 1.265 14.395 4.175 ;
-      RECT 15.665 1.265 15.835 4.175 ;
-      RECT 16.385 1.265 16.555 1.875 ;
-      RECT 17.825 1.265 17.995 4.175 ;
-      RECT 0.185 1.980 0.355 2.635 ;
-      RECT 2.345 1.980 2.515 2.635 ;
-      RECT 5.945 1.980 6.115 2.635 ;
-      RECT 9.545 1.980 9.715 2.635 ;
-      RECT 10.985 1.980 11.155 2.635 ;
-      RECT 12.425 1.980 12.595 2.635 ;
-      RECT 16.025 1.980 16.195 2.635 ;
-      RECT 19.625 1.980 19.795 2.635 ;
-      RECT 0.545 2.140 0.715 4.595 ;
-      RECT 0.000 2.635 0.375 2.805 ;
-      RECT 0.885 2.635 1.815 2.805 ;
-      RECT 2.325 2.635 3.255 2.805 ;
-      RECT 5.925 2.635 7.575 2.805 ;
-      RECT 8.085 2.635 13.335 2.805 ;
-      RECT 14.565 2.635 15.135 2.805 ;
-      RECT 16.005 2.635 17.655 2.805 ;
-      RECT 18.885 2.635 20.700 2.805 ;
-      RECT 0.185 2.805 0.355 3.460 ;
-      RECT 2.345 2.805 2.515 3.460 ;
-      RECT 5.945 2.805 6.115 3.460 ;
-      RECT 9.545 2.805 9.715 3.460 ;
-      RECT 10.985 2.805 11.155 3.460 ;
-      RECT 12.425 2.805 12.595 3.460 ;
-      RECT 16.025 2.805 16.195 3.460 ;
-      RECT 19.625 2.805 19.795 3.460 ;
-      RECT 0.905 3.130 1.075 5.140 ;
-      RECT 3.065 3.130 3.235 5.140 ;
-      RECT 4.505 3.130 4.675 5.140 ;
-      RECT 7.385 3.130 7.555 5.140 ;
-      RECT 8.825 3.130 8.995 5.140 ;
-      RECT 13.145 3.130 13.315 5.140 ;
-      RECT 14.585 3.130 14.755 5.140 ;
-      RECT 16.385 3.130 16.555 4.175 ;
-      RECT 16.745 3.130 16.915 5.030 ;
-      RECT 17.465 3.130 17.635 5.140 ;
-      RECT 18.905 3.130 19.075 5.140 ;
-      RECT 1.985 3.565 2.155 4.595 ;
-      RECT 4.865 3.565 5.035 4.595 ;
-      RECT 6.305 3.565 6.475 4.175 ;
-      RECT 6.665 3.565 6.835 5.030 ;
-      RECT 11.345 3.565 11.515 4.595 ;
-      RECT 12.065 3.565 12.235 4.595 ;
-      RECT 14.945 3.565 15.115 4.595 ;
-      RECT 17.105 3.565 17.275 4.595 ;
-      RECT 19.985 3.565 20.155 4.595 ;
-      RECT 2.705 3.995 2.875 4.595 ;
-      RECT 7.025 3.995 7.195 4.595 ;
-      RECT 9.185 3.995 9.355 4.595 ;
-      RECT 9.905 3.995 10.075 4.595 ;
-      RECT 12.785 3.995 12.955 4.595 ;
-      RECT 19.265 3.995 19.435 4.595 ;
-      RECT 4.145 4.345 4.315 4.675 ;
-      RECT 5.585 4.345 5.755 4.675 ;
-      RECT 6.305 4.345 6.475 4.675 ;
-      RECT 7.745 4.345 7.915 5.030 ;
-      RECT 14.225 4.345 14.395 4.675 ;
-      RECT 15.665 4.345 15.835 4.675 ;
-      RECT 16.385 4.345 16.555 4.675 ;
-      RECT 17.825 4.345 17.995 5.030 ;
-      RECT 0.185 4.810 0.355 5.355 ;
-      RECT 2.345 4.810 2.515 5.355 ;
-      RECT 5.945 4.810 6.115 5.355 ;
-      RECT 9.545 4.810 9.715 5.355 ;
-      RECT 10.985 4.810 11.155 5.355 ;
-      RECT 12.425 4.810 12.595 5.355 ;
-      RECT 16.025 4.810 16.195 5.355 ;
-      RECT 19.625 4.810 19.795 5.355 ;
-      RECT 0.000 5.355 20.700 5.525 ;
+      RECT 0.000 -0.085 22.540 0.085 ;
+      RECT 1.105 0.085 1.275 0.630 ;
+      RECT 2.545 0.085 2.715 0.630 ;
+      RECT 3.985 0.085 4.155 0.630 ;
+      RECT 7.585 0.085 7.755 0.630 ;
+      RECT 11.185 0.085 11.355 0.630 ;
+      RECT 12.625 0.085 12.795 0.630 ;
+      RECT 14.065 0.085 14.235 0.630 ;
+      RECT 17.665 0.085 17.835 0.630 ;
+      RECT 21.265 0.085 21.435 0.630 ;
+      RECT 0.385 0.300 0.555 2.310 ;
+      RECT 1.825 0.300 1.995 2.310 ;
+      RECT 4.705 0.300 4.875 2.310 ;
+      RECT 6.145 0.300 6.315 2.310 ;
+      RECT 9.025 0.300 9.195 2.310 ;
+      RECT 10.465 0.300 10.635 2.310 ;
+      RECT 14.785 0.300 14.955 2.310 ;
+      RECT 16.225 0.300 16.395 2.310 ;
+      RECT 19.105 0.300 19.275 2.310 ;
+      RECT 20.545 0.300 20.715 2.310 ;
+      RECT 3.625 0.410 3.795 1.445 ;
+      RECT 6.505 0.410 6.675 1.445 ;
+      RECT 7.225 0.410 7.395 1.095 ;
+      RECT 7.945 0.410 8.115 1.095 ;
+      RECT 8.305 0.410 8.475 5.030 ;
+      RECT 13.705 0.410 13.875 1.445 ;
+      RECT 16.585 0.410 16.755 1.445 ;
+      RECT 17.305 0.410 17.475 1.095 ;
+      RECT 18.025 0.410 18.195 1.095 ;
+      RECT 18.385 0.410 18.555 5.030 ;
+      RECT 5.785 0.765 5.955 1.095 ;
+      RECT 9.385 0.765 9.555 1.095 ;
+      RECT 15.865 0.765 16.035 1.095 ;
+      RECT 19.465 0.765 19.635 1.095 ;
+      RECT 4.345 0.845 4.515 1.875 ;
+      RECT 6.865 0.845 7.035 4.595 ;
+      RECT 8.665 0.845 8.835 1.875 ;
+      RECT 10.825 0.845 10.995 1.445 ;
+      RECT 11.545 0.845 11.715 1.875 ;
+      RECT 14.425 0.845 14.595 1.875 ;
+      RECT 16.945 0.845 17.115 4.595 ;
+      RECT 18.745 0.845 18.915 1.875 ;
+      RECT 20.905 0.845 21.075 1.445 ;
+      RECT 21.625 0.845 21.795 1.875 ;
+      RECT 5.785 1.265 5.955 4.175 ;
+      RECT 7.225 1.265 7.395 4.175 ;
+      RECT 7.945 1.265 8.115 1.875 ;
+      RECT 9.385 1.265 9.555 4.175 ;
+      RECT 15.865 1.265 16.035 4.175 ;
+      RECT 17.305 1.265 17.475 4.175 ;
+      RECT 18.025 1.265 18.195 1.875 ;
+      RECT 19.465 1.265 19.635 4.175 ;
+      RECT 1.105 1.980 1.275 2.635 ;
+      RECT 2.545 1.980 2.715 2.635 ;
+      RECT 3.985 1.980 4.155 2.635 ;
+      RECT 7.585 1.980 7.755 2.635 ;
+      RECT 11.185 1.980 11.355 2.635 ;
+      RECT 12.625 1.980 12.795 2.635 ;
+      RECT 14.065 1.980 14.235 2.635 ;
+      RECT 17.665 1.980 17.835 2.635 ;
+      RECT 21.265 1.980 21.435 2.635 ;
+      RECT 0.745 2.140 0.915 4.595 ;
+      RECT 2.185 2.140 2.355 4.595 ;
+      RECT 0.000 2.635 0.575 2.805 ;
+      RECT 1.085 2.635 2.015 2.805 ;
+      RECT 2.525 2.635 5.615 2.805 ;
+      RECT 6.125 2.635 6.695 2.805 ;
+      RECT 7.565 2.635 8.135 2.805 ;
+      RECT 8.645 2.635 9.215 2.805 ;
+      RECT 9.725 2.635 15.695 2.805 ;
+      RECT 16.205 2.635 16.775 2.805 ;
+      RECT 17.645 2.635 18.215 2.805 ;
+      RECT 18.725 2.635 19.295 2.805 ;
+      RECT 19.805 2.635 22.540 2.805 ;
+      RECT 1.105 2.805 1.275 3.460 ;
+      RECT 2.545 2.805 2.715 3.460 ;
+      RECT 3.985 2.805 4.155 3.460 ;
+      RECT 7.585 2.805 7.755 3.460 ;
+      RECT 11.185 2.805 11.355 3.460 ;
+      RECT 12.625 2.805 12.795 3.460 ;
+      RECT 14.065 2.805 14.235 3.460 ;
+      RECT 17.665 2.805 17.835 3.460 ;
+      RECT 21.265 2.805 21.435 3.460 ;
+      RECT 0.385 3.130 0.555 5.140 ;
+      RECT 1.825 3.130 1.995 5.140 ;
+      RECT 4.705 3.130 4.875 5.140 ;
+      RECT 6.145 3.130 6.315 5.140 ;
+      RECT 9.025 3.130 9.195 5.140 ;
+      RECT 10.465 3.130 10.635 5.140 ;
+      RECT 14.785 3.130 14.955 5.140 ;
+      RECT 16.225 3.130 16.395 5.140 ;
+      RECT 19.105 3.130 19.275 5.140 ;
+      RECT 20.545 3.130 20.715 5.140 ;
+      RECT 3.625 3.565 3.795 4.595 ;
+      RECT 6.505 3.565 6.675 4.595 ;
+      RECT 7.945 3.565 8.115 4.175 ;
+      RECT 8.665 3.565 8.835 4.595 ;
+      RECT 11.545 3.565 11.715 4.595 ;
+      RECT 13.705 3.565 13.875 4.595 ;
+      RECT 16.585 3.565 16.755 4.595 ;
+      RECT 18.025 3.565 18.195 4.175 ;
+      RECT 18.745 3.565 18.915 4.595 ;
+      RECT 21.625 3.565 21.795 4.595 ;
+      RECT 1.465 3.995 1.635 4.595 ;
+      RECT 4.345 3.995 4.515 4.595 ;
+      RECT 10.825 3.995 10.995 4.595 ;
+      RECT 14.425 3.995 14.595 4.595 ;
+      RECT 20.905 3.995 21.075 4.595 ;
+      RECT 5.785 4.345 5.955 4.675 ;
+      RECT 7.225 4.345 7.395 5.030 ;
+      RECT 7.945 4.345 8.115 5.030 ;
+      RECT 9.385 4.345 9.555 4.675 ;
+      RECT 15.865 4.345 16.035 4.675 ;
+      RECT 17.305 4.345 17.475 5.030 ;
+      RECT 18.025 4.345 18.195 5.030 ;
+      RECT 19.465 4.345 19.635 4.675 ;
+      RECT 1.105 4.810 1.275 5.355 ;
+      RECT 2.545 4.810 2.715 5.355 ;
+      RECT 3.985 4.810 4.155 5.355 ;
+      RECT 7.585 4.810 7.755 5.355 ;
+      RECT 11.185 4.810 11.355 5.355 ;
+      RECT 12.625 4.810 12.795 5.355 ;
+      RECT 14.065 4.810 14.235 5.355 ;
+      RECT 17.665 4.810 17.835 5.355 ;
+      RECT 21.265 4.810 21.435 5.355 ;
+      RECT 0.000 5.355 22.540 5.525 ;
     LAYER met1 ;
-      RECT 1.925 0.380 3.295 0.610 ;
-      RECT 5.165 0.380 6.535 0.610 ;
-      RECT 6.965 0.380 10.135 0.610 ;
-      RECT 12.005 0.380 15.175 0.610 ;
-      RECT 17.045 0.380 20.215 0.610 ;
-      RECT 3.365 0.815 4.375 1.045 ;
-      RECT 6.605 0.815 7.975 1.045 ;
-      RECT 13.445 0.815 14.455 1.045 ;
-      RECT 15.245 0.815 16.615 1.045 ;
-      RECT 17.765 0.815 18.775 1.045 ;
-      RECT 3.365 1.245 6.895 1.475 ;
-      RECT 15.605 1.245 16.615 1.475 ;
-      RECT 2.645 1.675 4.735 1.905 ;
-      RECT 7.325 1.675 9.415 1.905 ;
-      RECT 12.725 1.675 14.815 1.905 ;
-      RECT 17.405 1.675 19.495 1.905 ;
-      RECT 0.485 2.110 18.055 2.340 ;
-      RECT 1.925 3.100 5.095 3.330 ;
-      RECT 13.445 3.100 16.975 3.330 ;
-      RECT 1.925 3.535 5.095 3.765 ;
-      RECT 5.525 3.535 11.575 3.765 ;
-      RECT 12.005 3.535 15.175 3.765 ;
-      RECT 17.045 3.535 20.215 3.765 ;
-      RECT 2.645 3.965 4.735 4.195 ;
-      RECT 6.965 3.965 10.135 4.195 ;
-      RECT 12.725 3.965 14.815 4.195 ;
-      RECT 17.405 3.965 19.495 4.195 ;
-      RECT 0.845 4.395 4.375 4.625 ;
-      RECT 5.165 4.395 6.535 4.625 ;
-      RECT 7.325 4.395 9.415 4.625 ;
-      RECT 11.285 4.395 14.455 4.625 ;
-      RECT 15.245 4.395 16.615 4.625 ;
-      RECT 6.605 4.830 7.975 5.060 ;
-      RECT 16.685 4.830 18.775 5.060 ;
+      RECT 3.565 0.380 6.735 0.610 ;
+      RECT 7.165 0.380 8.535 0.610 ;
+      RECT 13.645 0.380 16.815 0.610 ;
+      RECT 17.245 0.380 18.615 0.610 ;
+      RECT 0.685 0.815 2.415 1.045 ;
+      RECT 5.725 0.815 19.695 1.045 ;
+      RECT 6.805 1.245 8.175 1.475 ;
+      RECT 8.965 1.245 11.055 1.475 ;
+      RECT 16.885 1.245 18.255 1.475 ;
+      RECT 19.045 1.245 21.135 1.475 ;
+      RECT 4.285 1.675 6.375 1.905 ;
+      RECT 8.605 1.675 11.775 1.905 ;
+      RECT 14.365 1.675 16.455 1.905 ;
+      RECT 18.685 1.675 21.855 1.905 ;
+      RECT 0.325 2.110 19.695 2.340 ;
+      RECT 3.565 3.535 6.735 3.765 ;
+      RECT 7.165 3.535 8.175 3.765 ;
+      RECT 8.605 3.535 11.775 3.765 ;
+      RECT 13.645 3.535 16.815 3.765 ;
+      RECT 17.245 3.535 18.255 3.765 ;
+      RECT 18.685 3.535 21.855 3.765 ;
+      RECT 0.685 3.965 1.695 4.195 ;
+      RECT 4.285 3.965 6.375 4.195 ;
+      RECT 8.965 3.965 11.055 4.195 ;
+      RECT 14.365 3.965 16.455 4.195 ;
+      RECT 19.045 3.965 21.135 4.195 ;
+      RECT 0.325 4.395 9.615 4.625 ;
+      RECT 15.805 4.395 19.695 4.625 ;
+      RECT 7.165 4.830 8.535 5.060 ;
+      RECT 17.245 4.830 18.615 5.060 ;
   END
 END cfgbank8_1
 

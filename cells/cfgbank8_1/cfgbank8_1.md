@@ -24,15 +24,15 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| D0 | input | signal | li1 | not characterised | not characterised |
-| D1 | input | signal | li1 | not characterised | not characterised |
-| D2 | input | signal | li1 | not characterised | not characterised |
-| D3 | input | signal | li1 | not characterised | not characterised |
-| D4 | input | signal | li1 | not characterised | not characterised |
-| D5 | input | signal | li1 | not characterised | not characterised |
-| D6 | input | signal | li1 | not characterised | not characterised |
-| D7 | input | signal | li1 | not characterised | not characterised |
-| GATE | input | clock | li1 | not characterised | not characterised |
+| D0 | input | signal | li1 | 1.165 | 1.254 |
+| D1 | input | signal | li1 | 1.175 | 1.265 |
+| D2 | input | signal | li1 | 1.176 | 1.265 |
+| D3 | input | signal | li1 | 1.161 | 1.251 |
+| D4 | input | signal | li1 | 1.168 | 1.257 |
+| D5 | input | signal | li1 | 1.158 | 1.247 |
+| D6 | input | signal | li1 | 1.158 | 1.247 |
+| D7 | input | signal | li1 | 1.158 | 1.247 |
+| GATE | input | clock | li1 | 5.596 | 5.466 |
 | Q0 | output | signal | li1 | - | - |
 | Q1 | output | signal | li1 | - | - |
 | Q2 | output | signal | li1 | - | - |
@@ -48,9 +48,9 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | quantity | value |
 |---|---|
-| width | 20.700 um = 45 sites of 0.46 um |
+| width | 22.540 um = 49 sites of 0.46 um |
 | height | 5.440 um = 2 unithd rows |
-| area | 112.608 um2 |
+| area | 122.618 um2 |
 | LEF site | iris_weave_dbl |
 | generator | procedural (`iris_weave/layout/procedural.py`) |
 
@@ -58,22 +58,22 @@ Pin access (from the LEF, `iris_weave.views.lef.access_spots`): positions on the
 
 | pin | access positions | on a met1 track |
 |---|---|---|
-| D0 | 8 | 1 |
-| D1 | 19 | 0 |
+| D0 | 19 | 0 |
+| D1 | 8 | 1 |
 | D2 | 19 | 0 |
-| D3 | 19 | 0 |
-| D4 | 8 | 1 |
-| D5 | 8 | 1 |
-| D6 | 8 | 1 |
-| D7 | 28 | 1 |
-| GATE | 87 | 1 |
+| D3 | 8 | 1 |
+| D4 | 16 | 2 |
+| D5 | 16 | 2 |
+| D6 | 16 | 2 |
+| D7 | 16 | 2 |
+| GATE | 38 | 1 |
 | Q0 | 193 | 2 |
-| Q1 | 193 | 2 |
-| Q2 | 193 | 2 |
-| Q3 | 267 | 4 |
-| Q4 | 27 | 1 |
-| Q5 | 102 | 3 |
-| Q6 | 35 | 2 |
+| Q1 | 27 | 1 |
+| Q2 | 106 | 1 |
+| Q3 | 188 | 4 |
+| Q4 | 35 | 2 |
+| Q5 | 188 | 4 |
+| Q6 | 188 | 4 |
 | Q7 | 188 | 4 |
 
 ## Layout
@@ -88,19 +88,19 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| GATE to Q0 delay, Q0 rise | ps | not characterised | not characterised |
-| GATE to Q0 delay, Q0 fall | ps | not characterised | not characterised |
-| D0 to Q0 delay, Q0 rise | ps | not characterised | not characterised |
-| D0 to Q0 delay, Q0 fall | ps | not characterised | not characterised |
-| setup of D0 to GATE, data rise | ps | not characterised | not characterised |
-| setup of D0 to GATE, data fall | ps | not characterised | not characterised |
-| hold of D0 to GATE, data rise | ps | not characterised | not characterised |
-| hold of D0 to GATE, data fall | ps | not characterised | not characterised |
-| internal energy at GATE, rise | fJ | not characterised | not characterised |
-| internal energy at GATE, fall | fJ | not characterised | not characterised |
-| internal energy of Q0 switching (GATE edge), Q0 rise | fJ | not characterised | not characterised |
-| internal energy of Q0 switching (GATE edge), Q0 fall | fJ | not characterised | not characterised |
-| leakage (cell_leakage_power) | pW | not characterised | not characterised |
+| GATE to Q0 delay, Q0 rise | ps | 421.9 | 654.9 |
+| GATE to Q0 delay, Q0 fall | ps | 484.6 | 769.9 |
+| D0 to Q0 delay, Q0 rise | ps | 284.1 | 433.3 |
+| D0 to Q0 delay, Q0 fall | ps | 258.0 | 397.6 |
+| setup of D0 to GATE, data rise | ps | 49.7 | 104.8 |
+| setup of D0 to GATE, data fall | ps | -124.8 | -168.7 |
+| hold of D0 to GATE, data rise | ps | 21.6 | -22.4 |
+| hold of D0 to GATE, data fall | ps | 162.0 | 226.0 |
+| internal energy at GATE, rise | fJ | 77.05 | 62.02 |
+| internal energy at GATE, fall | fJ | 105.40 | 82.79 |
+| internal energy of Q0 switching (GATE edge), Q0 rise | fJ | 17.33 | 13.82 |
+| internal energy of Q0 switching (GATE edge), Q0 fall | fJ | 9.10 | 7.47 |
+| leakage (cell_leakage_power) | pW | 241.5 | 257.8 |
 
 ## Soft errors
 
