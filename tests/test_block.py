@@ -22,6 +22,7 @@ import gdstk
 import pytest
 
 from iris_weave import cells, paths, tech
+from iris_weave.views import lef as lefview
 from iris_weave.block import flow as B
 from iris_weave.block import tile as T
 
@@ -165,6 +166,33 @@ def test_double_height_cell_on_a_double_row(block):
     assert placed, "sdynff_1 not placed"
     for inst, _x, y in placed:
         assert int(y) in dbl, f"{inst} at y={y} is not on a double row"
+
+
+def test_tapped_cells_replace_the_kit_taps_under_them(block):
+    """A cell with its own well taps sits fixed (FIRM, written FIXED in the DEF) on a double row, no kit tap
+    overlaps it (the taps it covered were removed), and the block's Magic DRC
+    (latch-up rules included, test_drc_clean) passes with it."""
+    from iris_weave import cells as cellsrc
+    text = block["pnr"]["def"].read_text()
+    dbl = {int(y) for y in re.findall(r"^ROW \S+ iris_weave_dbl \S+ (-?\d+)", text, re.M)}
+    tapped = [c for c in T.load_all() if c.power_pins != cellsrc.POWER_PINS]
+    assert tapped, "no cell with its own taps in the tile"
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    taps = [(int(x), int(y)) for x, y in re.findall(
+        r"^\s*- \S+ sky130_fd_sc_hd__tapvpwrvgnd_1 .*?\+ (?:PLACED|FIXED|FIRM) \( (-?\d+) (-?\d+) \)", text, re.M)]
+    assert taps
+    tap_w, row_h = round(0.46 * units), round(2.72 * units)
+    for c in tapped:
+        found = re.findall(rf"^\s*- (\S+) {c.name} .*?\+ FIXED \( (-?\d+) (-?\d+) \)", text, re.M)
+        assert found, f"{c.name}: not placed fixed"
+        macro = lefview.parse((paths.CELLS / c.name / f"{c.name}.lef").read_text())[c.name]
+        cw = round(macro.width / 1000 * units)
+        for inst, x, y in found:
+            x, y = int(x), int(y)
+            assert y in dbl, f"{inst} at y={y} is not on a double row"
+            for tx, ty in taps:
+                overlap = tx < x + cw and tx + tap_w > x and y <= ty < y + 2 * row_h
+                assert not overlap, f"kit tap at ({tx}, {ty}) under {inst}"
 
 
 # ------------------------------------------------------------------ route, timing

@@ -115,7 +115,8 @@ def pnr_env(v: dict, out: Path, workaround: bool = True, stop_after_pdn: bool = 
             "KIT_LIB": str(kit_tt), "LIBS": str(ours_tt), "VERILOG": str(v["verilog"]),
             "TOP": "tile", "OUT": str(out), "UTIL": str(UTIL), "TRACKS": str(TRACKS),
             "RCX_RULES": str(RCX_RULES), "PDN_WORKAROUND": "1" if workaround else "0",
-            "STOP_AFTER_PDN": "1" if stop_after_pdn else "0"}
+            "STOP_AFTER_PDN": "1" if stop_after_pdn else "0",
+            "TAPPED": " ".join(c.name for c in tilegen.load_all() if c.power_pins != cellsrc.POWER_PINS)}
 
 
 def pgcheck(log: str) -> dict[str, bool]:

@@ -1,5 +1,6 @@
 # Place and route the tile beside sky130_fd_sc_hd (driven by iris_weave.block.flow).
 # Environment: TLEF KIT_LEF LIB_LEFS KIT_LIB LIBS VERILOG TOP OUT UTIL TRACKS
+#              TAPPED (masters with their own well taps, placed FIRM at the core's left edge)
 #              PDN_WORKAROUND (1: remove the double rows around pdngen)
 #              STOP_AFTER_PDN (1: write the DEF after pdngen and stop; used by the tests)
 set out $::env(OUT)
@@ -60,6 +61,44 @@ if {[info exists ::env(STOP_AFTER_PDN)] && $::env(STOP_AFTER_PDN)} {
         if {[catch {check_power_grid -net $net} err]} { puts "PGCHECK $net FAIL $err" } else { puts "PGCHECK $net PASS" }
     }
     exit
+}
+
+# ---------------------------------------------------------------- tapped cells
+# A cell with its own well taps (TAPPED: its masters) is wider than the gap
+# between the kit's staggered taps, so the placer cannot put it between them.
+# Each such instance is placed FIRM at the left edge of the core, one per
+# double row from the bottom, and the kit taps it covers are removed: its own
+# tap columns bias the wells there (the block's Magic DRC, latch-up rules
+# included, checks the result).
+if {[info exists ::env(TAPPED)] && $::env(TAPPED) ne ""} {
+    set dbl {}
+    foreach row [$block getRows] {
+        if {[[$row getSite] getName] eq "iris_weave_dbl"} {
+            lappend dbl [list [lindex [$row getOrigin] 1] [lindex [$row getOrigin] 0] [$row getOrient]]
+        }
+    }
+    set dbl [lsort -integer -index 0 $dbl]
+    set k 0
+    foreach inst [$block getInsts] {
+        if {[lsearch -exact $::env(TAPPED) [[$inst getMaster] getName]] < 0} { continue }
+        if {$k >= [llength $dbl]} { error "tapped cells: more instances than double rows" }
+        lassign [lindex $dbl $k] y x orient
+        # every other double row: a bank's rows must not touch the next bank's
+        incr k 2
+        $inst setOrient $orient
+        $inst setLocation $x $y
+        $inst setPlacementStatus FIRM
+        set bb [$inst getBBox]
+        foreach t [$block getInsts] {
+            if {[[$t getMaster] getName] ne "sky130_fd_sc_hd__tapvpwrvgnd_1"} { continue }
+            set tb [$t getBBox]
+            if {[$tb xMin] < [$bb xMax] && [$tb xMax] > [$bb xMin]
+                && [$tb yMin] < [$bb yMax] && [$tb yMax] > [$bb yMin]} {
+                odb::dbInst_destroy $t
+            }
+        }
+        puts "tapped: [$inst getName] at ([expr {$x / 1000.0}], [expr {$y / 1000.0}]) $orient"
+    }
 }
 
 # ---------------------------------------------------------------- place

@@ -4,14 +4,14 @@ Written by `python -m iris_weave.block` from the run below; every number is read
 
 ## Tile
 
-Cells of the library and drafts in the tile: c2mff_1, cfglat_1, lut2_1, rmux4_1, rtbuf_2, saff_1, sbpass_1, sdynff_1, tgff_1 (drafts: none). 15 configuration latches, LUT2 (kit mux4) + invert bit (kit xor2), 4 user-data flops, latency 3 clock edges. Route from the last flop to `q` (a buffer) through rtbuf_2 (driver, u_drv0, on when cfg[5] = 1) -> sbpass_1 (switch, u_sw1, on when cfg[6] = 1): a tri-state driver drives a routing track, a switch-box pass gate joins it to the next track segment, each controlled by a configuration latch. Logic cells observed on obs[]: lut2_1, rmux4_1. 
+Cells of the library and drafts in the tile: c2mff_1, cfgbank8_1, cfglat_1, lut2_1, rmux4_1, rtbuf_2, saff_1, sbpass_1, sdynff_1, tgff_1 (drafts: none). 17 configuration latches, LUT2 (kit mux4) + invert bit (kit xor2), 4 user-data flops, latency 3 clock edges. Route from the last flop to `q` (a buffer) through rtbuf_2 (driver, u_drv0, on when cfg[5] = 1) -> sbpass_1 (switch, u_sw1, on when cfg[6] = 1): a tri-state driver drives a routing track, a switch-box pass gate joins it to the next track segment, each controlled by a configuration latch. Logic cells observed on obs[]: lut2_1, rmux4_1. 
 
 | figure | value |
 |---|---|
-| die | 43.30 x 43.30 um = 1874.9 um2 |
-| core area | 1471.4 um2 |
-| cell area (openroad report_design_area) | 561 um2 |
-| utilisation | 38 % (floorplan target 35 %) |
+| die | 44.38 x 44.38 um = 1969.1 um2 |
+| core area | 1524.0 um2 |
+| cell area (openroad report_design_area) | 588 um2 |
+| utilisation | 39 % (floorplan target 35 %) |
 | detailed-route violations | 0 |
 | antenna check (openroad check_antennas), nets violating | 0 |
 | check_power_grid VPWR / VGND | pass / pass |
@@ -24,7 +24,8 @@ Power: met1 follow-pin rails (0.48 um) and met4 straps (1.6 um, 12 um pitch, the
 | library | cell | count |
 |---|---|---|
 | iris_weave | c2mff_1 | 1 |
-| iris_weave | cfglat_1 | 15 |
+| iris_weave | cfgbank8_1 | 2 |
+| iris_weave | cfglat_1 | 1 |
 | iris_weave | lut2_1 | 1 |
 | iris_weave | rmux4_1 | 1 |
 | iris_weave | rtbuf_2 | 1 |
@@ -32,17 +33,17 @@ Power: met1 follow-pin rails (0.48 um) and met4 straps (1.6 um, 12 um pitch, the
 | iris_weave | sbpass_1 | 1 |
 | iris_weave | sdynff_1 | 1 |
 | iris_weave | tgff_1 | 1 |
-| iris_weave | **total** | 23 |
+| iris_weave | **total** | 11 |
 | sky130_fd_sc_hd | sky130_fd_sc_hd__buf_2 | 2 |
 | sky130_fd_sc_hd | sky130_fd_sc_hd__mux4_1 | 1 |
 | sky130_fd_sc_hd | sky130_fd_sc_hd__xor2_1 | 1 |
 | sky130_fd_sc_hd | **total** | 4 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_1 | 34 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_2 | 19 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_4 | 30 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_8 | 67 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__tapvpwrvgnd_1 | 16 |
-| sky130_fd_sc_hd (tap/fill) | **total** | 166 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_1 | 14 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_2 | 17 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_4 | 15 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_8 | 80 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
+| sky130_fd_sc_hd (tap/fill) | **total** | 140 |
 
 ## Timing (OpenSTA in openroad 26Q2)
 
@@ -50,14 +51,14 @@ Clock `clk` 10.0 ns, propagated (no clock tree: the port drives the flops direct
 
 | corner | clock (endpoints) | worst setup slack | path | worst hold slack | path |
 |---|---|---|---|---|---|
-| tt (tt_025C_1v80) | clk (flops, output) | +5.387 ns | u_cfg10/Q -> obs[0] | +0.118 ns | u_r1/Q -> u_r2/D |
-| tt (tt_025C_1v80) | cfg_we (config latches) | +0.000 ns | cfg_d[7] -> u_cfg7/D | +6.754 ns | cfg_d[10] -> u_cfg10/D |
-| ss (ss_100C_1v60) | clk (flops, output) | +5.013 ns | u_cfg10/Q -> obs[0] | +0.212 ns | u_r1/Q -> u_r2/D |
-| ss (ss_100C_1v60) | cfg_we (config latches) | +0.000 ns | cfg_d[7] -> u_cfg7/D | +6.549 ns | cfg_d[10] -> u_cfg10/D |
+| tt (tt_025C_1v80) | clk (flops, output) | +5.346 ns | u_cfg2/Q3 -> obs[1] | +0.269 ns | u_r1/Q -> u_r2/D |
+| tt (tt_025C_1v80) | cfg_we (config latches) | +0.000 ns | cfg_d[10] -> u_cfg2/D1 | +6.686 ns | cfg_d[4] -> u_cfg0/D4 |
+| ss (ss_100C_1v60) | clk (flops, output) | +4.947 ns | u_cfg2/Q3 -> obs[1] | +0.518 ns | u_r1/Q -> u_r2/D |
+| ss (ss_100C_1v60) | cfg_we (config latches) | +0.000 ns | cfg_d[10] -> u_cfg2/D1 | +6.467 ns | cfg_d[4] -> u_cfg0/D4 |
 
-`cfg_we` is declared a clock of the same period and edges as `clk` (the latches' GATE); paths from the latches to the flops are timed across the two clocks, no false paths. A transparent latch borrows time, so its setup slack reads 0: largest borrow seen 1.643 ns of at most 4.77 ns allowed.
+`cfg_we` is declared a clock of the same period and edges as `clk` (the latches' GATE); paths from the latches to the flops are timed across the two clocks, no false paths. A transparent latch borrows time, so its setup slack reads 0: largest borrow seen 1.834 ns of at most 4.938 ns allowed.
 
-Pass gates: the Liberty of a pass cell has no timing arcs (a bidirectional transmission gate; its DC on-resistance and off-leakage are signed off in the library flow instead), so a path ends at the pass gate's track pin and the segment after it, to `q`, is not timed: `q` is an unconstrained endpoint by construction. Latest arrival at the pass-gate pins (unconstrained paths): ss u_sw1/T0 2.778 ns from u_cfg5/Q; tt u_sw1/T0 2.495 ns from u_cfg5/Q.
+Pass gates: the Liberty of a pass cell has no timing arcs (a bidirectional transmission gate; its DC on-resistance and off-leakage are signed off in the library flow instead), so a path ends at the pass gate's track pin and the segment after it, to `q`, is not timed: `q` is an unconstrained endpoint by construction. Latest arrival at the pass-gate pins (unconstrained paths): ss u_sw1/T0 2.851 ns from u_cfg0/Q5; tt u_sw1/T0 2.537 ns from u_cfg0/Q5.
 
 Unconstrained endpoints reported by OpenSTA: q.
 
@@ -80,12 +81,12 @@ The simulation uses the library's Verilog models with their specify blocks (iver
 
 | stage | seconds |
 |---|---|
-| views (GDS, draft LEF, tile.v) | 3.4 |
-| place and route (openroad) | 27.4 |
-| sta tt+ss (openroad) | 1.2 |
-| merge GDS (klayout) | 3.9 |
-| Magic DRC + extraction | 13.4 |
-| KLayout DRC | 7.6 |
-| netgen LVS | 0.8 |
-| gate-level simulation | 0.2 |
-| **total** | 58.1 |
+| views (GDS, draft LEF, tile.v) | 17.1 |
+| place and route (openroad) | 26.5 |
+| sta tt+ss (openroad) | 1.8 |
+| merge GDS (klayout) | 3.7 |
+| Magic DRC + extraction | 14.2 |
+| KLayout DRC | 6.6 |
+| netgen LVS | 0.7 |
+| gate-level simulation | 0.1 |
+| **total** | 70.7 |
