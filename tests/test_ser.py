@@ -10,9 +10,11 @@ import re
 import pytest
 
 from iris_weave import paths, tech
+from iris_weave.charz import flopbench as fb
 from iris_weave.charz import ser
 
 TT = tech.CORNERS["tt_025C_1v80"]
+SS = tech.CORNERS["ss_100C_1v60"]
 CI_CELL, CI_NODE, CI_PHASE = "tgff_1", "M", 1     # master node while the master holds
 COARSE = 0.10                                      # CI bisection resolution (10 %)
 
@@ -54,7 +56,7 @@ def test_injected_charge_matches_the_model(tgff, tmp_path):
     window = 3e-9
     q_model = 20e-15
     ip = ser.ipeak_of(q_model)
-    td = ser.strike_time(1)
+    td = tgff.strike_time(1)
     with ser.Session(tgff, TT, tmp_path) as s:
         k = tgff.nodes.index(CI_NODE)
         s.cmd("\n".join([f"alterparam dv={TT.vdd:g}", f"alterparam td={td:.9g}"]
@@ -85,8 +87,8 @@ def test_one_node_bisected(ci_case, tgff, tmp_path):
     assert 1e-15 < c.hi < ser.Q_MAX and c.tf is not None and 0 < c.tf < 2e-9
     # the two ends, simulated again: hi flips Q at the next sample, lo does not
     with ser.Session(tgff, TT, tmp_path) as s:
-        assert ser._flipped(s.run(c, c.hi), c, TT.vdd)[0]
-        assert not ser._flipped(s.run(c, c.lo), c, TT.vdd)[0]
+        assert ser._flipped(s.run(c, c.hi), c, tgff, TT.vdd)[0]
+        assert not ser._flipped(s.run(c, c.lo), c, tgff, TT.vdd)[0]
     r = ser.case_record(c)
     assert r["flip"] == "1-to-0" and r["qcrit_fC"] <= r["q_pulse_fC"]
 
@@ -159,8 +161,9 @@ def test_bank_node_flips_only_its_own_bit(tmp_path):
     assert c.status == "done", c
     with ser.Session(d, TT, tmp_path / "s") as s:
         w = s.run(c, c.hi)
-    assert ser._flipped(w, c, TT.vdd, "Q3")[0]
-    assert not any(ser._flipped(w, c, TT.vdd, q)[0] for _, q in d.bits if q != "Q3")
+    assert ser._flipped(w, c, d, TT.vdd, "Q3")[0]
+    assert ser._flipped(w, c, d, TT.vdd)[0]                 # the default output: its bit's
+    assert not any(ser._flipped(w, c, d, TT.vdd, q)[0] for _, q in d.bits if q != "Q3")
 
 
 def test_bank_node_without_a_bit_number_is_an_error():
@@ -170,3 +173,125 @@ def test_bank_node_without_a_bit_number_is_an_error():
         d.output("L3")
     with pytest.raises(ser.SerError, match="LX names no bit"):
         d.output("LX")
+
+
+# --------------------------------------------------------------------------
+# The clock rule: a cell's stated clock_hold is honoured
+# --------------------------------------------------------------------------
+def _clock_of_deck(text: str, pin: str) -> tuple[float, float, float, float]:
+    """(first rising 50 % point, high time, low time, period) of the deck's
+    clock source, read back from its PULSE card."""
+    m = re.search(rf"^Vclk {pin} 0 PULSE\(([^)]*)\)", text, re.M)
+    assert m, f"no clock source on {pin}"
+    v0, v1, td, tr, tf, pw, per = (float(x) for x in m.group(1).split())
+    assert v0 == 0 and v1 > 0
+    assert (tr, tf) == pytest.approx((fb.RAMP, fb.RAMP), rel=1e-5)    # printed to 6 digits
+    high = pw + (tr + tf) / 2
+    return td + tr / 2, high, per - high, per
+
+
+def _stated_clock_hold(cell: str) -> float:
+    d = json.loads((paths.CELLS / cell / "definition.json").read_text())
+    return d.get("liberty", {}).get("clock_hold_ns", 0.0) * 1e-9
+
+
+def test_clock_hold_is_honoured_and_other_cells_keep_the_2ns_bench():
+    """sdynff_1 states clock_hold_ns = 1.0: its bench keeps the clock high at
+    least clock_hold + STRIKE_DELAY (strikes and sample follow that clock);
+    dfxtp_1 and tgff_1 state none and keep the flop bench's 2 ns clock exactly."""
+    hold = _stated_clock_hold("sdynff_1")
+    assert hold == pytest.approx(1.0e-9)
+    d = ser.dut("sdynff_1")
+    assert d.clock_hold == pytest.approx(hold)
+    rise, high, low, per = _clock_of_deck(ser.deck(d, SS), "CLK")
+    assert high >= hold + ser.STRIKE_DELAY - 0.01e-12       # the card's 6 digits: 0.003 ps
+    assert high > fb.PERIOD / 2 and low == pytest.approx(fb.PERIOD / 2)
+    assert per == pytest.approx(d.period) and high == pytest.approx(d.high)
+    # the bench's times are those of this clock: CLK=1 strike inside the high
+    # phase, CLK=0 strike after the falling edge, sample at the next rising edge
+    e1 = rise + per
+    assert d.edge(1) == pytest.approx(e1)
+    assert d.strike_time(1) == pytest.approx(e1 + ser.STRIKE_DELAY)
+    assert d.strike_time(1) < e1 + high
+    assert d.strike_time(0) == pytest.approx(e1 + high + ser.STRIKE_DELAY)
+    assert d.sample == pytest.approx(e1 + per) and d.tstop > d.sample
+    for cell in (ser.KIT_FLOP, "tgff_1"):
+        k = ser.dut(cell)
+        assert k.clock_hold == 0
+        text = ser.deck(k, SS)
+        assert fb.clock_source(SS.vdd).replace("Vclk clk 0", "Vclk CLK 0") in text, cell
+        rise, high, low, per = _clock_of_deck(text, "CLK")
+        assert (high, low, per) == pytest.approx((1e-9, 1e-9, 2e-9))
+        assert (k.edge(1), k.sample) == pytest.approx((fb.edge(1), fb.edge(2)))
+
+
+def test_clock_rule():
+    assert ser.bench_high(0.0) == fb.PERIOD / 2
+    assert ser.bench_high(0.5e-9) == fb.PERIOD / 2          # short enough: 2 ns bench
+    assert ser.bench_high(1.0e-9) == pytest.approx(1.0e-9 + ser.STRIKE_DELAY)
+    assert ser.bench_high(2.0e-9) == pytest.approx(2.0e-9 + ser.STRIKE_DELAY)
+    assert ser.clock_hold_of(ser.KIT_FLOP) == 0 and ser.clock_hold_of("cfgbank8_1") == 0
+    assert ser.clock_record(1e-9) == {"clock_hold_ps": 1000.0, "clock_high_ps": 1250.0,
+                                      "clock_period_ps": 2250.0}
+
+
+def test_sdynff_output_settles_while_the_clock_is_held(tmp_path):
+    """What clock_hold means, simulated at ss_100C_1v60 (where Q rises about
+    1 ns after the edge): without a strike, a 1 written at edge 0 has Q at the
+    rail (>= 0.9 vdd) before the clock falls, and Q holds it at the CLK=0
+    strike time and at the sample (the state the CLK=0 1-to-0 rows strike).
+    With the 2 ns bench (falling edge 1 ns after the rising one) Q was still
+    near mid-rail at the falling edge."""
+    d = ser.dut("sdynff_1")
+    c = ser.Case("QI", 0, 1)
+    with ser.Session(d, SS, tmp_path) as s:
+        w = s.run(c, 0.0)
+    q = w["v(q)"]
+    fall0 = d.edge(0) + d.high
+    assert fb.value_at(w.t, q, fall0) >= 0.9 * SS.vdd
+    assert fb.logic(fb.value_at(w.t, q, d.strike_time(0)), SS.vdd) == 1
+    assert not ser._flipped(w, c, d, SS.vdd)[0]
+
+
+def test_keep_refuses_a_cell_measured_with_another_clock(tmp_path):
+    """--keep carries a cell over only when its recorded clock is the one the
+    rule gives it now (a record without one was made on the 2 ns bench)."""
+    old = json.loads(ser.REPORT_JSON.read_text())
+    assert old["cells"]["sdynff_1"]["clock_high_ps"] == 1250.0
+    bad = json.loads(json.dumps(old))
+    for k in ("clock_hold_ps", "clock_high_ps", "clock_period_ps"):
+        del bad["cells"]["sdynff_1"][k]                # as before the rule: 2 ns bench
+    out = tmp_path / "q.json"
+    out.write_text(json.dumps(bad))
+    with pytest.raises(ser.SerError, match="sdynff_1 was measured with the clock"):
+        ser.run([], out_json=out, keep=True)
+    del bad["cells"]["sdynff_1"]
+    for k in ("clock_hold_ps", "clock_high_ps", "clock_period_ps"):
+        bad["cells"]["tgff_1"].pop(k, None)            # 2 ns bench: still right for tgff_1
+    out.write_text(json.dumps(bad))
+    assert "tgff_1" in ser.run([], out_json=out, keep=True)["cells"]
+    bad["cells"]["tgff_1"].update(ser.clock_record(1e-9))   # a clock tgff_1 does not get
+    out.write_text(json.dumps(bad))
+    with pytest.raises(ser.SerError, match="tgff_1 was measured with the clock"):
+        ser.run([], out_json=out, keep=True)
+
+
+def test_committed_report_is_the_writers():
+    """reports/qcrit.md is what report() writes from reports/qcrit.json, and its
+    bench paragraph states the clock rule and sdynff_1's clock."""
+    data = json.loads(ser.REPORT_JSON.read_text())
+    text = ser.REPORT_MD.read_text()
+    assert ser.report(data) == text
+    assert "Clock rule:" in text
+    assert "sdynff_1 1 ns, clock 1.25 ns high, 2.25 ns period" in text
+
+
+def test_run_time_of_carried_over_tables():
+    """--keep nests the earlier runs' seconds; the report lists every run."""
+    res = {"seconds": {"this run": 873, "earlier": {"this run": 635, "earlier": 3770}},
+           "cpus": 8, "jobs": 3}
+    assert ser.run_seconds(res["seconds"]) == [873, 635, 3770]
+    assert ser.run_time_text(res) == ("873 s on 8 cores, 3 ngspice processes at once for the "
+                                      "cells of the last run, earlier cells carried over from "
+                                      "runs of 635 s and 3770 s")
+    assert ser.run_time_text({"seconds": 40, "cpus": 2}) == "40 s on 2 cores"

@@ -11,6 +11,18 @@ up (the stored value is read from the unstruck run at the strike time).
 Bench (flopbench conditions: 2 ns clock, 100 ps slew, 9 fF on Q), on the
 Magic C-extracted netlist, flattened so the sources reach internal nets:
 
+* Clock: low for PERIOD/2 = 1 ns from t=0, then high for ``Dut.high`` and low
+  for 1 ns again (50 % points, ``fb.RAMP`` ramps).  ``Dut.high`` is the flop
+  bench's PERIOD/2 = 1 ns, unless the cell's definition.json states
+  ``liberty.clock_hold_ns`` (its clocked output stage needs the clock active
+  that long after an edge, as sdynff_1's 1.0 ns) and clock_hold +
+  STRIKE_DELAY is longer: then the clock stays high that long (sdynff_1:
+  1.25 ns high, a 2.25 ns period).  Clock rule: high = max(PERIOD/2,
+  clock_hold + STRIKE_DELAY), low = PERIOD/2.  The cell's output has its
+  clock_hold to settle after the edge and the bench's usual STRIKE_DELAY of
+  margin before the falling edge, as before any strike.  The low phase (the
+  CLK=0 strike-to-sample window) is the same for every cell; cells without
+  clock_hold and the kit cells keep exactly the 2 ns flop bench.
 * D is held at the stored value ``data`` from t=0; clock edges 0 and 1 store
   it (Q must sit at the data rail when the strike starts).
 * Strike points (``td``): ``STRIKE_DELAY`` after the clock's rising edge 1
@@ -56,6 +68,7 @@ TAU_B = 10e-12           # ion-track establishment time constant (eq. 2)
 Q_MIN, Q_MAX = 0.01e-15, 100e-15   # search range of the whole pulse charge
 RESOLUTION = 0.01        # bisection stops at hi/lo <= 1 + RESOLUTION
 STRIKE_DELAY = 0.25e-9   # strike this long after the clock's 50 % crossing
+LOW = fb.PERIOD / 2      # clock-low time of every bench (the high time: bench_high)
 KIT_FLOP = fb.KIT_FLOP
 KIT_LATCH = "sky130_fd_sc_hd__dlxtp_1"
 KIT_OF = {"flop": KIT_FLOP, "latch": KIT_LATCH}
@@ -172,6 +185,40 @@ class Dut:
     bits: list[tuple[str, str]] = field(default_factory=lambda: [("D", "Q")])
     # a multi-bit cell (bank): every data pin takes the same value; a node
     # belongs to the bit of its trailing number (L3 -> Q3)
+    clock_hold: float = 0.0  # s: definition.json liberty.clock_hold_ns (kit cells: 0)
+
+    # clock of this cell's bench (module text: the clock rule)
+    @property
+    def high(self) -> float:
+        """Clock active (high) time, 50 % to 50 %."""
+        return bench_high(self.clock_hold)
+
+    @property
+    def period(self) -> float:
+        return self.high + LOW
+
+    def edge(self, k: int) -> float:
+        """50 % crossing of the k-th rising clock edge."""
+        return LOW + k * self.period + fb.RAMP / 2
+
+    def strike_time(self, phase: int) -> float:
+        """Strike start: STRIKE_DELAY after rising edge 1 (phase 1) or after the
+        falling edge that follows it (phase 0)."""
+        return self.edge(1) + (0 if phase else self.high) + STRIKE_DELAY
+
+    @property
+    def sample(self) -> float:
+        """When Q is judged: the 50 % point of the next rising edge (edge 2)."""
+        return self.edge(2)
+
+    @property
+    def tstop(self) -> float:
+        return self.sample + 0.05e-9
+
+    def clock_source(self, vdd: float) -> str:
+        r = fb.RAMP
+        return (f"Vclk {self.clock} 0 PULSE(0 {vdd} {LOW:.6g} {r:.6g} {r:.6g} "
+                f"{self.high - r:.6g} {self.period:.6g})")
 
     def output(self, node: str) -> str:
         """The output pin a strike at ``node`` can flip."""
@@ -182,6 +229,28 @@ class Dut:
             raise SerError(f"{self.name}: storage node {node} names no bit (a bank's storage "
                            f"nodes end with their bit number, 0..{len(self.bits) - 1})")
         return self.bits[int(m.group(1))][1]
+
+
+def bench_high(clock_hold: float) -> float:
+    """The clock rule: the bench's clock-high time for a cell that states
+    ``clock_hold`` (0: none) -- PERIOD/2, or clock_hold + STRIKE_DELAY when longer."""
+    return max(fb.PERIOD / 2, clock_hold + STRIKE_DELAY)
+
+
+def clock_hold_of(name: str) -> float:
+    """liberty.clock_hold_ns of a cell's definition.json in seconds (0 when
+    absent; the kit cells state none)."""
+    if name.startswith("sky130_fd_sc_hd__"):
+        return 0.0
+    try:
+        cell = cellsrc.load_any(name)
+    except cellsrc.CellSourceError as e:
+        raise SerError(str(e)) from None
+    v = (cell.extra.get("liberty") or {}).get("clock_hold_ns", 0.0)
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0:
+        raise SerError(f"{cell.folder / 'definition.json'}: liberty.clock_hold_ns must be "
+                       f"a number >= 0, not {v!r}")
+    return float(v) * 1e-9
 
 
 def storage_cells() -> list[str]:
@@ -229,7 +298,7 @@ def dut(name: str) -> Dut:
         raise SerError(str(e)) from None
     clock = next(p for p in CLOCK_PINS if p in cell.pins)
     d = Dut(name, cell.function, clock, _own_extraction(cell), list(cell.storage),
-            "definition.json (labelled in the layout)")
+            "definition.json (labelled in the layout)", clock_hold=clock_hold_of(name))
     if cell.bits:
         d.bits = [tuple(b) for b in cell.bits]
         for n in d.nodes:
@@ -276,14 +345,6 @@ class Case:
         return f"{self.node}/CLK={self.phase}/{'1-to-0' if self.data else '0-to-1'}"
 
 
-def strike_time(phase: int) -> float:
-    return fb.edge(1) + (0 if phase else fb.PERIOD / 2) + STRIKE_DELAY
-
-
-SAMPLE = fb.edge(2)
-TSTOP = SAMPLE + 0.05e-9
-
-
 def deck(dut: Dut, corner: tech.Corner, keeper_m: float | None = None) -> str:
     """The circuit (no .control): sources take their values from .param."""
     nodes = [_net(n) for n in dut.nodes]
@@ -293,7 +354,7 @@ def deck(dut: Dut, corner: tech.Corner, keeper_m: float | None = None) -> str:
          ".param dv=0 td=1n " + " ".join(f"ip{k}=0" for k in range(len(nodes))),
          f".temp {corner.temp}", ".option method=gear",
          f"Vpwr VPWR 0 {vdd}", f"Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0",
-         fb.clock_source(vdd).replace("Vclk clk 0", f"Vclk {dut.clock} 0"),
+         dut.clock_source(vdd),
          ]
     for d, q in dut.bits:
         L += [f"V{d} {d} 0 {{dv}}", f"Cload{q} {q} 0 {fb.LOAD:.6g}"]
@@ -339,13 +400,13 @@ class Session:
     def run(self, c: "Case", q: float) -> fb.Wave:
         """One transient: case c struck with the whole-pulse charge q."""
         L = [f"alterparam dv={c.data * self.corner.vdd:g}",
-             f"alterparam td={strike_time(c.phase):.9g}"]
+             f"alterparam td={self.dut.strike_time(c.phase):.9g}"]
         for k, n in enumerate(self.dut.nodes):
             L.append(f"alterparam ip{k}={(c.sign * ipeak_of(q) if n == c.node else 0):.9g}")
         out = self.wd / "p.dat"
         if out.exists():
             out.unlink()
-        L += ["reset", f"tran 1p {TSTOP:.9g} 0 {fb.TMAX:.3g}", f"wrdata {out} {self.vecs}",
+        L += ["reset", f"tran 1p {self.dut.tstop:.9g} 0 {fb.TMAX:.3g}", f"wrdata {out} {self.vecs}",
               "destroy all"]
         self.cmd("\n".join(L))
         return fb.read_wave(out)
@@ -364,13 +425,15 @@ class Session:
         self.close()
 
 
-def _flipped(w: fb.Wave, c: Case, vdd: float, out: str = "Q") -> tuple[bool, float | None]:
-    """Is ``out`` wrong at the sample, and when did it cross vdd/2 after the strike?"""
-    vq = w[f"v({out.lower()})"]
-    q = fb.value_at(w.t, vq, SAMPLE)
+def _flipped(w: fb.Wave, c: Case, dut: Dut, vdd: float,
+             out: str | None = None) -> tuple[bool, float | None]:
+    """Is ``out`` (default: the output of the struck node's bit) wrong at the
+    sample of ``dut``'s bench, and when did it cross vdd/2 after the strike?"""
+    vq = w[f"v({(out or dut.output(c.node)).lower()})"]
+    q = fb.value_at(w.t, vq, dut.sample)
     wrong = (q < vdd / 2) if c.data else (q > vdd / 2)
-    td = strike_time(c.phase)
-    tc = fb.crossing(w.t, vq, vdd / 2, not c.data, td, SAMPLE)
+    td = dut.strike_time(c.phase)
+    tc = fb.crossing(w.t, vq, vdd / 2, not c.data, td, dut.sample)
     return wrong, (tc - td if tc is not None else None)
 
 
@@ -378,18 +441,18 @@ def bisect(s: Session, c: Case, resolution: float = RESOLUTION) -> Case:
     """Geometric bisection of the pulse charge of one case (sign already set)."""
     vdd = s.corner.vdd
     out = s.dut.output(c.node)
-    fh, tfh = _flipped(s.run(c, c.hi), c, vdd, out)
+    fh, tfh = _flipped(s.run(c, c.hi), c, s.dut, vdd, out)
     if not fh:
         c.status = "none"
         return c
-    fl, tfl = _flipped(s.run(c, c.lo), c, vdd, out)
+    fl, tfl = _flipped(s.run(c, c.lo), c, s.dut, vdd, out)
     if fl:
         c.status, c.hi, c.tf = "below", c.lo, tfl
         return c
     c.tf = tfh
     while c.hi / c.lo > 1 + resolution:
         q = math.sqrt(c.hi * c.lo)
-        f, tf = _flipped(s.run(c, q), c, vdd, out)
+        f, tf = _flipped(s.run(c, q), c, s.dut, vdd, out)
         if f:
             c.hi, c.tf = q, tf
         else:
@@ -412,8 +475,9 @@ def qcrit(dut: Dut, corner: tech.Corner, workdir: Path, *, nodes: list[str] | No
             w = s.run(ref, 0.0)
             bad, q0 = False, st[1]
             for _, out in dut.bits:
-                q = fb.logic(fb.value_at(w.t, w[f"v({out.lower()})"], strike_time(st[0])), vdd)
-                if _flipped(w, ref, vdd, out)[0] or q != st[1]:
+                q = fb.logic(fb.value_at(w.t, w[f"v({out.lower()})"], dut.strike_time(st[0])),
+                             vdd)
+                if _flipped(w, ref, dut, vdd, out)[0] or q != st[1]:
                     bad, q0 = True, q
             for c in [c for c in cases if (c.phase, c.data) == st]:
                 if bad:     # this state cannot be struck: say so, keep the others
@@ -421,7 +485,7 @@ def qcrit(dut: Dut, corner: tech.Corner, workdir: Path, *, nodes: list[str] | No
                     c.why = (f"without a strike Q is not {st[1]} at the strike "
                              f"(Q={q0 if q0 is not None else 'mid-rail'}) or at the sample")
                     continue
-                v = fb.value_at(w.t, w[f"v({_net(c.node).lower()})"], strike_time(c.phase))
+                v = fb.value_at(w.t, w[f"v({_net(c.node).lower()})"], dut.strike_time(c.phase))
                 c.sign = 1.0 if v > vdd / 2 else -1.0
         for c in cases:
             if c.status == "open":
@@ -471,8 +535,8 @@ def run(names: list[str] | None = None, corners=tuple(tech.CORNERS), workers: in
     def one(job):
         n, cn, node = job
         wd = paths.BUILD / "ser" / n / cn / _net(node)
-        key = json.dumps([TAU_A, TAU_B, Q_MIN, Q_MAX, RESOLUTION, STRIKE_DELAY, SAMPLE,
-                          duts[n].pex.read_text()])
+        key = json.dumps([TAU_A, TAU_B, Q_MIN, Q_MAX, RESOLUTION, STRIKE_DELAY, fb.RAMP,
+                          duts[n].high, duts[n].period, duts[n].pex.read_text()])
         cache = wd / "result.json"
         if cache.is_file() and json.loads(cache.read_text())["key"] == key:
             return job, json.loads(cache.read_text())["records"]
@@ -485,7 +549,7 @@ def run(names: list[str] | None = None, corners=tuple(tech.CORNERS), workers: in
                  "cells": {}}
     for n, d in duts.items():
         res["cells"][n] = {"function": d.function, "nodes": d.nodes, "nodes_from": d.how,
-                           "corners": {cn: [] for cn in corners}}
+                           **clock_record(d.clock_hold), "corners": {cn: [] for cn in corners}}
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = [ex.submit(one, j) for j in jobs]
         for i, f in enumerate(as_completed(futs), 1):
@@ -502,6 +566,7 @@ def run(names: list[str] | None = None, corners=tuple(tech.CORNERS), workers: in
                                                  r["flip"]))
     res["seconds"] = round(time.time() - t0)
     res["cpus"] = os.cpu_count()
+    res["jobs"] = workers
     if keep and out_json.is_file():
         # cells measured by an earlier run and not by this one stay as they were
         old = json.loads(out_json.read_text())
@@ -511,11 +576,25 @@ def run(names: list[str] | None = None, corners=tuple(tech.CORNERS), workers: in
             raise SerError(f"{out_json}: made with other bench settings {same}; run every cell")
         for n, c in old["cells"].items():
             if n not in res["cells"]:
+                # its clock must still be the one the rule gives it (runs before
+                # the rule recorded none: every cell had the 2 ns bench)
+                was = {k: c.get(k, v) for k, v in clock_record(0.0).items()}
+                now = clock_record(clock_hold_of(n))
+                if was != now:
+                    raise SerError(f"{out_json}: {n} was measured with the clock {was}, the "
+                                   f"clock rule now gives {now}: measure it again (--cells {n})")
                 res["cells"][n] = c
-        res["seconds"] = {"this run": res["seconds"], "earlier": old.get("seconds")}
+        res["seconds"] = {"this run": res["seconds"], "earlier": run_seconds(old.get("seconds"))}
     out_json.parent.mkdir(parents=True, exist_ok=True)
     out_json.write_text(json.dumps(res, indent=1) + "\n")
     return res
+
+
+def clock_record(clock_hold: float) -> dict:
+    """The bench clock of a cell as reports/qcrit.json records it."""
+    h = bench_high(clock_hold)
+    return {"clock_hold_ps": round(clock_hold * 1e12, 3), "clock_high_ps": round(h * 1e12, 3),
+            "clock_period_ps": round((h + LOW) * 1e12, 3)}
 
 
 def summary(res: dict, cell: str, corner: str) -> dict:
@@ -561,13 +640,32 @@ PAPER = ("The study's 65 nm numbers (Table 1, most susceptible node, fC, 1-to-0 
          "bench.")
 
 
+def clock_rule_text(res: dict) -> str:
+    """The clock rule, and the clock of every cell of ``res`` that states clock_hold."""
+    held = [(n, c) for n, c in res["cells"].items() if c.get("clock_hold_ps")]
+    t = ("Clock rule: a cell whose definition.json states `liberty.clock_hold_ns` (its clocked "
+         "output stage needs the clock active that long after an edge) gets a clock that stays "
+         "high for clock_hold plus the strike delay "
+         f"({STRIKE_DELAY * 1e12:g} ps, the bench's settling margin before any strike) when that "
+         f"is longer than {LOW * 1e9:g} ns; the low phase stays {LOW * 1e9:g} ns, so the CLK=0 "
+         "strike-to-sample window is the same for every cell. ")
+    if held:
+        t += "Stated clock_hold: " + "; ".join(
+            f"{n} {c['clock_hold_ps'] / 1e3:g} ns, clock {c['clock_high_ps'] / 1e3:g} ns high, "
+            f"{c['clock_period_ps'] / 1e3:g} ns period" for n, c in held) + ". "
+    t += "Every other cell and the kit cells: the " if held else "Every cell: the "
+    return t + f"{fb.PERIOD * 1e9:g} ns clock. "
+
+
 def report(res: dict) -> str:
     corners = [cn for cn in tech.CORNERS if any(cn in c["corners"] for c in res["cells"].values())]
     L = ["# Critical charge of the storage nodes", "",
          "Written by `make ser` (`python -m iris_weave.charz.ser`, iris_weave/charz/ser.py); "
          "data in `reports/qcrit.json`. Every number below was measured by that run.", "",
          "Bench: the Magic C-extracted netlist (kit cells: extracted from the kit GDS by the "
-         "same flow), 2 ns clock (100 ps slew), 9 fF on Q, D held at the stored value. "
+         f"same flow), {fb.PERIOD * 1e9:g} ns clock ({LOW * 1e9:g} ns high, {LOW * 1e9:g} ns "
+         f"low, {fb.SLEW * 1e12:g} ps slew), 9 fF on Q, D held at the stored value. "
+         + clock_rule_text(res) +
          f"Strike: eq. (2), tau_a = {TAU_A * 1e12:g} ps, tau_b = {TAU_B * 1e12:g} ps, a current "
          "source from the node to ground pulling a node at 1 down and pushing a node at 0 up, "
          f"starting {STRIKE_DELAY * 1e12:g} ps after the second rising clock edge (CLK=1 rows) or "
@@ -620,12 +718,34 @@ def report(res: dict) -> str:
               if n.startswith("sky130_fd_sc_hd__")) + ". The same function finds "
           "M, MB, S, SB in tgff_1 and c2mff_1 and L, LB in cfglat_1 (tests/test_ser.py).", "",
           "## Context", "", PAPER, "",
-          "Run time of this table: " + (
-              f"{res['seconds']['this run']} s on {res.get('cpus')} cores for the cells of the "
-              f"last run, earlier cells carried over from a run of {res['seconds']['earlier']} s"
-              if isinstance(res.get("seconds"), dict) else
-              f"{res.get('seconds', 0)} s on {res.get('cpus')} cores") + ".", ""]
+          "Run time of this table: " + run_time_text(res) + ".", ""]
     return "\n".join(L)
+
+
+def run_seconds(sec) -> list[int]:
+    """Wall-clock seconds of the runs behind a table, newest first: ``seconds``
+    of reports/qcrit.json is a number, or {"this run": s, "earlier": ...} after
+    --keep (earlier: a number, a list, or such a dict again)."""
+    if sec is None:
+        return []
+    if isinstance(sec, dict):
+        return run_seconds(sec.get("this run")) + run_seconds(sec.get("earlier"))
+    if isinstance(sec, list):
+        return [x for v in sec for x in run_seconds(v)]
+    return [int(sec)]
+
+
+def run_time_text(res: dict) -> str:
+    runs = run_seconds(res.get("seconds", 0))
+    where = f"on {res.get('cpus')} cores" + (
+        f", {res['jobs']} ngspice processes at once" if res.get("jobs") else "")
+    if not isinstance(res.get("seconds"), dict):
+        return f"{runs[0] if runs else 0} s {where}"
+    t = f"{runs[0]} s {where} for the cells of the last run"
+    if len(runs) > 1:
+        t += (", earlier cells carried over from " + ("a run" if len(runs) == 2 else "runs")
+              + " of " + " and ".join(f"{x} s" for x in runs[1:]))
+    return t
 
 
 def main(argv=None) -> int:

@@ -2,14 +2,16 @@
 
 Written by `make ser` (`python -m iris_weave.charz.ser`, iris_weave/charz/ser.py); data in `reports/qcrit.json`. Every number below was measured by that run.
 
-Bench: the Magic C-extracted netlist (kit cells: extracted from the kit GDS by the same flow), 2 ns clock (100 ps slew), 9 fF on Q, D held at the stored value. Strike: eq. (2), tau_a = 200 ps, tau_b = 10 ps, a current source from the node to ground pulling a node at 1 down and pushing a node at 0 up, starting 250 ps after the second rising clock edge (CLK=1 rows) or the falling edge after it (CLK=0 rows; latches: GATE=0, their only holding state). Criterion: Q on the wrong side of vdd/2 at the 50 % point of the next rising clock edge (when it is next sampled). I_peak bisected geometrically to 1 % between 0.01 and 100 fC of pulse charge. Qcrit is eq. (3): the charge delivered from the strike to the flipping time t_f (Q's 50 % crossing, measured from the start of the strike) at the smallest flipping I_peak. `none` = no flip up to 100 fC (the node is not holding data in that phase).
+Bench: the Magic C-extracted netlist (kit cells: extracted from the kit GDS by the same flow), 2 ns clock (1 ns high, 1 ns low, 100 ps slew), 9 fF on Q, D held at the stored value. Clock rule: a cell whose definition.json states `liberty.clock_hold_ns` (its clocked output stage needs the clock active that long after an edge) gets a clock that stays high for clock_hold plus the strike delay (250 ps, the bench's settling margin before any strike) when that is longer than 1 ns; the low phase stays 1 ns, so the CLK=0 strike-to-sample window is the same for every cell. Stated clock_hold: sdynff_1 1 ns, clock 1.25 ns high, 2.25 ns period. Every other cell and the kit cells: the 2 ns clock. Strike: eq. (2), tau_a = 200 ps, tau_b = 10 ps, a current source from the node to ground pulling a node at 1 down and pushing a node at 0 up, starting 250 ps after the second rising clock edge (CLK=1 rows) or the falling edge after it (CLK=0 rows; latches: GATE=0, their only holding state). Criterion: Q on the wrong side of vdd/2 at the 50 % point of the next rising clock edge (when it is next sampled). I_peak bisected geometrically to 1 % between 0.01 and 100 fC of pulse charge. Qcrit is eq. (3): the charge delivered from the strike to the flipping time t_f (Q's 50 % crossing, measured from the start of the strike) at the smallest flipping I_peak. `none` = no flip up to 100 fC (the node is not holding data in that phase).
 
 ## Weakest node per cell
 
 | cell | corner | weakest 1-to-0 (fC) | weakest 0-to-1 (fC) | weakest | kit cell | ratio to the kit's weakest |
 |---|---|---|---|---|---|---|
-| sdynff_1 | tt_025C_1v80 | QI CLK=0: 15.01 | X CLK=1: 23.62 | QI | sky130_fd_sc_hd__dfxtp_1 | 1.17 |
-| sdynff_1 | ss_100C_1v60 | - | X CLK=1: 19.44 | X | sky130_fd_sc_hd__dfxtp_1 | 2.35 |
+| sdynff_1 | tt_025C_1v80 | QI CLK=0: 18.54 | X CLK=1: 25.98 | QI | sky130_fd_sc_hd__dfxtp_1 | 1.44 |
+| sdynff_1 | ss_100C_1v60 | QB CLK=0: 22.00 | X CLK=1: 21.09 | X | sky130_fd_sc_hd__dfxtp_1 | 2.55 |
+| cfgbank8_1 | tt_025C_1v80 | L4 CLK=0: 14.89 | L0 CLK=0: 27.37 | L4 | sky130_fd_sc_hd__dlxtp_1 | 1.18 |
+| cfgbank8_1 | ss_100C_1v60 | L4 CLK=0: 8.38 | LB6 CLK=0: 23.58 | L4 | sky130_fd_sc_hd__dlxtp_1 | 0.90 |
 | c2mff_1 | tt_025C_1v80 | S CLK=0: 18.15 | M CLK=1: 20.32 | S | sky130_fd_sc_hd__dfxtp_1 | 1.41 |
 | c2mff_1 | ss_100C_1v60 | S CLK=0: 14.33 | M CLK=1: 15.52 | S | sky130_fd_sc_hd__dfxtp_1 | 1.74 |
 | cfglat_1 | tt_025C_1v80 | L CLK=0: 16.78 | LB CLK=0: 28.20 | L | sky130_fd_sc_hd__dlxtp_1 | 1.33 |
@@ -29,26 +31,61 @@ flop; storage nodes from definition.json (labelled in the layout): X, XB, QI, QB
 
 | node | clock | corner | Qcrit 1-to-0 (fC) | t_f (ps) | Qcrit 0-to-1 (fC) | t_f (ps) |
 |---|---|---|---|---|---|---|
-| X | CLK=1 | tt_025C_1v80 | none <= 100 | - | 23.62 | 1119 |
-| X | CLK=1 | ss_100C_1v60 | none <= 100 | - | 19.44 | 1374 |
-| X | CLK=0 | tt_025C_1v80 | none <= 100 | - | 49.00 | 716 |
-| X | CLK=0 | ss_100C_1v60 | not measured | - | 36.24 | 745 |
-| XB | CLK=1 | tt_025C_1v80 | none <= 100 | - | 60.07 | 759 |
-| XB | CLK=1 | ss_100C_1v60 | none <= 100 | - | 40.82 | 1054 |
+| X | CLK=1 | tt_025C_1v80 | none <= 100 | - | 25.98 | 984 |
+| X | CLK=1 | ss_100C_1v60 | none <= 100 | - | 21.09 | 1609 |
+| X | CLK=0 | tt_025C_1v80 | none <= 100 | - | 48.28 | 571 |
+| X | CLK=0 | ss_100C_1v60 | none <= 100 | - | 34.64 | 685 |
+| XB | CLK=1 | tt_025C_1v80 | none <= 100 | - | 63.30 | 686 |
+| XB | CLK=1 | ss_100C_1v60 | none <= 100 | - | 44.92 | 960 |
 | XB | CLK=0 | tt_025C_1v80 | none <= 100 | - | none <= 100 | - |
-| XB | CLK=0 | ss_100C_1v60 | not measured | - | none <= 100 | - |
+| XB | CLK=0 | ss_100C_1v60 | none <= 100 | - | none <= 100 | - |
 | QI | CLK=1 | tt_025C_1v80 | none <= 100 | - | none <= 100 | - |
 | QI | CLK=1 | ss_100C_1v60 | none <= 100 | - | none <= 100 | - |
-| QI | CLK=0 | tt_025C_1v80 | 15.01 | 687 | 28.94 | 414 |
-| QI | CLK=0 | ss_100C_1v60 | not measured | - | 20.05 | 649 |
+| QI | CLK=0 | tt_025C_1v80 | 18.54 | 662 | 29.72 | 381 |
+| QI | CLK=0 | ss_100C_1v60 | 26.93 | 746 | 21.52 | 606 |
 | QB | CLK=1 | tt_025C_1v80 | none <= 100 | - | none <= 100 | - |
 | QB | CLK=1 | ss_100C_1v60 | none <= 100 | - | none <= 100 | - |
-| QB | CLK=0 | tt_025C_1v80 | 48.01 | 301 | 31.84 | 720 |
-| QB | CLK=0 | ss_100C_1v60 | not measured | - | 25.50 | 502 |
+| QB | CLK=0 | tt_025C_1v80 | 35.15 | 175 | 28.60 | 292 |
+| QB | CLK=0 | ss_100C_1v60 | 22.00 | 106 | 24.39 | 305 |
 
-Not measured (the unstruck bench fails the criterion, so no strike can be judged):
+## cfgbank8_1
 
-- 1-to-0 with the strike at CLK=0 (ss_100C_1v60): without a strike Q is not 1 at the strike (Q=mid-rail) or at the sample
+latch; storage nodes from definition.json (labelled in the layout): L0, L1, L2, L3, L4, L5, L6, L7, LB0, LB1, LB2, LB3, LB4, LB5, LB6, LB7.
+
+| node | clock | corner | Qcrit 1-to-0 (fC) | t_f (ps) | Qcrit 0-to-1 (fC) | t_f (ps) |
+|---|---|---|---|---|---|---|
+| L0 | GATE=0 | tt_025C_1v80 | 15.66 | 630 | 27.37 | 411 |
+| L0 | GATE=0 | ss_100C_1v60 | 8.85 | 697 | 24.31 | 626 |
+| L1 | GATE=0 | tt_025C_1v80 | 14.94 | 589 | 28.59 | 422 |
+| L1 | GATE=0 | ss_100C_1v60 | 8.46 | 702 | 25.56 | 650 |
+| L2 | GATE=0 | tt_025C_1v80 | 15.31 | 552 | 27.89 | 467 |
+| L2 | GATE=0 | ss_100C_1v60 | 8.86 | 706 | 24.18 | 687 |
+| L3 | GATE=0 | tt_025C_1v80 | 15.24 | 594 | 28.63 | 450 |
+| L3 | GATE=0 | ss_100C_1v60 | 8.58 | 730 | 25.14 | 705 |
+| L4 | GATE=0 | tt_025C_1v80 | 14.89 | 607 | 28.58 | 448 |
+| L4 | GATE=0 | ss_100C_1v60 | 8.38 | 699 | 25.14 | 655 |
+| L5 | GATE=0 | tt_025C_1v80 | 15.14 | 572 | 27.85 | 411 |
+| L5 | GATE=0 | ss_100C_1v60 | 8.55 | 713 | 24.86 | 646 |
+| L6 | GATE=0 | tt_025C_1v80 | 15.04 | 579 | 28.01 | 431 |
+| L6 | GATE=0 | ss_100C_1v60 | 8.48 | 717 | 24.79 | 675 |
+| L7 | GATE=0 | tt_025C_1v80 | 15.14 | 572 | 27.86 | 411 |
+| L7 | GATE=0 | ss_100C_1v60 | 8.56 | 714 | 24.86 | 646 |
+| LB0 | GATE=0 | tt_025C_1v80 | 43.09 | 274 | 29.49 | 645 |
+| LB0 | GATE=0 | ss_100C_1v60 | 36.57 | 403 | 23.67 | 724 |
+| LB1 | GATE=0 | tt_025C_1v80 | 44.11 | 317 | 30.87 | 695 |
+| LB1 | GATE=0 | ss_100C_1v60 | 34.91 | 381 | 24.81 | 636 |
+| LB2 | GATE=0 | tt_025C_1v80 | 44.44 | 298 | 28.49 | 529 |
+| LB2 | GATE=0 | ss_100C_1v60 | 38.39 | 475 | 23.61 | 706 |
+| LB3 | GATE=0 | tt_025C_1v80 | 43.68 | 292 | 30.26 | 683 |
+| LB3 | GATE=0 | ss_100C_1v60 | 36.07 | 408 | 23.94 | 637 |
+| LB4 | GATE=0 | tt_025C_1v80 | 40.97 | 271 | 30.44 | 720 |
+| LB4 | GATE=0 | ss_100C_1v60 | 35.10 | 386 | 24.45 | 698 |
+| LB5 | GATE=0 | tt_025C_1v80 | 43.54 | 290 | 29.22 | 549 |
+| LB5 | GATE=0 | ss_100C_1v60 | 36.07 | 408 | 23.94 | 681 |
+| LB6 | GATE=0 | tt_025C_1v80 | 46.61 | 347 | 29.93 | 674 |
+| LB6 | GATE=0 | ss_100C_1v60 | 35.62 | 393 | 23.58 | 612 |
+| LB7 | GATE=0 | tt_025C_1v80 | 43.54 | 290 | 29.20 | 548 |
+| LB7 | GATE=0 | ss_100C_1v60 | 36.03 | 406 | 23.93 | 679 |
 
 ## c2mff_1
 
@@ -168,4 +205,4 @@ The kit GDS carries no labels on internal nets. `storage_by_topology` reads the 
 
 The study's 65 nm numbers (Table 1, most susceptible node, fC, 1-to-0 / 0-to-1): TG-MSFF X 2.91 / 3.94, M-C2MOS-MSFF X 3.51 / 3.15, SD-FF X 6.70 / 4.35, SA-FF S 0.72 / 0.71 and R 0.22 / 1.85. Context only: another process, supply and bench.
 
-Run time of this table: 635 s on 8 cores for the cells of the last run, earlier cells carried over from a run of 3770 s.
+Run time of this table: 873 s on 8 cores for the cells of the last run, earlier cells carried over from runs of 635 s and 3770 s.
