@@ -84,25 +84,31 @@ def test_next_cells_drop_in_from_their_definitions(tmp_path):
     lat, ff = cells.load("cfglat_1"), cells.load("tgff_1")
     pins8 = {"GATE": "input", **{f"D{i}": "input" for i in range(8)}, **{f"Q{i}": "output" for i in range(8)}}
     pins4 = {"CLK": "input", **{f"D{i}": "input" for i in range(4)}, **{f"Q{i}": "output" for i in range(4)}}
-    bank = _variant(lat, name="cfgbank8_1", pins=pins8)
-    fbank = _variant(ff, name="sdynbank4_1", pins=pins4)
+    names = {c.name for c in base}
+    # a cell that is a library cell by now comes from cells/ (its own model), not as a variant
+    bank = [] if "cfgbank8_1" in names else [_variant(lat, name="cfgbank8_1", pins=pins8)]
+    fbank = [] if "sdynbank4_1" in names else [_variant(ff, name="sdynbank4_1", pins=pins4)]
     lut = cells.load_any("lut2_1")
-    extra = [] if lut.name in {c.name for c in base} else [lut]   # a library cell by now
-    t = T.build(base + [bank, fbank] + extra, timed)
+    extra = [] if lut.name in names else [lut]
+    t = T.build(base + bank + fbank + extra, timed)
     assert {"cfgbank8_1", "sdynbank4_1", "lut2_1"} <= set(t.instances.values())
     assert re.search(r"cfgbank8_1 \S+ \(\.GATE\(gate\)(, \.D\d\(cfg_d\[\d+\]\), \.Q\d\(cfg\[\d+\]\)){8}\);", t.verilog)
-    assert t.latency == sum(len(T.storage_bits(c, "CLK")) for c in base + [fbank] if c.function == "flop") - 1
+    assert t.latency == sum(len(T.storage_bits(c, "CLK")) for c in base + fbank if c.function == "flop") - 1
     o = [x for x in t.observed if x["cell"] == "lut2_1"]
     assert len(o) == 1 and o[0]["inputs"]["A"] == "a" and o[0]["inputs"]["B"] == "b"
     assert all(o[0]["inputs"][p].startswith("cfg[") for p in ("C0", "C1", "C2", "C3"))
-    # behavioural models of the banks for the RTL simulation
+    # behavioural models of the banks that are not library cells, for the RTL simulation
     models = tmp_path / "banks.v"
-    models.write_text(
-        "module cfgbank8_1(" + ", ".join(pins8) + ");\n input GATE;\n"
-        + "".join(f" input D{i}; output reg Q{i};\n always @(GATE or D{i}) if (GATE) Q{i} = D{i};\n" for i in range(8))
-        + "endmodule\nmodule sdynbank4_1(" + ", ".join(pins4) + ");\n input CLK;\n"
-        + "".join(f" input D{i}; output reg Q{i};\n always @(posedge CLK) Q{i} <= D{i};\n" for i in range(4))
-        + "endmodule\n")
+    text = ""
+    if bank:
+        text += ("module cfgbank8_1(" + ", ".join(pins8) + ");\n input GATE;\n"
+                 + "".join(f" input D{i}; output reg Q{i};\n always @(GATE or D{i}) if (GATE) Q{i} = D{i};\n" for i in range(8))
+                 + "endmodule\n")
+    if fbank:
+        text += ("module sdynbank4_1(" + ", ".join(pins4) + ");\n input CLK;\n"
+                 + "".join(f" input D{i}; output reg Q{i};\n always @(posedge CLK) Q{i} <= D{i};\n" for i in range(4))
+                 + "endmodule\n")
+    models.write_text(text)
     (tmp_path / "tile.v").write_text(t.verilog)
     v = {"tile": t, "cells": base + extra}
     r = B.simulate(v, tmp_path / "tile.v", out=tmp_path, extra=[models])
@@ -252,11 +258,13 @@ def test_lvs_matches(block):
 def test_lvs_catches_swapped_inputs(block):
     v = B.views()
     src = block["pnr"]["verilog_pg"].read_text()
-    a = re.search(r"cfglat_1 u_cfg0 \((.*?)\);", src, re.S).group(0)
-    assert ".D(cfg_d[0])" in a
-    bad_text = src.replace(a, a.replace(".D(cfg_d[0])", ".D(cfg_d[1])"))
-    b = re.search(r"cfglat_1 u_cfg1 \((.*?)\);", bad_text, re.S).group(0)
-    bad_text = bad_text.replace(b, b.replace(".D(cfg_d[1])", ".D(cfg_d[0])"))
+    # the first two configuration data connections (a bank's D0/D1 or two latches' D) swap nets
+    m = list(re.finditer(r"\.(D\d*)\((cfg_d\[\d+\])\)", src))
+    assert len(m) >= 2 and m[0].group(2) != m[1].group(2)
+    (a, b) = m[0], m[1]
+    bad_text = (src[:a.start()] + f".{a.group(1)}({b.group(2)})" + src[a.end():b.start()]
+                + f".{b.group(1)}({a.group(2)})" + src[b.end():])
+    assert bad_text != src
     bad = B.OUT / "fault" / "tile_swapped.v"
     bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text(bad_text)

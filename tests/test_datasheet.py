@@ -47,7 +47,7 @@ def test_datasheet_content(cell, gds_dir):
     sites = m.width // 460
     assert f"| width | {m.width / 1000:.3f} um = {sites} sites of 0.46 um |" in text
     assert f"| height | {m.height / 1000:.3f} um" in text
-    for p in list(c.pins) + list(cellsrc.POWER_PINS):
+    for p in list(c.pins) + list(c.power_pins):
         assert re.search(rf"^\| {p} \| ", text, re.M), p
 
 
@@ -189,11 +189,13 @@ def test_reader_on_kit_cells():
 
 # ---------------------------------------------------------------- function tables
 def test_state_tables():
-    lat = cellsrc.load(next(n for n in CELLS if cellsrc.load(n).function == "latch"))
+    lat = cellsrc.load(next(n for n in CELLS if cellsrc.load(n).function == "latch"
+                            and not cellsrc.load(n).bits))
     t = "\n".join(ds.STATE_TABLES["latch"](lat))
     assert "| GATE | D | Q (next) |" in t and "| 1 | 1 | 1 |" in t and "| 1 | 0 | 0 |" in t
     assert "| 0 | x | Q (holds) |" in t
-    ff = cellsrc.load(next(n for n in CELLS if cellsrc.load(n).function == "flop"))
+    ff = cellsrc.load(next(n for n in CELLS if cellsrc.load(n).function == "flop"
+                           and not cellsrc.load(n).bits))
     t = "\n".join(ds.STATE_TABLES["flop"](ff))
     assert "| rising | 1 | 1 |" in t and "| rising | 0 | 0 |" in t
 

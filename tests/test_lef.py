@@ -79,8 +79,12 @@ def test_macro_header_and_pins(cell, gds_dir):
     assert (m.pin("VPWR").use, m.pin("VGND").use) == ("POWER", "GROUND")
     assert list(m.pin("VPWR").layers) == list(m.pin("VGND").layers) == ["met1"]
     assert m.pin("VPWR").shape == m.pin("VGND").shape == "ABUTMENT"
-    assert (m.pin("VPB").use, list(m.pin("VPB").layers)) == ("POWER", ["nwell"])
-    assert (m.pin("VNB").use, list(m.pin("VNB").layers)) == ("GROUND", ["pwell"])
+    if "VPB" in c.power_pins:
+        assert (m.pin("VPB").use, list(m.pin("VPB").layers)) == ("POWER", ["nwell"])
+        assert (m.pin("VNB").use, list(m.pin("VNB").layers)) == ("GROUND", ["pwell"])
+    else:       # a cell with its own well taps: the wells are tied inside, like tapvpwrvgnd_1
+        assert c.extra.get("well_taps") and c.power_pins == ("VGND", "VPWR")
+    assert {p.name for p in m.pins} == set(c.pins) | set(c.power_pins)
     assert set(m.obs) == {"li1", "met1"}
     # every coordinate on the 0.005 um grid
     for v in re.findall(r"-?\d+\.\d+", text):

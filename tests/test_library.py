@@ -55,9 +55,24 @@ def test_on_template(cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_fits_between_taps(cell):
-    """A placed block has a tap every TAP_DISTANCE um: the cell must fit between two."""
+    """A placed block has a tap every TAP_DISTANCE um: the cell must fit between
+    two.  A cell with its own well taps (the banks: the block removes the kit
+    taps under it) must instead keep the same spacing itself: no point of it
+    farther than TAP_DISTANCE from one of its tap columns or from a neighbour's
+    tap beyond its edge (half a site)."""
     r = cell_result(cell)
-    assert r.width <= tech.TAP_DISTANCE - tech.HD_ROW.site
+    c = cells.load(cell)
+    if not c.extra.get("well_taps"):
+        assert c.power_pins == cells.POWER_PINS
+        assert r.width <= tech.TAP_DISTANCE - tech.HD_ROW.site
+        return
+    from iris_weave.layout import procedural
+    pl = procedural.load_source(c.folder / "layout.json", list(c.pins), list(c.storage))
+    xs = procedural.tap_xs(pl.rows)
+    assert xs, f"{cell}: well_taps but no tap column"
+    marks = [-tech.HD_ROW.site / 2] + sorted(xs) + [r.width + tech.HD_ROW.site / 2]
+    gaps = [b - a for a, b in zip(marks, marks[1:])]
+    assert max(gaps) <= tech.TAP_DISTANCE, (cell, marks)
 
 
 SEQUENTIAL = [c for c in CELLS if cells.load(c).function not in ("comb", "pass")]

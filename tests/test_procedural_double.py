@@ -312,6 +312,6 @@ def test_middle_rail_relabelled_vgnd_fails_lvs(double_cell):
     with pytest.raises(SignoffError, match="port VPWR missing"):
         _lvs(c, bad, "relabel")        # the flow's extraction refuses it
     # extracted with the ports the copy still has, LVS must fail
-    refused, r = _lvs(c, bad, "relabel", ports=list(c.pins) + ["VGND", "VNB", "VPB"])
+    refused, r = _lvs(c, bad, "relabel", ports=list(c.pins) + [p for p in c.power_pins if p != "VPWR"])
     assert refused is None
     assert not r.match, r.reason

@@ -265,16 +265,21 @@ def storage_cells() -> list[str]:
 
 
 def _own_extraction(cell: cellsrc.Cell) -> Path:
-    """Layout and Magic C extraction into build/signoff/ser_<cell>/ (no sign-off)."""
+    """Layout and Magic C extraction into build/signoff/ser_<cell>/ (no sign-off),
+    done afresh on every call: a netlist left from an earlier version of the
+    cell's sources must never be struck (it was: sdynff_1's ss rows once came
+    from its pre-change layout)."""
     from iris_weave import flow
     from iris_weave.signoff import extract
-    pex = paths.BUILD / "signoff" / f"ser_{cell.name}" / f"{cell.name}.pex.spice"
     with paths.lock(f"ser_{cell.name}"):
-        if not pex.is_file():
-            gds = flow.build_layout(cell, paths.BUILD / "ser" / f"{cell.name}.gds")
-            extract.extract(gds, cell.name, ports=list(cell.pins) + list(cell.power_pins),
-                            workname=f"ser_{cell.name}")
-    return pex
+        gds = flow.build_layout(cell, paths.BUILD / "ser" / f"{cell.name}.gds")
+        ext = extract.extract(gds, cell.name, ports=list(cell.pins) + list(cell.power_pins),
+                              workname=f"ser_{cell.name}")
+        # this process's own copy: another process may extract the cell again
+        snap = paths.BUILD / "ser" / "netlists" / f"{cell.name}.{os.getpid()}.pex.spice"
+        snap.parent.mkdir(parents=True, exist_ok=True)
+        snap.write_text(Path(ext.pex).read_text())
+    return snap
 
 
 def kit_storage(cell: str) -> list[str]:

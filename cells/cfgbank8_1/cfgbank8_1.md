@@ -104,7 +104,11 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 ## Soft errors
 
-Critical charge not measured (run `make ser`).
+Critical charge of the weakest storage node (eq. (3) of the soft-error study, charge delivered until Q flips; node, clock level at the strike, flip of Q) from `reports/qcrit.json` (`make ser`, method and every node in `reports/qcrit.md`).
+
+| quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| Qcrit, weakest storage node | fC | 14.89 (L4, GATE=0, 1-to-0) | 8.38 (L4, GATE=0, 1-to-0) |
 
 ## Compared with the kit
 

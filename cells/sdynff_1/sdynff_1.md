@@ -80,7 +80,7 @@ Critical charge of the weakest storage node (eq. (3) of the soft-error study, ch
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| Qcrit, weakest storage node | fC | 15.01 (QI, CLK=0, 1-to-0) | 19.44 (X, CLK=1, 0-to-1) |
+| Qcrit, weakest storage node | fC | 18.54 (QI, CLK=0, 1-to-0) | 21.09 (X, CLK=1, 0-to-1) |
 
 ## Compared with the kit
 
