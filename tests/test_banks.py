@@ -29,8 +29,7 @@ import shutil
 import pytest
 
 from iris_weave import cells, flow, paths
-from iris_weave.charz import functional, vectors
-from iris_weave.signoff import extract
+from iris_weave.charz import characterise, functional, vectors
 from latchup import abutment_drc
 
 BANKS = ["cfgbank8_1", "sdynbank4_1"]
@@ -44,14 +43,10 @@ def _cell(name: str) -> cells.Cell:
 
 
 def _pex(name: str) -> str:
+    """The cell's extraction, this worker's own copy (another worker may
+    extract the same cell again while this one's ngspice reads the netlist)."""
     if name not in _PEX:
-        c = _cell(name)
-        work = f"bankfn_{name}"
-        with paths.lock(work):
-            gds = flow.build_layout(c, paths.work("drafts", work) / f"{name}.gds")
-            ext = extract.extract(gds, name, ports=list(c.pins) + list(c.power_pins),
-                                  workname=work)
-        _PEX[name] = str(ext.pex)
+        _PEX[name] = str(characterise.extracted(name))
     return _PEX[name]
 
 

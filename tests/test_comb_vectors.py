@@ -134,3 +134,33 @@ def test_quiet_states_of_a_wide_mux_are_a_fixed_sample():
             for st in sts:
                 code = st["S0"] + 2 * st["S1"] + 4 * st["S2"]
                 assert code != k, (p, st)
+
+
+# ---------------------------------------------------------------- the bench's settle time
+def test_settle_ns_lengthens_the_arc_window(tmp_path):
+    """liberty.settle_ns (rmux8_2: its 0.8 ns delay at ss exceeds the default
+    0.6 ns wait) widens every measured event's window by the difference; a
+    value below the default, or not a number, is refused with the file named."""
+    import json
+    import shutil
+    from iris_weave.charz import stimuli
+    from iris_weave.charz.spec import DEFAULT_SETTLE, SpecError, from_cell
+    src = cells.load_any("rmux8_2")
+    stated = src.extra["liberty"].get("settle_ns")
+    assert stated is not None and stated * 1e-9 > DEFAULT_SETTLE
+    spec = from_cell(src)
+    arc = spec.arcs[0]
+    _, ev = stimuli.arc_point(spec, arc, 0.01, 0.0005)
+    spec.settle = DEFAULT_SETTLE
+    _, ev0 = stimuli.arc_point(spec, arc, 0.01, 0.0005)
+    for e, e0 in zip(ev, ev0):
+        assert abs((e.window - e0.window) - (stated * 1e-9 - DEFAULT_SETTLE)) < 1e-13   # s: float rounding of the summed times
+    for bad in (0.1, "1.5"):
+        d = tmp_path / f"rmux8_2_{str(bad).replace('.', '_')}"
+        shutil.copytree(src.folder, d / "rmux8_2")
+        f = d / "rmux8_2" / "definition.json"
+        js = json.loads(f.read_text())
+        js["liberty"]["settle_ns"] = bad
+        f.write_text(json.dumps(js))
+        with pytest.raises(SpecError, match="definition.json.*settle_ns"):
+            from_cell(cells.load("rmux8_2", root=d))

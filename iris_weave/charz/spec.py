@@ -53,6 +53,7 @@ DEFAULTS = {
     "latch": {"latch": {"enable": "GATE", "data_in": "D"}},
 }
 DEFAULT_MAX_CAP = 0.1   # pF
+DEFAULT_SETTLE = 0.6e-9  # s: fixed wait after an input event (liberty.settle_ns overrides)
 
 
 # --------------------------------------------------------------------------
@@ -215,6 +216,7 @@ class Spec:
     inouts: list[str] = field(default_factory=list)              # pass cells: track pins
     switch: tuple = ()                                           # pass cells: (a, b, on)
     clock_hold: float = 0.0     # s: the benches hold the clock active at least this long
+    settle: float = DEFAULT_SETTLE   # s: the benches' fixed wait after an input event
 
     def driven(self, out: str, vals: dict[str, int]) -> bool:
         """Is ``out`` driven (not floating) for these input values?"""
@@ -238,7 +240,7 @@ class Spec:
         sp = Spec(self.cell, [self.clock, d], [q], {q: "IQ"}, self.kind, self.clock,
                   self.clock_active, d, self.max_capacitance,
                   held=[p for p in self.inputs if p not in (self.clock, d)],
-                  clock_hold=self.clock_hold)
+                  clock_hold=self.clock_hold, settle=self.settle)
         sp.arcs = [a for a in self.arcs if a.output == q]
         return sp
 
@@ -255,6 +257,18 @@ def _pin_ref(s: str, where: str, inputs: list[str]) -> tuple[str, int]:
     if s not in inputs:
         raise SpecError(f"{where}: '{s}' is not an input pin ({inputs})")
     return s, active
+
+
+def _settle(lib: dict, where: str) -> float:
+    """liberty.settle_ns: the benches' fixed wait after an input event, for a
+    cell whose own delay at the slow corner exceeds DEFAULT_SETTLE (rmux8_2:
+    0.8 ns at ss_100C_1v60).  Never shorter than the default."""
+    v = lib.get("settle_ns")
+    if v is None:
+        return DEFAULT_SETTLE
+    if not isinstance(v, (int, float)) or v * 1e-9 < DEFAULT_SETTLE:
+        raise SpecError(f"{where}: liberty.settle_ns must be a number >= {DEFAULT_SETTLE * 1e9:g}")
+    return float(v) * 1e-9
 
 
 def from_cell(cell: cellsrc.Cell) -> Spec:
@@ -311,6 +325,7 @@ def from_cell(cell: cellsrc.Cell) -> Spec:
     sp.clock_hold = float(lib.get("clock_hold_ns", 0.0)) * 1e-9
     if sp.clock_hold < 0 or (sp.clock_hold and kind == "comb"):
         raise SpecError(f"{where}: clock_hold_ns must be >= 0 and on a sequential cell")
+    sp.settle = _settle(lib, where)
     if kind == "ff":
         g = lib["ff"]
         sp.clock, sp.clock_active = _pin_ref(g["clocked_on"], where + ": ff.clocked_on", inputs)

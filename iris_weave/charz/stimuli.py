@@ -10,15 +10,17 @@ import itertools
 from dataclasses import dataclass
 
 from .bench import RAMP_PER_SLEW, Point, Wave
-from .spec import Arc, Spec
+from .spec import DEFAULT_SETTLE, Arc, Spec
 
 R_EST = 25e3          # ohm: pessimistic output resistance, sizes the waiting times
-SETTLE = 0.6e-9       # s: minimum wait after an event
+SETTLE = DEFAULT_SETTLE   # s: minimum wait after an event (a cell may state a longer one)
 DEFAULT_RAMP = 0.05e-9 * RAMP_PER_SLEW   # ramp of pins that only set up a state
 
 
-def gap(ramp: float, load: float) -> float:
-    return SETTLE + 2 * ramp + 3 * R_EST * load
+def gap(ramp: float, load: float, settle: float = SETTLE) -> float:
+    """Wait after an input ramp: the cell's settle time (Spec.settle), both
+    ramps and three time constants of the load through R_EST."""
+    return settle + 2 * ramp + 3 * R_EST * load
 
 
 def tmax(ramp: float) -> float:
@@ -67,7 +69,7 @@ def capture(spec: Spec, s: Seq, iq: int, load: float = 0.0):
     returned the clock before Q had flipped at large loads (ss), the latch
     restored the old value and the measured edge then had nothing to move."""
     c, d, a = spec.clock, spec.data, spec.clock_active
-    g = max(gap(DEFAULT_RAMP, load), spec.clock_hold)
+    g = max(gap(DEFAULT_RAMP, load, spec.settle), spec.clock_hold)
     s.set(c, 1 - a)
     s.set(d, iq)
     s.set(c, a, wait=g)
@@ -77,7 +79,7 @@ def capture(spec: Spec, s: Seq, iq: int, load: float = 0.0):
 def arc_point(spec: Spec, arc: Arc, slew: float, load: float) -> tuple[Point, list[Event]]:
     """Two measured events on ``arc``: the output rises once and falls once."""
     ramp = slew * RAMP_PER_SLEW
-    g = gap(ramp, load)
+    g = gap(ramp, load, spec.settle)
     loads = {o: (load if o == arc.output else 0.0) for o in spec.outputs}
     events: list[Event] = []
     if arc.timing_type == "three_state_enable":
@@ -167,7 +169,7 @@ def quiet_toggle(spec: Spec, pin: str, slew: float, power_only: bool = False
     internal power is read, not its capacitance) every fourth of them
     (POWER_QUIET_STATES)."""
     ramp = slew * RAMP_PER_SLEW
-    g = gap(ramp, 0.0) + 1e-9
+    g = gap(ramp, 0.0, spec.settle) + 1e-9
     loads = {o: 0.0 for o in spec.outputs}
     out = []
     cases = []   # (initial values, iq or None, state label)

@@ -64,14 +64,18 @@ keeper margin of node X against worst-case leakage and an injected charge,
 the narrowest internal pulse, and a planted fault (keeper deleted) that the
 keeper test must catch. A pulsed flop's output stage is clocked, so its
 definition states `clock_hold_ns` (1.0 for sdynff_1): the characteriser holds
-the clock active at least that long around a measured edge.
+the clock active at least that long around a measured edge. A cell slower
+than the benches' fixed 0.6 ns wait after an input event states
+`settle_ns` (1.5 for rmux8_2, whose A->X delay at ss_100C_1v60 is about
+0.8 ns): every window of its characterisation is that much longer.
 
 Not in the library yet (`drafts/README.md`: signed off by the same stages,
 no Liberty, with what blocks each): `lut4_1` (4-input LUT; its
 characterisation, some 3300 simulations per corner at about 10 CPU-seconds
 each on the loaded machine, did not fit), `rmux8_2` (8:1 routing
-multiplexer; characterised at tt, the ss arc bench waits less than the cell's
-0.8 ns delay) and `sdynbank4_1` (four semi-dynamic flops on one pulse
+multiplexer: characterised at both corners, but its 31 sites do not fit
+between the kit's taps and OpenROAD finds no access point on pin A4; the
+layout must change first) and `sdynbank4_1` (four semi-dynamic flops on one pulse
 generator; characterised at tt, its transparency window at ss exceeds the
 2 ns search bracket).
 

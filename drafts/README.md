@@ -8,7 +8,7 @@ library's views (Liberty, LEF, datasheets) and the block leave it out.
 
 | cell | state | what blocks it |
 |---|---|---|
-| `rmux8_2` | routing multiplexer 8:1, drive 2, double height, 31 sites; DRC/LVS/XOR/function clean | Liberty at ss. tt characterised (5171 s on 3 ngspice processes; A0->X 0.416 ns at the smallest load and slew). At ss_100C_1v60 the arc bench stopped: "arc A0->X slew 0.01 load 0.0005: output at -0.03 vdd before the edge". Re-run of that one point: X rises 0.8 ns after A0, but the bench waits only `stimuli.gap` = SETTLE (0.6 ns) + 2 ramps + 3 x 25 kohm x load before the opposite edge, so the second edge came before the first output edge. The bench's wait must cover the cell's own delay at ss (a per-cell wait, or a wait that grows with the measured delay), then both corners again (the windows change the tt energies too) |
+| `rmux8_2` | routing multiplexer 8:1, drive 2, double height, 31 sites; DRC/LVS/XOR/function clean; Liberty characterised at both corners (below) | The layout. Moved into `cells/` with its Liberty, the library's tests found two faults of the layout that the draft tests do not check: 31 sites (14.26 um) do not fit between two kit taps 14 um apart (`test_fits_between_taps`: at most 29 sites), and OpenROAD's `pin_access` finds no access point on A4 (DRT-0073; its li1 strip at x 11.09 um has met1 of the cell at y 4.195 and 4.83 um on either side of the only free gap) while the project's geometric spot count finds one (`test_geometric_access_agrees_with_openroad`). A new layout changes the parasitics, so the characterisation has to run again after it: it needs `liberty.settle_ns` = 1.5 (in definition.json now). The ss arc bench had waited only the fixed 0.6 ns (`stimuli.SETTLE`) + 2 ramps + 3 x 25 kohm x load before the opposite edge, less than the cell's 0.8 ns delay at ss ("output at -0.03 vdd before the edge"); with settle_ns both corners completed (3808 s tt, 3815 s ss on 4 ngspice processes beside a full test run). |
 | `sdynbank4_1` | four semi-dynamic flops, one pulse generator, double height, 69 sites, own taps; DRC/LVS/XOR/function/read-back clean | Liberty at ss, and its pulse window. tt characterised (every bit in the same simulations): setup down to -1.27 ns and hold up to 1.48 ns at 1.5 ns clock and data slews (sdynff_1: -0.80 / 1.04 ns), i.e. a transparency window of about 2.7 ns. At ss_100C_1v60 the setup search for D falling at 1.5 ns slews passes already at -2 ns, the end of the search bracket: the window is longer still. The shared pulse generator (one delay chain for four bits) needs a shorter, sharper window; widening the bracket would only report the hazard |
 | `lut4_1` | 4-input LUT, double height, 56 sites, own tap columns, met2 select nets; DRC/LVS/XOR/function clean (`tests/test_lut4.py`, and the library's stages through `cells.load_any`) | Liberty. 20 inputs: 20 arcs of 7 x 7 points, 20 pins x (32 quiet states at the capacitance slew + 8 at the six others), 64 leakage states: about 3300 simulations per corner. Started with 6 ngspice processes: the ss arcs ran at about 10 CPU-seconds per point on the loaded machine (load 25-35), so about 13 CPU-hours for both corners; stopped after 30 minutes. The spec itself is fast now (truth tables by numpy, 1 s instead of minutes) |
 
