@@ -240,7 +240,7 @@ def run_cell(dut: Dut, n: int, *, workers: int | None = None, seed0: int = SEED0
             "seconds": time.time() - t0, "rounds": rounds[0]}
 
 
-def report(results: list[dict], full_n: int) -> str:
+def report(results: list[dict], full_n: int, missing: list[str] = ()) -> str:
     L = ["# Monte Carlo setup margin", "",
          "Written by `make montecarlo` (`python -m iris_weave.charz.montecarlo`). Method "
          "(see the module docstring): extracted netlist (Magic, parasitic C), kit `tt_mm` "
@@ -297,6 +297,8 @@ def report(results: list[dict], full_n: int) -> str:
             L.append(f"| {x['tsu']*1e12:.0f} | {x['pass']} | {x['n']} | {x['yield']*100:.2f} % | "
                      f"{x['lower95']*100:.3f} % |")
         L.append("")
+    if missing:
+        L += [f"Not in this report (no finished run in build/montecarlo/): {', '.join(missing)}.", ""]
     L += [f"Full run (the target sample count): `make montecarlo MC_SAMPLES={full_n}` "
           f"(= `python -m iris_weave.charz.montecarlo --samples {full_n}`).", ""]
     return "\n".join(L)
@@ -315,7 +317,8 @@ def main(argv=None) -> int:
     if a.report_only:
         rs = [json.loads((paths.BUILD / "montecarlo" / f"{c}.json").read_text()) for c in cells
               if (paths.BUILD / "montecarlo" / f"{c}.json").is_file()]
-        Path(a.out).write_text(report(rs, 3000))
+        done = {r["cell"] for r in rs}
+        Path(a.out).write_text(report(rs, 3000, [c for c in fb.library_flops() if c not in done]))
         return 0
     results = []
     t0 = time.time()
