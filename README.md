@@ -91,6 +91,16 @@ pulse width; of a cell with more than four inputs, four pins evenly spaced
 and their arcs) and requires the committed Liberty and specify blocks to equal
 it digit for digit; `make characterise` regenerates everything.
 
+Measured: `CI=true bash .ci/run` on a clean clone (commit 2bc9b26, 8 cores,
+a Monte Carlo run beside it for the first 25 minutes): 589 passed in 38 min
+57 s wall, 186 CPU-minutes of user time. On a 2-core machine that is about
+93 minutes if the suite parallelised perfectly: over the mission's 60-minute
+budget. The largest items, by summed test wall time in the run before it
+(CPU time is not logged per test), are the Liberty spot checks (28 %), the
+lut4_1 draft tests (12 %), the input-capacitance RC re-checks (9 %), the
+flop bench (8 %), the rmux8_2 planted faults (8 %), Monte Carlo (8 %) and
+sizing (6 %) tests: those are where the next cut has to come from.
+
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
 `sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`; critical charge of every storage
 node: `reports/qcrit.md`. The lclayout path
