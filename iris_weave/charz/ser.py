@@ -238,19 +238,15 @@ def bench_high(clock_hold: float) -> float:
 
 
 def clock_hold_of(name: str) -> float:
-    """liberty.clock_hold_ns of a cell's definition.json in seconds (0 when
-    absent; the kit cells state none)."""
+    """The cell's stated clock_hold in seconds, as the characteriser reads it
+    (spec.from_cell: liberty.clock_hold_ns; 0 when absent; the kit cells state none)."""
     if name.startswith("sky130_fd_sc_hd__"):
         return 0.0
+    from iris_weave.charz.spec import SpecError, from_cell
     try:
-        cell = cellsrc.load_any(name)
-    except cellsrc.CellSourceError as e:
+        return from_cell(cellsrc.load_any(name)).clock_hold
+    except (cellsrc.CellSourceError, SpecError) as e:
         raise SerError(str(e)) from None
-    v = (cell.extra.get("liberty") or {}).get("clock_hold_ns", 0.0)
-    if isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0:
-        raise SerError(f"{cell.folder / 'definition.json'}: liberty.clock_hold_ns must be "
-                       f"a number >= 0, not {v!r}")
-    return float(v) * 1e-9
 
 
 def storage_cells() -> list[str]:

@@ -259,6 +259,14 @@ def _pin_ref(s: str, where: str, inputs: list[str]) -> tuple[str, int]:
     return s, active
 
 
+def _clock_hold(lib: dict, where: str) -> float:
+    """liberty.clock_hold_ns in seconds (0 when absent): a number >= 0."""
+    v = lib.get("clock_hold_ns", 0.0)
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0:
+        raise SpecError(f"{where}: liberty.clock_hold_ns must be a number >= 0, not {v!r}")
+    return float(v) * 1e-9
+
+
 def _settle(lib: dict, where: str) -> float:
     """liberty.settle_ns: the benches' fixed wait after an input event, for a
     cell whose own delay at the slow corner exceeds DEFAULT_SETTLE (rmux8_2:
@@ -322,8 +330,8 @@ def from_cell(cell: cellsrc.Cell) -> Spec:
         bad = names(f) - set(inputs)
         if bad:
             raise SpecError(f"{where}: three_state of {o} uses {sorted(bad)} (allowed {inputs})")
-    sp.clock_hold = float(lib.get("clock_hold_ns", 0.0)) * 1e-9
-    if sp.clock_hold < 0 or (sp.clock_hold and kind == "comb"):
+    sp.clock_hold = _clock_hold(lib, where)
+    if sp.clock_hold and kind == "comb":
         raise SpecError(f"{where}: clock_hold_ns must be >= 0 and on a sequential cell")
     sp.settle = _settle(lib, where)
     if kind == "ff":
@@ -375,9 +383,7 @@ def _bank(cell: cellsrc.Cell, where: str) -> Spec:
               {q: f"IQ{i}" for i, q in enumerate(outs)}, kind,
               max_capacitance=float(lib.get("max_capacitance", DEFAULT_MAX_CAP)),
               bits=list(cell.bits))
-    sp.clock_hold = float(lib.get("clock_hold_ns", 0.0)) * 1e-9
-    if sp.clock_hold < 0:
-        raise SpecError(f"{where}: clock_hold_ns must be >= 0")
+    sp.clock_hold = _clock_hold(lib, where)
     sp.clock, sp.clock_active = _pin_ref(cell.clock, where + ": clock", cell.inputs)
     tt = "rising_edge" if sp.clock_active else "falling_edge"
     for d, q in cell.bits:
