@@ -61,3 +61,10 @@ block: venv
 .PHONY: ser
 ser: venv
 	$(PY) -m iris_weave.charz.ser -j $(JOBS)
+
+# CI measured as CI runs it: .ci/run on a clean clone of HEAD pinned to CPUS
+# CPUs; wall and CPU time per test file into reports/ci-time.md (a benchmark)
+CPUS ?= 2
+.PHONY: ci-time
+ci-time:
+	$(PYTHON) tests/ci_time.py --cpus $(CPUS)

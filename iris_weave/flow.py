@@ -13,7 +13,6 @@
 from __future__ import annotations
 
 import json
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
@@ -21,6 +20,7 @@ from pathlib import Path
 
 from . import cells as cellsrc
 from . import paths, tech
+from .jobs import cpus
 from .charz import functional, vectors
 from .layout import procedural
 from .signoff import arrays, extract, klayout_drc, lvs, magic_drc, xor
@@ -161,7 +161,7 @@ def _finish(res: "CellResult", t0: float) -> "CellResult":
 
 def run_library(names: list[str] | None = None, jobs: int | None = None) -> list[CellResult]:
     names = names or paths.all_cells()
-    jobs = jobs or max(1, min(len(names), os.cpu_count() or 1))
+    jobs = jobs or max(1, min(len(names), cpus()))
     t0 = time.time()
     results: list[CellResult] = []
     print(f"[library] {len(names)} cells, {jobs} parallel jobs", flush=True)
@@ -207,7 +207,7 @@ def write_report(results: list[CellResult], seconds: float) -> Path:
             ioff = max(dc["i_off_a"].values())
             lines.append(f"- {r.cell} @ {corner}: R_on {ron}; worst off-leakage "
                          f"{ioff * 1e12:.1f} pA")
-    lines += ["", f"Whole rebuild: {seconds:.0f} s with {os.cpu_count()} cores.", ""]
+    lines += ["", f"Whole rebuild: {seconds:.0f} s with {cpus()} CPUs.", ""]
     out = paths.ROOT / "reports" / "signoff.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))

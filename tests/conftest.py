@@ -3,11 +3,13 @@ from __future__ import annotations
 
 import os
 
-# ngspice processes per test worker: the workers share the machine's cores
-# (set before iris_weave.charz.bench sizes its process pool on import)
+# ngspice processes per test worker: the workers share the CPUs this run may
+# use (its affinity, not the machine's count), set before
+# iris_weave.charz.bench sizes its process pool on import
 if os.environ.get("PYTEST_XDIST_WORKER_COUNT") and not os.environ.get("IRIS_WEAVE_JOBS"):
+    from iris_weave.jobs import cpus
     _workers = int(os.environ["PYTEST_XDIST_WORKER_COUNT"])
-    os.environ["IRIS_WEAVE_JOBS"] = str(max(1, -(-(os.cpu_count() or 1) // _workers)))
+    os.environ["IRIS_WEAVE_JOBS"] = str(max(1, -(-cpus() // _workers)))
 
 import pytest
 
@@ -22,6 +24,13 @@ def cell_result(name: str) -> flow.CellResult:
     if name not in _RESULTS:
         _RESULTS[name] = flow.run_cell(name)
     return _RESULTS[name]
+
+
+def pytest_configure(config):
+    # per-test wall and CPU time for tests/ci_time.py (make ci-time)
+    if os.environ.get("IRIS_WEAVE_CPUTIME"):
+        from cputime import CpuTime
+        config.pluginmanager.register(CpuTime(os.environ["IRIS_WEAVE_CPUTIME"]), "iris_weave_cputime")
 
 
 def pytest_collection_modifyitems(items):

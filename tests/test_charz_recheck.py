@@ -11,16 +11,14 @@ roles read from the Liberty's ff/latch group.
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from iris_weave import paths, tech
-from iris_weave.charz import characterise as ch
+from iris_weave.charz import characterise as ch, ngspice
 from libparse import bilinear, parse
 
 pytestmark = pytest.mark.xdist_group("charz_recheck")
@@ -76,8 +74,7 @@ def spice(deck: str, name: str) -> dict[str, float]:
     WORK.mkdir(parents=True, exist_ok=True)
     cir = WORK / f"{name}.cir"
     cir.write_text(deck)
-    r = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True, cwd=WORK,
-                       env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    r = ngspice.run(cir, WORK)
     out = {}
     for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M):
         out[m.group(1).lower()] = float(m.group(2))

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from iris_weave import tech
-from iris_weave.charz import sizing
+from iris_weave.charz import ngspice, sizing
 from iris_weave.charz.flopbench import BenchError
 from iris_weave.layout.procedural import WN_MAX, WP_MAX
 
@@ -52,7 +52,6 @@ def test_disconnected_clock_is_an_error(sch, tmp_path):
 # --------------------------------------------------------------------------
 def _op_deck(tmp_path, devices: list[tuple[str, float]]) -> tuple[int, str]:
     """ngspice operating point of one device per (model, W) at L = 0.15."""
-    import subprocess
     lines = ["* widths", f'.lib "{tech.SPICE_LIB}" tt', "Vd d 0 1.8", "Vg g 0 0.9"]
     for i, (m, w) in enumerate(devices):
         b = "0" if tech.DEVICES[m] == "n" else "d"
@@ -60,8 +59,7 @@ def _op_deck(tmp_path, devices: list[tuple[str, float]]) -> tuple[int, str]:
     lines += [".control", "op", ".endc", ".end"]
     sp = tmp_path / "w.sp"
     sp.write_text("\n".join(lines))
-    r = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, cwd=tmp_path,
-                       timeout=300)
+    r = ngspice.run(sp, tmp_path)
     return r.returncode, r.stdout + r.stderr
 
 

@@ -22,14 +22,13 @@
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from iris_weave import tech
-from iris_weave.charz import characterise, flopbench as fb
+from iris_weave.charz import characterise, flopbench as fb, ngspice
 
 CELL = "sdynff_1"
 SS = tech.CORNERS["ss_100C_1v60"]
@@ -116,8 +115,7 @@ def simulate(text: str, wd: Path, clk_ramp: float, d0: int, d1_at: float | None,
         f"tran {tmax / 5:.4g} {tstop:.6g} 0 {tmax:.4g}",
         f"wrdata out.txt {' '.join(vecs)}", "quit", ".endc", ".end", ""])
     (wd / "bench.cir").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=wd, capture_output=True, text=True,
-                       timeout=1800)
+    r = ngspice.run("bench.cir", wd)
     (wd / "ngspice.log").write_text(r.stdout + r.stderr)
     assert r.returncode == 0 and (wd / "out.txt").is_file(), f"ngspice failed, see {wd}"
     data = np.loadtxt(wd / "out.txt", skiprows=1, ndmin=2)

@@ -1,7 +1,7 @@
 """python -m iris_weave.charz [cells...] [--corner C] [--check]
 
 Extracts every cell afresh, characterises it at every corner (ngspice
-processes: $IRIS_WEAVE_JOBS or os.cpu_count()), writes
+processes: $IRIS_WEAVE_JOBS or the CPUs this process may use), writes
 lib/iris_weave__<corner>.lib and the specify blocks of cells/<cell>/<cell>.v
 (from the tt data).  With --out DIR the files go to DIR instead (the
 committed ones are left alone; used by the tests to compare).

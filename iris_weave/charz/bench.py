@@ -18,9 +18,7 @@ pin is minus its integral).  Waveforms come back as numpy arrays.
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 import sys
 import threading
 import time
@@ -31,7 +29,9 @@ from pathlib import Path
 import numpy as np
 
 from iris_weave import netlist as nlmod
+from iris_weave import jobs as _jobs
 from iris_weave import tech
+from iris_weave.charz import ngspice
 
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8          # the kit's slew thresholds (fractions of vdd)
@@ -212,9 +212,7 @@ def run_job(job: Job) -> list[Run]:
     deck, vecs = _deck(job, ports)
     cir = wd / "job.cir"
     cir.write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True, cwd=wd,
-                       env=env, timeout=3600)
+    r = ngspice.run(cir, wd)
     log = wd / "ngspice.log"
     log.write_text(r.stdout + r.stderr)
     errs = [l for l in (r.stdout + r.stderr).splitlines()
@@ -243,16 +241,16 @@ def run_job(job: Job) -> list[Run]:
 
 _print_lock = threading.Lock()
 def slots() -> int:
-    """ngspice processes at once: $IRIS_WEAVE_JOBS or os.cpu_count()."""
-    return int(os.environ.get("IRIS_WEAVE_JOBS") or os.cpu_count() or 1)
+    """ngspice processes at once: $IRIS_WEAVE_JOBS or the CPUs this process may use."""
+    return _jobs.slots()
 
 
 _slots = threading.BoundedSemaphore(slots())
 
 
 def run_jobs(jobs: list[Job], workers: int | None = None, progress: str = "") -> list[list[Run]]:
-    """Run jobs in parallel (os.cpu_count() ngspice processes), results in job order."""
-    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
+    """Run jobs in parallel (slots() ngspice processes), results in job order."""
+    workers = max(1, min(workers or slots(), len(jobs) or 1))
     done = [0]
     t0 = time.time()
 

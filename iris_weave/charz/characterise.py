@@ -500,7 +500,7 @@ def _constraints(spec: Spec, run: _Runner, cslews: list[float]) -> tuple[list[di
 def characterise_library(cells: list[str] | None = None, corners: list[str] | None = None,
                          netlists: dict[str, Path] | None = None) -> list[dict]:
     """Every cell x corner; cells/corners run side by side, ngspice processes
-    limited to os.cpu_count() by the bench."""
+    limited to jobs.slots() by the bench."""
     cells = cells or paths.all_cells()
     corners = corners or list(tech.CORNERS)
     if netlists is None:

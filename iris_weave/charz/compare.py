@@ -30,7 +30,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 import threading
 import time
@@ -41,6 +40,7 @@ from pathlib import Path
 import numpy as np
 
 from iris_weave import paths, tech
+from iris_weave.jobs import slots
 from iris_weave.charz import flopbench as fb
 from iris_weave.charz.flopbench import BenchError, Dut, Point
 
@@ -245,7 +245,7 @@ def run(cells: list[str] | None = None, corners=CORNERS, workers: int | None = N
         out_json: Path | None = None, what=MEASUREMENTS) -> dict:
     cells = list(cells or fb.library_flops())
     names = [fb.KIT_FLOP] + [c for c in cells if c != fb.KIT_FLOP]
-    workers = workers or os.cpu_count() or 1
+    workers = workers or slots()
     t_start = time.time()
     lock = threading.Lock()
 

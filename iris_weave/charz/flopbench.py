@@ -38,6 +38,7 @@ import numpy as np
 
 from iris_weave import paths, tech
 from iris_weave import cells as cellsrc
+from iris_weave.charz import ngspice
 from iris_weave.signoff.extract import subckt_ports
 
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
@@ -243,10 +244,7 @@ def run_deck(text: str, workdir: Path, name: str = "bench", timeout: float = 360
     log = workdir / f"{name}.log"
     sp.write_text(text)
     try:
-        # one thread per ngspice: the benches run os.cpu_count() processes side by side
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        r = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
-                           cwd=workdir, timeout=timeout, env=env)
+        r = ngspice.run(sp, workdir, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice timed out on {sp}") from None
     out = r.stdout + r.stderr

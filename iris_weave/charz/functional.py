@@ -19,7 +19,6 @@ All files go to ``workdir`` (under build/).
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -30,6 +29,8 @@ from pathlib import Path
 import numpy as np
 
 from iris_weave import tech
+from iris_weave.jobs import slots
+from iris_weave.charz import ngspice
 from iris_weave import netlist as nlmod
 from iris_weave.charz import vectors as vecmod
 from iris_weave.netlist import NetlistError
@@ -306,9 +307,7 @@ def _transient(dut: Path, name: str, ports: list[str], values: list[dict[str, in
     cir.write_text("\n".join(deck))
     if out.exists():
         out.unlink()
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True,
-                       cwd=workdir, env=env, timeout=900)
+    r = ngspice.run(cir, workdir)
     log = workdir / "ngspice.log"
     log.write_text(r.stdout + r.stderr)
     errs = [l for l in (r.stdout + r.stderr).splitlines()
@@ -406,11 +405,11 @@ class Job:
 
 def run_many(jobs: list[Job], workroot: str | Path, *, bench: Bench = Bench(),
              workers: int | None = None) -> list[Result | Exception]:
-    """Run jobs in parallel (os.cpu_count() workers by default; each ngspice
+    """Run jobs in parallel (jobs.slots() workers by default; each ngspice
     runs single-threaded).  Results in job order; a job that raised gives
     its exception in its place."""
     workroot = Path(workroot)
-    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
+    workers = max(1, min(workers or slots(), len(jobs) or 1))
 
     def one(job: Job):
         wd = workroot / job.cell / job.corner

@@ -43,7 +43,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import re
 import sys
 import threading
@@ -55,6 +54,7 @@ import numpy as np
 from scipy.stats import beta
 
 from iris_weave import paths, tech
+from iris_weave.jobs import slots
 from iris_weave.charz import flopbench as fb
 from iris_weave.charz.flopbench import BenchError, Dut, Point
 
@@ -137,7 +137,7 @@ def run_cell(dut: Dut, n: int, *, workers: int | None = None, seed0: int = SEED0
     exact from the screen level up, the pilot's curve is reported below it."""
     corner = tech.CORNERS[corner] if isinstance(corner, str) else corner
     wd = Path(workdir or paths.BUILD / "montecarlo" / dut.name)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or slots()
     t0 = time.time()
     centre = grid_centre if grid_centre is not None else nominal_setup(dut, corner, wd)
     grid = np.round((centre + STEP * np.arange(-HALF_SPAN, HALF_SPAN + 1)) / 1e-13) * 1e-13

@@ -22,14 +22,13 @@ A limit is failed when max R_on > r_on_max_ohm or max I_off > i_off_max_na;
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from iris_weave import netlist as nlmod
 from iris_weave import tech
+from iris_weave.charz import ngspice
 
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -103,8 +102,7 @@ def run(netlist: Path, cell, corner: str, workdir: Path) -> Result:
     ctl += ["quit", ".endc", ".end", ""]
     cir = workdir / "dc.cir"
     cir.write_text("\n".join(deck + ctl))
-    r = subprocess.run(["ngspice", "-b", str(cir)], capture_output=True, text=True, cwd=workdir,
-                       env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    r = ngspice.run(cir, workdir)
     out = r.stdout + r.stderr
     (workdir / "ngspice.log").write_text(out)
     cur: dict[str, dict[str, float]] = {}

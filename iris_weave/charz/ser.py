@@ -61,7 +61,9 @@ import numpy as np
 
 from iris_weave import cells as cellsrc
 from iris_weave import paths, tech
+from iris_weave.jobs import cpus
 from iris_weave.charz import flopbench as fb
+from iris_weave.charz import ngspice
 
 TAU_A = 200e-12          # collection time constant (eq. 2)
 TAU_B = 10e-12           # ion-track establishment time constant (eq. 2)
@@ -375,10 +377,8 @@ class Session:
         cir = self.wd / "bench.sp"
         cir.write_text(deck(dut, corner, keeper_m))
         self.log = open(self.wd / "ngspice.log", "w")
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        self.p = subprocess.Popen(["ngspice", "-p", "-n", str(cir)], cwd=self.wd, env=env,
-                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.p = ngspice.popen(cir, self.wd, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.vecs = " ".join([f"v({q})" for _, q in dut.bits] + [f"v({_net(n)})" for n in dut.nodes])
         self.cmd("set wr_singlescale\nset wr_vecnames\noption numdgt=9")
 
@@ -566,7 +566,7 @@ def run(names: list[str] | None = None, corners=tuple(tech.CORNERS), workers: in
             c["corners"][cn].sort(key=lambda r: (order.get(r["node"], 0), r["node"], -r["phase"],
                                                  r["flip"]))
     res["seconds"] = round(time.time() - t0)
-    res["cpus"] = os.cpu_count()
+    res["cpus"] = cpus()
     res["jobs"] = workers
     if keep and out_json.is_file():
         # cells measured by an earlier run and not by this one stay as they were

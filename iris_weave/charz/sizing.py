@@ -47,7 +47,6 @@ from __future__ import annotations
 import argparse
 import contextlib
 import json
-import os
 import re
 import sys
 import threading
@@ -60,6 +59,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from iris_weave import paths, tech
+from iris_weave import jobs as _jobs
 from iris_weave.charz import flopbench as fb
 from iris_weave.charz.flopbench import BenchError, Dut, Point
 from iris_weave.layout.procedural import WN_MAX, WP_MAX
@@ -554,7 +554,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=str(paths.ROOT / "reports" / "sizing.md"))
     a = ap.parse_args(argv)
     cells = a.cells.split(",") if a.cells else fb.library_flops()
-    jobs = a.jobs or os.cpu_count() or 1
+    jobs = a.jobs or _jobs.slots()
     t0 = time.time()
     lock = threading.Lock()
 
