@@ -18,6 +18,8 @@ pin is minus its integral).  Waveforms come back as numpy arrays.
 """
 from __future__ import annotations
 
+import hashlib
+import os
 import re
 import sys
 import threading
@@ -44,6 +46,11 @@ OPTIONS = ".option method=gear"
 
 class BenchError(Exception):
     pass
+
+
+# what ngspice prints when a job cannot be trusted
+FAILED = re.compile(r"\berror\b|no such|unknown subckt|could not find|singular|"
+                    r"timestep too small", re.I)
 
 
 @dataclass
@@ -137,7 +144,10 @@ def _dut(job: Job) -> tuple[str, list[str]]:
     return text, list(sub.ports)
 
 
-def _deck(job: Job, ports: list[str]) -> tuple[str, list[str]]:
+def _deck(job: Job, ports: list[str], dut_file: Path) -> tuple[str, list[str], list[str]]:
+    """(circuit, control commands, vectors written per point).  The circuit
+    depends only on the netlist, the corner and which pins move or carry a
+    load, so jobs that share them share a pooled ngspice session."""
     vdd = job.corner.vdd
     inputs = sorted({p for pt in job.points for p in pt.waves})
     outputs = sorted({p for pt in job.points for p in pt.loads})
@@ -159,9 +169,9 @@ def _deck(job: Job, ports: list[str]) -> tuple[str, list[str]]:
         params.append(f"cl_{o}=1e-15")
         src.append(f"C_{o} n_{o} 0 {{cl_{o}}}")
     node = lambda p: POWER[p] if p in POWER else f"n_{p}"
-    lines = [f"* characterisation job {job.label} {job.cell} @ {job.corner.name}",
+    lines = [f"* characterisation bench {job.cell} @ {job.corner.name}",
              f'.lib "{tech.SPICE_LIB}" {job.corner.process}',
-             f'.include "{job.workdir / "dut.spice"}"',
+             f'.include "{dut_file}"',
              f".temp {job.corner.temp:g}",
              OPTIONS,
              ".param " + " ".join(params) if params else "",
@@ -176,12 +186,14 @@ def _deck(job: Job, ports: list[str]) -> tuple[str, list[str]]:
                   if p not in POWER and p not in inputs and p not in outputs]
     vecs = ["v(n_%s)" % p for p in ports if p not in POWER] + ["i(Vvdd)"] + \
            [f"i(V_{p})" for p in inputs]
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    # commands typed into a session are not lower-cased as a deck's are:
+    # parameter names are written in lower case (as the circuit's parse keeps them)
+    ctl = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for k, pt in enumerate(job.points):
         horizon = pt.tstop
         for p in inputs:
             w = pt.waves.get(p, Wave(0))
-            ctl.append(f"alterparam v_{p}_0={w.v0 * vdd:.9g}")
+            ctl.append(f"alterparam v_{p.lower()}_0={w.v0 * vdd:.9g}")
             cur, last_t = w.v0, 0.0
             for j in range(1, nev[p] + 1):
                 if j <= len(w.ramps):
@@ -191,15 +203,15 @@ def _deck(job: Job, ports: list[str]) -> tuple[str, list[str]]:
                     last_t, cur = t + r, v
                 else:   # padding: no-op ramps beyond the stop time
                     t, r, v = horizon * 2 + j * 1e-9, 1e-12, cur
-                ctl.append(f"alterparam t_{p}_{j}={t:.9g}")
-                ctl.append(f"alterparam r_{p}_{j}={max(r, 1e-13):.9g}")
-                ctl.append(f"alterparam v_{p}_{j}={v * vdd:.9g}")
+                ctl.append(f"alterparam t_{p.lower()}_{j}={t:.9g}")
+                ctl.append(f"alterparam r_{p.lower()}_{j}={max(r, 1e-13):.9g}")
+                ctl.append(f"alterparam v_{p.lower()}_{j}={v * vdd:.9g}")
         for o in outputs:
-            ctl.append(f"alterparam cl_{o}={pt.loads.get(o, 0.0):.9g}")
+            ctl.append(f"alterparam cl_{o.lower()}={pt.loads.get(o, 0.0):.9g}")
         ctl += ["reset", f"tran {pt.tmax / 5:.6g} {pt.tstop:.9g} 0 {pt.tmax:.6g}",
-                f"wrdata pt_{k}.txt " + " ".join(vecs), "destroy all"]
-    ctl += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines + ctl), vecs
+                f"wrdata {job.workdir.resolve() / f'pt_{k}.txt'} " + " ".join(vecs),
+                "destroy all"]
+    return "\n".join(lines + [".end", ""]), ctl, vecs
 
 
 def run_job(job: Job) -> list[Run]:
@@ -208,28 +220,34 @@ def run_job(job: Job) -> list[Run]:
     for f in wd.glob("pt_*.txt"):
         f.unlink()
     text, ports = _dut(job)
-    (wd / "dut.spice").write_text(text)
-    deck, vecs = _deck(job, ports)
-    cir = wd / "job.cir"
-    cir.write_text(deck)
-    r = ngspice.run(cir, wd)
+    # the subckt in a file named by its content, so that every job on it
+    # writes the same circuit text (one pooled session serves them all)
+    dut_file = wd.parent / f"dut_{hashlib.sha1(text.encode()).hexdigest()[:16]}.spice"
+    if not dut_file.is_file() or dut_file.read_text() != text:
+        tmp = dut_file.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+        tmp.write_text(text)
+        tmp.replace(dut_file)
+    circuit, commands, vecs = _deck(job, ports, dut_file)
+    (wd / "job.cir").write_text(circuit)
+    (wd / "job.control").write_text("\n".join(commands) + "\n")
     log = wd / "ngspice.log"
-    log.write_text(r.stdout + r.stderr)
-    errs = [l for l in (r.stdout + r.stderr).splitlines()
-            if re.search(r"\berror\b|no such|unknown subckt|could not find|singular|"
-                         r"timestep too small", l, re.I)]
-    if r.returncode or errs:
-        raise BenchError(f"{cir}: ngspice failed (rc {r.returncode}); see {log}\n"
-                         + "\n".join(errs[:10]))
+    try:
+        out = ngspice.control(circuit, commands, wd, failed=FAILED.search)
+    except ngspice.NgspiceError as e:
+        raise BenchError(f"{wd / 'job.cir'}: {e}") from None
+    log.write_text(out)
+    errs = [l for l in out.splitlines() if FAILED.search(l)]
+    if errs:
+        raise BenchError(f"{wd / 'job.cir'}: ngspice failed; see {log}\n" + "\n".join(errs[:10]))
     runs = []
     for k, pt in enumerate(job.points):
         f = wd / f"pt_{k}.txt"
         if not f.exists():
-            raise BenchError(f"{cir}: point {k} wrote no data; see {log}")
+            raise BenchError(f"{wd / 'job.cir'}: point {k} wrote no data; see {log}")
         data = np.loadtxt(f, skiprows=1, ndmin=2)
         t = data[:, 0]
         if t[-1] < pt.tstop * 0.999:
-            raise BenchError(f"{cir}: point {k} stopped at {t[-1]:.3g} s; see {log}")
+            raise BenchError(f"{wd / 'job.cir'}: point {k} stopped at {t[-1]:.3g} s; see {log}")
         cols = dict(zip(vecs, data[:, 1:].T))
         v = {p: cols[f"v(n_{p})"] for p in ports if p not in POWER}
         i = {"vdd": cols["i(Vvdd)"]}

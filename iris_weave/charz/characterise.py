@@ -17,6 +17,7 @@ Measurement thresholds: delay 50 %, slew 20-80 % (the kit's header).
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import sys
@@ -87,8 +88,11 @@ def extracted(cell: str) -> Path:
     from iris_weave import flow
     from iris_weave.signoff import extract
     c = cellsrc.load_any(cell)
-    ports = list(c.pins) + list(c.power_pins)
+    key = _sources_key(c)
     snap = paths.BUILD / "charz" / "netlists" / f"{cell}.{os.getpid()}.pex.spice"
+    if _EXTRACTED.get(cell) == key and snap.is_file():
+        return snap          # this process extracted these very sources already
+    ports = list(c.pins) + list(c.power_pins)
     snap.parent.mkdir(parents=True, exist_ok=True)
     with paths.lock(f"charz_{cell}"):
         gds = flow.build_layout(c, paths.BUILD / "charz" / "gds" / f"{cell}.gds")
@@ -96,7 +100,21 @@ def extracted(cell: str) -> Path:
         tmp = snap.with_suffix(".tmp")
         tmp.write_text(pex.read_text())
         tmp.replace(snap)
+    _EXTRACTED[cell] = key
     return snap
+
+
+_EXTRACTED: dict[str, str] = {}     # cell -> sources key of this process's snapshot
+
+
+def _sources_key(c: cellsrc.Cell) -> str:
+    """A digest of every source file of the cell (its folder): an extraction
+    is reused only while the sources it was made from are unchanged."""
+    h = hashlib.sha1()
+    for f in sorted(c.folder.iterdir()):
+        if f.is_file():
+            h.update(f.name.encode() + b"\0" + f.read_bytes())
+    return h.hexdigest()
 
 
 def area(cell: str) -> float:

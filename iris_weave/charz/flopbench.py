@@ -27,17 +27,14 @@ measurement returns a number from a broken bench.
 """
 from __future__ import annotations
 
-import json
 import os
 import re
-import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from iris_weave import paths, tech
-from iris_weave import cells as cellsrc
 from iris_weave.charz import ngspice
 from iris_weave.signoff.extract import subckt_ports
 
@@ -199,6 +196,7 @@ def deck(dut: Dut | None, corner: tech.Corner, points: list[Point], outdir: Path
     ``clock_to_pin=False`` leaves the CLK pin unconnected from the clock source
     (a planted fault: any measurement on it must fail).  ``meas``: ``.control``
     meas lines per point instead of wrdata (``{i}`` is the point index)."""
+    outdir = Path(outdir).resolve()        # absolute: the session may run elsewhere
     section = corner.process + ("_mm" if mc else "")
     vdd = corner.vdd
     lines = [f"* flopbench {dut.name if dut else 'empty'} {corner.name}",
@@ -237,24 +235,30 @@ def deck(dut: Dut | None, corner: tech.Corner, points: list[Point], outdir: Path
     return "\n".join(lines)
 
 
-def run_deck(text: str, workdir: Path, name: str = "bench", timeout: float = 3600) -> str:
+def _bad_lines(out: str) -> list[str]:
+    return [ln for ln in out.splitlines()
+            if re.search(r"\b(error|singular|timestep too small|aborted)\b", ln, re.I)
+            and "no such vector" not in ln.lower()]
+
+
+def run_deck(text: str, workdir: Path, name: str = "bench") -> str:
+    """Run a deck written by ``deck``: its circuit in a pooled ngspice session
+    (the models load once for every deck on the same circuit), its .control
+    commands in it; the output is kept in ``<workdir>/<name>.log``."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     sp = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     sp.write_text(text)
+    circuit, commands = ngspice.split_control(text)
     try:
-        r = ngspice.run(sp, workdir, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out on {sp}") from None
-    out = r.stdout + r.stderr
+        out = ngspice.control(circuit, commands, workdir, failed=_bad_lines)
+    except ngspice.NgspiceError as e:
+        raise BenchError(f"ngspice failed on {sp}: {e}") from None
     log.write_text(out)
-    bad = [ln for ln in out.splitlines()
-           if re.search(r"\b(error|singular|timestep too small|aborted)\b", ln, re.I)
-           and "no such vector" not in ln.lower()]
-    if r.returncode or bad:
-        raise BenchError(f"ngspice failed on {sp} (rc {r.returncode}): "
-                         f"{'; '.join(bad[:3]) or out[-300:]}; log {log}")
+    bad = _bad_lines(out)
+    if bad:
+        raise BenchError(f"ngspice failed on {sp}: {'; '.join(bad[:3])}; log {log}")
     return out
 
 

@@ -50,7 +50,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -367,35 +366,28 @@ def deck(dut: Dut, corner: tech.Corner, keeper_m: float | None = None) -> str:
 
 
 class Session:
-    """One ngspice process in pipe mode: the models load once, then every
-    transient is a few commands (alterparam, reset, tran, wrdata)."""
+    """One ngspice process in pipe mode (``ngspice.Session``): the models
+    load once, then every transient is a few commands (alterparam, reset,
+    tran, wrdata)."""
 
     def __init__(self, dut: Dut, corner: tech.Corner, workdir: Path,
                  keeper_m: float | None = None):
         self.dut, self.corner, self.wd = dut, corner, Path(workdir).resolve()
-        self.wd.mkdir(parents=True, exist_ok=True)
-        cir = self.wd / "bench.sp"
-        cir.write_text(deck(dut, corner, keeper_m))
-        self.log = open(self.wd / "ngspice.log", "w")
-        self.p = ngspice.popen(cir, self.wd, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.s = ngspice.Session(deck(dut, corner, keeper_m), self.wd, name="bench")
+        except ngspice.NgspiceError as e:
+            raise SerError(str(e)) from None
         self.vecs = " ".join([f"v({q})" for _, q in dut.bits] + [f"v({_net(n)})" for n in dut.nodes])
         self.cmd("set wr_singlescale\nset wr_vecnames\noption numdgt=9")
 
     def cmd(self, text: str) -> list[str]:
-        self.p.stdin.write(text + "\necho IW_END\n")
-        self.p.stdin.flush()
-        out = []
-        for ln in self.p.stdout:
-            if ln.strip() == "IW_END":
-                break
-            out.append(ln)
-        else:
-            raise SerError(f"ngspice ended early; log {self.log.name}")
-        self.log.writelines(out)
+        try:
+            out = self.s.cmd(text).splitlines(keepends=True)
+        except ngspice.NgspiceError as e:
+            raise SerError(str(e)) from None
         bad = [l for l in out if re.search(r"\b(error|singular|timestep too small|aborted)\b", l, re.I)]
         if bad:
-            raise SerError(f"ngspice: {bad[0].strip()}; log {self.log.name}")
+            raise SerError(f"ngspice: {bad[0].strip()}; log {self.s.logpath}")
         return out
 
     def run(self, c: "Case", q: float) -> fb.Wave:
@@ -413,11 +405,7 @@ class Session:
         return fb.read_wave(out)
 
     def close(self):
-        if self.p.poll() is None:
-            self.p.stdin.write("quit\n")
-            self.p.stdin.close()
-            self.p.wait(timeout=60)
-        self.log.close()
+        self.s.close()
 
     def __enter__(self):
         return self
