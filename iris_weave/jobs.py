@@ -8,6 +8,12 @@ from __future__ import annotations
 
 import os
 
+# A subprocess that runs longer than this is hung, not slow: every tool run's
+# time limit is this one guard, far above any honest run on a loaded two-CPU
+# machine.  No outcome is decided by seconds: simulations are bounded by
+# their step, iteration and sample counts.
+HANG_S = 7200
+
 
 def cpus() -> int:
     """CPUs in this process's affinity mask (at least 1)."""

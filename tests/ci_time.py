@@ -21,6 +21,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from collections import defaultdict
 from pathlib import Path
@@ -97,6 +98,14 @@ def main(argv=None) -> int:
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.monotonic()
     summary = ""
+    done = threading.Event()
+
+    def progress():
+        while not done.wait(30):
+            n = sum(len(f.read_text().splitlines()) for f in times.glob("*.jsonl"))
+            print(f"[ci-time] {time.monotonic() - t0:6.0f} s: {n} tests done", flush=True)
+
+    threading.Thread(target=progress, daemon=True).start()
     with open(log, "w") as f:
         p = subprocess.Popen(cmd, cwd=clone, env=env, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
@@ -104,10 +113,8 @@ def main(argv=None) -> int:
             f.write(ln)
             if re.match(r"^=+ .*(passed|failed|error).* in [\d.]+s", ln):
                 summary = ln.strip("= \n")
-            if re.search(r"\[gw\d+\]|PASSED|FAILED|ERROR", ln):
-                print(f"\r[ci-time] {time.monotonic() - t0:6.0f} s  {ln.strip()[:100]:100s}",
-                      end="", flush=True)
         rc = p.wait()
+    done.set()
     wall = time.monotonic() - t0
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (c1.ru_utime - c0.ru_utime) + (c1.ru_stime - c0.ru_stime)

@@ -15,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from iris_weave import paths, tech
+from iris_weave.jobs import HANG_S
 from iris_weave.charz import functional as F
 from iris_weave import netlist as N
 from iris_weave.charz import vectors as V
@@ -124,7 +125,7 @@ def test_magic_extracted_netlist(tmp_path):
         f"gds read {tech.HD_GDS}\nload {LATCH}\nextract all\next2spice cthresh 0\n"
         "ext2spice subcircuit top on\next2spice\nquit -noprompt\n")
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.MAGICRC), "x.tcl"],
-                   cwd=wd, capture_output=True, timeout=300)
+                   cwd=wd, capture_output=True, timeout=HANG_S)
     spice = wd / f"{LATCH}.spice"
     assert spice.is_file()
     nl = N.read(spice)

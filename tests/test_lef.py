@@ -13,6 +13,7 @@ import pytest
 
 from iris_weave import cells as cellsrc
 from iris_weave import flow, paths, tech
+from iris_weave.jobs import HANG_S
 from iris_weave.views import lef
 
 CELLS = paths.all_cells()
@@ -187,7 +188,7 @@ def test_access_check_fails_on_covered_pin(macros):
 def _openroad(tcl: str, cwd: Path) -> subprocess.CompletedProcess:
     (cwd / "run.tcl").write_text(tcl)
     return subprocess.run([OPENROAD, "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=cwd,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True, timeout=HANG_S)
 
 
 def _read_lefs(lib_lef: Path) -> str:

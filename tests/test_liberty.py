@@ -10,6 +10,7 @@ import pytest
 
 from iris_weave import cells as cells_mod
 from iris_weave import paths, tech
+from iris_weave.jobs import HANG_S
 from iris_weave.charz import spotcheck
 from libparse import parse
 
@@ -21,7 +22,7 @@ def test_opensta_reads_without_warnings(corner, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {LIBS[corner]}\nputs IW_OK\nexit\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True, timeout=HANG_S)
     out = r.stdout + r.stderr
     assert r.returncode == 0 and "IW_OK" in out, out
     assert not [l for l in out.splitlines() if l.strip() and l.strip() != "IW_OK"], out
@@ -33,7 +34,7 @@ def test_opensta_reads_beside_the_kit(corner, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {kit}\nread_liberty {LIBS[corner]}\nputs IW_OK\nexit\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True, timeout=HANG_S)
     out = r.stdout + r.stderr
     ours = [l for l in out.splitlines() if "iris_weave" in l]
     assert "IW_OK" in out and not ours, out[-3000:]
@@ -42,7 +43,7 @@ def test_opensta_reads_beside_the_kit(corner, tmp_path):
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
 def test_yosys_reads_without_warnings(corner):
     r = subprocess.run(["yosys", "-p", f"read_liberty -lib {LIBS[corner]}"],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True, timeout=HANG_S)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     bad = [l for l in out.splitlines() if "warning" in l.lower() or "error" in l.lower()]

@@ -11,6 +11,7 @@ import shutil
 import pytest
 
 from iris_weave import cells, flow, paths, tech
+from iris_weave.jobs import HANG_S
 from iris_weave.charz import functional, vectors
 
 DS = [f"D{i}" for i in range(8)]
@@ -131,12 +132,12 @@ def test_bank_liberty_is_read_by_opensta_and_yosys(kind, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {lib}\nputs IW_OK\nexit\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True, timeout=HANG_S)
     out = r.stdout + r.stderr
     assert r.returncode == 0 and "IW_OK" in out, out
     assert not [l for l in out.splitlines() if l.strip() and l.strip() != "IW_OK"], out
     r = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True, timeout=HANG_S)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not [l for l in out.splitlines() if "warning" in l.lower() or "error" in l.lower()]

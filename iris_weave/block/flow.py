@@ -31,6 +31,7 @@ from pathlib import Path
 from .. import cells as cellsrc
 from .. import flow as libflow
 from .. import paths
+from ..jobs import HANG_S
 from ..views import lef as lefview
 from . import tile as tilegen
 
@@ -58,7 +59,7 @@ class BlockFlowError(RuntimeError):
 
 
 def run(cmd: list[str], log: Path, cwd: Path | None = None, env: dict | None = None,
-        check: bool = True, timeout: int = 900) -> str:
+        check: bool = True, timeout: float = HANG_S) -> str:
     e = dict(os.environ)
     e.update(env or {})
     p = subprocess.run(cmd, cwd=cwd, env=e, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,

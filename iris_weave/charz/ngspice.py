@@ -23,11 +23,10 @@ import threading
 from pathlib import Path
 from typing import Callable
 
-from iris_weave.jobs import slots
+from iris_weave.jobs import HANG_S, slots
 
 SPICEINIT = "* iris-weave: one thread per ngspice process (see iris_weave/charz/ngspice.py)\n" \
             "set num_threads=1\n"
-HANG_GUARD_S = 7200       # a run longer than this is hung, not slow
 
 
 def prepare(workdir: Path | str) -> Path:
@@ -41,7 +40,7 @@ def prepare(workdir: Path | str) -> Path:
 
 
 def run(deck: Path | str, workdir: Path | str, args: tuple[str, ...] = ("-b",),
-        timeout: float = HANG_GUARD_S) -> subprocess.CompletedProcess:
+        timeout: float = HANG_S) -> subprocess.CompletedProcess:
     """``ngspice -b deck`` in ``workdir`` (prepared), output captured as text."""
     wd = prepare(workdir)
     return subprocess.run(["ngspice", *args, str(deck)], capture_output=True, text=True,
@@ -86,20 +85,33 @@ class Session:
             raise NgspiceError(f"ngspice on {self.cir} is not running; log {self.logpath}")
         self._n += 1
         mark = f"IW_END_{self._n}"
-        try:
-            self.p.stdin.write(f"{text}\necho {mark}\n")
-            self.p.stdin.flush()
-        except BrokenPipeError:
-            raise NgspiceError(f"ngspice on {self.cir} ended; log {self.logpath}") from None
+        # written from a thread of its own while this one reads: a batch
+        # longer than the pipe's buffer would otherwise block on stdin while
+        # ngspice blocks on a full stdout
+        broken: list[BaseException] = []
+
+        def write():
+            try:
+                self.p.stdin.write(f"{text}\necho {mark}\n")
+                self.p.stdin.flush()
+            except (BrokenPipeError, ValueError) as e:
+                broken.append(e)
+
+        writer = threading.Thread(target=write, daemon=True)
+        writer.start()
         out = []
         for ln in self.p.stdout:
             if ln.strip() == mark:
                 break
             out.append(ln)
         else:
+            writer.join()
             self._log.writelines(out)
             self._log.flush()
             raise NgspiceError(f"ngspice on {self.cir} ended early; log {self.logpath}")
+        writer.join()
+        if broken:
+            raise NgspiceError(f"ngspice on {self.cir} ended; log {self.logpath}")
         self._log.writelines(out)
         self._log.flush()
         return "".join(out)
@@ -109,7 +121,7 @@ class Session:
             try:
                 self.p.stdin.write("quit\n")
                 self.p.stdin.close()
-                self.p.wait(timeout=HANG_GUARD_S)
+                self.p.wait(timeout=HANG_S)
             except (BrokenPipeError, subprocess.TimeoutExpired):
                 self.p.kill()
                 self.p.wait()

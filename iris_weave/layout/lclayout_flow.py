@@ -90,6 +90,7 @@ import klayout.db as db
 
 from iris_weave import tech as T
 from iris_weave import paths
+from iris_weave.jobs import HANG_S
 
 TECH_FILE = Path(__file__).resolve().parent / "lclayout_tech_sky130.py"
 ROW = T.HD_ROW
@@ -176,7 +177,7 @@ def prepare_netlist(src: Path, cell: str, dst: Path) -> Subckt:
 # ---------------------------------------------------------------------------
 # 2. lclayout
 # ---------------------------------------------------------------------------
-def run_lclayout(netlist: Path, cell: str, outdir: Path, timeout: float = 300) -> Path:
+def run_lclayout(netlist: Path, cell: str, outdir: Path, timeout: float = HANG_S) -> Path:
     outdir.mkdir(parents=True, exist_ok=True)
     raw = outdir / f"{cell}.gds"
     if raw.exists():

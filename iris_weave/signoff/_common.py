@@ -10,6 +10,7 @@ import subprocess
 from pathlib import Path
 
 from .. import paths, tech
+from ..jobs import HANG_S
 
 
 class SignoffError(RuntimeError):
@@ -45,7 +46,7 @@ def require_cell(gds: os.PathLike | str, cell: str) -> Path:
     return g
 
 
-def run(cmd: list[str], cwd: Path, log: Path, timeout: float = 600,
+def run(cmd: list[str], cwd: Path, log: Path, timeout: float = HANG_S,
         what: str | None = None, check: bool = True,
         env: dict | None = None) -> subprocess.CompletedProcess:
     """Run a tool, keep stdout+stderr in ``log``; raise SignoffError on failure."""

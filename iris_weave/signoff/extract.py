@@ -20,6 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
+from ..jobs import HANG_S
 from ._common import (SignoffError, kit_cell_gds, magic_cmd, require_cell, run, tcl_quote,
                       workdir)
 
@@ -79,7 +80,7 @@ quit -noprompt
 
 
 def extract(gds: os.PathLike | str, cell: str, ports: Sequence[str] | None = None,
-            workname: str | None = None, timeout: float = 900) -> Extraction:
+            workname: str | None = None, timeout: float = HANG_S) -> Extraction:
     """Extract ``cell`` from ``gds`` into build/signoff/<workname or cell>/."""
     g = require_cell(gds, cell)
     base = workdir(workname or cell)

@@ -11,11 +11,12 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from .. import tech
+from ..jobs import HANG_S
 from ._common import SignoffError, require_cell, require_file, run, workdir
 
 
 def drc(gds: os.PathLike | str, top: str, workname: str | None = None,
-        threads: int = 2, timeout: float = 900) -> tuple[int, dict[str, int]]:
+        threads: int = 2, timeout: float = HANG_S) -> tuple[int, dict[str, int]]:
     """Run the kit KLayout deck on ``top``; return (count, {rule: count})."""
     g = require_cell(gds, top)
     deck = require_file(tech.KLAYOUT_DRC_DECK, "KLayout DRC deck")

@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import tech
+from ..jobs import HANG_S
 from ._common import SignoffError, require_file, run, workdir
 
 
@@ -35,7 +36,7 @@ def _has_subckt(path: Path, cell: str) -> bool:
 
 def lvs(layout: os.PathLike | str, schematic: os.PathLike | str, cell: str,
         schematic_cell: str | None = None, workname: str | None = None,
-        timeout: float = 600) -> LvsResult:
+        timeout: float = HANG_S) -> LvsResult:
     lay = require_file(layout, "layout netlist")
     sch = require_file(schematic, "schematic CDL")
     setup = require_file(tech.NETGEN_SETUP, "netgen setup")

@@ -12,6 +12,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..jobs import HANG_S
 from ._common import SignoffError, magic_cmd, require_cell, run, tcl_quote, workdir
 
 
@@ -55,7 +56,7 @@ quit -noprompt
 
 
 def drc(gds: os.PathLike | str, top: str, workname: str | None = None,
-        timeout: float = 900) -> tuple[int, list[DrcError]]:
+        timeout: float = HANG_S) -> tuple[int, list[DrcError]]:
     """Run Magic drc(full) on ``top`` in ``gds``; return (count, errors)."""
     g = require_cell(gds, top)
     wd = workdir(workname or top, "magic_drc")

@@ -1,4 +1,6 @@
-"""One thread per ngspice process, and pools sized from the CPU affinity.
+"""What keeps CI within its budget on two CPUs: one thread per ngspice
+process, pools sized from the CPU affinity, and time limits that guard a
+hang only.
 
 ngspice's spinit starts two OpenMP threads per process whatever
 OMP_NUM_THREADS says; on a loaded two-CPU machine the spinning pairs cost
@@ -11,7 +13,10 @@ Gates and their cases:
 - nothing else starts ngspice: a module with its own ``subprocess`` call to
   ngspice is found (a planted one in a copy of the source must be reported);
 - pools: ``jobs.cpus()`` follows the affinity mask, ``IRIS_WEAVE_JOBS`` must
-  be a positive whole number (0 and "two" refused).
+  be a positive whole number (0 and "two" refused);
+- no outcome by seconds: every ``timeout`` in the package and the tests is
+  the one hang guard ``jobs.HANG_S`` (or passes a caller's value on); a
+  planted ``timeout=900`` is found.
 """
 from __future__ import annotations
 
@@ -133,3 +138,78 @@ def test_jobs_variable(monkeypatch, value, expect):
             jobs.slots()
     else:
         assert jobs.slots() == expect
+
+
+TIMEOUT = re.compile(r"\btimeout\s*(?::\s*\w+\s*)?=\s*([^,)\n]+)")
+ALLOWED = {"HANG_S", "timeout"}
+
+
+def seconds_limits(root: Path) -> list[str]:
+    """``file:line value`` of every time limit under ``root`` that is not the hang guard."""
+    bad = []
+    for p in sorted(root.rglob("*.py")):
+        if p.name == Path(__file__).name:
+            continue
+        for k, ln in enumerate(p.read_text().splitlines(), 1):
+            for m in TIMEOUT.finditer(ln):
+                if m.group(1).strip() not in ALLOWED:
+                    bad.append(f"{p.relative_to(root)}:{k} {m.group(1).strip()}")
+    return bad
+
+
+def test_every_time_limit_is_the_hang_guard():
+    assert jobs.HANG_S >= 3600
+    assert seconds_limits(paths.ROOT / "iris_weave") == []
+    assert seconds_limits(paths.TESTS) == []
+
+
+def test_a_planted_time_limit_is_found(tmp_path):
+    (tmp_path / "a.py").write_text("run(cmd, timeout=900)\ndef f(timeout: float = 60): pass\n"
+                                   "run(cmd, timeout=HANG_S)\n")
+    assert seconds_limits(tmp_path) == ["a.py:1 900", "a.py:2 60"]
+
+
+# -------------------------------------------------------------- sessions
+RC = f"""* session probe
+.lib "{tech.SPICE_LIB}" tt
+.param rl=1k
+Vdd a 0 PWL(0 0 1n 1.8)
+Xn b a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R1 a b {{rl}}
+.end
+"""
+
+
+def _tran(out: Path, rl: str) -> list[str]:
+    return [f"alterparam rl={rl}", "reset", "tran 10p 3n", f"wrdata {out} v(b)", "destroy all"]
+
+
+def test_pooled_session_equals_a_batch_run(tmp_path):
+    """The same commands give the same numbers in a batch deck and in a
+    reused session (a characterisation's digits must not depend on it)."""
+    deck = RC.replace(".end\n", ".control\nset wr_singlescale\n" +
+                      "\n".join(_tran(tmp_path / "batch.txt", "2k")) + "\n.endc\n.end\n")
+    (tmp_path / "b").mkdir()
+    (tmp_path / "b" / "deck.cir").write_text(deck)
+    r = ngspice.run("deck.cir", tmp_path / "b")
+    assert r.returncode == 0, r.stdout + r.stderr
+    ngspice.control(RC, ["set wr_singlescale"] + _tran(tmp_path / "first.txt", "5k"), tmp_path / "s")
+    ngspice.control(RC, ["set wr_singlescale"] + _tran(tmp_path / "again.txt", "2k"), tmp_path / "s2")
+    assert (tmp_path / "again.txt").read_text() == (tmp_path / "batch.txt").read_text()
+    assert (tmp_path / "first.txt").read_text() != (tmp_path / "batch.txt").read_text()
+
+
+def test_long_batch_does_not_block(tmp_path):
+    """A batch far larger than a pipe's buffer, printing as much: the
+    commands are written while the output is read."""
+    line = "x" * 200
+    with ngspice.Session(RC, tmp_path) as s:
+        out = s.cmd("\n".join(f"echo {k} {line}" for k in range(2000)))
+    printed = {ln.strip() for ln in out.splitlines()}
+    assert all(f"{k} {line}" in printed for k in range(2000))
+
+
+def test_a_session_that_dies_is_an_error(tmp_path):
+    with ngspice.Session(RC, tmp_path) as s:
+        with pytest.raises(ngspice.NgspiceError, match="ended"):
+            s.cmd("quit")
