@@ -333,20 +333,30 @@ def test_comb_delay_between_indices(cell):
     assert err <= TOL, f"{cell}: simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})"
 
 
-def rc_capacitance_comb(cell: str, pin: str, side: dict[str, int]) -> tuple[float, float]:
+def rc_capacitance_comb(cell: str, pin: str, sides: list[dict[str, int]]) -> list[tuple[float, float]]:
+    """(rise, fall) pin capacitance in pF under each side state, from the
+    charge through a resistor, every state a transient of one deck."""
     vdd = CORNER.vdd
     c = pin.lower()
     lines = header(cell)
     lines.append(f"VS src 0 PWL(0 0 4n 0 4.001n {vdd} 8n {vdd} 8.001n 0)")
     lines.append(f"RS src {c} {R_OHM:g}")
-    for p, v in side.items():
-        lines.append(f"V{p} {p.lower()} 0 {v * vdd:g}")
-    lines += [".tran 1p 12n 0 2p",
-              f".meas tran arise INTEG par('{vdd}-v({c})') FROM=4n TO=8n",
-              f".meas tran afall INTEG v({c}) FROM=8n TO=12n", ".end"]
+    others = sorted({p for sd in sides for p in sd})
+    lines += [f"V{p} {p.lower()} 0 0" for p in others]
+    lines.append(".control")
+    for k, side in enumerate(sides):
+        lines += [f"alter v{p.lower()} = {side.get(p, 0) * vdd:g}" for p in others]
+        lines += ["tran 1p 12n 0 2p", f"let drop = {vdd} - v({c})",
+                  f"meas tran arise{k} INTEG drop FROM=4n TO=8n",
+                  f"meas tran afall{k} INTEG v({c}) FROM=8n TO=12n", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
     res = spice("\n".join(lines) + "\n", f"{cell}_rc_{pin}")
-    assert "arise" in res and "afall" in res, f"see {WORK}/{cell}_rc_{pin}.log"
-    return (res["arise"] / (R_OHM * vdd) * 1e12, res["afall"] / (R_OHM * vdd) * 1e12)
+    out = []
+    for k in range(len(sides)):
+        assert f"arise{k}" in res and f"afall{k}" in res, f"see {WORK}/{cell}_rc_{pin}.log"
+        out.append((res[f"arise{k}"] / (R_OHM * vdd) * 1e12,
+                    res[f"afall{k}"] / (R_OHM * vdd) * 1e12))
+    return out
 
 
 @pytest.mark.parametrize("cell", COMB_CELLS)
@@ -366,7 +376,7 @@ def test_comb_input_capacitance_rc(cell):
     sides = [{k: v for k, v in st.items() if k != pin}
              for _, _, st in stimuli.quiet_toggle(spec, pin, 0.1e-9)]
     assert sides, f"{cell} {pin}: no quiet state"
-    rf = [rc_capacitance_comb(cell, pin, sd) for sd in sides]
+    rf = rc_capacitance_comb(cell, pin, sides)
     rise, fall = (float(np.mean([x[k] for x in rf])) for k in (0, 1))
     side = f"mean of {len(sides)} states"
     p = cg.one("pin", pin)
@@ -390,7 +400,7 @@ def test_pass_pin_capacitances_rc(cell):
     for p in pins:
         pin = p.args[0]
         side = {q: 0 for q in names if q != pin}
-        rise, fall = rc_capacitance_comb(cell, pin, side)
+        ((rise, fall),) = rc_capacitance_comb(cell, pin, [side])
         got = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
         print(f"{cell} {pin} (side {side}): RC bench {got}; Liberty "
               f"{ {k: p.attrs[k] for k in got} }")

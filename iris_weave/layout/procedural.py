@@ -37,12 +37,15 @@ Geometry (all from :mod:`iris_weave.tech`):
 """
 from __future__ import annotations
 
+import hashlib
 import json
+import os
+import pickle
 import random
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import tech
+from .. import paths, tech
 from ..tech import HD_ROW as T, RULES as R
 from .template import TAP_HOLE_HW, CellLayout, draw_cell_frame, site_width
 
@@ -729,6 +732,33 @@ MET2_STEP_H = 3.0    # one column along a track on met2 (dearer: met2 runs verti
 
 
 def route(pl: Placement) -> Router:
+    """The routed placement.  A routing is kept in build/route/ under a
+    digest of the placement and of the code that routes it, so the processes
+    of one run (test workers) route a cell once: lut4_1 takes about a minute."""
+    key = hashlib.sha1((repr(pl) + _code_digest()).encode()).hexdigest()
+    cached = paths.BUILD / "route" / f"{pl.cell}.{key[:20]}.pickle"
+    with paths.lock(f"route_{pl.cell}"):
+        if cached.is_file():
+            try:
+                return pickle.loads(cached.read_bytes())
+            except Exception:          # noqa: BLE001 - a torn or stale file: route again
+                pass
+        r = _route(pl)
+        cached.parent.mkdir(parents=True, exist_ok=True)
+        tmp = cached.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_bytes(pickle.dumps(r))
+        tmp.replace(cached)
+    return r
+
+
+def _code_digest() -> str:
+    h = hashlib.sha1()
+    for f in (Path(__file__), Path(__file__).with_name("template.py"), Path(tech.__file__)):
+        h.update(f.read_bytes())
+    return h.hexdigest()
+
+
+def _route(pl: Placement) -> Router:
     terms = terminals(pl)
     cols_of: dict[str, set[int]] = {}
     for t in terms:
