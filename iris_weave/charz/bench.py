@@ -42,6 +42,7 @@ RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)   # full 0-100 % ramp per 20-80 % s
 
 
 OPTIONS = ".option method=gear"
+MIN_EVENTS = 8
 
 
 class BenchError(Exception):
@@ -154,7 +155,10 @@ def _deck(job: Job, ports: list[str], dut_file: Path) -> tuple[str, list[str], l
     for p in inputs + outputs:
         if p not in ports:
             raise BenchError(f"{job.netlist}: subckt {job.cell} has no port {p} ({ports})")
-    nev = {p: max(len(pt.waves[p].ramps) for pt in job.points) for p in inputs}
+    # every input gets at least MIN_EVENTS ramp slots (unused ones lie beyond
+    # the stop time), so that the stages of one characterisation write the
+    # same circuit and share one session
+    nev = {p: max(MIN_EVENTS, *(len(pt.waves[p].ramps) for pt in job.points)) for p in inputs}
     params, src = [], []
     for p in inputs:
         params.append(f"v_{p}_0=0")
