@@ -23,7 +23,7 @@ N_SMALL = 10     # CI sample; `make montecarlo` runs MC_SAMPLES (3000)
 
 
 def test_small_sample_reproducible(dut, tmp_path):
-    kw = dict(workers=4, batch=5, grid_centre=40e-12, log=lambda m: None)
+    kw = dict(batch=5, grid_centre=40e-12, log=lambda m: None)
     a = mc.run_cell(dut, N_SMALL, workdir=tmp_path / "a", **kw)
     b = mc.run_cell(dut, N_SMALL, workdir=tmp_path / "b", **kw)
     assert a["critical"] == b["critical"]
@@ -39,14 +39,14 @@ def test_small_sample_reproducible(dut, tmp_path):
 
 def test_disconnected_clock_is_an_error(dut, tmp_path):
     with pytest.raises(BenchError):
-        mc.run_cell(dut, 4, workers=2, batch=2, grid_centre=40e-12, workdir=tmp_path,
+        mc.run_cell(dut, 4, batch=2, grid_centre=40e-12, workdir=tmp_path,
                     log=lambda m: None, clock_to_pin=False)
 
 
 def test_screened_samples_match_full_bisection(dut, tmp_path):
     """Past the pilot, a screened sample's critical point is exact from the
     screen level up: it equals what full bisection gives for that sample."""
-    kw = dict(workers=4, batch=4, grid_centre=40e-12, log=lambda m: None)
+    kw = dict(batch=4, grid_centre=40e-12, log=lambda m: None)
     full = mc.run_cell(dut, 8, workdir=tmp_path / "full", **kw)
     scr = mc.run_cell(dut, 8, workdir=tmp_path / "scr", pilot=4, **kw)
     assert scr["pilot"] == 4 and scr["screen"] is not None

@@ -31,7 +31,7 @@ from pathlib import Path
 from .. import cells as cellsrc
 from .. import flow as libflow
 from .. import paths
-from ..jobs import HANG_S
+from ..jobs import HANG_S, slots
 from ..views import lef as lefview
 from . import tile as tilegen
 
@@ -117,6 +117,7 @@ def pnr_env(v: dict, out: Path, workaround: bool = True, stop_after_pdn: bool = 
             "TOP": "tile", "OUT": str(out), "UTIL": str(UTIL), "TRACKS": str(TRACKS),
             "RCX_RULES": str(RCX_RULES), "PDN_WORKAROUND": "1" if workaround else "0",
             "STOP_AFTER_PDN": "1" if stop_after_pdn else "0",
+            "THREADS": str(min(2, slots())),
             "TAPPED": " ".join(c.name for c in tilegen.load_all() if c.power_pins != cellsrc.POWER_PINS)}
 
 

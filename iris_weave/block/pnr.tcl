@@ -1,10 +1,11 @@
 # Place and route the tile beside sky130_fd_sc_hd (driven by iris_weave.block.flow).
 # Environment: TLEF KIT_LEF LIB_LEFS KIT_LIB LIBS VERILOG TOP OUT UTIL TRACKS
+#              THREADS (OpenROAD threads: the processes the run may start, at most 2)
 #              TAPPED (masters with their own well taps, placed FIRM at the core's left edge)
 #              PDN_WORKAROUND (1: remove the double rows around pdngen)
 #              STOP_AFTER_PDN (1: write the DEF after pdngen and stop; used by the tests)
 set out $::env(OUT)
-set_thread_count 2
+set_thread_count $::env(THREADS)
 read_lef $::env(TLEF)
 read_lef $::env(KIT_LEF)
 foreach l $::env(LIB_LEFS) { read_lef $l }

@@ -11,13 +11,16 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from .. import tech
-from ..jobs import HANG_S
+from ..jobs import HANG_S, slots
 from ._common import SignoffError, require_cell, require_file, run, workdir
 
 
 def drc(gds: os.PathLike | str, top: str, workname: str | None = None,
-        threads: int = 2, timeout: float = HANG_S) -> tuple[int, dict[str, int]]:
-    """Run the kit KLayout deck on ``top``; return (count, {rule: count})."""
+        threads: int | None = None, timeout: float = HANG_S) -> tuple[int, dict[str, int]]:
+    """Run the kit KLayout deck on ``top``; return (count, {rule: count}).
+    ``threads``: the deck's thread count, by default two or the processes
+    this run may start if fewer (``jobs.slots``)."""
+    threads = threads or min(2, slots())
     g = require_cell(gds, top)
     deck = require_file(tech.KLAYOUT_DRC_DECK, "KLayout DRC deck")
     wd = workdir(workname or top, "klayout_drc")

@@ -13,7 +13,7 @@ klayout, ngspice, iverilog, openroad, sta and yosys on PATH, OpenROAD-flow-scrip
 in `$FLOW_HOME` and the kit in `$PDK_ROOT` (sky130A).
 Python packages (gdstk, numpy, scipy, lclayout, klayout < 0.30 for
 lclayout, pytest) install into `build/venv` from `pyproject.toml`. Jobs run in
-parallel, sized by `nproc` (`make library JOBS=2`).
+parallel, sized by `nproc`, the CPUs the process may use (`make library JOBS=2`).
 
 ## Layout of the repository
 
@@ -25,6 +25,8 @@ parallel, sized by `nproc` (`make library JOBS=2`).
 | `iris_weave/layout/` | `template.py` (rails, wells, implants, boundary), `procedural.py` (linear-matrix placement and li1/met1 grid router, gdstk), `lclayout_*.py` (lclayout path and its SKY130 technology file) |
 | `iris_weave/signoff/` | Magic and KLayout DRC (between taps, abutment arrays), Magic extraction, netgen LVS, XOR against the kit |
 | `iris_weave/charz/` | ngspice benches: extracted netlist against the Verilog model |
+| `iris_weave/charz/ngspice.py`, `iris_weave/jobs.py` | every ngspice process (one thread, pooled sessions); pool sizes from the CPU affinity and the one hang guard |
+| `UNMET.md` | every figure or part of the mission not met yet, with its measured value (`.ci/run` prints it) |
 | `iris_weave/flow.py` | the stages in order for one cell or the library |
 | `iris_weave/block/` | the tile: `tile.py` (structural Verilog from every cell in `cells/` plus `BLOCK_DRAFTS`), `flow.py` driving `pnr.tcl`, `sta.tcl` (OpenROAD/OpenSTA), `magic.tcl`, `lvs.tcl`; output in `build/block/` |
 | `reports/` | short measured reports (`signoff.md`) |
@@ -81,25 +83,50 @@ generator; characterised at tt, its transparency window at ss exceeds the
 
 ## What CI checks, and how long it takes
 
-`make test` runs the whole suite with pytest-xdist (`-n $(nproc)`; each worker
-runs nproc/workers ngspice processes). The full characterisation is about 4
-CPU-minutes per cell and corner, too long for CI, so
-`tests/test_liberty.py` re-characterises a fixed sample of every cell's
-table positions at both corners (`iris_weave/charz/spotcheck.py`: slews 2
-and 5, loads 2 and 6, constraints [0][0], pin capacitance, leakage and
-pulse width; of a cell with more than four inputs, four pins evenly spaced
-and their arcs) and requires the committed Liberty and specify blocks to equal
-it digit for digit; `make characterise` regenerates everything.
+`.ci/run` installs the Debian packages the run uses (only those missing),
+prints `UNMET.md` (every figure or part not met yet) and calls `make test`:
+the whole suite with pytest-xdist, `-n $(nproc)` workers (`nproc` counts the
+CPUs the process may use, its affinity, not the machine's). Every pool of
+the project is sized from that affinity too (`iris_weave/jobs.py`): each test
+worker may start CPUs/workers ngspice processes (`IRIS_WEAVE_JOBS`).
 
-Measured: `CI=true bash .ci/run` on a clean clone (commit 2bc9b26, 8 cores,
-a Monte Carlo run beside it for the first 25 minutes): 589 passed in 38 min
-57 s wall, 186 CPU-minutes of user time. On a 2-core machine that is about
-93 minutes if the suite parallelised perfectly: over the mission's 60-minute
-budget. The largest items, by summed test wall time in the run before it
-(CPU time is not logged per test), are the Liberty spot checks (28 %), the
-lut4_1 draft tests (12 %), the input-capacitance RC re-checks (9 %), the
-flop bench (8 %), the rmux8_2 planted faults (8 %), Monte Carlo (8 %) and
-sizing (6 %) tests: those are where the next cut has to come from.
+Every ngspice runs through `iris_weave/charz/ngspice.py`: in a folder whose
+`.spiceinit` says `set num_threads=1` (ngspice's spinit otherwise starts two
+OpenMP threads per process, which spin against each other on a loaded
+machine: one flop bench, four copies on two CPUs, 149 s against 7.3 s), and
+characterisation jobs, flop benches, Monte Carlo and the SER bench feed
+their points to pooled pipe-mode sessions (one process per circuit: the
+kit's models load once, about 2.5 s, instead of once per batch).
+`tests/test_ci_budget.py` reads the thread count of a running bench from
+/proc (and sees the bare run's two threads), finds any other module that
+starts ngspice itself, and requires every subprocess time limit to be the
+one hang guard `jobs.HANG_S` (2 h): no test passes or fails by seconds;
+simulations are bounded by their steps, iterations and samples.
+
+The full characterisation is about 4 CPU-minutes per cell and corner, too
+long for CI, so `tests/test_liberty.py` re-characterises a fixed sample of
+every cell's table positions at both corners (`iris_weave/charz/spotcheck.py`:
+slews 2 and 5, loads 2 and 6, constraints [0][0], pin capacitance, leakage
+and pulse width; of a cell with more than four inputs, four pins evenly
+spaced and their arcs) and requires the committed Liberty and specify blocks
+to equal it digit for digit; `make characterise` regenerates everything.
+
+`make ci-time CPUS=N` (`tests/ci_time.py`) measures CI as CI runs it: `.ci/run`
+on a clean clone of HEAD with CI=true and an empty HOME, pinned to N CPUs
+with taskset, with the wall and CPU time of every test summed per file into
+`reports/ci-time.md` (a benchmark, not a test). Last measured (8-core
+machine, the other CPUs idle or lightly used):
+
+| CPUs | commit | tests | wall | CPU |
+|---|---|---|---|---|
+| 2 | 038baed | 605 passed | 15.7 min | 30.8 CPU-min |
+| 6 | 5daffc9 | 605 passed | 7.5 min | 36.9 CPU-min |
+
+Before this (commit 4c7eb9e, two threads per ngspice, pools from the
+machine's core count): 142 minutes on two CPUs without finishing. The
+largest items now, by CPU time: the Liberty spot checks (33 %), the lut4_1
+draft tests (12 %), the library sign-off (7 %), the independent re-checks
+(6 %) and the Monte Carlo tests (5 %).
 
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
 `sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`; critical charge of every storage
@@ -144,6 +171,7 @@ is in `drafts/README.md`).
 | `make block` | the tile with every cell placed and routed by OpenROAD beside sky130_fd_sc_hd; STA tt/ss, Magic and KLayout DRC and netgen LVS of the merged GDS, gate-level simulation; `reports/block.md` |
 | `make ser` | critical charge (soft-error strike, eq. (2) of the study) of every storage node of every cell with `storage_nodes` (cells/ and drafts/) beside dfxtp_1 and dlxtp_1, tt and ss: `reports/qcrit.md`, `reports/qcrit.json` (read by the datasheets) |
 | `make test` | everything CI checks |
+| `make ci-time CPUS=N` | `.ci/run` on a clean clone pinned to N CPUs: wall and CPU time per test file, `reports/ci-time.md` |
 
 ## The procedural generator in one paragraph
 
