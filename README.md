@@ -121,6 +121,7 @@ machine, the other CPUs idle or lightly used):
 |---|---|---|---|---|
 | 2 | 038baed | 605 passed | 15.7 min | 30.8 CPU-min |
 | 6 | 5daffc9 | 605 passed | 7.5 min | 36.9 CPU-min |
+| 8 | 6743788 | 605 passed | 4.9 min | 33.3 CPU-min |
 
 Before this (commit 4c7eb9e, two threads per ngspice, pools from the
 machine's core count): 142 minutes on two CPUs without finishing. The

@@ -81,3 +81,43 @@ Commit 5daffc9, 2026-12-17: exit 0, `605 passed in 423.36s (0:07:03)`; **7.5 min
 | tests/test_cell_sources.py | 6 | 0 | 0 | 0.0 % |
 | tests/test_mux_vectors.py | 9 | 0 | 0 | 0.0 % |
 | tests/test_charz_mirror.py | 3 | 0 | 0 | 0.0 % |
+
+## 8 CPUs
+
+Commit 6743788, 2026-12-17: exit 0, `605 passed in 268.72s (0:04:28)`; **4.9 min wall, 33.3 CPU-min**.
+
+| test file | tests | wall (summed, s) | CPU (s) | CPU share |
+|---|---|---|---|---|
+| tests/test_liberty.py | 29 | 631 | 626 | 32.1 % |
+| tests/test_lut4.py | 13 | 241 | 239 | 12.3 % |
+| tests/test_library.py | 126 | 155 | 152 | 7.8 % |
+| tests/test_charz_recheck.py | 32 | 121 | 120 | 6.2 % |
+| tests/test_banks.py | 14 | 94 | 93 | 4.8 % |
+| tests/test_lef.py | 88 | 80 | 83 | 4.3 % |
+| tests/test_flops_montecarlo.py | 4 | 84 | 82 | 4.2 % |
+| tests/test_mux_faults.py | 8 | 82 | 82 | 4.2 % |
+| tests/test_functional.py | 22 | 56 | 56 | 2.9 % |
+| tests/test_flops_sizing.py | 12 | 57 | 56 | 2.9 % |
+| tests/test_flops_bench.py | 8 | 52 | 52 | 2.7 % |
+| tests/test_block.py | 20 | 54 | 49 | 2.5 % |
+| tests/test_sdynff.py | 4 | 46 | 45 | 2.3 % |
+| tests/test_comb_faults.py | 7 | 37 | 37 | 1.9 % |
+| tests/test_passgate.py | 3 | 37 | 35 | 1.8 % |
+| tests/test_ser.py | 22 | 33 | 33 | 1.7 % |
+| tests/test_comb_vectors.py | 11 | 31 | 31 | 1.6 % |
+| tests/test_signoff_drc.py | 7 | 23 | 23 | 1.2 % |
+| tests/test_ci_budget.py | 16 | 22 | 22 | 1.1 % |
+| tests/test_procedural_double.py | 18 | 35 | 13 | 0.7 % |
+| tests/test_lclayout_flow.py | 9 | 5 | 6 | 0.3 % |
+| tests/test_planted_faults.py | 5 | 4 | 4 | 0.2 % |
+| tests/test_datasheet.py | 47 | 3 | 3 | 0.2 % |
+| tests/test_signoff_extract_lvs.py | 9 | 2 | 2 | 0.1 % |
+| tests/test_verilog_views.py | 30 | 1 | 1 | 0.0 % |
+| tests/test_signoff_cli.py | 2 | 0 | 0 | 0.0 % |
+| tests/test_area.py | 3 | 0 | 0 | 0.0 % |
+| tests/test_signoff_xor.py | 5 | 0 | 0 | 0.0 % |
+| tests/test_storage_banks.py | 7 | 0 | 0 | 0.0 % |
+| tests/test_signoff_arrays.py | 6 | 0 | 0 | 0.0 % |
+| tests/test_cell_sources.py | 6 | 0 | 0 | 0.0 % |
+| tests/test_mux_vectors.py | 9 | 0 | 0 | 0.0 % |
+| tests/test_charz_mirror.py | 3 | 0 | 0 | 0.0 % |
