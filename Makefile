@@ -25,6 +25,12 @@ layout: venv
 
 library: venv
 	$(PY) -m iris_weave library -j $(JOBS)
+	$(PY) -m iris_weave.signoff.density > /dev/null
+
+# density beside the kit (reports/density.md) from the GDS of make library
+.PHONY: density
+density: venv
+	$(PY) -m iris_weave.signoff.density
 
 .PHONY: views
 views: venv  # LEF, datasheets (cells/<cell>/), lef/iris_weave.lef, build/datasheet/*.png

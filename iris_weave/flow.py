@@ -97,10 +97,12 @@ class CellResult:
 
 
 def gds_checks(gds: Path, name: str, work: str) -> tuple[dict, dict, dict, dict]:
-    """Magic and KLayout DRC of the cell between taps and in the abutment array."""
+    """Magic and KLayout DRC of the cell in every sign-off layout
+    (arrays.LAYOUTS: between taps, in the abutment array, with kit rows
+    above and below)."""
     mag, kl, mrules, krules = {}, {}, {}, {}
     bdir = paths.work("signoff", work)
-    for kind, make in (("taps", arrays.taps_layout), ("abut", arrays.abut_layout)):
+    for kind, make in arrays.LAYOUTS:
         tl = make(gds, name, bdir / f"{name}__{kind}.gds")
         n, errs = magic_drc.drc(tl.gds, tl.top, workname=work)
         mag[kind] = n
@@ -183,20 +185,22 @@ def run_library(names: list[str] | None = None, jobs: int | None = None) -> list
 def write_report(results: list[CellResult], seconds: float) -> Path:
     lines = ["# Sign-off summary", "",
              "Written by `make library` (`python -m iris_weave library`). Every figure is",
-             "measured by this run; DRC counts are for the cell between two kit taps and",
-             "in the abutment array (itself, its mirror, a kit cell, two rows, taps).",
+             "measured by this run; DRC counts are for the cell between two kit taps, in",
+             "the abutment array (itself, its mirror, a kit cell, two rows, taps) and with",
+             "full kit rows above and below (taps only; inv_1 with taps), as OpenROAD",
+             "orients the hd rows.",
              "Function: mismatches against the Verilog model (latch, flop, comb: the",
              "exhaustive truth table up to 8 inputs, the multiplexer covering set",
              "above); for a pass cell, the number of DC-test limits",
              "failed (on-resistance, off-leakage; measured values below).", "",
-             "| cell | generator | sites | um x um | Magic DRC taps/abut | KLayout DRC taps/abut "
+             "| cell | generator | sites | um x um | Magic DRC taps/abut/rows | KLayout DRC taps/abut/rows "
              "| LVS | XOR equal kit cells | function tt / ss mismatches |",
              "|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         f = " / ".join(str(r.function.get(c, "-")) for c in tech.CORNERS)
         lines.append(f"| {r.cell} | {r.generator} | {r.sites} | {r.width:.2f} x {r.height:.2f} "
-                     f"| {r.magic_drc.get('taps')}/{r.magic_drc.get('abut')} "
-                     f"| {r.klayout_drc.get('taps')}/{r.klayout_drc.get('abut')} "
+                     f"| {'/'.join(str(r.magic_drc.get(k)) for k, _ in arrays.LAYOUTS)} "
+                     f"| {'/'.join(str(r.klayout_drc.get(k)) for k, _ in arrays.LAYOUTS)} "
                      f"| {'unique match' if r.lvs_match else r.lvs} "
                      f"| {', '.join(r.xor_equal) or 'none'} | {f} |")
     if any(r.dc for r in results):

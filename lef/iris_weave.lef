@@ -297,7 +297,7 @@ MACRO cfgbank8_1
       RECT 3.985 0.085 4.155 0.630 ;
       RECT 7.585 0.085 7.755 0.630 ;
       RECT 11.185 0.085 11.355 0.630 ;
-      RECT 12.625 0.085 12.795 0.630 ;
+      RECT 12.625 0.085 12.795 0.685 ;
       RECT 14.065 0.085 14.235 0.630 ;
       RECT 17.665 0.085 17.835 0.630 ;
       RECT 21.265 0.085 21.435 0.630 ;
@@ -348,10 +348,10 @@ MACRO cfgbank8_1
       RECT 3.985 1.980 4.155 2.635 ;
       RECT 7.585 1.980 7.755 2.635 ;
       RECT 11.185 1.980 11.355 2.635 ;
-      RECT 12.625 1.980 12.795 2.635 ;
       RECT 14.065 1.980 14.235 2.635 ;
       RECT 17.665 1.980 17.835 2.635 ;
       RECT 21.265 1.980 21.435 2.635 ;
+      RECT 12.625 2.035 12.795 2.635 ;
       RECT 0.745 2.140 0.915 4.595 ;
       RECT 2.185 2.140 2.355 4.595 ;
       RECT 0.000 2.635 0.575 2.805 ;
@@ -370,7 +370,7 @@ MACRO cfgbank8_1
       RECT 3.985 2.805 4.155 3.460 ;
       RECT 7.585 2.805 7.755 3.460 ;
       RECT 11.185 2.805 11.355 3.460 ;
-      RECT 12.625 2.805 12.795 3.460 ;
+      RECT 12.625 2.805 12.795 3.405 ;
       RECT 14.065 2.805 14.235 3.460 ;
       RECT 17.665 2.805 17.835 3.460 ;
       RECT 21.265 2.805 21.435 3.460 ;
@@ -407,12 +407,12 @@ MACRO cfgbank8_1
       RECT 17.305 4.345 17.475 5.030 ;
       RECT 18.025 4.345 18.195 5.030 ;
       RECT 19.465 4.345 19.635 4.675 ;
+      RECT 12.625 4.755 12.795 5.355 ;
       RECT 1.105 4.810 1.275 5.355 ;
       RECT 2.545 4.810 2.715 5.355 ;
       RECT 3.985 4.810 4.155 5.355 ;
       RECT 7.585 4.810 7.755 5.355 ;
       RECT 11.185 4.810 11.355 5.355 ;
-      RECT 12.625 4.810 12.795 5.355 ;
       RECT 14.065 4.810 14.235 5.355 ;
       RECT 17.665 4.810 17.835 5.355 ;
       RECT 21.265 4.810 21.435 5.355 ;

@@ -39,3 +39,23 @@ def pytest_collection_modifyitems(items):
         cs = getattr(item, "callspec", None)
         if cs and "cell" in cs.params and item.module.__name__.endswith("test_library"):
             item.add_marker(pytest.mark.xdist_group(cs.params["cell"]))
+
+
+# Nothing may be skipped unless UNMET.md lists it (a row "skip:<test id>"):
+# the run fails on any other skip.
+_SKIPPED: list[str] = []
+
+
+def pytest_runtest_logreport(report):
+    if report.skipped and not hasattr(report, "wasxfail"):
+        _SKIPPED.append(report.nodeid)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        return                       # the controller sees every worker's reports
+    from unmet import rows, unlisted_skips
+    bad = unlisted_skips(sorted(set(_SKIPPED)), rows())
+    if bad:
+        print("\nskipped without a row in UNMET.md:\n  " + "\n  ".join(bad))
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED

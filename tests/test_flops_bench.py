@@ -45,9 +45,9 @@ def test_clock_pin_known_capacitor(kit, tmp_path):
     """Adding a 2 fF capacitor to CLK raises the measured CLK capacitance by 2 fF."""
     base = compare.clock_pin(kit, TT, tmp_path / "base")
     more = compare.clock_pin(_with_cap(kit, 2e-15, tmp_path / "w"), TT, tmp_path / "more")
-    assert more["c_clk"] - base["c_clk"] == pytest.approx(2e-15, rel=0.01)
+    assert more["c_clk"] - base["c_clk"] == pytest.approx(2e-15, rel=0.01, abs=0)
     for v in ("d0", "d1"):
-        assert base[v]["c_rise"] == pytest.approx(base[v]["c_fall"], rel=0.02)
+        assert base[v]["c_rise"] == pytest.approx(base[v]["c_fall"], rel=0.02, abs=0)
         assert base[v]["e_clock"] > 0
 
 

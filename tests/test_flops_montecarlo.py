@@ -55,7 +55,7 @@ def test_screened_samples_match_full_bisection(dut, tmp_path):
         if f > scr["screen"] + 1e-15:
             assert s == f                      # failed the screen: bisected above it
         else:
-            assert s == pytest.approx(scr["screen"])   # passed: known only to be <= screen
+            assert s == pytest.approx(scr["screen"], rel=1e-9, abs=0)   # passed: known only to be <= screen
     # rows at and above the screen count every sample and agree with the full run
     for a, b in zip(full["curve"], scr["curve"]):
         if b["tsu"] >= scr["screen"] - 1e-15:

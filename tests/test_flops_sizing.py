@@ -159,7 +159,7 @@ def test_bracket_inside_grid_needs_no_extension():
     assert calls == []
     for v in b:
         t0, t1, c0, c1, lim = b[v]
-        assert t1 - t0 == pytest.approx(sizing.TSU_STEP) and c0 > lim >= c1
+        assert t1 - t0 == pytest.approx(sizing.TSU_STEP, rel=1e-9, abs=0) and c0 > lim >= c1
 
 
 def test_bracket_extends_down_for_negative_setup():

@@ -8,17 +8,18 @@ import re
 import pytest
 
 from iris_weave import cells, tech
+from iris_weave.signoff import arrays
 from conftest import CELLS, cell_result
 
 
-@pytest.mark.parametrize("layout", ["taps", "abut"])
+@pytest.mark.parametrize("layout", [k for k, _ in arrays.LAYOUTS])
 @pytest.mark.parametrize("cell", CELLS)
 def test_magic_drc(cell, layout):
     r = cell_result(cell)
     assert r.magic_drc[layout] == 0, r.magic_rules
 
 
-@pytest.mark.parametrize("layout", ["taps", "abut"])
+@pytest.mark.parametrize("layout", [k for k, _ in arrays.LAYOUTS])
 @pytest.mark.parametrize("cell", CELLS)
 def test_klayout_drc(cell, layout):
     r = cell_result(cell)

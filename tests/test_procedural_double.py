@@ -19,7 +19,7 @@ import pytest
 from iris_weave import cells, flow, paths, tech
 from iris_weave.layout import procedural as P
 from iris_weave.layout.template import CellLayout, draw_cell_frame
-from iris_weave.signoff import extract, lvs
+from iris_weave.signoff import arrays, extract, lvs
 from iris_weave.signoff._common import SignoffError
 
 T = tech.HD_ROW
@@ -183,8 +183,8 @@ def test_crossing_cell_drc_clean_and_matches(crossing):
     pl, gds, cell, d = crossing
     tag = uuid.uuid4().hex[:6]
     mag, kl, mrules, krules = flow.gds_checks(gds, "xrow2", f"test_xrow2_{tag}")
-    assert mag == {"taps": 0, "abut": 0}, mrules
-    assert kl == {"taps": 0, "abut": 0}, krules
+    assert mag == {k: 0 for k, _ in arrays.LAYOUTS}, mrules
+    assert kl == {k: 0 for k, _ in arrays.LAYOUTS}, krules
     cdl = d / "xrow2.cdl"
     cdl.write_text(CROSS_CDL)
     ext = extract.extract(gds, "xrow2", ports=["A", "Z", *cells.POWER_PINS], workname=f"test_xrow2_{tag}")

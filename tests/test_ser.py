@@ -70,8 +70,8 @@ def test_injected_charge_matches_the_model(tgff, tmp_path):
     q = float(next(x.group(1) for x in m if x))
     truncated = ser.pulse_charge(ip, window)
     assert truncated / q_model == pytest.approx(1 - 200 / 190 * math.exp(-15), abs=1e-9)
-    assert q == pytest.approx(q_model, rel=0.01)
-    assert q == pytest.approx(truncated, rel=0.01)
+    assert q == pytest.approx(q_model, rel=0.01, abs=0)
+    assert q == pytest.approx(truncated, rel=0.01, abs=0)
 
 
 @pytest.fixture(scope="module")
@@ -107,7 +107,7 @@ def test_weaken_touches_only_the_named_devices():
 
 def test_pulse_charge_formula():
     ip = 1e-4
-    assert ser.pulse_charge(ip) == pytest.approx(ip * 190e-12)
+    assert ser.pulse_charge(ip) == pytest.approx(ip * 190e-12, rel=1e-9, abs=0)
     assert ser.pulse_charge(ip, 10e-12) < ser.pulse_charge(ip, 200e-12) < ser.pulse_charge(ip)
 
 
@@ -185,7 +185,7 @@ def _clock_of_deck(text: str, pin: str) -> tuple[float, float, float, float]:
     assert m, f"no clock source on {pin}"
     v0, v1, td, tr, tf, pw, per = (float(x) for x in m.group(1).split())
     assert v0 == 0 and v1 > 0
-    assert (tr, tf) == pytest.approx((fb.RAMP, fb.RAMP), rel=1e-5)    # printed to 6 digits
+    assert (tr, tf) == pytest.approx((fb.RAMP, fb.RAMP), rel=1e-5, abs=0)    # printed to 6 digits
     high = pw + (tr + tf) / 2
     return td + tr / 2, high, per - high, per
 
@@ -200,36 +200,36 @@ def test_clock_hold_is_honoured_and_other_cells_keep_the_2ns_bench():
     least clock_hold + STRIKE_DELAY (strikes and sample follow that clock);
     dfxtp_1 and tgff_1 state none and keep the flop bench's 2 ns clock exactly."""
     hold = _stated_clock_hold("sdynff_1")
-    assert hold == pytest.approx(1.0e-9)
+    assert hold == pytest.approx(1.0e-9, abs=0)
     d = ser.dut("sdynff_1")
-    assert d.clock_hold == pytest.approx(hold)
+    assert d.clock_hold == pytest.approx(hold, abs=0)
     rise, high, low, per = _clock_of_deck(ser.deck(d, SS), "CLK")
     assert high >= hold + ser.STRIKE_DELAY - 0.01e-12       # the card's 6 digits: 0.003 ps
-    assert high > fb.PERIOD / 2 and low == pytest.approx(fb.PERIOD / 2)
-    assert per == pytest.approx(d.period) and high == pytest.approx(d.high)
+    assert high > fb.PERIOD / 2 and low == pytest.approx(fb.PERIOD / 2, abs=0)
+    assert per == pytest.approx(d.period, abs=0) and high == pytest.approx(d.high, abs=0)
     # the bench's times are those of this clock: CLK=1 strike inside the high
     # phase, CLK=0 strike after the falling edge, sample at the next rising edge
     e1 = rise + per
-    assert d.edge(1) == pytest.approx(e1)
-    assert d.strike_time(1) == pytest.approx(e1 + ser.STRIKE_DELAY)
+    assert d.edge(1) == pytest.approx(e1, abs=0)
+    assert d.strike_time(1) == pytest.approx(e1 + ser.STRIKE_DELAY, abs=0)
     assert d.strike_time(1) < e1 + high
-    assert d.strike_time(0) == pytest.approx(e1 + high + ser.STRIKE_DELAY)
-    assert d.sample == pytest.approx(e1 + per) and d.tstop > d.sample
+    assert d.strike_time(0) == pytest.approx(e1 + high + ser.STRIKE_DELAY, abs=0)
+    assert d.sample == pytest.approx(e1 + per, abs=0) and d.tstop > d.sample
     for cell in (ser.KIT_FLOP, "tgff_1"):
         k = ser.dut(cell)
         assert k.clock_hold == 0
         text = ser.deck(k, SS)
         assert fb.clock_source(SS.vdd).replace("Vclk clk 0", "Vclk CLK 0") in text, cell
         rise, high, low, per = _clock_of_deck(text, "CLK")
-        assert (high, low, per) == pytest.approx((1e-9, 1e-9, 2e-9))
-        assert (k.edge(1), k.sample) == pytest.approx((fb.edge(1), fb.edge(2)))
+        assert (high, low, per) == pytest.approx((1e-9, 1e-9, 2e-9), abs=0)
+        assert (k.edge(1), k.sample) == pytest.approx((fb.edge(1), fb.edge(2)), abs=0)
 
 
 def test_clock_rule():
     assert ser.bench_high(0.0) == fb.PERIOD / 2
     assert ser.bench_high(0.5e-9) == fb.PERIOD / 2          # short enough: 2 ns bench
-    assert ser.bench_high(1.0e-9) == pytest.approx(1.0e-9 + ser.STRIKE_DELAY)
-    assert ser.bench_high(2.0e-9) == pytest.approx(2.0e-9 + ser.STRIKE_DELAY)
+    assert ser.bench_high(1.0e-9) == pytest.approx(1.0e-9 + ser.STRIKE_DELAY, abs=0)
+    assert ser.bench_high(2.0e-9) == pytest.approx(2.0e-9 + ser.STRIKE_DELAY, abs=0)
     assert ser.clock_hold_of(ser.KIT_FLOP) == 0 and ser.clock_hold_of("cfgbank8_1") == 0
     assert ser.clock_record(1e-9) == {"clock_hold_ps": 1000.0, "clock_high_ps": 1250.0,
                                       "clock_period_ps": 2250.0}

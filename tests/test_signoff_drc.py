@@ -24,8 +24,7 @@ def _rules(errors):
 def test_kit_cell_between_taps_and_in_abut_array_is_clean(cell, wname):
     wd = paths.work("signoff", wname)
     g = kit_cell_gds(cell, wd / f"{cell}.gds")
-    for t in (arrays.taps_layout(g, cell, out=wd / "taps.gds"),
-              arrays.abut_layout(g, cell, out=wd / "abut.gds")):
+    for t in (make(g, cell, out=wd / f"{kind}.gds") for kind, make in arrays.LAYOUTS):
         n, errs = magic_drc.drc(t.gds, t.top, workname=wname)
         assert (n, errs) == (0, []), errs[:5]
         n, per = klayout_drc.drc(t.gds, t.top, workname=wname)

@@ -82,6 +82,14 @@ PAD_B = PAD_A + LICON + 2 * R["li.5"] + R["li.3"]                 # p-gate pad l
 PAD_M = (PAD_A + PAD_B) / 2                                       # full-gate pad licon centre
 NPC_ENC = R["licon.15"]
 TAP_IMPLANT_HW = DIFF_END + R["nsd.5a"]                           # tap implant patch, half width
+# A well tap as the kit's tapvpwrvgnd_1 draws it: the rail's own implant band
+# (nsdm across VGND, psdm across VPWR, implant_overhang either side of the
+# rail) continues over the tap column, so a kit row above or below meets the
+# same implant there; the tap starts nsd.5a beyond that band, one licon
+# licon.7 inside it.  TAP_CONTACT: the span _licons places that one licon in.
+TAP_Y0 = tech.snap(T.implant_overhang + R["nsd.5a"])                       # 0.315
+TAP_CONTACT = (tech.snap(TAP_Y0 + R["licon.7"] - R["licon.5c"]),
+               tech.snap(TAP_Y0 + R["licon.7"] + LICON + R["licon.5c"]))
 assert abs(TAP_IMPLANT_HW - TAP_HOLE_HW) < 1e-9                  # the frame's hole fits the patch
 
 
@@ -128,9 +136,13 @@ class Column:
     tap: bool = False       # a well-tap column (ptap VGND, ntap VPWR)
 
     def ndiff(self) -> tuple[float, float]:
+        if self.tap:
+            return TAP_CONTACT
         return ND_Y0, ND_Y0 + self.wn
 
     def pdiff(self) -> tuple[float, float]:
+        if self.tap:
+            return tech.snap(T.height - TAP_CONTACT[1]), tech.snap(T.height - TAP_CONTACT[0])
         return PD_Y1 - self.wp, PD_Y1
 
 
@@ -947,9 +959,9 @@ def _draw_devices(c: CellLayout, cols: list[Column]) -> None:
             y1 = max(y1, ys[-1] + LICON / 2 + R["licon.7"])
             c.rect("tap", col.x - DIFF_END, y0, col.x + DIFF_END, y1)
             ext.append((y0, y1))
-        hw = TAP_IMPLANT_HW
-        c.rect("psdm", col.x - hw, 0.0, col.x + hw, ext[0][1] + R["nsd.5a"])
-        c.rect("nsdm", col.x - hw, ext[1][0] - R["nsd.5a"], col.x + hw, T.height)
+        hw, band = TAP_IMPLANT_HW, T.implant_overhang
+        c.rect("psdm", col.x - hw, band, col.x + hw, ext[0][1] + R["nsd.5a"])
+        c.rect("nsdm", col.x - hw, ext[1][0] - R["nsd.5a"], col.x + hw, T.height - band)
 
     # diffusion contacts
     for col in cols:

@@ -91,6 +91,12 @@ def draw_row_frame(c: CellLayout, y0: float = 0.0, flip: bool = False,
         R("nsdm", xa, -T.implant_overhang, xb, T.nsdm_top)
         R("psdm", xa, T.psdm_bottom, xb, h + T.implant_overhang)
         R("hvtp", xa, T.hvtp_bottom, xb, h)
+    # the rails' implant bands continue over a tap column, as in the kit's tap
+    # cell (a kit row above or below meets the same implant across the rail)
+    io = T.implant_overhang
+    for t in taps:
+        R("nsdm", t - TAP_HOLE_HW, -io, t + TAP_HOLE_HW, io)
+        R("psdm", t - TAP_HOLE_HW, h - io, t + TAP_HOLE_HW, h + io)
     rw = T.rail_m1_width / 2
     R("met1", 0, -rw, w, rw)
     R("met1", 0, h - rw, w, h + rw)

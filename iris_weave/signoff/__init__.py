@@ -6,7 +6,7 @@ All output goes under build/signoff/<cell>/.  CLI:
     python -m iris_weave.signoff <check> <cell> [--gds PATH] [--cdl PATH]
 """
 from ._common import SignoffError, kit_cell_gds
-from .arrays import TestLayout, abut_layout, cell_size, taps_layout
+from .arrays import TestLayout, abut_layout, cell_size, rows_layout, taps_layout
 from .extract import Extraction, extract_kit
 from .extract import extract as run_extract
 from .klayout_drc import drc as run_klayout_drc
@@ -17,5 +17,5 @@ from .magic_drc import drc as run_magic_drc
 from .xor import xor_kit
 
 __all__ = ["SignoffError", "kit_cell_gds", "TestLayout", "abut_layout", "cell_size",
-           "taps_layout", "Extraction", "run_extract", "extract_kit", "run_klayout_drc",
+           "rows_layout", "taps_layout", "Extraction", "run_extract", "extract_kit", "run_klayout_drc",
            "LvsResult", "run_lvs", "DrcError", "run_magic_drc", "xor_kit"]

@@ -46,8 +46,8 @@ def main(argv: list[str] | None = None) -> int:
         ok = True
         layouts = None
         if any(c in todo for c in ("arrays", "magic-drc", "klayout-drc")):
-            layouts = [arrays.taps_layout(gds, cell, out=wd / "arrays" / f"{cell}__taps.gds"),
-                       arrays.abut_layout(gds, cell, out=wd / "arrays" / f"{cell}__abut.gds")]
+            layouts = [make(gds, cell, out=wd / "arrays" / f"{cell}__{kind}.gds")
+                       for kind, make in arrays.LAYOUTS]
             for t in layouts:
                 print(f"layout {t.top}: {t.gds}")
         if "magic-drc" in todo:

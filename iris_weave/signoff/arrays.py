@@ -107,6 +107,35 @@ class _Builder:
                 into.add(gdstk.Reference(c, (x - bx0, (k + 1) * h0 + by0), x_reflection=True))
         return x + (bx1 - bx0)
 
+    def fill_row(self, into: gdstk.Cell, width: float, kit_neighbour: str | None) -> None:
+        """One hd row of kit cells from x = 0 to ``width`` (whole sites): taps
+        only, or ``kit_neighbour`` cells with a tap at each end and at least
+        every LOGIC_TAP_PITCH um (the rest of the row taps)."""
+        tap = self.kit_cell(tech.HD_TAP)
+        site = tech.HD_ROW.site
+        nsites = int(round(width / site))
+        if abs(nsites * site - width) > 1e-6:
+            raise SignoffError(f"row width {width} is not whole sites")
+
+        def put(c: gdstk.Cell, x: float) -> float:
+            bx0, by0, bx1, _ = cell_box(c)
+            into.add(gdstk.Reference(c, (x - bx0, -by0)))
+            return x + (bx1 - bx0)
+
+        x, last_tap = 0.0, None
+        end = nsites * site
+        if kit_neighbour is not None:
+            k = self.kit_cell(kit_neighbour)
+            kw = cell_box(k)[2] - cell_box(k)[0]
+        while x < end - 1e-6:
+            need_tap = (kit_neighbour is None or last_tap is None
+                        or x + kw - last_tap > LOGIC_TAP_PITCH or x + kw + site > end + 1e-6)
+            if need_tap:
+                last_tap = x
+                x = put(tap, x)
+            else:
+                x = put(k, x)
+
     def two_rows(self, top_name: str, row: gdstk.Cell) -> gdstk.Cell:
         """Top cell: the row unflipped and a second copy flipped in y above it."""
         top = self.new_cell(top_name)
@@ -163,6 +192,69 @@ def abut_layout(gds: os.PathLike | str, cell: str, out: os.PathLike | str | None
     top = b.two_rows(f"{cell}__abut", row)
     out = Path(out) if out else workdir(cell, "arrays") / f"{cell}__abut.gds"
     return b.write(out, top.name)
+
+
+# Kit rows above and below the cell, as a placer leaves them: a row of well
+# taps only, and a row of a kit logic cell with a tap at each end and at
+# least every LOGIC_TAP_PITCH um.
+LOGIC_TAP_PITCH = 10.0
+
+
+def rows_layout(gds: os.PathLike | str, cell: str, out: os.PathLike | str | None = None,
+                kit_neighbour: str = KIT_NEIGHBOUR) -> TestLayout:
+    """The cell with full rows of kit cells directly above and below it, in
+    the orientations OpenROAD gives the hd rows (a row below is mirrored and
+    shares the cell's bottom VGND; a row above shares its top rail).
+
+    Top cell <cell>__rows.  A block is ``tap | cell | mirror-X(cell) | tap``
+    and its copy flipped in y above it (sharing the rail between them).  In
+    hd rows, n the cell's height in rows, bottom to top:
+
+    * row -1: kit logic row (flipped);
+    * rows 0 .. 2n-1: the block;
+    * rows 2n and 2n+1: two tap rows (unflipped, flipped);
+    * rows 2n+2 .. 4n+1: the block again;
+    * row 4n+2: kit logic row.
+
+    So the cell has the logic row below and the tap row above once, and the
+    tap row below and the logic row above once.
+    """
+    b = _Builder(gds, cell)
+    h = tech.HD_ROW.height
+    n = b.nrows
+    block = b.new_cell(f"{cell}__rows_block")
+    x = b.place_hd_column(block, tech.HD_TAP, 0.0)
+    x = b.place_dut(block, x)
+    x = b.place_dut(block, x, mirror_x=True)
+    width = b.place_hd_column(block, tech.HD_TAP, x)
+    taps_row = b.new_cell(f"{cell}__rows_taps")
+    b.fill_row(taps_row, width, kit_neighbour=None)
+    logic_row = b.new_cell(f"{cell}__rows_logic")
+    b.fill_row(logic_row, width, kit_neighbour=kit_neighbour)
+    top = b.new_cell(f"{cell}__rows")
+
+    def row(c: gdstk.Cell, k: int) -> None:        # one hd row at index k (odd: flipped)
+        if k % 2 == 0:
+            top.add(gdstk.Reference(c, (0, k * h)))
+        else:
+            top.add(gdstk.Reference(c, (0, (k + 1) * h), x_reflection=True))
+
+    def dut_block(k: int) -> None:                  # the block at hd row k (even)
+        top.add(gdstk.Reference(block, (0, k * h)))
+        top.add(gdstk.Reference(block, (0, (k + 2 * n) * h), x_reflection=True))
+
+    row(logic_row, -1)
+    dut_block(0)
+    row(taps_row, 2 * n)
+    row(taps_row, 2 * n + 1)
+    dut_block(2 * n + 2)
+    row(logic_row, 4 * n + 2)
+    out = Path(out) if out else workdir(cell, "arrays") / f"{cell}__rows.gds"
+    return b.write(out, top.name)
+
+
+# Every layout a cell is signed off in: (name, builder)
+LAYOUTS = (("taps", taps_layout), ("abut", abut_layout), ("rows", rows_layout))
 
 
 def cell_size(gds: os.PathLike | str, cell: str) -> tuple[float, float]:

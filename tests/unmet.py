@@ -1,0 +1,26 @@
+"""UNMET.md read for the tests and for conftest.py's rule on skipped tests."""
+from __future__ import annotations
+
+from iris_weave import paths
+
+UNMET = paths.ROOT / "UNMET.md"
+
+
+def rows(text: str | None = None) -> dict[str, list[str]]:
+    """id -> the row's cells (id, issue, what, goal, measured now, where)."""
+    text = UNMET.read_text() if text is None else text
+    out = {}
+    for ln in text.splitlines():
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(cells) >= 6 and cells[0] not in ("id", "") and not set(cells[0]) <= set("-"):
+            if cells[0] in out:
+                raise ValueError(f"UNMET.md: row {cells[0]} twice")
+            out[cells[0]] = cells
+    return out
+
+
+def unlisted_skips(skipped: list[str], listed: dict[str, list[str]]) -> list[str]:
+    """Skipped test ids that have no ``skip:<id>`` row."""
+    return [t for t in skipped if f"skip:{t}" not in listed]
+
+

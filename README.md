@@ -163,8 +163,9 @@ is in `drafts/README.md`).
 
 | target | what |
 |---|---|
-| `make library` | layout, sign-off, extraction and function check of every cell; `reports/signoff.md` |
+| `make library` | layout, sign-off (DRC between taps, in abutment arrays and under and over full kit rows; LVS; XOR), extraction and function check of every cell; `reports/signoff.md`, `reports/density.md` |
 | `make characterise` | ngspice characterisation at tt_025C_1v80 and ss_100C_1v60: `lib/*.lib`, specify blocks in `cells/*/*.v` |
+| `make density` | sites, devices, sites per device pair, met1 between the rails, met1 tracks and contacted gate pitch of every cell beside dfxtp_1, dlxtp_1 and mux4_1: `reports/density.md` (also run by `make library`) |
 | `make views` | LEF (`cells/*/*.lef`, `lef/iris_weave.lef` with the `iris_weave_dbl` site), datasheets, layout pictures under `build/datasheet/` |
 | `make flops` | every flop beside dfxtp_1: `reports/flops.md` |
 | `make montecarlo` | mismatch Monte Carlo setup margin (`MC_SAMPLES`, default 3000: a 100-sample pilot bisected in full, the others screened at the pilot's mean + 2.5 sigma and bisected above it only if they fail there) |

@@ -11,9 +11,8 @@ meet yet, each with the value measured now and where it was measured.
 | draft-sdynbank4_1 | 19 | sdynbank4_1 in the library | in cells/, hold <= 0.5 ns, window <= 0.6 ns | draft: tt setup -1.27 ns, hold 1.48 ns at 1.5 ns slews; ss setup search passes at the -2 ns bracket end | drafts/README.md |
 | density-cfglat_1 | 13 | cfglat_1 sites | <= 8 (0.67x dlxtp_1) | 13 sites (1.08x dlxtp_1) | reports/area.md |
 | density-tgff_1 | 13 | tgff_1 sites | <= 15 (0.94x dfxtp_1) | 25 sites (1.56x dfxtp_1) | reports/flops.md |
-| density-rhythm | 13 | sites per device pair, met1 between the rails | <= 1.45, <= 12 %, <= 3 tracks | tgff_1 2.27 / 32 % / 5; cfglat_1 2.17 / 22 % / 4 | issue 13 (no density report yet) |
+| density-rhythm | 13 | cfglat_1 and tgff_1 at the kit's rhythm: sites per device pair, met1 between the rails, contacted gate pitch | <= 1.45, <= 12 % on <= 3 tracks, <= 0.46 um | tgff_1 2.27 / 31.8 % on 4 / 0.72 um; cfglat_1 2.17 / 22.1 % on 3 / 0.72 um (no dense drawing path yet) | reports/density.md |
 | gate-cfglat_1 | 13 | cfglat_1 GATE capacitance | <= dlxtp_1 (1.75 fF Liberty) | 4.31 fF (Liberty tt) | lib/iris_weave__tt_025C_1v80.lib |
-| arrays-kit-rows | 13 | abutment arrays with kit rows above and below | 0 DRC | not built; cfgbank8_1 gives 8 KLayout psdm.1 under kit taps over its outer VGND rail | issue 13 |
 | flop-area | 16 | flop area beside dfxtp_1 | tgff_1, c2mff_1, saff_1 <= 1.0x; sdynff_1 <= 1.6x | tgff_1 1.56x, c2mff_1 1.50x, saff_1 2.00x, sdynff_1 3.12x (25 sites double height) | reports/flops.md, cells/sdynff_1/sdynff_1.lef |
 | flop-clock-energy | 16 | best clock energy per cycle | <= 0.8x dfxtp_1 | saff_1 0.86x (D=0) | reports/flops.md |
 | flop-tgff-clk | 13, 16 | tgff_1 CLK capacitance and clock energy | <= 0.9x, <= 1.1x | 0.90x, 1.35x | reports/flops.md |
@@ -26,14 +25,13 @@ meet yet, each with the value measured now and where it was measured.
 | lib-sbpass-arcs | 15 | sbpass_1 timing arcs | T0<->T1 and from C | none | lib/*.lib |
 | lib-bank-constraints | 15 | constraints per bit of a bank | measured per bit | bit 0's tables on all eight bits of cfgbank8_1 | lib/*.lib |
 | lib-footprint | 15 | cell_footprint on every cell | one per function and height | none | lib/*.lib |
-| lib-recheck | 15 | independent re-check of every Liberty entry type | every type, damage cases | one delay arc and the clock pin per cell | tests/test_charz_recheck.py |
+| lib-recheck | 15 | independent re-check of every Liberty entry type | every type, damage cases | delay arcs, the clock pin and input capacitances; no leakage, internal power, constraint, pulse width or three-state check | tests/test_charz_recheck.py |
 | fabric-area | 17 | fabric cells beside their kit alternatives | rmux4_1, lut2_1 <= 0.9x mux4_1; rtbuf_2 <= 1.0x ebufn_2+inv_1; sbpass_1 <= 1.0x two ebufn_1 | rmux4_1 1.24x, lut2_1 1.24x, rtbuf_2 0.92x, sbpass_1 1.06x | reports/area.md |
 | bank-area | 18 | configuration bank area per bit | <= 0.45x dlxtp_1 (6.75 um2) | cfgbank8_1 15.3 um2 (1.02x) | reports/area.md |
 | bank-strobe | 18 | write strobe capacitance per bit | <= 0.3x dlxtp_1 GATE | 0.40x | reports/area.md |
 | bank-qn | 18 | bank bits with Q and Q_N pins, write-margin Monte Carlo | present | Q only; no write-margin run | cells/cfgbank8_1 |
-| bank-qcrit-ss | 18 | bank bit weakest-node Qcrit | >= 0.8x dlxtp_1 | cfgbank8_1 ss 0.90x (met); the strike-timing question at ss is open | reports/qcrit.md |
 | block-rc-corners | 14 | slow corner timed with the maximum-RC extraction; SDC, derates, limits as data | spec file, tested | one nominal-RC SPEF at both corners | reports/block.md |
-| reports-regenerate | 14 | every report written by a make target and compared in CI | all | reports/banks.md stale (45 sites for a 49-site cell); none compared | reports/ |
+| reports-regenerate | 14 | every report written by a make target and compared with a regenerated one in CI | all | area.md and density.md compared; flops.md, qcrit.md, montecarlo.md, sizing.md, block.md and signoff.md not | reports/ |
 | next-ser-yield | mission | soft-error yield curves (eq. (5)), 5000-point Monte Carlo, a make target | next release | not started | - |
 | next-hardened-latch | mission | a hardened configuration latch | next release | not started | - |
 | next-lut6 | mission | LUT6 | next release | not started | - |
