@@ -220,6 +220,25 @@ def test_sta_both_corners(block):
     assert sl[("ss", "setup", "clk")][0] < sl[("tt", "setup", "clk")][0]
 
 
+def test_rc_corners_and_limits(block):
+    """Each corner timed with its RC extraction (ss: the kit's maximum RC,
+    which costs the slow corner slack against the nominal one), no
+    transition, capacitance or fanout limit broken; a limit below what the
+    tile drives is reported."""
+    import copy
+    assert all(block["pnr"]["spef"][rc].is_file() for rc in ("nom", "max"))
+    s = block["sta"]
+    assert s["env"]["SPEF_SS"].endswith("tile.max.spef") and s["env"]["SPEF_TT"].endswith("tile.nom.spef")
+    assert s["limit_violations"] == 0
+    nominal = copy.deepcopy(B.timing_spec())
+    nominal["corners"]["ss"]["rc"] = "nom"
+    s_nom = B.sta(block["pnr"], out=B.OUT / "sta_ss_nom", spec=nominal)
+    assert s["slack"][("ss", "setup", "clk")][0] < s_nom["slack"][("ss", "setup", "clk")][0]
+    tight = copy.deepcopy(B.timing_spec())
+    tight["limits"]["max_transition_ns"] = 0.05
+    assert B.sta(block["pnr"], out=B.OUT / "sta_limits", spec=tight)["limit_violations"] > 0
+
+
 def test_sta_fails_at_a_clock_too_fast(block):
     s = B.sta(block["pnr"], out=B.OUT / "sta_fast", period=0.4)
     assert s["slack"][("ss", "setup", "clk")][0] < 0

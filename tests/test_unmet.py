@@ -154,7 +154,6 @@ CHECKS = {
                            <= 0.3 * _kit_pin_cap("dlxtp_1", "GATE"),
     "bank-qn": lambda: "QN0" in (ROOT / "cells" / "cfgbank8_1" / "definition.json").read_text()
                        or "Q_N0" in (ROOT / "cells" / "cfgbank8_1" / "definition.json").read_text(),
-    "block-rc-corners": lambda: (ROOT / "iris_weave" / "block" / "timing_spec.json").is_file(),
     "reports-regenerate": lambda: all(
         any(f"reports\" / \"{r.name}\"" in t.read_text() or f"reports/{r.name}" in t.read_text()
             for t in (ROOT / "tests").glob("test_*.py") if t.name != "test_unmet.py")

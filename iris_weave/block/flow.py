@@ -48,10 +48,56 @@ KIT_VERILOG = [KIT / "verilog" / "primitives.v", KIT / "verilog" / "sky130_fd_sc
 CORNERS = {"tt": ("sky130_fd_sc_hd__tt_025C_1v80.lib", "iris_weave__tt_025C_1v80.lib"),
            "ss": ("sky130_fd_sc_hd__ss_100C_1v60.lib", "iris_weave__ss_100C_1v60.lib")}
 LIB_LEF = paths.ROOT / "lef" / "iris_weave.lef"
-RCX_RULES = PDK / "libs.tech" / "openlane" / "rules.openrcx.sky130A.nom.calibre"
 TRACKS = FLOW_HOME / "platforms" / "sky130hd" / "make_tracks.tcl"
 UTIL = 35
-CLOCK_PERIOD = 10.0          # ns, the stated clock for STA
+SPEC = HERE / "timing.json"          # the tile's timing spec (SDC, derates, limits, RC corners)
+
+
+def rcx_rules(rc: str) -> Path:
+    """The kit's OpenRCX rules of one RC corner (min, nom, max; the *.calibre
+    decks: the *.spef_extractor ones gave half the capacitance)."""
+    return PDK / "libs.tech" / "openlane" / f"rules.openrcx.sky130A.{rc}.calibre"
+
+
+def timing_spec(path: Path = SPEC) -> dict:
+    try:
+        spec = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as e:
+        raise BlockFlowError(f"{path}:{e.lineno}: {e.msg}") from None
+    for k in ("clock_period_ns", "clocks", "input_delay_fraction", "output_delay_fraction",
+              "input_transition_ns", "output_load_pf", "derate", "limits", "corners"):
+        if k not in spec:
+            raise BlockFlowError(f"{path}: no {k!r}")
+    for c, v in spec["corners"].items():
+        if c not in CORNERS or v.get("rc") not in ("min", "nom", "max"):
+            raise BlockFlowError(f"{path}: corner {c!r}: want one of {sorted(CORNERS)} with rc "
+                                 f"min, nom or max, got {v}")
+    return spec
+
+
+def sdc(spec: dict, period: float | None = None) -> str:
+    """The tile's SDC, derates and limits from the spec (``period`` overrides
+    the clock period: the too-fast-clock test)."""
+    per = spec["clock_period_ns"] if period is None else period
+    d, lim = spec["derate"], spec["limits"]
+    L = [f"# written by iris_weave/block/flow.py from {SPEC.name}"]
+    # the configuration write strobe is a clock of its own (same period, same
+    # edges): the latches' setup and hold to GATE are checked against it, and
+    # the paths from the latches to the flops are timed across (no false paths)
+    for clk in spec["clocks"]:
+        L.append(f"create_clock -name {clk} -period {per:g} [get_ports {clk}]")
+    L += ["set_propagated_clock [all_clocks]",
+          f"set_input_delay {spec['input_delay_fraction'] * per:g} -clock clk [get_ports {{a b}}]",
+          f"set_input_delay {spec['input_delay_fraction'] * per:g} -clock cfg_we [get_ports cfg_d*]",
+          f"set_output_delay {spec['output_delay_fraction'] * per:g} -clock clk [all_outputs]",
+          f"set_input_transition {spec['input_transition_ns']:g} [all_inputs]",
+          f"set_load {spec['output_load_pf']:g} [all_outputs]",
+          f"set_timing_derate -early {d['early']:g}",
+          f"set_timing_derate -late {d['late']:g}",
+          f"set_max_transition {lim['max_transition_ns']:g} [current_design]",
+          f"set_max_capacitance {lim['max_capacitance_pf']:g} [current_design]",
+          f"set_max_fanout {lim['max_fanout']:g} [current_design]"]
+    return "\n".join(L) + "\n"
 
 
 class BlockFlowError(RuntimeError):
@@ -115,7 +161,8 @@ def pnr_env(v: dict, out: Path, workaround: bool = True, stop_after_pdn: bool = 
             "LIB_LEFS": " ".join(str(p) for p in [LIB_LEF, *v["draft_lefs"]]),
             "KIT_LIB": str(kit_tt), "LIBS": str(ours_tt), "VERILOG": str(v["verilog"]),
             "TOP": "tile", "OUT": str(out), "UTIL": str(UTIL), "TRACKS": str(TRACKS),
-            "RCX_RULES": str(RCX_RULES), "PDN_WORKAROUND": "1" if workaround else "0",
+            "RC_CORNERS": " ".join(sorted({v["rc"] for v in timing_spec()["corners"].values()})),
+            "RCX_DIR": str(rcx_rules("nom").parent), "PDN_WORKAROUND": "1" if workaround else "0",
             "STOP_AFTER_PDN": "1" if stop_after_pdn else "0",
             "THREADS": str(min(2, slots())),
             "TAPPED": " ".join(c.name for c in tilegen.load_all() if c.power_pins != cellsrc.POWER_PINS)}
@@ -142,7 +189,8 @@ def pnr(v: dict, out: Path = OUT / "pnr") -> dict:
             "antenna": int(ant.group(1)) if ant else None,
             "cell_area": float(m.group(1)), "util": float(m.group(2)),
             "die": tuple(float(x) for x in die.groups()), "core_area": float(core.group(1)),
-            "def": out / "tile.def", "odb": out / "tile.odb", "spef": out / "tile.spef",
+            "def": out / "tile.def", "odb": out / "tile.odb",
+            "spef": {rc: out / f"tile.{rc}.spef" for rc in pnr_env(v, out)["RC_CORNERS"].split()},
             "verilog": out / "tile_routed.v", "verilog_pg": out / "tile_routed_pg.v"}
 
 
@@ -209,14 +257,26 @@ DOUBLE_MASTERS: set[str] = set()
 
 
 # ------------------------------------------------------------------ 4 sta
-def sta(p: dict, out: Path = OUT / "sta", period: float = CLOCK_PERIOD) -> dict:
+def sta_env(p: dict, out: Path, period: float | None = None, spec: dict | None = None) -> dict:
+    """Environment of sta.tcl: each corner's libraries and the SPEF of the RC
+    corner the spec pairs it with, and the SDC written from the spec."""
+    spec = spec or timing_spec()
     out.mkdir(parents=True, exist_ok=True)
+    (out / "tile.sdc").write_text(sdc(spec, period))
     kt, ot = _lib("tt")
     ks, os_ = _lib("ss")
-    log = run(["openroad", "-exit", "-no_init", str(HERE / "sta.tcl")], out / "sta.log",
-              env={"ODB": str(p["odb"]), "SPEF": str(p["spef"]), "KIT_LIB_TT": str(kt),
-                   "LIBS_TT": str(ot), "KIT_LIB_SS": str(ks), "LIBS_SS": str(os_),
-                   "PERIOD": str(period)})
+    return {"ODB": str(p["odb"]), "SDC": str(out / "tile.sdc"),
+            "SPEF_TT": str(p["spef"][spec["corners"]["tt"]["rc"]]),
+            "SPEF_SS": str(p["spef"][spec["corners"]["ss"]["rc"]]),
+            "KIT_LIB_TT": str(kt), "LIBS_TT": str(ot), "KIT_LIB_SS": str(ks), "LIBS_SS": str(os_)}
+
+
+def sta(p: dict, out: Path = OUT / "sta", period: float | None = None,
+        spec: dict | None = None) -> dict:
+    spec = spec or timing_spec()
+    env = sta_env(p, out, period, spec)
+    period = spec["clock_period_ns"] if period is None else period
+    log = run(["openroad", "-exit", "-no_init", str(HERE / "sta.tcl")], out / "sta.log", env=env)
     if re.search(r"^Error", log, re.M):
         raise BlockFlowError(f"STA error, see {out / 'sta.log'}")
     slack = {}
@@ -231,7 +291,9 @@ def sta(p: dict, out: Path = OUT / "sta", period: float = CLOCK_PERIOD) -> dict:
         unconstrained = sorted(set(re.findall(r"^\s*(u_\S+/\S+|\w+)\s*$", tail.split("tns")[0], re.M)))
     arrival = {(m.group(1), m.group(2)): (float(m.group(3)), m.group(4))
                for m in re.finditer(r"^ARRIVAL (\w+) (\S+) (\S+) (\S+)", log, re.M)}
+    limits = log.split("LIMITS", 1)[1].split("UNCONSTRAINED", 1)[0] if "LIMITS" in log else ""
     return {"slack": slack, "period": period, "log": log, "unconstrained": unconstrained,
+            "limit_violations": len(re.findall(r"\(VIOLATED\)", limits)), "env": env,
             "arrival": arrival,
             "borrow": max(borrow) if borrow else None, "max_borrow": min(max_borrow) if max_borrow else None}
 
@@ -487,12 +549,19 @@ def write_report(r: dict, path: Path = paths.ROOT / "reports" / "block.md") -> P
         for m, n in sorted(d.items()):
             L.append(f"| {lib} | {m} | {n} |")
         L.append(f"| {lib} | **total** | {sum(d.values())} |")
+    sp = timing_spec()
     L += ["", "## Timing (OpenSTA in openroad 26Q2)", "",
-          f"Clock `clk` {s['period']:.1f} ns, propagated (no clock tree: the port drives the flops "
-          f"directly), input transition 0.1 ns, input and output delays 20 % of the period, 10 fF "
-          f"on `q`. Parasitics: OpenRCX (`extract_parasitics`) with the kit's "
-          f"`{RCX_RULES.name}` rules, one SPEF used at both corners. Liberty: kit "
-          f"sky130_fd_sc_hd and lib/iris_weave__<corner>.lib.", "",
+          f"From the timing spec (`iris_weave/block/timing.json`): clocks "
+          f"{', '.join(f'`{c}`' for c in sp['clocks'])} {s['period']:.1f} ns, propagated (no clock "
+          f"tree: the ports drive the flops directly), input transition {sp['input_transition_ns']:g} ns, "
+          f"input and output delays {100 * sp['input_delay_fraction']:.0f} % / "
+          f"{100 * sp['output_delay_fraction']:.0f} % of the period, {1000 * sp['output_load_pf']:g} fF "
+          f"on every output; timing derate early {sp['derate']['early']:g}, late {sp['derate']['late']:g}; "
+          f"limits: transition {sp['limits']['max_transition_ns']:g} ns, capacitance "
+          f"{sp['limits']['max_capacitance_pf']:g} pF, fanout {sp['limits']['max_fanout']}. "
+          f"Parasitics: OpenRCX (`extract_parasitics`) with the kit's rules per RC corner, "
+          + ", ".join(f"{c} with `{rcx_rules(v['rc']).name}`" for c, v in sp["corners"].items())
+          + ". Liberty: kit sky130_fd_sc_hd and lib/iris_weave__<corner>.lib.", "",
           "| corner | clock (endpoints) | worst setup slack | path | worst hold slack | path |",
           "|---|---|---|---|---|---|"]
     for c in ("tt", "ss"):

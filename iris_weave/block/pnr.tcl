@@ -128,9 +128,12 @@ foreach net {VPWR VGND} {
 }
 
 # ---------------------------------------------------------------- parasitics
-define_process_corner -ext_model_index 0 nom
-extract_parasitics -ext_model_file $::env(RCX_RULES)
-write_spef $out/tile.spef
+# one SPEF per RC corner the timing spec pairs with a process corner
+foreach rc $::env(RC_CORNERS) {
+    define_process_corner -ext_model_index 0 $rc
+    extract_parasitics -ext_model_file $::env(RCX_DIR)/rules.openrcx.sky130A.$rc.calibre
+    write_spef $out/tile.$rc.spef
+}
 
 report_design_area
 puts "DONE"

@@ -1,28 +1,17 @@
-# Static timing of the routed tile: tt and ss, setup and hold, with the
-# parasitics OpenRCX extracted (tile.spef). Environment: TLEF KIT_LEF LIB_LEFS
-# ODB SPEF KIT_LIB_TT LIBS_TT KIT_LIB_SS LIBS_SS PERIOD OUT
+# Static timing of the routed tile: tt and ss, setup and hold, each corner with
+# the parasitics of the RC corner the timing spec pairs it with (iris_weave/block/
+# timing.json: tt nominal, ss maximum RC), and the SDC, derates and limits
+# written from that spec. Environment: ODB SDC SPEF_TT SPEF_SS KIT_LIB_TT
+# LIBS_TT KIT_LIB_SS LIBS_SS
 read_db $::env(ODB)
 define_corners tt ss
 read_liberty -corner tt $::env(KIT_LIB_TT)
 foreach l $::env(LIBS_TT) { read_liberty -corner tt $l }
 read_liberty -corner ss $::env(KIT_LIB_SS)
 foreach l $::env(LIBS_SS) { read_liberty -corner ss $l }
-read_spef -corner tt $::env(SPEF)
-read_spef -corner ss $::env(SPEF)
-
-set period $::env(PERIOD)
-create_clock -name clk -period $period [get_ports clk]
-# the configuration write strobe is a clock of its own (same period, same
-# edges): the latches' setup and hold to GATE are checked against it, and the
-# paths from the latches to the flops are timed across (no false paths)
-create_clock -name cfg_we -period $period [get_ports cfg_we]
-set_propagated_clock [all_clocks]
-set inputs [delete_from_list [all_inputs] [get_ports {clk cfg_we}]]
-set_input_delay [expr 0.2 * $period] -clock clk [get_ports {a b}]
-set_input_delay [expr 0.2 * $period] -clock cfg_we [get_ports cfg_d*]
-set_output_delay [expr 0.2 * $period] -clock clk [all_outputs]
-set_input_transition 0.1 [all_inputs]
-set_load 0.01 [all_outputs]
+read_spef -corner tt $::env(SPEF_TT)
+read_spef -corner ss $::env(SPEF_SS)
+source $::env(SDC)
 
 foreach c {tt ss} {
     foreach {kind flag} {setup max hold min} {
@@ -49,7 +38,8 @@ foreach c {tt ss} {
         }
     }
 }
-report_check_types -max_slew -max_capacitance -violators
+puts "LIMITS"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "UNCONSTRAINED"
 check_setup -verbose -unconstrained_endpoints
 report_tns

@@ -170,7 +170,7 @@ is in `drafts/README.md`).
 | `make flops` | every flop beside dfxtp_1: `reports/flops.md` |
 | `make montecarlo` | mismatch Monte Carlo setup margin (`MC_SAMPLES`, default 3000: a 100-sample pilot bisected in full, the others screened at the pilot's mean + 2.5 sigma and bisected above it only if they fail there) |
 | `make size` | minimum-PDP sizing search on the schematics |
-| `make block` | the tile with every cell placed and routed by OpenROAD beside sky130_fd_sc_hd; STA tt/ss, Magic and KLayout DRC and netgen LVS of the merged GDS, gate-level simulation; `reports/block.md` |
+| `make block` | the tile with every cell placed and routed by OpenROAD beside sky130_fd_sc_hd; STA tt/ss, Magic and KLayout DRC and netgen LVS of the merged GDS, gate-level simulation; `reports/block.md`; timing from `iris_weave/block/timing.json`: 10 ns clocks `clk` and `cfg_we`, input and output delays 20 % of the period, 0.1 ns input transition, 10 fF output load, timing derate early 0.95 / late 1.05, limits 1.5 ns transition, 0.1 pF capacitance, fanout 16; tt timed with the kit's nominal-RC OpenRCX extraction, ss with the maximum-RC one |
 | `make ser` | critical charge (soft-error strike, eq. (2) of the study) of every storage node of every cell with `storage_nodes` (cells/ and drafts/) beside dfxtp_1 and dlxtp_1, tt and ss: `reports/qcrit.md`, `reports/qcrit.json` (read by the datasheets) |
 | `make test` | everything CI checks |
 | `make ci-time CPUS=N` | `.ci/run` on a clean clone pinned to N CPUs: wall and CPU time per test file, `reports/ci-time.md` |

@@ -30,7 +30,6 @@ meet yet, each with the value measured now and where it was measured.
 | bank-area | 18 | configuration bank area per bit | <= 0.45x dlxtp_1 (6.75 um2) | cfgbank8_1 15.3 um2 (1.02x) | reports/area.md |
 | bank-strobe | 18 | write strobe capacitance per bit | <= 0.3x dlxtp_1 GATE | 0.40x | reports/area.md |
 | bank-qn | 18 | bank bits with Q and Q_N pins, write-margin Monte Carlo | present | Q only; no write-margin run | cells/cfgbank8_1 |
-| block-rc-corners | 14 | slow corner timed with the maximum-RC extraction; SDC, derates, limits as data | spec file, tested | one nominal-RC SPEF at both corners | reports/block.md |
 | reports-regenerate | 14 | every report written by a make target and compared with a regenerated one in CI | all | area.md and density.md compared; flops.md, qcrit.md, montecarlo.md, sizing.md, block.md and signoff.md not | reports/ |
 | next-ser-yield | mission | soft-error yield curves (eq. (5)), 5000-point Monte Carlo, a make target | next release | not started | - |
 | next-hardened-latch | mission | a hardened configuration latch | next release | not started | - |

@@ -47,18 +47,18 @@ Power: met1 follow-pin rails (0.48 um) and met4 straps (1.6 um, 12 um pitch, the
 
 ## Timing (OpenSTA in openroad 26Q2)
 
-Clock `clk` 10.0 ns, propagated (no clock tree: the port drives the flops directly), input transition 0.1 ns, input and output delays 20 % of the period, 10 fF on `q`. Parasitics: OpenRCX (`extract_parasitics`) with the kit's `rules.openrcx.sky130A.nom.calibre` rules, one SPEF used at both corners. Liberty: kit sky130_fd_sc_hd and lib/iris_weave__<corner>.lib.
+From the timing spec (`iris_weave/block/timing.json`): clocks `clk`, `cfg_we` 10.0 ns, propagated (no clock tree: the ports drive the flops directly), input transition 0.1 ns, input and output delays 20 % / 20 % of the period, 10 fF on every output; timing derate early 0.95, late 1.05; limits: transition 1.5 ns, capacitance 0.1 pF, fanout 16. Parasitics: OpenRCX (`extract_parasitics`) with the kit's rules per RC corner, tt with `rules.openrcx.sky130A.nom.calibre`, ss with `rules.openrcx.sky130A.max.calibre`. Liberty: kit sky130_fd_sc_hd and lib/iris_weave__<corner>.lib.
 
 | corner | clock (endpoints) | worst setup slack | path | worst hold slack | path |
 |---|---|---|---|---|---|
-| tt (tt_025C_1v80) | clk (flops, output) | +5.346 ns | u_cfg2/Q3 -> obs[1] | +0.269 ns | u_r1/Q -> u_r2/D |
-| tt (tt_025C_1v80) | cfg_we (config latches) | +0.000 ns | cfg_d[10] -> u_cfg2/D1 | +6.686 ns | cfg_d[4] -> u_cfg0/D4 |
-| ss (ss_100C_1v60) | clk (flops, output) | +4.947 ns | u_cfg2/Q3 -> obs[1] | +0.518 ns | u_r1/Q -> u_r2/D |
-| ss (ss_100C_1v60) | cfg_we (config latches) | +0.000 ns | cfg_d[10] -> u_cfg2/D1 | +6.467 ns | cfg_d[4] -> u_cfg0/D4 |
+| tt (tt_025C_1v80) | clk (flops, output) | +5.314 ns | u_cfg2/Q3 -> obs[1] | +0.237 ns | u_r1/Q -> u_r2/D |
+| tt (tt_025C_1v80) | cfg_we (config latches) | +0.000 ns | cfg_d[10] -> u_cfg2/D1 | +6.677 ns | cfg_d[4] -> u_cfg0/D4 |
+| ss (ss_100C_1v60) | clk (flops, output) | +4.877 ns | u_cfg2/Q3 -> obs[1] | +0.466 ns | u_r1/Q -> u_r2/D |
+| ss (ss_100C_1v60) | cfg_we (config latches) | +0.000 ns | cfg_d[10] -> u_cfg2/D1 | +6.450 ns | cfg_d[4] -> u_cfg0/D4 |
 
-`cfg_we` is declared a clock of the same period and edges as `clk` (the latches' GATE); paths from the latches to the flops are timed across the two clocks, no false paths. A transparent latch borrows time, so its setup slack reads 0: largest borrow seen 1.834 ns of at most 4.938 ns allowed.
+`cfg_we` is declared a clock of the same period and edges as `clk` (the latches' GATE); paths from the latches to the flops are timed across the two clocks, no false paths. A transparent latch borrows time, so its setup slack reads 0: largest borrow seen 1.842 ns of at most 4.936 ns allowed.
 
-Pass gates: the Liberty of a pass cell has no timing arcs (a bidirectional transmission gate; its DC on-resistance and off-leakage are signed off in the library flow instead), so a path ends at the pass gate's track pin and the segment after it, to `q`, is not timed: `q` is an unconstrained endpoint by construction. Latest arrival at the pass-gate pins (unconstrained paths): ss u_sw1/T0 2.851 ns from u_cfg0/Q5; tt u_sw1/T0 2.537 ns from u_cfg0/Q5.
+Pass gates: the Liberty of a pass cell has no timing arcs (a bidirectional transmission gate; its DC on-resistance and off-leakage are signed off in the library flow instead), so a path ends at the pass gate's track pin and the segment after it, to `q`, is not timed: `q` is an unconstrained endpoint by construction. Latest arrival at the pass-gate pins (unconstrained paths): ss u_sw1/T0 2.905 ns from u_cfg0/Q5; tt u_sw1/T0 2.564 ns from u_cfg0/Q5.
 
 Unconstrained endpoints reported by OpenSTA: q.
 
@@ -81,12 +81,12 @@ The simulation uses the library's Verilog models with their specify blocks (iver
 
 | stage | seconds |
 |---|---|
-| views (GDS, draft LEF, tile.v) | 17.1 |
-| place and route (openroad) | 26.5 |
-| sta tt+ss (openroad) | 1.8 |
-| merge GDS (klayout) | 3.7 |
-| Magic DRC + extraction | 14.2 |
-| KLayout DRC | 6.6 |
-| netgen LVS | 0.7 |
+| views (GDS, draft LEF, tile.v) | 0.1 |
+| place and route (openroad) | 11.6 |
+| sta tt+ss (openroad) | 0.7 |
+| merge GDS (klayout) | 1.5 |
+| Magic DRC + extraction | 5.9 |
+| KLayout DRC | 2.8 |
+| netgen LVS | 0.4 |
 | gate-level simulation | 0.1 |
-| **total** | 70.7 |
+| **total** | 23.0 |
