@@ -89,3 +89,28 @@ def test_activity_disconnected_clock_is_an_error(kit, tmp_path):
 def test_library_flops_found():
     flops = fb.library_flops()
     assert "tgff_1" in flops and "c2mff_1" in flops and "cfglat_1" not in flops
+
+
+def test_library_flop_measured_from_its_current_sources(monkeypatch, tmp_path):
+    """pex_dut extracts the cell's current sources (characterise.extracted),
+    never an extraction an earlier run left in build/: a stale
+    build/signoff/<cell>/<cell>.pex.spice is not read."""
+    from iris_weave.charz import characterise as ch
+    fresh = tmp_path / "fresh.pex.spice"
+    real = ch.extracted("tgff_1")
+    fresh.write_text(real.read_text())
+    calls = []
+    monkeypatch.setattr(ch, "extracted", lambda cell: calls.append(cell) or fresh)
+    d = fb.pex_dut("tgff_1")
+    assert calls == ["tgff_1"] and d.netlist.read_text() == fresh.read_text()
+
+
+def test_extraction_is_redone_when_the_sources_change(monkeypatch):
+    """The per-process reuse of an extraction is keyed on the sources: with
+    another key on record the cell is laid out and extracted again."""
+    from iris_weave.charz import characterise as ch
+    snap = ch.extracted("tgff_1")
+    t0 = snap.stat().st_mtime_ns
+    assert ch.extracted("tgff_1").stat().st_mtime_ns == t0          # same sources: reused
+    monkeypatch.setitem(ch._EXTRACTED, "tgff_1", "sources of another day")
+    assert ch.extracted("tgff_1").stat().st_mtime_ns > t0

@@ -1,9 +1,12 @@
 """Monte Carlo setup margin (iris_weave.charz.montecarlo) on a small sample."""
 from __future__ import annotations
 
+import re
+
 import numpy as np
 import pytest
 
+from iris_weave import paths
 from iris_weave.charz import flopbench as fb, montecarlo as mc
 from iris_weave.charz.flopbench import BenchError
 
@@ -62,3 +65,27 @@ def test_screened_samples_match_full_bisection(dut, tmp_path):
             assert b["n"] == 8 and a["pass"] == b["pass"]
         else:
             assert b["n"] == 4
+
+
+def report_seeds(text: str) -> list[tuple[str, int, int, int]]:
+    """(cell, stated seed base, first seed, last seed) of each run in a report."""
+    base = int(re.search(r"Sample i = `setseed (\d+) \+ i`", text).group(1))
+    return [(m.group(1), base, int(m.group(3)), int(m.group(4))) for m in re.finditer(
+        r"^## (\S+)\n\n- samples: (\d+) \(seeds (\d+)\.\.(\d+)\)", text, re.M)]
+
+
+def seed_faults(text: str, seed0: int) -> list[str]:
+    out = []
+    for cell, base, first, last in report_seeds(text):
+        if base != seed0 or first != seed0:
+            out.append(f"{cell}: report states seeds from {base}/{first}, the code's base is {seed0}")
+    return out
+
+
+def test_report_states_the_codes_seed_base():
+    """reports/montecarlo.md was run with the seeds montecarlo.SEED0 gives:
+    a changed seed base no longer reproduces the committed runs."""
+    text = (paths.ROOT / "reports" / "montecarlo.md").read_text()
+    assert report_seeds(text), "no run in reports/montecarlo.md"
+    assert seed_faults(text, mc.SEED0) == []
+    assert len(seed_faults(text, mc.SEED0 + 1)) == len(report_seeds(text))   # just past

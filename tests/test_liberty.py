@@ -4,6 +4,7 @@ the table positions (iris_weave.charz.spotcheck; `make characterise` runs
 them all)."""
 from __future__ import annotations
 
+import re
 import subprocess
 
 import pytest
@@ -124,3 +125,39 @@ def test_spotcheck_sees_a_changed_number(tmp_path):
     n_all, _ = spotcheck.compare(block, block)
     n_nan, diffs = spotcheck.compare(block, nan)
     assert not diffs and n_nan == n_all - 1
+
+
+def _header(corner: str) -> dict:
+    head = LIBS[corner].read_text().split("    cell (", 1)[0]
+    g = lambda pat: re.search(pat, head).group(1)
+    return {"default": g(r'default_operating_conditions : "([^"]+)"'),
+            "oc_name": g(r'operating_conditions \("([^"]+)"\)'),
+            "oc_voltage": float(g(r"operating_conditions[^}]*voltage : ([\d.]+)")),
+            "oc_temperature": float(g(r"operating_conditions[^}]*temperature : (-?[\d.]+)")),
+            "nom_voltage": float(g(r"nom_voltage : ([\d.]+)")),
+            "nom_temperature": float(g(r"nom_temperature : (-?[\d.]+)")),
+            "vpwr": float(g(r'voltage_map\("VPWR", ([\d.]+)\)')),
+            "name": g(r'library \("([^"]+)"\)')}
+
+
+def header_faults(corner: str, h: dict) -> list[str]:
+    """What a Liberty header says against the corner it is named for."""
+    c = tech.CORNERS[corner]
+    want = {"default": corner, "oc_name": corner, "oc_voltage": c.vdd, "oc_temperature": c.temp,
+            "nom_voltage": c.vdd, "nom_temperature": c.temp, "vpwr": c.vdd,
+            "name": f"iris_weave__{corner}"}
+    return [f"{k}: {h[k]!r}, corner says {v!r}" for k, v in want.items() if h[k] != v]
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_header_is_the_corner_it_is_named_for(corner):
+    """Temperature and voltage of the operating conditions, the nominal ones
+    and the supply of the voltage map are the corner's (tech.CORNERS)."""
+    assert header_faults(corner, _header(corner)) == []
+
+
+@pytest.mark.parametrize("key, value", [("oc_temperature", 25.0), ("nom_voltage", 1.8),
+                                         ("oc_voltage", 1.8), ("nom_temperature", 25.0)])
+def test_a_header_of_another_corner_is_caught(key, value):
+    h = dict(_header("ss_100C_1v60"), **{key: value})
+    assert len(header_faults("ss_100C_1v60", h)) == 1

@@ -295,3 +295,53 @@ def test_run_time_of_carried_over_tables():
                                       "cells of the last run, earlier cells carried over from "
                                       "runs of 635 s and 3770 s")
     assert ser.run_time_text({"seconds": 40, "cpus": 2}) == "40 s on 2 cores"
+
+
+# ---------------------------------------------------- the committed figures
+def test_strike_source_is_eq2_with_the_stated_time_constants(tgff):
+    """tau_a 200 ps and tau_b 10 ps (eq. (2) of the study, as the mission
+    states them), in the constants and in every strike source of the deck
+    (a deck written with another tau_a injects another charge)."""
+    assert (ser.TAU_A, ser.TAU_B) == (200e-12, 10e-12)
+    srcs = re.findall(r"^Istrike\d+ \S+ 0 EXP\(0 \{ip\d+\} \{td\} (\S+) \{td\} (\S+)\)",
+                      ser.deck(tgff, TT), re.M)
+    assert len(srcs) == len(tgff.nodes)
+    assert all((float(b), float(a)) == (10e-12, 200e-12) for b, a in srcs), srcs
+
+
+def _weakest(cell: str, corner: str) -> dict:
+    recs = json.loads(ser.REPORT_JSON.read_text())["cells"][cell]["corners"][corner]
+    return min((r for r in recs if r["status"] == "done" and r["qcrit_fC"] is not None),
+               key=lambda r: r["qcrit_fC"])
+
+
+def bracket_agrees(committed: dict, lo: float, hi: float, slack: float = 0.02) -> bool:
+    """The committed bracket [lo_fC, q_pulse_fC] meets the re-measured one
+    [lo, hi] (C), allowing ``slack`` for the coarser bisection's ends."""
+    return (committed["lo_fC"] * 1e-15 <= hi * (1 + slack)
+            and committed["q_pulse_fC"] * 1e-15 >= lo * (1 - slack))
+
+
+def test_bracket_rule_just_past():
+    rec = {"lo_fC": 10.0, "q_pulse_fC": 10.1}
+    assert bracket_agrees(rec, 9.5e-15, 10.4e-15)
+    assert bracket_agrees(rec, 10.25e-15, 11.0e-15)          # within the 2 % slack
+    assert not bracket_agrees(rec, 10.4e-15, 11.4e-15)        # above it
+    assert not bracket_agrees({"lo_fC": 5.0, "q_pulse_fC": 5.05}, 9.5e-15, 10.4e-15)  # halved
+
+
+_COMMITTED = json.loads(ser.REPORT_JSON.read_text())["cells"]
+
+
+@pytest.mark.parametrize("corner", [TT.name, SS.name])
+@pytest.mark.parametrize("cell", sorted(_COMMITTED))
+def test_committed_weakest_node_re_measured(cell, corner, tmp_path):
+    """The weakest node of every cell in reports/qcrit.json (and so in
+    qcrit.md and the datasheets, which the tests above tie to it), struck
+    again at 10 % resolution: its bracket meets the committed one."""
+    rec = _weakest(cell, corner)
+    [c] = ser.qcrit(ser.dut(cell), tech.CORNERS[corner], tmp_path, nodes=[rec["node"]],
+                    phases=(rec["phase"],), datas=(1 if rec["flip"] == "1-to-0" else 0,),
+                    resolution=COARSE)
+    assert c.status == "done" and ser.case_record(c)["flip"] == rec["flip"]
+    assert bracket_agrees(rec, c.lo, c.hi), (rec, c.lo, c.hi)

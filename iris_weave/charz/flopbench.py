@@ -120,14 +120,11 @@ def pex_dut(cell: str, build: bool = True) -> Dut:
                 pex = extract_kit(cell).pex
         w, h = lef_size(tech.HD_LEF, cell)
     else:
-        pex = paths.BUILD / "signoff" / cell / f"{cell}.pex.spice"
-        if not pex.is_file():
-            if not build:
-                raise BenchError(f"{pex}: no extraction")
-            from iris_weave import flow
-            flow.run_cell(cell)           # locked per cell against other workers
-            if not pex.is_file():
-                raise BenchError(f"{pex}: the flow of {cell} wrote no extraction")
+        # the layout and extraction of the cell's current sources (once per
+        # process): an extraction left in build/ by an earlier run of other
+        # sources is never measured (a deleted keeper went unseen that way)
+        from iris_weave.charz.characterise import extracted
+        pex = extracted(cell)
         lef = paths.CELLS / cell / f"{cell}.lef"
         w, h = lef_size(lef, cell) if lef.is_file() else _gds_size(cell)
     # a private copy, taken under the cell's lock: another worker may rebuild
