@@ -214,8 +214,7 @@ def test_sta_both_corners(block):
         for kind in ("setup", "hold"):
             for clock in ("clk", "cfg_we"):
                 s = sl.get((c, kind, clock))
-                assert s is not None and s[0] is not None, (c, kind, clock)
-                assert s[0] >= 0, (c, kind, clock, s)
+                assert s is not None and B.slack_met(s[0]), (c, kind, clock, s)
     # ss is slower than tt on the flop paths
     assert sl[("ss", "setup", "clk")][0] < sl[("tt", "setup", "clk")][0]
 

@@ -19,6 +19,7 @@ import pytest
 
 from iris_weave import paths, tech
 from iris_weave.charz import characterise as ch, ngspice
+from gates import within
 from libparse import bilinear, parse
 
 pytestmark = pytest.mark.xdist_group("charz_recheck")
@@ -179,7 +180,7 @@ _SIM: dict[str, float] = {}
 def test_delay_between_indices(cell):
     err, sim, table = delay_error(LIB.read_text(), cell)
     print(f"{cell}: edge arc re-simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})")
-    assert err <= TOL, f"{cell}: simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})"
+    assert within(table, sim, TOL), f"{cell}: simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})"
 
 
 def damaged(text: str, cell: str, whole: bool) -> str:
@@ -218,7 +219,7 @@ def test_damaged_delay_is_caught(cell, whole):
     bad = damaged(text, cell, whole)
     assert bad != text
     err, sim, table = delay_error(bad, cell)
-    assert err > TOL, f"{cell}: halved delay not caught (sim {sim:.4f}, table {table:.4f})"
+    assert not within(table, sim, TOL), f"{cell}: halved delay not caught (sim {sim:.4f}, table {table:.4f})"
 
 
 # --------------------------------------------------------------------------
@@ -258,7 +259,7 @@ def test_clock_pin_capacitance_rc(cell):
     fall = sum(m[1] for m in meas) / 2
     got = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
     bad = {k: (v, float(pin.attrs[k])) for k, v in got.items()
-           if abs(v - float(pin.attrs[k])) > TOL * float(pin.attrs[k])}
+           if not within(v, float(pin.attrs[k]), TOL)}
     print(f"{cell} {clk}: RC bench {got}; Liberty "
           f"{ {k: pin.attrs[k] for k in got} }")
     assert not bad, f"{cell} {clk}: RC bench vs Liberty (pF): {bad}"
@@ -330,7 +331,7 @@ def test_comb_delay_between_indices(cell):
     sim = simulate_comb(cell, rel, side, positive, out, x, y)
     err = abs(table - sim) / sim
     print(f"{cell}: {rel}->{out} re-simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})")
-    assert err <= TOL, f"{cell}: simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})"
+    assert within(table, sim, TOL), f"{cell}: simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})"
 
 
 def rc_capacitance_comb(cell: str, pin: str, sides: list[dict[str, int]]) -> list[tuple[float, float]]:
@@ -382,7 +383,7 @@ def test_comb_input_capacitance_rc(cell):
     p = cg.one("pin", pin)
     got = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
     bad = {k: (v, float(p.attrs[k])) for k, v in got.items()
-           if abs(v - float(p.attrs[k])) > TOL * float(p.attrs[k])}
+           if not within(v, float(p.attrs[k]), TOL)}
     print(f"{cell} {pin} (side {side}): RC bench {got}; Liberty { {k: p.attrs[k] for k in got} }")
     assert not bad, f"{cell} {pin}: RC bench vs Liberty (pF): {bad}"
 
@@ -405,5 +406,5 @@ def test_pass_pin_capacitances_rc(cell):
         print(f"{cell} {pin} (side {side}): RC bench {got}; Liberty "
               f"{ {k: p.attrs[k] for k in got} }")
         bad.update({f"{pin}.{k}": (v, float(p.attrs[k])) for k, v in got.items()
-                    if abs(v - float(p.attrs[k])) > TOL * float(p.attrs[k])})
+                    if not within(v, float(p.attrs[k]), TOL)})
     assert not bad, f"{cell}: RC bench vs Liberty (pF): {bad}"

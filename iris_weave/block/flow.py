@@ -257,6 +257,12 @@ DOUBLE_MASTERS: set[str] = set()
 
 
 # ------------------------------------------------------------------ 4 sta
+def slack_met(slack_ns: float | None) -> bool:
+    """The timing gate: a slack is met at 0 ps and above (-1 ps fails); a
+    path that was not found is not met."""
+    return slack_ns is not None and slack_ns >= 0.0
+
+
 def sta_env(p: dict, out: Path, period: float | None = None, spec: dict | None = None) -> dict:
     """Environment of sta.tcl: each corner's libraries and the SPEF of the RC
     corner the spec pairs it with, and the SDC written from the spec."""
@@ -651,6 +657,7 @@ def main() -> int:
     ok = (all(r["pnr"]["pgcheck"].get(n) for n in ("VPWR", "VGND")) and not r["rails"]
           and r["pnr"]["route_drc"] == 0 and r["pnr"]["antenna"] == 0 and r["magic"]["count"] == 0 and r["klayout"]["count"] == 0
           and r["lvs"]["match"] and r["sim"]["errors"] == 0 and r["sim"]["checks"] > 0
-          and all(v[0] is not None and v[0] >= 0 for v in r["sta"]["slack"].values()))
+          and all(slack_met(v[0]) for v in r["sta"]["slack"].values())
+          and r["sta"]["limit_violations"] == 0)
     print("[block] clean" if ok else "[block] NOT clean", flush=True)
     return 0 if ok else 1

@@ -296,9 +296,7 @@ def run(cells: list[str] | None = None, corners=CORNERS, workers: int | None = N
         for c in corners:
             r = res[n][c]
             if all(k in r for k in ("clock", "timing", "activity")):
-                p = r["activity"]["e_cycle"] / fb.PERIOD
-                r["power"] = p
-                r["pdp"] = r["timing"]["dq"] * p
+                _derive(r)
     result = {"cells": names, "corners": list(corners), "results": res, "errors": errors,
               "area": {n: duts[n].area for n in duts}, "size": {n: [duts[n].width, duts[n].height]
                                                             for n in duts},
@@ -312,6 +310,39 @@ def run(cells: list[str] | None = None, corners=CORNERS, workers: int | None = N
 
 def _f(x, scale, nd=1):
     return f"{x * scale:.{nd}f}"
+
+
+# The measured rows of the report: (label, value from one cell's results at
+# one corner, scale, decimals)
+ROWS = [
+    ("CLK capacitance (fF)", lambda r: r["clock"]["c_clk"], 1e15, 3),
+    ("clock energy / cycle, D=0 (fJ)", lambda r: r["clock"]["d0"]["e_clock"], 1e15, 2),
+    ("clock energy / cycle, D=1 (fJ)", lambda r: r["clock"]["d1"]["e_clock"], 1e15, 2),
+    ("total energy / cycle, 50 % LFSR (fJ)", lambda r: r["activity"]["e_cycle"], 1e15, 2),
+    ("total power at 500 MHz (uW)", lambda r: r["power"], 1e6, 2),
+    ("CLK->Q rise (ps)", lambda r: r["timing"]["clkq_rise"], 1e12, 1),
+    ("CLK->Q fall (ps)", lambda r: r["timing"]["clkq_fall"], 1e12, 1),
+    ("setup, D rise (ps)", lambda r: r["timing"]["setup_rise"], 1e12, 0),
+    ("setup, D fall (ps)", lambda r: r["timing"]["setup_fall"], 1e12, 0),
+    ("hold, D rise (ps)", lambda r: r["timing"]["hold_rise"], 1e12, 0),
+    ("hold, D fall (ps)", lambda r: r["timing"]["hold_fall"], 1e12, 0),
+    ("D->Q at setup (ps)", lambda r: r["timing"]["dq"], 1e12, 1),
+    ("PDP (fJ)", lambda r: r["pdp"], 1e15, 3),
+]
+
+
+def measure(dut: Dut, corner: str) -> dict:
+    """Every measurement of one flop at one corner (what a ROWS getter reads)."""
+    r = {"clock": clock_pin(dut, corner), "timing": timing(dut, corner, log=None),
+         "activity": activity(dut, corner)}
+    return _derive(r)
+
+
+def _derive(r: dict) -> dict:
+    """Power and PDP from the measurements of one cell at one corner."""
+    r["power"] = r["activity"]["e_cycle"] / fb.PERIOD
+    r["pdp"] = r["timing"]["dq"] * r["power"]
+    return r
 
 
 def report(result: dict) -> str:
@@ -346,25 +377,9 @@ def report(result: dict) -> str:
          "- D->Q: D 50 % to Q 50 % with D arriving at the setup time found (each direction "
          "at its own setup time), mean of rise and fall",
          "- PDP = D->Q x total power (energy per cycle at 50 % activity / period)", ""]
-    rows = [
-        ("area (um^2)", lambda n, c: result["area"][n], 1, 2),
-        ("CLK capacitance (fF)", lambda n, c: result["results"][n][c]["clock"]["c_clk"], 1e15, 3),
-        ("clock energy / cycle, D=0 (fJ)",
-         lambda n, c: result["results"][n][c]["clock"]["d0"]["e_clock"], 1e15, 2),
-        ("clock energy / cycle, D=1 (fJ)",
-         lambda n, c: result["results"][n][c]["clock"]["d1"]["e_clock"], 1e15, 2),
-        ("total energy / cycle, 50 % LFSR (fJ)",
-         lambda n, c: result["results"][n][c]["activity"]["e_cycle"], 1e15, 2),
-        ("total power at 500 MHz (uW)", lambda n, c: result["results"][n][c]["power"], 1e6, 2),
-        ("CLK->Q rise (ps)", lambda n, c: result["results"][n][c]["timing"]["clkq_rise"], 1e12, 1),
-        ("CLK->Q fall (ps)", lambda n, c: result["results"][n][c]["timing"]["clkq_fall"], 1e12, 1),
-        ("setup, D rise (ps)", lambda n, c: result["results"][n][c]["timing"]["setup_rise"], 1e12, 0),
-        ("setup, D fall (ps)", lambda n, c: result["results"][n][c]["timing"]["setup_fall"], 1e12, 0),
-        ("hold, D rise (ps)", lambda n, c: result["results"][n][c]["timing"]["hold_rise"], 1e12, 0),
-        ("hold, D fall (ps)", lambda n, c: result["results"][n][c]["timing"]["hold_fall"], 1e12, 0),
-        ("D->Q at setup (ps)", lambda n, c: result["results"][n][c]["timing"]["dq"], 1e12, 1),
-        ("PDP (fJ)", lambda n, c: result["results"][n][c]["pdp"], 1e15, 3),
-    ]
+    rows = [("area (um^2)", lambda n, c: result["area"][n], 1, 2)] + [
+        (label, (lambda g: lambda n, c: g(result["results"][n][c]))(get), sc, nd)
+        for label, get, sc, nd in ROWS]
     for c in result["corners"]:
         L += [f"## {c}", "", "| quantity | " + " | ".join(names) + " |",
               "|---|" + "---|" * len(names)]

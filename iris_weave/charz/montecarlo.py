@@ -104,6 +104,12 @@ def run_batch(dut: Dut, corner: tech.Corner, jobs: list[tuple[int | None, float]
     return res
 
 
+def meets_target(k: int, n: int) -> bool:
+    """The yield bound: k passing of n samples give a one-sided 95 % lower
+    bound above 99.9 % (2995 of 2995 do, 2994 of 2994 and 2999 of 3000 not)."""
+    return cp_lower(k, n) > TARGET
+
+
 def cp_lower(k: int, n: int, conf: float = CONFIDENCE) -> float:
     """One-sided Clopper-Pearson lower bound of a proportion (k successes of n)."""
     if n == 0 or k == 0:
@@ -230,7 +236,7 @@ def run_cell(dut: Dut, n: int, *, workers: int | None = None, seed0: int = SEED0
         m = n if exact else len(first)
         curve.append({"tsu": float(t), "pass": k, "n": m, "yield": k / m,
                       "lower95": cp_lower(k, m)})
-    chosen = next((c for c in curve if c["n"] == n and c["lower95"] > TARGET), None)
+    chosen = next((c for c in curve if c["n"] == n and meets_target(c["pass"], c["n"])), None)
     return {"cell": dut.name, "corner": corner.name, "samples": n, "seed0": seed0,
             "seeds": [seeds[0], seeds[-1]], "nominal_setup": centre, "grid_step": STEP,
             "pilot": len(first), "screen": None if screen is None else float(grid[screen]),

@@ -14,9 +14,9 @@ meet yet, each with the value measured now and where it was measured.
 | density-rhythm | 13 | cfglat_1 and tgff_1 at the kit's rhythm: sites per device pair, met1 between the rails, contacted gate pitch | <= 1.45, <= 12 % on <= 3 tracks, <= 0.46 um | tgff_1 2.27 / 31.8 % on 4 / 0.72 um; cfglat_1 2.17 / 22.1 % on 3 / 0.72 um (no dense drawing path yet) | reports/density.md |
 | gate-cfglat_1 | 13 | cfglat_1 GATE capacitance | <= dlxtp_1 (1.75 fF Liberty) | 4.31 fF (Liberty tt) | lib/iris_weave__tt_025C_1v80.lib |
 | flop-area | 16 | flop area beside dfxtp_1 | tgff_1, c2mff_1, saff_1 <= 1.0x; sdynff_1 <= 1.6x | tgff_1 1.56x, c2mff_1 1.50x, saff_1 2.00x, sdynff_1 3.12x (25 sites double height) | reports/flops.md, cells/sdynff_1/sdynff_1.lef |
-| flop-clock-energy | 16 | best clock energy per cycle | <= 0.8x dfxtp_1 | saff_1 0.86x (D=0) | reports/flops.md |
+| flop-clock-energy | 16 | best clock energy per cycle | <= 0.8x dfxtp_1 | saff_1 0.86x (D=0), 0.93x (D=1) | reports/flops.md |
 | flop-tgff-clk | 13, 16 | tgff_1 CLK capacitance and clock energy | <= 0.9x, <= 1.1x | 0.90x, 1.35x | reports/flops.md |
-| flop-sdynff-dq | 16 | sdynff_1 D->Q | <= 0.6x dfxtp_1 | 0.62x | reports/flops.md |
+| flop-sdynff-dq | 16 | sdynff_1 D->Q | <= 0.6x dfxtp_1 | 0.66x (tt), 0.69x (ss) | reports/flops.md |
 | flop-pdp | 16 | best PDP | <= 0.8x dfxtp_1 | saff_1 0.85x | reports/flops.md |
 | flop-sizing | 16 | minimum-PDP sizing converged and applied | converged, applied, confirmed after extraction | one L-BFGS-B iteration per flop, nfets fixed at 0.42 um, not applied | reports/sizing.md |
 | flop-montecarlo | 16 | Monte Carlo setup margin, 3000 samples, 95 % bound > 99.9 % | all four flops | c2mff_1 only (334 ps); tgff_1, saff_1, sdynff_1 not run (saff_1 pilot: 11 of 100 fail at the grid top) | reports/montecarlo.md |
@@ -30,7 +30,7 @@ meet yet, each with the value measured now and where it was measured.
 | bank-area | 18 | configuration bank area per bit | <= 0.45x dlxtp_1 (6.75 um2) | cfgbank8_1 15.3 um2 (1.02x) | reports/area.md |
 | bank-strobe | 18 | write strobe capacitance per bit | <= 0.3x dlxtp_1 GATE | 0.40x | reports/area.md |
 | bank-qn | 18 | bank bits with Q and Q_N pins, write-margin Monte Carlo | present | Q only; no write-margin run | cells/cfgbank8_1 |
-| reports-regenerate | 14 | every report written by a make target and compared with a regenerated one in CI | all | area.md and density.md compared; flops.md, qcrit.md, montecarlo.md, sizing.md, block.md and signoff.md not | reports/ |
+| reports-regenerate | 14 | every report written by a make target and compared with a regenerated one in CI | all | area.md, density.md and flops.md compared with a re-measurement, qcrit.md's weakest nodes re-struck; montecarlo.md, sizing.md, block.md and signoff.md not | reports/ |
 | next-ser-yield | mission | soft-error yield curves (eq. (5)), 5000-point Monte Carlo, a make target | next release | not started | - |
 | next-hardened-latch | mission | a hardened configuration latch | next release | not started | - |
 | next-lut6 | mission | LUT6 | next release | not started | - |

@@ -19,97 +19,42 @@ Written by `make flops` (`python -m iris_weave.charz.compare`). Every number bel
 
 | quantity | sky130_fd_sc_hd__dfxtp_1 | c2mff_1 | saff_1 | sdynff_1 | tgff_1 |
 |---|---|---|---|---|---|
-| area (um^2) | 20.02 | 30.03 (1.50x) | 40.04 (2.00x) | 50.05 (2.50x) | 31.28 (1.56x) |
-| CLK capacitance (fF) | 2.037 | 7.924 (3.89x) | 3.497 (1.72x) | 1.974 (0.97x) | 1.834 (0.90x) |
-| clock energy / cycle, D=0 (fJ) | 48.90 | 48.80 (1.00x) | 42.21 (0.86x) | 126.93 (2.60x) | 65.86 (1.35x) |
-| clock energy / cycle, D=1 (fJ) | 48.81 | 48.73 (1.00x) | 45.39 (0.93x) | 258.01 (5.29x) | 64.37 (1.32x) |
-| total energy / cycle, 50 % LFSR (fJ) | 77.33 | 78.18 (1.01x) | 65.71 (0.85x) | 194.74 (2.52x) | 95.52 (1.24x) |
-| total power at 500 MHz (uW) | 38.66 | 39.09 (1.01x) | 32.86 (0.85x) | 97.37 (2.52x) | 47.76 (1.24x) |
-| CLK->Q rise (ps) | 371.5 | 467.4 (1.26x) | 415.2 (1.12x) | 818.1 (2.20x) | 489.3 (1.32x) |
-| CLK->Q fall (ps) | 358.6 | 265.6 (0.74x) | 435.0 (1.21x) | 425.1 (1.19x) | 407.4 (1.14x) |
-| setup, D rise (ps) | 69 | 78 (1.13x) | 13 (0.19x) | -224 (-3.27x) | -48 (-0.70x) |
-| setup, D fall (ps) | 122 | 384 (3.15x) | 39 (0.32x) | -494 (-4.06x) | 93 (0.76x) |
-| hold, D rise (ps) | -50 | -286 (ref -50) | 268 (ref -50) | 523 (ref -50) | -21 (ref -50) |
-| hold, D fall (ps) | -39 | -7 (ref -39) | 52 (ref -39) | 280 (ref -39) | 97 (ref -39) |
-| D->Q at setup (ps) | 496.0 | 633.4 (1.28x) | 493.3 (0.99x) | 309.1 (0.62x) | 514.2 (1.04x) |
-| PDP (fJ) | 19.175 | 24.760 (1.29x) | 16.210 (0.85x) | 30.095 (1.57x) | 24.561 (1.28x) |
+| area (um^2) | 20.02 | 30.03 (1.50x) | 40.04 (2.00x) | 62.56 (3.12x) | 31.28 (1.56x) |
+| CLK capacitance (fF) | 2.037 | 7.924 (3.89x) | 3.497 (1.72x) | 1.865 (0.92x) | 1.834 (0.90x) |
+| clock energy / cycle, D=0 (fJ) | 48.90 | 48.80 (1.00x) | 42.21 (0.86x) | 138.51 (2.83x) | 65.86 (1.35x) |
+| clock energy / cycle, D=1 (fJ) | 48.81 | 48.73 (1.00x) | 45.39 (0.93x) | 212.85 (4.36x) | 64.37 (1.32x) |
+| total energy / cycle, 50 % LFSR (fJ) | 77.33 | 78.18 (1.01x) | 65.71 (0.85x) | 198.28 (2.56x) | 95.52 (1.24x) |
+| total power at 500 MHz (uW) | 38.66 | 39.09 (1.01x) | 32.86 (0.85x) | 99.14 (2.56x) | 47.76 (1.24x) |
+| CLK->Q rise (ps) | 371.5 | 467.4 (1.26x) | 415.2 (1.12x) | 591.0 (1.59x) | 489.3 (1.32x) |
+| CLK->Q fall (ps) | 358.6 | 265.6 (0.74x) | 435.0 (1.21x) | 470.7 (1.31x) | 407.4 (1.14x) |
+| setup, D rise (ps) | 69 | 78 (1.13x) | 13 (0.19x) | -222 (-3.23x) | -48 (-0.70x) |
+| setup, D fall (ps) | 122 | 384 (3.15x) | 39 (0.32x) | -295 (-2.42x) | 93 (0.76x) |
+| hold, D rise (ps) | -50 | -286 (ref -50) | 268 (ref -50) | 393 (ref -50) | -21 (ref -50) |
+| hold, D fall (ps) | -39 | -7 (ref -39) | 52 (ref -39) | 380 (ref -39) | 97 (ref -39) |
+| D->Q at setup (ps) | 496.0 | 633.4 (1.28x) | 493.3 (0.99x) | 325.1 (0.66x) | 514.2 (1.04x) |
+| PDP (fJ) | 19.175 | 24.760 (1.29x) | 16.210 (0.85x) | 32.230 (1.68x) | 24.561 (1.28x) |
 
 ## ss_100C_1v60
 
 | quantity | sky130_fd_sc_hd__dfxtp_1 | c2mff_1 | saff_1 | sdynff_1 | tgff_1 |
 |---|---|---|---|---|---|
-| area (um^2) | 20.02 | 30.03 (1.50x) | 40.04 (2.00x) | 50.05 (2.50x) | 31.28 (1.56x) |
-| CLK capacitance (fF) | 1.993 | 7.848 (3.94x) | 3.421 (1.72x) | 1.931 (0.97x) | 1.789 (0.90x) |
-| clock energy / cycle, D=0 (fJ) | 38.89 | 39.16 (1.01x) | 33.17 (0.85x) | 101.64 (2.61x) | 52.40 (1.35x) |
-| clock energy / cycle, D=1 (fJ) | 38.82 | 39.09 (1.01x) | 35.51 (0.91x) | 206.35 (5.32x) | 51.33 (1.32x) |
-| total energy / cycle, 50 % LFSR (fJ) | 61.09 | 62.75 (1.03x) | 51.69 (0.85x) | 155.36 (2.54x) | 76.17 (1.25x) |
-| total power at 500 MHz (uW) | 30.54 | 31.37 (1.03x) | 25.84 (0.85x) | not measured | 38.09 (1.25x) |
-| CLK->Q rise (ps) | 586.6 | 735.5 (1.25x) | 691.3 (1.18x) | not measured | 779.0 (1.33x) |
-| CLK->Q fall (ps) | 582.2 | 433.1 (0.74x) | 767.9 (1.32x) | not measured | 656.3 (1.13x) |
-| setup, D rise (ps) | 134 | 145 (1.08x) | 104 (0.77x) | not measured | -73 (-0.55x) |
-| setup, D fall (ps) | 212 | 572 (2.69x) | 35 (0.17x) | not measured | 145 (0.68x) |
-| hold, D rise (ps) | -65 | -370 (ref -65) | 452 (ref -65) | not measured | -24 (ref -65) |
-| hold, D fall (ps) | -68 | -2 (ref -68) | 83 (ref -68) | not measured | 149 (ref -68) |
-| D->Q at setup (ps) | 815.3 | 1000.2 (1.23x) | 871.7 (1.07x) | not measured | 823.3 (1.01x) |
-| PDP (fJ) | 24.900 | 31.379 (1.26x) | 22.527 (0.90x) | not measured | 31.357 (1.26x) |
+| area (um^2) | 20.02 | 30.03 (1.50x) | 40.04 (2.00x) | 62.56 (3.12x) | 31.28 (1.56x) |
+| CLK capacitance (fF) | 1.993 | 7.848 (3.94x) | 3.421 (1.72x) | 1.822 (0.91x) | 1.789 (0.90x) |
+| clock energy / cycle, D=0 (fJ) | 38.89 | 39.16 (1.01x) | 33.17 (0.85x) | 110.71 (2.85x) | 52.40 (1.35x) |
+| clock energy / cycle, D=1 (fJ) | 38.82 | 39.09 (1.01x) | 35.51 (0.91x) | 168.46 (4.34x) | 51.33 (1.32x) |
+| total energy / cycle, 50 % LFSR (fJ) | 61.09 | 62.75 (1.03x) | 51.69 (0.85x) | 157.99 (2.59x) | 76.17 (1.25x) |
+| total power at 500 MHz (uW) | 30.54 | 31.37 (1.03x) | 25.84 (0.85x) | 78.99 (2.59x) | 38.09 (1.25x) |
+| CLK->Q rise (ps) | 586.6 | 735.5 (1.25x) | 691.3 (1.18x) | 977.4 (1.67x) | 779.0 (1.33x) |
+| CLK->Q fall (ps) | 582.2 | 433.1 (0.74x) | 767.9 (1.32x) | 764.3 (1.31x) | 656.3 (1.13x) |
+| setup, D rise (ps) | 134 | 145 (1.08x) | 104 (0.77x) | -350 (-2.61x) | -73 (-0.55x) |
+| setup, D fall (ps) | 212 | 572 (2.69x) | 35 (0.17x) | -432 (-2.03x) | 145 (0.68x) |
+| hold, D rise (ps) | -65 | -370 (ref -65) | 452 (ref -65) | 645 (ref -65) | -24 (ref -65) |
+| hold, D fall (ps) | -68 | -2 (ref -68) | 83 (ref -68) | 610 (ref -68) | 149 (ref -68) |
+| D->Q at setup (ps) | 815.3 | 1000.2 (1.23x) | 871.7 (1.07x) | 566.4 (0.69x) | 823.3 (1.01x) |
+| PDP (fJ) | 24.900 | 31.379 (1.26x) | 22.527 (0.90x) | 44.739 (1.80x) | 31.357 (1.26x) |
 
 Hold ratios are not meaningful where dfxtp_1's hold is negative, nor setup ratios where a setup time is negative; read the values.
 
 Check against the kit: dfxtp_1's Liberty CLK capacitance (tt_025C_1v80) is 1.794 fF (rise 1.877, fall 1.712); this bench measures 2.037 fF on the Magic extraction (+13.5 %). Magic puts 0.27 fF of grounded and 0.22 fF of coupling capacitance (to the cell's own inverted clock, so counted twice by the Miller effect) on CLK; the same bench on the kit's schematic netlist without parasitics gave 1.33 fF (one trial). The comparison between cells is made on one extraction flow throughout.
 
-## sdynff_1 after its output-stage change
-
-The sdynff_1 columns above are the previous design, whose Q rose only after the clock fell at ss (reading below). Its evaluation stack is now two CK-D-S stacks in parallel, its QI pull-up and its output inverter two fingers each (same 20 x 5.44 um footprint). The same bench, run for sdynff_1 alone (`python -m iris_weave.charz.compare --cells sdynff_1`, 1294 s on 2 workers; dfxtp_1's numbers reproduce those above to the last digit), gives:
-
-### tt_025C_1v80
-
-| quantity | sky130_fd_sc_hd__dfxtp_1 | sdynff_1 |
-|---|---|---|
-| area (um^2) | 20.02 | 50.05 (2.50x) |
-| CLK capacitance (fF) | 2.037 | 1.865 (0.92x) |
-| clock energy / cycle, D=0 (fJ) | 48.90 | 138.51 (2.83x) |
-| clock energy / cycle, D=1 (fJ) | 48.81 | 212.85 (4.36x) |
-| total energy / cycle, 50 % LFSR (fJ) | 77.33 | 198.28 (2.56x) |
-| total power at 500 MHz (uW) | 38.66 | 99.14 (2.56x) |
-| CLK->Q rise (ps) | 371.5 | 591.0 (1.59x) |
-| CLK->Q fall (ps) | 358.6 | 470.7 (1.31x) |
-| setup, D rise (ps) | 69 | -222 (-3.23x) |
-| setup, D fall (ps) | 122 | -295 (-2.42x) |
-| hold, D rise (ps) | -50 | 393 (ref -50) |
-| hold, D fall (ps) | -39 | 380 (ref -39) |
-| D->Q at setup (ps) | 496.0 | 325.1 (0.66x) |
-| PDP (fJ) | 19.175 | 32.230 (1.68x) |
-
-### ss_100C_1v60
-
-| quantity | sky130_fd_sc_hd__dfxtp_1 | sdynff_1 |
-|---|---|---|
-| area (um^2) | 20.02 | 50.05 (2.50x) |
-| CLK capacitance (fF) | 1.993 | 1.822 (0.91x) |
-| clock energy / cycle, D=0 (fJ) | 38.89 | 110.71 (2.85x) |
-| clock energy / cycle, D=1 (fJ) | 38.82 | 168.46 (4.34x) |
-| total energy / cycle, 50 % LFSR (fJ) | 61.09 | 157.99 (2.59x) |
-| total power at 500 MHz (uW) | 30.54 | 78.99 (2.59x) |
-| CLK->Q rise (ps) | 586.6 | 977.4 (1.67x) |
-| CLK->Q fall (ps) | 582.2 | 764.3 (1.31x) |
-| setup, D rise (ps) | 134 | -350 (-2.61x) |
-| setup, D fall (ps) | 212 | -432 (-2.03x) |
-| hold, D rise (ps) | -65 | 645 (ref -65) |
-| hold, D fall (ps) | -68 | 610 (ref -68) |
-| D->Q at setup (ps) | 815.3 | 566.4 (0.69x) |
-| PDP (fJ) | 24.900 | 44.739 (1.80x) |
-
-At ss every quantity is measured now. PDP rises at tt (32.2 fJ, 1.68x, from 30.1 fJ) because the doubled devices add clock energy; D->Q at setup is 325 ps at tt (0.66x dfxtp_1). The minimum-PDP sizing in reports/sizing.md was run on the previous design.
-
-## Errors (the previous sdynff_1)
-
-- sdynff_1 ss_100C_1v60 timing: sdynff_1 ss_100C_1v60: bracket end h_hi D=1 fails (Q did not capture); see /work/main/build/flops/sdynff_1/ss_100C_1v60/timing/r00
-
-Run: 2900 s wall on 4 workers. Netlists: `build/flopbench/sky130_fd_sc_hd__dfxtp_1.1498.pex.spice`, `build/flopbench/c2mff_1.1498.pex.spice`, `build/flopbench/tgff_1.1498.pex.spice`, `build/flopbench/saff_1.1498.pex.spice`, `build/flopbench/sdynff_1.1498.pex.spice` (build/, not committed).
-
-Reading of the sdynff_1 error (looked at after the run, waveforms of `r00`): at ss its Q rises
-about 1.3-1.5 ns after the rising CLK edge even with the data settled 0.8 ns ahead, i.e. only
-after the clock has fallen again (2.0 ns period, 50 % duty); the hold bracket end (D held
-0.9 ns) therefore never sees a capture within the push-out limit. At tt its CLK->Q rise is
-818 ps (2.2x dfxtp_1). Its output stage is too slow for this bench's 500 MHz clock at ss; the
-cell needs a stronger Q pull-up path, not a wider bench bracket.
+Run: 78 s wall on 6 workers. Netlists: `build/flopbench/sky130_fd_sc_hd__dfxtp_1.2625.pex.spice`, `build/flopbench/c2mff_1.2625.pex.spice`, `build/flopbench/sdynff_1.2625.pex.spice`, `build/flopbench/tgff_1.2625.pex.spice`, `build/flopbench/saff_1.2625.pex.spice` (build/, not committed).
