@@ -182,6 +182,26 @@ def run_library(names: list[str] | None = None, jobs: int | None = None) -> list
     return results
 
 
+def report_row(r: CellResult) -> str:
+    """One cell's row of reports/signoff.md."""
+    f = " / ".join(str(r.function.get(c, "-")) for c in tech.CORNERS)
+    return (f"| {r.cell} | {r.generator} | {r.sites} | {r.width:.2f} x {r.height:.2f} "
+            f"| {'/'.join(str(r.magic_drc.get(k)) for k, _ in arrays.LAYOUTS)} "
+            f"| {'/'.join(str(r.klayout_drc.get(k)) for k, _ in arrays.LAYOUTS)} "
+            f"| {'unique match' if r.lvs_match else r.lvs} "
+            f"| {', '.join(r.xor_equal) or 'none'} | {f} |")
+
+
+def dc_lines(r: CellResult) -> list[str]:
+    """A pass cell's measured DC figures, as reports/signoff.md lists them."""
+    out = []
+    for corner, dc in r.dc.items():
+        ron = ", ".join(f"{float(k):g} vdd: {v / 1e3:.2f} kohm" for k, v in dc["r_on_ohm"].items())
+        ioff = max(dc["i_off_a"].values())
+        out.append(f"- {r.cell} @ {corner}: R_on {ron}; worst off-leakage {ioff * 1e12:.1f} pA")
+    return out
+
+
 def write_report(results: list[CellResult], seconds: float) -> Path:
     lines = ["# Sign-off summary", "",
              "Written by `make library` (`python -m iris_weave library`). Every figure is",
@@ -196,21 +216,11 @@ def write_report(results: list[CellResult], seconds: float) -> Path:
              "| cell | generator | sites | um x um | Magic DRC taps/abut/rows | KLayout DRC taps/abut/rows "
              "| LVS | XOR equal kit cells | function tt / ss mismatches |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for r in results:
-        f = " / ".join(str(r.function.get(c, "-")) for c in tech.CORNERS)
-        lines.append(f"| {r.cell} | {r.generator} | {r.sites} | {r.width:.2f} x {r.height:.2f} "
-                     f"| {'/'.join(str(r.magic_drc.get(k)) for k, _ in arrays.LAYOUTS)} "
-                     f"| {'/'.join(str(r.klayout_drc.get(k)) for k, _ in arrays.LAYOUTS)} "
-                     f"| {'unique match' if r.lvs_match else r.lvs} "
-                     f"| {', '.join(r.xor_equal) or 'none'} | {f} |")
+    lines += [report_row(r) for r in results]
     if any(r.dc for r in results):
         lines.append("")
     for r in results:
-        for corner, dc in r.dc.items():
-            ron = ", ".join(f"{float(k):g} vdd: {v / 1e3:.2f} kohm" for k, v in dc["r_on_ohm"].items())
-            ioff = max(dc["i_off_a"].values())
-            lines.append(f"- {r.cell} @ {corner}: R_on {ron}; worst off-leakage "
-                         f"{ioff * 1e12:.1f} pA")
+        lines += dc_lines(r)
     lines += ["", f"Whole rebuild: {seconds:.0f} s with {cpus()} CPUs.", ""]
     out = paths.ROOT / "reports" / "signoff.md"
     out.parent.mkdir(exist_ok=True)

@@ -89,3 +89,47 @@ def test_report_states_the_codes_seed_base():
     assert report_seeds(text), "no run in reports/montecarlo.md"
     assert seed_faults(text, mc.SEED0) == []
     assert len(seed_faults(text, mc.SEED0 + 1)) == len(report_seeds(text))   # just past
+
+
+def report_tables(text: str) -> dict[str, tuple[float, list[tuple[float, int, int, float, float]]]]:
+    """cell -> (chosen setup ps, rows (setup ps, passing, samples, yield %, bound %))."""
+    out = {}
+    for sec in re.split(r"^## ", text, flags=re.M)[1:]:
+        cell = sec.split("\n", 1)[0].strip()
+        m = re.search(r"\*\*chosen setup time: ([\d.]+) ps\*\*", sec)
+        rows = [(float(a), int(b), int(c), float(d), float(e)) for a, b, c, d, e in re.findall(
+            r"^\| ([\d.]+) \| (\d+) \| (\d+) \| ([\d.]+) % \| ([\d.]+) % \|$", sec, re.M)]
+        if m and rows:
+            out[cell] = (float(m.group(1)), rows)
+    return out
+
+
+def table_faults(chosen: float, rows) -> list[str]:
+    """Every row's yield and 95 % bound recomputed from its counts, and the
+    chosen setup the first row that meets the target over every sample."""
+    out = []
+    n_all = max(r[2] for r in rows)
+    for tsu, k, n, y, lb in rows:
+        if abs(100 * k / n - y) > 0.005 or abs(100 * mc.cp_lower(k, n) - lb) > 0.0005:
+            out.append(f"{tsu} ps: {k}/{n} gives {100 * k / n:.2f} % / "
+                       f"{100 * mc.cp_lower(k, n):.3f} %, report {y} % / {lb} %")
+    first = next((r[0] for r in rows if r[2] == n_all and mc.meets_target(r[1], r[2])), None)
+    if first != chosen:
+        out.append(f"chosen {chosen} ps, the first row meeting the target is {first}")
+    return out
+
+
+def test_report_tables_recomputed():
+    """reports/montecarlo.md: each row's yield and Clopper-Pearson bound follow
+    from its counts, the chosen setup time is the first row meeting the
+    target; a row one failure short, or a halved bound, is caught."""
+    tables = report_tables((paths.ROOT / "reports" / "montecarlo.md").read_text())
+    assert tables
+    for cell, (chosen, rows) in tables.items():
+        assert table_faults(chosen, rows) == [], cell
+        i = next(k for k, r in enumerate(rows) if r[0] == chosen)
+        tsu, k, n, y, lb = rows[i]
+        short = rows[:i] + [(tsu, k - 1, n, 100 * (k - 1) / n, 100 * mc.cp_lower(k - 1, n))] + rows[i + 1:]
+        assert any("chosen" in f for f in table_faults(chosen, short))
+        halved = rows[:i] + [(tsu, k, n, y, lb / 2)] + rows[i + 1:]
+        assert len(table_faults(chosen, halved)) == 1

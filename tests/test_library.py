@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from iris_weave import cells, tech
+from iris_weave import cells, flow, paths, tech
 from iris_weave.signoff import arrays
 from conftest import CELLS, cell_result
 
@@ -101,3 +101,23 @@ def test_parasitic_caps_present(cell):
     text = open(cell_result(cell).pex).read()
     caps = [l for l in text.splitlines() if l.startswith("C")]
     assert len(caps) > 10
+
+
+SIGNOFF = paths.ROOT / "reports" / "signoff.md"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_signoff_report_states_this_build(cell):
+    """reports/signoff.md (make library) carries this cell's row, and a pass
+    cell's measured DC lines, exactly as this build measures them."""
+    lines = SIGNOFF.read_text().splitlines()
+    r = cell_result(cell)
+    assert flow.report_row(r) in lines
+    for ln in flow.dc_lines(r):
+        assert ln in lines
+
+
+def test_signoff_report_lists_the_library():
+    rows = [ln.split("|")[1].strip() for ln in SIGNOFF.read_text().splitlines()
+            if ln.startswith("| ") and not ln.startswith("| cell") and not ln.startswith("|---")]
+    assert rows == sorted(CELLS)
