@@ -152,7 +152,7 @@ def test_kit_subckt_found_and_units():
     text, sub = N.subckt_text(N.read(tech.HD_SPICE), FLOP)
     assert sub.ports == ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
     assert text.count(".subckt") == 1 and "w=420000u" in text   # the models scale by 1u
-    assert N.spice_number("420000u") * 1e-6 == pytest.approx(0.42e-6, abs=0)
+    assert N.spice_number("420000u") * 1e-6 == pytest.approx(0.42e-6, rel=1e-12, abs=0)
 
 
 def test_netlist_errors_name_file_and_line(tmp_path):

@@ -190,6 +190,11 @@ def _clock_of_deck(text: str, pin: str) -> tuple[float, float, float, float]:
     return td + tr / 2, high, per - high, per
 
 
+# a deck card carries its times to 6 significant digits (1 fs at 1 ns): times
+# read back from it, and times computed from them, agree to this relative part
+DIGITS = 1e-5
+
+
 def _stated_clock_hold(cell: str) -> float:
     d = json.loads((paths.CELLS / cell / "definition.json").read_text())
     return d.get("liberty", {}).get("clock_hold_ns", 0.0) * 1e-9
@@ -200,36 +205,36 @@ def test_clock_hold_is_honoured_and_other_cells_keep_the_2ns_bench():
     least clock_hold + STRIKE_DELAY (strikes and sample follow that clock);
     dfxtp_1 and tgff_1 state none and keep the flop bench's 2 ns clock exactly."""
     hold = _stated_clock_hold("sdynff_1")
-    assert hold == pytest.approx(1.0e-9, abs=0)
+    assert hold == pytest.approx(1.0e-9, rel=DIGITS, abs=0)
     d = ser.dut("sdynff_1")
-    assert d.clock_hold == pytest.approx(hold, abs=0)
+    assert d.clock_hold == pytest.approx(hold, rel=DIGITS, abs=0)
     rise, high, low, per = _clock_of_deck(ser.deck(d, SS), "CLK")
     assert high >= hold + ser.STRIKE_DELAY - 0.01e-12       # the card's 6 digits: 0.003 ps
-    assert high > fb.PERIOD / 2 and low == pytest.approx(fb.PERIOD / 2, abs=0)
-    assert per == pytest.approx(d.period, abs=0) and high == pytest.approx(d.high, abs=0)
+    assert high > fb.PERIOD / 2 and low == pytest.approx(fb.PERIOD / 2, rel=DIGITS, abs=0)
+    assert per == pytest.approx(d.period, rel=DIGITS, abs=0) and high == pytest.approx(d.high, rel=DIGITS, abs=0)
     # the bench's times are those of this clock: CLK=1 strike inside the high
     # phase, CLK=0 strike after the falling edge, sample at the next rising edge
     e1 = rise + per
-    assert d.edge(1) == pytest.approx(e1, abs=0)
-    assert d.strike_time(1) == pytest.approx(e1 + ser.STRIKE_DELAY, abs=0)
+    assert d.edge(1) == pytest.approx(e1, rel=DIGITS, abs=0)
+    assert d.strike_time(1) == pytest.approx(e1 + ser.STRIKE_DELAY, rel=DIGITS, abs=0)
     assert d.strike_time(1) < e1 + high
-    assert d.strike_time(0) == pytest.approx(e1 + high + ser.STRIKE_DELAY, abs=0)
-    assert d.sample == pytest.approx(e1 + per, abs=0) and d.tstop > d.sample
+    assert d.strike_time(0) == pytest.approx(e1 + high + ser.STRIKE_DELAY, rel=DIGITS, abs=0)
+    assert d.sample == pytest.approx(e1 + per, rel=DIGITS, abs=0) and d.tstop > d.sample
     for cell in (ser.KIT_FLOP, "tgff_1"):
         k = ser.dut(cell)
         assert k.clock_hold == 0
         text = ser.deck(k, SS)
         assert fb.clock_source(SS.vdd).replace("Vclk clk 0", "Vclk CLK 0") in text, cell
         rise, high, low, per = _clock_of_deck(text, "CLK")
-        assert (high, low, per) == pytest.approx((1e-9, 1e-9, 2e-9), abs=0)
-        assert (k.edge(1), k.sample) == pytest.approx((fb.edge(1), fb.edge(2)), abs=0)
+        assert (high, low, per) == pytest.approx((1e-9, 1e-9, 2e-9), rel=DIGITS, abs=0)
+        assert (k.edge(1), k.sample) == pytest.approx((fb.edge(1), fb.edge(2)), rel=DIGITS, abs=0)
 
 
 def test_clock_rule():
     assert ser.bench_high(0.0) == fb.PERIOD / 2
     assert ser.bench_high(0.5e-9) == fb.PERIOD / 2          # short enough: 2 ns bench
-    assert ser.bench_high(1.0e-9) == pytest.approx(1.0e-9 + ser.STRIKE_DELAY, abs=0)
-    assert ser.bench_high(2.0e-9) == pytest.approx(2.0e-9 + ser.STRIKE_DELAY, abs=0)
+    assert ser.bench_high(1.0e-9) == pytest.approx(1.0e-9 + ser.STRIKE_DELAY, rel=DIGITS, abs=0)
+    assert ser.bench_high(2.0e-9) == pytest.approx(2.0e-9 + ser.STRIKE_DELAY, rel=DIGITS, abs=0)
     assert ser.clock_hold_of(ser.KIT_FLOP) == 0 and ser.clock_hold_of("cfgbank8_1") == 0
     assert ser.clock_record(1e-9) == {"clock_hold_ps": 1000.0, "clock_high_ps": 1250.0,
                                       "clock_period_ps": 2250.0}
