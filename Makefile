@@ -27,6 +27,11 @@ library: venv
 	$(PY) -m iris_weave library -j $(JOBS)
 	$(PY) -m iris_weave.signoff.density > /dev/null
 
+# route a dense-path cell again and store its wiring in cells/<cell>/layout.json
+.PHONY: route
+route: venv
+	$(PY) -m iris_weave.layout.dense route $(CELL)
+
 # density beside the kit (reports/density.md) from the GDS of make library
 .PHONY: density
 density: venv

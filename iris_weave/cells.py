@@ -20,7 +20,7 @@ from . import paths, tech
 from .netlist import NetlistError, read as read_netlist
 
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
-GENERATORS = ("procedural", "lclayout")
+GENERATORS = ("procedural", "dense", "lclayout")
 FUNCTIONS = ("latch", "flop", "comb", "pass")
 DIRECTIONS = ("input", "output", "inout")
 

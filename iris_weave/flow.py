@@ -22,7 +22,7 @@ from . import cells as cellsrc
 from . import paths, tech
 from .jobs import cpus
 from .charz import functional, vectors
-from .layout import procedural
+from .layout import dense, procedural
 from .signoff import arrays, extract, klayout_drc, lvs, magic_drc, xor
 
 
@@ -30,6 +30,8 @@ def build_layout(cell: cellsrc.Cell, out: Path | None = None) -> Path:
     out = Path(out or paths.gds(cell.name))
     if cell.generator == "procedural":
         return procedural.generate(cell.layout_source, out, list(cell.pins), cell.labels)
+    if cell.generator == "dense":
+        return dense.generate(cell.layout_source, out, list(cell.pins), cell.labels)
     from .layout import lclayout_flow
     return lclayout_flow.generate_cell(cell, out)
 

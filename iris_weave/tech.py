@@ -100,6 +100,7 @@ RULES: dict[str, float] = {
     "licon.8": 0.05,       # poly enclosure of licon
     "licon.8a": 0.08,      # poly enclosure of licon, one of two opposite sides
     "licon.11": 0.055,     # licon on diff to gate spacing
+    "licon.11a": 0.05,     # licon on diff to gate spacing, standard-cell gates (areaid.standardc)
     "licon.14": 0.19,      # poly licon to diff spacing
     "licon.15": 0.1,       # npc enclosure of poly licon
     "npc.1": 0.27,         # npc width

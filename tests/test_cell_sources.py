@@ -49,6 +49,6 @@ def test_malformed_layout_source_leaves_nothing(tmp_path):
 def test_unroutable_pin_is_reported(tmp_path):
     """A pin that the layout source never places is an error, not a silent GDS."""
     out = tmp_path / "x.gds"
-    with pytest.raises(procedural.LayoutSourceError, match="pin CLK has no li1 shape"):
-        procedural.generate(paths.cell_dir("cfglat_1") / "layout.json", out, ["D", "GATE", "Q", "CLK"], [])
+    with pytest.raises(procedural.LayoutSourceError, match="pin RST has no li1 shape"):
+        procedural.generate(paths.cell_dir("tgff_1") / "layout.json", out, ["CLK", "D", "Q", "RST"], [])
     assert not out.exists()

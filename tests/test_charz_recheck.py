@@ -228,14 +228,18 @@ def test_damaged_delay_is_caught(cell, whole):
 R_OHM = 20e3
 
 
-def rc_capacitance(cell: str, clk: str, data: str, dval: int) -> tuple[float, float]:
+def rc_capacitance(cell: str, clk: str, data: str, dval: int,
+                   alias: dict[str, str] | None = None) -> tuple[float, float]:
     """(rise, fall) capacitance in pF of the clock pin, data held at dval.
     The clock pin is driven through R from ideal steps; before the measured
     steps the clock pulses once with data at dval so the stored value equals
-    the data (nothing else switches)."""
+    the data (nothing else switches).  A library cell's bank aliases come
+    from its Liberty; a kit cell gives none."""
     vdd = CORNER.vdd
     c, d = clk.lower(), data.lower()
-    lines = header(cell, bank(parse(LIB.read_text()).one("cell", cell))[0])
+    if alias is None and cell in CELLS:
+        alias = bank(parse(LIB.read_text()).one("cell", cell))[0]
+    lines = header(cell, alias)
     lines.append(f"VS src 0 PWL(0 0 1n 0 1.001n {vdd} 2n {vdd} 2.001n 0 "
                  f"4n 0 4.001n {vdd} 8n {vdd} 8.001n 0)")
     lines.append(f"RS src {c} {R_OHM:g}")
@@ -263,6 +267,33 @@ def test_clock_pin_capacitance_rc(cell):
     print(f"{cell} {clk}: RC bench {got}; Liberty "
           f"{ {k: pin.attrs[k] for k in got} }")
     assert not bad, f"{cell} {clk}: RC bench vs Liberty (pF): {bad}"
+
+
+KIT_LATCH = "sky130_fd_sc_hd__dlxtp_1"
+
+
+def gate_pin(cell: str) -> float:
+    """GATE capacitance (pF) on the RC bench: mean of rise and fall, data 0 and 1."""
+    meas = [rc_capacitance(cell, "GATE", "D", v, alias={}) for v in (0, 1)]
+    return float(np.mean([x for m in meas for x in m]))
+
+
+def at_most(ours: float, kit: float) -> bool:
+    return ours <= kit
+
+
+def test_latch_gate_pin_at_most_the_kit_latch_on_the_same_bench():
+    """cfglat_1's GATE against dlxtp_1's, both extracted by the same Magic
+    flow and measured by the same RC bench (issue 13: at most dlxtp_1's);
+    the comparison refuses a value 1 % above the kit's and takes 1 % below."""
+    from iris_weave.signoff import extract
+    ext = extract.extract_kit(KIT_LATCH, ports=["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],
+                              workname="recheck_dlxtp_1")
+    _NETLISTS[KIT_LATCH] = ext.pex
+    ours, kit = gate_pin("cfglat_1"), gate_pin(KIT_LATCH)
+    print(f"GATE on the RC bench: cfglat_1 {ours * 1e3:.3f} fF, dlxtp_1 {kit * 1e3:.3f} fF")
+    assert at_most(ours, kit), (ours, kit)
+    assert not at_most(kit * 1.01, kit) and at_most(kit * 0.99, kit)
 
 
 # --------------------------------------------------------------------------

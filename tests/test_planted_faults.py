@@ -1,19 +1,23 @@
 """Damaged copies of the library's own cells: each must be caught.
 
-* a li1 spacing cut below li.3 inside the cell -> Magic and KLayout DRC fail;
-* the only contact of a node (a gate's poly contact) removed -> LVS fails;
+The cell is cfglat_1, drawn on the dense path; every damage is placed from
+its layout source (columns and stored wiring), not from fixed coordinates:
+
+* a li1 spacing cut below li.3 beside the Q strip -> Magic and KLayout DRC fail;
+* the only contact of a node (the poly contact of GATE) removed -> LVS fails;
 * the latch's D and GATE swapped in the layout -> LVS fails;
-* an inner node (the met1 track of LB) cut -> LVS fails.
+* an inner node (the met1 of LB) cut -> LVS fails.
 """
 from __future__ import annotations
 
+import json
 import uuid
 
 import gdstk
 import pytest
 
 from iris_weave import cells, flow, paths, tech
-from iris_weave.layout import procedural as P
+from iris_weave.layout import dense
 from iris_weave.signoff import arrays, damage, extract, klayout_drc, lvs, magic_drc
 
 CELL = "cfglat_1"
@@ -22,10 +26,11 @@ CELL = "cfglat_1"
 @pytest.fixture(scope="module")
 def good():
     c = cells.load(CELL)
+    assert c.generator == "dense"
     work = paths.work("faults", f"{CELL}_{uuid.uuid4().hex[:6]}")
     gds = flow.build_layout(c, work / f"{CELL}.gds")
-    pl = P.load_source(c.layout_source, list(c.pins), c.storage)
-    return c, gds, pl, P.route(pl), work
+    src = dense.load_source(c.layout_source)
+    return c, gds, src, json.loads(c.layout_source.read_text())["wiring"], work
 
 
 def _lvs(c, gds, tag):
@@ -40,17 +45,17 @@ def test_good_copy_passes(good):
 
 
 def test_li1_spacing_cut_fails_both_drcs(good):
-    c, gds, pl, r, work = good
-    # widen the li1 of one column towards its neighbour: gap 0.10 < li.3
+    c, gds, src, wiring, work = good
+    # a li1 bar 0.10 um (< li.3) beside the Q contact's li1, below the band
     lib = gdstk.read_gds(str(gds))
     cell = {x.name: x for x in lib.cells}[CELL]
-    xq = next(col.x for col in pl.columns if col.kind == "C" and col.n == "Q")
-    xg = next(col.x for col in pl.columns if col.kind == "G" and col.n == "LB")
+    xq = next(col.x for col in src.cols if col.kind == "C" and col.n == "Q")
     gap = 0.10
     assert gap < tech.RULES["li.3"]
     ly, dt = tech.LAYERS["li1"]
-    left, right = sorted((xq, xg))
-    cell.add(gdstk.rectangle((left + 0.085, 1.2), (right - 0.085 - gap, 1.4), layer=ly, datatype=dt))
+    x0 = xq - tech.RULES["li.1"] / 2 - gap - tech.RULES["li.1"]
+    cell.add(gdstk.rectangle((x0, dense.Y_NCON - 0.1), (x0 + tech.RULES["li.1"], dense.Y_NCON + 0.1),
+                             layer=ly, datatype=dt))
     bad = work / "spacing.gds"
     lib.write_gds(str(bad))
     tl = arrays.taps_layout(bad, CELL, work / "spacing_taps.gds")
@@ -61,10 +66,12 @@ def test_li1_spacing_cut_fails_both_drcs(good):
 
 
 def test_only_contact_of_gate_removed_fails_lvs(good):
-    c, gds, pl, r, work = good
-    # the gate inverter's input: its only contact is the poly licon of the GATE full gate
-    col = next(col for col in pl.columns if col.kind == "G" and col.n == col.p == "GATE")
-    bad = damage.remove_shapes(gds, CELL, "licon1", (col.x, P.PAD_M), work / "nocontact.gds")
+    c, gds, src, wiring, work = good
+    # GATE reaches its two write gates in poly; its pin joins them by one poly contact
+    pcs = wiring["GATE"]["pc"]
+    assert len(pcs) == 1
+    x, y = pcs[0][:2]
+    bad = damage.remove_shapes(gds, CELL, "licon1", (x, y), work / "nocontact.gds")
     assert not _lvs(c, bad, "nocontact").match
 
 
@@ -81,8 +88,9 @@ def test_swapped_latch_inputs_fail_lvs(good):
 
 
 def test_inner_node_cut_fails_lvs(good):
-    c, gds, pl, r, work = good
-    (ci, k) = next(key for key, net in r.m1_own.items() if net == "LB")
-    at = (pl.columns[ci].x, P.TRACKS[k])
-    bad = damage.remove_shapes(gds, CELL, "met1", at, work / "cut.gds")
+    c, gds, src, wiring, work = good
+    m1 = wiring["LB"]["met1"]
+    assert m1, "LB is expected on met1 in this drawing"
+    x, y = m1[len(m1) // 2]
+    bad = damage.remove_shapes(gds, CELL, "met1", (x, y), work / "cut.gds")
     assert not _lvs(c, bad, "cut").match

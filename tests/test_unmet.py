@@ -119,11 +119,8 @@ CHECKS = {
     "draft-lut4_1": lambda: _in_library("lut4_1"),
     "draft-rmux8_2": lambda: _in_library("rmux8_2"),
     "draft-sdynbank4_1": lambda: _in_library("sdynbank4_1"),
-    "density-cfglat_1": lambda: _sites("cfglat_1") <= 8,
     "density-tgff_1": lambda: _sites("tgff_1") <= 15,
     "density-rhythm": lambda: _rhythm("cfglat_1") and _rhythm("tgff_1"),
-    "gate-cfglat_1": lambda: float(_cell_group("cfglat_1").one("pin", "GATE").attrs["capacitance"])
-                            <= _kit_pin_cap("dlxtp_1", "GATE"),
     "flop-area": lambda: all(_lef_area(c) <= DFXTP_AREA + 1e-6 for c in ("tgff_1", "c2mff_1", "saff_1"))
                          and _lef_area("sdynff_1") <= 1.6 * DFXTP_AREA + 1e-6,
     "flop-clock-energy": lambda: min(_flops_ratio(q, c) for c in ("tgff_1", "c2mff_1", "saff_1", "sdynff_1")

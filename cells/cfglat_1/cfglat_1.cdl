@@ -1,27 +1,26 @@
 * cfglat_1 -- configuration latch, transparent while GATE is high.
-* Hand-written schematic (LVS reference).  Storage nodes: L (latch node,
-* follows D) and LB (its complement, drives the output inverter).
-*   GN  = !GATE                        gate inverter
-*   L   = D while GATE=1               transmission gate (n: GATE, p: GN)
-*   LB  = !L                           storage inverter
-*   L   = !LB while GATE=0             clocked feedback inverter
-*   Q   = !LB                          output inverter
+* Hand-written schematic (LVS reference).  Storage nodes: L (follows D) and
+* LB (its complement), a cross-coupled inverter pair.
+*   DB  = !D                            data inverter
+*   L   = D,  LB = DB while GATE=1      two write nfets: the side written to 0
+*                                       overpowers the pair's pfet and flips it
+*   L   = !LB, LB = !L                  cross-coupled inverters (hold)
+*   Q   = !LB                           output inverter
+* GATE drives the two write nfets only (no enable inverter): its pin
+* capacitance stays below the kit's dlxtp_1 GATE.
 .SUBCKT cfglat_1 D GATE VGND VNB VPB VPWR Q
-* gate inverter
-XMN1 GN GATE VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMP1 GN GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
-* input transmission gate
+* data inverter
+XMN1 DB D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP1 DB D VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+* write nfets
 XMN2 D GATE L VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMP2 D GN L VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
-* storage inverter L -> LB
-XMN3 LB L VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMP3 LB L VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
-* feedback clocked inverter LB -> L, on while GATE=0
-XMN4A XN GN VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMN4B L LB XN VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMP4A XP GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
-XMP4B L LB XP VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMN3 DB GATE LB VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* cross-coupled pair
+XMN4 LB L VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP4 LB L VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMN5 L LB VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP5 L LB VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 * output inverter LB -> Q
-XMN5 Q LB VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMP5 Q LB VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XMN6 Q LB VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP6 Q LB VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 .ENDS cfglat_1

@@ -26,6 +26,7 @@ class CellLayout:
         default_factory=lambda: defaultdict(list))
     texts: list[tuple[str, str, float, float]] = field(default_factory=list)
     generator: str = "procedural"
+    polys: dict[str, list] = field(default_factory=lambda: defaultdict(list))
 
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> None:
         if layer not in LAYERS:
@@ -35,6 +36,12 @@ class CellLayout:
         if x1 - x0 <= 0 or y1 - y0 <= 0:
             raise ValueError(f"{self.name}: empty {layer} rectangle {(x0, y0, x1, y1)}")
         self.rects[layer].append((x0, y0, x1, y1))
+
+    def polygon(self, layer: str, points) -> None:
+        """A rectilinear polygon (vertices in um, on the grid)."""
+        if layer not in LAYERS:
+            raise KeyError(f"unknown layer {layer!r}")
+        self.polys[layer].append([(snap(x), snap(y)) for x, y in points])
 
     def label(self, layer: str, text: str, x: float, y: float) -> None:
         self.texts.append((layer, text, snap(x), snap(y)))
@@ -51,11 +58,19 @@ class CellLayout:
         path.parent.mkdir(parents=True, exist_ok=True)
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         cell = lib.new_cell(self.name)
-        for layer, rects in self.rects.items():
+        for layer in sorted(set(self.rects) | set(self.polys)):
+            rects = self.rects.get(layer, [])
             ly, dt = LAYERS[layer]
             polys = [gdstk.rectangle((r[0], r[1]), (r[2], r[3])) for r in rects]
-            # merge touching shapes of one layer so the GDS is clean
-            for p in gdstk.boolean(polys, [], "or", layer=ly, datatype=dt):
+            polys += [gdstk.Polygon(p) for p in self.polys.get(layer, [])]
+            # merge touching shapes of one layer so the GDS is clean; a pin
+            # layer as rectangles (Magic makes no port of a label on a
+            # pin polygon of more than four corners)
+            merged = gdstk.boolean(polys, [], "or", layer=ly, datatype=dt)
+            if layer.endswith(".pin"):
+                merged = [gdstk.rectangle(a, b, layer=ly, datatype=dt)
+                          for a, b in rectangles(merged)]
+            for p in merged:
                 cell.add(p)
         for layer, text, x, y in self.texts:
             ly, dt = LAYERS[layer]
@@ -64,6 +79,39 @@ class CellLayout:
         lib.write_gds(tmp)
         tmp.replace(path)      # nothing half-written
         return path
+
+
+def rectangles(polys) -> list[tuple[tuple[float, float], tuple[float, float]]]:
+    """Rectilinear polygons cut into rectangles: horizontal bands between
+    consecutive vertex heights, then bands of equal x-extent merged."""
+    import numpy as np
+    out = []
+    for p in polys:
+        pts = np.round(np.asarray(p.points) / 1e-3).astype(np.int64)
+        ys = sorted(set(pts[:, 1].tolist()))
+        bands = []
+        for y0, y1 in zip(ys, ys[1:]):
+            ym = (y0 + y1) / 2
+            xs = []
+            n = len(pts)
+            for i in range(n):            # crossings of the band's middle line
+                (xa, ya), (xb, yb) = pts[i], pts[(i + 1) % n]
+                if xa == xb and min(ya, yb) < ym < max(ya, yb):
+                    xs.append(int(xa))
+            xs.sort()
+            bands.append((y0, y1, [(xs[k], xs[k + 1]) for k in range(0, len(xs) - 1, 2)]))
+        open_: dict[tuple[int, int], int] = {}
+        for y0, y1, ivs in bands:
+            nxt = {}
+            for iv in ivs:
+                nxt[iv] = open_.pop(iv, y0)
+            for (xa, xb), ys0 in open_.items():
+                out.append(((xa / 1e3, ys0 / 1e3), (xb / 1e3, y0 / 1e3)))
+            open_ = nxt
+            last = y1
+        for (xa, xb), ys0 in open_.items():
+            out.append(((xa / 1e3, ys0 / 1e3), (xb / 1e3, last / 1e3)))
+    return out
 
 
 def draw_row_frame(c: CellLayout, y0: float = 0.0, flip: bool = False,

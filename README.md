@@ -22,7 +22,7 @@ parallel, sized by `nproc`, the CPUs the process may use (`make library JOBS=2`)
 | `cells/<cell>/` | one cell's sources: `definition.json` (pins, storage nodes, generator, function), hand-written `<cell>.cdl` (the LVS reference), layout source `layout.json`, Verilog model `<cell>.v` |
 | `iris_weave/tech.py` | every process number, named as the kit's rules name them; the hd row template |
 | `iris_weave/cells.py` | reads and checks a cell's sources (errors name file and line) |
-| `iris_weave/layout/` | `template.py` (rails, wells, implants, boundary), `procedural.py` (linear-matrix placement and li1/met1 grid router, gdstk), `lclayout_*.py` (lclayout path and its SKY130 technology file) |
+| `iris_weave/layout/` | `template.py` (rails, wells, implants, boundary), `dense.py` (the kit's rhythm: 0.42 um contacted gate pitch, poly, li1 and met1 routed by a negotiated-congestion router on a fine grid, wiring stored in the layout source), `dense_place.py` (column order from the CDL), `procedural.py` (the older linear-matrix path: 0.72 um per contacted gate, li1/met1 grid router), `lclayout_*.py` (lclayout path and its SKY130 technology file) |
 | `iris_weave/signoff/` | Magic and KLayout DRC (between taps, abutment arrays), Magic extraction, netgen LVS, XOR against the kit |
 | `iris_weave/charz/` | ngspice benches: extracted netlist against the Verilog model |
 | `iris_weave/charz/ngspice.py`, `iris_weave/jobs.py` | every ngspice process (one thread, pooled sessions); pool sizes from the CPU affinity and the one hang guard |
@@ -37,7 +37,7 @@ parallel, sized by `nproc`, the CPUs the process may use (`make library JOBS=2`)
 
 | cell | function | height | generator |
 |---|---|---|---|
-| `cfglat_1` | configuration latch, transparent while GATE=1 | 2.72 | procedural |
+| `cfglat_1` | configuration latch, transparent while GATE=1: data inverter, two write nfets on GATE into a cross-coupled pair, output inverter (10 devices, 8 sites) | 2.72 | dense |
 | `tgff_1` | transmission-gate master-slave flop (Fig. 1 of the soft-error study) | 2.72 | procedural |
 | `c2mff_1` | modified clocked-CMOS master-slave flop (Fig. 2) | 2.72 | procedural |
 | `rtbuf_2` | fabric: tri-state routing driver, Z = A while TE = 1 (drive 2, Liberty `three_state`, Verilog `bufif1`) | 2.72 | procedural |
@@ -174,6 +174,40 @@ is in `drafts/README.md`).
 | `make ser` | critical charge (soft-error strike, eq. (2) of the study) of every storage node of every cell with `storage_nodes` (cells/ and drafts/) beside dfxtp_1 and dlxtp_1, tt and ss: `reports/qcrit.md`, `reports/qcrit.json` (read by the datasheets) |
 | `make test` | everything CI checks |
 | `make ci-time CPUS=N` | `.ci/run` on a clean clone pinned to N CPUs: wall and CPU time per test file, `reports/ci-time.md` |
+
+## The dense drawing path
+
+`make route CELL=<cell>` (`python -m iris_weave.layout.dense route <cell>`)
+routes a cell whose `definition.json` says `"generator": "dense"` and stores
+the wiring in its `layout.json`; `make library` draws the cell from that
+source and checks the stored wiring (every point on the routing grid, every
+terminal joined, no two nets closer than a spacing rule) before any
+sign-off, so a source the router did not write is refused with its file
+named. The source lists columns as the procedural path does (`[n, p]`; `"-"`
+for diffusion shared without a contact, `null` for none), and
+`python -m iris_weave.layout.dense_place <cell> --sites N` proposes orders
+from the CDL alone (every column order and transistor orientation within N
+sites, by wire length, each tried by the router).
+
+Placement follows the kit: a gate is 0.21 um from a contacted diffusion
+column (0.42 um contacted gate pitch), stacked gates 0.36 um apart on
+uncontacted diffusion, a diffusion break 0.52 um contact to contact; nfets
+stand on the VGND side, pfets hang from the VPWR side, supply contacts sit by
+their rails. Wiring is found, not drawn: poly (in the band between the
+diffusions), li1 and met1 (three levels) are grids of 0.035 x 0.085 um;
+every shape a route may take (a node square, a poly contact with its poly
+and li1 pads upright or lying, an mcon with its met1 pad) is a resource, two
+resources of different nets conflict when they break li.3, poly.2, licon.2,
+ct.2 or m1.2 (corners by their Euclidean distance, as Magic checks them), and
+a PathFinder loop (seeded orders, counted passes and restarts) raises the
+cost of contested shapes until no conflict is left. Every pin keeps an access
+point: an mcon and met1 pad on its li1 that no other net's met1 comes near. A
+net's own shapes closer than their spacing are merged (closing by half the
+rule); the pin's li1 is written as rectangles (Magic makes no port of a label
+on a many-cornered pin polygon) and labelled away from contacts. A poly
+contact whose npc would reach within npc.2 of the cell's side sits at
+y = 1.16 um with its npc run to the side between 0.975 and 1.345 um, where
+the kit's cells reach their sides with npc.
 
 ## The procedural generator in one paragraph
 

@@ -9,10 +9,8 @@ meet yet, each with the value measured now and where it was measured.
 | draft-lut4_1 | 17 | lut4_1 in the library (Liberty, block) | in cells/ | draft: characterisation about 13 CPU-hours for both corners | drafts/README.md |
 | draft-rmux8_2 | 17 | rmux8_2 in the library | in cells/ | draft: 31 sites do not fit between kit taps 14 um apart; OpenROAD finds no access point on A4 | drafts/README.md |
 | draft-sdynbank4_1 | 19 | sdynbank4_1 in the library | in cells/, hold <= 0.5 ns, window <= 0.6 ns | draft: tt setup -1.27 ns, hold 1.48 ns at 1.5 ns slews; ss setup search passes at the -2 ns bracket end | drafts/README.md |
-| density-cfglat_1 | 13 | cfglat_1 sites | <= 8 (0.67x dlxtp_1) | 13 sites (1.08x dlxtp_1) | reports/area.md |
 | density-tgff_1 | 13 | tgff_1 sites | <= 15 (0.94x dfxtp_1) | 25 sites (1.56x dfxtp_1) | reports/flops.md |
-| density-rhythm | 13 | cfglat_1 and tgff_1 at the kit's rhythm: sites per device pair, met1 between the rails, contacted gate pitch | <= 1.45, <= 12 % on <= 3 tracks, <= 0.46 um | tgff_1 2.27 / 31.8 % on 4 / 0.72 um; cfglat_1 2.17 / 22.1 % on 3 / 0.72 um (no dense drawing path yet) | reports/density.md |
-| gate-cfglat_1 | 13 | cfglat_1 GATE capacitance | <= dlxtp_1 (1.75 fF Liberty) | 4.31 fF (Liberty tt) | lib/iris_weave__tt_025C_1v80.lib |
+| density-rhythm | 13 | cfglat_1 and tgff_1 at the kit's rhythm: sites per device pair, met1 between the rails, contacted gate pitch | <= 1.45, <= 12 % on <= 3 tracks, <= 0.46 um | cfglat_1 (dense path) 1.60 / 8.3 % on 2 / 0.42 um: 8 sites for 10 devices, 7 needed (the router finds no wiring in 7); tgff_1 2.27 / 31.8 % on 4 / 0.72 um (procedural, not redrawn yet) | reports/density.md |
 | flop-area | 16 | flop area beside dfxtp_1 | tgff_1, c2mff_1, saff_1 <= 1.0x; sdynff_1 <= 1.6x | tgff_1 1.56x, c2mff_1 1.50x, saff_1 2.00x, sdynff_1 3.12x (25 sites double height) | reports/flops.md, cells/sdynff_1/sdynff_1.lef |
 | flop-clock-energy | 16 | best clock energy per cycle | <= 0.8x dfxtp_1 | saff_1 0.86x (D=0), 0.93x (D=1) | reports/flops.md |
 | flop-tgff-clk | 13, 16 | tgff_1 CLK capacitance and clock energy | <= 0.9x, <= 1.1x | 0.90x, 1.35x | reports/flops.md |

@@ -8,14 +8,14 @@ Bench: the Magic C-extracted netlist (kit cells: extracted from the kit GDS by t
 
 | cell | corner | weakest 1-to-0 (fC) | weakest 0-to-1 (fC) | weakest | kit cell | ratio to the kit's weakest |
 |---|---|---|---|---|---|---|
+| cfglat_1 | tt_025C_1v80 | L CLK=0: 17.88 | LB CLK=0: 20.85 | L | sky130_fd_sc_hd__dlxtp_1 | 1.42 |
+| cfglat_1 | ss_100C_1v60 | L CLK=0: 13.76 | LB CLK=0: 16.46 | L | sky130_fd_sc_hd__dlxtp_1 | 1.48 |
 | sdynff_1 | tt_025C_1v80 | QI CLK=0: 18.54 | X CLK=1: 25.98 | QI | sky130_fd_sc_hd__dfxtp_1 | 1.44 |
 | sdynff_1 | ss_100C_1v60 | QB CLK=0: 22.00 | X CLK=1: 21.09 | X | sky130_fd_sc_hd__dfxtp_1 | 2.55 |
 | cfgbank8_1 | tt_025C_1v80 | L4 CLK=0: 14.89 | L0 CLK=0: 27.37 | L4 | sky130_fd_sc_hd__dlxtp_1 | 1.18 |
 | cfgbank8_1 | ss_100C_1v60 | L4 CLK=0: 8.38 | LB6 CLK=0: 23.58 | L4 | sky130_fd_sc_hd__dlxtp_1 | 0.90 |
 | c2mff_1 | tt_025C_1v80 | S CLK=0: 18.15 | M CLK=1: 20.32 | S | sky130_fd_sc_hd__dfxtp_1 | 1.41 |
 | c2mff_1 | ss_100C_1v60 | S CLK=0: 14.33 | M CLK=1: 15.52 | S | sky130_fd_sc_hd__dfxtp_1 | 1.74 |
-| cfglat_1 | tt_025C_1v80 | L CLK=0: 16.78 | LB CLK=0: 28.20 | L | sky130_fd_sc_hd__dlxtp_1 | 1.33 |
-| cfglat_1 | ss_100C_1v60 | L CLK=0: 13.27 | L CLK=0: 20.35 | L | sky130_fd_sc_hd__dlxtp_1 | 1.43 |
 | saff_1 | tt_025C_1v80 | R CLK=1: 28.29 | S CLK=1: 29.60 | R | sky130_fd_sc_hd__dfxtp_1 | 2.20 |
 | saff_1 | ss_100C_1v60 | R CLK=1: 8.24 | S CLK=1: 11.60 | R | sky130_fd_sc_hd__dfxtp_1 | 1.00 |
 | tgff_1 | tt_025C_1v80 | M CLK=1: 21.56 | S CLK=0: 18.66 | S | sky130_fd_sc_hd__dfxtp_1 | 1.45 |
@@ -24,6 +24,17 @@ Bench: the Magic C-extracted netlist (kit cells: extracted from the kit GDS by t
 | sky130_fd_sc_hd__dfxtp_1 | ss_100C_1v60 | a_891_413# CLK=0: 8.26 | a_466_413# CLK=1: 10.16 | a_891_413# | sky130_fd_sc_hd__dfxtp_1 | 1.00 |
 | sky130_fd_sc_hd__dlxtp_1 | tt_025C_1v80 | a_560_47# CLK=0: 12.62 | a_560_47# CLK=0: 27.03 | a_560_47# | sky130_fd_sc_hd__dlxtp_1 | 1.00 |
 | sky130_fd_sc_hd__dlxtp_1 | ss_100C_1v60 | a_560_47# CLK=0: 9.28 | a_560_47# CLK=0: 16.09 | a_560_47# | sky130_fd_sc_hd__dlxtp_1 | 1.00 |
+
+## cfglat_1
+
+latch; storage nodes from definition.json (labelled in the layout): L, LB.
+
+| node | clock | corner | Qcrit 1-to-0 (fC) | t_f (ps) | Qcrit 0-to-1 (fC) | t_f (ps) |
+|---|---|---|---|---|---|---|
+| L | GATE=0 | tt_025C_1v80 | 17.88 | 535 | 41.65 | 377 |
+| L | GATE=0 | ss_100C_1v60 | 13.76 | 705 | 29.28 | 583 |
+| LB | GATE=0 | tt_025C_1v80 | 38.10 | 261 | 20.85 | 622 |
+| LB | GATE=0 | ss_100C_1v60 | 30.13 | 397 | 16.46 | 699 |
 
 ## sdynff_1
 
@@ -110,17 +121,6 @@ flop; storage nodes from definition.json (labelled in the layout): M, MB, S, SB.
 | SB | CLK=0 | tt_025C_1v80 | 38.95 | 246 | 27.81 | 462 |
 | SB | CLK=0 | ss_100C_1v60 | 34.50 | 514 | 22.01 | 624 |
 
-## cfglat_1
-
-latch; storage nodes from definition.json (labelled in the layout): L, LB.
-
-| node | clock | corner | Qcrit 1-to-0 (fC) | t_f (ps) | Qcrit 0-to-1 (fC) | t_f (ps) |
-|---|---|---|---|---|---|---|
-| L | GATE=0 | tt_025C_1v80 | 16.78 | 658 | 30.24 | 483 |
-| L | GATE=0 | ss_100C_1v60 | 13.27 | 703 | 20.35 | 678 |
-| LB | GATE=0 | tt_025C_1v80 | 41.01 | 267 | 28.20 | 506 |
-| LB | GATE=0 | ss_100C_1v60 | 33.14 | 427 | 23.11 | 640 |
-
 ## saff_1
 
 flop; storage nodes from definition.json (labelled in the layout): S, R, QN.
@@ -205,4 +205,4 @@ The kit GDS carries no labels on internal nets. `storage_by_topology` reads the 
 
 The study's 65 nm numbers (Table 1, most susceptible node, fC, 1-to-0 / 0-to-1): TG-MSFF X 2.91 / 3.94, M-C2MOS-MSFF X 3.51 / 3.15, SD-FF X 6.70 / 4.35, SA-FF S 0.72 / 0.71 and R 0.22 / 1.85. Context only: another process, supply and bench.
 
-Run time of this table: 873 s on 8 cores for the cells of the last run, earlier cells carried over from runs of 635 s and 3770 s.
+Run time of this table: 11 s on 8 cores, 6 ngspice processes at once for the cells of the last run, earlier cells carried over from runs of 873 s and 635 s and 3770 s.

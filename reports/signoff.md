@@ -14,7 +14,7 @@ failed (on-resistance, off-leakage; measured values below).
 |---|---|---|---|---|---|---|---|---|
 | c2mff_1 | procedural | 24 | 11.04 x 2.72 | 0/0/0 | 0/0/0 | unique match | none | 0 / 0 |
 | cfgbank8_1 | procedural | 49 | 22.54 x 5.44 | 0/0/0 | 0/0/0 | unique match | none | 0 / 0 |
-| cfglat_1 | procedural | 13 | 5.98 x 2.72 | 0/0/0 | 0/0/0 | unique match | none | 0 / 0 |
+| cfglat_1 | dense | 8 | 3.68 x 2.72 | 0/0/0 | 0/0/0 | unique match | none | 0 / 0 |
 | lut2_1 | procedural | 13 | 5.98 x 5.44 | 0/0/0 | 0/0/0 | unique match | none | 0 / 0 |
 | rmux4_1 | procedural | 13 | 5.98 x 5.44 | 0/0/0 | 0/0/0 | unique match | none | 0 / 0 |
 | rtbuf_2 | procedural | 11 | 5.06 x 2.72 | 0/0/0 | 0/0/0 | unique match | none | 0 / 0 |
@@ -26,4 +26,4 @@ failed (on-resistance, off-leakage; measured values below).
 - sbpass_1 @ tt_025C_1v80: R_on 0.1 vdd: 0.34 kohm, 0.5 vdd: 4.81 kohm, 0.9 vdd: 0.87 kohm; worst off-leakage 26.2 pA
 - sbpass_1 @ ss_100C_1v60: R_on 0.1 vdd: 0.60 kohm, 0.5 vdd: 23.53 kohm, 0.9 vdd: 1.25 kohm; worst off-leakage 26.7 pA
 
-Whole rebuild: 39 s with 8 CPUs.
+Whole rebuild: 47 s with 8 CPUs.

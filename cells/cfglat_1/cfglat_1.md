@@ -24,8 +24,8 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| D | input | signal | li1 | 1.152 | 1.241 |
-| GATE | input | clock | li1 | 4.309 | 4.239 |
+| D | input | signal | li1 | 2.320 | 2.302 |
+| GATE | input | clock | li1 | 1.353 | 1.327 |
 | Q | output | signal | li1 | - | - |
 | VGND | inout | ground | met1 | - | - |
 | VNB | inout | ground | pwell | - | - |
@@ -36,19 +36,19 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | quantity | value |
 |---|---|
-| width | 5.980 um = 13 sites of 0.46 um |
+| width | 3.680 um = 8 sites of 0.46 um |
 | height | 2.720 um = 1 unithd row |
-| area | 16.266 um2 |
+| area | 10.010 um2 |
 | LEF site | unithd |
-| generator | procedural (`iris_weave/layout/procedural.py`) |
+| generator | dense (`iris_weave/layout/lclayout_flow.py`) |
 
 Pin access (from the LEF, `iris_weave.views.lef.access_spots`): positions on the 0.005 um grid where the kit's li1-met1 via with a met1-met2 via on top fits inside the pin, its met1 at least 0.14 um from every met1 of the cell.
 
 | pin | access positions | on a met1 track |
 |---|---|---|
-| D | 8 | 1 |
-| GATE | 8 | 1 |
-| Q | 267 | 4 |
+| D | 77 | 18 |
+| GATE | 25 | 0 |
+| Q | 124 | 22 |
 
 ## Layout
 
@@ -62,19 +62,19 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| GATE to Q delay, Q rise | ps | 326.4 | 500.1 |
-| GATE to Q delay, Q fall | ps | 255.2 | 401.5 |
-| D to Q delay, Q rise | ps | 285.9 | 432.1 |
-| D to Q delay, Q fall | ps | 252.0 | 385.4 |
-| setup of D to GATE, data rise | ps | 99.2 | 123.0 |
-| setup of D to GATE, data fall | ps | 149.6 | 203.2 |
-| hold of D to GATE, data rise | ps | -42.3 | -71.2 |
-| hold of D to GATE, data fall | ps | -106.2 | -158.4 |
-| internal energy at GATE, rise | fJ | -2.03 | -1.36 |
-| internal energy at GATE, fall | fJ | 13.73 | 10.96 |
-| internal energy of Q switching (GATE edge), Q rise | fJ | 17.25 | 13.68 |
-| internal energy of Q switching (GATE edge), Q fall | fJ | 7.07 | 6.17 |
-| leakage (cell_leakage_power) | pW | 28.8 | 28.9 |
+| GATE to Q delay, Q rise | ps | 329.0 | 529.6 |
+| GATE to Q delay, Q fall | ps | 232.0 | 377.5 |
+| D to Q delay, Q rise | ps | 329.0 | 545.1 |
+| D to Q delay, Q fall | ps | 266.2 | 423.2 |
+| setup of D to GATE, data rise | ps | 198.7 | 291.9 |
+| setup of D to GATE, data fall | ps | 195.5 | 250.1 |
+| hold of D to GATE, data rise | ps | -163.5 | -249.5 |
+| hold of D to GATE, data fall | ps | -151.8 | -206.3 |
+| internal energy at GATE, rise | fJ | -0.84 | -0.65 |
+| internal energy at GATE, fall | fJ | 0.84 | 0.65 |
+| internal energy of Q switching (GATE edge), Q rise | fJ | 28.57 | 22.02 |
+| internal energy of Q switching (GATE edge), Q fall | fJ | 10.06 | 6.28 |
+| leakage (cell_leakage_power) | pW | 26.1 | 23.3 |
 
 ## Soft errors
 
@@ -82,7 +82,7 @@ Critical charge of the weakest storage node (eq. (3) of the soft-error study, ch
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| Qcrit, weakest storage node | fC | 16.78 (L, GATE=0, 1-to-0) | 13.27 (L, GATE=0, 1-to-0) |
+| Qcrit, weakest storage node | fC | 17.88 (L, GATE=0, 1-to-0) | 13.76 (L, GATE=0, 1-to-0) |
 
 ## Compared with the kit
 
@@ -90,17 +90,17 @@ Nearest kit cell: `sky130_fd_sc_hd__dlxtp_1` (from the mapping in `iris_weave/vi
 
 | quantity | corner | unit | cfglat_1 | sky130_fd_sc_hd__dlxtp_1 | ratio |
 |---|---|---|---|---|---|
-| area | - | um2 | 16.266 | 15.014 | 1.08 |
-| width | - | sites | 13 | 12 | 1.08 |
-| GATE capacitance | tt_025C_1v80 | fF | 4.309 | 1.751 | 2.46 |
-| D capacitance | tt_025C_1v80 | fF | 1.152 | 1.774 | 0.65 |
-| GATE to Q delay, Q rise | tt_025C_1v80 | ps | 326.4 | 371.3 | 0.88 |
-| GATE to Q delay, Q fall | tt_025C_1v80 | ps | 255.2 | 319.3 | 0.80 |
-| internal energy at GATE, mean of rise and fall | tt_025C_1v80 | fJ | 5.85 | 13.33 | 0.44 |
-| leakage | tt_025C_1v80 | pW | 28.8 | 7.9 | 3.65 |
-| GATE capacitance | ss_100C_1v60 | fF | 4.239 | 1.635 | 2.59 |
-| D capacitance | ss_100C_1v60 | fF | 1.241 | 1.658 | 0.75 |
-| GATE to Q delay, Q rise | ss_100C_1v60 | ps | 500.1 | 727.1 | 0.69 |
-| GATE to Q delay, Q fall | ss_100C_1v60 | ps | 401.5 | 601.9 | 0.67 |
-| internal energy at GATE, mean of rise and fall | ss_100C_1v60 | fJ | 4.80 | 10.52 | 0.46 |
-| leakage | ss_100C_1v60 | pW | 28.9 | 12663.0 | 0.00 |
+| area | - | um2 | 10.010 | 15.014 | 0.67 |
+| width | - | sites | 8 | 12 | 0.67 |
+| GATE capacitance | tt_025C_1v80 | fF | 1.353 | 1.751 | 0.77 |
+| D capacitance | tt_025C_1v80 | fF | 2.320 | 1.774 | 1.31 |
+| GATE to Q delay, Q rise | tt_025C_1v80 | ps | 329.0 | 371.3 | 0.89 |
+| GATE to Q delay, Q fall | tt_025C_1v80 | ps | 232.0 | 319.3 | 0.73 |
+| internal energy at GATE, mean of rise and fall | tt_025C_1v80 | fJ | -0.00 | 13.33 | -0.00 |
+| leakage | tt_025C_1v80 | pW | 26.1 | 7.9 | 3.30 |
+| GATE capacitance | ss_100C_1v60 | fF | 1.327 | 1.635 | 0.81 |
+| D capacitance | ss_100C_1v60 | fF | 2.302 | 1.658 | 1.39 |
+| GATE to Q delay, Q rise | ss_100C_1v60 | ps | 529.6 | 727.1 | 0.73 |
+| GATE to Q delay, Q fall | ss_100C_1v60 | ps | 377.5 | 601.9 | 0.63 |
+| internal energy at GATE, mean of rise and fall | ss_100C_1v60 | fJ | -0.00 | 10.52 | -0.00 |
+| leakage | ss_100C_1v60 | pW | 23.3 | 12663.0 | 0.00 |
