@@ -465,6 +465,7 @@ class Grid:
 HIST = float(os.environ.get('IW_HIST', 1.0))
 GROW = float(os.environ.get('IW_GROW', 1.5))
 COST = {"li1": 0.2, "poly": 0.2, "licon1": 1.0, "met1": 0.5, "mcon": 6.0}
+BEND = float(os.environ.get("IW_BEND", 0.5))      # per turn of a wire within one layer
 LENGTH = {"L": 10.0, "P": 14.0, "M": 30.0, "E": 10.0, "A": 0.0}       # per um of a step
 
 
@@ -517,17 +518,19 @@ class Router:
         used = {g.node[k] for k in tree}
         while todo:
             goal = set(todo)
-            dist = {k: 0.0 for k in tree}
+            # states: (node, direction of the step that reached it): a turn
+            # within one layer costs BEND, so wires run straight as the kit's do
+            dist = {(k, ""): 0.0 for k in tree}
             prev = {}
-            pq = [(0.0, k) for k in tree]
+            pq = [(0.0, k, "") for k in tree]
             heapq.heapify(pq)
             hit = None
             while pq:
-                d, key = heapq.heappop(pq)
-                if d > dist.get(key, float("inf")):
+                d, key, dr = heapq.heappop(pq)
+                if d > dist.get((key, dr), float("inf")):
                     continue
                 if key in goal:
-                    hit = key
+                    hit = (key, dr)
                     break
                 for nk, rs, ln in g.adj.get(key, ()):
                     if nk[0] in ("E", "A") and nk not in goal:
@@ -535,6 +538,12 @@ class Router:
                     if nk[0] == "M" and not met1_ok:
                         continue
                     c = ln * LENGTH[nk[0]]
+                    if nk[0] == key[0] and nk[0] in ("L", "P", "M"):
+                        nd_r = "h" if nk[2] == key[2] else "v"
+                        if dr and nd_r != dr:
+                            c += BEND
+                    else:
+                        nd_r = ""
                     for r in rs:
                         if r not in used:
                             c += self.rcost(r, net, pf)
@@ -542,22 +551,22 @@ class Router:
                     if r is not None and r not in used:
                         c += self.rcost(r, net, pf)
                     nd = d + c
-                    if nd < dist.get(nk, float("inf")):
-                        dist[nk] = nd
-                        prev[nk] = (key, rs)
-                        heapq.heappush(pq, (nd, nk))
+                    if nd < dist.get((nk, nd_r), float("inf")):
+                        dist[(nk, nd_r)] = nd
+                        prev[(nk, nd_r)] = ((key, dr), rs)
+                        heapq.heappush(pq, (nd, nk, nd_r))
             if hit is None:
                 return None
-            key = hit
-            if hit[0] == "A":               # the access point is reserved, not wired
-                key, self.access[net] = prev[hit]
-            while key not in tree:
-                pk, rs = prev[key]
+            st = hit
+            if hit[0][0] == "A":            # the access point is reserved, not wired
+                st, self.access[net] = prev[hit]
+            while st[0] not in tree:
+                pst, rs = prev[st]
                 used.update(rs)
-                used.add(g.node[key])
-                tree.add(key)
-                key = pk
-            todo.remove(hit)
+                used.add(g.node[st[0]])
+                tree.add(st[0])
+                st = pst
+            todo.remove(hit[0])
         return used
 
     def run(self, passes=60, restarts=8):

@@ -115,19 +115,19 @@ to equal it digit for digit; `make characterise` regenerates everything.
 on a clean clone of HEAD with CI=true and an empty HOME, pinned to N CPUs
 with taskset, with the wall and CPU time of every test summed per file into
 `reports/ci-time.md` (a benchmark, not a test). Last measured (8-core
-machine, the other CPUs idle or lightly used):
+machine; with 2 CPUs the other six carried layout experiments):
 
 | CPUs | commit | tests | wall | CPU |
 |---|---|---|---|---|
-| 2 | 038baed | 605 passed | 15.7 min | 30.8 CPU-min |
-| 6 | 5daffc9 | 605 passed | 7.5 min | 36.9 CPU-min |
-| 8 | 6743788 | 605 passed | 4.9 min | 33.3 CPU-min |
+| 2 | ec97783 | 783 passed | 26.0 min | 51.1 CPU-min |
+| 8 | 4c064c5 | 759 passed | 8.7 min | 53.7 CPU-min |
 
-Before this (commit 4c7eb9e, two threads per ngspice, pools from the
-machine's core count): 142 minutes on two CPUs without finishing. The
-largest items now, by CPU time: the Liberty spot checks (33 %), the lut4_1
-draft tests (12 %), the library sign-off (7 %), the independent re-checks
-(6 %) and the Monte Carlo tests (5 %).
+Earlier: 605 tests in 15.7 min on 2 CPUs (038baed), before the reports
+were re-measured in CI (test_flops_report alone is 6.7 CPU-min); 142 minutes
+on two CPUs without finishing before one thread per ngspice (4c7eb9e). The
+largest items now, by CPU time: the Liberty spot checks (26 %), the flops
+report re-measured (13 %), the lut4_1 draft tests (9 %), the library
+sign-off (8 %), the independent re-checks (7 %) and the SER bench (6 %).
 
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
 `sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`; critical charge of every storage

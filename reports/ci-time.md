@@ -4,43 +4,53 @@ Written by `make ci-time CPUS=N` (tests/ci_time.py): `.ci/run` on a clean clone 
 
 ## 2 CPUs
 
-Commit 038baed, 2026-12-17: exit 0, `605 passed in 916.51s (0:15:16)`; **15.7 min wall, 30.8 CPU-min**.
+Commit ec97783, 2026-12-17: exit 0, `783 passed in 1524.48s (0:25:24)`; **26.0 min wall, 51.1 CPU-min**.
 
 | test file | tests | wall (summed, s) | CPU (s) | CPU share |
 |---|---|---|---|---|
-| tests/test_liberty.py | 29 | 595 | 592 | 32.6 % |
-| tests/test_lut4.py | 13 | 221 | 221 | 12.2 % |
-| tests/test_library.py | 126 | 126 | 124 | 6.8 % |
-| tests/test_charz_recheck.py | 32 | 114 | 108 | 6.0 % |
-| tests/test_flops_montecarlo.py | 4 | 74 | 95 | 5.2 % |
-| tests/test_mux_faults.py | 8 | 72 | 72 | 4.0 % |
-| tests/test_lef.py | 88 | 62 | 61 | 3.4 % |
-| tests/test_sdynff.py | 4 | 59 | 59 | 3.3 % |
-| tests/test_block.py | 20 | 54 | 59 | 3.2 % |
-| tests/test_flops_sizing.py | 12 | 62 | 56 | 3.1 % |
-| tests/test_functional.py | 22 | 54 | 54 | 3.0 % |
-| tests/test_flops_bench.py | 8 | 69 | 53 | 2.9 % |
-| tests/test_banks.py | 14 | 47 | 47 | 2.6 % |
-| tests/test_comb_vectors.py | 11 | 32 | 32 | 1.8 % |
-| tests/test_comb_faults.py | 7 | 32 | 32 | 1.8 % |
-| tests/test_ser.py | 22 | 31 | 31 | 1.7 % |
-| tests/test_passgate.py | 3 | 30 | 30 | 1.6 % |
-| tests/test_signoff_drc.py | 7 | 27 | 26 | 1.4 % |
-| tests/test_ci_budget.py | 16 | 24 | 24 | 1.3 % |
-| tests/test_procedural_double.py | 18 | 19 | 19 | 1.0 % |
-| tests/test_planted_faults.py | 5 | 6 | 6 | 0.3 % |
-| tests/test_lclayout_flow.py | 9 | 4 | 4 | 0.2 % |
-| tests/test_datasheet.py | 47 | 3 | 3 | 0.2 % |
-| tests/test_signoff_extract_lvs.py | 9 | 2 | 2 | 0.1 % |
+| tests/test_liberty.py | 35 | 780 | 776 | 25.7 % |
+| tests/test_flops_report.py | 10 | 400 | 399 | 13.2 % |
+| tests/test_lut4.py | 13 | 284 | 284 | 9.4 % |
+| tests/test_library.py | 157 | 251 | 249 | 8.2 % |
+| tests/test_charz_recheck.py | 33 | 205 | 204 | 6.8 % |
+| tests/test_ser.py | 40 | 190 | 189 | 6.3 % |
+| tests/test_mux_faults.py | 8 | 96 | 95 | 3.2 % |
+| tests/test_flops_montecarlo.py | 6 | 88 | 88 | 2.9 % |
+| tests/test_sdynff.py | 4 | 68 | 68 | 2.2 % |
+| tests/test_functional.py | 22 | 66 | 66 | 2.2 % |
+| tests/test_block.py | 21 | 66 | 65 | 2.2 % |
+| tests/test_dense.py | 23 | 65 | 64 | 2.1 % |
+| tests/test_flops_bench.py | 10 | 63 | 63 | 2.1 % |
+| tests/test_flops_sizing.py | 12 | 62 | 62 | 2.1 % |
+| tests/test_lef.py | 88 | 58 | 57 | 1.9 % |
+| tests/test_banks.py | 14 | 56 | 56 | 1.9 % |
+| tests/test_comb_faults.py | 7 | 51 | 51 | 1.7 % |
+| tests/test_comb_vectors.py | 11 | 43 | 43 | 1.4 % |
+| tests/test_signoff_drc.py | 7 | 40 | 39 | 1.3 % |
+| tests/test_ci_budget.py | 16 | 36 | 36 | 1.2 % |
+| tests/test_procedural_double.py | 18 | 19 | 19 | 0.6 % |
+| tests/test_passgate.py | 3 | 15 | 15 | 0.5 % |
+| tests/test_signoff_arrays.py | 10 | 8 | 7 | 0.2 % |
+| tests/test_planted_faults.py | 5 | 7 | 7 | 0.2 % |
+| tests/test_datasheet.py | 47 | 6 | 6 | 0.2 % |
+| tests/test_lclayout_flow.py | 9 | 5 | 5 | 0.2 % |
+| tests/test_signoff_extract_lvs.py | 9 | 3 | 3 | 0.1 % |
+| tests/test_unmet.py | 9 | 1 | 1 | 0.0 % |
 | tests/test_verilog_views.py | 30 | 1 | 1 | 0.0 % |
 | tests/test_signoff_cli.py | 2 | 0 | 0 | 0.0 % |
-| tests/test_area.py | 3 | 0 | 0 | 0.0 % |
-| tests/test_signoff_xor.py | 5 | 0 | 0 | 0.0 % |
-| tests/test_signoff_arrays.py | 6 | 0 | 0 | 0.0 % |
-| tests/test_storage_banks.py | 7 | 0 | 0 | 0.0 % |
 | tests/test_cell_sources.py | 6 | 0 | 0 | 0.0 % |
+| tests/test_liberty_consistency.py | 14 | 0 | 0 | 0.0 % |
+| tests/test_area.py | 3 | 0 | 0 | 0.0 % |
+| tests/test_density.py | 19 | 0 | 0 | 0.0 % |
+| tests/test_signoff_xor.py | 5 | 0 | 0 | 0.0 % |
+| tests/test_storage_banks.py | 7 | 0 | 0 | 0.0 % |
+| tests/test_console_script.py | 2 | 0 | 0 | 0.0 % |
 | tests/test_mux_vectors.py | 9 | 0 | 0 | 0.0 % |
+| tests/test_gates.py | 21 | 0 | 0 | 0.0 % |
+| tests/test_block_spec.py | 12 | 0 | 0 | 0.0 % |
+| tests/test_tolerances.py | 3 | 0 | 0 | 0.0 % |
 | tests/test_charz_mirror.py | 3 | 0 | 0 | 0.0 % |
+| tests/cases/unmet/skip_case.py | 1 | 0 | 0 | 0.0 % |
 
 ## 6 CPUs
 
@@ -84,40 +94,49 @@ Commit 5daffc9, 2026-12-17: exit 0, `605 passed in 423.36s (0:07:03)`; **7.5 min
 
 ## 8 CPUs
 
-Commit 6743788, 2026-12-17: exit 0, `605 passed in 268.72s (0:04:28)`; **4.9 min wall, 33.3 CPU-min**.
+Commit 4c064c5, 2026-12-17: exit 0, `759 passed in 480.89s (0:08:00)`; **8.7 min wall, 53.7 CPU-min**.
 
 | test file | tests | wall (summed, s) | CPU (s) | CPU share |
 |---|---|---|---|---|
-| tests/test_liberty.py | 29 | 631 | 626 | 32.1 % |
-| tests/test_lut4.py | 13 | 241 | 239 | 12.3 % |
-| tests/test_library.py | 126 | 155 | 152 | 7.8 % |
-| tests/test_charz_recheck.py | 32 | 121 | 120 | 6.2 % |
-| tests/test_banks.py | 14 | 94 | 93 | 4.8 % |
-| tests/test_lef.py | 88 | 80 | 83 | 4.3 % |
-| tests/test_flops_montecarlo.py | 4 | 84 | 82 | 4.2 % |
-| tests/test_mux_faults.py | 8 | 82 | 82 | 4.2 % |
-| tests/test_functional.py | 22 | 56 | 56 | 2.9 % |
-| tests/test_flops_sizing.py | 12 | 57 | 56 | 2.9 % |
-| tests/test_flops_bench.py | 8 | 52 | 52 | 2.7 % |
-| tests/test_block.py | 20 | 54 | 49 | 2.5 % |
-| tests/test_sdynff.py | 4 | 46 | 45 | 2.3 % |
-| tests/test_comb_faults.py | 7 | 37 | 37 | 1.9 % |
-| tests/test_passgate.py | 3 | 37 | 35 | 1.8 % |
-| tests/test_ser.py | 22 | 33 | 33 | 1.7 % |
-| tests/test_comb_vectors.py | 11 | 31 | 31 | 1.6 % |
-| tests/test_signoff_drc.py | 7 | 23 | 23 | 1.2 % |
-| tests/test_ci_budget.py | 16 | 22 | 22 | 1.1 % |
-| tests/test_procedural_double.py | 18 | 35 | 13 | 0.7 % |
-| tests/test_lclayout_flow.py | 9 | 5 | 6 | 0.3 % |
-| tests/test_planted_faults.py | 5 | 4 | 4 | 0.2 % |
-| tests/test_datasheet.py | 47 | 3 | 3 | 0.2 % |
-| tests/test_signoff_extract_lvs.py | 9 | 2 | 2 | 0.1 % |
+| tests/test_liberty.py | 35 | 809 | 744 | 23.7 % |
+| tests/test_flops_report.py | 10 | 450 | 404 | 12.9 % |
+| tests/test_library.py | 157 | 327 | 308 | 9.8 % |
+| tests/test_lut4.py | 13 | 309 | 284 | 9.0 % |
+| tests/test_ser.py | 40 | 211 | 189 | 6.0 % |
+| tests/test_charz_recheck.py | 32 | 191 | 180 | 5.7 % |
+| tests/test_banks.py | 14 | 167 | 154 | 4.9 % |
+| tests/test_mux_faults.py | 8 | 119 | 109 | 3.5 % |
+| tests/test_flops_montecarlo.py | 6 | 104 | 93 | 3.0 % |
+| tests/test_lef.py | 88 | 80 | 80 | 2.6 % |
+| tests/test_functional.py | 22 | 73 | 68 | 2.2 % |
+| tests/test_block.py | 21 | 83 | 67 | 2.1 % |
+| tests/test_sdynff.py | 4 | 71 | 67 | 2.1 % |
+| tests/test_flops_sizing.py | 12 | 73 | 66 | 2.1 % |
+| tests/test_flops_bench.py | 10 | 75 | 66 | 2.1 % |
+| tests/test_comb_faults.py | 7 | 59 | 53 | 1.7 % |
+| tests/test_comb_vectors.py | 11 | 50 | 45 | 1.4 % |
+| tests/test_passgate.py | 3 | 43 | 38 | 1.2 % |
+| tests/test_signoff_drc.py | 7 | 39 | 37 | 1.2 % |
+| tests/test_ci_budget.py | 16 | 37 | 35 | 1.1 % |
+| tests/test_procedural_double.py | 18 | 25 | 21 | 0.7 % |
+| tests/test_signoff_arrays.py | 10 | 10 | 8 | 0.2 % |
+| tests/test_lclayout_flow.py | 9 | 8 | 7 | 0.2 % |
+| tests/test_planted_faults.py | 5 | 7 | 6 | 0.2 % |
+| tests/test_datasheet.py | 47 | 5 | 4 | 0.1 % |
+| tests/test_signoff_extract_lvs.py | 9 | 3 | 3 | 0.1 % |
+| tests/test_unmet.py | 9 | 1 | 1 | 0.0 % |
 | tests/test_verilog_views.py | 30 | 1 | 1 | 0.0 % |
-| tests/test_signoff_cli.py | 2 | 0 | 0 | 0.0 % |
-| tests/test_area.py | 3 | 0 | 0 | 0.0 % |
-| tests/test_signoff_xor.py | 5 | 0 | 0 | 0.0 % |
+| tests/test_area.py | 3 | 1 | 1 | 0.0 % |
+| tests/test_signoff_cli.py | 2 | 1 | 0 | 0.0 % |
+| tests/test_density.py | 19 | 0 | 0 | 0.0 % |
+| tests/test_liberty_consistency.py | 14 | 0 | 0 | 0.0 % |
 | tests/test_storage_banks.py | 7 | 0 | 0 | 0.0 % |
-| tests/test_signoff_arrays.py | 6 | 0 | 0 | 0.0 % |
+| tests/test_signoff_xor.py | 5 | 0 | 0 | 0.0 % |
 | tests/test_cell_sources.py | 6 | 0 | 0 | 0.0 % |
+| tests/test_console_script.py | 2 | 0 | 0 | 0.0 % |
 | tests/test_mux_vectors.py | 9 | 0 | 0 | 0.0 % |
+| tests/test_gates.py | 21 | 0 | 0 | 0.0 % |
+| tests/test_block_spec.py | 12 | 0 | 0 | 0.0 % |
+| tests/test_tolerances.py | 3 | 0 | 0 | 0.0 % |
 | tests/test_charz_mirror.py | 3 | 0 | 0 | 0.0 % |
+| tests/cases/unmet/skip_case.py | 1 | 0 | 0 | 0.0 % |
