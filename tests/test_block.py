@@ -35,6 +35,38 @@ def block():
         yield B.run_block(report=False)
 
 
+# ------------------------------------------------------------------ the report
+REPORT = paths.ROOT / "reports" / "block.md"
+
+
+def report_body(text: str) -> str:
+    """reports/block.md without its run-time section (seconds vary run to run;
+    every other figure is this run's: placement, routing, extraction and
+    timing came out identical on 2 and on 8 CPUs)."""
+    return text.split("\n## Run time", 1)[0]
+
+
+def report_faults(committed: str, regenerated: str) -> list[str]:
+    a, b = report_body(committed).splitlines(), report_body(regenerated).splitlines()
+    out = [f"report: {x!r}, this run: {y!r}" for x, y in zip(a, b) if x != y]
+    if len(a) != len(b):
+        out.append(f"report has {len(a)} lines, this run {len(b)}")
+    return out
+
+
+def test_committed_report_is_this_run(block, tmp_path):
+    """reports/block.md (make block) equals the report of the tile CI has just
+    placed, routed and signed off; a slack 1 ps off in a copy is caught."""
+    regen = B.write_report(block, tmp_path / "block.md").read_text()
+    committed = REPORT.read_text()
+    assert report_faults(committed, regen) == []
+    m = re.search(r"\| ([+-]\d+\.\d{3}) ns \|", committed)
+    assert m, "no slack in reports/block.md"
+    worse = f"{float(m.group(1)) - 0.001:+.3f}"
+    bad = committed.replace(f"| {m.group(1)} ns |", f"| {worse} ns |", 1)
+    assert len(report_faults(bad, regen)) == 1
+
+
 # ------------------------------------------------------------------ the tile
 def test_tile_has_every_cell_and_the_drafts():
     t = T.build(T.load_all(), T.liberty_cells(paths.ROOT / "lib" / B.CORNERS["tt"][1]))

@@ -4,7 +4,7 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from iris_weave import tech
+from iris_weave import paths, tech
 from iris_weave.charz import ngspice, sizing
 from iris_weave.charz.flopbench import BenchError
 from iris_weave.layout.procedural import WN_MAX, WP_MAX
@@ -21,6 +21,49 @@ def test_groups_and_bounds(sch):
     for (lo, hi), g in zip(sch.bounds(), sch.groups):
         assert (lo, hi) == ((tech.NFET_MIN_W, WN_MAX) if sch.kind[g] == "n"
                             else (tech.PFET_MIN_W, WP_MAX))
+
+
+REPORT = paths.ROOT / "reports" / "sizing.md"
+
+
+def report_row(text: str, cell: str) -> dict:
+    """PDP now and at the optimum (fJ, as written) and the optimum widths of
+    one cell in reports/sizing.md."""
+    row = next(ln for ln in text.splitlines() if ln.startswith(f"| {cell} |"))
+    c = [x.strip() for x in row.strip("|").split("|")]
+    sec = text.split(f"### {cell}\n", 1)[1].split("\n### ", 1)[0]
+    opt = {}
+    for ln in sec.splitlines():
+        f = [x.strip() for x in ln.strip("|").split("|")]
+        if len(f) == 5 and f[2] in ("nfet", "pfet"):
+            opt[f[0]] = float(f[4])
+    return {"now": c[1], "opt": c[2], "change": c[3], "widths": opt}
+
+
+def row_faults(row: dict, now_fj: float, opt_fj: float) -> list[str]:
+    out = []
+    for k, v in (("now", now_fj), ("opt", opt_fj)):
+        if row[k] != f"{v:.4f}":
+            out.append(f"PDP {k}: report {row[k]}, re-measured {v:.4f}")
+    change = f"{100 * (opt_fj / now_fj - 1):+.1f} %".replace("+", "+") if now_fj else ""
+    if row["change"].replace("+", "") != change.replace("+", ""):
+        out.append(f"change: report {row['change']}, re-measured {change}")
+    return out
+
+
+def test_report_row_of_tgff_1_re_measured(sch, tmp_path):
+    """reports/sizing.md (make size, hours of simulation) sampled in CI: the
+    tgff_1 row's PDP at the current widths and at the reported optimum,
+    simulated again by the same objective, equal the report to its 4
+    digits, and the change follows; a PDP 0.1 % off in a copy is caught.
+    The other flops' rows are written by the same code and not re-simulated."""
+    row = report_row(REPORT.read_text(), "tgff_1")
+    o = sizing.Objective(sch, tmp_path)
+    now = o(sch.start())
+    opt = o(np.array([row["widths"][g] for g in sch.groups]))
+    assert row_faults(row, now, opt) == []
+    bad = dict(row, now=f"{float(row['now']) * 1.001:.4f}")
+    assert len(row_faults(bad, now, opt)) >= 1
 
 
 def test_objective_repeatable_and_bad_sizing_worse(sch, tmp_path):

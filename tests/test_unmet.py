@@ -151,10 +151,6 @@ CHECKS = {
                            <= 0.3 * _kit_pin_cap("dlxtp_1", "GATE"),
     "bank-qn": lambda: "QN0" in (ROOT / "cells" / "cfgbank8_1" / "definition.json").read_text()
                        or "Q_N0" in (ROOT / "cells" / "cfgbank8_1" / "definition.json").read_text(),
-    "reports-regenerate": lambda: all(
-        any(f"reports\" / \"{r.name}\"" in t.read_text() or f"reports/{r.name}" in t.read_text()
-            for t in (ROOT / "tests").glob("test_*.py") if t.name != "test_unmet.py")
-        for r in (ROOT / "reports").glob("*.md") if r.name != "ci-time.md"),
     "next-ser-yield": lambda: "ser-yield" in (ROOT / "Makefile").read_text(),
     "next-hardened-latch": lambda: any("hardened" in p.read_text().lower()
                                        for p in (ROOT / "cells").glob("*/definition.json")),

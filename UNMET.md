@@ -28,7 +28,6 @@ meet yet, each with the value measured now and where it was measured.
 | bank-area | 18 | configuration bank area per bit | <= 0.45x dlxtp_1 (6.75 um2) | cfgbank8_1 15.3 um2 (1.02x) | reports/area.md |
 | bank-strobe | 18 | write strobe capacitance per bit | <= 0.3x dlxtp_1 GATE | 0.40x | reports/area.md |
 | bank-qn | 18 | bank bits with Q and Q_N pins, write-margin Monte Carlo | present | Q only; no write-margin run | cells/cfgbank8_1 |
-| reports-regenerate | 14 | every report written by a make target and compared with a regenerated one in CI | all | area.md, density.md, flops.md and signoff.md compared with what CI measures, qcrit.md's weakest nodes re-struck, montecarlo.md's tables recomputed from their counts; sizing.md and block.md not compared | reports/ |
 | next-ser-yield | mission | soft-error yield curves (eq. (5)), 5000-point Monte Carlo, a make target | next release | not started | - |
 | next-hardened-latch | mission | a hardened configuration latch | next release | not started | - |
 | next-lut6 | mission | LUT6 | next release | not started | - |
