@@ -161,3 +161,15 @@ def test_header_is_the_corner_it_is_named_for(corner):
 def test_a_header_of_another_corner_is_caught(key, value):
     h = dict(_header("ss_100C_1v60"), **{key: value})
     assert len(header_faults("ss_100C_1v60", h)) == 1
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_every_cell_has_its_own_footprint(corner):
+    """One footprint per cell family (the name without its drive), so no two
+    flops (or a single- and a double-height cell) look interchangeable to a
+    flow's sizing; a footprint shared by two cells would be reported."""
+    cells = parse(LIBS[corner].read_text()).sub("cell")
+    fps = {c.args[0]: c.attrs.get("cell_footprint") for c in cells}
+    assert all(fps.values()), [c for c, f in fps.items() if not f]
+    assert len(set(fps.values())) == len(fps), fps
+    assert all(f == f"iris_weave__{re.sub(r'_[0-9]+$', '', c)}" for c, f in fps.items()), fps

@@ -133,15 +133,12 @@ CHECKS = {
     "flop-sizing": lambda: "TOTAL NO. OF ITERATIONS REACHED LIMIT" not in (ROOT / "reports" / "sizing.md").read_text()
                            and "not changed" not in (ROOT / "reports" / "sizing.md").read_text(),
     "flop-montecarlo": lambda: {"tgff_1", "c2mff_1", "saff_1", "sdynff_1"} <= _flops_in_montecarlo(),
-    "lib-leakage": lambda: not any(abs(float(lp.attrs["value"]) - 0.09675) < 5e-6
-                                   for lp in _cell_group("sbpass_1").sub("leakage_power")),
     "lib-rtbuf-disable": lambda: _has_timing_type("rtbuf_2", "three_state_disable"),
     "lib-sbpass-arcs": lambda: any(p.sub("timing") for p in _cell_group("sbpass_1").sub("pin")),
     "lib-bank-constraints": lambda: _bank_constraints_per_bit("cfgbank8_1"),
-    "lib-footprint": lambda: all("cell_footprint" in c.attrs for c in _lib().sub("cell")),
     "lib-recheck": lambda: all(k in (ROOT / "tests" / "test_charz_recheck.py").read_text()
-                               for k in ("leakage_power", "three_state", "min_pulse_width",
-                                         "rise_power", "hold_rising")),
+                               for k in ("three_state", "min_pulse_width", "rise_power",
+                                         "hold_rising", "rise_transition")),
     "fabric-area": lambda: (_area_ratio("rmux4_1", "mux4_1") <= 0.9
                             and _area_ratio("lut2_1", "mux4_1") <= 0.9
                             and _area_ratio("rtbuf_2", "ebufn_2 + inv_1") <= 1.0

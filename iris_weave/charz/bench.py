@@ -42,6 +42,7 @@ RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)   # full 0-100 % ramp per 20-80 % s
 
 
 OPTIONS = ".option method=gear"
+GMIN = 1e-12                     # ngspice's default: set on every point, as sessions are reused
 MIN_EVENTS = 8
 
 
@@ -76,6 +77,7 @@ class Point:
     tstop: float
     tmax: float = 5e-12
     tag: object = None           # caller's key
+    gmin: float = GMIN           # S across every junction (ngspice's default unless stated)
 
 
 @dataclass
@@ -212,7 +214,8 @@ def _deck(job: Job, ports: list[str], dut_file: Path) -> tuple[str, list[str], l
                 ctl.append(f"alterparam v_{p.lower()}_{j}={v * vdd:.9g}")
         for o in outputs:
             ctl.append(f"alterparam cl_{o.lower()}={pt.loads.get(o, 0.0):.9g}")
-        ctl += ["reset", f"tran {pt.tmax / 5:.6g} {pt.tstop:.9g} 0 {pt.tmax:.6g}",
+        ctl += ["reset", f"option gmin={pt.gmin:.3g}",
+                f"tran {pt.tmax / 5:.6g} {pt.tstop:.9g} 0 {pt.tmax:.6g}",
                 f"wrdata {job.workdir.resolve() / f'pt_{k}.txt'} " + " ".join(vecs),
                 "destroy all"]
     return "\n".join(lines + [".end", ""]), ctl, vecs

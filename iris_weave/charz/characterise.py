@@ -483,8 +483,17 @@ def _leakage(spec: Spec, run: _Runner) -> tuple[list[dict], float]:
     out = []
     for st, t, r in zip(states, starts, runs):
         pw = r.energy(t, r.point.tstop) / (r.point.tstop - t)
+        # settled: the same window a decade earlier reads the same power
+        early = r.energy(t / 10, r.point.tstop / 10) / ((r.point.tstop - t) / 10)
+        if abs(early - pw) > LEAKAGE_SETTLED * abs(pw) + 1e-15:
+            raise bench.BenchError(f"{spec.cell}: leakage in state {stimuli.when(spec, st)} not "
+                                   f"settled: {early * 1e9:.4g} nW a decade before "
+                                   f"{pw * 1e9:.4g} nW")
         out.append({"when": stimuli.when(spec, st), "value": pw * 1e9})
     return out, float(np.mean([o["value"] for o in out]))
+
+
+LEAKAGE_SETTLED = 0.02     # the last tenth of the wait and the tenth a decade before agree
 
 
 def _constraints(spec: Spec, run: _Runner, cslews: list[float]) -> tuple[list[dict], dict]:

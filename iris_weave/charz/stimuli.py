@@ -324,10 +324,17 @@ def _all_leakage_states(spec: Spec) -> list[dict[str, int]]:
     return states
 
 
-def leakage_point(spec: Spec, state: dict[str, int], settle: float = 1e-6) -> tuple[Point, float]:
-    """Set the state, wait ``settle`` (1 us: internal nodes between off
-    transistors settle through leakage only); returns the point and the
-    start of the averaging window (the last tenth of the wait)."""
+LEAKAGE_SETTLE = 1.0      # s: a floating stack node decays over microseconds to milliseconds
+LEAKAGE_GMIN = 1e-15      # S: ngspice's default 1e-12 across every junction exceeds the leakage
+
+
+def leakage_point(spec: Spec, state: dict[str, int], settle: float = LEAKAGE_SETTLE
+                  ) -> tuple[Point, float]:
+    """Set the state, wait ``settle`` (1 s: internal nodes between off
+    transistors settle through leakage only; after the last input event the
+    steps grow to settle/100, so the wait costs a few hundred steps), with
+    gmin LEAKAGE_GMIN; returns the point and the start of the averaging
+    window (the last tenth of the wait)."""
     loads = {o: 0.0 for o in spec.outputs}
     if spec.sequential:
         s = Seq(spec.all_inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
@@ -337,7 +344,7 @@ def leakage_point(spec: Spec, state: dict[str, int], settle: float = 1e-6) -> tu
     else:
         s = Seq(spec.inputs, {p: state[p] for p in spec.inputs})
     s.wait(settle)
-    return Point(s.w, loads, s.t, settle / 100), s.t - settle / 10
+    return Point(s.w, loads, s.t, settle / 100, gmin=LEAKAGE_GMIN), s.t - settle / 10
 
 
 def when(spec: Spec, state: dict[str, int]) -> str:

@@ -9,6 +9,8 @@ simulations is byte-identical.
 """
 from __future__ import annotations
 
+import re
+
 from pathlib import Path
 
 import numpy as np
@@ -164,11 +166,18 @@ def render(datas: list[dict], corner: str, keep: dict[str, list[str]] | None = N
     return "\n".join(L)
 
 
+def footprint(cell: str) -> str:
+    """The cell's footprint: its name without the drive strength, as the kit
+    names them (sky130_fd_sc_hd__dfxtp), so a flow's sizing swaps only drives
+    of one cell, never one flop (or one height) for another."""
+    return "iris_weave__" + re.sub(r"_\d+$", "", cell)
+
+
 def _cell(d: dict, nc: int) -> list[str]:
     sp, ix = d["spec"], d["index"]
     S, LD, CS = ix["slew"], ix["load"], ix["constraint"]
     i1 = " " * 8
-    L = [f'    cell ("{d["cell"]}") {{']
+    L = [f'    cell ("{d["cell"]}") {{', f'{i1}cell_footprint : "{footprint(d["cell"])}";']
     for lk in sorted(d["leakage"], key=lambda x: x["when"]):
         L += [f"{i1}leakage_power () {{", f"{i1}    value : {num(lk['value'])};",
               f'{i1}    when : "{lk["when"]}";', f"{i1}}}"]

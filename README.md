@@ -48,6 +48,27 @@ parallel, sized by `nproc`, the CPUs the process may use (`make library JOBS=2`)
 | `lut2_1` | fabric: 2-input LUT, X = C[{B,A}], configuration bits C0..C3 on input pins | 5.44 | procedural |
 | `cfgbank8_1` | fabric: eight configuration latches behind one enable buffer (GATE), own well-tap columns | 5.44 | procedural |
 
+Every cell carries its own Liberty `cell_footprint` (`iris_weave__<cell>`
+without the drive, as the kit names its families), so a flow's sizing or
+timing repair swaps drives of one cell only, never one flop, or one height,
+for another. The library is for fabric cells placed on purpose; a
+general-logic flow (synthesis, timing repair) should leave them alone, in
+ORFS with `DONT_USE_CELLS` naming them: the double-height cells
+(`sdynff_1`, `saff_1`, `rmux4_1`, `lut2_1`, `cfgbank8_1`) need the
+`iris_weave_dbl` rows (`ADDITIONAL_SITES`), or detailed placement fails
+(DPL-0036); `sdynff_1` holds data for 0.39 ns after its clock at tt (a
+general design failed hold by 84 ps at its D pin); `sbpass_1` (bidirectional)
+and `rtbuf_2` (tri-state) are routing elements, and `cfglat_1`/`cfgbank8_1`
+transparent latches.
+
+Leakage (`leakage_power` per state, `cell_leakage_power` their mean) is the
+supply power after the state is set and held 1 s with gmin 1e-15 (ngspice's
+default 1e-12 across every junction is larger than a cell's leakage, and a
+floating stack node decays over microseconds to milliseconds); the
+characteriser refuses a state whose power a decade earlier differs by more
+than 2 %. `tests/test_leakage_recheck.py` re-measures every state of every
+cell at both corners with its own deck and requires a factor 1.5.
+
 Double-height cells sit on the library's `iris_weave_dbl` site (0.46 x 5.44
 um, VGND on both outer rails, VPWR in the middle, SYMMETRY X Y).
 

@@ -18,12 +18,10 @@ meet yet, each with the value measured now and where it was measured.
 | flop-pdp | 16 | best PDP | <= 0.8x dfxtp_1 | saff_1 0.85x | reports/flops.md |
 | flop-sizing | 16 | minimum-PDP sizing converged and applied | converged, applied, confirmed after extraction | one L-BFGS-B iteration per flop, nfets fixed at 0.42 um, not applied | reports/sizing.md |
 | flop-montecarlo | 16 | Monte Carlo setup margin, 3000 samples, 95 % bound > 99.9 % | all four flops | c2mff_1 only (334 ps); tgff_1, saff_1, sdynff_1 not run (saff_1 pilot: 11 of 100 fail at the grid top) | reports/montecarlo.md |
-| lib-leakage | 15 | leakage from a converged DC point | within 1.5x of settled leakage | 1.8x to 56x at tt (default gmin 1e-12 and unsettled stacks) | issue 15 |
 | lib-rtbuf-disable | 15 | rtbuf_2 three_state_disable arcs | present | absent | lib/*.lib |
 | lib-sbpass-arcs | 15 | sbpass_1 timing arcs | T0<->T1 and from C | none | lib/*.lib |
 | lib-bank-constraints | 15 | constraints per bit of a bank | measured per bit | bit 0's tables on all eight bits of cfgbank8_1 | lib/*.lib |
-| lib-footprint | 15 | cell_footprint on every cell | one per function and height | none | lib/*.lib |
-| lib-recheck | 15 | independent re-check of every Liberty entry type | every type, damage cases | delay arcs, the clock pin and input capacitances; no leakage, internal power, constraint, pulse width or three-state check | tests/test_charz_recheck.py |
+| lib-recheck | 15 | independent re-check of every Liberty entry type | every type, damage cases | delay arcs, the clock pin, input capacitances and every leakage state; no internal power, transition, constraint, pulse width or three-state check | tests/test_charz_recheck.py, tests/test_leakage_recheck.py |
 | fabric-area | 17 | fabric cells beside their kit alternatives | rmux4_1, lut2_1 <= 0.9x mux4_1; rtbuf_2 <= 1.0x ebufn_2+inv_1; sbpass_1 <= 1.0x two ebufn_1 | rmux4_1 1.24x, lut2_1 1.24x, rtbuf_2 0.92x, sbpass_1 1.06x | reports/area.md |
 | bank-area | 18 | configuration bank area per bit | <= 0.45x dlxtp_1 (6.75 um2) | cfgbank8_1 15.3 um2 (1.02x) | reports/area.md |
 | bank-strobe | 18 | write strobe capacitance per bit | <= 0.3x dlxtp_1 GATE | 0.40x | reports/area.md |
