@@ -54,6 +54,28 @@ def run(cells: list[str] | None = None, corners: list[str] | None = None,
     return summary
 
 
+def run_leakage(cells: list[str] | None = None, corners: list[str] | None = None) -> dict:
+    """Only the leakage states (and the footprint line) of the committed
+    Liberty files measured anew: cheap, and equal to what a full
+    characterisation writes there; every other entry stays as committed."""
+    from concurrent.futures import ThreadPoolExecutor
+    cells = cells or paths.all_cells()
+    corners = corners or list(tech.CORNERS)
+    todo = [(c, k) for k in corners for c in cells]
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        res = dict(zip(todo, ex.map(lambda ck: ch.leakage_only(*ck), todo)))
+    for k in corners:
+        path = liberty.lib_path(k)
+        text = path.read_text()
+        for c in cells:
+            lk, mean = res[(c, k)]
+            text = liberty.replace_leakage(text, c, lk, mean)
+        tmp = path.with_suffix(".tmp")
+        tmp.write_text(text)
+        tmp.replace(path)
+    return {f"{c}@{k}": {"states": len(v[0]), "mean_nW": v[1]} for (c, k), v in res.items()}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m iris_weave.charz")
     ap.add_argument("cells", nargs="*")
@@ -61,7 +83,12 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path)
     ap.add_argument("--from-json", action="store_true",
                     help="write the views from build/charz/<corner>/<cell>.json, no simulation")
+    ap.add_argument("--leakage", action="store_true",
+                    help="measure only the leakage states into the committed Liberty files")
     a = ap.parse_args(argv)
+    if a.leakage:
+        print(json.dumps(run_leakage(a.cells or None, a.corner), indent=1))
+        return 0
     s = run(a.cells or None, a.corner, a.out, a.from_json)
     print(json.dumps(s, indent=1))
     return 0

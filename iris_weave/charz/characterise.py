@@ -233,11 +233,11 @@ class _Mirror:
         for d in datas:
             waves[d] = bench.Wave(pt.waves[src_d].v0, list(pt.waves[src_d].ramps))
         loads = {q: pt.loads[src_q] for q in outs}
-        return bench.Point(waves, loads, pt.tstop, pt.tmax, pt.tag)
+        return replace(pt, waves=waves, loads=loads)
 
     @staticmethod
     def _key(pt: bench.Point, dut: bool):
-        return (dut, pt.tstop, pt.tmax,
+        return (dut, pt.tstop, pt.tmax, pt.gmin,
                 tuple(sorted((p, w.v0, tuple(w.ramps)) for p, w in pt.waves.items())),
                 tuple(sorted(pt.loads.items())))
 
@@ -284,7 +284,8 @@ def _bank(spec: Spec, run: _Runner, slews: list[float], cslews: list[float],
     bit's data equal to its stored value).  Setup, hold and minimum pulse
     widths come from one search in which every bit is written at once and a
     candidate passes only if every output passes; every bit gets them.
-    Leakage states are bit 0's with the other bits storing 0 (not mirrored)."""
+    Leakage states are bit 0's with every bit written alike (mirrored, as
+    the bank is written and its other tables measured)."""
     m = _Mirror(run, spec)
     cs = spec.bit_spec(0)
     cs.outputs = [q for _, q in spec.bits]
@@ -295,7 +296,7 @@ def _bank(spec: Spec, run: _Runner, slews: list[float], cslews: list[float],
     for i, (d, q) in enumerate(spec.bits):
         bc = [dict(c, pin=d) for c in cons0]
         bp, ba = _one(spec.bit_spec(i), m.bit(i), slews, cslews, loads, vdd, data,
-                      leakage=(i == 0), leak_run=run, cons=(bc, mpw))
+                      leakage=(i == 0), leak_run=m.whole, cons=(bc, mpw))
         cons += data.pop("constraints")
         for a in ba:
             a["data"] = d
@@ -494,6 +495,22 @@ def _leakage(spec: Spec, run: _Runner) -> tuple[list[dict], float]:
 
 
 LEAKAGE_SETTLED = 0.02     # the last tenth of the wait and the tenth a decade before agree
+
+
+def leakage_only(cell: str, corner: str, netlist: Path | None = None) -> tuple[list[dict], float]:
+    """The leakage states of ``cell`` at ``corner`` and their mean, as a full
+    characterisation measures them (a bank: its first bit's states, all bits
+    written at once), without the other tables."""
+    c = cellsrc.load_any(cell)
+    spec = from_cell(c)
+    cor = tech.CORNERS[corner]
+    if netlist is None:
+        netlist = extracted(cell)
+    run = _Runner(Path(netlist).resolve(), cell, cor, workroot(corner, cell + "__leakage"),
+                  f"{cell}@{corner}")
+    if spec.bits:
+        return _leakage(spec.bit_spec(0), _Mirror(run, spec).whole)
+    return _leakage(spec, run)
 
 
 def _constraints(spec: Spec, run: _Runner, cslews: list[float]) -> tuple[list[dict], dict]:

@@ -337,10 +337,15 @@ def leakage_point(spec: Spec, state: dict[str, int], settle: float = LEAKAGE_SET
     window (the last tenth of the wait)."""
     loads = {o: 0.0 for o in spec.outputs}
     if spec.sequential:
+        # store IQ, then the clock to its level (an edge to the active level
+        # takes IQ once more; a pulsed flop's window closes within
+        # clock_hold), and only then the data: set before a clock edge, the
+        # data would be taken and the state would not be the one named
         s = Seq(spec.all_inputs, {spec.clock: 1 - spec.clock_active, spec.data: 0})
         capture(spec, s, state["IQ"])
+        s.set(spec.clock, state[spec.clock],
+              wait=max(gap(DEFAULT_RAMP, 0.0, spec.settle), spec.clock_hold))
         s.set(spec.data, state[spec.data])
-        s.set(spec.clock, state[spec.clock])
     else:
         s = Seq(spec.inputs, {p: state[p] for p in spec.inputs})
     s.wait(settle)

@@ -173,14 +173,50 @@ def footprint(cell: str) -> str:
     return "iris_weave__" + re.sub(r"_\d+$", "", cell)
 
 
+def _leakage_lines(leakage: list[dict]) -> list[str]:
+    i1 = " " * 8
+    L = []
+    for lk in sorted(leakage, key=lambda x: x["when"]):
+        L += [f"{i1}leakage_power () {{", f"{i1}    value : {num(lk['value'])};",
+              f'{i1}    when : "{lk["when"]}";', f"{i1}}}"]
+    return L
+
+
+def replace_leakage(text: str, cell: str, leakage: list[dict], mean: float) -> str:
+    """The Liberty text with ``cell``'s leakage_power groups and
+    cell_leakage_power written anew (as the writer writes them) and its
+    footprint line present; nothing else of the cell changes."""
+    head = f'    cell ("{cell}") {{\n'
+    a = text.find(head)
+    if a < 0:
+        raise ValueError(f"no cell {cell} in the Liberty text")
+    b = text.find('\n    cell ("', a + len(head))
+    b = len(text) if b < 0 else b + 1
+    body = text[a + len(head):b].split("\n")
+    i1 = " " * 8
+    out, k = [], 0
+    while k < len(body):
+        ln = body[k]
+        if ln == f"{i1}leakage_power () {{":
+            k += 4                                      # the group's four lines
+            continue
+        if ln.startswith(f"{i1}cell_footprint :"):
+            k += 1
+            continue
+        if ln.startswith(f"{i1}cell_leakage_power :"):
+            ln = f"{i1}cell_leakage_power : {num(mean)};"
+        out.append(ln)
+        k += 1
+    new = [f'{i1}cell_footprint : "{footprint(cell)}";'] + _leakage_lines(leakage) + out
+    return text[:a] + head + "\n".join(new) + text[b:]
+
+
 def _cell(d: dict, nc: int) -> list[str]:
     sp, ix = d["spec"], d["index"]
     S, LD, CS = ix["slew"], ix["load"], ix["constraint"]
     i1 = " " * 8
     L = [f'    cell ("{d["cell"]}") {{', f'{i1}cell_footprint : "{footprint(d["cell"])}";']
-    for lk in sorted(d["leakage"], key=lambda x: x["when"]):
-        L += [f"{i1}leakage_power () {{", f"{i1}    value : {num(lk['value'])};",
-              f'{i1}    when : "{lk["when"]}";', f"{i1}}}"]
+    L += _leakage_lines(d["leakage"])
     L.append(f"{i1}area : {num(d['area'])};")
     L.append(f"{i1}cell_leakage_power : {num(d['cell_leakage'])};")
     if sp.get("bits"):      # multi-bit storage: one ff/latch group per bit, IQ<i>

@@ -72,7 +72,7 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 | internal energy at CLK, fall | fJ | 20.32 | 16.46 |
 | internal energy of Q switching (CLK edge), Q rise | fJ | 37.14 | 29.76 |
 | internal energy of Q switching (CLK edge), Q fall | fJ | 5.66 | 5.72 |
-| leakage (cell_leakage_power) | pW | 93.6 | 107.9 |
+| leakage (cell_leakage_power) | pW | 8.1 | 22.8 |
 
 ## Soft errors
 
@@ -95,10 +95,10 @@ Nearest kit cell: `sky130_fd_sc_hd__dfxtp_1` (from the mapping in `iris_weave/vi
 | CLK to Q delay, Q rise | tt_025C_1v80 | ps | 474.4 | 369.7 | 1.28 |
 | CLK to Q delay, Q fall | tt_025C_1v80 | ps | 272.4 | 345.5 | 0.79 |
 | internal energy at CLK, mean of rise and fall | tt_025C_1v80 | fJ | 11.14 | 19.94 | 0.56 |
-| leakage | tt_025C_1v80 | pW | 93.6 | 8.4 | 11.14 |
+| leakage | tt_025C_1v80 | pW | 8.1 | 8.4 | 0.96 |
 | CLK capacitance | ss_100C_1v60 | fF | 7.845 | 1.657 | 4.73 |
 | D capacitance | ss_100C_1v60 | fF | 1.616 | 1.578 | 1.02 |
 | CLK to Q delay, Q rise | ss_100C_1v60 | ps | 744.3 | 715.2 | 1.04 |
 | CLK to Q delay, Q fall | ss_100C_1v60 | ps | 443.7 | 643.6 | 0.69 |
 | internal energy at CLK, mean of rise and fall | ss_100C_1v60 | fJ | 9.19 | 15.37 | 0.60 |
-| leakage | ss_100C_1v60 | pW | 107.9 | 14652.0 | 0.01 |
+| leakage | ss_100C_1v60 | pW | 22.8 | 14652.0 | 0.00 |

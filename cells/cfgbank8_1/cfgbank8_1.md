@@ -100,7 +100,7 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 | internal energy at GATE, fall | fJ | 105.40 | 82.79 |
 | internal energy of Q0 switching (GATE edge), Q0 rise | fJ | 17.33 | 13.82 |
 | internal energy of Q0 switching (GATE edge), Q0 fall | fJ | 9.10 | 7.47 |
-| leakage (cell_leakage_power) | pW | 241.5 | 257.8 |
+| leakage (cell_leakage_power) | pW | 53.4 | 95.4 |
 
 ## Soft errors
 

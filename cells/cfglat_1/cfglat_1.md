@@ -74,7 +74,7 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 | internal energy at GATE, fall | fJ | 0.84 | 0.65 |
 | internal energy of Q switching (GATE edge), Q rise | fJ | 28.57 | 22.02 |
 | internal energy of Q switching (GATE edge), Q fall | fJ | 10.06 | 6.28 |
-| leakage (cell_leakage_power) | pW | 26.1 | 23.3 |
+| leakage (cell_leakage_power) | pW | 8.3 | 9.2 |
 
 ## Soft errors
 
@@ -97,10 +97,10 @@ Nearest kit cell: `sky130_fd_sc_hd__dlxtp_1` (from the mapping in `iris_weave/vi
 | GATE to Q delay, Q rise | tt_025C_1v80 | ps | 329.0 | 371.3 | 0.89 |
 | GATE to Q delay, Q fall | tt_025C_1v80 | ps | 232.0 | 319.3 | 0.73 |
 | internal energy at GATE, mean of rise and fall | tt_025C_1v80 | fJ | -0.00 | 13.33 | -0.00 |
-| leakage | tt_025C_1v80 | pW | 26.1 | 7.9 | 3.30 |
+| leakage | tt_025C_1v80 | pW | 8.3 | 7.9 | 1.05 |
 | GATE capacitance | ss_100C_1v60 | fF | 1.327 | 1.635 | 0.81 |
 | D capacitance | ss_100C_1v60 | fF | 2.302 | 1.658 | 1.39 |
 | GATE to Q delay, Q rise | ss_100C_1v60 | ps | 529.6 | 727.1 | 0.73 |
 | GATE to Q delay, Q fall | ss_100C_1v60 | ps | 377.5 | 601.9 | 0.63 |
 | internal energy at GATE, mean of rise and fall | ss_100C_1v60 | fJ | -0.00 | 10.52 | -0.00 |
-| leakage | ss_100C_1v60 | pW | 23.3 | 12663.0 | 0.00 |
+| leakage | ss_100C_1v60 | pW | 9.2 | 12663.0 | 0.00 |

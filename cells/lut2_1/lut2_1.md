@@ -143,7 +143,7 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 | B to X delay, X fall | ps | 323.2 | 501.0 |
 | internal energy of X switching (C0 input), X rise | fJ | 8.86 | 7.01 |
 | internal energy of X switching (C0 input), X fall | fJ | 7.31 | 6.12 |
-| leakage (cell_leakage_power) | pW | 45.4 | 50.2 |
+| leakage (cell_leakage_power) | pW | 13.0 | 24.6 |
 
 ## Compared with the kit
 
@@ -161,7 +161,7 @@ Nearest kit cell: `sky130_fd_sc_hd__mux4_1` (from definition.json "kit_equivalen
 | B capacitance | tt_025C_1v80 | fF | 4.966 | not in Liberty | - |
 | C0 to X delay, X rise | tt_025C_1v80 | ps | 333.6 | not in Liberty | - |
 | C0 to X delay, X fall | tt_025C_1v80 | ps | 265.7 | not in Liberty | - |
-| leakage | tt_025C_1v80 | pW | 45.4 | 10.5 | 4.32 |
+| leakage | tt_025C_1v80 | pW | 13.0 | 10.5 | 1.24 |
 | C0 capacitance | ss_100C_1v60 | fF | 2.674 | not in Liberty | - |
 | C1 capacitance | ss_100C_1v60 | fF | 2.607 | not in Liberty | - |
 | C2 capacitance | ss_100C_1v60 | fF | 2.487 | not in Liberty | - |
@@ -170,4 +170,4 @@ Nearest kit cell: `sky130_fd_sc_hd__mux4_1` (from definition.json "kit_equivalen
 | B capacitance | ss_100C_1v60 | fF | 4.906 | not in Liberty | - |
 | C0 to X delay, X rise | ss_100C_1v60 | ps | 533.9 | not in Liberty | - |
 | C0 to X delay, X fall | ss_100C_1v60 | ps | 426.4 | not in Liberty | - |
-| leakage | ss_100C_1v60 | pW | 50.2 | 19160.5 | 0.00 |
+| leakage | ss_100C_1v60 | pW | 24.6 | 19160.5 | 0.00 |

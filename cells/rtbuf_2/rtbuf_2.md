@@ -67,7 +67,7 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 | TE to Z delay, Z fall | ps | 99.7 | 159.7 |
 | internal energy of Z switching (A input), Z rise | fJ | 19.78 | 15.84 |
 | internal energy of Z switching (A input), Z fall | fJ | -7.63 | -6.33 |
-| leakage (cell_leakage_power) | pW | 16.1 | 19.3 |
+| leakage (cell_leakage_power) | pW | 4.0 | 9.4 |
 
 ## Compared with the kit
 
@@ -81,9 +81,9 @@ Nearest kit cell: `sky130_fd_sc_hd__ebufn_2` (from definition.json "kit_equivale
 | TE capacitance | tt_025C_1v80 | fF | 4.352 | not in Liberty | - |
 | A to Z delay, Z rise | tt_025C_1v80 | ps | 231.8 | 182.4 | 1.27 |
 | A to Z delay, Z fall | tt_025C_1v80 | ps | 209.6 | 178.4 | 1.17 |
-| leakage | tt_025C_1v80 | pW | 16.1 | 3.4 | 4.74 |
+| leakage | tt_025C_1v80 | pW | 4.0 | 3.4 | 1.18 |
 | A capacitance | ss_100C_1v60 | fF | 1.749 | 1.783 | 0.98 |
 | TE capacitance | ss_100C_1v60 | fF | 4.262 | not in Liberty | - |
 | A to Z delay, Z rise | ss_100C_1v60 | ps | 347.4 | 303.8 | 1.14 |
 | A to Z delay, Z fall | ss_100C_1v60 | ps | 311.2 | 310.2 | 1.00 |
-| leakage | ss_100C_1v60 | pW | 19.3 | 5962.9 | 0.00 |
+| leakage | ss_100C_1v60 | pW | 9.4 | 5962.9 | 0.00 |

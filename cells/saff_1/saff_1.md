@@ -72,7 +72,7 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 | internal energy at CLK, fall | fJ | 21.14 | 16.93 |
 | internal energy of Q switching (CLK edge), Q rise | fJ | 32.74 | 25.99 |
 | internal energy of Q switching (CLK edge), Q fall | fJ | 2.17 | 1.82 |
-| leakage (cell_leakage_power) | pW | 68.2 | 124.5 |
+| leakage (cell_leakage_power) | pW | 9.2 | 27.9 |
 
 ## Soft errors
 

@@ -59,7 +59,7 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| leakage (cell_leakage_power) | pW | 43.9 | 38.5 |
+| leakage (cell_leakage_power) | pW | 14.8 | 15.5 |
 
 ## Compared with the kit
 
@@ -72,8 +72,8 @@ Nearest kit cell: `sky130_fd_sc_hd__ebufn_1` (from definition.json "kit_equivale
 | C capacitance | tt_025C_1v80 | fF | 9.394 | not in Liberty | - |
 | T0 capacitance | tt_025C_1v80 | fF | 8.922 | not in Liberty | - |
 | T1 capacitance | tt_025C_1v80 | fF | 7.749 | not in Liberty | - |
-| leakage | tt_025C_1v80 | pW | 43.9 | 3.1 | 14.16 |
+| leakage | tt_025C_1v80 | pW | 14.8 | 3.1 | 4.77 |
 | C capacitance | ss_100C_1v60 | fF | 9.250 | not in Liberty | - |
 | T0 capacitance | ss_100C_1v60 | fF | 9.510 | not in Liberty | - |
 | T1 capacitance | ss_100C_1v60 | fF | 8.281 | not in Liberty | - |
-| leakage | ss_100C_1v60 | pW | 38.5 | 5513.5 | 0.01 |
+| leakage | ss_100C_1v60 | pW | 15.5 | 5513.5 | 0.00 |

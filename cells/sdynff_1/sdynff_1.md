@@ -72,7 +72,7 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 | internal energy at CLK, fall | fJ | 85.68 | 68.34 |
 | internal energy of Q switching (CLK edge), Q rise | fJ | 53.71 | 43.74 |
 | internal energy of Q switching (CLK edge), Q fall | fJ | -5.91 | -3.75 |
-| leakage (cell_leakage_power) | pW | 124.9 | 135.5 |
+| leakage (cell_leakage_power) | pW | 22.9 | 48.7 |
 
 ## Soft errors
 

@@ -72,7 +72,7 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 | internal energy at CLK, fall | fJ | 30.71 | 24.38 |
 | internal energy of Q switching (CLK edge), Q rise | fJ | 39.45 | 31.57 |
 | internal energy of Q switching (CLK edge), Q fall | fJ | 4.71 | 3.95 |
-| leakage (cell_leakage_power) | pW | 44.4 | 54.2 |
+| leakage (cell_leakage_power) | pW | 11.8 | 26.7 |
 
 ## Soft errors
 
@@ -95,10 +95,10 @@ Nearest kit cell: `sky130_fd_sc_hd__dfxtp_1` (from the mapping in `iris_weave/vi
 | CLK to Q delay, Q rise | tt_025C_1v80 | ps | 496.5 | 369.7 | 1.34 |
 | CLK to Q delay, Q fall | tt_025C_1v80 | ps | 413.5 | 345.5 | 1.20 |
 | internal energy at CLK, mean of rise and fall | tt_025C_1v80 | fJ | 27.61 | 19.94 | 1.38 |
-| leakage | tt_025C_1v80 | pW | 44.4 | 8.4 | 5.29 |
+| leakage | tt_025C_1v80 | pW | 11.8 | 8.4 | 1.40 |
 | CLK capacitance | ss_100C_1v60 | fF | 1.789 | 1.657 | 1.08 |
 | D capacitance | ss_100C_1v60 | fF | 5.029 | 1.578 | 3.19 |
 | CLK to Q delay, Q rise | ss_100C_1v60 | ps | 786.2 | 715.2 | 1.10 |
 | CLK to Q delay, Q fall | ss_100C_1v60 | ps | 662.4 | 643.6 | 1.03 |
 | internal energy at CLK, mean of rise and fall | ss_100C_1v60 | fJ | 22.10 | 15.37 | 1.44 |
-| leakage | ss_100C_1v60 | pW | 54.2 | 14652.0 | 0.00 |
+| leakage | ss_100C_1v60 | pW | 26.7 | 14652.0 | 0.00 |
