@@ -137,8 +137,9 @@ def point_of(t):
     return x, y
 
 
-def simulate_edge(cell, kind, clk, data, out, slew_ns, load_pf) -> float:
-    """Clock-to-output (output rising) in ns, measured with .meas."""
+def simulate_edge(cell, kind, clk, data, out, slew_ns, load_pf) -> tuple[float, float]:
+    """Clock-to-output and the output's 20-80 % rise time (output rising),
+    in ns, measured with .meas."""
     vdd = CORNER.vdd
     tr = slew_ns / 0.6                       # 20-80 % slew -> full ramp
     alias, outs = bank(parse(LIB.read_text()).one("cell", cell))
@@ -152,28 +153,37 @@ def simulate_edge(cell, kind, clk, data, out, slew_ns, load_pf) -> float:
     lines.append(f"CL {out.lower()} 0 {load_pf}p")
     lines += [".tran 1p 9n 0 2p",
               f".meas tran tcq trig v({c}) val={vdd / 2} rise=1 td=4.5n "
-              f"targ v({out.lower()}) val={vdd / 2} rise=1 td=4.5n", ".end"]
+              f"targ v({out.lower()}) val={vdd / 2} rise=1 td=4.5n",
+              f".meas tran trise trig v({out.lower()}) val={0.2 * vdd} rise=1 td=4.5n "
+              f"targ v({out.lower()}) val={0.8 * vdd} rise=1 td=4.5n", ".end"]
     res = spice("\n".join(lines) + "\n", f"{cell}_edge")
-    assert "tcq" in res, f"{cell}: no output rise measured; see {WORK}/{cell}_edge.log"
+    assert "tcq" in res and "trise" in res, f"{cell}: no output rise measured; see {WORK}/{cell}_edge.log"
     assert res["tcq"] > 0, f"{cell}: output rose before the clock; see {WORK}/{cell}_edge.log"
-    return res["tcq"] * 1e9
+    return res["tcq"] * 1e9, res["trise"] * 1e9
 
 
-def delay_error(libtext: str, cell: str) -> tuple[float, float, float]:
-    """(relative error, simulated, table) of the cell's edge arc, output rising."""
+def edge_error(libtext: str, cell: str, group: str = "cell_rise") -> tuple[float, float, float]:
+    """(relative error, simulated, table) of the cell's edge arc, output
+    rising: its delay (``cell_rise``) or its transition (``rise_transition``),
+    both from one simulation."""
     cg = parse(libtext).one("cell", cell)
     kind, clk, data = roles(cg)
     out, t = edge_arc(cg)
     x, y = point_of(t)
-    g = t.one("cell_rise")
+    g = t.one(group)
     table = bilinear(g.floats("index_1")[0], g.floats("index_2")[0], g.floats("values"), x, y)
     sim = _SIM.get(cell)
     if sim is None:
         sim = _SIM[cell] = simulate_edge(cell, kind, clk, data, out, x, y)
-    return abs(table - sim) / abs(sim), sim, table
+    v = sim[0] if group == "cell_rise" else sim[1]
+    return abs(table - v) / abs(v), v, table
 
 
-_SIM: dict[str, float] = {}
+def delay_error(libtext: str, cell: str) -> tuple[float, float, float]:
+    return edge_error(libtext, cell, "cell_rise")
+
+
+_SIM: dict[str, tuple[float, float]] = {}
 
 
 @pytest.mark.parametrize("cell", SEQ_CELLS)
@@ -183,14 +193,14 @@ def test_delay_between_indices(cell):
     assert within(table, sim, TOL), f"{cell}: simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})"
 
 
-def damaged(text: str, cell: str, whole: bool) -> str:
-    """Halve the edge arc's cell_rise: the whole table, or only the entry with
-    the largest weight at the re-check point."""
+def damaged(text: str, cell: str, whole: bool, group: str = "cell_rise") -> str:
+    """Halve the edge arc's ``group`` table: the whole table, or only the
+    entry with the largest weight at the re-check point."""
     lib = parse(text)
     cg = lib.one("cell", cell)
     out, t = edge_arc(cg)
     x, y = point_of(t)
-    g = t.one("cell_rise")
+    g = t.one(group)
     xs, ys = g.floats("index_1")[0], g.floats("index_2")[0]
     i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
     j = max(k for k in range(len(ys) - 1) if ys[k] <= y)
@@ -198,7 +208,7 @@ def damaged(text: str, cell: str, whole: bool) -> str:
     j += (y - ys[j]) / (ys[j + 1] - ys[j]) > 0.5
     start = text.index(f'cell ("{cell}")')
     tstart = text.index(f'related_pin : "{t.attrs["related_pin"]}";\n', text.index(f'pin ("{out}")', start))
-    cr = text.index("cell_rise", tstart)
+    cr = text.index(f"{group} (", tstart)
     vs = text.index("values(", cr)
     ve = text.index(");", vs)
     rows = re.findall(r'"([^"]*)"', text[vs:ve])
@@ -220,6 +230,25 @@ def test_damaged_delay_is_caught(cell, whole):
     assert bad != text
     err, sim, table = delay_error(bad, cell)
     assert not within(table, sim, TOL), f"{cell}: halved delay not caught (sim {sim:.4f}, table {table:.4f})"
+
+
+@pytest.mark.parametrize("cell", SEQ_CELLS)
+def test_transition_between_indices(cell):
+    """The edge arc's rise_transition at the same interior point, from the
+    same simulation (output 20 % to 80 %)."""
+    err, sim, table = edge_error(LIB.read_text(), cell, "rise_transition")
+    print(f"{cell}: output rise time re-simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})")
+    assert within(table, sim, TOL), f"{cell}: simulated {sim:.4f} ns, table {table:.4f} ns ({err:.1%})"
+
+
+@pytest.mark.parametrize("whole", [False, True], ids=["one_entry", "whole_table"])
+@pytest.mark.parametrize("cell", SEQ_CELLS)
+def test_damaged_transition_is_caught(cell, whole):
+    text = LIB.read_text()
+    bad = damaged(text, cell, whole, "rise_transition")
+    assert bad != text
+    err, sim, table = edge_error(bad, cell, "rise_transition")
+    assert not within(table, sim, TOL), f"{cell}: halved transition not caught (sim {sim:.4f}, table {table:.4f})"
 
 
 # --------------------------------------------------------------------------

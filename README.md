@@ -230,6 +230,14 @@ contact whose npc would reach within npc.2 of the cell's side sits at
 y = 1.16 um with its npc run to the side between 0.975 and 1.345 um, where
 the kit's cells reach their sides with npc.
 
+What the dense path cannot do yet (issue 13): its router reaches 1.6 sites
+per device pair, not the kit's 1.33. cfglat_1 (10 devices) routes in 8 sites
+and in none of the eight orders that fit 7 (3 or 5 met1 levels, turn costs,
+up to 200 passes); tgff_1 (22 devices, the clock nets CKN/CKP on split
+gates in four columns) routes in none of 16, 17 or 18 sites, with or
+without its clock nets held to met1. Single-height cells only, one nfet and
+one pfet width per cell, one licon per diffusion contact; no fingers.
+
 ## The procedural generator in one paragraph
 
 A cell's `layout.json` lists columns left to right, alternating diffusion

@@ -9,7 +9,7 @@ meet yet, each with the value measured now and where it was measured.
 | draft-lut4_1 | 17 | lut4_1 in the library (Liberty, block) | in cells/ | draft: characterisation about 13 CPU-hours for both corners | drafts/README.md |
 | draft-rmux8_2 | 17 | rmux8_2 in the library | in cells/ | draft: 31 sites do not fit between kit taps 14 um apart; OpenROAD finds no access point on A4 | drafts/README.md |
 | draft-sdynbank4_1 | 19 | sdynbank4_1 in the library | in cells/, hold <= 0.5 ns, window <= 0.6 ns | draft: tt setup -1.27 ns, hold 1.48 ns at 1.5 ns slews; ss setup search passes at the -2 ns bracket end | drafts/README.md |
-| density-tgff_1 | 13 | tgff_1 sites | <= 15 (0.94x dfxtp_1) | 25 sites (1.56x dfxtp_1) | reports/flops.md |
+| density-tgff_1 | 13 | tgff_1 sites | <= 15 (0.94x dfxtp_1) | 25 sites (1.56x dfxtp_1), procedural; the dense path's router found no wiring in 16, 17 or 18 sites | reports/flops.md |
 | density-rhythm | 13 | cfglat_1 and tgff_1 at the kit's rhythm: sites per device pair, met1 between the rails, contacted gate pitch | <= 1.45, <= 12 % on <= 3 tracks, <= 0.46 um | cfglat_1 (dense path) 1.60 / 8.3 % on 2 / 0.42 um: 8 sites for 10 devices, 7 needed (the router finds no wiring in 7); tgff_1 2.27 / 31.8 % on 4 / 0.72 um (procedural, not redrawn yet) | reports/density.md |
 | flop-area | 16 | flop area beside dfxtp_1 | tgff_1, c2mff_1, saff_1 <= 1.0x; sdynff_1 <= 1.6x | tgff_1 1.56x, c2mff_1 1.50x, saff_1 2.00x, sdynff_1 3.12x (25 sites double height) | reports/flops.md, cells/sdynff_1/sdynff_1.lef |
 | flop-clock-energy | 16 | best clock energy per cycle | <= 0.8x dfxtp_1 | saff_1 0.86x (D=0), 0.93x (D=1) | reports/flops.md |
@@ -21,7 +21,7 @@ meet yet, each with the value measured now and where it was measured.
 | lib-rtbuf-disable | 15 | rtbuf_2 three_state_disable arcs | present | absent | lib/*.lib |
 | lib-sbpass-arcs | 15 | sbpass_1 timing arcs | T0<->T1 and from C | none | lib/*.lib |
 | lib-bank-constraints | 15 | constraints per bit of a bank | measured per bit | bit 0's tables on all eight bits of cfgbank8_1 | lib/*.lib |
-| lib-recheck | 15 | independent re-check of every Liberty entry type | every type, damage cases | delay arcs, the clock pin, input capacitances and every leakage state; no internal power, transition, constraint, pulse width or three-state check | tests/test_charz_recheck.py, tests/test_leakage_recheck.py |
+| lib-recheck | 15 | independent re-check of every Liberty entry type | every type, damage cases | delay and output transition of every flop's and latch's edge arc, one combinational arc per comb cell, the clock pin, input capacitances, every leakage state, cfglat_1's GATE beside dlxtp_1; no internal power, constraint, pulse width or three-state check | tests/test_charz_recheck.py, tests/test_leakage_recheck.py |
 | fabric-area | 17 | fabric cells beside their kit alternatives | rmux4_1, lut2_1 <= 0.9x mux4_1; rtbuf_2 <= 1.0x ebufn_2+inv_1; sbpass_1 <= 1.0x two ebufn_1 | rmux4_1 1.24x, lut2_1 1.24x, rtbuf_2 0.92x, sbpass_1 1.06x | reports/area.md |
 | bank-area | 18 | configuration bank area per bit | <= 0.45x dlxtp_1 (6.75 um2) | cfgbank8_1 15.3 um2 (1.02x) | reports/area.md |
 | bank-strobe | 18 | write strobe capacitance per bit | <= 0.3x dlxtp_1 GATE | 0.40x | reports/area.md |
