@@ -19,7 +19,7 @@ import pytest
 
 from iris_weave import paths, tech
 from iris_weave.charz import characterise as ch, ngspice
-from gates import within
+from gates import within, within_abs
 from libparse import bilinear, parse
 
 pytestmark = pytest.mark.xdist_group("charz_recheck")
@@ -249,6 +249,126 @@ def test_damaged_transition_is_caught(cell, whole):
     assert bad != text
     err, sim, table = edge_error(bad, cell, "rise_transition")
     assert not within(table, sim, TOL), f"{cell}: halved transition not caught (sim {sim:.4f}, table {table:.4f})"
+
+
+# --------------------------------------------------------------------------
+# setup of every flop by a search of its own (bisection inside one ngspice
+# run): data arrives soff before the clock edge's 50 % point; a candidate
+# passes if Q crosses 50 % no later than 1.1 x its time with a generous
+# 1.5 ns setup and ends at the new value; 12 halvings of -1..1.5 ns (0.6 ps)
+# --------------------------------------------------------------------------
+C_REL, C_ABS = 0.10, 0.004           # ns: the two searches' resolutions and more
+SETUP_POINTS = [("fall_constraint", 1, 1), ("rise_constraint", 2, 2)]
+
+
+def setup_search(cell: str, clk: str, data: str, out: str, rising: bool,
+                 slew_c: float, slew_d: float, lo: float = -1.0, hi: float = 1.5,
+                 steps: int = 12) -> float:
+    vdd = CORNER.vdd
+    rc, rd = slew_c / 0.6, slew_d / 0.6
+    v0, v1 = (0, vdd) if rising else (vdd, 0)
+    tc = 5.0
+    c, d, q = clk.lower(), data.lower(), out.lower()
+    edge = "rise" if rising else "fall"
+    lines = header(cell) + [
+        ".param soff=1",
+        f"VC {c} 0 PWL(0 0 1n 0 {1 + rc}n {vdd} 2.5n {vdd} {2.5 + rc}n 0 {tc}n 0 {tc + rc}n {vdd} "
+        f"9n {vdd} {9 + rc}n 0)",
+        f"VD {d} 0 PWL(0 {v0} {{({tc + rc / 2}-soff-{rd / 2})*1e-9}} {v0} "
+        f"{{({tc + rc / 2}-soff+{rd / 2})*1e-9}} {v1})",
+        f"CL {q} 0 5f", ".control",
+        "alterparam soff=1.5", "reset", "tran 1p 9n 0 5p",
+        f"meas tran tref trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1",
+        "set trefv = $&tref", f"set lo = {lo}", f"set hi = {hi}",
+        f"repeat {steps}",
+        "  let mid = ($lo + $hi) / 2", "  set midv = $&mid", "  alterparam soff = $midv",
+        "  reset", "  tran 1p 9n 0 5p", "  let tq = 1",
+        f"  meas tran tq trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1",
+        f"  meas tran qend find v({q}) at=8.8n",
+        f"  if tq <= 1.1 * $trefv & qend {'>' if rising else '<'} {vdd / 2}",
+        "    set hi = $midv", "  else", "    set lo = $midv", "  end",
+        "end", "echo SETUP_RESULT $hi", "quit", ".endc", ".end"]
+    WORK.mkdir(parents=True, exist_ok=True)
+    name = f"{cell}_setup_{edge}_{slew_c:g}_{slew_d:g}"
+    cir = WORK / f"{name}.cir"
+    cir.write_text("\n".join(lines) + "\n")
+    r = ngspice.run(cir, WORK)
+    (WORK / f"{name}.log").write_text(r.stdout + r.stderr)
+    m = re.search(r"^SETUP_RESULT\s+([-+0-9.eE]+)\s*$", r.stdout, re.M)
+    assert m, f"{cell}: no setup found; see {WORK}/{name}.log"
+    s = float(m.group(1))
+    assert lo < s < hi, f"{cell}: setup search hit its bracket ({s} ns)"
+    return s
+
+
+FLOP_CELLS = [c for c in SEQ_CELLS if parse(LIB.read_text()).one("cell", c).sub("ff")
+              and len(parse(LIB.read_text()).one("cell", c).sub("ff")) == 1]
+
+
+def setup_table(libtext: str, cell: str, group: str, i: int, j: int) -> tuple[float, float, float]:
+    """(table value, CLK slew, D slew) of the D pin's setup_rising ``group`` at [i][j]."""
+    cg = parse(libtext).one("cell", cell)
+    kind, clk, data = roles(cg)
+    t = next(t for t in cg.one("pin", data).sub("timing")
+             if t.attrs.get("timing_type") == "setup_rising")
+    g = t.one(group)
+    return g.floats("values")[i][j], g.floats("index_1")[0][i], g.floats("index_2")[0][j]
+
+
+_SETUP: dict[tuple, float] = {}
+
+
+def setup_errors(libtext: str, cell: str) -> list[str]:
+    cg = parse(libtext).one("cell", cell)
+    kind, clk, data = roles(cg)
+    out = next(p.args[0] for p in cg.sub("pin") if p.attrs.get("direction") == "output")
+    bad = []
+    for group, i, j in SETUP_POINTS:
+        table, sc, sd = setup_table(libtext, cell, group, i, j)
+        key = (cell, group, i, j)
+        if key not in _SETUP:
+            _SETUP[key] = setup_search(cell, clk, data, out, group == "rise_constraint", sc, sd)
+        sim = _SETUP[key]
+        print(f"{cell} setup {group}[{i}][{j}]: searched {sim:.4f} ns, table {table:.4f} ns")
+        if not within_abs(sim, table, C_REL, C_ABS):
+            bad.append(f"{group}[{i}][{j}]: searched {sim:.4f} ns, table {table:.4f} ns")
+    return bad
+
+
+@pytest.mark.parametrize("cell", FLOP_CELLS)
+def test_setup_re_searched(cell):
+    """Setup with D falling (both slews 0.5 ns) and D rising (both 1.5 ns)."""
+    assert setup_errors(LIB.read_text(), cell) == []
+
+
+def _setup_damaged(text: str, cell: str, how: str) -> str:
+    """The cell's setup_rising tables: halved, or rise and fall swapped."""
+    a = text.index(f'cell ("{cell}")')
+    t0 = text.index('timing_type : "setup_rising";', a)
+    t1 = text.index("timing ()", t0)
+    block = text[t0:t1]
+    if how == "halved":
+        parts = block.split("values(")
+        out = [parts[0]]
+        for p in parts[1:]:
+            body, rest = p.split(");", 1)
+            rows = re.findall(r'"([^"]*)"', body)
+            rows = ['"' + ", ".join(repr(float(v) / 2) for v in r.split(",")) + '"' for r in rows]
+            out.append(", ".join(rows) + ");" + rest)
+        block = "values(".join(out)
+    else:
+        block = block.replace("fall_constraint", "@@").replace("rise_constraint", "fall_constraint") \
+            .replace("@@", "rise_constraint")
+    return text[:t0] + block + text[t1:]
+
+
+@pytest.mark.parametrize("how", ["halved", "swapped"])
+@pytest.mark.parametrize("cell", FLOP_CELLS)
+def test_damaged_setup_is_caught(cell, how):
+    text = LIB.read_text()
+    bad = _setup_damaged(text, cell, how)
+    assert bad != text
+    assert setup_errors(bad, cell), f"{cell}: {how} setup table not caught"
 
 
 # --------------------------------------------------------------------------

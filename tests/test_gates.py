@@ -76,3 +76,14 @@ def test_monte_carlo_bound_just_past(k, n, ok):
 @pytest.mark.parametrize("slack, ok", [(0.0, True), (0.001, True), (-0.001, False), (None, False)])
 def test_slack_just_past(slack, ok):
     assert B.slack_met(slack) is ok
+
+
+@pytest.mark.parametrize("measured,ok", [(0.2 * 1.1 + 0.004 - 1e-6, True), (0.2 * 1.1 + 0.004 + 1e-4, False),
+                                         (0.2 * 0.9 - 0.004 + 1e-6, True), (0.2 * 0.9 - 0.004 - 1e-4, False),
+                                         (0.0039, True), (0.0041, False)])
+def test_constraint_tolerance_just_past(measured, ok):
+    """The setup re-check's gate: 10 % of the table value plus 4 ps, each side
+    (and around a table value of zero)."""
+    from gates import within_abs
+    ref = 0.2 if measured > 0.01 else 0.0
+    assert within_abs(measured, ref, 0.10, 0.004) is ok
