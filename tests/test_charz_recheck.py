@@ -278,12 +278,12 @@ def setup_search(cell: str, clk: str, data: str, out: str, rising: bool,
         f"{{({tc + rc / 2}-soff+{rd / 2})*1e-9}} {v1})",
         f"CL {q} 0 5f", ".control",
         "alterparam soff=1.5", "reset", "tran 1p 9n 0 5p",
-        f"meas tran tref trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1",
+        f"meas tran tref trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1 td=4.5n",
         "set trefv = $&tref", f"set lo = {lo}", f"set hi = {hi}",
         f"repeat {steps}",
         "  let mid = ($lo + $hi) / 2", "  set midv = $&mid", "  alterparam soff = $midv",
         "  reset", "  tran 1p 9n 0 5p", "  let tq = 1",
-        f"  meas tran tq trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1",
+        f"  meas tran tq trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1 td=4.5n",
         f"  meas tran qend find v({q}) at=8.8n",
         f"  if tq <= 1.1 * $trefv & qend {'>' if rising else '<'} {vdd / 2}",
         "    set hi = $midv", "  else", "    set lo = $midv", "  end",
@@ -305,12 +305,13 @@ FLOP_CELLS = [c for c in SEQ_CELLS if parse(LIB.read_text()).one("cell", c).sub(
               and len(parse(LIB.read_text()).one("cell", c).sub("ff")) == 1]
 
 
-def setup_table(libtext: str, cell: str, group: str, i: int, j: int) -> tuple[float, float, float]:
-    """(table value, CLK slew, D slew) of the D pin's setup_rising ``group`` at [i][j]."""
+def setup_table(libtext: str, cell: str, group: str, i: int, j: int,
+                kind_: str = "setup_rising") -> tuple[float, float, float]:
+    """(table value, CLK slew, D slew) of the D pin's ``kind_`` ``group`` at [i][j]."""
     cg = parse(libtext).one("cell", cell)
     kind, clk, data = roles(cg)
     t = next(t for t in cg.one("pin", data).sub("timing")
-             if t.attrs.get("timing_type") == "setup_rising")
+             if t.attrs.get("timing_type") == kind_)
     g = t.one(group)
     return g.floats("values")[i][j], g.floats("index_1")[0][i], g.floats("index_2")[0][j]
 
@@ -318,33 +319,80 @@ def setup_table(libtext: str, cell: str, group: str, i: int, j: int) -> tuple[fl
 _SETUP: dict[tuple, float] = {}
 
 
-def setup_errors(libtext: str, cell: str) -> list[str]:
+def setup_errors(libtext: str, cell: str, kind_: str = "setup_rising") -> list[str]:
     cg = parse(libtext).one("cell", cell)
     kind, clk, data = roles(cg)
     out = next(p.args[0] for p in cg.sub("pin") if p.attrs.get("direction") == "output")
+    search = setup_search if kind_ == "setup_rising" else hold_search
     bad = []
     for group, i, j in SETUP_POINTS:
-        table, sc, sd = setup_table(libtext, cell, group, i, j)
-        key = (cell, group, i, j)
+        table, sc, sd = setup_table(libtext, cell, group, i, j, kind_)
+        key = (cell, kind_, group, i, j)
         if key not in _SETUP:
-            _SETUP[key] = setup_search(cell, clk, data, out, group == "rise_constraint", sc, sd)
+            _SETUP[key] = search(cell, clk, data, out, group == "rise_constraint", sc, sd)
         sim = _SETUP[key]
-        print(f"{cell} setup {group}[{i}][{j}]: searched {sim:.4f} ns, table {table:.4f} ns")
+        print(f"{cell} {kind_} {group}[{i}][{j}]: searched {sim:.4f} ns, table {table:.4f} ns")
         if not within_abs(sim, table, C_REL, C_ABS):
             bad.append(f"{group}[{i}][{j}]: searched {sim:.4f} ns, table {table:.4f} ns")
     return bad
 
 
+@pytest.mark.parametrize("kind_", ["setup_rising", "hold_rising"])
 @pytest.mark.parametrize("cell", FLOP_CELLS)
-def test_setup_re_searched(cell):
-    """Setup with D falling (both slews 0.5 ns) and D rising (both 1.5 ns)."""
-    assert setup_errors(LIB.read_text(), cell) == []
+def test_constraint_re_searched(cell, kind_):
+    """Setup and hold with D falling (both slews 0.5 ns) and D rising (both 1.5 ns)."""
+    assert setup_errors(LIB.read_text(), cell, kind_) == []
 
 
-def _setup_damaged(text: str, cell: str, how: str) -> str:
-    """The cell's setup_rising tables: halved, or rise and fall swapped."""
+def hold_search(cell: str, clk: str, data: str, out: str, d_rising: bool,
+                slew_c: float, slew_d: float, lo: float = -1.0, hi: float = 1.5,
+                steps: int = 12) -> float:
+    """Hold: D at v well before the edge (Q goes from !v to v), then back to
+    !v hoff after the edge's 50 % point; the smallest hoff at which Q still
+    reaches v within 1.1 x its time at a 1.5 ns hold and stays there.  D
+    rising after the edge: v = 0."""
+    vdd = CORNER.vdd
+    rc, rd = slew_c / 0.6, slew_d / 0.6
+    v = 0 if d_rising else 1
+    vv, nv = v * vdd, (1 - v) * vdd
+    tc = 5.0
+    c, d, q = clk.lower(), data.lower(), out.lower()
+    edge = "rise" if v else "fall"
+    lines = header(cell) + [
+        ".param hoff=1",
+        f"VC {c} 0 PWL(0 0 1n 0 {1 + rc}n {vdd} 2.5n {vdd} {2.5 + rc}n 0 {tc}n 0 {tc + rc}n {vdd} "
+        f"9n {vdd} {9 + rc}n 0)",
+        f"VD {d} 0 PWL(0 {nv} 3n {nv} 3.05n {vv} {{({tc + rc / 2}+hoff-{rd / 2})*1e-9}} {vv} "
+        f"{{({tc + rc / 2}+hoff+{rd / 2})*1e-9}} {nv})",
+        f"CL {q} 0 5f", ".control",
+        "alterparam hoff=1.5", "reset", "tran 1p 9n 0 5p",
+        f"meas tran tref trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1 td=4.5n",
+        "set trefv = $&tref", f"set lo = {lo}", f"set hi = {hi}",
+        f"repeat {steps}",
+        "  let mid = ($lo + $hi) / 2", "  set midv = $&mid", "  alterparam hoff = $midv",
+        "  reset", "  tran 1p 9n 0 5p", "  let tq = 1",
+        f"  meas tran tq trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1 td=4.5n",
+        f"  meas tran qend find v({q}) at=8.8n",
+        f"  if tq <= 1.1 * $trefv & qend {'>' if v else '<'} {vdd / 2}",
+        "    set hi = $midv", "  else", "    set lo = $midv", "  end",
+        "end", "echo HOLD_RESULT $hi", "quit", ".endc", ".end"]
+    WORK.mkdir(parents=True, exist_ok=True)
+    name = f"{cell}_hold_{'rise' if d_rising else 'fall'}_{slew_c:g}_{slew_d:g}"
+    cir = WORK / f"{name}.cir"
+    cir.write_text("\n".join(lines) + "\n")
+    r = ngspice.run(cir, WORK)
+    (WORK / f"{name}.log").write_text(r.stdout + r.stderr)
+    m = re.search(r"^HOLD_RESULT\s+([-+0-9.eE]+)\s*$", r.stdout, re.M)
+    assert m, f"{cell}: no hold found; see {WORK}/{name}.log"
+    h = float(m.group(1))
+    assert lo < h < hi, f"{cell}: hold search hit its bracket ({h} ns)"
+    return h
+
+
+def _setup_damaged(text: str, cell: str, how: str, kind_: str = "setup_rising") -> str:
+    """The cell's ``kind_`` tables: halved, or rise and fall swapped."""
     a = text.index(f'cell ("{cell}")')
-    t0 = text.index('timing_type : "setup_rising";', a)
+    t0 = text.index(f'timing_type : "{kind_}";', a)
     t1 = text.index("timing ()", t0)
     block = text[t0:t1]
     if how == "halved":
@@ -363,12 +411,29 @@ def _setup_damaged(text: str, cell: str, how: str) -> str:
 
 
 @pytest.mark.parametrize("how", ["halved", "swapped"])
+@pytest.mark.parametrize("kind_", ["setup_rising", "hold_rising"])
 @pytest.mark.parametrize("cell", FLOP_CELLS)
-def test_damaged_setup_is_caught(cell, how):
+def test_damaged_constraint_is_caught(cell, kind_, how):
     text = LIB.read_text()
-    bad = _setup_damaged(text, cell, how)
+    bad = _setup_damaged(text, cell, how, kind_)
     assert bad != text
-    assert setup_errors(bad, cell), f"{cell}: {how} setup table not caught"
+    assert setup_errors(bad, cell, kind_), f"{cell}: {how} {kind_} table not caught"
+
+
+@pytest.mark.parametrize("cell", FLOP_CELLS)
+def test_setup_given_as_hold_is_caught(cell):
+    """The setup tables written where the hold tables belong."""
+    text = LIB.read_text()
+    a = text.index(f'cell ("{cell}")')
+    s0 = text.index('timing_type : "setup_rising";', a)
+    s1 = text.index("timing ()", s0)
+    h0 = text.index('timing_type : "hold_rising";', a)
+    h1 = text.index("}\n        }", h0)
+    setup_tabs = text[s0:s1].split(";", 1)[1]
+    bad = text[:h0] + 'timing_type : "hold_rising";' + setup_tabs.rstrip().rstrip("}").rstrip() \
+        + text[h1:]
+    assert bad != text
+    assert setup_errors(bad, cell, "hold_rising"), f"{cell}: setup given as hold not caught"
 
 
 # --------------------------------------------------------------------------

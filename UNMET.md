@@ -21,7 +21,7 @@ meet yet, each with the value measured now and where it was measured.
 | lib-rtbuf-disable | 15 | rtbuf_2 three_state_disable arcs | present | absent | lib/*.lib |
 | lib-sbpass-arcs | 15 | sbpass_1 timing arcs | T0<->T1 and from C | none | lib/*.lib |
 | lib-bank-constraints | 15 | constraints per bit of a bank | measured per bit | bit 0's tables on all eight bits of cfgbank8_1 | lib/*.lib |
-| lib-recheck | 15 | independent re-check of every Liberty entry type | every type, damage cases | delay and output transition of every flop's and latch's edge arc, every flop's setup (D falling and rising, by a search of its own), one combinational arc per comb cell, the clock pin, input capacitances, every leakage state, cfglat_1's GATE beside dlxtp_1; no internal power, hold, latch or bank constraint, pulse width or three-state check | tests/test_charz_recheck.py, tests/test_leakage_recheck.py |
+| lib-recheck | 15 | independent re-check of every Liberty entry type | every type, damage cases | delay and output transition of every flop's and latch's edge arc, every flop's setup and hold (D falling and rising, by searches of its own; setup given as hold caught), one combinational arc per comb cell, the clock pin, input capacitances, every leakage state, cfglat_1's GATE beside dlxtp_1; no internal power, latch or bank constraint, pulse width or three-state check | tests/test_charz_recheck.py, tests/test_leakage_recheck.py |
 | fabric-area | 17 | fabric cells beside their kit alternatives | rmux4_1, lut2_1 <= 0.9x mux4_1; rtbuf_2 <= 1.0x ebufn_2+inv_1; sbpass_1 <= 1.0x two ebufn_1 | rmux4_1 1.24x, lut2_1 1.24x, rtbuf_2 0.92x, sbpass_1 1.06x | reports/area.md |
 | bank-area | 18 | configuration bank area per bit | <= 0.45x dlxtp_1 (6.75 um2) | cfgbank8_1 15.3 um2 (1.02x) | reports/area.md |
 | bank-strobe | 18 | write strobe capacitance per bit | <= 0.3x dlxtp_1 GATE | 0.40x | reports/area.md |
