@@ -136,19 +136,23 @@ to equal it digit for digit; `make characterise` regenerates everything.
 on a clean clone of HEAD with CI=true and an empty HOME, pinned to N CPUs
 with taskset, with the wall and CPU time of every test summed per file into
 `reports/ci-time.md` (a benchmark, not a test). Last measured (8-core
-machine; with 2 CPUs the other six carried layout experiments):
+machine, the other CPUs idle):
 
 | CPUs | commit | tests | wall | CPU |
 |---|---|---|---|---|
-| 2 | ec97783 | 783 passed | 26.0 min | 51.1 CPU-min |
+| 2 | 5dd0c4a | 860 passed | 28.8 min | 56.7 CPU-min |
 | 8 | 4c064c5 | 759 passed | 8.7 min | 53.7 CPU-min |
 
 Earlier: 605 tests in 15.7 min on 2 CPUs (038baed), before the reports
 were re-measured in CI (test_flops_report alone is 6.7 CPU-min); 142 minutes
 on two CPUs without finishing before one thread per ngspice (4c7eb9e). The
-largest items now, by CPU time: the Liberty spot checks (26 %), the flops
-report re-measured (13 %), the lut4_1 draft tests (9 %), the library
-sign-off (8 %), the independent re-checks (7 %) and the SER bench (6 %).
+largest items now, by CPU time: the Liberty spot checks (24 %), the flops
+report re-measured (12 %), the independent re-checks (11 %, with the new
+setup/hold searches and edge transitions), the lut4_1 draft tests (8 %), the
+library sign-off (8 %) and the SER bench (6 %). On 2 CPUs the margin to the
+30-minute budget is about a minute: the next cells need CPU taken out first
+(the lut4_1 draft's procedural routing, 52 s, runs in every CI; the flops
+report and the flop bench both measure dfxtp_1 at tt).
 
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
 `sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`; critical charge of every storage

@@ -4,49 +4,50 @@ Written by `make ci-time CPUS=N` (tests/ci_time.py): `.ci/run` on a clean clone 
 
 ## 2 CPUs
 
-Commit ec97783, 2026-12-17: exit 0, `783 passed in 1524.48s (0:25:24)`; **26.0 min wall, 51.1 CPU-min**.
+Commit 5dd0c4a, 2026-12-17: exit 0, `860 passed in 1693.84s (0:28:13)`; **28.8 min wall, 56.7 CPU-min**.
 
 | test file | tests | wall (summed, s) | CPU (s) | CPU share |
 |---|---|---|---|---|
-| tests/test_liberty.py | 35 | 780 | 776 | 25.7 % |
-| tests/test_flops_report.py | 10 | 400 | 399 | 13.2 % |
-| tests/test_lut4.py | 13 | 284 | 284 | 9.4 % |
-| tests/test_library.py | 157 | 251 | 249 | 8.2 % |
-| tests/test_charz_recheck.py | 33 | 205 | 204 | 6.8 % |
-| tests/test_ser.py | 40 | 190 | 189 | 6.3 % |
-| tests/test_mux_faults.py | 8 | 96 | 95 | 3.2 % |
-| tests/test_flops_montecarlo.py | 6 | 88 | 88 | 2.9 % |
-| tests/test_sdynff.py | 4 | 68 | 68 | 2.2 % |
-| tests/test_functional.py | 22 | 66 | 66 | 2.2 % |
-| tests/test_block.py | 21 | 66 | 65 | 2.2 % |
-| tests/test_dense.py | 23 | 65 | 64 | 2.1 % |
-| tests/test_flops_bench.py | 10 | 63 | 63 | 2.1 % |
-| tests/test_flops_sizing.py | 12 | 62 | 62 | 2.1 % |
-| tests/test_lef.py | 88 | 58 | 57 | 1.9 % |
-| tests/test_banks.py | 14 | 56 | 56 | 1.9 % |
-| tests/test_comb_faults.py | 7 | 51 | 51 | 1.7 % |
-| tests/test_comb_vectors.py | 11 | 43 | 43 | 1.4 % |
-| tests/test_signoff_drc.py | 7 | 40 | 39 | 1.3 % |
-| tests/test_ci_budget.py | 16 | 36 | 36 | 1.2 % |
-| tests/test_procedural_double.py | 18 | 19 | 19 | 0.6 % |
-| tests/test_passgate.py | 3 | 15 | 15 | 0.5 % |
-| tests/test_signoff_arrays.py | 10 | 8 | 7 | 0.2 % |
-| tests/test_planted_faults.py | 5 | 7 | 7 | 0.2 % |
-| tests/test_datasheet.py | 47 | 6 | 6 | 0.2 % |
-| tests/test_lclayout_flow.py | 9 | 5 | 5 | 0.2 % |
+| tests/test_liberty.py | 37 | 797 | 793 | 23.6 % |
+| tests/test_flops_report.py | 10 | 389 | 388 | 11.5 % |
+| tests/test_charz_recheck.py | 79 | 363 | 362 | 10.8 % |
+| tests/test_lut4.py | 13 | 262 | 262 | 7.8 % |
+| tests/test_library.py | 157 | 258 | 255 | 7.6 % |
+| tests/test_ser.py | 40 | 213 | 212 | 6.3 % |
+| tests/test_leakage_recheck.py | 21 | 134 | 133 | 4.0 % |
+| tests/test_mux_faults.py | 8 | 97 | 97 | 2.9 % |
+| tests/test_flops_montecarlo.py | 6 | 94 | 94 | 2.8 % |
+| tests/test_flops_sizing.py | 13 | 91 | 91 | 2.7 % |
+| tests/test_functional.py | 22 | 70 | 69 | 2.1 % |
+| tests/test_sdynff.py | 4 | 69 | 69 | 2.1 % |
+| tests/test_flops_bench.py | 10 | 66 | 66 | 1.9 % |
+| tests/test_dense.py | 23 | 64 | 63 | 1.9 % |
+| tests/test_lef.py | 88 | 62 | 62 | 1.8 % |
+| tests/test_block.py | 22 | 61 | 60 | 1.8 % |
+| tests/test_banks.py | 14 | 47 | 47 | 1.4 % |
+| tests/test_comb_vectors.py | 11 | 42 | 42 | 1.2 % |
+| tests/test_comb_faults.py | 7 | 40 | 40 | 1.2 % |
+| tests/test_signoff_drc.py | 7 | 37 | 36 | 1.1 % |
+| tests/test_passgate.py | 3 | 35 | 35 | 1.0 % |
+| tests/test_ci_budget.py | 16 | 31 | 31 | 0.9 % |
+| tests/test_procedural_double.py | 18 | 20 | 19 | 0.6 % |
+| tests/test_planted_faults.py | 5 | 9 | 9 | 0.3 % |
+| tests/test_signoff_arrays.py | 10 | 7 | 6 | 0.2 % |
+| tests/test_lclayout_flow.py | 9 | 6 | 6 | 0.2 % |
+| tests/test_datasheet.py | 47 | 5 | 5 | 0.2 % |
 | tests/test_signoff_extract_lvs.py | 9 | 3 | 3 | 0.1 % |
-| tests/test_unmet.py | 9 | 1 | 1 | 0.0 % |
 | tests/test_verilog_views.py | 30 | 1 | 1 | 0.0 % |
+| tests/test_unmet.py | 9 | 1 | 1 | 0.0 % |
+| tests/test_liberty_consistency.py | 14 | 0 | 0 | 0.0 % |
 | tests/test_signoff_cli.py | 2 | 0 | 0 | 0.0 % |
 | tests/test_cell_sources.py | 6 | 0 | 0 | 0.0 % |
-| tests/test_liberty_consistency.py | 14 | 0 | 0 | 0.0 % |
 | tests/test_area.py | 3 | 0 | 0 | 0.0 % |
 | tests/test_density.py | 19 | 0 | 0 | 0.0 % |
 | tests/test_signoff_xor.py | 5 | 0 | 0 | 0.0 % |
 | tests/test_storage_banks.py | 7 | 0 | 0 | 0.0 % |
 | tests/test_console_script.py | 2 | 0 | 0 | 0.0 % |
 | tests/test_mux_vectors.py | 9 | 0 | 0 | 0.0 % |
-| tests/test_gates.py | 21 | 0 | 0 | 0.0 % |
+| tests/test_gates.py | 27 | 0 | 0 | 0.0 % |
 | tests/test_block_spec.py | 12 | 0 | 0 | 0.0 % |
 | tests/test_tolerances.py | 3 | 0 | 0 | 0.0 % |
 | tests/test_charz_mirror.py | 3 | 0 | 0 | 0.0 % |
