@@ -10,11 +10,6 @@ from iris_weave.charz.flopbench import BenchError
 from iris_weave.layout.procedural import WN_MAX, WP_MAX
 
 
-pytestmark = pytest.mark.xdist_group("sizing")    # one worker: the start point evaluated once
-
-_PDP: dict[str, float] = {}
-
-
 @pytest.fixture(scope="module")
 def sch():
     return sizing.read_cdl("tgff_1")
@@ -64,8 +59,7 @@ def test_report_row_of_tgff_1_re_measured(sch, tmp_path):
     The other flops' rows are written by the same code and not re-simulated."""
     row = report_row(REPORT.read_text(), "tgff_1")
     o = sizing.Objective(sch, tmp_path)
-    now = _PDP["now"] if "now" in _PDP else o(sch.start())
-    _PDP["now"] = now
+    now = o(sch.start())
     opt = o(np.array([row["widths"][g] for g in sch.groups]))
     assert row_faults(row, now, opt) == []
     bad = dict(row, now=f"{float(row['now']) * 1.001:.4f}")
@@ -75,11 +69,8 @@ def test_report_row_of_tgff_1_re_measured(sch, tmp_path):
 def test_objective_repeatable_and_bad_sizing_worse(sch, tmp_path):
     x0 = sch.start()
     o = sizing.Objective(sch, tmp_path)
-    # two evaluations of the start point (one may be the report test's)
-    a = _PDP["now"] if "now" in _PDP else o(x0)
-    b = o(x0)
+    a, b = o(x0), o(x0)
     assert a == b and a > 0
-    _PDP["now"] = a
     # deliberately bad: strong feedback/keeper devices, weak forward path and output
     bad = x0.copy()
     allowed = sch.allowed()
