@@ -95,48 +95,50 @@ Commit 5daffc9, 2026-12-17: exit 0, `605 passed in 423.36s (0:07:03)`; **7.5 min
 
 ## 8 CPUs
 
-Commit 4c064c5, 2026-12-17: exit 0, `759 passed in 480.89s (0:08:00)`; **8.7 min wall, 53.7 CPU-min**.
+Commit d35ad23, 2026-12-17: exit 0, `860 passed in 482.34s (0:08:02)`; **8.5 min wall, 57.0 CPU-min**.
 
 | test file | tests | wall (summed, s) | CPU (s) | CPU share |
 |---|---|---|---|---|
-| tests/test_liberty.py | 35 | 809 | 744 | 23.7 % |
-| tests/test_flops_report.py | 10 | 450 | 404 | 12.9 % |
-| tests/test_library.py | 157 | 327 | 308 | 9.8 % |
-| tests/test_lut4.py | 13 | 309 | 284 | 9.0 % |
-| tests/test_ser.py | 40 | 211 | 189 | 6.0 % |
-| tests/test_charz_recheck.py | 32 | 191 | 180 | 5.7 % |
-| tests/test_banks.py | 14 | 167 | 154 | 4.9 % |
-| tests/test_mux_faults.py | 8 | 119 | 109 | 3.5 % |
-| tests/test_flops_montecarlo.py | 6 | 104 | 93 | 3.0 % |
-| tests/test_lef.py | 88 | 80 | 80 | 2.6 % |
-| tests/test_functional.py | 22 | 73 | 68 | 2.2 % |
-| tests/test_block.py | 21 | 83 | 67 | 2.1 % |
-| tests/test_sdynff.py | 4 | 71 | 67 | 2.1 % |
-| tests/test_flops_sizing.py | 12 | 73 | 66 | 2.1 % |
-| tests/test_flops_bench.py | 10 | 75 | 66 | 2.1 % |
-| tests/test_comb_faults.py | 7 | 59 | 53 | 1.7 % |
-| tests/test_comb_vectors.py | 11 | 50 | 45 | 1.4 % |
-| tests/test_passgate.py | 3 | 43 | 38 | 1.2 % |
-| tests/test_signoff_drc.py | 7 | 39 | 37 | 1.2 % |
-| tests/test_ci_budget.py | 16 | 37 | 35 | 1.1 % |
-| tests/test_procedural_double.py | 18 | 25 | 21 | 0.7 % |
-| tests/test_signoff_arrays.py | 10 | 10 | 8 | 0.2 % |
-| tests/test_lclayout_flow.py | 9 | 8 | 7 | 0.2 % |
-| tests/test_planted_faults.py | 5 | 7 | 6 | 0.2 % |
-| tests/test_datasheet.py | 47 | 5 | 4 | 0.1 % |
+| tests/test_liberty.py | 37 | 758 | 754 | 22.5 % |
+| tests/test_flops_report.py | 10 | 388 | 385 | 11.5 % |
+| tests/test_charz_recheck.py | 79 | 314 | 312 | 9.3 % |
+| tests/test_lut4.py | 13 | 266 | 264 | 7.9 % |
+| tests/test_library.py | 157 | 267 | 263 | 7.8 % |
+| tests/test_ser.py | 40 | 179 | 178 | 5.3 % |
+| tests/test_banks.py | 14 | 129 | 128 | 3.8 % |
+| tests/test_leakage_recheck.py | 21 | 119 | 118 | 3.5 % |
+| tests/test_mux_faults.py | 8 | 101 | 101 | 3.0 % |
+| tests/test_flops_montecarlo.py | 6 | 90 | 90 | 2.7 % |
+| tests/test_flops_sizing.py | 13 | 87 | 86 | 2.6 % |
+| tests/test_lef.py | 88 | 73 | 78 | 2.3 % |
+| tests/test_dense.py | 23 | 70 | 70 | 2.1 % |
+| tests/test_block.py | 22 | 71 | 67 | 2.0 % |
+| tests/test_flops_bench.py | 10 | 66 | 65 | 1.9 % |
+| tests/test_sdynff.py | 4 | 66 | 65 | 1.9 % |
+| tests/test_functional.py | 22 | 65 | 64 | 1.9 % |
+| tests/test_comb_faults.py | 7 | 52 | 51 | 1.5 % |
+| tests/test_comb_vectors.py | 11 | 44 | 44 | 1.3 % |
+| tests/test_signoff_drc.py | 7 | 39 | 38 | 1.1 % |
+| tests/test_passgate.py | 3 | 39 | 38 | 1.1 % |
+| tests/test_ci_budget.py | 16 | 33 | 33 | 1.0 % |
+| tests/test_procedural_double.py | 18 | 20 | 19 | 0.6 % |
+| tests/test_planted_faults.py | 5 | 15 | 15 | 0.4 % |
+| tests/test_datasheet.py | 47 | 11 | 10 | 0.3 % |
+| tests/test_signoff_arrays.py | 10 | 7 | 7 | 0.2 % |
+| tests/test_lclayout_flow.py | 9 | 6 | 6 | 0.2 % |
 | tests/test_signoff_extract_lvs.py | 9 | 3 | 3 | 0.1 % |
 | tests/test_unmet.py | 9 | 1 | 1 | 0.0 % |
 | tests/test_verilog_views.py | 30 | 1 | 1 | 0.0 % |
-| tests/test_area.py | 3 | 1 | 1 | 0.0 % |
-| tests/test_signoff_cli.py | 2 | 1 | 0 | 0.0 % |
-| tests/test_density.py | 19 | 0 | 0 | 0.0 % |
+| tests/test_signoff_cli.py | 2 | 0 | 0 | 0.0 % |
+| tests/test_area.py | 3 | 0 | 0 | 0.0 % |
 | tests/test_liberty_consistency.py | 14 | 0 | 0 | 0.0 % |
-| tests/test_storage_banks.py | 7 | 0 | 0 | 0.0 % |
-| tests/test_signoff_xor.py | 5 | 0 | 0 | 0.0 % |
 | tests/test_cell_sources.py | 6 | 0 | 0 | 0.0 % |
+| tests/test_density.py | 19 | 0 | 0 | 0.0 % |
+| tests/test_signoff_xor.py | 5 | 0 | 0 | 0.0 % |
+| tests/test_storage_banks.py | 7 | 0 | 0 | 0.0 % |
 | tests/test_console_script.py | 2 | 0 | 0 | 0.0 % |
 | tests/test_mux_vectors.py | 9 | 0 | 0 | 0.0 % |
-| tests/test_gates.py | 21 | 0 | 0 | 0.0 % |
+| tests/test_gates.py | 27 | 0 | 0 | 0.0 % |
 | tests/test_block_spec.py | 12 | 0 | 0 | 0.0 % |
 | tests/test_tolerances.py | 3 | 0 | 0 | 0.0 % |
 | tests/test_charz_mirror.py | 3 | 0 | 0 | 0.0 % |
