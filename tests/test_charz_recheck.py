@@ -261,44 +261,56 @@ C_REL, C_ABS = 0.10, 0.004           # ns: the two searches' resolutions and mor
 SETUP_POINTS = [("fall_constraint", 1, 1), ("rise_constraint", 2, 2)]
 
 
-def setup_search(cell: str, clk: str, data: str, out: str, rising: bool,
-                 slew_c: float, slew_d: float, lo: float = -1.0, hi: float = 1.5,
-                 steps: int = 12) -> float:
+def constraint_search(cell: str, clk: str, data: str, out: str, kind_: str, d_rising: bool,
+                      slew_c: float, slew_d: float, lo: float = -1.0, hi: float = 1.5,
+                      steps: int = 12) -> float:
+    """The smallest offset (ns) that passes, found by bisection inside one
+    ngspice run.  Setup: D makes its move (rising: 0 -> 1) ``off`` before the
+    clock edge's 50 % point and Q must take the new value.  Hold: D at v well
+    before the edge (Q goes from !v to v), then back to !v ``off`` after the
+    edge (D rising back: v = 0), and Q must keep v.  Pass: Q crosses 50 %
+    after the edge no later than 1.1 x its time at a 1.5 ns offset and ends
+    at the value it must hold."""
     vdd = CORNER.vdd
     rc, rd = slew_c / 0.6, slew_d / 0.6
-    v0, v1 = (0, vdd) if rising else (vdd, 0)
-    tc = 5.0
+    tc, t50 = 5.0, 5.0 + rc / 2
     c, d, q = clk.lower(), data.lower(), out.lower()
-    edge = "rise" if rising else "fall"
+    if kind_ == "setup_rising":
+        v = int(d_rising)
+        a, b = (1 - v) * vdd, v * vdd
+        vd = f"0 {a} {{({t50}-off-{rd / 2})*1e-9}} {a} {{({t50}-off+{rd / 2})*1e-9}} {b}"
+    else:
+        v = 0 if d_rising else 1
+        a, b = (1 - v) * vdd, v * vdd
+        vd = (f"0 {a} 3n {a} 3.05n {b} {{({t50}+off-{rd / 2})*1e-9}} {b} "
+              f"{{({t50}+off+{rd / 2})*1e-9}} {a}")
+    edge = "rise" if v else "fall"
+    meas = f"trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1 td=4.5n"
     lines = header(cell) + [
-        ".param soff=1",
+        ".param off=1",
         f"VC {c} 0 PWL(0 0 1n 0 {1 + rc}n {vdd} 2.5n {vdd} {2.5 + rc}n 0 {tc}n 0 {tc + rc}n {vdd} "
         f"9n {vdd} {9 + rc}n 0)",
-        f"VD {d} 0 PWL(0 {v0} {{({tc + rc / 2}-soff-{rd / 2})*1e-9}} {v0} "
-        f"{{({tc + rc / 2}-soff+{rd / 2})*1e-9}} {v1})",
-        f"CL {q} 0 5f", ".control",
-        "alterparam soff=1.5", "reset", "tran 1p 9n 0 5p",
-        f"meas tran tref trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1 td=4.5n",
+        f"VD {d} 0 PWL({vd})", f"CL {q} 0 5f", ".control",
+        "alterparam off=1.5", "reset", "tran 1p 9n 0 5p", f"meas tran tref {meas}",
         "set trefv = $&tref", f"set lo = {lo}", f"set hi = {hi}",
         f"repeat {steps}",
-        "  let mid = ($lo + $hi) / 2", "  set midv = $&mid", "  alterparam soff = $midv",
-        "  reset", "  tran 1p 9n 0 5p", "  let tq = 1",
-        f"  meas tran tq trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1 td=4.5n",
+        "  let mid = ($lo + $hi) / 2", "  set midv = $&mid", "  alterparam off = $midv",
+        "  reset", "  tran 1p 9n 0 5p", "  let tq = 1", f"  meas tran tq {meas}",
         f"  meas tran qend find v({q}) at=8.8n",
-        f"  if tq <= 1.1 * $trefv & qend {'>' if rising else '<'} {vdd / 2}",
+        f"  if tq <= 1.1 * $trefv & qend {'>' if v else '<'} {vdd / 2}",
         "    set hi = $midv", "  else", "    set lo = $midv", "  end",
-        "end", "echo SETUP_RESULT $hi", "quit", ".endc", ".end"]
+        "end", "echo SEARCH_RESULT $hi", "quit", ".endc", ".end"]
     WORK.mkdir(parents=True, exist_ok=True)
-    name = f"{cell}_setup_{edge}_{slew_c:g}_{slew_d:g}"
+    name = f"{cell}_{kind_}_{'rise' if d_rising else 'fall'}_{slew_c:g}_{slew_d:g}"
     cir = WORK / f"{name}.cir"
     cir.write_text("\n".join(lines) + "\n")
     r = ngspice.run(cir, WORK)
     (WORK / f"{name}.log").write_text(r.stdout + r.stderr)
-    m = re.search(r"^SETUP_RESULT\s+([-+0-9.eE]+)\s*$", r.stdout, re.M)
-    assert m, f"{cell}: no setup found; see {WORK}/{name}.log"
-    s = float(m.group(1))
-    assert lo < s < hi, f"{cell}: setup search hit its bracket ({s} ns)"
-    return s
+    m = re.search(r"^SEARCH_RESULT\s+([-+0-9.eE]+)\s*$", r.stdout, re.M)
+    assert m, f"{cell}: no {kind_} found; see {WORK}/{name}.log"
+    x = float(m.group(1))
+    assert lo < x < hi, f"{cell}: {kind_} search hit its bracket ({x} ns)"
+    return x
 
 
 FLOP_CELLS = [c for c in SEQ_CELLS if parse(LIB.read_text()).one("cell", c).sub("ff")
@@ -323,13 +335,13 @@ def setup_errors(libtext: str, cell: str, kind_: str = "setup_rising") -> list[s
     cg = parse(libtext).one("cell", cell)
     kind, clk, data = roles(cg)
     out = next(p.args[0] for p in cg.sub("pin") if p.attrs.get("direction") == "output")
-    search = setup_search if kind_ == "setup_rising" else hold_search
     bad = []
     for group, i, j in SETUP_POINTS:
         table, sc, sd = setup_table(libtext, cell, group, i, j, kind_)
         key = (cell, kind_, group, i, j)
         if key not in _SETUP:
-            _SETUP[key] = search(cell, clk, data, out, group == "rise_constraint", sc, sd)
+            _SETUP[key] = constraint_search(cell, clk, data, out, kind_,
+                                            group == "rise_constraint", sc, sd)
         sim = _SETUP[key]
         print(f"{cell} {kind_} {group}[{i}][{j}]: searched {sim:.4f} ns, table {table:.4f} ns")
         if not within_abs(sim, table, C_REL, C_ABS):
@@ -342,51 +354,6 @@ def setup_errors(libtext: str, cell: str, kind_: str = "setup_rising") -> list[s
 def test_constraint_re_searched(cell, kind_):
     """Setup and hold with D falling (both slews 0.5 ns) and D rising (both 1.5 ns)."""
     assert setup_errors(LIB.read_text(), cell, kind_) == []
-
-
-def hold_search(cell: str, clk: str, data: str, out: str, d_rising: bool,
-                slew_c: float, slew_d: float, lo: float = -1.0, hi: float = 1.5,
-                steps: int = 12) -> float:
-    """Hold: D at v well before the edge (Q goes from !v to v), then back to
-    !v hoff after the edge's 50 % point; the smallest hoff at which Q still
-    reaches v within 1.1 x its time at a 1.5 ns hold and stays there.  D
-    rising after the edge: v = 0."""
-    vdd = CORNER.vdd
-    rc, rd = slew_c / 0.6, slew_d / 0.6
-    v = 0 if d_rising else 1
-    vv, nv = v * vdd, (1 - v) * vdd
-    tc = 5.0
-    c, d, q = clk.lower(), data.lower(), out.lower()
-    edge = "rise" if v else "fall"
-    lines = header(cell) + [
-        ".param hoff=1",
-        f"VC {c} 0 PWL(0 0 1n 0 {1 + rc}n {vdd} 2.5n {vdd} {2.5 + rc}n 0 {tc}n 0 {tc + rc}n {vdd} "
-        f"9n {vdd} {9 + rc}n 0)",
-        f"VD {d} 0 PWL(0 {nv} 3n {nv} 3.05n {vv} {{({tc + rc / 2}+hoff-{rd / 2})*1e-9}} {vv} "
-        f"{{({tc + rc / 2}+hoff+{rd / 2})*1e-9}} {nv})",
-        f"CL {q} 0 5f", ".control",
-        "alterparam hoff=1.5", "reset", "tran 1p 9n 0 5p",
-        f"meas tran tref trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1 td=4.5n",
-        "set trefv = $&tref", f"set lo = {lo}", f"set hi = {hi}",
-        f"repeat {steps}",
-        "  let mid = ($lo + $hi) / 2", "  set midv = $&mid", "  alterparam hoff = $midv",
-        "  reset", "  tran 1p 9n 0 5p", "  let tq = 1",
-        f"  meas tran tq trig v({c}) val={vdd / 2} rise=2 targ v({q}) val={vdd / 2} {edge}=1 td=4.5n",
-        f"  meas tran qend find v({q}) at=8.8n",
-        f"  if tq <= 1.1 * $trefv & qend {'>' if v else '<'} {vdd / 2}",
-        "    set hi = $midv", "  else", "    set lo = $midv", "  end",
-        "end", "echo HOLD_RESULT $hi", "quit", ".endc", ".end"]
-    WORK.mkdir(parents=True, exist_ok=True)
-    name = f"{cell}_hold_{'rise' if d_rising else 'fall'}_{slew_c:g}_{slew_d:g}"
-    cir = WORK / f"{name}.cir"
-    cir.write_text("\n".join(lines) + "\n")
-    r = ngspice.run(cir, WORK)
-    (WORK / f"{name}.log").write_text(r.stdout + r.stderr)
-    m = re.search(r"^HOLD_RESULT\s+([-+0-9.eE]+)\s*$", r.stdout, re.M)
-    assert m, f"{cell}: no hold found; see {WORK}/{name}.log"
-    h = float(m.group(1))
-    assert lo < h < hi, f"{cell}: hold search hit its bracket ({h} ns)"
-    return h
 
 
 def _setup_damaged(text: str, cell: str, how: str, kind_: str = "setup_rising") -> str:
