@@ -141,7 +141,7 @@ machine, the other CPUs idle):
 | CPUs | commit | tests | wall | CPU |
 |---|---|---|---|---|
 | 2 | 5dd0c4a | 860 passed | 28.8 min | 56.7 CPU-min |
-| 8 | d35ad23 | 860 passed | 8.5 min | 57.0 CPU-min |
+| 8 | 9a1efcd | 860 passed | 8.3 min | 55.9 CPU-min |
 
 Earlier: 605 tests in 15.7 min on 2 CPUs (038baed), before the reports
 were re-measured in CI (test_flops_report alone is 6.7 CPU-min); 142 minutes

@@ -95,50 +95,50 @@ Commit 5daffc9, 2026-12-17: exit 0, `605 passed in 423.36s (0:07:03)`; **7.5 min
 
 ## 8 CPUs
 
-Commit d35ad23, 2026-12-17: exit 0, `860 passed in 482.34s (0:08:02)`; **8.5 min wall, 57.0 CPU-min**.
+Commit 9a1efcd, 2026-12-17: exit 0, `860 passed in 471.75s (0:07:51)`; **8.3 min wall, 55.9 CPU-min**.
 
 | test file | tests | wall (summed, s) | CPU (s) | CPU share |
 |---|---|---|---|---|
-| tests/test_liberty.py | 37 | 758 | 754 | 22.5 % |
-| tests/test_flops_report.py | 10 | 388 | 385 | 11.5 % |
-| tests/test_charz_recheck.py | 79 | 314 | 312 | 9.3 % |
-| tests/test_lut4.py | 13 | 266 | 264 | 7.9 % |
-| tests/test_library.py | 157 | 267 | 263 | 7.8 % |
-| tests/test_ser.py | 40 | 179 | 178 | 5.3 % |
-| tests/test_banks.py | 14 | 129 | 128 | 3.8 % |
-| tests/test_leakage_recheck.py | 21 | 119 | 118 | 3.5 % |
-| tests/test_mux_faults.py | 8 | 101 | 101 | 3.0 % |
+| tests/test_liberty.py | 37 | 728 | 724 | 22.0 % |
+| tests/test_flops_report.py | 10 | 404 | 399 | 12.1 % |
+| tests/test_charz_recheck.py | 79 | 308 | 306 | 9.3 % |
+| tests/test_lut4.py | 13 | 257 | 255 | 7.8 % |
+| tests/test_library.py | 157 | 253 | 250 | 7.6 % |
+| tests/test_ser.py | 40 | 176 | 174 | 5.3 % |
+| tests/test_banks.py | 14 | 119 | 118 | 3.6 % |
+| tests/test_leakage_recheck.py | 21 | 117 | 116 | 3.5 % |
+| tests/test_mux_faults.py | 8 | 98 | 98 | 3.0 % |
 | tests/test_flops_montecarlo.py | 6 | 90 | 90 | 2.7 % |
-| tests/test_flops_sizing.py | 13 | 87 | 86 | 2.6 % |
-| tests/test_lef.py | 88 | 73 | 78 | 2.3 % |
-| tests/test_dense.py | 23 | 70 | 70 | 2.1 % |
-| tests/test_block.py | 22 | 71 | 67 | 2.0 % |
-| tests/test_flops_bench.py | 10 | 66 | 65 | 1.9 % |
-| tests/test_sdynff.py | 4 | 66 | 65 | 1.9 % |
-| tests/test_functional.py | 22 | 65 | 64 | 1.9 % |
-| tests/test_comb_faults.py | 7 | 52 | 51 | 1.5 % |
-| tests/test_comb_vectors.py | 11 | 44 | 44 | 1.3 % |
-| tests/test_signoff_drc.py | 7 | 39 | 38 | 1.1 % |
-| tests/test_passgate.py | 3 | 39 | 38 | 1.1 % |
-| tests/test_ci_budget.py | 16 | 33 | 33 | 1.0 % |
-| tests/test_procedural_double.py | 18 | 20 | 19 | 0.6 % |
-| tests/test_planted_faults.py | 5 | 15 | 15 | 0.4 % |
-| tests/test_datasheet.py | 47 | 11 | 10 | 0.3 % |
+| tests/test_flops_sizing.py | 13 | 88 | 87 | 2.7 % |
+| tests/test_lef.py | 88 | 76 | 81 | 2.5 % |
+| tests/test_dense.py | 23 | 72 | 71 | 2.2 % |
+| tests/test_flops_bench.py | 10 | 71 | 70 | 2.1 % |
+| tests/test_functional.py | 22 | 69 | 68 | 2.1 % |
+| tests/test_sdynff.py | 4 | 64 | 64 | 2.0 % |
+| tests/test_block.py | 22 | 67 | 62 | 1.9 % |
+| tests/test_comb_vectors.py | 11 | 46 | 46 | 1.4 % |
+| tests/test_comb_faults.py | 7 | 44 | 44 | 1.3 % |
+| tests/test_passgate.py | 3 | 37 | 36 | 1.1 % |
+| tests/test_signoff_drc.py | 7 | 35 | 35 | 1.0 % |
+| tests/test_ci_budget.py | 16 | 33 | 32 | 1.0 % |
+| tests/test_procedural_double.py | 18 | 19 | 18 | 0.6 % |
+| tests/test_planted_faults.py | 5 | 13 | 13 | 0.4 % |
+| tests/test_datasheet.py | 47 | 11 | 11 | 0.3 % |
 | tests/test_signoff_arrays.py | 10 | 7 | 7 | 0.2 % |
-| tests/test_lclayout_flow.py | 9 | 6 | 6 | 0.2 % |
+| tests/test_lclayout_flow.py | 9 | 5 | 6 | 0.2 % |
 | tests/test_signoff_extract_lvs.py | 9 | 3 | 3 | 0.1 % |
 | tests/test_unmet.py | 9 | 1 | 1 | 0.0 % |
 | tests/test_verilog_views.py | 30 | 1 | 1 | 0.0 % |
-| tests/test_signoff_cli.py | 2 | 0 | 0 | 0.0 % |
-| tests/test_area.py | 3 | 0 | 0 | 0.0 % |
-| tests/test_liberty_consistency.py | 14 | 0 | 0 | 0.0 % |
 | tests/test_cell_sources.py | 6 | 0 | 0 | 0.0 % |
+| tests/test_signoff_cli.py | 2 | 0 | 0 | 0.0 % |
+| tests/test_liberty_consistency.py | 14 | 0 | 0 | 0.0 % |
+| tests/test_area.py | 3 | 0 | 0 | 0.0 % |
 | tests/test_density.py | 19 | 0 | 0 | 0.0 % |
-| tests/test_signoff_xor.py | 5 | 0 | 0 | 0.0 % |
 | tests/test_storage_banks.py | 7 | 0 | 0 | 0.0 % |
+| tests/test_signoff_xor.py | 5 | 0 | 0 | 0.0 % |
 | tests/test_console_script.py | 2 | 0 | 0 | 0.0 % |
-| tests/test_mux_vectors.py | 9 | 0 | 0 | 0.0 % |
 | tests/test_gates.py | 27 | 0 | 0 | 0.0 % |
+| tests/test_mux_vectors.py | 9 | 0 | 0 | 0.0 % |
 | tests/test_block_spec.py | 12 | 0 | 0 | 0.0 % |
 | tests/test_tolerances.py | 3 | 0 | 0 | 0.0 % |
 | tests/test_charz_mirror.py | 3 | 0 | 0 | 0.0 % |
