@@ -99,6 +99,7 @@ RULES: dict[str, float] = {
     "licon.7": 0.12,       # tap enclosure of licon, one of two adjacent sides
     "licon.8": 0.05,       # poly enclosure of licon
     "licon.8a": 0.08,      # poly enclosure of licon, one of two opposite sides
+    "licon.9": 0.11,       # poly licon to psdm spacing (to p-diffusion: licon.9 + psd.5a)
     "licon.11": 0.055,     # licon on diff to gate spacing
     "licon.11a": 0.05,     # licon on diff to gate spacing, standard-cell gates (areaid.standardc)
     "licon.14": 0.19,      # poly licon to diff spacing
@@ -132,6 +133,7 @@ RULES: dict[str, float] = {
     # implants
     "nsd.1": 0.38,         # width
     "nsd.5a": 0.125,       # enclosure of diff
+    "psd.5a": 0.125,       # psdm enclosure of diff
     "hvtp.1": 0.38,
 }
 

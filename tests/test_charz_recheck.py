@@ -258,7 +258,7 @@ def test_damaged_transition_is_caught(cell, whole):
 # 1.5 ns setup and ends at the new value; 12 halvings of -1..1.5 ns (0.6 ps)
 # --------------------------------------------------------------------------
 C_REL, C_ABS = 0.10, 0.004           # ns: the two searches' resolutions and more
-SETUP_POINTS = [("fall_constraint", 1, 1), ("rise_constraint", 2, 2)]
+CONSTRAINT_POINTS = [("fall_constraint", 1, 1), ("rise_constraint", 2, 2)]
 
 
 def constraint_search(cell: str, clk: str, data: str, out: str, kind_: str, d_rising: bool,
@@ -317,7 +317,7 @@ FLOP_CELLS = [c for c in SEQ_CELLS if parse(LIB.read_text()).one("cell", c).sub(
               and len(parse(LIB.read_text()).one("cell", c).sub("ff")) == 1]
 
 
-def setup_table(libtext: str, cell: str, group: str, i: int, j: int,
+def constraint_table(libtext: str, cell: str, group: str, i: int, j: int,
                 kind_: str = "setup_rising") -> tuple[float, float, float]:
     """(table value, CLK slew, D slew) of the D pin's ``kind_`` ``group`` at [i][j]."""
     cg = parse(libtext).one("cell", cell)
@@ -328,21 +328,21 @@ def setup_table(libtext: str, cell: str, group: str, i: int, j: int,
     return g.floats("values")[i][j], g.floats("index_1")[0][i], g.floats("index_2")[0][j]
 
 
-_SETUP: dict[tuple, float] = {}
+_CONSTRAINT: dict[tuple, float] = {}
 
 
-def setup_errors(libtext: str, cell: str, kind_: str = "setup_rising") -> list[str]:
+def constraint_errors(libtext: str, cell: str, kind_: str = "setup_rising") -> list[str]:
     cg = parse(libtext).one("cell", cell)
     kind, clk, data = roles(cg)
     out = next(p.args[0] for p in cg.sub("pin") if p.attrs.get("direction") == "output")
     bad = []
-    for group, i, j in SETUP_POINTS:
-        table, sc, sd = setup_table(libtext, cell, group, i, j, kind_)
+    for group, i, j in CONSTRAINT_POINTS:
+        table, sc, sd = constraint_table(libtext, cell, group, i, j, kind_)
         key = (cell, kind_, group, i, j)
-        if key not in _SETUP:
-            _SETUP[key] = constraint_search(cell, clk, data, out, kind_,
+        if key not in _CONSTRAINT:
+            _CONSTRAINT[key] = constraint_search(cell, clk, data, out, kind_,
                                             group == "rise_constraint", sc, sd)
-        sim = _SETUP[key]
+        sim = _CONSTRAINT[key]
         print(f"{cell} {kind_} {group}[{i}][{j}]: searched {sim:.4f} ns, table {table:.4f} ns")
         if not within_abs(sim, table, C_REL, C_ABS):
             bad.append(f"{group}[{i}][{j}]: searched {sim:.4f} ns, table {table:.4f} ns")
@@ -353,10 +353,10 @@ def setup_errors(libtext: str, cell: str, kind_: str = "setup_rising") -> list[s
 @pytest.mark.parametrize("cell", FLOP_CELLS)
 def test_constraint_re_searched(cell, kind_):
     """Setup and hold with D falling (both slews 0.5 ns) and D rising (both 1.5 ns)."""
-    assert setup_errors(LIB.read_text(), cell, kind_) == []
+    assert constraint_errors(LIB.read_text(), cell, kind_) == []
 
 
-def _setup_damaged(text: str, cell: str, how: str, kind_: str = "setup_rising") -> str:
+def _constraint_damaged(text: str, cell: str, how: str, kind_: str = "setup_rising") -> str:
     """The cell's ``kind_`` tables: halved, or rise and fall swapped."""
     a = text.index(f'cell ("{cell}")')
     t0 = text.index(f'timing_type : "{kind_}";', a)
@@ -382,9 +382,9 @@ def _setup_damaged(text: str, cell: str, how: str, kind_: str = "setup_rising") 
 @pytest.mark.parametrize("cell", FLOP_CELLS)
 def test_damaged_constraint_is_caught(cell, kind_, how):
     text = LIB.read_text()
-    bad = _setup_damaged(text, cell, how, kind_)
+    bad = _constraint_damaged(text, cell, how, kind_)
     assert bad != text
-    assert setup_errors(bad, cell, kind_), f"{cell}: {how} {kind_} table not caught"
+    assert constraint_errors(bad, cell, kind_), f"{cell}: {how} {kind_} table not caught"
 
 
 @pytest.mark.parametrize("cell", FLOP_CELLS)
@@ -400,7 +400,7 @@ def test_setup_given_as_hold_is_caught(cell):
     bad = text[:h0] + 'timing_type : "hold_rising";' + setup_tabs.rstrip().rstrip("}").rstrip() \
         + text[h1:]
     assert bad != text
-    assert setup_errors(bad, cell, "hold_rising"), f"{cell}: setup given as hold not caught"
+    assert constraint_errors(bad, cell, "hold_rising"), f"{cell}: setup given as hold not caught"
 
 
 # --------------------------------------------------------------------------

@@ -62,7 +62,7 @@ def run_leakage(cells: list[str] | None = None, corners: list[str] | None = None
     cells = cells or paths.all_cells()
     corners = corners or list(tech.CORNERS)
     todo = [(c, k) for k in corners for c in cells]
-    with ThreadPoolExecutor(max_workers=4) as ex:
+    with ThreadPoolExecutor(max_workers=len(todo)) as ex:     # bench.slots() bounds ngspice
         res = dict(zip(todo, ex.map(lambda ck: ch.leakage_only(*ck), todo)))
     for k in corners:
         path = liberty.lib_path(k)

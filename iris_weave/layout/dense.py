@@ -16,28 +16,28 @@ hd site; stacked gates share uncontacted diffusion at the minimum poly pitch
 the pfet is one poly strip; a split gate (different nets, or one device) is
 cut in the band between the diffusions, each part with its own poly contact.
 
-Wiring is routed, not drawn by hand: a negotiated-congestion router
-(PathFinder) on a grid of li1 nodes (every column, six levels: the n-contact
-level, three levels in the band between the diffusions, the p-contact level
-and one above the p-contacts) and, dearer, met1 nodes on three horizontal
-levels joined to li1 by mcons.  Every shape a route may use is a resource
-with its rectangle; two resources conflict when their shapes break the
-spacing rule of their layer (li.3, ct.2, m1.2, poly.2), so a routed cell is
-spacing-clean by construction and DRC checks the rest.  Poly contacts are
-part of the search: each gate part offers contacts at the band levels it can
-reach (split gates: the n part low, the p part high), and a route that ends
-on one claims its li1 pad and its poly pad.
+Wiring is routed, not drawn by hand, by a negotiated-congestion router
+(PathFinder) on a fine grid (STEP along x, YSTEP along y): li1 nodes over the
+whole row, poly nodes in the band between the diffusions, met1 nodes on three
+levels joined to li1 by mcons.  Every shape a route may use is a resource with
+its rectangle; two resources of different nets conflict when their shapes
+break the spacing rule of their layer (li.3, poly.2, licon.2, ct.2, m1.2;
+corners by their Euclidean distance), so a routed cell is spacing-clean by
+construction and DRC checks the rest.  Poly contacts are vias between poly
+and li1 wherever licon.14 and licon.9 allow them; a gate is reached at the end
+of its fixed poly over the diffusion.  The routes are stored in the layout
+source (``wiring``) and checked, not routed again, when the cell is drawn.
 """
 from __future__ import annotations
 
 import heapq
-import os
 import itertools
 import json
 import random
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
+import gdstk
 import numpy as np
 
 from .. import tech
@@ -71,18 +71,18 @@ NPC_ENC = R["licon.15"]
 ND0 = T.ndiff_bottom                                                 # 0.235
 LI_RAIL_TOP = T.rail_li_width / 2                                    # li1 rail edge (0.085)
 Y_NCON = tech.snap(LI_RAIL_TOP + R["li.3"] + R["li.5"] + LICON / 2)  # 0.42
-Y_PCON = tech.snap(T.height - (Y_NCON + 0.04))                       # 2.26: licon 0.06 in the diff
+Y_PCON = tech.snap(T.height - (Y_NCON + R["licon.5a"]))              # 2.26: licon 0.06 in the diff
 PD1 = tech.snap(Y_PCON + LICON / 2 + R["licon.5c"])                  # 2.405
 Y_GCON = tech.snap(ND0 + R["licon.5c"] + LICON / 2)                  # 0.38: VGND contacts
 WN_MAX, WP_MAX = 0.42, 0.64
-M1_YS = (0.93, 1.45, 1.93)
+M1_YS = (0.93, 1.45, 1.93)          # met1 levels (m1.2 from the rails); snapped to li1 levels
 # npc at a cell's side: the kit's cells that reach their side with npc do so
 # between NPC_EDGE[0] and NPC_EDGE[1]; a poly contact whose npc would come
 # within npc.2 of the side sits at Y_EDGE_PC and its npc runs to the side in
 # that band (any other npc keeps npc.2 from the side)
 NPC_EDGE = (0.975, 1.345)
-Y_EDGE_PC = tech.snap((NPC_EDGE[0] + NPC_EDGE[1]) / 2)               # 1.16          # met1 levels (m1.2 from the rails); snapped to li1 levels
-STEP = float(os.environ.get("IRIS_WEAVE_DENSE_STEP", 0.035))   # grid step along x
+Y_EDGE_PC = tech.snap((NPC_EDGE[0] + NPC_EDGE[1]) / 2)               # 1.16
+STEP = 0.035                        # grid step along x
 YSTEP = 0.085                       # grid step along y
 ENDCAP = R["poly.8"]
 SPACE = {"li1": R["li.3"], "met1": R["m1.2"], "mcon": R["ct.2"], "poly": R["poly.2"],
@@ -139,18 +139,7 @@ def load_source(path: Path) -> Source:
             raise LayoutSourceError(f"{path}: column {i}: '-' is for diffusion columns only")
         out.append(Col(kind, 0.0, e[0], e[1]))
     _check_rows(out, path)
-    _place(out)
-    span = out[-1].x - out[0].x
-    width = site_width(span + 2 * EDGE)
-    if "sites" in src:
-        want = int(src["sites"])
-        if want * T.site + 1e-9 < width:
-            raise LayoutSourceError(f"{path}: 'sites': {want} is narrower than the columns "
-                                    f"need ({width / T.site:.0f} sites)")
-        width = tech.snap(want * T.site)
-    x0 = tech.snap((width - span) / 2)
-    for c in out:
-        c.x = tech.snap(c.x + x0)
+    width = fit(out, int(src["sites"]) if "sites" in src else None, path)
     met1 = src.get("met1")
     if met1 is not None and not (isinstance(met1, list) and all(isinstance(n, str) for n in met1)):
         raise LayoutSourceError(f"{path}: 'met1' must be a list of net names")
@@ -158,6 +147,28 @@ def load_source(path: Path) -> Source:
     if wiring is not None and not isinstance(wiring, dict):
         raise LayoutSourceError(f"{path}: 'wiring' must map nets to their shapes")
     return Source(src.get("cell") or path.parent.name, wn, wp, out, width, met1, wiring, path)
+
+
+def columns_of(entries) -> list[Col]:
+    """Col objects of a column list ``[[n, p], ...]`` (C G C ... C), unplaced."""
+    return [Col("C" if i % 2 == 0 else "G", 0.0, e[0], e[1]) for i, e in enumerate(entries)]
+
+
+def fit(cols: list[Col], sites: int | None = None, where="") -> float:
+    """Place the columns at the rhythm and centre them in the cell; returns
+    the cell's width: ``sites`` sites, or the fewest that hold the columns."""
+    _place(cols)
+    span = cols[-1].x - cols[0].x
+    width = site_width(span + 2 * EDGE)
+    if sites is not None:
+        if sites * T.site + 1e-9 < width:
+            raise LayoutSourceError(f"{where}: 'sites': {sites} is narrower than the columns "
+                                    f"need ({width / T.site:.0f} sites)")
+        width = tech.snap(sites * T.site)
+    x0 = tech.snap((width - span) / 2)
+    for c in cols:
+        c.x = tech.snap(c.x + x0)
+    return width
 
 
 def _side(c: Col, s: str):
@@ -264,7 +275,7 @@ class Grid:
         self.pys = [y for y in self.ys if src.ntop + R["poly.4"] + ph - 1e-9 <= y
                     <= src.pbot - R["poly.4"] - ph + 1e-9]
         self.pcys = [y for y in self.pys if src.ntop + R["licon.14"] + LICON / 2 - 1e-9 <= y
-                     <= src.pbot - 0.235 - LICON / 2 + 1e-9]
+                     <= src.pbot - R["licon.9"] - R["psd.5a"] - LICON / 2 + 1e-9]
         self.m1ys = sorted({min(self.ys, key=lambda v: abs(v - t)) for t in M1_YS})
         self.res: list[Res] = []
         self.tags: dict[tuple, int] = {}       # ("pc"|"pcpoly"|"pcli"|"mcon"|"m1pad"|"acc"|..., x, y[, k])
@@ -430,8 +441,8 @@ class Grid:
                 self.terms.setdefault(net, []).append(key)
 
     def _conflicts(self):
-        """conf[k]: the shapes that break a spacing rule with shape k (int32
-        arrays; Euclidean at corners, as Magic and the deck check)."""
+        """conf[k]: the shapes that break a spacing rule with shape k
+        (``breaks_spacing``), found among the shapes near it along x."""
         n = len(self.res)
         found: list[list] = [[] for _ in range(n)]
         bylayer: dict[str, list[int]] = {}
@@ -462,10 +473,10 @@ class Grid:
 # ---------------------------------------------------------------------------
 # Router
 # ---------------------------------------------------------------------------
-HIST = float(os.environ.get('IW_HIST', 1.0))
-GROW = float(os.environ.get('IW_GROW', 1.5))
+HIST = 1.0                          # history cost added to a shape in conflict, per pass
+GROW = 1.5                          # present-congestion factor, times this per pass
 COST = {"li1": 0.2, "poly": 0.2, "licon1": 1.0, "met1": 0.5, "mcon": 6.0}
-BEND = float(os.environ.get("IW_BEND", 0.5))      # per turn of a wire within one layer
+BEND = 0.5                          # per turn of a wire within one layer
 LENGTH = {"L": 10.0, "P": 14.0, "M": 30.0, "E": 10.0, "A": 0.0}       # per um of a step
 
 
@@ -586,7 +597,7 @@ class Router:
                 nets = rnd.sample(nets, len(nets))
                 self.base = [b * (1 + 0.25 * rnd.random()) for b in base0]
             self.route, self.access, claims = {}, {}, {}
-            pf = 0.5
+            pf, bad = 0.5, set()
             for it in range(passes):
                 if it == 0:
                     order = nets
@@ -705,15 +716,18 @@ def claim_wiring(g: Grid, rt: Router, wiring: dict, where: str) -> None:
         nets = sorted({n for k in bad for n in rt.touch[k]} | set(blocked))
         raise LayoutSourceError(f"{where}: the stored wiring breaks a spacing rule between "
                                 f"{', '.join(nets)} ({len(bad)} shapes); route it again")
-    for net in routes:
-        if not _connected(g, routes[net], g.terms[net], access.get(net)):
+    for net, w in wiring.items():
+        acc = w.get("access")
+        node = ("L", tech.snap(acc[0]), tech.snap(acc[1])) if acc else None
+        if not _connected(g, routes[net], g.terms[net], node):
             raise LayoutSourceError(f"{where}: the stored wiring of {net} does not join "
                                     f"all its terminals")
 
 
-def _connected(g: Grid, used: set, terms, access) -> bool:
-    """Every terminal of the net reached through its own shapes (grid steps
-    and vias whose resources are all in the route)."""
+def _connected(g: Grid, used: set, terms, access_node=None) -> bool:
+    """Every terminal of the net (and its pin's access point) reached
+    through its own shapes (grid steps and vias whose resources are all in
+    the route)."""
     nodes = {k for k, r in g.node.items() if r in used}
     start = next(iter(t for t in terms if t[0] != "A"))
     seen, todo = {start}, [start]
@@ -725,7 +739,8 @@ def _connected(g: Grid, used: set, terms, access) -> bool:
             if nk in nodes and all(r in used for r in rs):
                 seen.add(nk)
                 todo.append(nk)
-    return all(t in seen for t in terms if t[0] != "A")
+    return all(t in seen for t in terms if t[0] != "A") and (access_node is None
+                                                             or access_node in seen)
 
 
 def _size(r: Res) -> float:
@@ -834,10 +849,8 @@ def _label_spot(g: Grid, rt: Router, net: str, licons) -> tuple[float, float]:
         for x0, y0, x1, y1 in r.rects:
             cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
             pts += [(cx, cy), (x0 + e, cy), (x1 - e, cy), (cx, y0 + e), (cx, y1 - e)]
-    clear = 0.0
     for x, y in pts:
-        if not any(a - clear <= x <= b + clear and c - clear <= y <= d + clear
-                   for a, c, b, d in licons):
+        if not any(a <= x <= b and c <= y <= d for a, c, b, d in licons):
             return tech.snap(x), tech.snap(y)
     raise LayoutSourceError(f"{g.src.cell}: {net} has no li1 clear of contacts for its label")
 
@@ -845,7 +858,6 @@ def _label_spot(g: Grid, rt: Router, net: str, licons) -> tuple[float, float]:
 def _close(rects, space):
     """One net's shapes on one layer, merged, with every gap and notch
     narrower than ``space`` filled (a morphological closing)."""
-    import gdstk
     polys = [gdstk.rectangle((r[0], r[1]), (r[2], r[3])) for r in rects]
     d = space / 2 - 0.001
     grown = gdstk.offset(polys, d, join="miter", use_union=True)
@@ -856,7 +868,6 @@ def _close(rects, space):
 
 
 def _too_close(pa, pb, space) -> bool:
-    import gdstk
     grown = gdstk.offset(pa, space - 0.001, join="round", tolerance=1e-4, use_union=True)
     return bool(gdstk.boolean(grown, pb, "and"))
 

@@ -80,23 +80,13 @@ def _ends(f: Fet | None, flip: bool):
     return (f.s, f.d) if not flip else (f.d, f.s)
 
 
-def orders(cols, fets: list[Fet], max_width: float):
+def orders(cols, max_width: float):
     """Column orders and orientations within max_width: yields the layout
     source's column list and its width."""
-    nets_deg: dict[str, int] = {}
-    for f in fets:
-        for v in (f.d, f.s, f.g):
-            nets_deg[v] = nets_deg.get(v, 0) + 1
     n = len(cols)
-    best: dict[tuple, float] = {}
 
-    def shared(a, b, side):
-        if a is None or b is None:
-            return None
-        return a if a == b else False
-
-    def rec(order, used, flips, x_end, seq):
-        if len(order) == n:
+    def rec(used, x_end, seq):
+        if len(used) == n:
             yield list(seq), x_end
             return
         for i in range(n):
@@ -114,7 +104,7 @@ def orders(cols, fets: list[Fet], max_width: float):
                         last = seq[-1]
                         merged = []
                         ok = True
-                        for side, (prev, new) in enumerate(((last[0], nl), (last[1], pl))):
+                        for prev, new in ((last[0], nl), (last[1], pl)):
                             if prev is None or new is None:
                                 merged.append(prev if new is None else new if prev is None else None)
                             elif prev == new:
@@ -130,9 +120,9 @@ def orders(cols, fets: list[Fet], max_width: float):
                     w = _width(s2)
                     if w > max_width + 1e-9:
                         continue
-                    yield from rec(order + [i], used | {i}, flips, w, s2)
+                    yield from rec(used | {i}, w, s2)
 
-    yield from rec([], set(), (), 0.0, [])
+    yield from rec(frozenset(), 0.0, [])
 
 
 def _finish(seq: list, fets: list[Fet]) -> list:
@@ -154,18 +144,13 @@ def _finish(seq: list, fets: list[Fet]) -> list:
 
 
 def _width(seq) -> float:
-    cols = [dense.Col("C" if i % 2 == 0 else "G", 0.0, c[0], c[1]) for i, c in enumerate(seq)]
-    if len(cols) % 2 == 0:
-        return 0.0
-    try:
-        dense._place(cols)
-    except Exception:
-        return 1e9
+    cols = dense.columns_of(seq)
+    dense._place(cols)
     return cols[-1].x + 2 * dense.EDGE
 
 
 def hpwl(seq) -> float:
-    cols = [dense.Col("C" if i % 2 == 0 else "G", 0.0, c[0], c[1]) for i, c in enumerate(seq)]
+    cols = dense.columns_of(seq)
     dense._place(cols)
     span: dict[str, list[float]] = {}
     for c in cols:
@@ -177,15 +162,8 @@ def hpwl(seq) -> float:
 
 def _try(args):
     cell_name, pins, wn, wp, sites, k, wl, seq, restarts = args
-    src = dense.Source(cell_name, wn, wp,
-                       [dense.Col("C" if i % 2 == 0 else "G", 0.0, c[0], c[1])
-                        for i, c in enumerate(seq)], 0.0)
-    dense._place(src.cols)
-    span = src.cols[-1].x
-    src.width = tech.snap(sites * T.site)
-    x0 = tech.snap((src.width - span) / 2)
-    for c in src.cols:
-        c.x = tech.snap(c.x + x0)
+    cols = dense.columns_of(seq)
+    src = dense.Source(cell_name, wn, wp, cols, dense.fit(cols, sites, cell_name))
     try:
         g = dense.Grid(src, pins)
         rt = dense.Router(g)
@@ -207,7 +185,7 @@ def search(cell: cellsrc.Cell, sites: int, tries: int, jobs: int = 1, restarts: 
     maxw = sites * T.site
     found = {}
     for cols in columns_of(fets):
-        for seq, w in orders(cols, fets, maxw):
+        for seq, w in orders(cols, maxw):
             seq = _finish(seq, fets)
             key = json.dumps(seq)
             rev = json.dumps([list(c) for c in reversed(seq)])
