@@ -297,10 +297,53 @@ class Corner:
     vdd: float
 
 
+# The characterised corners (Liberty files, specify blocks, datasheets).
 CORNERS = {
     "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
     "ss_100C_1v60": Corner("ss_100C_1v60", "ss", 100.0, 1.60),
 }
+
+# Every corner a tile meets (SPEC.md section 1): the function check runs at
+# each of them with the kit's weakest buffer on every input (section 2).
+# Names as the kit names its corners: process, temperature (n40 = -40 C),
+# supply.
+FUNCTION_CORNERS = {
+    **CORNERS,
+    "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", -40.0, 1.95),
+    "sf_n40C_1v60": Corner("sf_n40C_1v60", "sf", -40.0, 1.60),
+    "sf_100C_1v60": Corner("sf_100C_1v60", "sf", 100.0, 1.60),
+    "fs_n40C_1v60": Corner("fs_n40C_1v60", "fs", -40.0, 1.60),
+    "fs_100C_1v60": Corner("fs_100C_1v60", "fs", 100.0, 1.60),
+}
+
+# Corners of the write-margin Monte Carlo (SPEC.md section 3), run with the
+# process section's mismatch twin (``<process>_mm``).
+WRITE_MARGIN_CORNERS = ("sf_n40C_1v60", "sf_100C_1v60", "fs_n40C_1v60", "fs_100C_1v60",
+                        "ss_100C_1v60", "tt_025C_1v80")
+
+# The driver every input of a function or write-margin bench goes through
+# (SPEC.md section 2): the weakest buffer a flow may place.
+WEAK_DRIVER = "sky130_fd_sc_hd__buf_1"
+
+
+def corner(name: str) -> Corner:
+    """A corner of FUNCTION_CORNERS by name (ValueError naming the known ones)."""
+    try:
+        return FUNCTION_CORNERS[name]
+    except KeyError:
+        raise ValueError(f"unknown corner '{name}' (known: {', '.join(FUNCTION_CORNERS)})") from None
+
+
+def nearest_characterised(name: str) -> Corner:
+    """The characterised corner whose Liberty serves ``name`` (SPEC.md section 3):
+    the one at the same supply voltage, of those the nearest in temperature;
+    a corner with no characterised corner at its supply is refused."""
+    c = corner(name)
+    same = [k for k in CORNERS.values() if abs(k.vdd - c.vdd) < 1e-9]
+    if not same:
+        raise ValueError(f"corner {name}: no characterised corner at {c.vdd:g} V "
+                         f"(characterised: {', '.join(CORNERS)})")
+    return min(same, key=lambda k: (abs(k.temp - c.temp), k.name))
 
 
 def snap(v: float, grid: float = GRID) -> float:
