@@ -62,6 +62,12 @@ montecarlo: venv
 size: venv
 	$(PY) -m iris_weave.charz.sizing -j $(JOBS)
 
+# write margin under mismatch, SPEC.md section 3 (reports/writemargin.md)
+WM_SAMPLES ?= 3000
+.PHONY: writemargin
+writemargin: venv
+	$(PY) -m iris_weave.charz.writemargin -j $(JOBS) --samples $(WM_SAMPLES)
+
 # the tile placed and routed beside sky130_fd_sc_hd and signed off (build/block/, reports/block.md)
 .PHONY: block
 block: venv
