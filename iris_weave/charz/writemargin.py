@@ -46,9 +46,11 @@ sample and a bound above ``TARGET``; a cell passes with every corner passing.
 Sample i runs ``setseed SEED0 + i`` before its ``reset``.  Samples go in
 batches of ``BATCH`` to pooled ngspice sessions (``iris_weave/charz/ngspice.py``:
 one thread each, one process per circuit, the models loaded once), at most
-``-j`` (default ``jobs.slots()``) at once.  The supply charge of the 1-write
-is a per-sample fingerprint: two samples with the same one mean the mismatch
-was not drawn, an error.  Every measurement is read from ngspice's output;
+``-j`` (default ``jobs.slots()``) at once.  A sample's fingerprint is the
+supply charge of its write of 1 and the supply current after its long write
+and after its write of 0 (ngspice prints 6 to 7 digits): two samples with
+the same fingerprint drew the same circuit, so the mismatch was not drawn,
+an error.  Every measurement is read from ngspice's output;
 a missing or unreadable one is an error, never a pass.
 """
 from __future__ import annotations
@@ -413,7 +415,7 @@ def circuit(t: Target, corner: tech.Corner, pulse: Pulse) -> str:
 class Meas:
     what: str             # data | long | write | fp
     value: int | None     # the rail expected (data, long, write)
-    pin: str | None
+    pin: str | None       # the pin read; fp: "q" (supply charge) or "i" (supply current)
     at: float
 
 
@@ -425,7 +427,8 @@ def plan(t: Target, tl: Timeline) -> list[Meas]:
     out += [Meas("long", 0, o, tl.check0) for o in t.outputs]
     out += [Meas("write", 1, o, tl.check1) for o in t.outputs]
     out += [Meas("write", 0, o, tl.check2) for o in t.outputs]
-    out.append(Meas("fp", None, None, tl.check1))
+    out += [Meas("fp", None, "q", tl.check1), Meas("fp", None, "i", tl.check0),
+            Meas("fp", None, "i", tl.check2)]
     return out
 
 
@@ -437,9 +440,11 @@ def commands(t: Target, tl: Timeline, seeds: list[int]) -> list[str]:
         L += [f"setseed {seed}", "reset", f"tran 1p {tl.tstop:.9g} 0 {TMAX:.3g}"]
         for k, m in enumerate(ms):
             name = f"wm{i}_{k}"
-            if m.what == "fp":
+            if m.what == "fp" and m.pin == "q":
                 L.append(f"meas tran {name} integ i(vvdd) from={tl.rise1 - EDGE / 2:.9g} "
                          f"to={m.at:.9g}")
+            elif m.what == "fp":
+                L.append(f"meas tran {name} find i(vvdd) at={m.at:.9g}")
             else:
                 L.append(f"meas tran {name} find v({node(m.pin)}) at={m.at:.9g}")
         L.append("destroy all")
@@ -506,7 +511,7 @@ class Outcome:
     fail1: bool           # the pulse writing 1 over the stored 0 failed
     over1: bool           # the pulse writing 0 ran over a stored 1
     fail0: bool           # ... and failed
-    fingerprint: float
+    fingerprint: tuple[float, ...]
 
     @property
     def fails0(self) -> bool:
@@ -522,10 +527,10 @@ def judge(t: Target, ms: list[Meas], row: list[float], vdd: float, seed: int,
     if len(row) != len(ms):
         raise WriteMarginError(f"{where}: seed {seed}: {len(row)} values for {len(ms)} measurements")
     bad = {"long": False, 1: False, 0: False}
-    fp = None
+    fp = []
     for m, v in zip(ms, row):
         if m.what == "fp":
-            fp = v
+            fp.append(v)
         elif m.what == "data":
             if not at_rail(v, m.value, vdd):
                 raise WriteMarginError(
@@ -535,21 +540,21 @@ def judge(t: Target, ms: list[Meas], row: list[float], vdd: float, seed: int,
             want = t.expect[m.value][t.outputs.index(m.pin)]
             if not at_rail(v, want, vdd):
                 bad["long" if m.what == "long" else m.value] = True
-    if fp is None:
+    if not fp:
         raise WriteMarginError(f"{where}: seed {seed}: no fingerprint measurement")
     long0 = bad["long"]
     fail1 = not long0 and bad[1]
     over1 = not long0 and not fail1
-    return Outcome(seed, long0, fail1, over1, over1 and bad[0], fp)
+    return Outcome(seed, long0, fail1, over1, over1 and bad[0], tuple(fp))
 
 
 def distinct_draws(outcomes: list[Outcome], where: str) -> None:
-    """Two samples with the same supply charge drew no mismatch: an error."""
-    seen: dict[float, int] = {}
+    """Two samples with the same fingerprint drew no mismatch: an error."""
+    seen: dict[tuple, int] = {}
     for o in outcomes:
         if o.fingerprint in seen:
             raise WriteMarginError(f"{where}: seeds {seen[o.fingerprint]} and {o.seed} drew the "
-                                   f"same circuit (supply charge {o.fingerprint:.9g} C): the "
+                                   f"same circuit (supply charge and currents {o.fingerprint}): the "
                                    f"mismatch is not drawn")
         seen[o.fingerprint] = o.seed
 
