@@ -695,26 +695,26 @@ def fmt_row(r: dict) -> str:
             f"{100 * r['bound']:.3f} % | {'pass' if r['passes'] else 'fail'} |")
 
 
-def git_state() -> str:
+def git_state() -> tuple[str, list[str]]:
+    """(HEAD, the files under cells/, iris_weave/, lib/ and the Makefile that
+    differ from it)."""
     def git(*a):
         r = subprocess.run(["git", *a], cwd=paths.ROOT, capture_output=True, text=True,
                            timeout=HANG_S)
         if r.returncode:
             raise WriteMarginError(f"git {' '.join(a)} in {paths.ROOT}: {r.stderr.strip()}")
-        return r.stdout.strip()
-    head = git("rev-parse", "--short=12", "HEAD")
+        return r.stdout
+    head = git("rev-parse", "--short=12", "HEAD").strip()
     dirty = git("status", "--porcelain", "--", "cells", "iris_weave", "lib", "Makefile")
-    if dirty:
-        files = [ln[3:] for ln in dirty.splitlines()]
-        return f"{head}, with uncommitted changes to {', '.join(files)}"
-    return head
+    return head, [ln[3:] for ln in dirty.splitlines() if ln.strip()]
 
 
-def report(results: list[dict], command: str, commit: str) -> str:
+def report(results: list[dict], command: str, commit: str, dirty: list[str] = ()) -> str:
     cells = list(dict.fromkeys(r["cell"] for r in results))
     L = ["# Write margin under device mismatch (SPEC.md section 3)", "",
-         f"Made by `{command}` at commit {commit} "
-         "(`make writemargin`, `python -m iris_weave.charz.writemargin`).", "",
+         f"Made by `{command}` (`make writemargin`) at commit {commit}."
+         + (f" Files under cells/, iris_weave/, lib/ that differed from that commit while it "
+            f"ran: {', '.join(dirty)}." if dirty else ""), "",
          "Method (the module text of `iris_weave/charz/writemargin.py`): the extracted netlist "
          "(Magic, parasitic C) with the kit's `<process>_mm` model section (per-device "
          "mismatch) at each corner's temperature and supply; every data pin driven through the "
@@ -801,7 +801,7 @@ def main(argv=None) -> int:
                      f"(those that do: {', '.join(known) or 'none'})")
     if not cells:
         ap.error("no cell states \"write_margin\": true")
-    commit = git_state()
+    commit, dirty = git_state()
     command = "python -m iris_weave.charz.writemargin " + " ".join(argv)
     t0 = time.time()
 
@@ -818,7 +818,11 @@ def main(argv=None) -> int:
             write_atomic(out, json.dumps(r, indent=1))
             log(f"{c} {k}: {r['failing']} of {r['samples']} samples fail "
                 f"(writing 0: {r['fail0']}, writing 1: {r['fail1']})")
-    write_atomic(Path(a.out), report(results, command.strip(), commit))
+    commit_end, dirty_end = git_state()
+    if commit_end != commit:
+        commit = f"{commit} (HEAD was {commit_end} when it ended)"
+    write_atomic(Path(a.out), report(results, command.strip(), commit,
+                                     sorted(set(dirty) | set(dirty_end))))
     print(f"wrote {a.out}")
     return 0
 
