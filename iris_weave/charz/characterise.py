@@ -537,7 +537,7 @@ def _constraints(spec: Spec, run: _Runner, cslews: list[float]) -> tuple[list[di
                     m[ns.index(sr), ns.index(sc)] = s.result * 1e9
             g[d] = m.tolist()
         out.append(g)
-    mpw = {s.key[1]: s.result * 1e9 for s in pw}
+    mpw = {lvl: v * 1e9 for lvl, v in constraints.min_pulse_widths(spec, pw).items()}
     return out, mpw
 
 

@@ -15,6 +15,13 @@ GLITCH x vdd away from the value it held.
 
 Offsets follow Liberty: setup = data 50 % before clock 50 %, hold = data
 50 % after clock 50 %; min pulse width = 50 %-to-50 % width.
+
+Minimum pulse width (SPEC.md section 4): of a flop, the clock's level(s)
+that capture a 1; of a latch, the enable's active level writing 1 over a
+stored 0 and 0 over a stored 1, the larger of the two (``min_pulse_widths``);
+a cell whose write fights a keeper (``Spec.write_margin``) states it
+MPW_MARGIN times wider, so that its write-margin Monte Carlo (SPEC.md
+section 3) passes at the stated width.
 """
 from __future__ import annotations
 
@@ -35,6 +42,7 @@ LOAD = 5e-15          # F on the outputs while measuring constraints
 RANGE = (-2e-9, 2e-9)  # setup/hold search bracket
 PW_RANGE = (0.0, 3e-9)  # min pulse width bracket (lower end: the ramp time)
 PW_SLEW = 0.01e-9       # 20-80 % slew of the clock in the pulse-width runs
+MPW_MARGIN = 1.5        # pulse width stated / found, for a write that fights a keeper (SPEC.md section 4)
 
 
 @dataclass
@@ -151,13 +159,13 @@ def pulse_searches(spec: Spec) -> list[Search]:
     loads = {o: LOAD for o in spec.outputs}
     r = PW_SLEW * RAMP_PER_SLEW
     out = []
-    levels = [a] + ([1 - a] if spec.kind == "ff" else [])
-    for lvl in levels:
-        def make(w: float, lvl=lvl):
-            s = Seq(spec.all_inputs, {c: 1 - a, d: 0})
-            capture(spec, s, 0)
+    levels = [(a, 1)] + ([(1 - a, 1)] if spec.kind == "ff" else [(a, 0)])
+    for lvl, new in levels:
+        def make(w: float, lvl=lvl, new=new):
+            s = Seq(spec.all_inputs, {c: 1 - a, d: 1 - new})
+            capture(spec, s, 1 - new)
             if lvl == a:
-                s.set(d, 1)
+                s.set(d, new)
                 t0 = s.t
                 s.w[c].at(t0, r, a)
                 s.w[c].at(t0 + w, r, 1 - a)     # 50 %-to-50 % width w
@@ -172,12 +180,26 @@ def pulse_searches(spec: Spec) -> list[Search]:
                 start_pin_rising = a == 1
                 t_after = t0 + w - 1e-12
             end = t0 + w + r + POST
-            judge = _judge_transition(spec, c, start_pin_rising, 1)
+            judge = _judge_transition(spec, c, start_pin_rising, new)
             return (Point(s.w, loads, end, TMAX),
                     lambda run, ref: judge(run, ref, t_after))
-        out.append(Search(("min_pulse_width", "high" if lvl == 1 else "low"), make,
+        out.append(Search(("min_pulse_width", "high" if lvl == 1 else "low", new), make,
                           r, PW_RANGE[1], 2.5e-9))
     return out
+
+
+def min_pulse_widths(spec: Spec, searches: list[Search]) -> dict[str, float]:
+    """{level: width in s} from solved pulse searches: the larger over the
+    values written at one level, times MPW_MARGIN for a write that fights a
+    keeper (SPEC.md section 4)."""
+    out: dict[str, float] = {}
+    for s in searches:
+        if s.result is None:
+            raise RuntimeError(f"pulse width search {s.key} has no result")
+        lvl = s.key[1]
+        out[lvl] = max(out.get(lvl, 0.0), s.result)
+    k = MPW_MARGIN if spec.write_margin else 1.0
+    return {lvl: v * k for lvl, v in out.items()}
 
 
 def solve(searches: list[Search], run_points: Callable[[list[Point]], list[Run]]) -> None:

@@ -217,6 +217,8 @@ class Spec:
     switch: tuple = ()                                           # pass cells: (a, b, on)
     clock_hold: float = 0.0     # s: the benches hold the clock active at least this long
     settle: float = DEFAULT_SETTLE   # s: the benches' fixed wait after an input event
+    write_margin: bool = False  # the write fights a keeper (SPEC.md section 3): pulse widths
+                                # carry constraints.MPW_MARGIN (SPEC.md section 4)
 
     def driven(self, out: str, vals: dict[str, int]) -> bool:
         """Is ``out`` driven (not floating) for these input values?"""
@@ -240,7 +242,8 @@ class Spec:
         sp = Spec(self.cell, [self.clock, d], [q], {q: "IQ"}, self.kind, self.clock,
                   self.clock_active, d, self.max_capacitance,
                   held=[p for p in self.inputs if p not in (self.clock, d)],
-                  clock_hold=self.clock_hold, settle=self.settle)
+                  clock_hold=self.clock_hold, settle=self.settle,
+                  write_margin=self.write_margin)
         sp.arcs = [a for a in self.arcs if a.output == q]
         return sp
 
@@ -265,6 +268,17 @@ def _clock_hold(lib: dict, where: str) -> float:
     if isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0:
         raise SpecError(f"{where}: liberty.clock_hold_ns must be a number >= 0, not {v!r}")
     return float(v) * 1e-9
+
+
+def _write_margin(cell, where: str) -> bool:
+    """definition.json's ``write_margin``: true for a storage cell whose write
+    fights a keeper (SPEC.md section 3); absent means false."""
+    v = cell.extra.get("write_margin", False)
+    if not isinstance(v, bool):
+        raise SpecError(f"{where}: write_margin must be true or false, not {v!r}")
+    if v and cell.function not in ("latch", "flop"):
+        raise SpecError(f"{where}: write_margin is for storage cells (latch, flop)")
+    return v
 
 
 def _settle(lib: dict, where: str) -> float:
@@ -334,6 +348,7 @@ def from_cell(cell: cellsrc.Cell) -> Spec:
     if sp.clock_hold and kind == "comb":
         raise SpecError(f"{where}: clock_hold_ns must be >= 0 and on a sequential cell")
     sp.settle = _settle(lib, where)
+    sp.write_margin = _write_margin(cell, where)
     if kind == "ff":
         g = lib["ff"]
         sp.clock, sp.clock_active = _pin_ref(g["clocked_on"], where + ": ff.clocked_on", inputs)
@@ -384,6 +399,7 @@ def _bank(cell: cellsrc.Cell, where: str) -> Spec:
               max_capacitance=float(lib.get("max_capacitance", DEFAULT_MAX_CAP)),
               bits=list(cell.bits))
     sp.clock_hold = _clock_hold(lib, where)
+    sp.write_margin = _write_margin(cell, where)
     sp.clock, sp.clock_active = _pin_ref(cell.clock, where + ": clock", cell.inputs)
     tt = "rising_edge" if sp.clock_active else "falling_edge"
     for d, q in cell.bits:

@@ -7,7 +7,11 @@ columns (G), each ``[n, p]``:
 * C: the net contacted on the n- and p-diffusion at that column, ``"-"``
   where the diffusion runs on without a contact (the node between two stacked
   gates), ``null`` where there is no diffusion (a break, or a row that ends);
-* G: the gate net of the nfet and of the pfet, ``null`` for no transistor.
+* G: the gate net of the nfet and of the pfet, ``null`` for no transistor;
+  a third element ``{"wn": .., "wp": ..}`` gives that column's transistors
+  their own widths (the source's ``wn``/``wp`` otherwise).  A wider device's
+  diffusion stops poly.4 short of a narrower neighbour's gate, as the kit's
+  cells jog their diffusion at a shared contact.
 
 Placement follows the kit's rhythm: a gate and a contacted diffusion column
 are ``CG`` (0.21 um) apart, so the contacted gate pitch is 0.42 um, under one
@@ -74,7 +78,12 @@ Y_NCON = tech.snap(LI_RAIL_TOP + R["li.3"] + R["li.5"] + LICON / 2)  # 0.42
 Y_PCON = tech.snap(T.height - (Y_NCON + R["licon.5a"]))              # 2.26: licon 0.06 in the diff
 PD1 = tech.snap(Y_PCON + LICON / 2 + R["licon.5c"])                  # 2.405
 Y_GCON = tech.snap(ND0 + R["licon.5c"] + LICON / 2)                  # 0.38: VGND contacts
-WN_MAX, WP_MAX = 0.42, 0.64
+WN_MAX, WP_MAX = 0.42, 0.64       # the source's default widths at most (band kept wide)
+# a column's own widths at most: n-diffusion up to the template's ndiff_top,
+# p-diffusion down to its pdiff_bottom (nwell enclosure, difftap.8); a pfet
+# wider than PD1 - pdiff_bottom reaches above PD1, up to pdiff_top
+WN_COL_MAX = tech.snap(T.ndiff_top - ND0)                          # 0.65
+WP_COL_MAX = tech.snap(T.pdiff_top - T.pdiff_bottom)               # 1.00
 M1_YS = (0.93, 1.45, 1.93)          # met1 levels (m1.2 from the rails); snapped to li1 levels
 # npc at a cell's side: the kit's cells that reach their side with npc do so
 # between NPC_EDGE[0] and NPC_EDGE[1]; a poly contact whose npc would come
@@ -95,6 +104,9 @@ class Col:
     x: float
     n: str | None
     p: str | None
+    wn: float | None = None         # gate columns: own widths (None: the source's)
+    wp: float | None = None
+    pad: tuple = (0.0, 0.0)         # gate columns: extra diffusion before / after the gate
 
 
 @dataclass
@@ -110,11 +122,54 @@ class Source:
 
     @property
     def ntop(self) -> float:
+        """Top of the default-width n-diffusion (the band's lower edge where
+        no column widens it)."""
         return tech.snap(ND0 + self.wn)
 
     @property
     def pbot(self) -> float:
         return tech.snap(PD1 - self.wp)
+
+    def w_of(self, c: "Col", side: str) -> float:
+        w = c.wn if side == "n" else c.wp
+        return w if w is not None else (self.wn if side == "n" else self.wp)
+
+    def span(self, c: "Col", side: str) -> tuple[float, float]:
+        """(bottom, top) of the diffusion under gate column ``c`` on ``side``."""
+        w = self.w_of(c, side)
+        if side == "n":
+            return ND0, tech.snap(ND0 + w)
+        lo = tech.snap(PD1 - w)
+        if lo < T.pdiff_bottom - 1e-9:       # wider than the band above PD1 allows
+            return T.pdiff_bottom, tech.snap(T.pdiff_bottom + w)
+        return lo, PD1
+
+    def diffusions(self) -> list[tuple[str, tuple[float, float, float, float]]]:
+        """Every transistor's diffusion rectangle (side, box): from its left
+        to its right column, DIFF_END beyond a contacted column; beside a
+        narrower neighbour's gate it stops poly.4 short of that gate's poly."""
+        out = []
+        cols = self.cols
+        for i in range(1, len(cols), 2):
+            g = cols[i]
+            for s in "np":
+                if _side(g, s) is None:
+                    continue
+                y0, y1 = self.span(g, s)
+                ends = []
+                for j, d in ((i - 1, -1), (i + 1, +1)):
+                    c = cols[j]
+                    # uncontacted diffusion: the two gates' rectangles meet at
+                    # the column (a jog there keeps poly.4 from both gates)
+                    ext = 0.0 if _side(c, s) == NOCON else DIFF_END
+                    k = j + d                      # the gate beyond that column
+                    if ext and 0 <= k < len(cols) and _side(cols[k], s) is not None:
+                        ky0, ky1 = self.span(cols[k], s)
+                        if ky0 > y0 + 1e-9 or ky1 < y1 - 1e-9:      # narrower: stop short
+                            ext = min(ext, abs(cols[k].x - c.x) - POLY_W / 2 - R["poly.4"])
+                    ends.append(tech.snap(c.x + d * ext))
+                out.append((s, (ends[0], y0, ends[1], y1)))
+        return out
 
 
 def load_source(path: Path) -> Source:
@@ -133,11 +188,28 @@ def load_source(path: Path) -> Source:
     out = []
     for i, e in enumerate(cols):
         kind = "C" if i % 2 == 0 else "G"
+        widths = {}
+        if kind == "G" and isinstance(e, list) and len(e) == 3 and isinstance(e[2], dict):
+            widths, e = e[2], e[:2]
+            bad = sorted(set(widths) - {"wn", "wp", "pad"})
+            if bad:
+                raise LayoutSourceError(f"{path}: column {i}: unknown width key(s) {bad}")
+            for k, lo, hi in (("wn", tech.NFET_MIN_W, WN_COL_MAX), ("wp", tech.PFET_MIN_W, WP_COL_MAX)):
+                v = widths.get(k)
+                if v is not None and not (isinstance(v, (int, float)) and lo - 1e-9 <= v <= hi + 1e-9):
+                    raise LayoutSourceError(f"{path}: column {i}: {k}={v!r} outside [{lo}, {hi}]")
+            pad = widths.get("pad", [0.0, 0.0])
+            if not (isinstance(pad, list) and len(pad) == 2
+                    and all(isinstance(v, (int, float)) and 0 <= v <= 2.0 for v in pad)):
+                raise LayoutSourceError(f"{path}: column {i}: pad must be [before, after] in "
+                                        f"[0, 2] um, got {pad!r}")
         if not (isinstance(e, list) and len(e) == 2 and all(v is None or isinstance(v, str) for v in e)):
-            raise LayoutSourceError(f"{path}: column {i} must be [n, p], got {e!r}")
+            raise LayoutSourceError(f"{path}: column {i} must be [n, p] (a gate column may add "
+                                    f"{{\"wn\": .., \"wp\": ..}}), got {e!r}")
         if kind == "G" and NOCON in e:
             raise LayoutSourceError(f"{path}: column {i}: '-' is for diffusion columns only")
-        out.append(Col(kind, 0.0, e[0], e[1]))
+        out.append(Col(kind, 0.0, e[0], e[1], widths.get("wn"), widths.get("wp"),
+                       tuple(widths.get("pad", (0.0, 0.0)))))
     _check_rows(out, path)
     width = fit(out, int(src["sites"]) if "sites" in src else None, path)
     met1 = src.get("met1")
@@ -151,7 +223,9 @@ def load_source(path: Path) -> Source:
 
 def columns_of(entries) -> list[Col]:
     """Col objects of a column list ``[[n, p], ...]`` (C G C ... C), unplaced."""
-    return [Col("C" if i % 2 == 0 else "G", 0.0, e[0], e[1]) for i, e in enumerate(entries)]
+    return [Col("C" if i % 2 == 0 else "G", 0.0, e[0], e[1],
+                *((e[2].get("wn"), e[2].get("wp"), tuple(e[2].get("pad", (0.0, 0.0))))
+                  if len(e) == 3 else ())) for i, e in enumerate(entries)]
 
 
 def fit(cols: list[Col], sites: int | None = None, where="") -> float:
@@ -211,6 +285,7 @@ def _place(cols: list[Col]) -> None:
                 extra = BREAK - (da + db)
                 if extra > 0:
                     da, db = da + extra / 2, db + extra / 2
+        da, db = da + g.pad[0], db + g.pad[1]     # a routing channel asked for
         g.x = tech.snap(x + da)
         x = tech.snap(x + da + db)
         b.x = x
@@ -272,10 +347,20 @@ class Grid:
         self.ys = sorted({tech.snap(ylo + k * (yhi - ylo) / n) for k in range(n + 1)}
                          | {Y_NCON, Y_PCON, Y_EDGE_PC})
         ph = POLY_W / 2
-        self.pys = [y for y in self.ys if src.ntop + R["poly.4"] + ph - 1e-9 <= y
-                    <= src.pbot - R["poly.4"] - ph + 1e-9]
-        self.pcys = [y for y in self.pys if src.ntop + R["licon.14"] + LICON / 2 - 1e-9 <= y
-                     <= src.pbot - R["licon.9"] - R["psd.5a"] - LICON / 2 + 1e-9]
+        # poly and poly contacts in the band: every y between the lowest
+        # n-diffusion top and the highest p-diffusion bottom of the row;
+        # each point is then kept only where its shape keeps poly.4 (poly),
+        # licon.14 (licon to n-diffusion) and licon.9 + psd.5a (licon to
+        # p-diffusion) from every transistor's diffusion (``_clear``)
+        self.diffs = src.diffusions()
+        nt = min(b[3] for sd, b in self.diffs if sd == "n") if any(
+            sd == "n" for sd, _ in self.diffs) else src.ntop
+        pb = max(b[1] for sd, b in self.diffs if sd == "p") if any(
+            sd == "p" for sd, _ in self.diffs) else src.pbot
+        self.pys = [y for y in self.ys if nt + R["poly.4"] + ph - 1e-9 <= y
+                    <= pb - R["poly.4"] - ph + 1e-9]
+        self.pcys = [y for y in self.pys if nt + R["licon.14"] + LICON / 2 - 1e-9 <= y
+                     <= pb - R["licon.9"] - R["psd.5a"] - LICON / 2 + 1e-9]
         self.m1ys = sorted({min(self.ys, key=lambda v: abs(v - t)) for t in M1_YS})
         self.res: list[Res] = []
         self.tags: dict[tuple, int] = {}       # ("pc"|"pcpoly"|"pcli"|"mcon"|"m1pad"|"acc"|..., x, y[, k])
@@ -339,26 +424,43 @@ class Grid:
         self.adj.setdefault(a, []).append((b, rs, length))
         self.adj.setdefault(b, []).append((a, rs, length))
 
-    def _layer_grid(self, lay, layer, xs, ys, half):
-        """Nodes (squares as wide as the layer's minimum width) on the grid;
-        neighbours are joined without a shape of their own (the grid is
-        finer than the width, so two neighbouring squares cover the step)."""
+    def _layer_grid(self, lay, layer, xs, ys, half, ok=None):
+        """Nodes (squares as wide as the layer's minimum width) on the grid,
+        where ``ok(x, y)`` allows one; neighbours are joined without a shape
+        of their own (the grid is finer than the width, so two neighbouring
+        squares cover the step)."""
         for x in xs:
             for y in ys:
-                self.node[(lay, x, y)] = self.add(layer, [(x - half, y - half, x + half, y + half)])
+                if ok is None or ok(x, y):
+                    self.node[(lay, x, y)] = self.add(layer, [(x - half, y - half, x + half, y + half)])
         for y in ys:
             for a, b in zip(xs, xs[1:]):
-                self.link((lay, a, y), (lay, b, y), [], b - a)
+                if (lay, a, y) in self.node and (lay, b, y) in self.node:
+                    self.link((lay, a, y), (lay, b, y), [], b - a)
         for x in xs:
             for a, b in zip(ys, ys[1:]):
-                self.link((lay, x, a), (lay, x, b), [], b - a)
+                if (lay, x, a) in self.node and (lay, x, b) in self.node:
+                    self.link((lay, x, a), (lay, x, b), [], b - a)
+
+    def _clear(self, box, n_space, p_space) -> bool:
+        """``box`` keeps n_space from every n-diffusion and p_space from every
+        p-diffusion (corners by their Euclidean distance)."""
+        for sd, d in self.diffs:
+            sp = n_space if sd == "n" else p_space
+            gx = max(d[0] - box[2], box[0] - d[2])
+            gy = max(d[1] - box[3], box[1] - d[3])
+            if bool(breaks_spacing(gx, gy, sp)):
+                return False
+        return True
 
     def _build(self):
         s = self.src
         h, ph = LI_W / 2, POLY_W / 2
         assert STEP < 2 * ph and YSTEP < 2 * ph, "the grid must be finer than the poly width"
         self._layer_grid("L", "li1", self.xs, self.ys, h)
-        self._layer_grid("P", "poly", self.xs, self.pys, ph)
+        self._layer_grid("P", "poly", self.xs, self.pys, ph,
+                         ok=lambda x, y: self._clear((x - ph, y - ph, x + ph, y + ph),
+                                                     R["poly.4"], R["poly.4"]))
         m1 = [x for x in self.xs if M1_PAD[0] / 2 <= x <= s.width - M1_PAD[0] / 2]
         for y in self.m1ys:
             for x in m1:
@@ -378,6 +480,10 @@ class Grid:
             near_side = min(x, s.width - x) - LICON / 2 - NPC_ENC < R["npc.2"] - 1e-9
             for y in self.pcys:
                 if near_side and y != Y_EDGE_PC:
+                    continue
+                if ("P", x, y) not in self.node or not self._clear(
+                        (x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2),
+                        R["licon.14"], R["licon.9"] + R["psd.5a"]):
                     continue
                 lic = self.add("licon1", [(x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)],
                                tag=("pc", x, y))
@@ -426,17 +532,24 @@ class Grid:
                     continue
                 if net in POWER:
                     raise LayoutSourceError(f"{s.cell}: column {i}: gate tied to {net}")
+                y0, y1d = s.span(c, side)
                 if side == "n":
                     key = ("E", x, "n")
-                    self.node[key] = self.add("poly", [(x - ph, ND0 - ENDCAP, x + ph, s.ntop)], fixed=net)
-                    y1 = self.pys[0]
-                    self.link(key, ("P", x, y1), [self.add("poly", [(x - ph, s.ntop, x + ph, y1 + ph)],
+                    self.node[key] = self.add("poly", [(x - ph, ND0 - ENDCAP, x + ph, y1d)], fixed=net)
+                    up = [y for y in self.pys if y > y1d and ("P", x, y) in self.node]
+                    if not up:
+                        raise LayoutSourceError(f"{s.cell}: column {i}: no band poly above the nfet")
+                    y1 = up[0]
+                    self.link(key, ("P", x, y1), [self.add("poly", [(x - ph, y1d, x + ph, y1 + ph)],
                                                            tag=("entry", x, "n"))])
                 else:
                     key = ("E", x, "p")
-                    self.node[key] = self.add("poly", [(x - ph, s.pbot, x + ph, PD1 + ENDCAP)], fixed=net)
-                    y1 = self.pys[-1]
-                    self.link(key, ("P", x, y1), [self.add("poly", [(x - ph, y1 - ph, x + ph, s.pbot)],
+                    self.node[key] = self.add("poly", [(x - ph, y0, x + ph, y1d + ENDCAP)], fixed=net)
+                    dn = [y for y in self.pys if y < y0 and ("P", x, y) in self.node]
+                    if not dn:
+                        raise LayoutSourceError(f"{s.cell}: column {i}: no band poly below the pfet")
+                    y1 = dn[-1]
+                    self.link(key, ("P", x, y1), [self.add("poly", [(x - ph, y1 - ph, x + ph, y0)],
                                                            tag=("entry", x, "p"))])
                 self.terms.setdefault(net, []).append(key)
 
@@ -641,20 +754,54 @@ class Router:
 WIRING_KEYS = {"L": "li1", "P": "poly", "M": "met1"}
 
 
+def paths_of(points, gx, gy) -> list[list[float]]:
+    """Grid points of one net on one layer as wire paths [x0, y0, x1, y1]
+    (centre lines, drawn at the layer's minimum width) on a grid of columns
+    ``gx`` and rows ``gy``: the maximal vertical runs of two or more points
+    (consecutive rows), then the maximal horizontal runs, then any point left
+    over as a path of no length.  ``points_of`` gives the points back."""
+    pts = {(tech.snap(x), tech.snap(y)) for x, y in points}
+    out, covered = [], set()
+
+    def runs(lines, steps, pt):
+        for f in lines:
+            run = []
+            for m in list(steps) + [None]:
+                if m is not None and pt(f, m) in pts:
+                    run.append(m)
+                    continue
+                if len(run) >= 2:
+                    yield f, run
+                run = []
+    for x, run in runs(sorted({x for x, _ in pts}), gy, lambda f, m: (f, m)):
+        out.append([x, run[0], x, run[-1]])
+        covered |= {(x, y) for y in run}
+    for y, run in runs(sorted({y for _, y in pts}), gx, lambda f, m: (m, f)):
+        out.append([run[0], y, run[-1], y])
+        covered |= {(x, y) for x in run}
+    out += [[x, y, x, y] for x, y in sorted(pts - covered)]
+    return sorted(out)
+
+
 def wiring_of(g: Grid, rt: Router) -> dict:
     """The routed nets as the layout source stores them: per net its li1,
-    poly and met1 grid points, its poly contacts (x, y and the pads' lie:
-    v upright, h lying), its mcons and its pin's access point."""
+    poly and met1 wires as paths (``paths_of``: centre lines [x0, y0, x1, y1]
+    on the routing grid), its poly contacts (x, y and the pads' lie: v
+    upright, h lying), its mcons and its pin's access point."""
     inv = {r: k for k, r in g.node.items() if k[0] in WIRING_KEYS}
     tag = {r: t for t, r in g.tags.items()}
     out = {}
     for net in sorted(rt.route):
         w: dict = {}
         used = rt.route[net]
+        pts: dict = {}
         for r in sorted(used):
             if r in inv:
                 k = inv[r]
-                w.setdefault(WIRING_KEYS[k[0]], []).append([k[1], k[2]])
+                pts.setdefault(WIRING_KEYS[k[0]], []).append((k[1], k[2]))
+        rows = {"li1": g.ys, "poly": g.pys, "met1": g.m1ys}
+        for name, ps in pts.items():
+            w[name] = paths_of(ps, g.xs, rows[name])
         pcs = {}
         for r in used:
             t = tag.get(r)
@@ -687,8 +834,8 @@ def claim_wiring(g: Grid, rt: Router, wiring: dict, where: str) -> None:
             raise LayoutSourceError(f"{where}: wiring of {net}, which no transistor has")
         used = set()
         for lay, name in WIRING_KEYS.items():
-            for x, y in w.get(name, []):
-                used.add(res((lay, tech.snap(x), tech.snap(y))))
+            for x, y in points_of(g, lay, w.get(name, []), f"{where}: {net} {name}"):
+                used.add(res((lay, x, y)))
         for x, y in w.get("mcon", []):
             x, y = tech.snap(x), tech.snap(y)
             used |= {res(("mcon", x, y)), res(("m1pad", x, y))}
@@ -722,6 +869,26 @@ def claim_wiring(g: Grid, rt: Router, wiring: dict, where: str) -> None:
         if not _connected(g, routes[net], g.terms[net], node):
             raise LayoutSourceError(f"{where}: the stored wiring of {net} does not join "
                                     f"all its terminals")
+
+
+def points_of(g: Grid, lay: str, paths, where: str) -> list[tuple[float, float]]:
+    """The grid points a net's stored wire paths run through: every grid
+    x (or y) from one end of a horizontal (vertical) path to the other."""
+    out = []
+    for p in paths:
+        if not (isinstance(p, list) and len(p) == 4 and all(isinstance(v, (int, float)) for v in p)):
+            raise LayoutSourceError(f"{where}: a wire path is [x0, y0, x1, y1], got {p!r}")
+        x0, y0, x1, y1 = (tech.snap(v) for v in p)
+        if x0 != x1 and y0 != y1:
+            raise LayoutSourceError(f"{where}: path {p} is neither horizontal nor vertical")
+        xs = [x for x in g.xs if min(x0, x1) - 1e-9 <= x <= max(x0, x1) + 1e-9]
+        ys = g.pys if lay == "P" else g.m1ys if lay == "M" else g.ys
+        ys = [y for y in ys if min(y0, y1) - 1e-9 <= y <= max(y0, y1) + 1e-9]
+        if not xs or not ys or xs[0] != min(x0, x1) or xs[-1] != max(x0, x1) \
+                or ys[0] != min(y0, y1) or ys[-1] != max(y0, y1):
+            raise LayoutSourceError(f"{where}: path {p} does not start and end on the routing grid")
+        out += [(x, y) for x in xs for y in ys]
+    return out
 
 
 def _connected(g: Grid, used: set, terms, access_node=None) -> bool:
@@ -763,21 +930,10 @@ def draw(src: Source, pins: list[str], storage: list[str]) -> tuple[CellLayout, 
     c = CellLayout(src.cell, src.width)
     draw_cell_frame(c)
     cx = g.cx
-    # diffusion runs: from a contacted column through the gates with a
-    # transistor on that side to the last column before a gate without one
-    for s in "np":
-        y0, y1 = (ND0, src.ntop) if s == "n" else (src.pbot, PD1)
-        start = None
-        for i in range(0, len(src.cols), 2):
-            if _side(src.cols[i], s) is None:
-                start = None
-                continue
-            start = i if start is None else start
-            nxt = src.cols[i + 1] if i + 1 < len(src.cols) else None
-            if nxt is None or _side(nxt, s) is None:
-                if i > start:
-                    c.rect("diff", cx[start] - DIFF_END, y0, cx[i] + DIFF_END, y1)
-                start = None
+    # diffusion: every transistor's rectangle (Source.diffusions), merged
+    # into runs when the GDS is written
+    for _, box in g.diffs:
+        c.rect("diff", *box)
     # fixed shapes (contacts, gate poly over the diffusion, rails) and routed
     # shapes, per net and layer; each net's shapes closed over gaps below the
     # layer's spacing (li.3, poly.2, m1.2: one net's pieces that came close
