@@ -124,22 +124,47 @@ def test_wiring_beside_another_net_is_refused(cfg_copy, tmp_path):
     c, src, data = cfg_copy
     d = copy.deepcopy(data)
     q = next(col for col in dense.load_source(src).cols if col.n == "Q")
-    d["wiring"]["D"]["li1"].append([q.x, 1.19])          # on Q's strip
+    d["wiring"]["D"]["li1"].append([q.x, 1.19, q.x, 1.19])          # on Q's strip
     _refused(c, src, d, "breaks a spacing rule", tmp_path)
 
 
 def test_wiring_off_the_grid_is_refused(cfg_copy, tmp_path):
     c, src, data = cfg_copy
     d = copy.deepcopy(data)
-    d["wiring"]["D"]["li1"].append([1.2345, 1.19])
-    _refused(c, src, d, "not a point of the routing grid", tmp_path)
+    d["wiring"]["D"]["li1"].append([1.2345, 1.19, 1.2345, 1.19])
+    _refused(c, src, d, "does not start and end on the routing grid", tmp_path)
+
+
+def test_wiring_path_not_straight_is_refused(cfg_copy, tmp_path):
+    c, src, data = cfg_copy
+    d = copy.deepcopy(data)
+    x0, y0, x1, y1 = d["wiring"]["Q"]["li1"][0]
+    d["wiring"]["Q"]["li1"][0] = [x0, y0, x0 + 0.035, y0 + 0.085]
+    _refused(c, src, d, "neither horizontal nor vertical", tmp_path)
+
+
+def test_wiring_paths_round_trip():
+    """paths_of and points_of give back the same grid points, on unequal
+    runs in both directions (a vertical run, a horizontal run, a point)."""
+    gx, gy = [0.0, 0.035, 0.07, 0.105], [0.34, 0.425, 0.51]
+    pts = {(0.0, 0.34), (0.0, 0.425), (0.0, 0.51), (0.035, 0.51), (0.07, 0.51), (0.105, 0.34)}
+    paths = dense.paths_of(pts, gx, gy)
+    assert [0.0, 0.34, 0.0, 0.51] in paths and [0.0, 0.51, 0.07, 0.51] in paths
+    assert [0.105, 0.34, 0.105, 0.34] in paths
+    g = type("G", (), {"xs": gx, "ys": gy, "pys": gy, "m1ys": gy})()
+    assert set(dense.points_of(g, "L", paths, "case")) == pts
 
 
 def test_wiring_with_a_hole_is_refused(cfg_copy, tmp_path):
     c, src, data = cfg_copy
     d = copy.deepcopy(data)
-    run = sorted(d["wiring"]["DB"]["li1"], key=lambda p: p[1])   # DB: one strip, n to p
-    d["wiring"]["DB"]["li1"] = [p for p in run if abs(p[1] - 1.19) > 0.04]
+    # DB: one strip from its n- to its p-contact; cut out the part around y = 1.19
+    paths = d["wiring"]["DB"]["li1"]
+    x, ya, _, yb = max((p for p in paths if p[0] == p[2]), key=lambda p: abs(p[3] - p[1]))
+    lo, hi = sorted((ya, yb))
+    assert lo < 1.0 and hi > 1.4
+    paths.remove([x, ya, x, yb])
+    paths += [[x, lo, x, 1.02], [x, 1.36, x, hi]]
     _refused(c, src, d, "does not join all its terminals", tmp_path)
 
 
