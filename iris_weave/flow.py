@@ -4,8 +4,10 @@
     signoff   Magic DRC and KLayout DRC (between taps, abutment array),
               netgen LVS against the hand-written CDL, Magic extraction with
               parasitic capacitance, XOR against every same-size kit cell
-    function  the extracted netlist simulated in ngspice at tt and ss against
-              the cell's Verilog model
+    function  the extracted netlist simulated in ngspice at every corner of
+              tech.FUNCTION_CORNERS against the cell's Verilog model, every
+              input through the kit's weak driver (SPEC.md section 2); a pass
+              cell's DC test at the same corners
 
 ``python -m iris_weave library`` runs every stage for every cell in parallel
 (jobs sized by ``nproc``) and writes ``reports/signoff.md``.
@@ -13,6 +15,7 @@
 from __future__ import annotations
 
 import json
+import resource
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
@@ -86,6 +89,8 @@ class CellResult:
     xor_equal: list = field(default_factory=list)
     function: dict = field(default_factory=dict)        # corner -> mismatches (-1: not run);
                                                         # pass cells: failed DC-test limits
+    function_cpu: dict = field(default_factory=dict)    # corner -> CPU seconds of the check
+                                                        # (this process and its ngspice/iverilog)
     dc: dict = field(default_factory=dict)              # pass cells: corner -> measured values
     pex: str = ""
     seconds: float = 0.0
@@ -118,9 +123,21 @@ def gds_checks(gds: Path, name: str, work: str) -> tuple[dict, dict, dict, dict]
 load_cell = cellsrc.load_any
 
 
-def run_cell(name: str, corners=tuple(tech.CORNERS)) -> CellResult:
+def run_cell(name: str, corners=tuple(tech.FUNCTION_CORNERS)) -> CellResult:
+    """Every stage of one cell; the function check at ``corners`` (by default
+    every corner a tile meets, SPEC.md section 1).  An unknown corner is a
+    ValueError naming it, raised before any stage runs."""
+    corners = tuple(corners)
+    for c in corners:
+        tech.corner(c)
     with paths.lock(f"cell_{name}"):       # one build of a cell at a time
         return _run_cell(name, corners)
+
+
+def _cpu() -> float:
+    """CPU seconds of this process and of its children waited for."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def _run_cell(name: str, corners) -> CellResult:
@@ -140,17 +157,21 @@ def _run_cell(name: str, corners) -> CellResult:
     if cell.function == "pass":       # no logic: the stated DC test instead
         from .charz import passgate
         for corner in corners:
+            c0 = _cpu()
             r = passgate.run(ext.pex, cell, corner, paths.work("functional", name) / corner)
             res.function[corner] = r.fails
+            res.function_cpu[corner] = round(_cpu() - c0, 2)
             res.dc[corner] = {"r_on_ohm": r.r_on, "i_off_a": r.i_off}
         return _finish(res, t0)
     vs = vector_set(cell)
     for corner in corners:
+        c0 = _cpu()
         r = functional.run(ext.pex, name, cell.verilog, vs, corner,
                            paths.work("functional", name) / corner,
                            tristate=tristate_outputs(cell),
                            combinational=cell.function == "comb")
         res.function[corner] = len(r.mismatches) if r.n_checked else -1
+        res.function_cpu[corner] = round(_cpu() - c0, 2)
     return _finish(res, t0)
 
 
@@ -185,8 +206,9 @@ def run_library(names: list[str] | None = None, jobs: int | None = None) -> list
 
 
 def report_row(r: CellResult) -> str:
-    """One cell's row of reports/signoff.md."""
-    f = " / ".join(str(r.function.get(c, "-")) for c in tech.CORNERS)
+    """One cell's row of reports/signoff.md: one function column per corner of
+    tech.FUNCTION_CORNERS ('-': not run)."""
+    f = " | ".join(str(r.function.get(c, "-")) for c in tech.FUNCTION_CORNERS)
     return (f"| {r.cell} | {r.generator} | {r.sites} | {r.width:.2f} x {r.height:.2f} "
             f"| {'/'.join(str(r.magic_drc.get(k)) for k, _ in arrays.LAYOUTS)} "
             f"| {'/'.join(str(r.klayout_drc.get(k)) for k, _ in arrays.LAYOUTS)} "
@@ -211,19 +233,25 @@ def write_report(results: list[CellResult], seconds: float) -> Path:
              "the abutment array (itself, its mirror, a kit cell, two rows, taps) and with",
              "full kit rows above and below (taps only; inv_1 with taps), as OpenROAD",
              "orients the hd rows.",
-             "Function: mismatches against the Verilog model (latch, flop, comb: the",
-             "exhaustive truth table up to 8 inputs, the multiplexer covering set",
-             "above); for a pass cell, the number of DC-test limits",
-             "failed (on-resistance, off-leakage; measured values below).", "",
+             "Function (one column per corner a tile meets, SPEC.md section 1; the check",
+             "of SPEC.md section 2, every input through the kit's",
+             f"{tech.WEAK_DRIVER}): mismatches against the Verilog model (latch, flop,",
+             "comb: the exhaustive truth table up to 8 inputs, the multiplexer covering",
+             "set above); for a pass cell, the number of DC-test limits failed",
+             "(on-resistance, off-leakage; measured values below).", "",
              "| cell | generator | sites | um x um | Magic DRC taps/abut/rows | KLayout DRC taps/abut/rows "
-             "| LVS | XOR equal kit cells | function tt / ss mismatches |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| LVS | XOR equal kit cells | "
+             + " | ".join(f"function {c}" for c in tech.FUNCTION_CORNERS) + " |",
+             "|---|---|---|---|---|---|---|---|" + "---|" * len(tech.FUNCTION_CORNERS)]
     lines += [report_row(r) for r in results]
     if any(r.dc for r in results):
         lines.append("")
     for r in results:
         lines += dc_lines(r)
-    lines += ["", f"Whole rebuild: {seconds:.0f} s with {cpus()} CPUs.", ""]
+    cpu = {c: sum(r.function_cpu.get(c, 0.0) for r in results) for c in tech.FUNCTION_CORNERS}
+    lines += ["", f"Whole rebuild: {seconds:.0f} s with {cpus()} CPUs. Function check: "
+              f"{sum(cpu.values()):.0f} CPU-s over every cell and corner ("
+              + ", ".join(f"{c} {v:.0f}" for c, v in cpu.items()) + ").", ""]
     out = paths.ROOT / "reports" / "signoff.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))

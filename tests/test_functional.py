@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -255,3 +256,161 @@ def test_logic_levels():
     vdd = 1.6
     assert F.logic(0.15, vdd) == "0" and F.logic(1.45, vdd) == "1"
     assert F.logic(0.17, vdd) == "X" and F.logic(0.8, vdd) == "X" and F.logic(1.43, vdd) == "X"
+
+
+# ---------------------------------------------------------------- the weak driver
+DRIVER_LINE = re.compile(r"^XDRV_(\w+) .*$", re.M)
+
+
+def _own_deck_reading(deck: str, ports: list[str], inputs: list[str]) -> dict[str, list[str]]:
+    """The test's own reading of a deck, apart from F.check_drivers: for every
+    input, the cards (first token) whose nodes include the input's node."""
+    dut = next(l.split() for l in deck.splitlines() if l.startswith("Xdut "))
+    node = dict(zip(ports, dut[1:-1]))
+    return {p: [l.split()[0] for l in deck.splitlines()
+                if l[:1].isalpha() and node[p] in l.split()[1:]] for p in inputs}
+
+
+@needs_tools
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", [LATCH, FLOP])
+def test_deck_drives_every_input_through_weak_driver(good_results, cell, corner):
+    """The deck that ran: every input pin's node carries the cell and the
+    output of one sky130_fd_sc_hd__buf_1 (read from the kit where it lies)
+    and no ideal source; the buffer's input is the ideal PWL source."""
+    r = good_results[(cell, corner)]
+    assert not isinstance(r, Exception), r
+    deck = (r.workdir / "bench.cir").read_text()
+    ports = N.read(r.workdir / "dut.spice").subckts[cell].ports
+    assert F.check_drivers(deck, ports, r.inputs, tech.CORNERS[corner].vdd) == []
+    dtext, dports = F.driver_subckt()
+    assert dports[-1] == F.DRIVER_OUT == "X" and dports[0] == F.DRIVER_IN == "A"
+    for p, on in _own_deck_reading(deck, ports, r.inputs).items():
+        assert on == ["Xdut", f"XDRV_{p}"], (p, on)
+        drv = next(l.split() for l in deck.splitlines() if l.startswith(f"XDRV_{p} "))
+        assert drv[-1] == tech.WEAK_DRIVER and drv[1:-1] == [f"s_{p}", "0", "0", "vdd", "vdd",
+                                                             f"n_{p}"]
+        assert re.search(rf"^V_{p} s_{p} 0 PWL\(", deck, re.M)
+    assert sorted(DRIVER_LINE.findall(deck)) == sorted(r.inputs)
+    assert (r.workdir / "driver.spice").read_text() == dtext
+    assert f".subckt {tech.WEAK_DRIVER} " in dtext and str(tech.HD_SPICE) in dtext
+
+
+def test_weak_driver_not_copied_into_the_repository():
+    """The driver's subcircuit is read from the kit at run time: no file the
+    repository tracks defines it."""
+    files = subprocess.run(["git", "ls-files"], cwd=paths.ROOT, capture_output=True, text=True,
+                           check=True).stdout.split()
+    assert files
+    hits = [f for f in files if (paths.ROOT / f).is_file()
+            and re.search(rf"^\s*\.subckt\s+{tech.WEAK_DRIVER}\b",
+                          (paths.ROOT / f).read_text(errors="replace"), re.M | re.I)]
+    assert hits == []
+
+
+def _plant_ideal_source(deck: str, pin: str) -> str:
+    """The pin's driver replaced by its ideal source moved onto the pin."""
+    src = re.search(rf"^V_{pin} s_{pin} 0 (PWL\(.*\))$", deck, re.M).group(1)
+    out = re.sub(rf"^XDRV_{pin} .*\n", "", deck, flags=re.M)
+    return re.sub(rf"^V_{pin} s_{pin} 0 .*$", f"V_{pin} n_{pin} 0 {src}", out, flags=re.M)
+
+
+PLANTS = {
+    # one pin on an ideal source, its driver gone
+    "ideal_source_on_pin": (lambda d: _plant_ideal_source(d, "D"), "input D: V_D"),
+    # the driver kept, an ideal source added beside it on the pin
+    "source_beside_driver": (lambda d: d.replace("C_Q ", "Vx n_GATE 0 0\nC_Q "),
+                             "input GATE: Vx (an ideal source"),
+    # a behavioural source on the pin
+    "behavioural_on_pin": (lambda d: d.replace("C_Q ", "Bx n_D 0 V=1.8\nC_Q "),
+                           "input D: Bx (an ideal source"),
+    # the driver on its own supply, not the cell's
+    "driver_own_supply": (lambda d: re.sub(r"^(XDRV_GATE s_GATE 0 0) vdd vdd", r"\1 vx vx", d,
+                                           flags=re.M), "has VPWR on vx"),
+    # the driver's input left without its source
+    "driver_unfed": (lambda d: re.sub(r"^V_D s_D 0", "V_D s_Dx 0", d, flags=re.M),
+                     "input D: driver XDRV_D's input s_D must be fed"),
+    # a driver that is not the kit's buf_1
+    "other_driver": (lambda d: re.sub(r"^(XDRV_D .*) sky130_fd_sc_hd__buf_1$",
+                                      r"\1 sky130_fd_sc_hd__buf_8", d, flags=re.M),
+                     "input D: XDRV_D (an element"),
+}
+
+
+@needs_tools
+@pytest.mark.parametrize("plant", list(PLANTS))
+def test_planted_deck_fails_the_driver_check(good_results, plant):
+    """A real deck with one planted fault fails F.check_drivers, naming the
+    pin; the deck as it ran passes."""
+    r = good_results[(LATCH, "tt_025C_1v80")]
+    deck = (r.workdir / "bench.cir").read_text()
+    ports = N.read(r.workdir / "dut.spice").subckts[LATCH].ports
+    make, what = PLANTS[plant]
+    bad = make(deck)
+    assert bad != deck
+    assert F.check_drivers(deck, ports, ["D", "GATE"], 1.8) == []
+    probs = F.check_drivers(bad, ports, ["D", "GATE"], 1.8)
+    assert probs and any(what in p for p in probs), probs
+
+
+def test_supply_of_the_wrong_corner_fails_the_driver_check():
+    deck = "\n".join([".include x", "Vvdd vdd 0 1.8", "Xdut n_A vdd 0 cellx",
+                      "V_A s_A 0 PWL(0 0 1e-9 1.8)",
+                      "XDRV_A s_A 0 0 vdd vdd n_A sky130_fd_sc_hd__buf_1", ".end"])
+    assert F.check_drivers(deck, ["A", "VPWR", "VGND"], ["A"], 1.8) == []
+    assert any("1.6 V" in p for p in F.check_drivers(deck, ["A", "VPWR", "VGND"], ["A"], 1.6))
+
+
+def test_unreadable_card_fails_the_driver_check():
+    """A card the check cannot read is an error naming the line, never a pass."""
+    deck = "* x\nVvdd vdd 0 1.8\nXdut n_A vdd 0 cellx\nZbad n_A 0 1\n"
+    with pytest.raises(F.FunctionalError, match=r"deck.cir:4: card of unknown kind 'Zbad'"):
+        F.check_drivers(deck, ["A", "VPWR", "VGND"], ["A"], 1.8, "deck.cir")
+
+
+@needs_tools
+def test_run_refuses_a_deck_with_an_ideal_source_on_a_pin(monkeypatch):
+    """The check is wired into every run: a bench whose deck puts one pin on
+    an ideal source stops before ngspice starts, naming the deck and pin."""
+    real = F.bench_deck
+    monkeypatch.setattr(F, "bench_deck", lambda *a, **k: _plant_ideal_source(real(*a, **k), "GATE"))
+    wd = WORK / "planted_deck"
+    shutil.rmtree(wd, ignore_errors=True)
+    with pytest.raises(F.FunctionalError, match=r"bench.cir: an input is not driven through "
+                       r"sky130_fd_sc_hd__buf_1 .*\n.*input GATE: V_GATE \(an ideal source"):
+        F.run(tech.HD_SPICE, LATCH, CASES / f"{LATCH}.v", LATCH_VEC, "tt_025C_1v80", wd)
+    assert not (wd / "ngspice.log").exists() and not (wd / "spice_out.txt").exists()
+
+
+@needs_tools
+def test_bad_corner_name_is_a_clear_error():
+    for bad in ("tt_25C_1v8", "ss", ""):
+        with pytest.raises(F.FunctionalError, match=rf"unknown corner '{bad}' \(known: "
+                           + ", ".join(tech.FUNCTION_CORNERS) + r"\)"):
+            F.run(tech.HD_SPICE, LATCH, CASES / f"{LATCH}.v", LATCH_VEC, bad, WORK / "badcorner")
+    [r] = F.run_many([F.Job(tech.HD_SPICE, LATCH, CASES / f"{LATCH}.v", LATCH_VEC, "ff_25C")],
+                     WORK / "badcorner_many")
+    assert isinstance(r, F.FunctionalError) and "unknown corner 'ff_25C'" in str(r)
+
+
+def test_every_function_corner_is_known():
+    """Each corner of tech.FUNCTION_CORNERS resolves to itself (names as the
+    kit names its corners), the characterised ones among them."""
+    for name, c in tech.FUNCTION_CORNERS.items():
+        assert F.resolve_corner(name) is c and c.name == name
+    assert set(tech.CORNERS) <= set(tech.FUNCTION_CORNERS) and len(tech.FUNCTION_CORNERS) == 7
+
+
+def test_spec_section_2_states_the_bench():
+    """SPEC.md section 2 (Function check) states the bench this module builds."""
+    spec = (paths.ROOT / "SPEC.md").read_text()
+    sec = spec[spec.index("## 2. Function check"):spec.index("## 3.")]
+    text = " ".join(sec.split())
+    b = F.Bench()
+    assert f"`{tech.WEAK_DRIVER}`" in text
+    assert f"{b.slew * 1e12:g} ps ramps" in text
+    assert f"Every output carries {b.load * 1e15:g} fF" in text
+    assert f"within {F.RAIL_FRACTION * 100:g} % of a rail" in text
+    assert f"{b.z_resistor / 1e3:g} kohm" in text
+    assert "every corner of section 1" in text
+    assert "its two track pins keep the DC test's own ideal sources" in text

@@ -1,8 +1,10 @@
 """Every cell of the library: DRC (Magic, KLayout) between taps and in the
 abutment array, LVS against its hand-written CDL, no equal kit cell, and the
-extracted netlist matching the Verilog model at tt and ss."""
+extracted netlist matching the Verilog model at every corner a tile meets
+(SPEC.md section 1), every input through the kit's weak driver (section 2)."""
 from __future__ import annotations
 
+import inspect
 import re
 
 import pytest
@@ -37,11 +39,58 @@ def test_no_equal_kit_cell(cell):
     assert cell_result(cell).xor_equal == []
 
 
-@pytest.mark.parametrize("corner", list(tech.CORNERS))
+@pytest.mark.parametrize("corner", list(tech.FUNCTION_CORNERS))
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_function(cell, corner):
     r = cell_result(cell)
     assert r.function[corner] == 0, f"{r.function[corner]} mismatches (-1: nothing checked)"
+
+
+def test_function_check_runs_at_every_corner_by_default():
+    """run_cell (make library, and every test of this file) checks the
+    function at every corner of tech.FUNCTION_CORNERS; characterisation keeps
+    tech.CORNERS."""
+    default = inspect.signature(flow.run_cell).parameters["corners"].default
+    assert default == tuple(tech.FUNCTION_CORNERS)
+    assert list(tech.CORNERS) == ["tt_025C_1v80", "ss_100C_1v60"]
+
+
+def test_bad_corner_name_stops_the_cell_before_any_stage():
+    with pytest.raises(ValueError, match=r"unknown corner 'tt_25C_1v8' \(known: "
+                       + ", ".join(tech.FUNCTION_CORNERS) + r"\)"):
+        flow.run_cell(CELLS[0], corners=("tt_025C_1v80", "tt_25C_1v8"))
+
+
+def _seven(bad: int | None, value: int = 1) -> flow.CellResult:
+    """A result clean in every other respect, with ``value`` at the corner of
+    index ``bad`` of tech.FUNCTION_CORNERS and 0 at the rest."""
+    fn = {c: (value if i == bad else 0) for i, c in enumerate(tech.FUNCTION_CORNERS)}
+    return flow.CellResult("x", "procedural", sites=8, width=3.68, height=2.72,
+                           magic_drc={k: 0 for k, _ in arrays.LAYOUTS},
+                           klayout_drc={k: 0 for k, _ in arrays.LAYOUTS},
+                           lvs_match=True, function=fn)
+
+
+@pytest.mark.parametrize("bad", [0, 3, 6], ids=["first", "middle", "last"])
+@pytest.mark.parametrize("value", [1, -1], ids=["mismatch", "nothing_checked"])
+def test_one_corner_of_seven_fails_the_cell(bad, value):
+    """Six corners pass, one does not: the cell is not clean, and its report
+    row shows the figure in that corner's column."""
+    assert _seven(None).clean
+    r = _seven(bad, value)
+    assert len(r.function) == 7 and not r.clean
+    cols = [c.strip() for c in flow.report_row(r).split("|")[1:-1]]
+    fn = cols[-len(tech.FUNCTION_CORNERS):]
+    assert fn == [str(value if i == bad else 0) for i in range(len(tech.FUNCTION_CORNERS))]
+
+
+def test_signoff_report_has_a_function_column_per_corner():
+    head = next(ln for ln in SIGNOFF.read_text().splitlines() if ln.startswith("| cell |"))
+    cols = [c.strip() for c in head.split("|")[1:-1]]
+    assert cols[-len(tech.FUNCTION_CORNERS):] == [f"function {c}" for c in tech.FUNCTION_CORNERS]
+    for ln in SIGNOFF.read_text().splitlines():
+        if ln.startswith("| ") and not ln.startswith("|---"):
+            assert len(ln.split("|")) == len(head.split("|")), ln
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -1,12 +1,19 @@
 """Functional check: the (extracted) transistor netlist against the Verilog model.
 
-For one cell at one corner:
+For one cell at one corner of ``tech.FUNCTION_CORNERS`` (SPEC.md section 1,
+Corners; section 2, Function check):
 
-1. ngspice bench.  Every input is an ideal PWL source that moves linearly
-   between rails in ``slew`` (0-100 %) starting at the step boundary; each
-   output carries ``load`` to ground; VPWR/VPB = corner vdd, VGND/VNB = 0,
-   ``.temp`` = corner temperature, models from ``tech.SPICE_LIB`` at the
-   corner's process section.  Every output is sampled ``sample_before``
+1. ngspice bench.  Every input pin is driven through the kit's weakest
+   buffer ``tech.WEAK_DRIVER`` (sky130_fd_sc_hd__buf_1, its subcircuit read
+   from the kit's hd spice netlist ``tech.HD_SPICE`` at run time and written
+   to the run folder), on the corner's supplies; the buffer's input is an
+   ideal PWL source that moves linearly between rails in ``slew`` (0-100 %)
+   starting at the step boundary.  No ideal source touches a pin: every
+   deck is checked card by card (``check_drivers``) before ngspice starts,
+   and a deck that fails is refused.  Each output carries ``load`` to
+   ground; VPWR/VPB = corner vdd, VGND/VNB = 0, ``.temp`` = corner
+   temperature, models from ``tech.SPICE_LIB`` at the corner's process
+   section.  Every output is sampled ``sample_before``
    ahead of the next step boundary and read as 0 if below 10 % of vdd, 1 if
    above 90 % of vdd, else X (a fail: not a clean logic level).
 2. The Verilog model runs under iverilog on the same steps (same period;
@@ -19,6 +26,7 @@ All files go to ``workdir`` (under build/).
 """
 from __future__ import annotations
 
+import functools
 import re
 import shutil
 import subprocess
@@ -207,6 +215,174 @@ def run_model(verilog: Path, cell: str, vs: vecmod.VectorSet, inputs: list[str],
 
 
 # --------------------------------------------------------------------------
+# The weak driver on every input, and the deck check that proves it is there
+# --------------------------------------------------------------------------
+DRIVER_IN, DRIVER_OUT = "A", "X"      # sky130_fd_sc_hd__buf_1's input and output pins
+DUT_CARD = "Xdut"                     # the cell's instance in every bench deck
+IDEAL = "vieghfb"                     # card letters of ideal sources (independent,
+                                      # controlled, behavioural)
+_NODES = {"v": 2, "i": 2, "r": 2, "c": 2, "l": 2, "b": 2, "f": 2, "h": 2, "e": 4,
+          "g": 4, "d": 2, "m": 4, "q": 3, "j": 3}
+
+
+@functools.lru_cache(maxsize=None)
+def _driver(path: str, name: str) -> tuple[str, tuple[str, ...]]:
+    p = Path(path)
+    if not p.is_file():
+        raise FunctionalError(f"{p}: the kit's hd spice netlist is missing; the weak "
+                              f"driver {name} (SPEC.md section 2, Function check) is read from it")
+    try:
+        text, sub = nlmod.subckt_text(nlmod.read(p), name)
+    except NetlistError as e:
+        raise FunctionalError(f"weak driver {name}: {e}") from None
+    want = {DRIVER_IN, DRIVER_OUT, *POWER_PINS}
+    if set(sub.ports) != want or len(sub.ports) != len(want):
+        raise FunctionalError(f"{p}:{sub.lineno}: {name} has ports {sub.ports}; the bench "
+                              f"connects {sorted(want)}")
+    return text, tuple(sub.ports)
+
+
+def driver_subckt() -> tuple[str, list[str]]:
+    """Text and port order of ``tech.WEAK_DRIVER``, read from the kit's hd spice
+    netlist (``tech.HD_SPICE``) where it lies; a missing file or subcircuit
+    is a FunctionalError naming the file."""
+    text, ports = _driver(str(tech.HD_SPICE), tech.WEAK_DRIVER)
+    return text, list(ports)
+
+
+def driver_card(pin: str, src: str, dst: str, ports: list[str]) -> str:
+    """The instance of the weak driver from node ``src`` (the ideal source) to
+    node ``dst`` (the cell's pin), on the bench supplies vdd and 0."""
+    conn = {DRIVER_IN: src, DRIVER_OUT: dst, **{p: POWER_PINS[p] for p in POWER_PINS}}
+    return f"XDRV_{pin} {' '.join(conn[p] for p in ports)} {tech.WEAK_DRIVER}"
+
+
+@dataclass
+class Card:
+    line: int              # line of the deck (1-based)
+    name: str
+    kind: str              # first letter, lower case
+    nodes: list[str]
+    subckt: str | None     # X cards: the subcircuit instantiated
+    value: str             # what follows the nodes (sources: the value)
+
+
+def deck_cards(deck: str, where: str = "deck") -> list[Card]:
+    """Every element card at the top level of ``deck`` (outside .subckt and
+    .control blocks; '+' continuations joined).  A card of a kind the check
+    does not know is an error naming the line (a check that cannot read a
+    card cannot vouch for it)."""
+    cards: list[Card] = []
+    logical: list[tuple[int, str]] = []
+    for i, raw in enumerate(deck.splitlines(), 1):
+        st = raw.strip()
+        if not st or st.startswith("*"):
+            continue
+        if st.startswith("+"):
+            if not logical:
+                raise FunctionalError(f"{where}:{i}: continuation with nothing to continue")
+            logical[-1] = (logical[-1][0], logical[-1][1] + " " + st[1:].strip())
+        else:
+            logical.append((i, st))
+    block = None
+    for i, st in logical:
+        toks = st.split()
+        key = toks[0].lower()
+        if block:
+            if key == block:
+                block = None
+            continue
+        if key in (".subckt", ".control"):
+            block = ".ends" if key == ".subckt" else ".endc"
+            continue
+        if key.startswith("."):
+            continue
+        kind = key[0]
+        if kind == "x":
+            pos = [t for t in toks[1:] if "=" not in t]
+            if len(pos) < 2:
+                raise FunctionalError(f"{where}:{i}: instance card without nodes: {st}")
+            cards.append(Card(i, toks[0], kind, pos[:-1], pos[-1], ""))
+        elif kind in _NODES:
+            n = _NODES[kind]
+            if len(toks) < n + 1:
+                raise FunctionalError(f"{where}:{i}: card with fewer than {n} nodes: {st}")
+            cards.append(Card(i, toks[0], kind, toks[1:1 + n], None, " ".join(toks[1 + n:])))
+        else:
+            raise FunctionalError(f"{where}:{i}: card of unknown kind '{toks[0]}'")
+    return cards
+
+
+def check_drivers(deck: str, dut_ports: list[str], inputs: list[str], vdd: float | None = None,
+                  where: str = "deck") -> list[str]:
+    """What is wrong with how ``deck`` drives the cell's ``inputs`` (empty: nothing).
+
+    Every input pin's node (its place on the ``Xdut`` card, by ``dut_ports``)
+    must carry the cell and exactly one ``tech.WEAK_DRIVER`` output and
+    nothing else: no ideal source (V, I, E, G, F, H, B), no other element.
+    The driver's supply pins sit on the cell's supply nodes (VPWR/VPB on the
+    node of the cell's VPWR, VGND/VNB on 0), that supply node is an ideal
+    source of ``vdd`` volts to 0 when ``vdd`` is given, and the driver's input
+    is a node of its own fed by one ideal voltage source to 0."""
+    cards = deck_cards(deck, where)
+    probs: list[str] = []
+    duts = [c for c in cards if c.name == DUT_CARD]
+    if len(duts) != 1:
+        return [f"{len(duts)} '{DUT_CARD}' cards (must be 1)"]
+    dut = duts[0]
+    if len(dut.nodes) != len(dut_ports):
+        return [f"line {dut.line}: {DUT_CARD} has {len(dut.nodes)} nodes for "
+                f"{len(dut_ports)} ports {dut_ports}"]
+    node_of = dict(zip(dut_ports, dut.nodes))
+    rail = {"vdd": node_of.get("VPWR", "vdd"), "0": "0"}
+    for p in ("VPWR", "VPB", "VGND", "VNB"):
+        if p in node_of and node_of[p] != rail[POWER_PINS[p]]:
+            probs.append(f"cell supply {p} on node {node_of[p]}, not {rail[POWER_PINS[p]]}")
+    if vdd is not None:
+        sup = [c for c in cards if c.kind == "v" and c.nodes == [rail["vdd"], "0"]]
+        vals = [nlmod.spice_number(c.value.split()[-1]) if c.value else None for c in sup]
+        if len(sup) != 1 or vals[0] is None or abs(vals[0] - vdd) > 1e-9:
+            probs.append(f"supply node {rail['vdd']}: needs one ideal source of {vdd:g} V to 0 "
+                         f"(found {[c.name for c in sup]})")
+    dports = driver_subckt()[1]
+    dut_nodes = set(dut.nodes)
+    for p in inputs:
+        if p not in node_of:
+            probs.append(f"input {p}: not a port of the cell ({' '.join(dut_ports)})")
+            continue
+        n = node_of[p]
+        if n in rail.values():
+            probs.append(f"input {p}: tied to the rail node {n}")
+            continue
+        on = [c for c in cards if c is not dut and n in c.nodes]
+        drv = [c for c in on if c.kind == "x" and c.subckt == tech.WEAK_DRIVER
+               and len(c.nodes) == len(dports) and dict(zip(dports, c.nodes))[DRIVER_OUT] == n]
+        for c in on:
+            if c in drv:
+                continue
+            what = "an ideal source" if c.kind in IDEAL else "an element"
+            probs.append(f"input {p}: {c.name} ({what}, line {c.line}) on its node {n}")
+        if len(drv) != 1:
+            probs.append(f"input {p}: {len(drv)} {tech.WEAK_DRIVER} outputs on its node {n} "
+                         "(must be 1)")
+            continue
+        conn = dict(zip(dports, drv[0].nodes))
+        for q in POWER_PINS:
+            if conn[q] != rail[POWER_PINS[q]]:
+                probs.append(f"input {p}: driver {drv[0].name} has {q} on {conn[q]}, "
+                             f"not the cell's {rail[POWER_PINS[q]]}")
+        src = conn[DRIVER_IN]
+        if src in dut_nodes or src in rail.values():
+            probs.append(f"input {p}: driver {drv[0].name}'s input {src} is a cell or rail node")
+            continue
+        feed = [c for c in cards if src in c.nodes and c is not drv[0]]
+        if len(feed) != 1 or feed[0].kind != "v" or sorted(feed[0].nodes) != sorted([src, "0"]):
+            probs.append(f"input {p}: driver {drv[0].name}'s input {src} must be fed by one "
+                         f"ideal voltage source to 0 (found {[c.name for c in feed]})")
+    return probs
+
+
+# --------------------------------------------------------------------------
 # ngspice bench
 # --------------------------------------------------------------------------
 def _pwl(values: list[int], vdd: float, bench: Bench) -> str:
@@ -258,7 +434,11 @@ def run_spice(netlist: Path, cell: str, subckt: str | None, vs: vecmod.VectorSet
         if p not in known:
             raise NetlistError(f"{where}: port '{p}' of subckt {name} is neither a model pin "
                                f"nor a power pin (pins: {' '.join(sorted(known))})")
+    if re.search(rf"^\.subckt\s+{re.escape(tech.WEAK_DRIVER)}\s", text, re.M | re.I):
+        raise FunctionalError(f"{where}: the netlist defines {tech.WEAK_DRIVER} itself; the "
+                              f"bench's driver is the kit's ({tech.HD_SPICE})")
     (workdir / "dut.spice").write_text(text)
+    (workdir / "driver.spice").write_text(driver_subckt()[0])
     n = len(vs.steps)
     parts = _parts(n, max_steps)
     volts = np.zeros((len(outputs), n))
@@ -274,37 +454,60 @@ def run_spice(netlist: Path, cell: str, subckt: str | None, vs: vecmod.VectorSet
     return ts, volts
 
 
-def _transient(dut: Path, name: str, ports: list[str], values: list[dict[str, int]],
-               inputs: list[str], outputs: list[str], corner: tech.Corner, bench: Bench,
-               workdir: Path, tristate: tuple[str, ...], what: str) -> np.ndarray:
-    """One ngspice transient over ``values`` (one dict per step); volts[n_outputs,
-    n_steps] at each step's sample instant."""
+def bench_deck(dut: Path, driver: Path, name: str, ports: list[str],
+               values: list[dict[str, int]], inputs: list[str], outputs: list[str],
+               corner: tech.Corner, bench: Bench, tristate: tuple[str, ...], out: Path,
+               what: str) -> str:
+    """The transient deck: the cell ``name`` (from ``dut``) with every input
+    behind the weak driver (from ``driver``) fed by its ideal PWL source
+    (node s_<pin>; the pin's node is n_<pin>), every output loaded, the
+    outputs written to ``out``."""
     vdd = corner.vdd
-    n = len(values)
-    tstop = n * bench.period
-    node = lambda p: {"vdd": "vdd", "0": "0"}[POWER_PINS[p]] if p in POWER_PINS else f"n_{p}"
+    tstop = len(values) * bench.period
+    node = lambda p: POWER_PINS[p] if p in POWER_PINS else f"n_{p}"
+    dports = driver_subckt()[1]
     deck = [f"* functional bench {what} @ {corner.name}",
+            f"* every input through {tech.WEAK_DRIVER} (SPEC.md section 2, Function check)",
             f'.lib "{tech.SPICE_LIB}" {corner.process}',
+            f'.include "{driver}"',
             f'.include "{dut}"',
             f".temp {corner.temp:g}",
             f"Vvdd vdd 0 {vdd:g}",
-            f"Xdut {' '.join(node(p) for p in ports)} {name}"]
+            f"{DUT_CARD} {' '.join(node(p) for p in ports)} {name}"]
     for p in inputs:
-        deck.append(f"V_{p} n_{p} 0 PWL({_pwl([s[p] for s in values], vdd, bench)})")
+        deck.append(f"V_{p} s_{p} 0 PWL({_pwl([s[p] for s in values], vdd, bench)})")
+        deck.append(driver_card(p, f"s_{p}", f"n_{p}", dports))
     for p in outputs:
         deck.append(f"C_{p} n_{p} 0 {bench.load:g}")
     if tristate:
         deck.append(f"Vhalf vhalf 0 {vdd / 2:g}")
     for p in tristate:
         deck.append(f"R_Z_{p} n_{p} vhalf {bench.z_resistor:g}")
-    out = workdir / "spice_out.txt"
     deck += [f".tran {bench.tmax:g} {tstop:g} 0 {bench.tmax:g}",
              ".control", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=7", "run",
              f"wrdata {out} " + " ".join(f"v(n_{p})" for p in outputs),
              "quit", ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def _transient(dut: Path, name: str, ports: list[str], values: list[dict[str, int]],
+               inputs: list[str], outputs: list[str], corner: tech.Corner, bench: Bench,
+               workdir: Path, tristate: tuple[str, ...], what: str) -> np.ndarray:
+    """One ngspice transient over ``values`` (one dict per step); volts[n_outputs,
+    n_steps] at each step's sample instant.  The deck is refused (FunctionalError
+    naming it) unless ``check_drivers`` finds every input on its weak driver."""
+    n = len(values)
+    tstop = n * bench.period
+    out = workdir / "spice_out.txt"
     cir = workdir / "bench.cir"
-    cir.write_text("\n".join(deck))
+    deck = bench_deck(dut, dut.parent / "driver.spice", name, ports, values, inputs, outputs,
+                      corner, bench, tristate, out, what)
+    cir.write_text(deck)
+    probs = check_drivers(deck, ports, inputs, corner.vdd, str(cir))
+    if probs:
+        raise FunctionalError(f"{cir}: an input is not driven through {tech.WEAK_DRIVER} "
+                              "(SPEC.md section 2, Function check):\n  " + "\n  ".join(probs))
     if out.exists():
         out.unlink()
     r = ngspice.run(cir, workdir)
@@ -338,6 +541,17 @@ def logic(v: float, vdd: float, tristate: bool = False) -> str:
     return "X"
 
 
+def resolve_corner(corner: str | tech.Corner) -> tech.Corner:
+    """A corner of ``tech.FUNCTION_CORNERS`` (SPEC.md section 1) by name; an
+    unknown name is a FunctionalError naming it and the known ones."""
+    if isinstance(corner, tech.Corner):
+        return corner
+    try:
+        return tech.corner(corner)
+    except ValueError as e:
+        raise FunctionalError(f"function check: {e}") from None
+
+
 def run(netlist: str | Path, cell: str, verilog: str | Path, vectors: dict | list | str | Path,
         corner: str | tech.Corner, workdir: str | Path, *, bench: Bench = Bench(),
         subckt: str | None = None, tristate: tuple[str, ...] | list[str] = (),
@@ -348,6 +562,7 @@ def run(netlist: str | Path, cell: str, verilog: str | Path, vectors: dict | lis
              Magic extraction); may hold other subckts (e.g. the kit library).
     verilog  file with ``module <cell>``; power ports, if present, are tied.
     vectors  a vector-set dict / list of steps, or a path to its JSON.
+    corner   a corner of tech.FUNCTION_CORNERS (name or tech.Corner).
     subckt   subckt name in the netlist if it differs from the module name.
     tristate outputs that may float: each is tied to vdd/2 through
              ``bench.z_resistor``; the circuit reads Z near vdd/2 and must
@@ -357,10 +572,7 @@ def run(netlist: str | Path, cell: str, verilog: str | Path, vectors: dict | lis
     """
     netlist, verilog = Path(netlist).resolve(), Path(verilog).resolve()
     workdir = Path(workdir).resolve()
-    if isinstance(corner, str):
-        if corner not in tech.CORNERS:
-            raise FunctionalError(f"unknown corner '{corner}' (known: {list(tech.CORNERS)})")
-        corner = tech.CORNERS[corner]
+    corner = resolve_corner(corner)
     if not netlist.is_file():
         raise NetlistError(f"{netlist}: netlist not found")
     workdir.mkdir(parents=True, exist_ok=True)

@@ -9,13 +9,21 @@ definition.json::
                 "common_mode": [0.1, 0.5, 0.9],      # fractions of vdd
                 "delta_v": 0.05}                      # V across the closed switch
 
-On the (extracted) netlist, at one corner, with ngspice operating points:
+On the (extracted) netlist, at one corner of ``tech.FUNCTION_CORNERS``
+(SPEC.md section 1), with ngspice operating points.  The control and every
+other input pin are driven through the kit's weak driver
+``tech.WEAK_DRIVER`` (sky130_fd_sc_hd__buf_1, read from the kit at run time,
+on the corner's supplies) whose input is the ideal source, as in the
+function check (SPEC.md section 2); the two tracks keep the test's own ideal
+sources, which measure the switch (their currents are the reading).  The
+deck is checked by ``functional.check_drivers`` before ngspice starts.
 
 * on-resistance: control at vdd, a = cm*vdd + delta_v/2, b = cm*vdd - delta_v/2,
   R_on = delta_v / |I(a)|, for every common-mode point;
 * off-leakage: control at 0, (a, b) = (vdd, 0) and (0, vdd); the largest of
   |I(a)|, |I(b)| over both;
-* every other input of the cell (if any) is held at 0.
+* every other input pin of the cell (if any) is held at 0, through its driver;
+  any other non-supply port is held at 0 by an ideal source.
 
 A limit is failed when max R_on > r_on_max_ohm or max I_off > i_off_max_na;
 ``Result.fails`` counts failed limits (0: the test passes).
@@ -28,7 +36,7 @@ from pathlib import Path
 
 from iris_weave import netlist as nlmod
 from iris_weave import tech
-from iris_weave.charz import ngspice
+from iris_weave.charz import functional, ngspice
 
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -69,39 +77,75 @@ def spec(cell) -> tuple[dict, dict]:
     return sw, dc
 
 
+def resolve_corner(corner: str) -> tech.Corner:
+    """A corner of ``tech.FUNCTION_CORNERS`` by name (PassTestError naming it
+    and the known ones)."""
+    try:
+        return tech.corner(corner)
+    except ValueError as e:
+        raise PassTestError(f"DC test: {e}") from None
+
+
+def dc_deck(cell, ports: list[str], cor: tech.Corner, dut: Path, driver: Path,
+            cases: list[tuple[str, float, float, float]]) -> tuple[str, list[str]]:
+    """The operating-point deck of ``cell`` (its subckt ports ``ports``, text
+    in ``dut``) and the pins behind the weak driver (the control and every
+    other input pin)."""
+    sw = cell.extra["switch"]
+    a, b, on = sw["a"], sw["b"], sw["on"]
+    node = lambda p: POWER.get(p, f"n_{p}")
+    others = [p for p in ports if p not in POWER and p not in (a, b, on)]
+    driven = [on] + [p for p in others if cell.pins.get(p) == "input"]
+    dports = functional.driver_subckt()[1]
+    deck = [f"* DC test {cell.name} @ {cor.name}",
+            f"* control and input pins through {tech.WEAK_DRIVER} (SPEC.md section 2, "
+            "Function check); tracks on the test's own sources",
+            f'.lib "{tech.SPICE_LIB}" {cor.process}',
+            f'.include "{driver}"',
+            f'.include "{dut}"',
+            f".temp {cor.temp:g}",
+            f"Vvdd vdd 0 {cor.vdd:g}",
+            f"{functional.DUT_CARD} {' '.join(node(p) for p in ports)} {cell.name}",
+            f"Va n_{a} 0 0", f"Vb n_{b} 0 0",
+            f"Von s_{on} 0 0", functional.driver_card(on, f"s_{on}", f"n_{on}", dports)]
+    for p in driven[1:]:
+        deck += [f"Vx_{p} s_{p} 0 0", functional.driver_card(p, f"s_{p}", f"n_{p}", dports)]
+    deck += [f"Vx_{p} n_{p} 0 0" for p in others if p not in driven]
+    ctl = [".control", "option numdgt=9"]
+    for name, von, va, vb in cases:
+        ctl += [f"alter von = {von:.9g}", f"alter va = {va:.9g}", f"alter vb = {vb:.9g}", "op",
+                f"echo CASE {name}", "print i(va) i(vb)"]
+    ctl += ["quit", ".endc", ".end", ""]
+    return "\n".join(deck + ctl), driven
+
+
 def run(netlist: Path, cell, corner: str, workdir: Path) -> Result:
     sw, dc = spec(cell)
-    cor = tech.CORNERS[corner]
+    cor = resolve_corner(corner)
     vdd = cor.vdd
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     nl = nlmod.read(Path(netlist))
     text, sub = nlmod.subckt_text(nl, cell.name)
     (workdir / "dut.spice").write_text(text)
-    a, b, on = sw["a"], sw["b"], sw["on"]
-    node = lambda p: POWER.get(p, f"n_{p}")
-    others = [p for p in sub.ports if p not in POWER and p not in (a, b, on)]
-    deck = [f"* DC test {cell.name} @ {corner}",
-            f'.lib "{tech.SPICE_LIB}" {cor.process}',
-            f'.include "{workdir / "dut.spice"}"',
-            f".temp {cor.temp:g}",
-            f"Vvdd vdd 0 {vdd:g}",
-            f"Xdut {' '.join(node(p) for p in sub.ports)} {cell.name}",
-            f"Va n_{a} 0 0", f"Vb n_{b} 0 0", f"Von n_{on} 0 0"]
-    deck += [f"Vx_{p} n_{p} 0 0" for p in others]
+    try:
+        (workdir / "driver.spice").write_text(functional.driver_subckt()[0])
+    except functional.FunctionalError as e:
+        raise PassTestError(str(e)) from None
     cases = []
     dv = float(dc["delta_v"])
     for cm in dc["common_mode"]:
         v = float(cm) * vdd
         cases.append((f"on_{cm}", vdd, v + dv / 2, v - dv / 2))
     cases += [("off_a_high", 0.0, vdd, 0.0), ("off_b_high", 0.0, 0.0, vdd)]
-    ctl = [".control", "option numdgt=9"]
-    for name, von, va, vb in cases:
-        ctl += [f"alter von = {von:.9g}", f"alter va = {va:.9g}", f"alter vb = {vb:.9g}", "op",
-                f"echo CASE {name}", "print i(va) i(vb)"]
-    ctl += ["quit", ".endc", ".end", ""]
+    deck, driven = dc_deck(cell, sub.ports, cor, workdir / "dut.spice", workdir / "driver.spice",
+                           cases)
     cir = workdir / "dc.cir"
-    cir.write_text("\n".join(deck + ctl))
+    cir.write_text(deck)
+    probs = functional.check_drivers(deck, sub.ports, driven, vdd, str(cir))
+    if probs:
+        raise PassTestError(f"{cir}: an input is not driven through {tech.WEAK_DRIVER} "
+                            "(SPEC.md section 2, Function check):\n  " + "\n  ".join(probs))
     r = ngspice.run(cir, workdir)
     out = r.stdout + r.stderr
     (workdir / "ngspice.log").write_text(out)

@@ -37,11 +37,16 @@ Every cell's extracted netlist (Magic, parasitic capacitance) is simulated
 against its Verilog model at every corner of section 1 (latch, flop, comb:
 the vector sets of `iris_weave/charz/vectors.py`; a pass cell: its stated DC
 test). Every input pin is driven through the kit's
-`sky130_fd_sc_hd__buf_1`, the weakest buffer a flow may place, whose input
-is an ideal source with 50 ps ramps; every output carries 5 fF. An output
-reads 0 or 1 within 10 % of a rail, and must equal the model at every
-checked sample; a tri-state output is tied to vdd/2 through 100 kohm and
-reads Z within 10 % of vdd/2. Zero mismatches at every corner passes.
+`sky130_fd_sc_hd__buf_1`, the weakest buffer a flow may place, on the
+corner's supplies, whose input is an ideal source with 50 ps ramps; no
+ideal source touches a pin (every deck is checked for it before it runs).
+A pass cell's control input goes through the buffer too; its two track pins
+keep the DC test's own ideal sources, which are the measurement of the
+switch (their currents give the on-resistance and the off-leakage). Every
+output carries 5 fF. An output reads 0 or 1 within 10 % of a rail, and must
+equal the model at every checked sample; a tri-state output is tied to
+vdd/2 through 100 kohm and reads Z within 10 % of vdd/2. Zero mismatches at
+every corner passes.
 
 ## 3. Write margin
 
