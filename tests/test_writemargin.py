@@ -63,11 +63,13 @@ def test_some_cell_states_write_margin():
 def test_ci_sample_writes_without_failure(cell, targets, tmp_path):
     """SPEC.md section 3: CI_SAMPLES samples at CI_CORNER, no failed write."""
     r = wm.run_corner(targets[cell], wm.CI_CORNER, wm.CI_SAMPLES, workdir=tmp_path,
-                      log=lambda m: None)
-    assert r["samples"] == wm.CI_SAMPLES and r["seeds"] == [wm.SEED0, wm.SEED0 + wm.CI_SAMPLES - 1]
+                      log=lambda m: None, stop_at_failure=True)
     assert (r["fail0"], r["fail1"]) == (0, 0), (
         f"{cell} at {wm.CI_CORNER}: {r['fail1']} failures writing 1, {r['fail0']} writing 0 "
-        f"in {r['samples']} samples (seeds {r['failing_seeds'][:10]}...; {tmp_path})")
+        f"in the {r['samples']} samples run before stopping (seeds {r['failing_seeds'][:10]}; "
+        f"{tmp_path}); reports/writemargin.md has the full counts")
+    assert not r["stopped"] and r["samples"] == wm.CI_SAMPLES
+    assert r["seeds"] == [wm.SEED0, wm.SEED0 + wm.CI_SAMPLES - 1]
 
 
 def test_spec_states_the_codes_values():
@@ -208,6 +210,17 @@ def test_damaged_report_copies_are_caught():
     # another seed base
     bad = text.replace(f"`setseed {wm.SEED0} + i`", f"`setseed {wm.SEED0 + 1} + i`")
     assert any("seed base" in f for f in report_faults(bad))
+
+
+def test_a_stopped_run_is_no_report_row():
+    r = {"cell": "c", "corner": wm.CI_CORNER, "samples": 50, "stopped": False,
+         "seeds": [wm.SEED0, wm.SEED0 + 49], "width_s": 1e-10, "liberty": "lib/x.lib:1",
+         "attr": "min_pulse_width_high", "fail0": 0, "fail1": 1, "over1": 49, "failing": 1,
+         "bound": wm.lower_bound(49, 50), "passes": False}
+    assert wm.fmt_row(r).startswith("| c |")
+    for bad in (dict(r, stopped=True), dict(r, seeds=[wm.SEED0, wm.SEED0 + 74])):
+        with pytest.raises(wm.WriteMarginError, match="stopped"):
+            wm.fmt_row(bad)
 
 
 # ---------------------------------------------------------------- (c)
@@ -642,5 +655,6 @@ def test_keeper_patch_copy_fails_the_ci_sample(tmp_path):
     assert _devices(Path(ext.pex).read_text()) != _devices(lib_t.netlist.read_text()), \
         "the patch left the extracted devices unchanged"
     res = wm.run_corner(t, wm.CI_CORNER, wm.CI_SAMPLES, workdir=tmp_path / "wm",
-                        log=lambda m: None)
+                        log=lambda m: None, stop_at_failure=True)
     assert res["failing"] >= 1, res
+    assert res["samples"] == wm.CI_SAMPLES or res["stopped"]

@@ -618,8 +618,14 @@ def _close_sessions(text: str) -> None:
 
 def run_corner(t: Target, corner: str, n: int, *, workers: int | None = None,
                seed0: int = SEED0, workdir: Path | None = None, log=print,
-               batch: int = BATCH, lib: Path | None = None) -> dict:
-    """``n`` samples of ``t`` at ``corner`` -> counts and their bound."""
+               batch: int = BATCH, lib: Path | None = None,
+               stop_at_failure: bool = False) -> dict:
+    """``n`` samples of ``t`` at ``corner`` -> counts and their bound.
+
+    ``stop_at_failure``: once a batch holds a failed write, the batches not
+    started are dropped (a test that needs no failure, or one, learns its
+    outcome without the rest); the result then counts the samples run and
+    says ``"stopped": true``, and no report takes it."""
     if n < 1:
         raise WriteMarginError(f"{n} samples")
     cn = tech.corner(corner)
@@ -649,6 +655,8 @@ def run_corner(t: Target, corner: str, n: int, *, workers: int | None = None,
         futs = {ex.submit(one, k): k for k in range(len(chunks))}
         try:
             for f in as_completed(futs):
+                if f.cancelled():
+                    continue
                 res = f.result()
                 with lock:
                     for i, o in zip(chunks[futs[f]], res):
@@ -657,19 +665,27 @@ def run_corner(t: Target, corner: str, n: int, *, workers: int | None = None,
                 log(f"{where_c}: {len(got)}/{n} samples, failing writing 0: "
                     f"{sum(o.fails0 for o in got)}, writing 1: {sum(o.fail1 for o in got)} "
                     f"({time.time() - t0:.0f} s)")
+                if stop_at_failure and any(o.failed for o in res):
+                    for g in futs:
+                        g.cancel()
         except BaseException:
             for f in futs:
                 f.cancel()
             raise
     _close_sessions(circuit(t, cn, pulse))
-    seq = [outcomes[i] for i in range(n)]
+    stopped = len(outcomes) < n
+    if stopped and not (stop_at_failure and any(o.failed for o in outcomes.values())):
+        raise WriteMarginError(f"{where_c}: {len(outcomes)} of {n} samples ran; see {wd}")
+    seq = [outcomes[i] for i in sorted(outcomes)]
     distinct_draws(seq, f"{where_c} ({wd})")
+    n = len(seq)
     f0 = sum(o.fails0 for o in seq)
     f1 = sum(o.fail1 for o in seq)
     failing = failing_samples(f0, f1, n)
     if failing != sum(o.failed for o in seq):
         raise WriteMarginError(f"{where_c}: a sample failed more than one write")
-    return {"cell": t.cell, "corner": corner, "samples": n, "seeds": [seed0, seed0 + n - 1],
+    return {"cell": t.cell, "corner": corner, "samples": n, "stopped": stopped,
+            "seeds": [seq[0].seed, seq[-1].seed],
             "seed0": seed0, "width_s": pulse.width, "liberty": pulse.source,
             "liberty_corner": pulse.liberty_corner, "attr": pulse.attr, "enable": t.enable,
             "fail0": f0, "fail1": f1, "long0": sum(o.long0 for o in seq),
@@ -688,6 +704,9 @@ HEADER = ("| cell | corner | enable pulse (ps) | Liberty | samples | seeds | fai
 
 
 def fmt_row(r: dict) -> str:
+    if r.get("stopped", True) or r["seeds"][1] - r["seeds"][0] + 1 != r["samples"]:
+        raise WriteMarginError(f"{r['cell']} {r['corner']}: a run stopped at its first failure "
+                               f"is no report row")
     n, k = r["samples"], r["samples"] - r["failing"]
     return (f"| {r['cell']} | {r['corner']} | {r['width_s'] * 1e12:.2f} | "
             f"`{r['liberty']}` {r['attr']} | {n} | {r['seeds'][0]}..{r['seeds'][1]} | "
