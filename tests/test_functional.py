@@ -414,3 +414,16 @@ def test_spec_section_2_states_the_bench():
     assert f"{b.z_resistor / 1e3:g} kohm" in text
     assert "every corner of section 1" in text
     assert "its two track pins keep the DC test's own ideal sources" in text
+
+
+def test_missing_weak_driver_is_an_error(tmp_path, monkeypatch):
+    """No kit file, or no buf_1 in it: the bench cannot run and says which file."""
+    gone = tmp_path / "no_such_hd.spice"
+    monkeypatch.setattr(tech, "HD_SPICE", gone)
+    with pytest.raises(F.FunctionalError, match=rf"{gone}: the kit's hd spice netlist is missing"):
+        F.driver_subckt()
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    monkeypatch.setattr(tech, "HD_SPICE", other)
+    with pytest.raises(F.FunctionalError, match=rf"{other}:1: no '.subckt {tech.WEAK_DRIVER}'"):
+        F.driver_subckt()
