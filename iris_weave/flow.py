@@ -100,7 +100,8 @@ class CellResult:
         return (all(v == 0 for v in self.magic_drc.values())
                 and all(v == 0 for v in self.klayout_drc.values())
                 and self.lvs_match and not self.xor_equal
-                and bool(self.function) and all(v == 0 for v in self.function.values()))
+                and set(self.function) >= set(tech.FUNCTION_CORNERS)
+                and all(v == 0 for v in self.function.values()))
 
 
 def gds_checks(gds: Path, name: str, work: str) -> tuple[dict, dict, dict, dict]:

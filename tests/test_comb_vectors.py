@@ -86,7 +86,7 @@ def test_split_transient_matches_one_run(monkeypatch):
     deck = (wd / "cut" / "part01" / "bench.cir").read_text()
     lead = vectors.normalise(vs, c.inputs).steps[49].values
     for pin in c.inputs:
-        m = re.search(rf"^V_{pin} n_{pin} 0 PWL\(0 (\S+)", deck, re.M)
+        m = re.search(rf"^V_{pin} s_{pin} 0 PWL\(0 (\S+)", deck, re.M)
         assert m and float(m.group(1)) == pytest.approx(1.8 * lead[pin])
     assert re.search(r"^\.tran \S+ 1\.02e-07 ", deck, re.M)     # 51 steps of 2 ns
     assert one.passed and cut.passed, (one.summary(), cut.summary())

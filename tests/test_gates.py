@@ -27,11 +27,11 @@ from __future__ import annotations
 import pytest
 
 from gates import within
-from iris_weave import flow
+from iris_weave import flow, tech
 from iris_weave.block import flow as B
 from iris_weave.charz import montecarlo as mc
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+CORNERS = tuple(tech.FUNCTION_CORNERS)     # the function check's corners (SPEC.md section 1)
 
 
 def _clean_result(**kw) -> flow.CellResult:
@@ -52,8 +52,9 @@ def test_cell_result_clean_at_zero():
     ("klayout_drc", {"taps": 1, "abut": 0, "rows": 0}),
     ("lvs_match", False),
     ("xor_equal", ["sky130_fd_sc_hd__dlxtp_1"]),
-    ("function", {"tt_025C_1v80": 1, "ss_100C_1v60": 0}),
-    ("function", {"tt_025C_1v80": 0, "ss_100C_1v60": -1}),
+    ("function", {**{c: 0 for c in tech.FUNCTION_CORNERS}, "tt_025C_1v80": 1}),
+    ("function", {**{c: 0 for c in tech.FUNCTION_CORNERS}, "ss_100C_1v60": -1}),
+    ("function", {c: 0 for c in tech.CORNERS}),      # five corners of SPEC.md section 1 missing
     ("function", {}),
 ])
 def test_cell_result_one_step_from_clean_fails(field, value):

@@ -684,7 +684,11 @@ class Router:
             st = hit
             if hit[0][0] == "A":            # the access point is reserved, not wired
                 st, self.access[net] = prev[hit]
-            while st[0] not in tree:
+            # back to the tree as it was before this path: a path may pass a
+            # node twice (its states are node and direction), so the nodes it
+            # adds on the way are no place to stop
+            base = set(tree)
+            while st[0] not in base:
                 pst, rs = prev[st]
                 used.update(rs)
                 used.add(g.node[st[0]])
