@@ -41,6 +41,32 @@ def pytest_collection_modifyitems(items):
             item.add_marker(pytest.mark.xdist_group(cs.params["cell"]))
 
 
+# A test UNMET.md lists as a known miss (a row "miss:<test id>") runs as any
+# other: a failure is reported as expected (xfail), a pass fails the run.
+_MISSES: set | None = None
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    global _MISSES
+    outcome = yield
+    rep = outcome.get_result()
+    if rep.when != "call":
+        return
+    if _MISSES is None:
+        from unmet import misses, rows
+        _MISSES = misses(rows())
+    if item.nodeid not in _MISSES:
+        return
+    if rep.failed:
+        rep.outcome = "skipped"
+        rep.wasxfail = "a known miss, listed in UNMET.md"
+    elif rep.passed:
+        rep.outcome = "failed"
+        rep.longrepr = (f"{item.nodeid} passed but UNMET.md lists it as a miss "
+                        f"(row miss:{item.nodeid}): take the row off")
+
+
 # Nothing may be skipped unless UNMET.md lists it (a row "skip:<test id>"):
 # the run fails on any other skip.
 _SKIPPED: list[str] = []

@@ -158,7 +158,8 @@ CHECKS = {
 def test_every_row_has_a_check_and_is_unmet():
     listed = rows()
     assert listed, "UNMET.md has no rows"
-    missing = sorted(k for k in listed if k not in CHECKS and not k.startswith("skip:"))
+    missing = sorted(k for k in listed if k not in CHECKS
+                     and not k.startswith(("skip:", "miss:")))
     assert not missing, f"rows without a check in tests/test_unmet.py: {missing}"
     met = sorted(k for k in listed if k in CHECKS and CHECKS[k]())
     assert not met, f"met, so off UNMET.md: {met}"
@@ -225,3 +226,38 @@ def test_a_skip_without_a_row_fails_the_run(tmp_path):
                        cwd=ROOT, timeout=HANG_S, env=env)
     assert "1 skipped" in r.stdout, r.stdout
     assert r.returncode == 1 and "skipped without a row in UNMET.md" in r.stdout, r.stdout
+
+
+def _run_case(case: Path, unmet_text: str, tmp_path) -> "subprocess.CompletedProcess":
+    import os
+    import subprocess
+    import sys
+    from iris_weave.jobs import HANG_S
+    u = tmp_path / "UNMET.md"
+    u.write_text("| id | issue | what | goal | now | where |\n|---|---|---|---|---|---|\n" + unmet_text)
+    env = {k: v for k, v in os.environ.items() if not k.startswith("PYTEST_")}
+    env["IRIS_WEAVE_UNMET"] = str(u)
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "-p", "no:xdist", "-rA", str(case)], capture_output=True, text=True,
+                          cwd=ROOT, timeout=HANG_S, env=env)
+
+
+MISS_CASE = ROOT / "tests" / "cases" / "unmet" / "miss_case.py"
+FAILING = "tests/cases/unmet/miss_case.py::test_that_fails"
+PASSING = "tests/cases/unmet/miss_case.py::test_that_passes"
+
+
+def test_a_listed_miss_that_fails_does_not_fail_the_run(tmp_path):
+    r = _run_case(MISS_CASE, f"| miss:{FAILING} | 22 | x | y | z | w |\n", tmp_path)
+    assert r.returncode == 0 and "1 xfailed" in r.stdout and "1 passed" in r.stdout, r.stdout
+
+
+def test_a_failing_test_without_a_row_fails_the_run(tmp_path):
+    r = _run_case(MISS_CASE, "", tmp_path)
+    assert r.returncode == 1 and "1 failed" in r.stdout, r.stdout
+
+
+def test_a_listed_miss_that_passes_fails_the_run(tmp_path):
+    r = _run_case(MISS_CASE, f"| miss:{FAILING} | 22 | x | y | z | w |\n"
+                             f"| miss:{PASSING} | 22 | x | y | z | w |\n", tmp_path)
+    assert r.returncode == 1 and "take the row off" in r.stdout, r.stdout

@@ -74,12 +74,27 @@ um, VGND on both outer rails, VPWR in the middle, SYMMETRY X Y).
 
 Cell kinds (`function` in definition.json): `latch`, `flop`, `comb` (the
 function check is the exhaustive truth table of the Verilog model, binary
-then Gray order, against the extracted netlist at tt and ss; a tri-state
+then Gray order, against the extracted netlist; a tri-state
 output is tied to vdd/2 through 100 kohm and must read Z near vdd/2 where the
 model gives z) and `pass` (a switch with no logic: `iris_weave/charz/passgate.py`
-measures on-resistance and off-leakage on the extracted netlist at tt and ss
-against the limits stated in the cell's `dc_test`). Area beside the kit:
-`reports/area.md` (`python -m iris_weave.views.area`).
+measures on-resistance and off-leakage on the extracted netlist
+against the limits stated in the cell's `dc_test`). The function check runs
+at the seven corners a tile meets (SPEC.md sections 1 and 2: tt_025C_1v80,
+ss_100C_1v60, ff_n40C_1v95, sf and fs at -40 C and 100 C, 1.60 V), every
+input driven through the kit's `sky130_fd_sc_hd__buf_1`, the weakest buffer a
+flow may place (read from the kit at run time; a deck with an ideal source on
+a pin is refused before ngspice runs); reports/signoff.md has a column per
+corner. Area beside the kit: `reports/area.md` (`python -m iris_weave.views.area`).
+
+The library's limits are stated in `SPEC.md` (the library specification),
+section by section; code, tests and `UNMET.md` cite its sections. A storage
+cell whose write fights a keeper states `"write_margin": true`:
+`make writemargin` (`iris_weave/charz/writemargin.py`) writes it under device
+mismatch at six corners, the data pin on buf_1 and the enable pulse as wide
+as the Liberty's `min_pulse_width_high` (SPEC.md section 3; 3000 samples per
+corner into `reports/writemargin.md`, CI runs 300 at sf_n40C_1v60). A test
+`UNMET.md` lists as `miss:<test id>` runs as any other; its failure is
+reported as expected (xfail), its pass fails the run until the row goes.
 
 `tests/test_sdynff.py` checks the semi-dynamic flop
 at ss (100 C, 1.60 V):
@@ -193,6 +208,7 @@ is in `drafts/README.md`).
 | `make density` | sites, devices, sites per device pair, met1 between the rails, met1 tracks and contacted gate pitch of every cell beside dfxtp_1, dlxtp_1 and mux4_1: `reports/density.md` (also run by `make library`) |
 | `make views` | LEF (`cells/*/*.lef`, `lef/iris_weave.lef` with the `iris_weave_dbl` site), datasheets, layout pictures under `build/datasheet/` |
 | `make flops` | every flop beside dfxtp_1: `reports/flops.md` |
+| `make writemargin` | write margin under device mismatch of every cell stating `write_margin` (`WM_SAMPLES`, default 3000 per corner; SPEC.md section 3): `reports/writemargin.md` |
 | `make montecarlo` | mismatch Monte Carlo setup margin (`MC_SAMPLES`, default 3000: a 100-sample pilot bisected in full, the others screened at the pilot's mean + 2.5 sigma and bisected above it only if they fail there) |
 | `make size` | minimum-PDP sizing search on the schematics |
 | `make block` | the tile with every cell placed and routed by OpenROAD beside sky130_fd_sc_hd; STA tt/ss, Magic and KLayout DRC and netgen LVS of the merged GDS, gate-level simulation; `reports/block.md`; timing from `iris_weave/block/timing.json`: 10 ns clocks `clk` and `cfg_we`, input and output delays 20 % of the period, 0.1 ns input transition, 10 fF output load, timing derate early 0.95 / late 1.05, limits 1.5 ns transition, 0.1 pF capacitance, fanout 16; tt timed with the kit's nominal-RC OpenRCX extraction, ss with the maximum-RC one |

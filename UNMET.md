@@ -26,6 +26,8 @@ meet yet, each with the value measured now and where it was measured.
 | bank-area | 18 | configuration bank area per bit | <= 0.45x dlxtp_1 (6.75 um2) | cfgbank8_1 15.3 um2 (1.02x) | reports/area.md |
 | bank-strobe | 18 | write strobe capacitance per bit | <= 0.3x dlxtp_1 GATE | 0.40x | reports/area.md |
 | bank-qn | 18 | bank bits with Q and Q_N pins, write-margin Monte Carlo | present | Q only; no write-margin run | cells/cfgbank8_1 |
+| miss:tests/test_library.py::test_extracted_function[sbpass_1-fs_n40C_1v60] | 22 | sbpass_1's DC test at fs_n40C_1v60 (SPEC.md section 2) | R_on at most its dc_test's 25 kohm at every common mode | 298.6 kohm at 0.5 vdd: the transmission gate (hvt pfets) nearly off between 0.40 and 0.55 vdd (20.6, 160, 298.6, 50.6 kohm at 0.40/0.45/0.50/0.55 vdd); the same with an ideal control source; standard-Vt pfets in the schematic still 34.8 kohm | reports/signoff.md |
+| miss:tests/test_lut4.py::test_function_after_extraction[ss_100C_1v60] | 22 | lut4_1 draft: function through buf_1 at ss_100C_1v60 (SPEC.md section 2) | 0 mismatches | 52 of 352 samples: buf_1 moves the loaded selects A0/A1 in about 0.5 ns and X settles 1.85 to 1.9 ns after a step, against the sample at 1.99 ns | tests/test_lut4.py |
 | next-ser-yield | mission | soft-error yield curves (eq. (5)), 5000-point Monte Carlo, a make target | next release | not started | - |
 | next-hardened-latch | mission | a hardened configuration latch | next release | not started | - |
 | next-lut6 | mission | LUT6 | next release | not started | - |
