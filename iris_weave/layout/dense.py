@@ -128,7 +128,7 @@ class Source:
 
     @property
     def pbot(self) -> float:
-        return tech.snap(PD1 - self.wp)
+        return tech.snap(T.pdiff_top - self.wp)
 
     def w_of(self, c: "Col", side: str) -> float:
         w = c.wn if side == "n" else c.wp
@@ -139,10 +139,9 @@ class Source:
         w = self.w_of(c, side)
         if side == "n":
             return ND0, tech.snap(ND0 + w)
-        lo = tech.snap(PD1 - w)
-        if lo < T.pdiff_bottom - 1e-9:       # wider than the band above PD1 allows
-            return T.pdiff_bottom, tech.snap(T.pdiff_bottom + w)
-        return lo, PD1
+        # pfets hang from the template's pdiff_top, as the kit's do: the
+        # band between the diffusions is as tall as the widths allow
+        return tech.snap(T.pdiff_top - w), T.pdiff_top
 
     def diffusions(self) -> list[tuple[str, tuple[float, float, float, float]]]:
         """Every transistor's diffusion rectangle (side, box): from its left
