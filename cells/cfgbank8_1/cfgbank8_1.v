@@ -45,7 +45,7 @@ module cfgbank8_1 (Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7, D0, D1, D2, D3, D4, D5, D6, D
         $setuphold(negedge GATE, negedge D6, -0.113, 0.145);
         $setuphold(negedge GATE, posedge D7, 0.025, 0.004);
         $setuphold(negedge GATE, negedge D7, -0.113, 0.145);
-        $width(posedge GATE, 0.143);
+        $width(posedge GATE, 0.175);
     endspecify
 endmodule
 `endcelldefine
