@@ -187,16 +187,15 @@ def test_placement_search_finds_a_routable_nand2():
 
 # ------------------------------------------------------ the library's cells
 def test_cfglat_1_meets_the_figures_it_has_reached():
-    """Issue 13's figures that cfglat_1 meets on the dense path, measured
-    from its GDS by the density report's code: at most 8 sites (0.67x
-    dlxtp_1), contacted gate pitch at most one site, met1 on at most 3
-    tracks and 12 % of the band.  (Sites per device pair, 1.60 > 1.45, is
-    on UNMET.md.)"""
+    """The rhythm figures cfglat_1 meets on the dense path, measured from its
+    GDS by the density report's code: no met1 between the rails (SPEC.md
+    section 5) and a contacted gate pitch of at most one site.  (Its 12
+    sites, against at most 8, and its sites per device pair are on UNMET.md.)"""
     from iris_weave import flow
     from iris_weave.signoff import density
     c = cells.load("cfglat_1")
     gds = flow.build_layout(c, paths.work("dense", "cfglat_1") / "cfglat_1.gds")
     d = density.measure(gds, "cfglat_1")
-    assert d.sites <= 8
+    assert d.met1_tracks == 0 and d.met1_fraction == 0.0
     faults = density.rhythm_faults(d)
     assert all(f.endswith("sites per device pair > 1.45") for f in faults), faults

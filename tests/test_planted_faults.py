@@ -6,7 +6,7 @@ its layout source (columns and stored wiring), not from fixed coordinates:
 * a li1 spacing cut below li.3 beside the Q strip -> Magic and KLayout DRC fail;
 * the only contact of a node (the poly contact of GATE) removed -> LVS fails;
 * the latch's D and GATE swapped in the layout -> LVS fails;
-* an inner node (the met1 of LB) cut -> LVS fails.
+* an inner node (the li1 of LB) cut -> LVS fails.
 """
 from __future__ import annotations
 
@@ -88,9 +88,11 @@ def test_swapped_latch_inputs_fail_lvs(good):
 
 
 def test_inner_node_cut_fails_lvs(good):
+    """LB's li1 (its contacts joined to its poly contacts) removed where its
+    stored wire runs between two contacts."""
     c, gds, src, wiring, work = good
-    m1 = wiring["LB"]["met1"]
-    assert m1, "LB is expected on met1 in this drawing"
-    x, y = m1[len(m1) // 2]
-    bad = damage.remove_shapes(gds, CELL, "met1", (x, y), work / "cut.gds")
+    paths = [p for p in wiring["LB"]["li1"] if (p[0], p[1]) != (p[2], p[3])]
+    assert paths, "LB is expected on li1 in this drawing"
+    x0, y0, x1, y1 = max(paths, key=lambda p: abs(p[2] - p[0]) + abs(p[3] - p[1]))
+    bad = damage.remove_shapes(gds, CELL, "li1", ((x0 + x1) / 2, (y0 + y1) / 2), work / "cut.gds")
     assert not _lvs(c, bad, "cut").match
