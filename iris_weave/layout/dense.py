@@ -982,9 +982,16 @@ def draw(src: Source, pins: list[str], storage: list[str]) -> tuple[CellLayout, 
             continue
         if net not in net_li or net not in rt.access:
             raise LayoutSourceError(f"{src.cell}: pin {net} has no li1 access point")
-        for p in net_li[net]:
+        # the pin is the li1 piece its label stands on (a net joined through
+        # poly has other li1 pieces: they stay plain li1, as a LEF pin shape
+        # needs its label)
+        x, y = _label_spot(g, rt, net, licons)
+        on = [p for p in net_li[net] if p.contain(x, y)]
+        if not on:
+            raise LayoutSourceError(f"{src.cell}: the label of pin {net} is on none of its li1")
+        for p in on:
             c.polygon("li1.pin", p.points.tolist())
-        c.label("li1.label", net, *_label_spot(g, rt, net, licons))
+        c.label("li1.label", net, x, y)
     for net in storage:
         if net not in net_li:
             raise LayoutSourceError(f"{src.cell}: storage node {net} has no li1")

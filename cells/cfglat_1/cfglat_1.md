@@ -24,8 +24,8 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| D | input | signal | li1 | 2.320 | 2.302 |
-| GATE | input | clock | li1 | 1.353 | 1.327 |
+| D | input | signal | li1 | 3.017 | 2.965 |
+| GATE | input | clock | li1 | 1.341 | 1.293 |
 | Q | output | signal | li1 | - | - |
 | VGND | inout | ground | met1 | - | - |
 | VNB | inout | ground | pwell | - | - |
@@ -36,9 +36,9 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | quantity | value |
 |---|---|
-| width | 3.680 um = 8 sites of 0.46 um |
+| width | 5.520 um = 12 sites of 0.46 um |
 | height | 2.720 um = 1 unithd row |
-| area | 10.010 um2 |
+| area | 15.014 um2 |
 | LEF site | unithd |
 | generator | dense (`iris_weave/layout/lclayout_flow.py`) |
 
@@ -46,9 +46,9 @@ Pin access (from the LEF, `iris_weave.views.lef.access_spots`): positions on the
 
 | pin | access positions | on a met1 track |
 |---|---|---|
-| D | 77 | 18 |
-| GATE | 25 | 0 |
-| Q | 124 | 22 |
+| D | 177 | 107 |
+| GATE | 33 | 0 |
+| Q | 491 | 60 |
 
 ## Layout
 
@@ -62,19 +62,19 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| GATE to Q delay, Q rise | ps | 329.0 | 529.6 |
-| GATE to Q delay, Q fall | ps | 232.0 | 377.5 |
-| D to Q delay, Q rise | ps | 329.0 | 545.1 |
-| D to Q delay, Q fall | ps | 266.2 | 423.2 |
-| setup of D to GATE, data rise | ps | 198.7 | 291.9 |
-| setup of D to GATE, data fall | ps | 195.5 | 250.1 |
-| hold of D to GATE, data rise | ps | -163.5 | -249.5 |
-| hold of D to GATE, data fall | ps | -151.8 | -206.3 |
-| internal energy at GATE, rise | fJ | -0.84 | -0.65 |
-| internal energy at GATE, fall | fJ | 0.84 | 0.65 |
-| internal energy of Q switching (GATE edge), Q rise | fJ | 28.57 | 22.02 |
-| internal energy of Q switching (GATE edge), Q fall | fJ | 10.06 | 6.28 |
-| leakage (cell_leakage_power) | pW | 8.3 | 9.2 |
+| GATE to Q delay, Q rise | ps | 297.2 | 529.5 |
+| GATE to Q delay, Q fall | ps | 404.5 | 731.8 |
+| D to Q delay, Q rise | ps | 304.9 | 533.9 |
+| D to Q delay, Q fall | ps | 484.7 | 854.7 |
+| setup of D to GATE, data rise | ps | 287.5 | 489.3 |
+| setup of D to GATE, data fall | ps | 353.4 | 621.4 |
+| hold of D to GATE, data rise | ps | -220.1 | -361.6 |
+| hold of D to GATE, data fall | ps | -326.3 | -574.9 |
+| internal energy at GATE, rise | fJ | -0.13 | -0.10 |
+| internal energy at GATE, fall | fJ | 0.13 | 0.10 |
+| internal energy of Q switching (GATE edge), Q rise | fJ | 51.26 | 44.42 |
+| internal energy of Q switching (GATE edge), Q fall | fJ | 24.57 | 22.07 |
+| leakage (cell_leakage_power) | pW | 7.7 | 18.6 |
 
 ## Soft errors
 
@@ -82,7 +82,7 @@ Critical charge of the weakest storage node (eq. (3) of the soft-error study, ch
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| Qcrit, weakest storage node | fC | 17.88 (L, GATE=0, 1-to-0) | 13.76 (L, GATE=0, 1-to-0) |
+| Qcrit, weakest storage node | fC | 21.44 (L, GATE=0, 1-to-0) | 16.49 (L, GATE=0, 1-to-0) |
 
 ## Compared with the kit
 
@@ -90,17 +90,17 @@ Nearest kit cell: `sky130_fd_sc_hd__dlxtp_1` (from the mapping in `iris_weave/vi
 
 | quantity | corner | unit | cfglat_1 | sky130_fd_sc_hd__dlxtp_1 | ratio |
 |---|---|---|---|---|---|
-| area | - | um2 | 10.010 | 15.014 | 0.67 |
-| width | - | sites | 8 | 12 | 0.67 |
-| GATE capacitance | tt_025C_1v80 | fF | 1.353 | 1.751 | 0.77 |
-| D capacitance | tt_025C_1v80 | fF | 2.320 | 1.774 | 1.31 |
-| GATE to Q delay, Q rise | tt_025C_1v80 | ps | 329.0 | 371.3 | 0.89 |
-| GATE to Q delay, Q fall | tt_025C_1v80 | ps | 232.0 | 319.3 | 0.73 |
+| area | - | um2 | 15.014 | 15.014 | 1.00 |
+| width | - | sites | 12 | 12 | 1.00 |
+| GATE capacitance | tt_025C_1v80 | fF | 1.341 | 1.751 | 0.77 |
+| D capacitance | tt_025C_1v80 | fF | 3.017 | 1.774 | 1.70 |
+| GATE to Q delay, Q rise | tt_025C_1v80 | ps | 297.2 | 371.3 | 0.80 |
+| GATE to Q delay, Q fall | tt_025C_1v80 | ps | 404.5 | 319.3 | 1.27 |
 | internal energy at GATE, mean of rise and fall | tt_025C_1v80 | fJ | -0.00 | 13.33 | -0.00 |
-| leakage | tt_025C_1v80 | pW | 8.3 | 7.9 | 1.05 |
-| GATE capacitance | ss_100C_1v60 | fF | 1.327 | 1.635 | 0.81 |
-| D capacitance | ss_100C_1v60 | fF | 2.302 | 1.658 | 1.39 |
-| GATE to Q delay, Q rise | ss_100C_1v60 | ps | 529.6 | 727.1 | 0.73 |
-| GATE to Q delay, Q fall | ss_100C_1v60 | ps | 377.5 | 601.9 | 0.63 |
-| internal energy at GATE, mean of rise and fall | ss_100C_1v60 | fJ | -0.00 | 10.52 | -0.00 |
-| leakage | ss_100C_1v60 | pW | 9.2 | 12663.0 | 0.00 |
+| leakage | tt_025C_1v80 | pW | 7.7 | 7.9 | 0.97 |
+| GATE capacitance | ss_100C_1v60 | fF | 1.293 | 1.635 | 0.79 |
+| D capacitance | ss_100C_1v60 | fF | 2.965 | 1.658 | 1.79 |
+| GATE to Q delay, Q rise | ss_100C_1v60 | ps | 529.5 | 727.1 | 0.73 |
+| GATE to Q delay, Q fall | ss_100C_1v60 | ps | 731.8 | 601.9 | 1.22 |
+| internal energy at GATE, mean of rise and fall | ss_100C_1v60 | fJ | 0.00 | 10.52 | 0.00 |
+| leakage | ss_100C_1v60 | pW | 18.6 | 12663.0 | 0.00 |
