@@ -465,7 +465,7 @@ def at_most(ours: float, kit: float) -> bool:
 
 def test_latch_gate_pin_at_most_the_kit_latch_on_the_same_bench():
     """cfglat_1's GATE against dlxtp_1's, both extracted by the same Magic
-    flow and measured by the same RC bench (issue 13: at most dlxtp_1's);
+    flow and measured by the same RC bench (SPEC.md section 5: at most dlxtp_1's);
     the comparison refuses a value 1 % above the kit's and takes 1 % below."""
     from iris_weave.signoff import extract
     ext = extract.extract_kit(KIT_LATCH, ports=["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],

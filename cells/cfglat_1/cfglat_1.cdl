@@ -1,10 +1,11 @@
 * cfglat_1 -- configuration latch, transparent while GATE is high.
 * LVS reference, written as source (not derived from the layout).
 * Storage nodes: L (follows D) and LB (its complement), a cross-coupled pair
-* of minimum inverters.  D and GATE drive gates only: a write is an nfet
-* stack pulling one side of the pair low against that side's minimum pfet,
-* so the driver on D only charges gates and never carries the write current
-* (SPEC.md sections 3 and 5).
+* with minimum pfets.  D and GATE drive gates only: a write is an nfet stack
+* pulling one side of the pair low against that side's minimum pfet, so the
+* driver on D only charges gates and never carries the write current
+* (SPEC.md sections 3 and 5).  LB's pull-down XMN4 is as wide as the output
+* nfet beside it in the layout (no diffusion jog beside a gate).
 *   DB  = !D                              data inverter
 *   LB  -> 0 while GATE & D               stack XS1A (D) over XS1B (GATE)
 *   L   -> 0 while GATE & DB              stack XS2A (DB) over XS2B (GATE)

@@ -37,7 +37,7 @@ parallel, sized by `nproc`, the CPUs the process may use (`make library JOBS=2`)
 
 | cell | function | height | generator |
 |---|---|---|---|
-| `cfglat_1` | configuration latch, transparent while GATE=1: data inverter, two write nfets on GATE into a cross-coupled pair, output inverter (10 devices, 8 sites) | 2.72 | dense |
+| `cfglat_1` | configuration latch, transparent while GATE=1: D and GATE drive gates only; a data inverter and two nfet stacks (D over GATE, DB over GATE) pull one side of a cross-coupled pair with minimum pfets low; output inverter at dlxtp_1's widths (12 devices, 12 sites, li1 and poly only; `write_margin`) | 2.72 | dense |
 | `tgff_1` | transmission-gate master-slave flop (Fig. 1 of the soft-error study) | 2.72 | procedural |
 | `c2mff_1` | modified clocked-CMOS master-slave flop (Fig. 2) | 2.72 | procedural |
 | `rtbuf_2` | fabric: tri-state routing driver, Z = A while TE = 1 (drive 2, Liberty `three_state`, Verilog `bufif1`) | 2.72 | procedural |
@@ -250,13 +250,25 @@ contact whose npc would reach within npc.2 of the cell's side sits at
 y = 1.16 um with its npc run to the side between 0.975 and 1.345 um, where
 the kit's cells reach their sides with npc.
 
-What the dense path cannot do yet (issue 13): its router reaches 1.6 sites
-per device pair, not the kit's 1.33. cfglat_1 (10 devices) routes in 8 sites
-and in none of the eight orders that fit 7 (3 or 5 met1 levels, turn costs,
-up to 200 passes); tgff_1 (22 devices, the clock nets CKN/CKP on split
-gates in four columns) routes in none of 16, 17 or 18 sites, with or
-without its clock nets held to met1. Single-height cells only, one nfet and
-one pfet width per cell, one licon per diffusion contact; no fingers.
+A gate column may give its transistors their own widths and a routing pad
+(`[n, p, {"wn": .., "wp": .., "pad": [before, after]}]`): a wider device's
+diffusion stops poly.4 short of a narrower neighbour's gate, and every band
+poly node and poly contact is kept only where it clears every diffusion
+(poly.4, licon.14, licon.9 + psd.5a). pfets hang from the template's
+pdiff_top (2.485 um), as the kit's do. The stored wiring is a list of wire
+paths `[x0, y0, x1, y1]` per net and layer (centre lines on the routing grid,
+drawn at the layer's minimum width), checked on every build. A net's route
+is traced back to the tree as it stood before that path (a path may pass a
+node twice in another direction; stopping at the nodes it had just added
+left nets in pieces while the router reported success).
+
+What the dense path cannot do yet: its router does not close cells at the
+kit's 1.33 sites per device pair. cfglat_1 (12 devices, li1 and poly only)
+routes in 12 sites with two routing pads beside its cross-coupled nodes'
+contacts, and its router found no wiring in 8 to 11 sites (the circuit's
+verticals of L and LB must each be crossed by three nets on poly); tgff_1
+(22 devices) in none of 16, 17 or 18 sites. Single-height cells only, one
+licon per diffusion contact; no fingers.
 
 ## The procedural generator in one paragraph
 

@@ -12,7 +12,7 @@ Written by `python -m iris_weave.views.area` from the cells' LEF (`cells/<cell>/
 | rtbuf_2 | 11 x 2.72 | 13.763 | ebufn_2 (active-low enable: needs an inverter or an inverted bit) | 11.261 | 1.22 |
 | rtbuf_2 | 11 x 2.72 | 13.763 | ebufn_2 + inv_1 (same active-high enable) | 15.014 | 0.92 |
 | rtbuf_2 | 11 x 2.72 | 13.763 | ebufn_1 (drive 1) | 10.010 | 1.37 |
-| cfglat_1 | 8 x 2.72 | 10.010 | dlxtp_1 | 15.014 | 0.67 |
+| cfglat_1 | 12 x 2.72 | 15.014 | dlxtp_1 | 15.014 | 1.00 |
 | cfgbank8_1 | 49 x 5.44 | 122.618 | eight dlxtp_1 | 120.115 | 1.02 |
 | cfgbank8_1 | 49 x 5.44 | 122.618 | eight dlxtp_1 + the taps they need (two tapvpwrvgnd_1 per row pair) | 122.618 | 1.00 |
 | sbpass_1 | 17 x 2.72 | 21.270 | ebufn_1 (a buffered, one-directional switch) | 10.010 | 2.12 |

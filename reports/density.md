@@ -9,7 +9,7 @@ Written by `make density` (`python -m iris_weave.signoff.density`) from the GDS 
 | sky130_fd_sc_hd__mux4_1 | 1 | 21 | 26 | 1.61 | 10.5 % | 3 | 0.420 / 0.765 | no: 1.61 sites per device pair > 1.45 |
 | c2mff_1 | 1 | 24 | 24 | 2.00 | 27.8 % | 4 | 0.720 / 0.720 | no: 2.00 sites per device pair > 1.45; met1 27.8 % of the area between the rails > 12 %; met1 on 4 tracks > 3; contacted gate pitch 0.720 um > 0.46 |
 | cfgbank8_1 | 2 | 49 | 92 | 2.13 | 23.1 % | 7 | 0.720 / 0.720 | no: 2.13 sites per device pair > 1.45; met1 23.1 % of the area between the rails > 12 %; met1 on 7 tracks > 3; contacted gate pitch 0.720 um > 0.46 |
-| cfglat_1 | 1 | 8 | 10 | 1.60 | 8.3 % | 2 | 0.420 / 0.420 | no: 1.60 sites per device pair > 1.45 |
+| cfglat_1 | 1 | 12 | 12 | 2.00 | 0.0 % | 0 | 0.420 / 1.420 | no: 2.00 sites per device pair > 1.45 |
 | lut2_1 | 2 | 13 | 20 | 2.60 | 26.1 % | 8 | 0.720 / 0.720 | no: 2.60 sites per device pair > 1.45; met1 26.1 % of the area between the rails > 12 %; met1 on 8 tracks > 3; contacted gate pitch 0.720 um > 0.46 |
 | rmux4_1 | 2 | 13 | 20 | 2.60 | 26.1 % | 8 | 0.720 / 0.720 | no: 2.60 sites per device pair > 1.45; met1 26.1 % of the area between the rails > 12 %; met1 on 8 tracks > 3; contacted gate pitch 0.720 um > 0.46 |
 | rtbuf_2 | 1 | 11 | 12 | 1.83 | 19.3 % | 2 | 0.720 / 0.720 | no: 1.83 sites per device pair > 1.45; met1 19.3 % of the area between the rails > 12 %; contacted gate pitch 0.720 um > 0.46 |
