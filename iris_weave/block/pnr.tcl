@@ -17,6 +17,9 @@ link_design $::env(TOP)
 initialize_floorplan -utilization $::env(UTIL) -aspect_ratio 1 -core_space 2.0 \
     -site unithd -additional_sites iris_weave_dbl
 source $::env(TRACKS)
+# pins long enough that a pin with a via stack on it keeps its layer's
+# minimum area (m3.6: 0.24 um2 on a 0.3 um met3 pin)
+set_pin_length -hor_length 1.0 -ver_length 1.0
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 2
 tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
 
@@ -48,7 +51,14 @@ if {$::env(PDN_WORKAROUND)} {
 }
 define_pdn_grid -name grid -pins {met4}
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
-add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 12.0 -offset 3.0 -extend_to_boundary
+# met4 straps 12 um apart, centred in the core: a strap that falls on the
+# core's edge ends the rails' via stacks in met3 pieces below m3.6's area
+set core_rect [$block getCoreArea]
+set core_w [expr {([$core_rect xMax] - [$core_rect xMin]) / double([$block getDbUnitsPerMicron])}]
+set n_straps [expr {int(floor(($core_w - 1.6) / 12.0)) + 1}]
+set strap_offset [format %.2f [expr {($core_w - ($n_straps - 1) * 12.0) / 2.0}]]
+puts "pdn: $n_straps met4 straps, offset $strap_offset um in a core $core_w um wide"
+add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 12.0 -offset $strap_offset -extend_to_boundary
 add_pdn_connect -grid grid -layers {met1 met4}
 pdngen
 foreach r $saved {
