@@ -17,10 +17,10 @@
 XMN1 DB D VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMP1 DB D VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 * write stacks
-XS1A LB D X VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XS1B X GATE VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XS2A L DB Y VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XS2B Y GATE VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XS1A LB D X VNB sky130_fd_pr__nfet_01v8 W=0.55 L=0.15
+XS1B X GATE VGND VNB sky130_fd_pr__nfet_01v8 W=0.55 L=0.15
+XS2A L DB Y VNB sky130_fd_pr__nfet_01v8 W=0.55 L=0.15
+XS2B Y GATE VGND VNB sky130_fd_pr__nfet_01v8 W=0.55 L=0.15
 * cross-coupled pair
 XMN4 LB L VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 XMP4 LB L VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15

@@ -68,9 +68,11 @@ Every storage cell whose write fights a keeper (its definition states
 `make writemargin`: 3000 samples per corner, reports/writemargin.md with the
 failures per corner and value and the one-sided 95 % Clopper-Pearson lower
 bound of the write yield. Passes: 0 failures at every corner, every bound
-above 99.9 %. CI runs 300 samples at sf_n40C_1v60 (slow nfet writers
-against fast pfet keepers, cold, at the low supply) and requires 0
-failures, and recomputes the committed report's bounds from its counts.
+above 99.9 %. CI runs 300 samples at fs_100C_1v60 and requires 0
+failures (the corner where the kit's fs models make the nfet writers weakest
+against the pfet keepers, hot, at the low supply: cfglat_1 with 0.42 um
+write stacks lost 13 writes in 300 there at a 1.3 ns pulse, 2 at
+fs_n40C_1v60 and none at the sf corners), and recomputes the committed report's bounds from its counts.
 
 ## 4. Minimum pulse width
 
