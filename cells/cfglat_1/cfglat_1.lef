@@ -15,11 +15,10 @@ MACRO cfglat_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.465 1.025 0.635 1.105 ;
-        RECT 0.465 1.105 1.165 1.275 ;
-        RECT 0.465 1.275 0.635 1.355 ;
-        RECT 0.995 1.275 1.510 1.445 ;
-        RECT 1.340 1.445 1.510 1.610 ;
+        RECT 0.430 1.025 0.600 1.360 ;
+        RECT 1.305 1.280 1.475 1.360 ;
+        RECT 0.430 1.360 1.475 1.530 ;
+        RECT 1.305 1.530 1.475 1.610 ;
     END
   END D
   PIN GATE
@@ -27,7 +26,7 @@ MACRO cfglat_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 2.865 0.850 3.195 1.020 ;
+        RECT 2.795 1.020 3.125 1.190 ;
     END
   END GATE
   PIN Q
@@ -85,35 +84,29 @@ MACRO cfglat_1
       RECT 0.255 0.255 0.425 0.335 ;
       RECT 1.695 0.255 1.865 0.335 ;
       RECT 4.255 0.255 4.425 1.075 ;
-      RECT 0.120 0.335 0.425 0.680 ;
-      RECT 1.695 0.335 1.880 0.585 ;
-      RECT 1.710 0.585 1.880 2.095 ;
-      RECT 0.120 0.680 1.095 0.765 ;
-      RECT 0.120 0.765 1.515 0.850 ;
-      RECT 0.120 0.850 0.290 2.095 ;
-      RECT 0.925 0.850 1.515 0.935 ;
-      RECT 1.345 0.935 1.515 1.100 ;
+      RECT 0.085 0.335 0.425 0.595 ;
+      RECT 1.655 0.335 1.865 0.680 ;
+      RECT 0.085 0.595 0.460 0.680 ;
+      RECT 0.085 0.680 1.475 0.850 ;
+      RECT 1.655 0.680 4.070 0.850 ;
+      RECT 0.085 0.850 0.255 2.095 ;
+      RECT 1.305 0.850 1.475 1.100 ;
+      RECT 1.655 0.850 1.825 2.095 ;
+      RECT 3.900 0.850 4.070 1.270 ;
       RECT 4.885 0.995 5.055 1.075 ;
-      RECT 4.255 1.075 5.055 1.190 ;
-      RECT 2.255 1.190 3.365 1.280 ;
-      RECT 3.550 1.190 5.055 1.245 ;
-      RECT 3.550 1.245 4.425 1.360 ;
+      RECT 4.255 1.075 5.055 1.245 ;
+      RECT 3.405 1.195 3.575 1.360 ;
+      RECT 4.255 1.245 4.425 1.615 ;
       RECT 4.885 1.245 5.055 1.325 ;
-      RECT 2.060 1.280 3.365 1.360 ;
-      RECT 2.060 1.360 2.425 1.530 ;
-      RECT 3.195 1.360 3.365 1.610 ;
-      RECT 3.550 1.360 3.720 1.785 ;
-      RECT 4.255 1.360 4.425 2.425 ;
-      RECT 2.060 1.530 2.230 1.610 ;
-      RECT 2.595 1.535 2.765 1.785 ;
-      RECT 3.900 1.535 4.070 2.125 ;
-      RECT 2.595 1.785 3.720 1.955 ;
-      RECT 0.120 2.095 0.425 2.345 ;
-      RECT 1.695 2.095 1.880 2.125 ;
-      RECT 1.695 2.125 4.070 2.295 ;
+      RECT 2.010 1.280 2.180 1.360 ;
+      RECT 2.010 1.360 3.575 1.530 ;
+      RECT 2.010 1.530 2.180 1.610 ;
+      RECT 3.825 1.615 4.425 1.785 ;
+      RECT 4.255 1.785 4.425 2.425 ;
+      RECT 0.085 2.095 0.425 2.345 ;
+      RECT 1.655 2.095 1.865 2.345 ;
       RECT 0.595 2.175 0.925 2.635 ;
       RECT 4.595 2.175 4.925 2.635 ;
-      RECT 1.695 2.295 1.880 2.345 ;
       RECT 0.255 2.345 0.425 2.425 ;
       RECT 1.695 2.345 1.865 2.425 ;
       RECT 0.000 2.635 5.520 2.805 ;

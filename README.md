@@ -37,7 +37,7 @@ parallel, sized by `nproc`, the CPUs the process may use (`make library JOBS=2`)
 
 | cell | function | height | generator |
 |---|---|---|---|
-| `cfglat_1` | configuration latch, transparent while GATE=1: D and GATE drive gates only; a data inverter and two nfet stacks (D over GATE, DB over GATE) pull one side of a cross-coupled pair with minimum pfets low; output inverter at dlxtp_1's widths (12 devices, 12 sites, li1 and poly only; `write_margin`) | 2.72 | dense |
+| `cfglat_1` | configuration latch, transparent while GATE=1: D and GATE drive gates only; a data inverter and two 0.55 um nfet stacks (D over GATE, DB over GATE) pull one side of a cross-coupled pair with minimum pfets low; output inverter at dlxtp_1's widths (12 devices, 12 sites, li1 and poly only; `write_margin`) | 2.72 | dense |
 | `tgff_1` | transmission-gate master-slave flop (Fig. 1 of the soft-error study) | 2.72 | procedural |
 | `c2mff_1` | modified clocked-CMOS master-slave flop (Fig. 2) | 2.72 | procedural |
 | `rtbuf_2` | fabric: tri-state routing driver, Z = A while TE = 1 (drive 2, Liberty `three_state`, Verilog `bufif1`) | 2.72 | procedural |

@@ -26,10 +26,10 @@ meet yet, each with the value measured now and where it was measured.
 | bank-area | 18 | configuration bank area per bit | <= 0.45x dlxtp_1 (6.75 um2) | cfgbank8_1 15.3 um2 (1.02x) | reports/area.md |
 | bank-strobe | 18 | write strobe capacitance per bit | <= 0.3x dlxtp_1 GATE | 0.40x | reports/area.md |
 | bank-qn | 18 | bank bits with Q and Q_N pins, write-margin Monte Carlo | present | Q only; no write-margin run | cells/cfgbank8_1 |
-| cfglat-area | 22 | cfglat_1 sites (SPEC.md section 5) | at most 8 (0.67x dlxtp_1) | 12 sites, 5.52 x 2.72 um (1.00x dlxtp_1): its 12 devices (data inverter, two nfet write stacks, cross-coupled pair, output inverter; li1 and poly only) routed by the dense router in 12 sites with routing pads beside L's and LB's contacts, in none of 8 (8 column orders), 9, 10 or 11 sites | cells/cfglat_1/cfglat_1.lef |
-| miss:tests/test_cfglat.py::test_q_transition_at_most_the_kit_latch[tt_025C_1v80-0.01] | 22 | cfglat_1 Q transition at 10 fF, tt_025C_1v80 (SPEC.md section 5) | at most dlxtp_1's, every table and slew | 1.448x dlxtp_1 (GATE to Q rising, 1.5 ns GATE slew): GATE drives the write stacks unbuffered, so LB falls as slowly as GATE rises; the output inverter has dlxtp_1's widths | lib/iris_weave__tt_025C_1v80.lib |
+| cfglat-area | 22 | cfglat_1 sites (SPEC.md section 5) | at most 8 (0.67x dlxtp_1) | 12 sites, 5.52 x 2.72 um (1.00x dlxtp_1): its 12 devices (data inverter, two 0.55 um nfet write stacks, cross-coupled pair, output inverter; li1 and poly only) routed by the dense router in 12 sites with routing pads beside L's and LB's contacts, in none of 8 (8 column orders), 9, 10 or 11 sites | cells/cfglat_1/cfglat_1.lef |
+| miss:tests/test_cfglat.py::test_q_transition_at_most_the_kit_latch[tt_025C_1v80-0.01] | 22 | cfglat_1 Q transition at 10 fF, tt_025C_1v80 (SPEC.md section 5) | at most dlxtp_1's, every table and slew | 1.380x dlxtp_1 (D to Q rising, 1.5 ns D slew): D and GATE drive the write stacks unbuffered, so LB falls as slowly as they rise; the output inverter has dlxtp_1's widths | lib/iris_weave__tt_025C_1v80.lib |
 | miss:tests/test_cfglat.py::test_q_transition_at_most_the_kit_latch[tt_025C_1v80-0.05] | 22 | cfglat_1 Q transition at 50 fF, tt_025C_1v80 (SPEC.md section 5) | at most dlxtp_1's | 1.140x dlxtp_1 (GATE to Q rising, 1.5 ns GATE slew) | lib/iris_weave__tt_025C_1v80.lib |
-| miss:tests/test_cfglat.py::test_q_transition_at_most_the_kit_latch[ss_100C_1v60-0.01] | 22 | cfglat_1 Q transition at 10 fF, ss_100C_1v60 (SPEC.md section 5) | at most dlxtp_1's | 1.307x dlxtp_1 (D to Q rising, 0.01 ns D slew; 50 fF meets it at 0.988x) | lib/iris_weave__ss_100C_1v60.lib |
+| miss:tests/test_cfglat.py::test_q_transition_at_most_the_kit_latch[ss_100C_1v60-0.01] | 22 | cfglat_1 Q transition at 10 fF, ss_100C_1v60 (SPEC.md section 5) | at most dlxtp_1's | 1.167x dlxtp_1 (D to Q rising, 0.01 ns D slew; 50 fF meets it at 0.987x) | lib/iris_weave__ss_100C_1v60.lib |
 | miss:tests/test_library.py::test_extracted_function[sbpass_1-fs_n40C_1v60] | 22 | sbpass_1's DC test at fs_n40C_1v60 (SPEC.md section 2) | R_on at most its dc_test's 25 kohm at every common mode | 298.6 kohm at 0.5 vdd: the transmission gate (hvt pfets) nearly off between 0.40 and 0.55 vdd (20.6, 160, 298.6, 50.6 kohm at 0.40/0.45/0.50/0.55 vdd); the same with an ideal control source; standard-Vt pfets in the schematic still 34.8 kohm | reports/signoff.md |
 | miss:tests/test_lut4.py::test_function_after_extraction[ss_100C_1v60] | 22 | lut4_1 draft: function through buf_1 at ss_100C_1v60 (SPEC.md section 2) | 0 mismatches | 52 of 352 samples: buf_1 moves the loaded selects A0/A1 in about 0.5 ns and X settles 1.85 to 1.9 ns after a step, against the sample at 1.99 ns | tests/test_lut4.py |
 | next-ser-yield | mission | soft-error yield curves (eq. (5)), 5000-point Monte Carlo, a make target | next release | not started | - |

@@ -8,8 +8,8 @@ Bench: the Magic C-extracted netlist (kit cells: extracted from the kit GDS by t
 
 | cell | corner | weakest 1-to-0 (fC) | weakest 0-to-1 (fC) | weakest | kit cell | ratio to the kit's weakest |
 |---|---|---|---|---|---|---|
-| cfglat_1 | tt_025C_1v80 | L CLK=0: 21.44 | LB CLK=0: 22.40 | L | sky130_fd_sc_hd__dlxtp_1 | 1.70 |
-| cfglat_1 | ss_100C_1v60 | L CLK=0: 16.49 | LB CLK=0: 18.17 | L | sky130_fd_sc_hd__dlxtp_1 | 1.78 |
+| cfglat_1 | tt_025C_1v80 | L CLK=0: 21.15 | LB CLK=0: 22.45 | L | sky130_fd_sc_hd__dlxtp_1 | 1.68 |
+| cfglat_1 | ss_100C_1v60 | L CLK=0: 16.52 | LB CLK=0: 17.66 | L | sky130_fd_sc_hd__dlxtp_1 | 1.78 |
 | sdynff_1 | tt_025C_1v80 | QI CLK=0: 18.54 | X CLK=1: 25.98 | QI | sky130_fd_sc_hd__dfxtp_1 | 1.44 |
 | sdynff_1 | ss_100C_1v60 | QB CLK=0: 22.00 | X CLK=1: 21.09 | X | sky130_fd_sc_hd__dfxtp_1 | 2.55 |
 | cfgbank8_1 | tt_025C_1v80 | L4 CLK=0: 14.89 | L0 CLK=0: 27.37 | L4 | sky130_fd_sc_hd__dlxtp_1 | 1.18 |
@@ -31,10 +31,10 @@ latch; storage nodes from definition.json (labelled in the layout): L, LB.
 
 | node | clock | corner | Qcrit 1-to-0 (fC) | t_f (ps) | Qcrit 0-to-1 (fC) | t_f (ps) |
 |---|---|---|---|---|---|---|
-| L | GATE=0 | tt_025C_1v80 | 21.44 | 670 | 41.22 | 320 |
-| L | GATE=0 | ss_100C_1v60 | 16.49 | 710 | 29.88 | 462 |
-| LB | GATE=0 | tt_025C_1v80 | 54.39 | 214 | 22.40 | 495 |
-| LB | GATE=0 | ss_100C_1v60 | 46.11 | 317 | 18.17 | 699 |
+| L | GATE=0 | tt_025C_1v80 | 21.15 | 578 | 42.58 | 346 |
+| L | GATE=0 | ss_100C_1v60 | 16.52 | 722 | 29.38 | 422 |
+| LB | GATE=0 | tt_025C_1v80 | 58.41 | 246 | 22.45 | 499 |
+| LB | GATE=0 | ss_100C_1v60 | 47.46 | 347 | 17.66 | 576 |
 
 ## sdynff_1
 
@@ -205,4 +205,4 @@ The kit GDS carries no labels on internal nets. `storage_by_topology` reads the 
 
 The study's 65 nm numbers (Table 1, most susceptible node, fC, 1-to-0 / 0-to-1): TG-MSFF X 2.91 / 3.94, M-C2MOS-MSFF X 3.51 / 3.15, SD-FF X 6.70 / 4.35, SA-FF S 0.72 / 0.71 and R 0.22 / 1.85. Context only: another process, supply and bench.
 
-Run time of this table: 70 s on 8 cores, 3 ngspice processes at once for the cells of the last run, earlier cells carried over from runs of 11 s and 873 s and 635 s and 3770 s.
+Run time of this table: 76 s on 8 cores, 2 ngspice processes at once for the cells of the last run, earlier cells carried over from runs of 70 s and 11 s and 873 s and 635 s and 3770 s.

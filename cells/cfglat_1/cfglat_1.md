@@ -24,8 +24,8 @@ Capacitance from the Liberty files (`capacitance`, fF).
 
 | pin | direction | use | LEF layer | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| D | input | signal | li1 | 3.017 | 2.965 |
-| GATE | input | clock | li1 | 1.341 | 1.293 |
+| D | input | signal | li1 | 3.061 | 3.004 |
+| GATE | input | clock | li1 | 1.690 | 1.636 |
 | Q | output | signal | li1 | - | - |
 | VGND | inout | ground | met1 | - | - |
 | VNB | inout | ground | pwell | - | - |
@@ -46,7 +46,7 @@ Pin access (from the LEF, `iris_weave.views.lef.access_spots`): positions on the
 
 | pin | access positions | on a met1 track |
 |---|---|---|
-| D | 177 | 107 |
+| D | 210 | 1 |
 | GATE | 33 | 0 |
 | Q | 491 | 60 |
 
@@ -62,19 +62,19 @@ From `lib/iris_weave__<corner>.lib`, read at input transition 122.5 ps and load 
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| GATE to Q delay, Q rise | ps | 297.2 | 529.5 |
-| GATE to Q delay, Q fall | ps | 404.5 | 731.8 |
-| D to Q delay, Q rise | ps | 304.9 | 533.9 |
-| D to Q delay, Q fall | ps | 484.7 | 854.7 |
-| setup of D to GATE, data rise | ps | 287.5 | 489.3 |
-| setup of D to GATE, data fall | ps | 353.4 | 621.4 |
-| hold of D to GATE, data rise | ps | -220.1 | -361.6 |
-| hold of D to GATE, data fall | ps | -326.3 | -574.9 |
-| internal energy at GATE, rise | fJ | -0.13 | -0.10 |
-| internal energy at GATE, fall | fJ | 0.13 | 0.10 |
-| internal energy of Q switching (GATE edge), Q rise | fJ | 51.26 | 44.42 |
-| internal energy of Q switching (GATE edge), Q fall | fJ | 24.57 | 22.07 |
-| leakage (cell_leakage_power) | pW | 7.7 | 18.6 |
+| GATE to Q delay, Q rise | ps | 247.9 | 383.4 |
+| GATE to Q delay, Q fall | ps | 361.6 | 603.8 |
+| D to Q delay, Q rise | ps | 253.9 | 389.1 |
+| D to Q delay, Q fall | ps | 444.9 | 732.0 |
+| setup of D to GATE, data rise | ps | 234.7 | 344.2 |
+| setup of D to GATE, data fall | ps | 306.5 | 488.2 |
+| hold of D to GATE, data rise | ps | -171.3 | -248.7 |
+| hold of D to GATE, data fall | ps | -278.6 | -443.9 |
+| internal energy at GATE, rise | fJ | -0.22 | -0.17 |
+| internal energy at GATE, fall | fJ | 0.22 | 0.17 |
+| internal energy of Q switching (GATE edge), Q rise | fJ | 49.62 | 40.77 |
+| internal energy of Q switching (GATE edge), Q fall | fJ | 21.30 | 17.58 |
+| leakage (cell_leakage_power) | pW | 7.8 | 20.7 |
 
 ## Soft errors
 
@@ -82,7 +82,7 @@ Critical charge of the weakest storage node (eq. (3) of the soft-error study, ch
 
 | quantity | unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| Qcrit, weakest storage node | fC | 21.44 (L, GATE=0, 1-to-0) | 16.49 (L, GATE=0, 1-to-0) |
+| Qcrit, weakest storage node | fC | 21.15 (L, GATE=0, 1-to-0) | 16.52 (L, GATE=0, 1-to-0) |
 
 ## Compared with the kit
 
@@ -92,15 +92,15 @@ Nearest kit cell: `sky130_fd_sc_hd__dlxtp_1` (from the mapping in `iris_weave/vi
 |---|---|---|---|---|---|
 | area | - | um2 | 15.014 | 15.014 | 1.00 |
 | width | - | sites | 12 | 12 | 1.00 |
-| GATE capacitance | tt_025C_1v80 | fF | 1.341 | 1.751 | 0.77 |
-| D capacitance | tt_025C_1v80 | fF | 3.017 | 1.774 | 1.70 |
-| GATE to Q delay, Q rise | tt_025C_1v80 | ps | 297.2 | 371.3 | 0.80 |
-| GATE to Q delay, Q fall | tt_025C_1v80 | ps | 404.5 | 319.3 | 1.27 |
+| GATE capacitance | tt_025C_1v80 | fF | 1.690 | 1.751 | 0.97 |
+| D capacitance | tt_025C_1v80 | fF | 3.061 | 1.774 | 1.73 |
+| GATE to Q delay, Q rise | tt_025C_1v80 | ps | 247.9 | 371.3 | 0.67 |
+| GATE to Q delay, Q fall | tt_025C_1v80 | ps | 361.6 | 319.3 | 1.13 |
 | internal energy at GATE, mean of rise and fall | tt_025C_1v80 | fJ | -0.00 | 13.33 | -0.00 |
-| leakage | tt_025C_1v80 | pW | 7.7 | 7.9 | 0.97 |
-| GATE capacitance | ss_100C_1v60 | fF | 1.293 | 1.635 | 0.79 |
-| D capacitance | ss_100C_1v60 | fF | 2.965 | 1.658 | 1.79 |
-| GATE to Q delay, Q rise | ss_100C_1v60 | ps | 529.5 | 727.1 | 0.73 |
-| GATE to Q delay, Q fall | ss_100C_1v60 | ps | 731.8 | 601.9 | 1.22 |
+| leakage | tt_025C_1v80 | pW | 7.8 | 7.9 | 0.99 |
+| GATE capacitance | ss_100C_1v60 | fF | 1.636 | 1.635 | 1.00 |
+| D capacitance | ss_100C_1v60 | fF | 3.004 | 1.658 | 1.81 |
+| GATE to Q delay, Q rise | ss_100C_1v60 | ps | 383.4 | 727.1 | 0.53 |
+| GATE to Q delay, Q fall | ss_100C_1v60 | ps | 603.8 | 601.9 | 1.00 |
 | internal energy at GATE, mean of rise and fall | ss_100C_1v60 | fJ | 0.00 | 10.52 | 0.00 |
-| leakage | ss_100C_1v60 | pW | 18.6 | 12663.0 | 0.00 |
+| leakage | ss_100C_1v60 | pW | 20.7 | 12663.0 | 0.00 |
