@@ -86,7 +86,7 @@ def test_macro_header_and_pins(cell, gds_dir):
     else:       # a cell with its own well taps: the wells are tied inside, like tapvpwrvgnd_1
         assert c.extra.get("well_taps") and c.power_pins == ("VGND", "VPWR")
     assert {p.name for p in m.pins} == set(c.pins) | set(c.power_pins)
-    assert set(m.obs) == {"li1", "met1"}
+    assert "li1" in m.obs and set(m.obs) <= {"li1", "met1"}     # a cell may use no met1 inside (SPEC.md section 5)
     # every coordinate on the 0.005 um grid
     for v in re.findall(r"-?\d+\.\d+", text):
         assert round(float(v) * 1000) % 5 == 0, v

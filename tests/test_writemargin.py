@@ -534,7 +534,7 @@ def test_liberty_inputs_missing_or_garbled(tmp_path):
     f = tmp_path / "x.lib"
     f.write_text(LIB % "min_pulse_width_high : 0.25;")
     p = wm.liberty_pulse("c", "GATE", "min_pulse_width_high", "sf_n40C_1v60", f)
-    assert p.width == pytest.approx(0.25e-9, rel=1e-12) and p.source.endswith("x.lib:6")
+    assert p.width == pytest.approx(0.25e-9, rel=1e-12, abs=0) and p.source.endswith("x.lib:6")
     for body, cell, pin, msg in [
             ("min_pulse_width_low : 0.25;", "c", "GATE", "no min_pulse_width_high"),
             ("min_pulse_width_high : 0.25;", "d", "GATE", "no cell d"),
