@@ -38,12 +38,12 @@ Power: met1 follow-pin rails (0.48 um) and met4 straps (1.6 um, 12 um pitch, the
 | sky130_fd_sc_hd | sky130_fd_sc_hd__mux4_1 | 1 |
 | sky130_fd_sc_hd | sky130_fd_sc_hd__xor2_1 | 1 |
 | sky130_fd_sc_hd | **total** | 4 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_1 | 15 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_2 | 15 |
-| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_4 | 16 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_1 | 17 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_2 | 16 |
+| sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_4 | 15 |
 | sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__fill_8 | 80 |
 | sky130_fd_sc_hd (tap/fill) | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
-| sky130_fd_sc_hd (tap/fill) | **total** | 140 |
+| sky130_fd_sc_hd (tap/fill) | **total** | 142 |
 
 ## Timing (OpenSTA in openroad 26Q2)
 
@@ -51,14 +51,14 @@ From the timing spec (`iris_weave/block/timing.json`): clocks `clk`, `cfg_we` 10
 
 | corner | clock (endpoints) | worst setup slack | path | worst hold slack | path |
 |---|---|---|---|---|---|
-| tt (tt_025C_1v80) | clk (flops, output) | +5.242 ns | u_cfg1/Q -> obs[0] | +0.226 ns | u_r1/Q -> u_r2/D |
-| tt (tt_025C_1v80) | cfg_we (config latches) | +0.000 ns | cfg_d[8] -> u_cfg1/D | +6.671 ns | cfg_d[16] -> u_cfg2/D7 |
-| ss (ss_100C_1v60) | clk (flops, output) | +4.663 ns | u_cfg1/Q -> obs[0] | +0.452 ns | u_r1/Q -> u_r2/D |
-| ss (ss_100C_1v60) | cfg_we (config latches) | +0.000 ns | cfg_d[8] -> u_cfg1/D | +6.439 ns | cfg_d[16] -> u_cfg2/D7 |
+| tt (tt_025C_1v80) | clk (flops, output) | +5.282 ns | u_cfg1/Q -> obs[0] | +0.230 ns | u_r1/Q -> u_r2/D |
+| tt (tt_025C_1v80) | cfg_we (config latches) | +0.000 ns | cfg_d[8] -> u_cfg1/D | +6.670 ns | cfg_d[16] -> u_cfg2/D7 |
+| ss (ss_100C_1v60) | clk (flops, output) | +4.789 ns | u_cfg1/Q -> obs[0] | +0.459 ns | u_r1/Q -> u_r2/D |
+| ss (ss_100C_1v60) | cfg_we (config latches) | +0.000 ns | cfg_d[8] -> u_cfg1/D | +6.437 ns | cfg_d[16] -> u_cfg2/D7 |
 
-`cfg_we` is declared a clock of the same period and edges as `clk` (the latches' GATE); paths from the latches to the flops are timed across the two clocks, no false paths. A transparent latch borrows time, so its setup slack reads 0: largest borrow seen 1.837 ns of at most 4.555 ns allowed.
+`cfg_we` is declared a clock of the same period and edges as `clk` (the latches' GATE); paths from the latches to the flops are timed across the two clocks, no false paths. A transparent latch borrows time, so its setup slack reads 0: largest borrow seen 1.836 ns of at most 4.699 ns allowed.
 
-Pass gates: the Liberty of a pass cell has no timing arcs (a bidirectional transmission gate; its DC on-resistance and off-leakage are signed off in the library flow instead), so a path ends at the pass gate's track pin and the segment after it, to `q`, is not timed: `q` is an unconstrained endpoint by construction. Latest arrival at the pass-gate pins (unconstrained paths): ss u_sw1/T0 2.823 ns from u_cfg0/Q5; tt u_sw1/T0 2.516 ns from u_cfg0/Q5.
+Pass gates: the Liberty of a pass cell has no timing arcs (a bidirectional transmission gate; its DC on-resistance and off-leakage are signed off in the library flow instead), so a path ends at the pass gate's track pin and the segment after it, to `q`, is not timed: `q` is an unconstrained endpoint by construction. Latest arrival at the pass-gate pins (unconstrained paths): ss u_sw1/T0 2.824 ns from u_cfg0/Q5; tt u_sw1/T0 2.517 ns from u_cfg0/Q5.
 
 Unconstrained endpoints reported by OpenSTA: q.
 
@@ -81,12 +81,12 @@ The simulation uses the library's Verilog models with their specify blocks (iver
 
 | stage | seconds |
 |---|---|
-| views (GDS, draft LEF, tile.v) | 12.3 |
-| place and route (openroad) | 34.2 |
-| sta tt+ss (openroad) | 1.5 |
-| merge GDS (klayout) | 4.9 |
-| Magic DRC + extraction | 24.5 |
-| KLayout DRC | 12.3 |
-| netgen LVS | 1.0 |
-| gate-level simulation | 0.3 |
-| **total** | 91.0 |
+| views (GDS, draft LEF, tile.v) | 30.4 |
+| place and route (openroad) | 54.5 |
+| sta tt+ss (openroad) | 2.9 |
+| merge GDS (klayout) | 8.2 |
+| Magic DRC + extraction | 33.5 |
+| KLayout DRC | 21.5 |
+| netgen LVS | 2.0 |
+| gate-level simulation | 0.7 |
+| **total** | 153.9 |

@@ -33,4 +33,4 @@ set above); for a pass cell, the number of DC-test limits failed
 - sbpass_1 @ fs_n40C_1v60: R_on 0.1 vdd: 0.40 kohm, 0.5 vdd: 298.63 kohm, 0.9 vdd: 0.93 kohm; worst off-leakage 15.5 pA
 - sbpass_1 @ fs_100C_1v60: R_on 0.1 vdd: 0.55 kohm, 0.5 vdd: 5.75 kohm, 0.9 vdd: 0.91 kohm; worst off-leakage 809.4 pA
 
-Whole rebuild: 778 s with 8 CPUs. Function check: 1171 CPU-s over every cell and corner (tt_025C_1v80 166, ss_100C_1v60 168, ff_n40C_1v95 172, sf_n40C_1v60 161, sf_100C_1v60 162, fs_n40C_1v60 169, fs_100C_1v60 173).
+Whole rebuild: 1136 s with 8 CPUs. Function check: 1300 CPU-s over every cell and corner (tt_025C_1v80 187, ss_100C_1v60 188, ff_n40C_1v95 188, sf_n40C_1v60 185, sf_100C_1v60 185, fs_n40C_1v60 187, fs_100C_1v60 181).
