@@ -121,6 +121,8 @@ CHECKS = {
     "draft-sdynbank4_1": lambda: _in_library("sdynbank4_1"),
     "density-tgff_1": lambda: _sites("tgff_1") <= 15,
     "cfglat-area": lambda: _sites("cfglat_1") <= 8,
+    "cfglat-writemargin": lambda: "**cfglat_1: passes SPEC.md section 3**"
+                                  in (ROOT / "reports" / "writemargin.md").read_text(),
     "density-rhythm": lambda: _rhythm("cfglat_1") and _rhythm("tgff_1"),
     "flop-area": lambda: all(_lef_area(c) <= DFXTP_AREA + 1e-6 for c in ("tgff_1", "c2mff_1", "saff_1"))
                          and _lef_area("sdynff_1") <= 1.6 * DFXTP_AREA + 1e-6,

@@ -27,6 +27,7 @@ meet yet, each with the value measured now and where it was measured.
 | bank-strobe | 18 | write strobe capacitance per bit | <= 0.3x dlxtp_1 GATE | 0.40x | reports/area.md |
 | bank-qn | 18 | bank bits with Q and Q_N pins, write-margin Monte Carlo | present | Q only; no write-margin run | cells/cfgbank8_1 |
 | cfglat-area | 22 | cfglat_1 sites (SPEC.md section 5) | at most 8 (0.67x dlxtp_1) | 12 sites, 5.52 x 2.72 um (1.00x dlxtp_1): its 12 devices (data inverter, two 0.55 um nfet write stacks, cross-coupled pair, output inverter; li1 and poly only) routed by the dense router in 12 sites with routing pads beside L's and LB's contacts, in none of 8 (8 column orders), 9, 10 or 11 sites | cells/cfglat_1/cfglat_1.lef |
+| cfglat-writemargin | 22 | cfglat_1 write margin, 3000 samples per corner (SPEC.md section 3) | 0 failures at every corner (95 % bound above 99.9 %) | fs_100C_1v60: 4 of 3000 samples fail writing 1 at 424.9 ps (the ss_100C_1v60 Liberty's min_pulse_width_high, MPW_MARGIN 1.5); 0 of 3000 at sf_n40C, sf_100C, fs_n40C, ss_100C and tt_025C; at 621.5 ps none of 300 at either fs corner, so MPW_MARGIN 2 and a re-characterisation would carry it | reports/writemargin.md |
 | miss:tests/test_cfglat.py::test_q_transition_at_most_the_kit_latch[tt_025C_1v80-0.01] | 22 | cfglat_1 Q transition at 10 fF, tt_025C_1v80 (SPEC.md section 5) | at most dlxtp_1's, every table and slew | 1.380x dlxtp_1 (D to Q rising, 1.5 ns D slew): D and GATE drive the write stacks unbuffered, so LB falls as slowly as they rise; the output inverter has dlxtp_1's widths | lib/iris_weave__tt_025C_1v80.lib |
 | miss:tests/test_cfglat.py::test_q_transition_at_most_the_kit_latch[tt_025C_1v80-0.05] | 22 | cfglat_1 Q transition at 50 fF, tt_025C_1v80 (SPEC.md section 5) | at most dlxtp_1's | 1.140x dlxtp_1 (GATE to Q rising, 1.5 ns GATE slew) | lib/iris_weave__tt_025C_1v80.lib |
 | miss:tests/test_cfglat.py::test_q_transition_at_most_the_kit_latch[ss_100C_1v60-0.01] | 22 | cfglat_1 Q transition at 10 fF, ss_100C_1v60 (SPEC.md section 5) | at most dlxtp_1's | 1.167x dlxtp_1 (D to Q rising, 0.01 ns D slew; 50 fF meets it at 0.987x) | lib/iris_weave__ss_100C_1v60.lib |
