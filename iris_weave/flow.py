@@ -2,7 +2,7 @@
 
     layout    cells/<cell>/layout.json (or lclayout half-rows) -> build/gds/<cell>.gds
     signoff   Magic DRC and KLayout DRC (between taps, abutment array),
-              netgen LVS against the hand-written CDL, Magic extraction with
+              netgen LVS against the CDL written as source, Magic extraction with
               parasitic capacitance, XOR against every same-size kit cell
     function  the extracted netlist simulated in ngspice at every corner of
               tech.FUNCTION_CORNERS against the cell's Verilog model, every

@@ -1,6 +1,6 @@
 """The dense drawing path (iris_weave.layout.dense, .dense_place).
 
-Hand-written test cells in tests/cases/dense (an inverter, a NAND2 with
+Test cells written as source in tests/cases/dense (an inverter, a NAND2 with
 stacked nfets on uncontacted diffusion, a two-inverter buffer whose inner
 node crosses the cell) are routed afresh, drawn in three sites and signed
 off: Magic drc(full) and the kit's KLayout deck between taps, in the

@@ -2,7 +2,7 @@
 
 The project's own cells are not extracted yet, so the bench is exercised on
 sky130_fd_sc_hd__dlxtp_1 / dfxtp_1 read from the kit's spice file where it
-lies, with small hand-written models in tests/cases/functional/.
+lies, with small models written as source in tests/cases/functional/.
 """
 from __future__ import annotations
 

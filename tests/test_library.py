@@ -1,5 +1,5 @@
 """Every cell of the library: DRC (Magic, KLayout) between taps and in the
-abutment array, LVS against its hand-written CDL, no equal kit cell, and the
+abutment array, LVS against its CDL written as source, no equal kit cell, and the
 extracted netlist matching the Verilog model at every corner a tile meets
 (SPEC.md section 1), every input through the kit's weak driver (section 2)."""
 from __future__ import annotations

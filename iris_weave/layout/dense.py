@@ -20,7 +20,7 @@ hd site; stacked gates share uncontacted diffusion at the minimum poly pitch
 the pfet is one poly strip; a split gate (different nets, or one device) is
 cut in the band between the diffusions, each part with its own poly contact.
 
-Wiring is routed, not drawn by hand, by a negotiated-congestion router
+Wiring is found by a negotiated-congestion router, not drawn column by column
 (PathFinder) on a fine grid (STEP along x, YSTEP along y): li1 nodes over the
 whole row, poly nodes in the band between the diffusions, met1 nodes on three
 levels joined to li1 by mcons.  Every shape a route may use is a resource with

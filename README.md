@@ -19,7 +19,7 @@ parallel, sized by `nproc`, the CPUs the process may use (`make library JOBS=2`)
 
 | path | what |
 |---|---|
-| `cells/<cell>/` | one cell's sources: `definition.json` (pins, storage nodes, generator, function), hand-written `<cell>.cdl` (the LVS reference), layout source `layout.json`, Verilog model `<cell>.v` |
+| `cells/<cell>/` | one cell's sources: `definition.json` (pins, storage nodes, generator, function), `<cell>.cdl` written as source (the LVS reference), layout source `layout.json`, Verilog model `<cell>.v` |
 | `iris_weave/tech.py` | every process number, named as the kit's rules name them; the hd row template |
 | `iris_weave/cells.py` | reads and checks a cell's sources (errors name file and line) |
 | `iris_weave/layout/` | `template.py` (rails, wells, implants, boundary), `dense.py` (the kit's rhythm: 0.42 um contacted gate pitch, poly, li1 and met1 routed by a negotiated-congestion router on a fine grid, wiring stored in the layout source), `dense_place.py` (column order from the CDL), `procedural.py` (the older linear-matrix path: 0.72 um per contacted gate, li1/met1 grid router), `lclayout_*.py` (lclayout path and its SKY130 technology file) |
@@ -172,8 +172,8 @@ report and the flop bench both measure dfxtp_1 at tt).
 Sizes, DRC, LVS and function results: `reports/signoff.md`; measurements beside
 `sky130_fd_sc_hd__dfxtp_1`: `reports/flops.md`; critical charge of every storage
 node: `reports/qcrit.md`. The lclayout path
-(`iris_weave/layout/lclayout_flow.py`) is real and tested on hand-written
-half-rows (`tests/cases/lclayout/`: an inverter and a NAND2 come out DRC and
+(`iris_weave/layout/lclayout_flow.py`) is real and tested on half-rows written as source
+(`tests/cases/lclayout/`: an inverter and a NAND2 come out DRC and
 LVS clean); no library cell uses it yet, because it cannot route the clocked
 structures of these cells at 2.72 um.
 
